@@ -1,0 +1,6 @@
+package require tcltest
+namespace import ::tcltest::*
+set ::whetau_root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $::whetau_root lib]
+package require whetau
+configure -verbose e
