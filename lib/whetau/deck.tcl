@@ -1,0 +1,155 @@
+namespace eval whetau::deck {
+    variable defaults {reltol 1e-4 method gear}
+    variable sections {}
+}
+
+# OPTIONS
+# User options merge over the defaults, so a study can change one option alone. tmax is the
+# template's maximum time step and never reaches the .option line.
+proc whetau::deck::merge_options {user {tmax ""}} {
+    variable defaults
+    set merged $defaults
+    if {$tmax ne ""} {
+        dict set merged tmax $tmax
+    }
+    foreach item $user {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $item -> name value]} {
+            whetau::fail "option '$item' is not of the form name=value"
+        }
+        set name [string tolower $name]
+        if {$name eq "tmax"} {
+            set value [whetau::deck::seconds $value]
+        }
+        dict set merged $name $value
+    }
+    return $merged
+}
+
+proc whetau::deck::option_line {merged} {
+    set parts {}
+    foreach name [lsort [dict keys $merged]] {
+        if {$name eq "tmax"} continue
+        lappend parts $name=[dict get $merged $name]
+    }
+    return [join $parts " "]
+}
+
+# spice suffixes for the few values given on the command line (tmax=0.5p)
+proc whetau::deck::seconds {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)s?$} $text -> number suffix] && [string is double -strict $number]} {
+        set factor [expr {$suffix eq "" ? 1.0 : [dict get $scale $suffix]}]
+        return [expr {$number * $factor}]
+    }
+    whetau::fail "'$text' is not a time"
+}
+
+# MODELS
+# The corner's .lib section is expanded into its own .param and .include lines with absolute
+# paths, because ngspice reads every section of the file for a .lib call.
+proc whetau::deck::model_file {{path ""}} {
+    if {$path ne ""} {
+        if {![file readable $path]} {
+            whetau::fail "model file not found: $path"
+        }
+        return [file normalize $path]
+    }
+    set path [file join [whetau::kitdir] libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        whetau::fail "model file not found: $path"
+    }
+    return $path
+}
+
+proc whetau::deck::models {corner {path ""}} {
+    set path [whetau::deck::model_file $path]
+    set section [dict get [whetau::corner::get $corner] process]
+    set dir [file dirname $path]
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split [whetau::read_file $path] \n] {
+        set trimmed [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase "^\\.lib\\s+$section\\s*\$" $trimmed]} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.endl} $trimmed]} {
+            set inside 0
+            break
+        }
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} continue
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $trimmed -> file]} {
+            set full [file normalize [file join $dir $file]]
+            if {![file readable $full]} {
+                whetau::fail "model file not found: $full (included by $path section $section)"
+            }
+            lappend lines ".include \"$full\""
+        } elseif {[regexp -nocase {^\.param\s} $trimmed]} {
+            lappend lines $trimmed
+        } else {
+            whetau::fail "unexpected line in section $section of $path: $trimmed"
+        }
+    }
+    if {!$found} {
+        whetau::fail "section $section not found in $path"
+    }
+    if {$inside} {
+        whetau::fail "section $section of $path has no .endl"
+    }
+    return [join $lines \n]
+}
+
+# TEMPLATES
+proc whetau::deck::template {name} {
+    return [whetau::read_file [file join [whetau::root] decks $name.sp]]
+}
+
+proc whetau::deck::fill {text map} {
+    set pairs {}
+    dict for {key value} $map {
+        lappend pairs @$key@ $value
+    }
+    set text [string map $pairs $text]
+    set left [lsort -unique [regexp -all -inline {@[A-Z_]+@} $text]]
+    set left [lsearch -all -inline -not -exact $left @NONCE@]
+    if {[llength $left]} {
+        whetau::fail "deck placeholders not filled: [join $left {, }]"
+    }
+    return $text
+}
+
+# X line of the cell, in the kit subcircuit's port order
+proc whetau::deck::instance {cell {nets {}}} {
+    set ports [whetau::cells::get $cell ports]
+    set supplies [whetau::cells::get $cell supplies]
+    set line "xdut"
+    foreach port $ports {
+        if {[dict exists $supplies $port]} {
+            append line " " [dict get $supplies $port]
+        } elseif {[dict exists $nets $port]} {
+            append line " " [dict get $nets $port]
+        } else {
+            append line " " [string tolower $port]
+        }
+    }
+    append line " " [whetau::cells::full $cell]
+    return $line
+}
+
+# common placeholders of every template
+proc whetau::deck::base_map {cell corner context} {
+    set conditions [whetau::corner::get $corner]
+    return [dict create \
+        CELL [whetau::cells::full $cell] \
+        CORNER $corner \
+        MODELS [dict get $context models] \
+        NETLIST [dict get $context netlist] \
+        TEMP [dict get $conditions temp] \
+        VDD [dict get $conditions vdd] \
+        OPTIONS [whetau::deck::option_line [dict get $context options]] \
+        INSTANCE [whetau::deck::instance $cell]]
+}
