@@ -19,7 +19,7 @@ whetau::cells::define sky130_fd_sc_hd__dfxtp_2 {
     delays {
         {pin Q related CLK timing_type rising_edge timing_sense non_unate}
     }
-    capacitance {CLK D}
+    capacitance {CLK {D 0} D {CLK 0}}
     loops {
         master {a_466_413# a_634_159#}
         slave {a_891_413# a_1059_315#}

@@ -26,6 +26,12 @@ let settle = @SETTLE@
 let t1 = 2e-10
 let t2 = t1 + ramp + settle
 let tend = t2 + ramp + settle
+let r_rise = 0
+let r_fall = 0
+let a1 = 0
+let b1 = 0
+let a2 = 0
+let b2 = 0
 let pw = vector(8)
 let pw[0] = 0
 let pw[1] = 0

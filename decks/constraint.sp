@@ -84,6 +84,9 @@ let last_sd = 0
 let maxsteps = 0
 let bracket_ok = 1
 let store_ok = 1
+let po_closed = 0
+let pf_closed = 0
+let converged = 0
 let frac = 0
 let xnew = 0
 let tdmeas = 0
@@ -218,24 +221,10 @@ while k < npt
     let steps = steps + 1
 
 * CRITERIA
-    if abs(qpre - (1 - qexp) * vdd) > railtol * vdd
-      let store_ok = 0
-    end
-    let pass_pf = 0
-    if abs(qend - qexp * vdd) <= railtol * vdd
-      let pass_pf = 1
-    end
     if stage = 0
       let tcqref = tcq
     end
-    let pass_po = 0
-    if pass_pf > 0
-      if tcq > 0
-        if tcq <= pushmax * tcqref
-          let pass_po = 1
-        end
-      end
-    end
+@CRITERIA@
 
 * BRACKET UPDATE
     if stage = 9
@@ -249,7 +238,8 @@ while k < npt
       else
         let pf_b = x
       end
-      if (pf_a - pf_b) <= tol
+@CLOSED@
+      if pf_closed > 0
         let running = 0
       end
     end
@@ -285,9 +275,10 @@ while k < npt
         end
         let side = 2
       end
-      if (po_a - po_b) <= tol
+@CLOSED@
+      if po_closed > 0
         let stage = 4
-        if (pf_a - pf_b) <= tol
+        if pf_closed > 0
           let running = 0
         end
       end
@@ -356,12 +347,8 @@ while k < npt
   end
 
 * RESULTS
-  let converged = 0
-  if (po_a - po_b) <= tol
-    if (pf_a - pf_b) <= tol
-      let converged = 1
-    end
-  end
+@CLOSED@
+  let converged = po_closed * pf_closed
   let r_po_pass = po_a
   let r_po_fail = po_b
   let r_pf_pass = pf_a

@@ -55,7 +55,7 @@ while k < nload
   let cl = loads[k]
   alter @cload[capacitance] = cl
   let settle = 4e-10 + 5 * drive * cl
-  let t1 = tstore + 6e-10 + ramp / 2
+  let t1 = tstore + 6e-10 + settle + ramp / 2
   let t2 = t1 + ramp + settle + 3e-10 + ramp / 2
   let tend = t2 + ramp / 2 + settle
 

@@ -67,6 +67,8 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     dict set map POINTS [llength $slews]
     dict set map POINT_VALUES [join $values \n]
     dict set map PROBE [expr {[llength $probe] > 0}]
+    dict set map CRITERIA [whetau::deck::fragment criteria]
+    dict set map CLOSED [whetau::deck::fragment closed]
     return [whetau::deck::fill [whetau::deck::template constraint] $map]
 }
 
@@ -81,4 +83,95 @@ proc whetau::constraint::figures {count {probe 0}} {
         }
     }
     return $names
+}
+
+# one job a row: one arc and edge, one related-pin slew, every constrained-pin slew
+proc whetau::constraint::jobs {cell corner context} {
+    variable may_fail
+    set jobs {}
+    set grids [dict get $context grids]
+    foreach entry [whetau::cells::get $cell constraints] {
+        foreach type [dict get $entry types] {
+            foreach edge {rise_constraint fall_constraint} {
+                set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
+                if {![dict exists $grids $key]} {
+                    whetau::fail "$cell: the kit Liberty has no table $key to take the index from"
+                }
+                set related [dict get $grids $key index_1]
+                set constrained [dict get $grids $key index_2]
+                set arc [dict create pin [dict get $entry pin] related [dict get $entry related] type $type edge $edge]
+                set row 0
+                foreach slew $related {
+                    set id [list constraint $cell {*}$key $row]
+                    lappend jobs [dict create id $id \
+                        deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained] \
+                        figures [whetau::constraint::figures [llength $constrained]] may_fail $may_fail \
+                        arc $arc row $row index_1 $related index_2 $constrained]
+                    incr row
+                }
+            }
+        }
+    }
+    return $jobs
+}
+
+# A point whose bracket does not hold or whose search did not close fails the cell, because a
+# table must never hold a default.
+proc whetau::constraint::point {id figures i} {
+    if {![dict get $figures bracket_$i]} {
+        whetau::fail "constraint job '$id' point $i: the bracket does not hold (the loose end must pass and the tight end must fail)"
+    }
+    if {![dict get $figures store_$i]} {
+        whetau::fail "constraint job '$id' point $i: Q did not hold the stored value before the measured edge"
+    }
+    if {![dict get $figures converged_$i]} {
+        whetau::fail "constraint job '$id' point $i: the search did not close to the tolerance within its step count"
+    }
+    return [list [dict get $figures pushout_pass_$i] [dict get $figures passfail_pass_$i] \
+        [dict get $figures steps_$i] [dict get $figures tcqref_$i]]
+}
+
+proc whetau::constraint::collect {cell jobs results} {
+    set out {}
+    set grid {}
+    foreach job $jobs {
+        set id [dict get $job id]
+        set result [dict get $results $id]
+        if {[dict get $result status] ne "ok"} {
+            whetau::fail "$cell constraint job '$id' failed: [dict get $result message]"
+        }
+        set figures [dict get $result figures]
+        set arc [dict get $job arc]
+        set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+        set pushout {}
+        set passfail {}
+        set steps {}
+        for {set i 0} {$i < [llength [dict get $job index_2]]} {incr i} {
+            lassign [whetau::constraint::point $id $figures $i] po pf count
+            lappend pushout $po
+            lappend passfail $pf
+            lappend steps $count
+        }
+        dict set grid $key [dict get $arc edge] [dict get $job row] [list $pushout $passfail $steps]
+        dict set out $key arc [dict remove $arc edge]
+        dict set out $key index_1 [dict get $job index_1]
+        dict set out $key index_2 [dict get $job index_2]
+    }
+    dict for {key edges} $grid {
+        dict for {edge rows} $edges {
+            set values {}
+            set passfail {}
+            set steps {}
+            foreach row [lsort -integer [dict keys $rows]] {
+                lassign [dict get $rows $row] po pf count
+                lappend values $po
+                lappend passfail $pf
+                lappend steps $count
+            }
+            dict set out $key $edge $values
+            dict set out $key ${edge}_passfail $passfail
+            dict set out $key ${edge}_steps $steps
+        }
+    }
+    return $out
 }

@@ -108,6 +108,11 @@ proc whetau::deck::template {name} {
     return [whetau::read_file [file join [whetau::root] decks $name.sp]]
 }
 
+# a fragment is control-language text shared by a template and its tests
+proc whetau::deck::fragment {name} {
+    return [whetau::read_file [file join [whetau::root] decks $name.inc]]
+}
+
 proc whetau::deck::fill {text map} {
     set pairs {}
     dict for {key value} $map {

@@ -1,0 +1,183 @@
+namespace eval whetau::characterise {
+    variable steps {constraint delay capacitance}
+}
+
+proc whetau::characterise::parse {arguments} {
+    set options [dict create -corner tt_025C_1v80 -cells {} -jobs 2 -netlist extracted -options {} \
+        -models "" -out "" -steps {constraint delay capacitance} -launcher {}]
+    if {[llength $arguments] % 2} {
+        whetau::fail "characterise: options come in pairs (-name value), got: $arguments"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            whetau::fail "characterise: unknown option $name (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $name $value
+    }
+    if {[dict get $options -netlist] ni {extracted kit}} {
+        whetau::fail "characterise: -netlist must be extracted or kit, got '[dict get $options -netlist]'"
+    }
+    foreach step [dict get $options -steps] {
+        if {$step ni $whetau::characterise::steps} {
+            whetau::fail "characterise: unknown step '$step' in -steps (known: $whetau::characterise::steps)"
+        }
+    }
+    whetau::corner::get [dict get $options -corner]
+    if {![llength [dict get $options -cells]]} {
+        dict set options -cells [whetau::cells::names]
+    }
+    set cells {}
+    foreach cell [dict get $options -cells] {
+        lappend cells [whetau::cells::full $cell]
+    }
+    dict set options -cells $cells
+    whetau::deck::merge_options [dict get $options -options]
+    return $options
+}
+
+proc whetau::characterise::command_line {options} {
+    set words [list bin/whetau characterise]
+    foreach name {-corner -cells -netlist -options -steps} {
+        set value [dict get $options $name]
+        if {$name eq "-options" && ![llength $value]} continue
+        if {$name eq "-steps" && $value eq $whetau::characterise::steps} continue
+        if {$name eq "-cells"} {
+            set short {}
+            foreach cell $value {
+                lappend short [string map {sky130_fd_sc_hd__ ""} $cell]
+            }
+            set value $short
+        }
+        lappend words $name [expr {[llength $value] > 1 ? "\{$value\}" : $value}]
+    }
+    if {[dict get $options -models] ne ""} {
+        lappend words -models [dict get $options -models]
+    }
+    return [join $words " "]
+}
+
+proc whetau::characterise::run {arguments} {
+    set options [whetau::characterise::parse $arguments]
+    set corner [dict get $options -corner]
+    set kitlib [whetau::corner::kit_liberty $corner]
+    set header [whetau::header::read $kitlib]
+    set models [whetau::deck::models $corner [dict get $options -models]]
+    set merged [whetau::deck::merge_options [dict get $options -options]]
+    set started [clock milliseconds]
+
+    # NETLISTS AND JOBS
+    set jobs {}
+    set contexts {}
+    foreach cell [dict get $options -cells] {
+        set grids [whetau::header::grids $kitlib $cell]
+        set netlist [whetau::netlist::build $cell -source [dict get $options -netlist]]
+        set delay [lindex [whetau::cells::get $cell delays] 0]
+        set key [list [dict get $delay pin] [dict get $delay related] [dict get $delay timing_type] cell_rise]
+        if {![dict exists $grids $key]} {
+            whetau::fail "$cell: the kit Liberty has no table $key to take the load index from"
+        }
+        set load [expr {[lindex [dict get $grids $key index_2] 0] * [whetau::liberty::unit_scale [dict get $header capacitive_load_unit] capacitance]}]
+        set context [dict create models $models netlist $netlist options $merged load $load header $header grids $grids]
+        dict set contexts $cell $context
+        foreach step [dict get $options -steps] {
+            dict set jobs $cell $step [whetau::${step}::jobs $cell $corner $context]
+        }
+    }
+    set all {}
+    dict for {cell steps} $jobs {
+        dict for {step list} $steps {
+            lappend all {*}$list
+        }
+    }
+    puts stderr "characterise $corner: [llength $all] jobs for [llength [dict get $options -cells]] cells on [dict get $options -jobs] workers"
+    set results [whetau::pool::run $all -jobs [dict get $options -jobs] -launcher [dict get $options -launcher] -label "characterise $corner"]
+
+    # FAILED JOBS
+    set failed {}
+    dict for {id result} $results {
+        if {[dict get $result status] ne "ok"} {
+            lappend failed "$id: [dict get $result message] (log [dict get $result log])"
+        }
+    }
+    if {[llength $failed]} {
+        whetau::fail "characterise $corner: [llength $failed] of [llength $all] jobs failed, nothing written\n[join $failed \n]"
+    }
+
+    # RESULTS
+    set cells {}
+    foreach cell [dict get $options -cells] {
+        set data [dict create area [whetau::netlist::area $cell] constraints {} delays {} capacitance {}]
+        set grids [dict get $contexts $cell grids]
+        set delay [lindex [whetau::cells::get $cell delays] 0]
+        dict set data max_transition [lindex [dict get $grids [list [dict get $delay pin] [dict get $delay related] [dict get $delay timing_type] cell_rise] index_1] end]
+        foreach step [dict get $options -steps] {
+            set name [dict get {constraint constraints delay delays capacitance capacitance} $step]
+            dict set data $name [whetau::${step}::collect $cell [dict get $jobs $cell $step] $results]
+        }
+        dict set cells $cell $data
+    }
+    set cached 0
+    dict for {id result} $results {
+        incr cached [dict get $result cached]
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    return [dict create options $options header $header cells $cells jobs [llength $all] cached $cached seconds $seconds]
+}
+
+# The finished Liberty is written under the run's own name and renamed into place, so a reader
+# of build/lib never sees a half file and a study that writes elsewhere never touches it.
+proc whetau::characterise::write {run} {
+    set options [dict get $run options]
+    set corner [dict get $options -corner]
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out [whetau::builddir lib $corner]
+    }
+    set name whetau_$corner
+    set command [whetau::characterise::command_line $options]
+    set text [whetau::liberty::text $name [dict get $run header] [dict get $run cells] $command]
+    set path [file join $out $name.lib]
+    whetau::write_atomic $path $text
+    whetau::write_atomic [file join $out $name.report] [whetau::characterise::report $run $command]
+    return $path
+}
+
+# pass-fail values, step counts and run figures, for doc/results.md and the drift summary
+proc whetau::characterise::report {run command} {
+    set lines [list "command: $command" "jobs: [dict get $run jobs]" "cached: [dict get $run cached]" "seconds: [dict get $run seconds]"]
+    dict for {cell data} [dict get $run cells] {
+        dict for {key table} [dict get $data constraints] {
+            foreach edge {rise_constraint fall_constraint} {
+                if {![dict exists $table $edge]} continue
+                foreach {label field} [list pushout $edge passfail ${edge}_passfail steps ${edge}_steps] {
+                    set rows {}
+                    foreach row [dict get $table $field] {
+                        set cells_ {}
+                        foreach value $row {
+                            lappend cells_ [expr {$label eq "steps" ? int($value) : [format %.2f [expr {$value * 1e12}]]}]
+                        }
+                        lappend rows [join $cells_ " "]
+                    }
+                    lappend lines "$cell [join $key { }] $edge $label: [join $rows { | }]"
+                }
+            }
+        }
+        dict for {key table} [dict get $data delays] {
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                set rows {}
+                foreach row [dict get $table $name] {
+                    set cells_ {}
+                    foreach value $row {
+                        lappend cells_ [format %.2f [expr {$value * 1e12}]]
+                    }
+                    lappend rows [join $cells_ " "]
+                }
+                lappend lines "$cell [join $key { }] $name ps: [join $rows { | }]"
+            }
+        }
+        dict for {pin figures} [dict get $data capacitance] {
+            lappend lines "$cell $pin capacitance fF: rise [format %.4f [expr {[dict get $figures rise_capacitance] * 1e15}]] fall [format %.4f [expr {[dict get $figures fall_capacitance] * 1e15}]]"
+        }
+    }
+    return "[join $lines \n]\n"
+}

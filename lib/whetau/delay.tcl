@@ -1,0 +1,123 @@
+namespace eval whetau::delay {
+    variable tmax 2e-12
+    variable drive 4000.0       ;# ohms, sizes the settling time only
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# full ramp of a straight input edge whose table slew is measured between the slew thresholds
+proc whetau::deck::ramp {slew header} {
+    set lower [dict get $header slew_lower_threshold_pct_rise]
+    set upper [dict get $header slew_upper_threshold_pct_rise]
+    set derate [dict get $header slew_derate_from_library]
+    return [expr {$slew * $derate / (($upper - $lower) / 100.0)}]
+}
+
+proc whetau::delay::deck {cell corner context arc slew loads} {
+    variable tmax
+    variable drive
+    set header [dict get $context header]
+    set map [whetau::deck::base_map $cell $corner $context]
+    set options [dict get $context options]
+    dict set map TMAX [whetau::literal [expr {[dict exists $options tmax] ? [dict get $options tmax] : $tmax}]]
+    dict set map PIN [dict get $arc pin]
+    dict set map RELATED [dict get $arc related]
+    dict set map SLEW [whetau::literal [expr {$slew * 1e-9}]]
+    dict set map RAMP [whetau::literal [expr {[whetau::deck::ramp $slew $header] * 1e-9}]]
+    dict set map INPUT_THRESHOLD [expr {[dict get $header input_threshold_pct_rise] / 100.0}]
+    dict set map OUTPUT_THRESHOLD [expr {[dict get $header output_threshold_pct_rise] / 100.0}]
+    dict set map SLEW_LOWER [expr {[dict get $header slew_lower_threshold_pct_rise] / 100.0}]
+    dict set map SLEW_UPPER [expr {[dict get $header slew_upper_threshold_pct_rise] / 100.0}]
+    dict set map DERATE [dict get $header slew_derate_from_library]
+    dict set map DRIVE $drive
+    dict set map SIDE ""
+    set values {}
+    set i 0
+    foreach load $loads {
+        lappend values "let loads\[$i\] = [whetau::literal [expr {$load * 1e-12}]]"
+        incr i
+    }
+    dict set map LOADS [llength $loads]
+    dict set map LOAD_VALUES [join $values \n]
+    return [whetau::deck::fill [whetau::deck::template delay] $map]
+}
+
+proc whetau::delay::figures {count} {
+    set names {}
+    for {set i 0} {$i < $count} {incr i} {
+        foreach name {cell_rise cell_fall rise_transition fall_transition qbefore_rise qbefore_fall} {
+            lappend names ${name}_$i
+        }
+    }
+    return $names
+}
+
+# one job a row: one input slew, every load
+proc whetau::delay::jobs {cell corner context} {
+    set jobs {}
+    set grids [dict get $context grids]
+    foreach arc [whetau::cells::get $cell delays] {
+        set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc timing_type] cell_rise]
+        if {![dict exists $grids $key]} {
+            whetau::fail "$cell: the kit Liberty has no table $key to take the index from"
+        }
+        set slews [dict get $grids $key index_1]
+        set loads [dict get $grids $key index_2]
+        set row 0
+        foreach slew $slews {
+            set id [list delay $cell [dict get $arc pin] [dict get $arc related] $row]
+            lappend jobs [dict create id $id deck [whetau::delay::deck $cell $corner $context $arc $slew $loads] \
+                figures [whetau::delay::figures [llength $loads]] may_fail {} \
+                arc $arc row $row slews $slews loads $loads]
+            incr row
+        }
+    }
+    return $jobs
+}
+
+proc whetau::delay::collect {cell jobs results} {
+    variable tables
+    set out {}
+    foreach job $jobs {
+        set id [dict get $job id]
+        set result [dict get $results $id]
+        if {[dict get $result status] ne "ok"} {
+            whetau::fail "$cell delay job '$id' failed: [dict get $result message]"
+        }
+        set figures [dict get $result figures]
+        set arc [dict get $job arc]
+        set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc timing_type]]
+        set loads [dict get $job loads]
+        for {set i 0} {$i < [llength $loads]} {incr i} {
+            if {abs([dict get $figures qbefore_rise_$i]) > 0.1 || abs([dict get $figures qbefore_fall_$i] - 1.0) > 0.1} {
+                whetau::fail "$cell delay job '$id': Q was not at the stored value before load $i"
+            }
+            foreach table $tables {
+                set value [dict get $figures ${table}_$i]
+                if {$value <= 0} {
+                    whetau::fail "$cell delay job '$id': $table at load $i is $value s"
+                }
+                dict lappend rows $key $table [dict get $job row] $value
+            }
+        }
+        dict set out $key arc $arc
+        dict set out $key index_1 [dict get $job slews]
+        dict set out $key index_2 $loads
+    }
+    # rows back into tables
+    dict for {key entries} $rows {
+        foreach table $tables {
+            set grid {}
+            foreach {name row value} $entries {
+                if {$name eq $table} {
+                    dict lappend grid $row $value
+                }
+            }
+            set values {}
+            foreach row [lsort -integer [dict keys $grid]] {
+                lappend values [dict get $grid $row]
+            }
+            dict set out $key $table $values
+        }
+    }
+    return $out
+}
