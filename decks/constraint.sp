@@ -191,18 +191,7 @@ while k < npt
     end
 
 * STIMULUS
-    let tedge = tclk + dir * x
-    let pwd[0] = 0
-    let pwd[1] = dstore * vdd
-    let pwd[2] = tstore + 3.5e-10
-    let pwd[3] = dstore * vdd
-    let pwd[4] = tstore + 3.5e-10 + tfast
-    let pwd[5] = dprior * vdd
-    let pwd[6] = tedge - rd / 2
-    let pwd[7] = dfrom * vdd
-    let pwd[8] = tedge + rd / 2
-    let pwd[9] = dto * vdd
-    alter @vd[pwl] = pwd
+@STIMULUS@
 
 * RUN
     tran $&tmax $&tend 0 $&tmax
@@ -230,6 +219,8 @@ while k < npt
     if stage = 9
       echo probe_tcq_$&k = $&tcq
       echo probe_qend_$&k = $&qend
+      echo probe_passfail_$&k = $&pass_pf
+      echo probe_pushout_$&k = $&pass_po
       let running = 0
     end
     if stage = 4

@@ -56,6 +56,26 @@ proc whetau::characterise::command_line {options} {
     return [join $words " "]
 }
 
+# everything a cell's decks need: models, netlist, options, Q load, header and index grids
+proc whetau::characterise::context {cell corner header kitlib models merged source} {
+    set grids [whetau::header::grids $kitlib $cell]
+    set netlist [whetau::netlist::build $cell -source $source]
+    set delay [lindex [whetau::cells::get $cell delays] 0]
+    set key [list [dict get $delay pin] [dict get $delay related] [dict get $delay timing_type] cell_rise]
+    if {![dict exists $grids $key]} {
+        whetau::fail "$cell: the kit Liberty has no table $key to take the load index from"
+    }
+    set load [expr {[lindex [dict get $grids $key index_2] 0] * [whetau::liberty::unit_scale [dict get $header capacitive_load_unit] capacitance]}]
+    return [dict create models $models netlist $netlist options $merged load $load header $header grids $grids]
+}
+
+# the same context for one cell with default options, as the tests build it
+proc whetau::characterise::default_context {cell {corner tt_025C_1v80} {user {}}} {
+    set kitlib [whetau::corner::kit_liberty $corner]
+    return [whetau::characterise::context [whetau::cells::full $cell] $corner [whetau::header::read $kitlib] $kitlib \
+        [whetau::deck::models $corner] [whetau::deck::merge_options $user] extracted]
+}
+
 proc whetau::characterise::run {arguments} {
     set options [whetau::characterise::parse $arguments]
     set corner [dict get $options -corner]
@@ -69,15 +89,7 @@ proc whetau::characterise::run {arguments} {
     set jobs {}
     set contexts {}
     foreach cell [dict get $options -cells] {
-        set grids [whetau::header::grids $kitlib $cell]
-        set netlist [whetau::netlist::build $cell -source [dict get $options -netlist]]
-        set delay [lindex [whetau::cells::get $cell delays] 0]
-        set key [list [dict get $delay pin] [dict get $delay related] [dict get $delay timing_type] cell_rise]
-        if {![dict exists $grids $key]} {
-            whetau::fail "$cell: the kit Liberty has no table $key to take the load index from"
-        }
-        set load [expr {[lindex [dict get $grids $key index_2] 0] * [whetau::liberty::unit_scale [dict get $header capacitive_load_unit] capacitance]}]
-        set context [dict create models $models netlist $netlist options $merged load $load header $header grids $grids]
+        set context [whetau::characterise::context $cell $corner $header $kitlib $models $merged [dict get $options -netlist]]
         dict set contexts $cell $context
         foreach step [dict get $options -steps] {
             dict set jobs $cell $step [whetau::${step}::jobs $cell $corner $context]

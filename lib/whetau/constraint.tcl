@@ -69,6 +69,7 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     dict set map PROBE [expr {[llength $probe] > 0}]
     dict set map CRITERIA [whetau::deck::fragment criteria]
     dict set map CLOSED [whetau::deck::fragment closed]
+    dict set map STIMULUS [whetau::deck::fragment stimulus]
     return [whetau::deck::fill [whetau::deck::template constraint] $map]
 }
 
@@ -79,7 +80,7 @@ proc whetau::constraint::figures {count {probe 0}} {
             lappend names ${name}_$i
         }
         if {$probe} {
-            lappend names probe_tcq_$i probe_qend_$i
+            lappend names probe_tcq_$i probe_qend_$i probe_passfail_$i probe_pushout_$i
         }
     }
     return $names
