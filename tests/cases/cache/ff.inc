@@ -1,0 +1,2 @@
+* load for section ff
+c1 mid 0 2p

@@ -1,0 +1,2 @@
+* divider bottom half
+r2 mid 0 1k

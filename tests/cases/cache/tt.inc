@@ -1,0 +1,2 @@
+* load for section tt
+c1 mid 0 1p
