@@ -32,8 +32,9 @@ let pushmax = @PUSHOUT@
 let railtol = @RAIL@
 let probe = @PROBE@
 let npt = @POINTS@
-let sd = vector(npt)
-let xprobe = vector(npt)
+* one spare element, because ngspice treats a vector of length 1 as a scalar that cannot be indexed
+let sd = vector(npt + 1)
+let xprobe = vector(npt + 1)
 @POINT_VALUES@
 
 * TIMELINE

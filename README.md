@@ -1,0 +1,61 @@
+# Whetau
+
+Whetau re-characterises the sequential cells of sky130_fd_sc_hd with ngspice whenever the
+models, the simulator options or the corners change, and writes Liberty that OpenSTA and Yosys
+read. Every number in a written view comes from our own ngspice runs on netlists that Magic
+extracts from the kit's layout. The kit's Liberty is read only for its header (units, thresholds,
+slew derate) and for the index values of its tables.
+
+The first release covers sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80. The other cells, corners,
+checks and commands of the plan are listed in signoff/pending until they are built.
+
+## Set-up
+
+The machine must have tclsh 8.6 with tcllib, ngspice 45, Magic with the sky130A kit in
+$PDK_ROOT, and the `signoff` command. `.ci/run` installs the Debian packages among these where
+they are missing.
+
+    make characterise    # dfxtp_2 at tt_025C_1v80, written to build/lib/tt_025C_1v80/
+    make test            # the test suite; its last line is "N passed, N failed"
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command (`signoff run signoff/whetau.toml`), a
+tool the project needs and does not contain. It re-simulates the written Liberty, and its last
+line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending with its reason.
+
+signoff/whetau.limits.toml is a locked copy of the specification's limits and must not be edited.
+
+## Command line
+
+    bin/whetau characterise -corner tt_025C_1v80 -cells {dfxtp_2} -jobs 2 \
+        -netlist extracted|kit -options {reltol=1e-3} -models FILE -out DIR
+
+| option | meaning | default |
+|---|---|---|
+| -corner | corner name | tt_025C_1v80 |
+| -cells | cells of the cell table, short or full names | every cell of cells/sky130_fd_sc_hd.tcl |
+| -jobs | ngspice processes at once, one thread each | 2 |
+| -netlist | `extracted` (Magic, C-only) or `kit` (the kit's SPICE) | extracted |
+| -options | simulator options merged over reltol=1e-4 and method=gear; `tmax=` sets the template's step | none |
+| -models | the combined model library to expand the corner's section from | the kit's libs.tech/combined/sky130.lib.spice |
+| -out | folder for the Liberty and its report | build/lib/CORNER |
+| -steps | any of constraint, delay, capacitance | all three |
+
+Progress is printed as jobs done, cached and failed out of the total. Results are cached in
+build/cache under a key of the deck text, the ngspice version and the content of every model
+file the deck reaches, so an unchanged job is never simulated twice.
+
+## Layout
+
+| path | contents |
+|---|---|
+| bin/whetau | command line |
+| lib/whetau/ | Tcl package, one file per step |
+| cells/ | cell table |
+| decks/ | SPICE templates and the control-language fragments they share with the tests |
+| extract/ | Magic extraction script |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | tcltest files, cases/ (our inputs), faults/ (planted bugs) |
+| doc/ | design review table, results, convergence report |
