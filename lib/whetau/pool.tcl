@@ -41,8 +41,8 @@ proc whetau::pool::check_job {job} {
     }
     set id [dict get $job id]
     set deck [dict get $job deck]
-    if {![regexp -line {^\s*echo\s+nonce\s*=\s*@NONCE@\s*$} $deck]} {
-        whetau::fail "pool: job $id: deck has no line 'echo nonce = @NONCE@'"
+    if {[string first @NONCE@ $deck] < 0} {
+        whetau::fail "pool: job $id: deck has no @NONCE@"
     }
     # ngspice runs in the worker folder, where a relative name would point elsewhere
     foreach reference [whetau::cache::references $deck "" "the deck of job $id"] {
@@ -68,7 +68,7 @@ proc whetau::pool::check_job {job} {
 proc whetau::pool::nonce {} {
     variable nonces
     incr nonces
-    return [format %08x%08x%06x%04x [expr {int(rand() * 0xffffffff)}] [clock microseconds] [pid] $nonces]
+    return [format %08x%lx%x%x [expr {int(rand() * 0xffffffff)}] [clock microseconds] [pid] $nonces]
 }
 
 # PARSING

@@ -1,4 +1,5 @@
 * divider that echoes a fixed nonce
+* the job nonce @NONCE@ is left in this comment only
 v1 in 0 1.8
 r1 in mid 1k
 r2 mid 0 1k

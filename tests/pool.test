@@ -1,0 +1,240 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file join $::whetau_root tests cases pool]
+set scratch_count 0
+
+proc scratch {} {
+    global scratch_count
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base whetau-pool-[pid]-[incr scratch_count]]
+    file delete -force $folder
+    file mkdir $folder
+    lappend ::scratch_folders $folder
+    return $folder
+}
+
+set ::env(WHETAU_CACHE) [file join [scratch] cache]
+
+proc deck {name {rbot 1k}} {
+    set text [whetau::read_file [file join $::cases $name]]
+    return [string map [list rbot=1k rbot=$rbot] $text]
+}
+
+proc job {id deck figures {may_fail {}}} {
+    return [dict create id $id deck $deck figures $figures may_fail $may_fail]
+}
+
+# Runs one job and returns its result.
+proc run_one {job args} {
+    set results [whetau::pool::run [list $job] -label test {*}$args]
+    return [dict get $results [dict get $job id]]
+}
+
+proc close_to {value expected} {
+    expr {abs($value - $expected) <= 1e-6 * abs($expected)}
+}
+
+# NORMAL RUNS
+
+test pool-divider {a divider job gives its figures} -body {
+    set result [run_one [job divider [deck divider.sp] {vmid tmid}]]
+    list [dict get $result status] [dict get $result cached] [dict get $result figures] \
+        [file exists [dict get $result log]]
+} -result {ok 0 {vmid 9.000000e-01 tmid 5.000000e-10} 1}
+
+test pool-second-run-cached {the second run of a deck is answered from the cache} -body {
+    set job [job rc [deck rc.sp] {tcross vend}]
+    set first [run_one $job]
+    set second [run_one $job]
+    list [dict get $first cached] [dict get $second cached] \
+        [expr {[dict get $first figures] eq [dict get $second figures]}] [dict get $second figures]
+} -result {0 1 1 {tcross 7.981063e-10 vend 1.786530e+00}}
+
+test pool-jobs-3 {five jobs on three workers each get their own figures} -body {
+    set lock [file join [scratch] ngspice.lock]
+    set jobs {}
+    foreach rbot {1k 2k 3k 4k 5k} {
+        lappend jobs [job r$rbot [deck divider.sp $rbot] {vmid tmid}]
+    }
+    # flock lets one ngspice run at a time while three workers wait on it
+    set results [whetau::pool::run $jobs -jobs 3 -cache 0 -launcher [list flock $lock] -label jobs3]
+    set answers {}
+    set workers {}
+    foreach rbot {1k 2k 3k 4k 5k} ohms {1e3 2e3 3e3 4e3 5e3} {
+        set result [dict get $results r$rbot]
+        lappend answers [dict get $result status] [close_to [dict get $result figures vmid] [expr {1.8 * $ohms / (1e3 + $ohms)}]]
+        lappend workers [file tail [file dirname [dict get $result log]]]
+    }
+    list $answers [lsort -unique $workers] [llength [lsort -unique [lmap r [dict values $results] {dict get $r log}]]]
+} -result {{ok 1 ok 1 ok 1 ok 1 ok 1} {w1 w2 w3} 5}
+
+test pool-launcher {the launcher prefix is put before ngspice} -body {
+    set launcher [list sh -c {echo launched by prefix; exec "$@"} sh]
+    set result [run_one [job divider [deck divider.sp] {vmid}] -cache 0 -launcher $launcher]
+    list [dict get $result status] [string match "launched by prefix\n*" [whetau::read_file [dict get $result log]]]
+} -result {ok 1}
+
+test pool-progress {each finished job prints one progress line} -body {
+    set good [job good [deck divider.sp 7k] {vmid}]
+    whetau::pool::run [list $good] -label warm
+    whetau::pool::run [list $good [job bad [deck wrongnonce.sp] {vmid}]] -jobs 1 -label progress
+    return
+} -match glob -errorOutput "warm: 1 done, 0 cached, 0 failed of 1\nprogress: 1 done, 1 cached, 0 failed of 2\nprogress: 2 done, 1 cached, 1 failed of 2\n"
+
+test pool-concurrent {two processes at once get their own figures and run folders} -body {
+    set folder [scratch]
+    set processes {}
+    foreach name {low high} rbot {1k 3k} {
+        set deckfile [file join $folder $name.sp]
+        whetau::write_atomic $deckfile [deck divider.sp $rbot]
+        set script "source [list [file join $::whetau_root lib whetau whetau.tcl]]\n"
+        append script "set job \[dict create id $name deck \[whetau::read_file [list $deckfile]\] figures vmid may_fail {}\]\n"
+        append script "puts \"RESULT \[dict get \[whetau::pool::run \[list \$job\] -jobs 1\] $name\]\"\n"
+        lappend processes [open |[list [info nameofexecutable] << $script 2>@1] r]
+    }
+    set answers {}
+    set runs {}
+    foreach channel $processes {
+        set output [read $channel]
+        close $channel
+        regexp -line {^RESULT (.*)$} $output -> result
+        lappend answers [dict get $result status] [dict get $result figures]
+        lappend runs [file dirname [file dirname [dict get $result log]]]
+    }
+    list $answers [expr {[lindex $runs 0] ne [lindex $runs 1]}]
+} -result {{ok {vmid 9.000000e-01} ok {vmid 1.350000e+00}} 1}
+
+# FAILED JOBS
+
+test pool-wrong-net {a measure on a net that does not exist fails although ngspice exits 0} -body {
+    set result [run_one [job wrongnet [deck wrongnet.sp] {vmid}]]
+    list [dict get $result status] [dict get $result message]
+} -match glob -result {failed {job wrongnet: log has 'Error: measure  tnet *no such vector*'}}
+
+test pool-wrong-net-may-fail {a missing vector fails even in a may_fail measure} -body {
+    set result [run_one [job wrongnet [deck wrongnet.sp] {vmid tnet} {tnet}]]
+    list [dict get $result status] [dict get $result message]
+} -match glob -result {failed {*no such vector*}}
+
+test pool-may-fail {a failed measure named in may_fail lets the job complete} -body {
+    set result [run_one [job search [deck search.sp] {vmid tq} {tq}]]
+    list [dict get $result status] [dict get $result figures]
+} -result {ok {vmid 9.000000e-01}}
+
+test pool-may-fail-cached {the cached search job still leaves out its failed measure} -body {
+    set job [job search [deck search.sp] {vmid tq} {tq}]
+    run_one $job
+    set result [run_one $job]
+    list [dict get $result status] [dict get $result cached] [dict get $result figures]
+} -result {ok 1 {vmid 9.000000e-01}}
+
+test pool-measure-not-may-fail {the same failed measure not named in may_fail fails the job} -body {
+    set result [run_one [job search [deck search.sp] {vmid tq}]]
+    list [dict get $result status] [dict get $result message]
+} -match glob -result {failed {job search: log has 'Error: measure  tq *out of interval'*figure tq missing}}
+
+test pool-not-a-number {a figure that is not a number fails} -body {
+    set result [run_one [job word [deck notnumber.sp] {vmid}]]
+    list [dict get $result status] [dict get $result message]
+} -result {failed {job word: figure vmid is not a number: 'vmid = high'}}
+
+test pool-missing-figure {a figure that is not printed fails} -body {
+    set result [run_one [job divider [deck divider.sp] {vmid vnothere}]]
+    list [dict get $result status] [dict get $result message]
+} -result {failed {job divider: figure vnothere missing}}
+
+test pool-exit-status {a non-zero exit fails even with every figure printed} -body {
+    set result [run_one [job quit [deck exitcode.sp] {vmid}]]
+    list [dict get $result status] [dict get $result message]
+} -result {failed {job quit: ngspice exited with status 3}}
+
+test pool-nonce-mismatch {a wrong nonce fails and nothing is cached} -body {
+    set job [job fixed [deck wrongnonce.sp] {vmid}]
+    set first [run_one $job]
+    set second [run_one $job]
+    list [dict get $first status] [string match "*nonce 0123456789abcdef is not the job's own*" [dict get $first message]] \
+        [dict get $second status] [dict exists $second cached] \
+        [whetau::cache::get [whetau::pool::job_key $job]]
+} -result {failed 1 failed 0 {}}
+
+test pool-start-failure {a launcher that cannot be started fails the job} -body {
+    set result [run_one [job divider [deck divider.sp] {vmid}] -cache 0 -launcher /nonexistent/launcher]
+    list [dict get $result status] [dict get $result message]
+} -match glob -result {failed {job divider: cannot start '/nonexistent/launcher ngspice -b deck.sp 2>@1'*}}
+
+# PARSING
+
+set parse_job [job p {} {vmid tmid} {tq}]
+
+test parse-spacing {whitespace around the equals sign is optional} -body {
+    dict get [whetau::pool::parse "vmid=0.9\n  tmid =5e-10  \nnonce = n1\n" $parse_job n1 0] figures
+} -result {vmid 0.9 tmid 5e-10}
+
+test parse-trailing-text {text after a value fails} -body {
+    dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1e-10 targ= 2e-10\nnonce = n1\n" $parse_job n1 0] message
+} -result {job p: figure tmid has text after its value: 'tmid = 1e-10 targ= 2e-10'}
+
+test parse-twice {a figure printed twice with different values fails, in both orders} -body {
+    list [dict get [whetau::pool::parse "vmid = 0.9\nvmid = 0.8\ntmid = 1\nnonce = n1\n" $parse_job n1 0] message] \
+        [dict get [whetau::pool::parse "vmid = 0.8\nvmid = 0.9\ntmid = 1\nnonce = n1\n" $parse_job n1 0] message]
+} -result {{job p: figure vmid printed twice with different values (0.9, 0.8)} {job p: figure vmid printed twice with different values (0.8, 0.9)}}
+
+test parse-may-fail-tab {a may_fail measure error with a tab is accepted} -body {
+    dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\nError: measure\ttq\twhen(WHEN) : out of interval\nnonce = n1\n" $parse_job n1 0] status
+} -result ok
+
+test parse-warning {a warning line fails} -body {
+    dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\nWarning: singular matrix\nnonce = n1\n" $parse_job n1 0] message
+} -result {job p: log has 'Warning: singular matrix'}
+
+test parse-nonce-missing {a log without the nonce fails} -body {
+    dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\n" $parse_job n1 0] message
+} -result {job p: nonce missing}
+
+test parse-nonce-second {a second, wrong nonce fails} -body {
+    dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\nnonce = n1\nnonce = n2\n" $parse_job n1 0] message
+} -result {job p: nonce n2 is not the job's own (n1)}
+
+# JOBS AND OPTIONS
+
+test job-no-nonce {a deck without @NONCE@ fails} -body {
+    whetau::pool::run [list [job plain "* deck\n.control\necho nonce = 1\n.endc\n.end\n" {vmid}]]
+} -returnCodes error -result {pool: job plain: deck has no @NONCE@}
+
+test job-relative-include {a deck that includes a relative path fails} -body {
+    whetau::pool::run [list [job relative "* deck\n.include models/x.inc\n.control\necho nonce = @NONCE@\n.endc\n" {vmid}]]
+} -returnCodes error -result {pool: job relative: deck names the relative path models/x.inc}
+
+test job-missing-field {a job without may_fail fails and names the field} -body {
+    whetau::pool::run [list [dict create id nofield deck [deck divider.sp] figures {vmid}]]
+} -returnCodes error -result {pool: job nofield has no field may_fail}
+
+test job-duplicate-id {two jobs with one id fail} -body {
+    set job [job same [deck divider.sp] {vmid}]
+    whetau::pool::run [list $job $job]
+} -returnCodes error -result {pool: job id same is used twice}
+
+test job-no-figures {a job with no figures fails} -body {
+    whetau::pool::run [list [job empty [deck divider.sp] {}]]
+} -returnCodes error -match glob -result {pool: job empty: figures must be a non-empty list*}
+
+test option-jobs-zero {-jobs 0 fails} -body {
+    whetau::pool::run [list [job divider [deck divider.sp] {vmid}]] -jobs 0
+} -returnCodes error -match glob -result {*-jobs must be a whole number of at least 1*}
+
+test option-jobs-one {-jobs 1 runs} -body {
+    dict get [run_one [job divider [deck divider.sp] {vmid}] -jobs 1 -cache 0] status
+} -result ok
+
+test option-cache {-cache 2 fails} -body {
+    whetau::pool::run [list [job divider [deck divider.sp] {vmid}]] -cache 2
+} -returnCodes error -match glob -result {*-cache must be 0 or 1*}
+
+test option-unknown {an unknown option fails} -body {
+    whetau::pool::run [list [job divider [deck divider.sp] {vmid}]] -workers 2
+} -returnCodes error -match glob -result {pool: unknown option -workers*}
+
+foreach folder $::scratch_folders {
+    file delete -force $folder
+}
+cleanupTests
