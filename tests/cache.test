@@ -59,6 +59,10 @@ test closure-missing-section {a .lib section that is not in the file fails} -bod
     whetau::cache::closure ".lib [file join $cases models.lib] xx\n"
 } -returnCodes error -match glob -result "*section xx not found in [file join $cases models.lib]*"
 
+test closure-lib-without-section {a .lib call without a section fails} -body {
+    whetau::cache::closure ".lib [file join $cases models.lib]\n"
+} -returnCodes error -match glob -result "*'.lib [file join $cases models.lib]' in the deck text names no section"
+
 # DIGEST AND VERSION
 
 test digest-content {digest is the SHA-256 of the file} -body {

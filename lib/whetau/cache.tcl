@@ -62,8 +62,9 @@ proc whetau::cache::ngspice_version {} {
 # CLOSURE
 
 # Only the .include and .lib lines inside the wanted section are returned, as
-# {name section} pairs with the name still relative. With section "" every
-# line outside a section block counts.
+# {name section} pairs with the name still relative. With section "" the text
+# must hold no section block, because a one-word .lib there is more likely a
+# call that lost its section name than a block to skip.
 proc whetau::cache::references {text section source} {
     set references {}
     set inside ""
@@ -75,14 +76,16 @@ proc whetau::cache::references {text section source} {
             continue
         }
         if {[regexp -nocase {^\.lib\s+([^\s"']+)$} $line -> name]} {
+            if {$section eq ""} {
+                whetau::fail "'$line' in $source names no section"
+            }
             set inside $name
-            if {$section ne "" && [string equal -nocase $name $section]} {
+            if {[string equal -nocase $name $section]} {
                 set found 1
             }
             continue
         }
-        set active [expr {$section eq "" ? $inside eq "" : [string equal -nocase $inside $section]}]
-        if {!$active} {
+        if {$section ne "" && ![string equal -nocase $inside $section]} {
             continue
         }
         set file {(?:"([^"]*)"|'([^']*)'|([^\s"']+))}
