@@ -47,8 +47,9 @@ foreach file [lsort [glob -directory $here $pattern]] {
     }
 }
 
+# a listed miss that passed is reported only on a whole run, where every file was run
 foreach name $misses {
-    if {$name ni $listed} {
+    if {$pattern eq "*.test" && $name ni $listed} {
         puts "listed miss $name did not fail: remove it from tests/misses"
         incr failed
     }

@@ -1,10 +1,34 @@
 namespace eval whetau::constraint {
-    variable tmax 1e-12         ;# from the convergence run in doc/convergence.md
+    variable tmax 2e-12         ;# from the convergence run in doc/convergence.md
     variable tolerance 0.5e-12
     variable pushout 1.1
     variable rail 0.1
     variable settle 1e-9
     variable may_fail {m_tcq}
+    variable step_limit 0.1e-12 ;# boundary shift allowed against a quarter of the step
+}
+
+# The template's step is accepted when both boundaries lie within the step limit of a run at a
+# quarter of the step. Returns the larger shift.
+proc whetau::constraint::step_shift {coarse fine} {
+    set worst 0.0
+    foreach name {pushout passfail} {
+        foreach run [list $coarse $fine] {
+            if {![dict exists $run $name] || ![whetau::is_number [dict get $run $name]]} {
+                whetau::fail "step check: $name is missing or not a number in '$run'"
+            }
+        }
+        set shift [expr {abs([dict get $coarse $name] - [dict get $fine $name])}]
+        if {$shift > $worst} {
+            set worst $shift
+        }
+    }
+    return $worst
+}
+
+proc whetau::constraint::step_ok {coarse fine} {
+    variable step_limit
+    return [expr {[whetau::constraint::step_shift $coarse $fine] <= $step_limit}]
 }
 
 # ARC STIMULUS
@@ -40,7 +64,7 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     set map [whetau::deck::base_map $cell $corner $context]
     set options [dict get $context options]
     dict set map TMAX [whetau::literal [expr {[dict exists $options tmax] ? [dict get $options tmax] : $tmax}]]
-    dict set map TOLERANCE [whetau::literal $tolerance]
+    dict set map TOLERANCE [whetau::literal [expr {[dict exists $context tolerance] ? [dict get $context tolerance] : $tolerance}]]
     dict set map PUSHOUT $pushout
     dict set map RAIL $rail
     dict set map SETTLE [whetau::literal $settle]
