@@ -129,11 +129,20 @@ proc whetau::characterise::run {arguments} {
         dict set cells $cell $data
     }
     set cached 0
+    set busy {}
+    set counts {}
     dict for {id result} $results {
         incr cached [dict get $result cached]
+        dict incr counts [lindex $id 0]
+        dict incr counts [lindex $id 0],cached [dict get $result cached]
+        if {[dict exists $result seconds]} {
+            set kind [lindex $id 0]
+            set sum [expr {[dict exists $busy $kind] ? [dict get $busy $kind] : 0.0}]
+            dict set busy $kind [expr {$sum + [dict get $result seconds]}]
+        }
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    return [dict create options $options header $header cells $cells jobs [llength $all] cached $cached seconds $seconds]
+    return [dict create options $options header $header cells $cells jobs [llength $all] cached $cached seconds $seconds busy $busy counts $counts]
 }
 
 # The finished Liberty is written under the run's own name and renamed into place, so a reader
@@ -157,6 +166,29 @@ proc whetau::characterise::write {run} {
 # pass-fail values, step counts and run figures, for doc/results.md and the drift summary
 proc whetau::characterise::report {run command} {
     set lines [list "command: $command" "jobs: [dict get $run jobs]" "cached: [dict get $run cached]" "seconds: [dict get $run seconds]"]
+    dict for {step seconds} [dict get $run busy] {
+        lappend lines "ngspice seconds of simulated $step jobs: [format %.1f $seconds]"
+    }
+    set transients 0
+    set points 0
+    dict for {cell data} [dict get $run cells] {
+        dict for {key table} [dict get $data constraints] {
+            foreach edge {rise_constraint fall_constraint} {
+                foreach row [dict get $table ${edge}_steps] {
+                    foreach count $row {
+                        incr transients [expr {int($count)}]
+                        incr points
+                    }
+                }
+            }
+        }
+    }
+    if {$points} {
+        lappend lines "constraint points: $points, transients: $transients, per point: [format %.1f [expr {double($transients) / $points}]]"
+        if {[dict exists $run busy constraint] && [dict get $run counts constraint,cached] == 0} {
+            lappend lines "seconds per constraint transient, model loading included: [format %.3f [expr {[dict get $run busy constraint] / $transients}]]"
+        }
+    }
     dict for {cell data} [dict get $run cells] {
         dict for {key table} [dict get $data constraints] {
             foreach edge {rise_constraint fall_constraint} {

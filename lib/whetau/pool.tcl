@@ -297,6 +297,7 @@ proc whetau::pool::next {folder} {
             continue
         }
 
+        set state(started,$folder) [clock milliseconds]
         set output [open $log w]
         fconfigure $channel -translation binary
         fconfigure $output -translation binary
@@ -339,6 +340,7 @@ proc whetau::pool::collect {folder channel output job key position nonce error} 
 
     set result [whetau::pool::parse [whetau::read_file $log] $job $nonce $exit]
     dict set result log $log
+    dict set result seconds [expr {([clock milliseconds] - $state(started,$folder)) / 1000.0}]
     if {[dict get $result status] eq "ok"} {
         dict set result cached 0
         if {$key ne "" && [dict size [dict get $result figures]]} {

@@ -1,0 +1,130 @@
+Design review findings
+======================
+
+The plan was reviewed before design work, and a second review added four cases. Each finding
+below names the test or run that covers it in this repository. A finding whose part is not built
+yet says so, and its pending row in signoff/pending keeps it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ngspice exits 0 after a failed ``meas`` and after ``no such vector``, so a job read only
+       by its exit code passes with a missing figure.
+     - high
+     - Templates name the measures that may fail; any other ``Error:`` or ``Warning`` line fails
+       the job; a sentinel is never reported.
+     - tests/pool.test ``pool-wrong-net``, ``pool-measure-not-may-fail``;
+       tests/constraint_runs.test ``constraint-wrong-net``,
+       ``constraint-tight-end-measure-fails``
+   * - 2
+     - Still arcs (edfxtp_1 DE, dlclkp_2 GATE, latch hold) have no clock-to-Q at the loose end,
+       so every bracket fails.
+     - high
+     - Change and still arcs in the cell table; still arcs use the 10% disturbance criterion.
+     - Not built yet (the other five cells). Pending row ``release:arcs:still-disturbance``.
+   * - 3
+     - The late side of balance moves with the stored value, and single-loop cells move no
+       output on the late side.
+     - high
+     - A balance per stimulus; single-loop cells timed on their loop nets.
+     - Not built yet. Pending row ``release:tau:balance-efold``.
+   * - 4
+     - ``$&`` passes six significant digits, so offsets below about 1e-14 s are lost.
+     - high
+     - Times enter as 17-digit literals and every PWL corner is a double computed in the deck
+       and passed by ``alter`` as a vector.
+     - tests/constraint.test ``constraint-offset-1e-16``; tests/constraint_runs.test
+       ``constraint-bracket-direct-runs``
+   * - 5
+     - The kit's 3x3 grid cannot meet 3 ps off the grid (20 to 36 ps in the last interval).
+     - high
+     - Six index values per axis, dropped only where the midpoint check allows.
+     - Not built yet. Pending rows ``release:acceptance:grid-refinement`` and
+       ``release:acceptance:offgrid-3ps``.
+   * - 6
+     - The default time step moves the pass-fail boundary by 2.3 ps.
+     - high
+     - The template's step comes from a convergence run.
+     - doc/convergence.md (``make convergence``); tests/convergence.test ``convergence-step``
+   * - 7
+     - The constraint budget was four times too low for three corners in CI.
+     - high
+     - CI sample of six cells at tt and dfxtp_2 at ss and ff; full corners by ``make release``.
+     - CI time and transients per point in doc/results.md. The ss and ff sample and
+       ``make release`` are pending rows ``release:corners:*``.
+   * - 8
+     - A one-tau fit with t_n fixed misses the knee by 11.2 ps against an 11.0 ps bound.
+     - medium
+     - t_n, tau and T0 fitted together, claimed range stated, playback at the knee.
+     - Not built yet. Pending row ``release:tau:fit-playback``.
+   * - 9
+     - A hash memo keyed by path alone hides a model file changed under the same path.
+     - medium
+     - sha256sum, memo by path, size and time, and each characterisation in a fresh process.
+     - tests/cache_fault.test ``cache-fault-model-change``; tests/cache.test
+       ``key-include-change``, ``fault-key-without-models``; the [[fault]]
+       ``cache_key_without_models`` in signoff/whetau.toml
+   * - 10
+     - Two runs share a worker folder, and one run caches the other's figures.
+     - high
+     - A folder per run and worker, and a job nonce echoed by the deck and matched before caching.
+     - tests/pool.test ``pool-concurrent``, ``pool-nonce-mismatch``
+   * - 11
+     - ``-options`` replaced the default set, so two option studies made the same deck.
+     - medium
+     - Options merge over the defaults; summaries start with their conditions; drift exits 2
+       on mismatched conditions.
+     - tests/deck.test ``options-merge-reltol``, ``options-merge-method``,
+       ``options-studies-differ``. Summaries and drift are not built yet
+       (``release:drift:summary``, ``release:drift:command``).
+   * - 12
+     - A 3 ps floor hides tau moves that cut MTBF by orders of magnitude.
+     - medium
+     - Tau moves at 5% with no floor; setup and hold at the larger of 3 ps and 5%.
+     - Not built yet. Pending row ``release:drift:command``.
+
+Second review
+-------------
+
+These cases were found by reading the plan. None of the parts they concern is built yet, so
+none could be simulated. The rule each case sets is written into the pending row of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - #
+     - Case
+     - Status
+   * - 1
+     - Only master loops are measured, so a slower slave loop shows no drift, and MTBF counts
+       the settling of both clock phases against the master's tau.
+     - Not built yet. Each slave loop gets its own e-fold time with CLK low, its summary rows
+       and its own phase in the MTBF. Pending row ``release:tau:slave-loops``.
+   * - 2
+     - T_W adds the T0 of two fits whose t_n differ, while S is counted from one t_n, so the
+       MTBF can be several times too long.
+     - Not built yet. S is counted from the later t_n after the clock edge, and that time is
+       printed with every MTBF. Pending row ``release:mtbf:command``.
+   * - 3
+     - A drift study writes the product Liberty path, and two studies at one corner read each
+       other's Liberty.
+     - Partly handled: ``characterise`` takes ``-out``, and the Liberty is written under a
+       temporary name and renamed. Drift is not built yet and must write under its own
+       build/run/RUN folder. Pending row ``release:drift:run-folders``.
+   * - 4
+     - The clock gate's hold accepts a GCLK pulse that dips in mid-pulse, because pushout and
+       the end value both pass.
+     - Not built yet (dlclkp_2). GCLK, once risen, must stay within 10% of the rail to the end
+       of the run, and the larger boundary is written. Pending row
+       ``release:arcs:clock-gate-pulse``.
