@@ -40,7 +40,7 @@ loose value). The pass-fail values (Q ends within 10% of the rail) go to the rep
 | hold_rising fall_constraint | pass-fail | -74.80, -293.13, -604.68 | 31.09, -183.23, -494.01 | 99.07, -113.53, -420.85 |
 
 At CLK 0.01 ns and D 0.5 ns the setup rise and fall pushout values (182.95 and 334.93 ps) lie
-within 0.1 ps of the plan's probe (183.0 and 335.3 ps). Tests at one grid point of each table
+within 0.4 ps of the plan's probe (183.0 and 335.3 ps). Tests at one grid point of each table
 (constraint_runs.test) show clock-to-Q within 1.1 times its loose value at the written value plus
 1 ps and beyond it at minus 1 ps.
 
@@ -72,6 +72,8 @@ CLK fall is 1.33 times the RC value, which is a listed miss in tests/misses.
 
 The constraint template runs at a maximum step of 2 ps, which doc/convergence.md accepts.
 On 2 cores the CI run would take about 6 minutes by its 681 s of user time, which we did not
-measure. About 12 of the 20 transients per point are spent bisecting the whole window before the
-first late but correct clock-to-Q is seen, so warm brackets across rows and a search on the
-resolution-time curve are the first performance work.
+measure. One search was traced step by step (setup fall at CLK 0.01 ns and D 0.5 ns, 21
+transients). Nine transients went to the two ends and to bisecting the window until the first late
+but correct clock-to-Q, seven to closing the pushout bracket by regula falsi, which converges
+slowly on this convex curve, and five to the pass-fail bisection. A search on the resolution-time
+curve and warm brackets across rows are the first performance work.
