@@ -40,11 +40,7 @@ proc whetau::capacitance::collect {cell jobs results} {
     set out {}
     foreach job $jobs {
         set id [dict get $job id]
-        set result [dict get $results $id]
-        if {[dict get $result status] ne "ok"} {
-            whetau::fail "$cell capacitance job '$id' failed: [dict get $result message]"
-        }
-        set figures [dict get $result figures]
+        set figures [whetau::pool::figures_of $results $job "$cell capacitance"]
         foreach name {rise_capacitance fall_capacitance} {
             if {[dict get $figures $name] <= 0} {
                 whetau::fail "$cell capacitance job '$id': $name is [dict get $figures $name] F"

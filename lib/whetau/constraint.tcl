@@ -161,11 +161,7 @@ proc whetau::constraint::collect {cell jobs results} {
     set grid {}
     foreach job $jobs {
         set id [dict get $job id]
-        set result [dict get $results $id]
-        if {[dict get $result status] ne "ok"} {
-            whetau::fail "$cell constraint job '$id' failed: [dict get $result message]"
-        }
-        set figures [dict get $result figures]
+        set figures [whetau::pool::figures_of $results $job "$cell constraint"]
         set arc [dict get $job arc]
         set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
         set pushout {}

@@ -79,11 +79,7 @@ proc whetau::delay::collect {cell jobs results} {
     set out {}
     foreach job $jobs {
         set id [dict get $job id]
-        set result [dict get $results $id]
-        if {[dict get $result status] ne "ok"} {
-            whetau::fail "$cell delay job '$id' failed: [dict get $result message]"
-        }
-        set figures [dict get $result figures]
+        set figures [whetau::pool::figures_of $results $job "$cell delay"]
         set arc [dict get $job arc]
         set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc timing_type]]
         set loads [dict get $job loads]

@@ -350,3 +350,16 @@ proc whetau::pool::collect {folder channel output job key position nonce error} 
     whetau::pool::finish $job $result
     whetau::pool::next $folder
 }
+
+# figures of a finished job, or an error naming the job, for the steps that collect results
+proc whetau::pool::figures_of {results job what} {
+    set id [dict get $job id]
+    if {![dict exists $results $id]} {
+        whetau::fail "$what job '$id' has no result"
+    }
+    set result [dict get $results $id]
+    if {[dict get $result status] ne "ok"} {
+        whetau::fail "$what job '$id' failed: [dict get $result message]"
+    }
+    return [dict get $result figures]
+}
