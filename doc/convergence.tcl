@@ -1,5 +1,3 @@
-# Generates doc/convergence.md (make convergence): the constraint boundary of dfxtp_2 at
-# tt_025C_1v80 against the template's maximum time step.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require whetau
 

@@ -1,8 +1,7 @@
-# Runs every tests/*.test file in its own tclsh and ends with the line "N passed, N failed".
-# A failing test named in tests/misses is a listed miss: printed, counted apart, not a failure.
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 
+# A failing test named in tests/misses is a listed miss, printed and counted apart from failures.
 set misses {}
 set missfile [file join $here misses]
 if {[file exists $missfile]} {
