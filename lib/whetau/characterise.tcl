@@ -66,7 +66,9 @@ proc whetau::characterise::context {cell corner header kitlib models merged sour
         whetau::fail "$cell: the kit Liberty has no table $key to take the load index from"
     }
     set load [expr {[lindex [dict get $grids $key index_2] 0] * [whetau::liberty::unit_scale [dict get $header capacitive_load_unit] capacitance]}]
-    return [dict create models $models netlist $netlist options $merged load $load header $header grids $grids]
+    set max_transition [lindex [dict get $grids $key index_1] end]
+    return [dict create models $models netlist $netlist options $merged load $load max_transition $max_transition \
+        header $header grids $grids]
 }
 
 # the same context for one cell with default options, as the tests build it
@@ -118,10 +120,8 @@ proc whetau::characterise::run {arguments} {
     # RESULTS
     set cells {}
     foreach cell [dict get $options -cells] {
-        set data [dict create area [whetau::netlist::area $cell] constraints {} delays {} capacitance {}]
-        set grids [dict get $contexts $cell grids]
-        set delay [lindex [whetau::cells::get $cell delays] 0]
-        dict set data max_transition [lindex [dict get $grids [list [dict get $delay pin] [dict get $delay related] [dict get $delay timing_type] cell_rise] index_1] end]
+        set data [dict create area [whetau::netlist::area $cell] constraints {} delays {} capacitance {} \
+            max_transition [dict get $contexts $cell max_transition]]
         foreach step [dict get $options -steps] {
             set name [dict get {constraint constraints delay delays capacitance capacitance} $step]
             dict set data $name [whetau::${step}::collect $cell [dict get $jobs $cell $step] $results]
@@ -163,6 +163,19 @@ proc whetau::characterise::write {run} {
     return $path
 }
 
+# a table's rows as text, values scaled and formatted, rows separated by bars
+proc whetau::characterise::rows_text {rows scale form} {
+    set text {}
+    foreach row $rows {
+        set items {}
+        foreach value $row {
+            lappend items [format $form [expr {$value * $scale}]]
+        }
+        lappend text [join $items " "]
+    }
+    return [join $text { | }]
+}
+
 # pass-fail values, step counts and run figures, for doc/results.md and the drift summary
 proc whetau::characterise::report {run command} {
     set lines [list "command: $command" "jobs: [dict get $run jobs]" "cached: [dict get $run cached]" "seconds: [dict get $run seconds]"]
@@ -193,30 +206,14 @@ proc whetau::characterise::report {run command} {
         dict for {key table} [dict get $data constraints] {
             foreach edge {rise_constraint fall_constraint} {
                 if {![dict exists $table $edge]} continue
-                foreach {label field} [list pushout $edge passfail ${edge}_passfail steps ${edge}_steps] {
-                    set rows {}
-                    foreach row [dict get $table $field] {
-                        set cells_ {}
-                        foreach value $row {
-                            lappend cells_ [expr {$label eq "steps" ? int($value) : [format %.2f [expr {$value * 1e12}]]}]
-                        }
-                        lappend rows [join $cells_ " "]
-                    }
-                    lappend lines "$cell [join $key { }] $edge $label: [join $rows { | }]"
-                }
+                lappend lines "$cell [join $key { }] $edge pushout: [whetau::characterise::rows_text [dict get $table $edge] 1e12 %.2f]"
+                lappend lines "$cell [join $key { }] $edge passfail: [whetau::characterise::rows_text [dict get $table ${edge}_passfail] 1e12 %.2f]"
+                lappend lines "$cell [join $key { }] $edge steps: [whetau::characterise::rows_text [dict get $table ${edge}_steps] 1 %.0f]"
             }
         }
         dict for {key table} [dict get $data delays] {
             foreach name {cell_rise cell_fall rise_transition fall_transition} {
-                set rows {}
-                foreach row [dict get $table $name] {
-                    set cells_ {}
-                    foreach value $row {
-                        lappend cells_ [format %.2f [expr {$value * 1e12}]]
-                    }
-                    lappend rows [join $cells_ " "]
-                }
-                lappend lines "$cell [join $key { }] $name ps: [join $rows { | }]"
+                lappend lines "$cell [join $key { }] $name ps: [whetau::characterise::rows_text [dict get $table $name] 1e12 %.2f]"
             }
         }
         dict for {pin figures} [dict get $data capacitance] {

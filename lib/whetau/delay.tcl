@@ -77,6 +77,7 @@ proc whetau::delay::jobs {cell corner context} {
 proc whetau::delay::collect {cell jobs results} {
     variable tables
     set out {}
+    set rows {}
     foreach job $jobs {
         set id [dict get $job id]
         set figures [whetau::pool::figures_of $results $job "$cell delay"]

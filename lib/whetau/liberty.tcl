@@ -159,8 +159,7 @@ proc whetau::liberty::cell_text {cell data header} {
             lappend lines "                timing_type : \"$type\";"
             foreach edge {rise_constraint fall_constraint} {
                 set template [whetau::liberty::template_name constraint [dict get $table index_1] [dict get $table index_2]]
-                set rows [whetau::liberty::rows [dict get $table $edge] [llength [dict get $table index_2]]]
-                lappend lines [whetau::liberty::table 16 $edge $template [dict get $table index_1] [dict get $table index_2] $rows $time]
+                lappend lines [whetau::liberty::table 16 $edge $template [dict get $table index_1] [dict get $table index_2] [dict get $table $edge] $time]
             }
             lappend lines "            \}"
         }
@@ -183,18 +182,6 @@ proc whetau::liberty::cell_text {cell data header} {
     }
     lappend lines "    \}"
     return [join $lines \n]
-}
-
-# flat list of values in row order back into rows of the given length
-proc whetau::liberty::rows {values width} {
-    if {[llength [lindex $values 0]] == $width} {
-        return $values
-    }
-    set rows {}
-    for {set i 0} {$i < [llength $values]} {incr i $width} {
-        lappend rows [lrange $values $i [expr {$i + $width - 1}]]
-    }
-    return $rows
 }
 
 proc whetau::liberty::template_name {kind index_1 index_2} {
