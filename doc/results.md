@@ -63,6 +63,7 @@ CLK fall is 1.33 times the RC value, which is a listed miss in tests/misses.
 | figure | value | run |
 |---|---|---|
 | CI time, 8 cores | 189 s | `.ci/run` on the clean clone |
+| CI time, 2 cores | 381 s | `.ci/run` on a clean clone of d624fe7 under `taskset -c 0,1` |
 | `make characterise` in CI, 2 of 21 jobs cached | 93.4 s | `.ci/run` |
 | `make characterise`, cold | 88.4 s wall, 524 s user | empty WHETAU_CACHE |
 | `make characterise`, warm (all 21 jobs cached) | 1.8 s | the same cache, second run |
@@ -71,8 +72,8 @@ CLK fall is 1.33 times the RC value, which is a listed miss in tests/misses.
 | seconds per constraint transient | 0.710, model loading included | report of the CI run (503.5 s of simulated constraint jobs) |
 
 The constraint template runs at a maximum step of 2 ps, which doc/convergence.md accepts.
-On 2 cores the CI run would take about 6 minutes by its 681 s of user time, which we did not
-measure. One search was traced step by step (setup fall at CLK 0.01 ns and D 0.5 ns, 21
+The same `.ci/run` on a clean clone of commit d624fe7, held to 2 cores with `taskset -c 0,1`
+(`nproc` 2), took 381 s and ended with SIGNOFF PASS and 168 passed, 0 failed. One search was traced step by step (setup fall at CLK 0.01 ns and D 0.5 ns, 21
 transients). Nine transients went to the two ends and to bisecting the window until the first late
 but correct clock-to-Q, seven to closing the pushout bracket by regula falsi, which converges
 slowly on this convex curve, and five to the pass-fail bisection. A search on the resolution-time
