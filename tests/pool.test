@@ -34,6 +34,41 @@ proc close_to {value expected} {
     expr {abs($value - $expected) <= 1e-6 * abs($expected)}
 }
 
+proc titled {title text} {
+    return "* $title\n$text"
+}
+
+# A launcher that appends the title of each deck it starts to a file.
+proc recorder {file} {
+    return [list sh -c {head -n 1 deck.sp >> "$1"; shift; exec "$@"} sh $file]
+}
+
+proc starts {file} {
+    if {![file exists $file]} {
+        return {}
+    }
+    lmap line [split [string trim [whetau::read_file $file]] \n] {string range $line 2 end}
+}
+
+# The lower resistor of the divider is twice the vmid of the job before, in kilohms.
+proc chain_deck {title before done} {
+    set vmid [dict get $done $before figures vmid]
+    return [titled $title [deck divider.sp [expr {2 * $vmid}]k]]
+}
+
+proc chained {id before title} {
+    return [dict create id $id after [list $before] build [list chain_deck $title $before] \
+        figures {vmid} may_fail {}]
+}
+
+proc broken_build {done} {
+    error "no deck for these figures"
+}
+
+proc plain_build {done} {
+    return "* deck without a nonce\n.end\n"
+}
+
 # NORMAL RUNS
 
 test pool-divider {a divider job gives its figures} -body {
@@ -161,6 +196,134 @@ test pool-start-failure {a launcher that cannot be started fails the job} -body 
     set result [run_one [job divider [deck divider.sp] {vmid}] -cache 0 -launcher /nonexistent/launcher]
     list [dict get $result status] [dict get $result message]
 } -match glob -result {failed {job divider: cannot start '/nonexistent/launcher ngspice -b deck.sp 2>@1'*}}
+
+# WAITING JOBS
+
+test pool-chain {each job of a chain is built from the vmid of the job before} -body {
+    set order [file join [scratch] order]
+    set jobs [list [job a [titled chain-a [deck divider.sp]] {vmid}] [chained b a chain-b] [chained c b chain-c]]
+    set results [whetau::pool::run $jobs -jobs 3 -cache 0 -launcher [recorder $order] -label chain]
+    set answers {}
+    set before ""
+    foreach id {a b c} {
+        set vmid [dict get $results $id figures vmid]
+        if {$before ne ""} {
+            lappend answers [close_to $vmid [expr {1.8 * 2 * $before / (1 + 2 * $before)}]]
+        }
+        set before $vmid
+    }
+    list [lmap id {a b c} {dict get $results $id status}] [dict get $results a figures vmid] \
+        $answers [close_to $before 1.256897] [starts $order]
+} -result {{ok ok ok} 9.000000e-01 {1 1} 1 {chain-a chain-b chain-c}}
+
+test pool-released-first {a released job runs before a later ready job on one worker} -body {
+    set order [file join [scratch] order]
+    set jobs [list [job a [titled first-a [deck divider.sp]] {vmid}] [chained b a first-b] \
+        [job c [titled first-c [deck divider.sp]] {vmid}]]
+    set results [whetau::pool::run $jobs -jobs 1 -cache 0 -launcher [recorder $order] -label first]
+    list [lmap id {a b c} {dict get $results $id status}] [starts $order]
+} -result {{ok ok ok} {first-a first-b first-c}}
+
+test pool-failed-dependency {the jobs waiting on a failed job fail without a run} -body {
+    set order [file join [scratch] order]
+    set jobs [list [job a [titled failed-a [deck wrongnonce.sp]] {vmid}] [chained b a failed-b] \
+        [chained c b failed-c] [job x [titled failed-x [deck divider.sp]] {vmid}]]
+    set results [whetau::pool::run $jobs -jobs 2 -cache 0 -launcher [recorder $order] -label dependency]
+    list [dict get $results a status] [dict get $results b] [dict get $results c] \
+        [dict get $results x status] [lsort [starts $order]]
+} -result {failed {status failed message {job b: not run, because job a failed} log {}} {status failed message {job c: not run, because job b failed} log {}} ok {failed-a failed-x}}
+
+test pool-build-error {a build that raises an error fails only its own job} -body {
+    set jobs [list [job a [titled broken-a [deck divider.sp]] {vmid}] \
+        [dict create id b after a build broken_build figures {vmid} may_fail {}] \
+        [job x [titled broken-x [deck divider.sp]] {vmid}]]
+    set results [whetau::pool::run $jobs -jobs 2 -cache 0 -label broken]
+    list [dict get $results a status] [dict get $results b status] [dict get $results b message] \
+        [dict get $results x status]
+} -result {ok failed {job b: build failed: no deck for these figures} ok}
+
+test pool-built-deck-checked {a built deck without @NONCE@ fails its job and the job after it} -body {
+    set jobs [list [job a [titled plain-a [deck divider.sp]] {vmid}] \
+        [dict create id b after a build plain_build figures {vmid} may_fail {}] [chained c b plain-c]]
+    set results [whetau::pool::run $jobs -cache 0 -label plain]
+    list [dict get $results a status] [dict get $results b message] [dict get $results c message]
+} -result {ok {job b: built deck rejected (job b: deck has no @NONCE@)} {job c: not run, because job b failed}}
+
+test pool-chain-cached {a second run of a chain is answered from the cache job by job} -body {
+    set jobs [list [job a [titled cached-a [deck divider.sp]] {vmid}] [chained b a cached-b] [chained c b cached-c]]
+    set first [whetau::pool::run $jobs -jobs 2 -label cold]
+    set second [whetau::pool::run $jobs -jobs 2 -label warm]
+    list [lmap id {a b c} {dict get $first $id cached}] [lmap id {a b c} {dict get $second $id cached}] \
+        [lmap id {a b c} {expr {[dict get $first $id figures] eq [dict get $second $id figures]}}] \
+        [dict get [whetau::pool::stats] workers]
+} -result {{0 0 0} {1 1 1} {1 1 1} 0} -errorOutput [join {
+    {cold: 1 done, 0 cached, 0 failed of 3}
+    {cold: 2 done, 0 cached, 0 failed of 3}
+    {cold: 3 done, 0 cached, 0 failed of 3}
+    {warm: 1 done, 1 cached, 0 failed of 3}
+    {warm: 2 done, 2 cached, 0 failed of 3}
+    {warm: 3 done, 3 cached, 0 failed of 3}
+    {}} \n]
+
+test pool-idle-worker {a worker left idle by a waiting job is started again when the job is released} -body {
+    # the deck titled slow keeps the first worker busy until the other has gone idle
+    set launcher [list sh -c {case "$(head -n 1 deck.sp)" in *slow*) sleep 1;; esac; exec "$@"} sh]
+    set jobs [list [job a [titled "idle-a slow" [deck divider.sp]] {vmid}] \
+        [job x [titled idle-x [deck divider.sp]] {vmid}] [chained b a idle-b] [chained c a idle-c]]
+    set results [whetau::pool::run $jobs -jobs 2 -cache 0 -launcher $launcher -label idle]
+    list [lmap id {a x b c} {dict get $results $id status}] \
+        [lmap id {a x b c} {file tail [file dirname [dict get $results $id log]]}] \
+        [dict get [whetau::pool::stats] workers]
+} -result {{ok ok ok ok} {w1 w2 w1 w2} 2}
+
+test job-build-without-deck {check_job takes a job with a build and no deck} -body {
+    whetau::pool::check_job [chained b a unbuilt]
+} -result {}
+
+test job-after-no-build {a job with after but no build fails} -body {
+    whetau::pool::run [list [job a [deck divider.sp] {vmid}] \
+        [dict create id b deck [deck divider.sp 2k] figures {vmid} may_fail {} after a]]
+} -returnCodes error -match glob -result {pool: job b has after but no build}
+
+test job-build-no-after {a job with build but no after fails} -body {
+    whetau::pool::run [list [job a [deck divider.sp] {vmid}] \
+        [dict create id b build {chain_deck b a} figures {vmid} may_fail {}]]
+} -returnCodes error -match glob -result {pool: job b has build but no after}
+
+test job-build-and-deck {a job with both a build and a deck fails} -body {
+    whetau::pool::run [list [job a [deck divider.sp] {vmid}] [dict merge [chained b a both] [dict create deck [deck divider.sp]]]]
+} -returnCodes error -match glob -result {pool: job b has both a deck and a build}
+
+test job-after-unknown {a job waiting for an unknown job fails} -body {
+    whetau::pool::run [list [job a [deck divider.sp] {vmid}] [chained b z unknown]]
+} -returnCodes error -match glob -result {pool: job b waits for job z, which is not in the job list}
+
+test job-after-later {a job waiting for a job listed after it fails} -body {
+    whetau::pool::run [list [chained b a later] [job a [deck divider.sp] {vmid}]]
+} -returnCodes error -match glob -result {pool: job b waits for job a, which comes later in the job list}
+
+test job-after-itself {a job waiting for itself fails} -body {
+    whetau::pool::run [list [job a [deck divider.sp] {vmid}] [chained b b itself]]
+} -returnCodes error -match glob -result {pool: job b waits for itself}
+
+# STATS
+
+test pool-stats {two jobs on two workers give the busy share of the run} -body {
+    set jobs [list [job s1 [deck divider.sp 11k] {vmid}] [job s2 [deck divider.sp 12k] {vmid}]]
+    set results [whetau::pool::run $jobs -jobs 2 -cache 0 -label stats]
+    set stats [whetau::pool::stats]
+    set seconds [expr {[dict get $results s1 seconds] + [dict get $results s2 seconds]}]
+    set share [dict get $stats share]
+    list [lsort [dict keys $stats]] [dict get $stats workers] [close_to [dict get $stats busy] $seconds] \
+        [expr {[dict get $stats wall] > 0}] [expr {$share > 0 && $share <= 1}]
+} -result {{busy share wall workers} 2 1 1 1}
+
+test pool-stats-cached {a run answered wholly from the cache starts no worker} -body {
+    set job [job s3 [deck divider.sp 13k] {vmid}]
+    run_one $job
+    run_one $job
+    whetau::pool::stats
+} -result {workers 0 wall 0 busy 0 share 0}
 
 # PARSING
 

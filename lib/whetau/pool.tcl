@@ -2,6 +2,7 @@ namespace eval whetau::pool {
     variable runs 0
     variable nonces 0
     variable state          ;# array, one run at a time
+    array set state {workers 0 busy 0 first {} last {}}
 }
 
 # OPTIONS AND JOBS
@@ -34,21 +35,48 @@ proc whetau::pool::check_job {job} {
     if {[catch {dict size $job}]} {
         whetau::fail "pool: a job is not a dict: [string range $job 0 200]"
     }
-    foreach field {id deck figures may_fail} {
-        if {![dict exists $job $field]} {
-            whetau::fail "pool: job [expr {[dict exists $job id] ? [dict get $job id] : {without id}}] has no field $field"
+    set id [expr {[dict exists $job id] ? [dict get $job id] : {without id}}]
+
+    # waiting jobs
+    set after [expr {[dict exists $job after] ? [dict get $job after] : {}}]
+    if {[catch {llength $after}]} {
+        whetau::fail "pool: job $id: after is not a list: $after"
+    }
+    if {[llength $after] && ![dict exists $job build]} {
+        whetau::fail "pool: job $id has after but no build"
+    }
+    if {[dict exists $job build]} {
+        if {[llength $after] == 0} {
+            whetau::fail "pool: job $id has build but no after"
+        }
+        if {[catch {llength [dict get $job build]} length] || $length == 0} {
+            whetau::fail "pool: job $id: build is not a command prefix: [dict get $job build]"
+        }
+        if {[dict exists $job deck]} {
+            whetau::fail "pool: job $id has both a deck and a build"
         }
     }
-    set id [dict get $job id]
-    set deck [dict get $job deck]
-    if {[string first @NONCE@ $deck] < 0} {
-        whetau::fail "pool: job $id: deck has no @NONCE@"
+
+    # a job with a build has no deck until the jobs it waits for are done
+    foreach field {id deck figures may_fail} {
+        if {$field eq "deck" && [dict exists $job build]} {
+            continue
+        }
+        if {![dict exists $job $field]} {
+            whetau::fail "pool: job $id has no field $field"
+        }
     }
-    # ngspice runs in the worker folder, where a relative name would point elsewhere
-    foreach reference [whetau::cache::references $deck "" "the deck of job $id"] {
-        set name [lindex $reference 0]
-        if {[file pathtype $name] ne "absolute"} {
-            whetau::fail "pool: job $id: deck names the relative path $name"
+    if {[dict exists $job deck]} {
+        set deck [dict get $job deck]
+        if {[string first @NONCE@ $deck] < 0} {
+            whetau::fail "pool: job $id: deck has no @NONCE@"
+        }
+        # ngspice runs in the worker folder, where a relative name would point elsewhere
+        foreach reference [whetau::cache::references $deck "" "the deck of job $id"] {
+            set name [lindex $reference 0]
+            if {[file pathtype $name] ne "absolute"} {
+                whetau::fail "pool: job $id: deck names the relative path $name"
+            }
         }
     }
     set figures [dict get $job figures]
@@ -162,20 +190,40 @@ proc whetau::pool::parse {text job nonce exit} {
 # RUNNING
 
 proc whetau::pool::run {jobs args} {
-    variable runs
     variable state
+    array unset state
+    array set state {workers 0 busy 0 first {} last {}}
     set options [whetau::pool::options $args]
-    set ids {}
+    set positions [dict create]
+    set position 0
     foreach job $jobs {
         whetau::pool::check_job $job
         set id [dict get $job id]
-        if {$id in $ids} {
+        if {[dict exists $positions $id]} {
             whetau::fail "pool: job id $id is used twice"
         }
-        lappend ids $id
+        dict set positions $id [incr position]
     }
 
-    array unset state
+    # a job waits only for jobs listed before it, so no wait can go round in a loop
+    dict for {id position} $positions {
+        set job [lindex $jobs $position-1]
+        if {![dict exists $job after]} {
+            continue
+        }
+        foreach other [dict get $job after] {
+            if {![dict exists $positions $other]} {
+                whetau::fail "pool: job $id waits for job $other, which is not in the job list"
+            }
+            if {$other eq $id} {
+                whetau::fail "pool: job $id waits for itself"
+            }
+            if {[dict get $positions $other] > $position} {
+                whetau::fail "pool: job $id waits for job $other, which comes later in the job list"
+            }
+        }
+    }
+
     set state(options) $options
     set state(total) [llength $jobs]
     set state(done) 0
@@ -183,39 +231,38 @@ proc whetau::pool::run {jobs args} {
     set state(failed) 0
     set state(results) [dict create]
     set state(queue) {}
+    set state(idle) {}
+    set state(waiting) [dict create]
+    set state(dependents) [dict create]
+    set state(base) ""
     set state(fatal) ""
     set state(running) {}
 
-    # cache look-ups
+    # waiting jobs
     set position 0
     foreach job $jobs {
         incr position
-        set key ""
-        if {[dict get $options -cache]} {
-            set key [whetau::pool::job_key $job]
-            set figures [whetau::pool::cached $job $key]
-            if {$figures ne ""} {
-                whetau::pool::finish $job [dict create status ok figures $figures cached 1 \
-                    log [whetau::cache::entry $key]]
-                continue
-            }
+        if {![dict exists $job build]} {
+            continue
         }
-        lappend state(queue) [list $job $key $position]
-    }
-    if {[llength $state(queue)] == 0} {
-        return $state(results)
+        set id [dict get $job id]
+        dict set state(waiting) $id [list $job $position]
+        foreach other [lsort -unique [dict get $job after]] {
+            dict lappend state(dependents) $other $id
+        }
     }
 
-    # workers
-    incr runs
-    set stamp [clock format [clock seconds] -format %Y%m%d-%H%M%S]
-    set base [whetau::builddir run $stamp-[pid]-$runs]
-    set workers [expr {min([dict get $options -jobs], [llength $state(queue)])}]
-    for {set worker 1} {$worker <= $workers} {incr worker} {
-        set folder [file join $base w$worker]
-        file mkdir $folder
-        whetau::pool::next $folder
+    # cache look-ups, which may release waiting jobs
+    set position 0
+    foreach job $jobs {
+        incr position
+        if {[dict exists $job build]} {
+            continue
+        }
+        whetau::pool::enter $job [whetau::pool::key_of $job] $position
     }
+
+    whetau::pool::dispatch
     while {$state(done) < $state(total) && $state(fatal) eq ""} {
         vwait whetau::pool::state(done)
     }
@@ -229,11 +276,30 @@ proc whetau::pool::run {jobs args} {
     return $state(results)
 }
 
+proc whetau::pool::stats {} {
+    variable state
+    if {$state(first) eq "" || $state(last) eq ""} {
+        return [dict create workers $state(workers) wall 0 busy 0 share 0]
+    }
+    set wall [expr {($state(last) - $state(first)) / 1000.0}]
+    set busy [expr {$state(busy) / 1000.0}]
+    set share [expr {$wall > 0 ? $busy / ($state(workers) * $wall) : 0}]
+    return [dict create workers $state(workers) wall $wall busy $busy share $share]
+}
+
 # The key also covers the figure lists, because a failed may_fail measure
 # leaves its figure out of the stored entry.
 proc whetau::pool::job_key {job} {
     set key [whetau::cache::key [dict get $job deck]]
     return [whetau::cache::hash "$key\nfigures [dict get $job figures]\nmay_fail [dict get $job may_fail]\n"]
+}
+
+proc whetau::pool::key_of {job} {
+    variable state
+    if {[dict get $state(options) -cache]} {
+        return [whetau::pool::job_key $job]
+    }
+    return ""
 }
 
 proc whetau::pool::cached {job key} {
@@ -257,9 +323,30 @@ proc whetau::pool::cached {job key} {
     return $figures
 }
 
+# Finishes a job from the cache or puts it in the ready queue.
+proc whetau::pool::enter {job key position} {
+    variable state
+    if {$key ne ""} {
+        set figures [whetau::pool::cached $job $key]
+        if {$figures ne ""} {
+            whetau::pool::finish $job [dict create status ok figures $figures cached 1 \
+                log [whetau::cache::entry $key]]
+            return
+        }
+    }
+
+    # callers list chains first, so the queue keeps the order of the job list
+    set late [expr {[llength $state(queue)] && [lindex $state(queue) end 2] > $position}]
+    lappend state(queue) [list $job $key $position]
+    if {$late} {
+        set state(queue) [lsort -integer -index 2 $state(queue)]
+    }
+}
+
 proc whetau::pool::finish {job result} {
     variable state
-    dict set state(results) [dict get $job id] $result
+    set id [dict get $job id]
+    dict set state(results) $id $result
     incr state(done)
     if {[dict get $result status] ne "ok"} {
         incr state(failed)
@@ -267,6 +354,84 @@ proc whetau::pool::finish {job result} {
         incr state(cached)
     }
     puts stderr "[dict get $state(options) -label]: $state(done) done, $state(cached) cached, $state(failed) failed of $state(total)"
+    whetau::pool::release $id
+}
+
+# Builds the jobs that waited for this one and are now free, or fails them
+# without a run when this one failed.
+proc whetau::pool::release {id} {
+    variable state
+    if {![dict exists $state(dependents) $id]} {
+        return
+    }
+    set failed [expr {[dict get $state(results) $id status] ne "ok"}]
+    foreach waiting [dict get $state(dependents) $id] {
+        if {![dict exists $state(waiting) $waiting]} {
+            continue
+        }
+        lassign [dict get $state(waiting) $waiting] job position
+        if {$failed} {
+            dict unset state(waiting) $waiting
+            whetau::pool::finish $job [dict create status failed \
+                message "job $waiting: not run, because job $id failed" log ""]
+            continue
+        }
+        set done [dict create]
+        foreach other [dict get $job after] {
+            if {[dict exists $state(results) $other]} {
+                dict set done $other [dict get $state(results) $other]
+            }
+        }
+        if {[dict size $done] == [llength [lsort -unique [dict get $job after]]]} {
+            dict unset state(waiting) $waiting
+            whetau::pool::build $job $position $done
+        }
+    }
+}
+
+proc whetau::pool::build {job position done} {
+    set id [dict get $job id]
+    if {[catch {{*}[dict get $job build] $done} deck]} {
+        whetau::pool::finish $job [dict create status failed message "job $id: build failed: $deck" log ""]
+        return
+    }
+    set job [dict remove $job build after]
+    dict set job deck $deck
+
+    # a bad built deck fails only its own job, as the other jobs are already running
+    if {[catch {
+        whetau::pool::check_job $job
+        whetau::pool::key_of $job
+    } key]} {
+        whetau::pool::finish $job [dict create status failed \
+            message "job $id: built deck rejected ([regsub {^pool: } $key {}])" log ""]
+        return
+    }
+    whetau::pool::enter $job $key $position
+}
+
+# WORKERS
+
+# Hands ready jobs to idle workers first, then to new ones up to -jobs.
+proc whetau::pool::dispatch {} {
+    variable state
+    variable runs
+    while {[llength $state(queue)]} {
+        if {[llength $state(idle)]} {
+            set state(idle) [lassign $state(idle) folder]
+        } elseif {$state(workers) < [dict get $state(options) -jobs]} {
+            if {$state(base) eq ""} {
+                incr runs
+                set stamp [clock format [clock seconds] -format %Y%m%d-%H%M%S]
+                set state(base) [whetau::builddir run $stamp-[pid]-$runs]
+            }
+            set folder [file join $state(base) w[incr state(workers)]]
+            file mkdir $folder
+        } else {
+            return
+        }
+        whetau::pool::next $folder
+    }
 }
 
 proc whetau::pool::next {folder} {
@@ -298,6 +463,9 @@ proc whetau::pool::next {folder} {
         }
 
         set state(started,$folder) [clock milliseconds]
+        if {$state(first) eq ""} {
+            set state(first) $state(started,$folder)
+        }
         set output [open $log w]
         fconfigure $channel -translation binary
         fconfigure $output -translation binary
@@ -305,6 +473,9 @@ proc whetau::pool::next {folder} {
         chan copy $channel $output -command [list whetau::pool::copied $folder $channel $output $job $key $position $nonce]
         return
     }
+
+    # idle until a waiting job is released
+    lappend state(idle) $folder
 }
 
 proc whetau::pool::copied {folder channel output job key position nonce bytes {error ""}} {
@@ -329,6 +500,7 @@ proc whetau::pool::collect {folder channel output job key position nonce error} 
             default {set exit "failed: $message"}
         }
     }
+    set finished [clock milliseconds]
     if {$error ne ""} {
         set exit "output lost: $error"
     }
@@ -340,7 +512,10 @@ proc whetau::pool::collect {folder channel output job key position nonce error} 
 
     set result [whetau::pool::parse [whetau::read_file $log] $job $nonce $exit]
     dict set result log $log
-    dict set result seconds [expr {([clock milliseconds] - $state(started,$folder)) / 1000.0}]
+    set milliseconds [expr {$finished - $state(started,$folder)}]
+    dict set result seconds [expr {$milliseconds / 1000.0}]
+    incr state(busy) $milliseconds
+    set state(last) $finished
     if {[dict get $result status] eq "ok"} {
         dict set result cached 0
         if {$key ne "" && [dict size [dict get $result figures]]} {
@@ -349,6 +524,7 @@ proc whetau::pool::collect {folder channel output job key position nonce error} 
     }
     whetau::pool::finish $job $result
     whetau::pool::next $folder
+    whetau::pool::dispatch
 }
 
 # figures of a finished job, or an error naming the job, for the steps that collect results
