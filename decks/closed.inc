@@ -3,6 +3,8 @@
       let po_closed = 1
     end
     let pf_closed = 0
-    if (pf_a - pf_b) <= tol
-      let pf_closed = 1
+    if pf_seen > 0
+      if (pf_a - pf_b) <= tol
+        let pf_closed = 1
+      end
     end

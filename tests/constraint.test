@@ -20,11 +20,12 @@ proc run_ok {deck figures {may_fail {}}} {
 proc criteria {values} {
     set map [dict create VDD 1.8 QEXP 1 RAIL $whetau::constraint::rail PUSHOUT $whetau::constraint::pushout \
         TOLERANCE [whetau::literal $whetau::constraint::tolerance] QPRE 0 QEND 1.8 TCQ 3e-10 TCQREF 3e-10 \
-        POA 1e-10 POB 0 PFA 1e-10 PFB 0 \
+        POA 1e-10 POB 0 PFA 1e-10 PFB 0 PFSEEN 1 \
         CRITERIA [whetau::deck::fragment criteria] CLOSED [whetau::deck::fragment closed]]
     dict for {key value} $values {
         dict set map $key [whetau::literal $value]
     }
+    dict set map PFSEEN [expr {[dict exists $values PFSEEN] ? [dict get $values PFSEEN] : 1}]
     set deck [whetau::deck::fill [whetau::read_file [file join $::cases criteria.sp]] $map]
     set figures [run_ok $deck {store passfail pushout pushout_closed passfail_closed}]
     set out {}
@@ -87,8 +88,12 @@ test criteria-closed-outside {a bracket 1e-17 s over 0.5 ps is open} -body {
     lrange [criteria [list POA [expr {$tol + 1e-17}] POB 0 PFA [expr {$tol + 1e-17}] PFB 0]] 3 4
 } -result {0 0}
 
+test criteria-closed-unseen {a pass-fail bracket whose failing end was never simulated is open} -body {
+    lrange [criteria [list POA [expr {$tol - 1e-17}] POB 0 PFA [expr {$tol - 1e-17}] PFB 0 PFSEEN 0]] 3 4
+} -result {1 0}
+
 # POINT CHECKS
-set good {pushout_pass_0 2e-10 passfail_pass_0 1.5e-10 steps_0 20 tcqref_0 3e-10 bracket_0 1 store_0 1 converged_0 1}
+set good {pushout_pass_0 2e-10 passfail_pass_0 1.5e-10 steps_0 20 fallbacks_0 0 tcqref_0 3e-10 bracket_0 1 store_0 1 converged_0 1}
 
 test point-good {a closed point gives its pushout and pass-fail values} -body {
     lrange [whetau::constraint::point job $good 0] 0 1

@@ -85,4 +85,83 @@ test constraint-wrong-net {a deck that measures a net the cell does not have fai
     dict get $results wrong status
 } -result failed
 
+# VALUES BEFORE THE SEARCH REWORK
+# Rows of each table are searched again, from the row before as make characterise starts them,
+# and every point must lie within the search tolerance of the committed value.
+proc committed {} {
+    set rows {}
+    foreach line [split [whetau::read_file [file join $::whetau_root tests cases constraint dfxtp_2_tt_025C_1v80.txt]] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        if {[llength $line] != 9} {
+            error "committed values: line '$line' has [llength $line] fields, not 9"
+        }
+        lassign $line type edge row
+        set pushout {}
+        set passfail {}
+        foreach {po pf} [lrange $line 3 end] {
+            lappend pushout $po
+            lappend passfail $pf
+        }
+        dict set rows [list $type $edge $row] [list $pushout $passfail]
+    }
+    return $rows
+}
+
+set committed [committed]
+set slews {0.01 0.5 1.5}
+set checked {{setup_rising rise_constraint 0} {setup_rising fall_constraint 2} {hold_rising rise_constraint 1} {hold_rising fall_constraint 2}}
+set wrong 5e-10
+set jobs {}
+foreach entry $checked {
+    lassign $entry type edge row
+    set arc [dict create pin D related CLK type $type edge $edge]
+    set up {}
+    if {$row > 0} {
+        set up [list [lindex $slews [expr {$row - 1}]] [lindex [dict get $committed [list $type $edge [expr {$row - 1}]]] 0]]
+    }
+    lappend jobs [dict create id $entry deck [whetau::constraint::deck $cell $corner $context $arc [lindex $slews $row] $slews {} $up] \
+        figures [whetau::constraint::figures 3] may_fail $whetau::constraint::may_fail]
+}
+# one point whose row before is 500 ps off on either side
+set fallback_arc {pin D related CLK type setup_rising edge fall_constraint}
+set fallback_value [lindex [dict get $committed {setup_rising fall_constraint 1}] 0 0]
+foreach sign {1 -1} {
+    lappend jobs [dict create id fallback$sign deck [whetau::constraint::deck $cell $corner $context $fallback_arc 0.5 {0.01} {} \
+        [list 0.01 [list [expr {$fallback_value + $sign * $wrong}]]]] \
+        figures [whetau::constraint::figures 1] may_fail $whetau::constraint::may_fail]
+}
+set reruns [whetau::pool::run $jobs -jobs 6 -cache 1 -label committed]
+
+foreach entry $checked {
+    test constraint-committed-[join $entry -] "[join $entry { }]: pushout and pass-fail within 0.5 ps of the committed values" -body {
+        set result [dict get $reruns $entry]
+        if {[dict get $result status] ne "ok"} {
+            error "job failed: [dict get $result message]"
+        }
+        lassign [dict get $committed $entry] pushout passfail
+        set out {}
+        for {set i 0} {$i < 3} {incr i} {
+            lassign [whetau::constraint::point $entry [dict get $result figures] $i] po pf
+            foreach new [list $po $pf] old [list [lindex $pushout $i] [lindex $passfail $i]] {
+                if {abs($new - $old) > $whetau::constraint::tolerance} {
+                    lappend out [format "point %d: %.3f ps against %.3f ps" $i [expr {$new * 1e12}] [expr {$old * 1e12}]]
+                }
+            }
+        }
+        set out
+    } -result {}
+}
+
+foreach sign {1 -1} {
+    test constraint-warm-fallback$sign "a row before that is 500 ps [expr {$sign > 0 ? {too loose} : {too tight}}] falls back to the window and finds the committed value" -body {
+        set result [dict get $reruns fallback$sign]
+        if {[dict get $result status] ne "ok"} {
+            error "job failed: [dict get $result message]"
+        }
+        set figures [dict get $result figures]
+        lassign [whetau::constraint::point fallback$sign $figures 0] po
+        list [expr {int([dict get $figures fallbacks_0])}] [expr {abs($po - $fallback_value) <= $whetau::constraint::tolerance}]
+    } -result {1 1}
+}
+
 cleanupTests

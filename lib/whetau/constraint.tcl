@@ -6,6 +6,11 @@ namespace eval whetau::constraint {
     variable settle 1e-9
     variable may_fail {m_tcq}
     variable step_limit 0.1e-12 ;# boundary shift allowed against a quarter of the step
+    variable scale 40e-12       ;# clock-to-Q growth per e-fold near the boundary, shapes the search only
+    variable near 10e-12        ;# warm margin with both neighbours
+    variable spread 0.05        ;# of the neighbours' steps, added to that margin
+    variable far 50e-12         ;# warm margin with one neighbour
+    variable slope 0.6          ;# boundary shift per unit of slew step, added to that margin
 }
 
 # The template's step is accepted when both boundaries lie within the step limit of a run at a
@@ -55,29 +60,65 @@ proc whetau::constraint::stimulus {type edge} {
     return [dict create DIRECTION $dir FROM $from TO $to STORE $store PRIOR $from EXPECT $expect QRISE $expect]
 }
 
-proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {}}} {
+# fragments with the closing check placed inside the bracket update
+proc whetau::constraint::fragments {} {
+    set map {}
+    foreach name {stages reset choose criteria stimulus} {
+        dict set map [string toupper $name] [whetau::deck::fragment $name]
+    }
+    dict set map UPDATE [string map [list @CLOSED@ [whetau::deck::fragment closed]] [whetau::deck::fragment update]]
+    return $map
+}
+
+# up is {slew values}: the related-pin slew of the row before and its pushout values
+proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {}} {up {}}} {
     variable tmax
     variable tolerance
     variable pushout
     variable rail
     variable settle
+    variable scale
+    variable near
+    variable spread
+    variable far
+    variable slope
     set map [whetau::deck::base_map $cell $corner $context]
     set options [dict get $context options]
     dict set map TMAX [whetau::literal [expr {[dict exists $options tmax] ? [dict get $options tmax] : $tmax}]]
     dict set map TOLERANCE [whetau::literal [expr {[dict exists $context tolerance] ? [dict get $context tolerance] : $tolerance}]]
+    dict set map RAMP [whetau::literal [whetau::deck::ramp 1.0 [dict get $context header]]]
     dict set map PUSHOUT $pushout
     dict set map RAIL $rail
     dict set map SETTLE [whetau::literal $settle]
+    dict set map SCALE [whetau::literal $scale]
+    dict set map NEAR [whetau::literal $near]
+    dict set map SPREAD $spread
+    dict set map FAR [whetau::literal $far]
+    dict set map SLOPE $slope
     dict set map PIN [dict get $arc pin]
     dict set map TIMING_TYPE [dict get $arc type]
     dict set map CONSTRAINT [dict get $arc edge]
     dict set map CLOCK_SLEW [whetau::literal [expr {$clock_slew * 1e-9}]]
     dict set map LOAD [whetau::literal [dict get $context load]]
     dict set map SIDE ""
-    set map [dict merge $map [whetau::constraint::stimulus [dict get $arc type] [dict get $arc edge]]]
+    set map [dict merge $map [whetau::constraint::stimulus [dict get $arc type] [dict get $arc edge]] \
+        [whetau::constraint::fragments]]
 
     if {[llength $probe] && [llength $probe] != [llength $slews]} {
         whetau::fail "probe offsets and slews differ in count"
+    }
+    set up_values {}
+    set up_slew 0.0
+    if {[llength $up]} {
+        lassign $up up_slew up_values
+        if {[llength $up_values] != [llength $slews]} {
+            whetau::fail "the row before has [llength $up_values] values for [llength $slews] slews"
+        }
+        foreach value [list $up_slew {*}$up_values] {
+            if {![whetau::is_number $value]} {
+                whetau::fail "the row before has '$value' where a number is expected"
+            }
+        }
     }
     set values {}
     set i 0
@@ -86,21 +127,23 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
         if {[llength $probe]} {
             lappend values "let xprobe\[$i\] = [whetau::literal [lindex $probe $i]]"
         }
+        if {[llength $up_values]} {
+            lappend values "let up_po\[$i\] = [whetau::literal [lindex $up_values $i]]"
+        }
         incr i
     }
     dict set map POINTS [llength $slews]
     dict set map POINT_VALUES [join $values \n]
     dict set map PROBE [expr {[llength $probe] > 0}]
-    dict set map CRITERIA [whetau::deck::fragment criteria]
-    dict set map CLOSED [whetau::deck::fragment closed]
-    dict set map STIMULUS [whetau::deck::fragment stimulus]
+    dict set map HAS_UP [expr {[llength $up_values] > 0}]
+    dict set map UP_CLOCK_SLEW [whetau::literal [expr {$up_slew * 1e-9}]]
     return [whetau::deck::fill [whetau::deck::template constraint] $map]
 }
 
 proc whetau::constraint::figures {count {probe 0}} {
     set names {}
     for {set i 0} {$i < $count} {incr i} {
-        foreach name {pushout_pass pushout_fail passfail_pass passfail_fail tcqref steps bracket store converged} {
+        foreach name {pushout_pass pushout_fail passfail_pass passfail_fail tcqref steps fallbacks bracket store converged} {
             lappend names ${name}_$i
         }
         if {$probe} {
@@ -110,7 +153,8 @@ proc whetau::constraint::figures {count {probe 0}} {
     return $names
 }
 
-# one job a row: one arc and edge, one related-pin slew, every constrained-pin slew
+# One job a row: one arc and edge, one related-pin slew, every constrained-pin slew. A row after
+# the first waits for the row before, whose pushout values start its searches.
 proc whetau::constraint::jobs {cell corner context} {
     variable may_fail
     set jobs {}
@@ -126,18 +170,36 @@ proc whetau::constraint::jobs {cell corner context} {
                 set constrained [dict get $grids $key index_2]
                 set arc [dict create pin [dict get $entry pin] related [dict get $entry related] type $type edge $edge]
                 set row 0
+                set before {}
                 foreach slew $related {
                     set id [list constraint $cell {*}$key $row]
-                    lappend jobs [dict create id $id \
-                        deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained] \
-                        figures [whetau::constraint::figures [llength $constrained]] may_fail $may_fail \
-                        arc $arc row $row index_1 $related index_2 $constrained]
+                    set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
+                        may_fail $may_fail arc $arc row $row index_1 $related index_2 $constrained]
+                    if {$row == 0} {
+                        dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
+                    } else {
+                        dict set job after [list $before]
+                        dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
+                            $constrained [lindex $related [expr {$row - 1}]] $before]
+                    }
+                    lappend jobs $job
+                    set before $id
                     incr row
                 }
             }
         }
     }
     return $jobs
+}
+
+# deck of a row from the finished row before it
+proc whetau::constraint::next_row {cell corner context arc slew slews up_slew before done} {
+    set figures [dict get $done $before figures]
+    set values {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        lappend values [lindex [whetau::constraint::point $before $figures $i] 0]
+    }
+    return [whetau::constraint::deck $cell $corner $context $arc $slew $slews {} [list $up_slew $values]]
 }
 
 # A point whose bracket does not hold or whose search did not close fails the cell, because a
@@ -153,7 +215,7 @@ proc whetau::constraint::point {id figures i} {
         whetau::fail "constraint job '$id' point $i: the search did not close to the tolerance within its step count"
     }
     return [list [dict get $figures pushout_pass_$i] [dict get $figures passfail_pass_$i] \
-        [dict get $figures steps_$i] [dict get $figures tcqref_$i]]
+        [dict get $figures steps_$i] [dict get $figures fallbacks_$i] [dict get $figures tcqref_$i]]
 }
 
 proc whetau::constraint::collect {cell jobs results} {
@@ -167,13 +229,15 @@ proc whetau::constraint::collect {cell jobs results} {
         set pushout {}
         set passfail {}
         set steps {}
+        set fallbacks {}
         for {set i 0} {$i < [llength [dict get $job index_2]]} {incr i} {
-            lassign [whetau::constraint::point $id $figures $i] po pf count
+            lassign [whetau::constraint::point $id $figures $i] po pf count fallback
             lappend pushout $po
             lappend passfail $pf
             lappend steps $count
+            lappend fallbacks $fallback
         }
-        dict set grid $key [dict get $arc edge] [dict get $job row] [list $pushout $passfail $steps]
+        dict set grid $key [dict get $arc edge] [dict get $job row] [list $pushout $passfail $steps $fallbacks]
         dict set out $key arc [dict remove $arc edge]
         dict set out $key index_1 [dict get $job index_1]
         dict set out $key index_2 [dict get $job index_2]
@@ -183,15 +247,18 @@ proc whetau::constraint::collect {cell jobs results} {
             set values {}
             set passfail {}
             set steps {}
+            set fallbacks {}
             foreach row [lsort -integer [dict keys $rows]] {
-                lassign [dict get $rows $row] po pf count
+                lassign [dict get $rows $row] po pf count fallback
                 lappend values $po
                 lappend passfail $pf
                 lappend steps $count
+                lappend fallbacks $fallback
             }
             dict set out $key $edge $values
             dict set out $key ${edge}_passfail $passfail
             dict set out $key ${edge}_steps $steps
+            dict set out $key ${edge}_fallbacks $fallbacks
         }
     }
     return $out

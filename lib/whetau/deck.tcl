@@ -44,6 +44,14 @@ proc whetau::deck::seconds {text} {
     whetau::fail "'$text' is not a time"
 }
 
+# full ramp of a straight input edge whose table slew is measured between the slew thresholds
+proc whetau::deck::ramp {slew header} {
+    set lower [dict get $header slew_lower_threshold_pct_rise]
+    set upper [dict get $header slew_upper_threshold_pct_rise]
+    set derate [dict get $header slew_derate_from_library]
+    return [expr {$slew * $derate / (($upper - $lower) / 100.0)}]
+}
+
 # MODELS
 # The corner's .lib section is expanded into its own .param and .include lines with absolute
 # paths, because ngspice reads every section of the file for a .lib call.

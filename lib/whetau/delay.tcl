@@ -4,14 +4,6 @@ namespace eval whetau::delay {
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# full ramp of a straight input edge whose table slew is measured between the slew thresholds
-proc whetau::deck::ramp {slew header} {
-    set lower [dict get $header slew_lower_threshold_pct_rise]
-    set upper [dict get $header slew_upper_threshold_pct_rise]
-    set derate [dict get $header slew_derate_from_library]
-    return [expr {$slew * $derate / (($upper - $lower) / 100.0)}]
-}
-
 proc whetau::delay::deck {cell corner context arc slew loads} {
     variable tmax
     variable drive

@@ -18,6 +18,7 @@ let po_a = @POA@
 let po_b = @POB@
 let pf_a = @PFA@
 let pf_b = @PFB@
+let pf_seen = @PFSEEN@
 let store_ok = 1
 let pass_pf = 0
 let pass_po = 0

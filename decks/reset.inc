@@ -1,0 +1,74 @@
+* POINT STATE
+    let stage = loose
+    let running = 1
+    let steps = 0
+    let maxsteps = 3 * ceil(ln((xhi - xlo) / tol) / ln(2)) + 4
+    let x = xhi
+    let tcq = 0
+    let qpre = 0
+    let qend = 0
+    let tcqref = 0
+    let ustar = 0
+    let u = 0
+    let h = 0
+    let bracket_ok = 1
+    let store_ok = 1
+    let pass_pf = 0
+    let pass_po = 0
+    let fallbacks = 0
+    let po_a = xhi
+    let po_b = xlo
+    let ha = 0
+    let hb = 0
+    let side = 0
+    let nq = 0
+    let xq1 = 0
+    let hq1 = 0
+    let xq2 = 0
+    let hq2 = 0
+    let xsec = 0
+    let wprev1 = 0
+    let wprev2 = 0
+    let pf_a = xhi
+    let pf_b = xlo
+    let pf_seen = 0
+    let pf_width = 0
+    let pf_wprev1 = 0
+    let pf_wprev2 = 0
+    let npass = 0
+    let xa1 = 0
+    let ua1 = 0
+    let xa2 = 0
+    let ua2 = 0
+    let xs = 0
+    let extend = 0
+    let po_closed = 0
+    let pf_closed = 0
+
+* WARM BRACKET
+* The pushout value is predicted from the point before in this row plus the step between the
+* same two points of the row before. With only one of those neighbours, the neighbour's value is
+* taken with a margin that grows with the slew step.
+    let warm = 0
+    let guess = 0
+    let margin = 0
+    if probe = 0
+      if has_up > 0
+        let warm = 1
+        if k > 0
+          let guess = last_po + up_po[k] - up_po[k - 1]
+          let margin = near + spread * (abs(up_po[k] - up_po[k - 1]) + abs(last_po - up_po[k - 1]))
+        else
+          let guess = up_po[0]
+          let margin = far + slope * abs(sclk - up_sclk)
+        end
+      else
+        if k > 0
+          let warm = 1
+          let guess = last_po
+          let margin = far + slope * abs(sd[k] - last_sd)
+        end
+      end
+    end
+    let wloose = guess + margin
+    let wtight = guess - margin

@@ -1,0 +1,91 @@
+* whetau constraint search testbench on an analytic clock-to-Q curve
+vr r 0 0
+rr r 0 1k
+
+.control
+echo nonce = @NONCE@
+op
+let vdd = 1.8
+let tol = @TOLERANCE@
+let pushmax = @PUSHOUT@
+let railtol = @RAIL@
+let scale = @SCALE@
+let near = @NEAR@
+let far = @FAR@
+let spread = @SPREAD@
+let slope = @SLOPE@
+let qexp = 1
+let probe = 0
+let has_up = @HAS_UP@
+let sclk = 1e-11
+let up_sclk = 1e-11
+let npt = 1
+let sd = vector(2)
+let xprobe = vector(2)
+let up_po = vector(2)
+let up_po[0] = @UP@
+let last_po = 0
+let last_sd = 0
+@STAGES@
+
+* CURVE
+* Convex: clock-to-Q of the resolution model t0 + tau ln(1 + c0 / d). Concave: a parabola from
+* 1.2 t0 at the boundary down to t0 at d = w. Both fail pass-fail for d <= 0.
+let curve = @CURVE@
+let xb = @BOUNDARY@
+let t0 = 3e-10
+let tau = 4.5e-11
+let c0 = 2e-11
+let w = 6e-11
+let xlo = @LOW@
+let xhi = @HIGH@
+let d = 0
+
+let k = 0
+@RESET@
+if @STEP_LIMIT@ > 0
+  let maxsteps = @STEP_LIMIT@
+end
+
+while running > 0
+@CHOOSE@
+
+* ANALYTIC RUN
+  let d = x - xb
+  let tcq = -1
+  let qpre = 0
+  let qend = 0
+  if d > 0
+    let qend = vdd
+    if curve = 1
+      let tcq = t0 + tau * ln(1 + c0 / d)
+    else
+      let tcq = t0
+      if d < w
+        let tcq = t0 * (1.2 - 0.2 * (d / w) * (d / w))
+      end
+    end
+  end
+  let steps = steps + 1
+  if stage = loose
+    let tcqref = tcq
+  end
+
+@CRITERIA@
+
+@UPDATE@
+end
+
+let converged = po_closed * pf_closed
+echo pushout_pass = $&po_a
+echo pushout_fail = $&po_b
+echo passfail_pass = $&pf_a
+echo passfail_fail = $&pf_b
+echo tcqref = $&tcqref
+echo steps = $&steps
+echo maxsteps = $&maxsteps
+echo fallbacks = $&fallbacks
+echo bracket = $&bracket_ok
+echo converged = $&converged
+.endc
+.end

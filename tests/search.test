@@ -1,0 +1,110 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# The search fragments of the constraint template run here on an analytic clock-to-Q curve in
+# place of the transient, so every boundary is known exactly.
+set testbench [file join [file dirname [info script]] cases constraint search.sp]
+set tol $whetau::constraint::tolerance
+set push $whetau::constraint::pushout
+set low -4e-10
+set high 4e-10
+set boundary 3.73e-11
+
+# loose-end clock-to-Q and pushout root of each curve, as the testbench defines them
+proc pushout_root {curve xb xhi} {
+    set t0 3e-10
+    if {$curve == 1} {
+        set tau 4.5e-11
+        set c0 2e-11
+        set reference [expr {$t0 + $tau * log(1 + $c0 / ($xhi - $xb))}]
+        return [expr {$xb + $c0 / (exp(($::push * $reference - $t0) / $tau) - 1)}]
+    }
+    return [expr {$xb + 6e-11 * sqrt((1.2 - $::push) / 0.2)}]
+}
+
+proc search {curve args} {
+    set values [dict create CURVE $curve BOUNDARY $::boundary LOW $::low HIGH $::high HAS_UP 0 UP 0 STEP_LIMIT 0]
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    set map [whetau::constraint::fragments]
+    dict set map TOLERANCE [whetau::literal $::tol]
+    dict set map PUSHOUT $::push
+    dict set map RAIL $whetau::constraint::rail
+    dict set map SCALE [whetau::literal $whetau::constraint::scale]
+    dict set map NEAR [whetau::literal $whetau::constraint::near]
+    dict set map FAR [whetau::literal $whetau::constraint::far]
+    dict set map SPREAD $whetau::constraint::spread
+    dict set map SLOPE $whetau::constraint::slope
+    dict for {name value} $values {
+        dict set map $name [whetau::literal $value]
+    }
+    dict set map CURVE $curve
+    dict set map STEP_LIMIT [dict get $values STEP_LIMIT]
+    dict set map HAS_UP [dict get $values HAS_UP]
+    set deck [whetau::deck::fill [whetau::read_file $::testbench] $map]
+    set names {pushout_pass pushout_fail passfail_pass passfail_fail tcqref steps maxsteps fallbacks bracket converged}
+    set results [whetau::pool::run [list [dict create id search deck $deck figures $names may_fail {}]] \
+        -jobs 1 -cache 0 -label search]
+    set result [dict get $results search]
+    if {[dict get $result status] ne "ok"} {
+        error "testbench failed: [dict get $result message]"
+    }
+    return [dict get $result figures]
+}
+
+# closed within the tolerance, passing end on the passing side of the known boundary
+proc lands {figures which root} {
+    set pass [dict get $figures ${which}_pass]
+    set fail [dict get $figures ${which}_fail]
+    expr {$pass >= $root && $fail < $root && $pass - $root <= $::tol}
+}
+
+proc summary {figures curve} {
+    set root [pushout_root $curve $::boundary $::high]
+    list [expr {int([dict get $figures bracket])}] [expr {int([dict get $figures converged])}] \
+        [lands $figures pushout $root] [lands $figures passfail $::boundary] \
+        [expr {[dict get $figures steps] <= [dict get $figures maxsteps]}] [expr {int([dict get $figures fallbacks])}]
+}
+
+# COLD SEARCHES
+test search-convex {on the convex curve both boundaries close within 0.5 ps inside the step count} -body {
+    summary [search 1] 1
+} -result {1 1 1 1 1 0}
+
+test search-concave {on the concave curve both boundaries close within 0.5 ps inside the step count} -body {
+    summary [search 2] 2
+} -result {1 1 1 1 1 0}
+
+# WARM BRACKETS
+test search-warm-holds {a warm bracket around the pushout root needs no fallback and fewer runs} -body {
+    set cold [search 1]
+    set warm [search 1 HAS_UP 1 UP [expr {[pushout_root 1 $boundary $high] + 3e-12}]]
+    concat [summary $warm 1] [expr {[dict get $warm steps] < [dict get $cold steps]}]
+} -result {1 1 1 1 1 0 1}
+
+test search-warm-too-loose {a warm bracket wholly on the passing side falls back to the tight end} -body {
+    summary [search 2 HAS_UP 1 UP [expr {[pushout_root 2 $boundary $high] + 2e-10}]] 2
+} -result {1 1 1 1 1 1}
+
+test search-warm-too-tight {a warm bracket wholly on the failing side falls back to the loose end} -body {
+    summary [search 1 HAS_UP 1 UP [expr {[pushout_root 1 $boundary $high] - 2e-10}]] 1
+} -result {1 1 1 1 1 1}
+
+# BRACKETS THAT DO NOT HOLD
+test search-loose-end-fails {a boundary beyond the loose end is reported, not searched} -body {
+    set figures [search 1 BOUNDARY 4.5e-10]
+    list [expr {int([dict get $figures bracket])}] [expr {int([dict get $figures converged])}] [expr {int([dict get $figures steps])}]
+} -result {0 0 1}
+
+test search-tight-end-passes {a boundary beyond the tight end is reported, not searched} -body {
+    set figures [search 1 BOUNDARY -4.5e-10]
+    list [expr {int([dict get $figures bracket])}] [expr {int([dict get $figures converged])}] [expr {int([dict get $figures steps])}]
+} -result {0 0 2}
+
+# STEP LIMIT
+test search-step-limit {a search stops at its step count and is not closed} -body {
+    set figures [search 1 STEP_LIMIT 4]
+    list [expr {int([dict get $figures steps])}] [expr {int([dict get $figures converged])}] [expr {int([dict get $figures bracket])}]
+} -result {4 0 1}
+
+cleanupTests
