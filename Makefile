@@ -2,7 +2,7 @@ JOBS ?= $(shell nproc)
 CELLS ?= dfxtp_2
 CORNER ?= tt_025C_1v80
 
-.PHONY: characterise test signoff convergence
+.PHONY: characterise test signoff convergence bench
 
 characterise:
 	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS)
@@ -15,3 +15,9 @@ signoff:
 
 convergence:
 	tclsh doc/convergence.tcl -jobs $(JOBS) > doc/convergence.md.tmp && mv doc/convergence.md.tmp doc/convergence.md
+
+# A benchmark, not a test: the dfxtp_2 constraint step on an empty cache of its own.
+bench:
+	rm -rf build/bench
+	WHETAU_CACHE=$(CURDIR)/build/bench/cache tclsh bin/whetau characterise -corner $(CORNER) -cells dfxtp_2 -steps constraint -jobs $(JOBS) -out build/bench
+	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|seconds per constraint|core-seconds)' build/bench/whetau_$(CORNER).report

@@ -60,8 +60,13 @@ First review
      - The constraint budget was four times too low for three corners in CI.
      - high
      - CI sample of six cells at tt and dfxtp_2 at ss and ff; full corners by ``make release``.
-     - CI time and transients per point in doc/results.md. The ss and ff sample and
-       ``make release`` are pending rows ``release:corners:*``.
+       Secant search on a transformed clock-to-Q, warm brackets from the row and column
+       neighbours, and rows that wait for the row before.
+     - CI time, transients per point and the pool's busy share in doc/results.md, from
+       ``make bench`` and the characterisation report; tests/search.test (search fragments on
+       analytic curves); tests/constraint_runs.test ``constraint-committed-*`` (values before
+       the rework) and ``constraint-warm-fallback*``. The ss and ff sample and ``make release``
+       are pending rows ``release:corners:*``.
    * - 8
      - A one-tau fit with t_n fixed misses the knee by 11.2 ps against an 11.0 ps bound.
      - medium

@@ -142,7 +142,8 @@ proc whetau::characterise::run {arguments} {
         }
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    return [dict create options $options header $header cells $cells jobs [llength $all] cached $cached seconds $seconds busy $busy counts $counts]
+    return [dict create options $options header $header cells $cells jobs [llength $all] cached $cached seconds $seconds busy $busy counts $counts \
+        pool [whetau::pool::stats]]
 }
 
 # The finished Liberty is written under the run's own name and renamed into place, so a reader
@@ -178,12 +179,16 @@ proc whetau::characterise::rows_text {rows scale form} {
 
 # pass-fail values, step counts and run figures, for doc/results.md and the drift summary
 proc whetau::characterise::report {run command} {
-    set lines [list "command: $command" "jobs: [dict get $run jobs]" "cached: [dict get $run cached]" "seconds: [dict get $run seconds]"]
+    set lines [list "command: $command" "jobs: [dict get $run jobs]" "cached: [dict get $run cached]" "wall seconds: [format %.1f [dict get $run seconds]]"]
     dict for {step seconds} [dict get $run busy] {
         lappend lines "ngspice seconds of simulated $step jobs: [format %.1f $seconds]"
     }
+    set pool [dict get $run pool]
+    lappend lines [format "pool: %d workers, %.1f s from first start to last finish, busy share %.0f%%" \
+        [dict get $pool workers] [dict get $pool wall] [expr {100.0 * [dict get $pool share]}]]
     set transients 0
     set points 0
+    set fallbacks 0
     dict for {cell data} [dict get $run cells] {
         dict for {key table} [dict get $data constraints] {
             foreach edge {rise_constraint fall_constraint} {
@@ -193,13 +198,21 @@ proc whetau::characterise::report {run command} {
                         incr points
                     }
                 }
+                foreach row [dict get $table ${edge}_fallbacks] {
+                    foreach count $row {
+                        incr fallbacks [expr {int($count)}]
+                    }
+                }
             }
         }
     }
     if {$points} {
         lappend lines "constraint points: $points, transients: $transients, per point: [format %.1f [expr {double($transients) / $points}]]"
+        lappend lines "warm brackets that fell back to the window: $fallbacks"
         if {[dict exists $run busy constraint] && [dict get $run counts constraint,cached] == 0} {
-            lappend lines "seconds per constraint transient, model loading included: [format %.3f [expr {[dict get $run busy constraint] / $transients}]]"
+            set busy [dict get $run busy constraint]
+            lappend lines "seconds per constraint transient, model loading included: [format %.3f [expr {$busy / $transients}]]"
+            lappend lines "core-seconds per constraint point: [format %.2f [expr {$busy / $points}]]"
         }
     }
     dict for {cell data} [dict get $run cells] {
@@ -209,6 +222,7 @@ proc whetau::characterise::report {run command} {
                 lappend lines "$cell [join $key { }] $edge pushout: [whetau::characterise::rows_text [dict get $table $edge] 1e12 %.2f]"
                 lappend lines "$cell [join $key { }] $edge passfail: [whetau::characterise::rows_text [dict get $table ${edge}_passfail] 1e12 %.2f]"
                 lappend lines "$cell [join $key { }] $edge steps: [whetau::characterise::rows_text [dict get $table ${edge}_steps] 1 %.0f]"
+                lappend lines "$cell [join $key { }] $edge fallbacks: [whetau::characterise::rows_text [dict get $table ${edge}_fallbacks] 1 %.0f]"
             }
         }
         dict for {key table} [dict get $data delays] {

@@ -17,6 +17,7 @@ they are missing.
 
     make characterise    # dfxtp_2 at tt_025C_1v80, written to build/lib/tt_025C_1v80/
     make test            # the test suite; its last line is "N passed, N failed"
+    make bench           # dfxtp_2 constraint step on an empty cache, with its run figures
 
 ## Sign-off
 
@@ -42,6 +43,15 @@ signoff/whetau.limits.toml is a locked copy of the specification's limits and mu
 | -models | the combined model library to expand the corner's section from | the kit's libs.tech/combined/sky130.lib.spice |
 | -out | folder for the Liberty and its report | build/lib/CORNER |
 | -steps | any of constraint, delay, capacitance | all three |
+
+Setup and hold are searched inside the deck, one job a table row, so the models load once for
+every point of the row. Each point is bracketed between the window's loose end, which must pass,
+and a tight end, which must fail. The pushout boundary is found by a secant search on a
+transformed clock-to-Q, and the pass-fail boundary by extending that clock-to-Q to the point
+where it grows without bound. A row after the first waits for the row before it, and each point
+starts from a narrow bracket predicted from its neighbours in the row and in the column. A
+bracket that does not hold falls back to the window, and the report counts every such fallback
+with the transients per point and the pool's busy share.
 
 Progress is printed as jobs done, cached and failed out of the total. Results are cached in
 build/cache under a key of the deck text, the ngspice version and the content of every model
