@@ -11,11 +11,11 @@ template's step is accepted when both boundaries lie within
 
 | tmax (ps) | pushout (ps) | pass-fail (ps) | transients |
 |---|---|---|---|
-| 4.00 | 113.284 | 98.078 | 27 |
-| 2.00 | 113.099 | 98.084 | 27 |
-| 1.00 | 113.058 | 98.062 | 27 |
-| 0.50 | 113.051 | 98.056 | 27 |
-| 0.25 | 113.047 | 98.056 | 27 |
+| 4.00 | 113.284 | 98.082 | 22 |
+| 2.00 | 113.097 | 98.088 | 24 |
+| 1.00 | 113.056 | 98.065 | 24 |
+| 0.50 | 113.049 | 98.061 | 24 |
+| 0.25 | 113.045 | 98.060 | 24 |
 
 At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.048 ps (accepted).
 
@@ -23,11 +23,11 @@ At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.048 ps (
 
 | tmax (ps) | pushout (ps) | pass-fail (ps) | transients |
 |---|---|---|---|
-| 4.00 | -33.808 | -75.126 | 30 |
-| 2.00 | -33.813 | -75.136 | 31 |
-| 1.00 | -33.809 | -75.136 | 31 |
-| 0.50 | -33.810 | -75.136 | 31 |
-| 0.25 | -33.808 | -75.136 | 31 |
+| 4.00 | -33.803 | -75.123 | 22 |
+| 2.00 | -33.811 | -75.129 | 26 |
+| 1.00 | -33.808 | -75.130 | 26 |
+| 0.50 | -33.808 | -75.130 | 26 |
+| 0.25 | -33.806 | -75.131 | 26 |
 
 At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.003 ps (accepted).
 
