@@ -115,6 +115,26 @@ test point-missing {a point with a missing figure fails} -body {
     whetau::constraint::point job [dict remove $good converged_0] 0
 } -returnCodes error -match glob -result *
 
+# ROW BEFORE
+set arc {pin D related CLK type setup_rising edge fall_constraint}
+
+test up-count {a row before with fewer values than slews fails} -body {
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01 0.5 1.5} {} {0.01 {1e-10 2e-10}}
+} -returnCodes error -result {the row before has 2 values for 3 slews}
+
+test up-garbled {a row before with a value that is not a number fails} -body {
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01 0.5} {} {0.01 {1e-10 2e-1O}}
+} -returnCodes error -result {the row before has '2e-1O' where a number is expected}
+
+test up-shape {a row before that is not a slew and its values fails} -body {
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} {} {0.01}
+} -returnCodes error -result {the row before must be given as {slew values}, got '0.01'}
+
+test next-row-open-point {a row whose row before did not hold its bracket is not built} -body {
+    whetau::constraint::next_row dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} 0.01 before \
+        [dict create before [dict create status ok figures [dict replace $good bracket_0 0]]]
+} -returnCodes error -match glob -result {constraint job 'before' point 0: the bracket does not hold*}
+
 # STIMULUS
 test stimulus-arcs {each arc stores the value that makes the outcome visible} -body {
     set out {}

@@ -82,6 +82,25 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     variable spread
     variable far
     variable slope
+    if {[llength $probe] && [llength $probe] != [llength $slews]} {
+        whetau::fail "probe offsets and slews differ in count"
+    }
+    set up_values {}
+    set up_slew 0.0
+    if {[llength $up]} {
+        if {[llength $up] != 2} {
+            whetau::fail "the row before must be given as {slew values}, got '$up'"
+        }
+        lassign $up up_slew up_values
+        if {[llength $up_values] != [llength $slews]} {
+            whetau::fail "the row before has [llength $up_values] values for [llength $slews] slews"
+        }
+        foreach value [list $up_slew {*}$up_values] {
+            if {![whetau::is_number $value]} {
+                whetau::fail "the row before has '$value' where a number is expected"
+            }
+        }
+    }
     set map [whetau::deck::base_map $cell $corner $context]
     set options [dict get $context options]
     dict set map TMAX [whetau::literal [expr {[dict exists $options tmax] ? [dict get $options tmax] : $tmax}]]
@@ -104,22 +123,6 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     set map [dict merge $map [whetau::constraint::stimulus [dict get $arc type] [dict get $arc edge]] \
         [whetau::constraint::fragments]]
 
-    if {[llength $probe] && [llength $probe] != [llength $slews]} {
-        whetau::fail "probe offsets and slews differ in count"
-    }
-    set up_values {}
-    set up_slew 0.0
-    if {[llength $up]} {
-        lassign $up up_slew up_values
-        if {[llength $up_values] != [llength $slews]} {
-            whetau::fail "the row before has [llength $up_values] values for [llength $slews] slews"
-        }
-        foreach value [list $up_slew {*}$up_values] {
-            if {![whetau::is_number $value]} {
-                whetau::fail "the row before has '$value' where a number is expected"
-            }
-        }
-    }
     set values {}
     set i 0
     foreach slew $slews {
