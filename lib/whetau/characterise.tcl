@@ -192,15 +192,11 @@ proc whetau::characterise::report {run command} {
     dict for {cell data} [dict get $run cells] {
         dict for {key table} [dict get $data constraints] {
             foreach edge {rise_constraint fall_constraint} {
-                foreach row [dict get $table ${edge}_steps] {
-                    foreach count $row {
+                foreach row [dict get $table ${edge}_steps] fallen [dict get $table ${edge}_fallbacks] {
+                    foreach count $row fallback $fallen {
                         incr transients [expr {int($count)}]
+                        incr fallbacks [expr {int($fallback)}]
                         incr points
-                    }
-                }
-                foreach row [dict get $table ${edge}_fallbacks] {
-                    foreach count $row {
-                        incr fallbacks [expr {int($count)}]
                     }
                 }
             }

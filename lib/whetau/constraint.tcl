@@ -221,7 +221,10 @@ proc whetau::constraint::point {id figures i} {
         [dict get $figures steps_$i] [dict get $figures fallbacks_$i] [dict get $figures tcqref_$i]]
 }
 
+# Tables of a cell: the pushout values under the edge's own name, and the pass-fail values,
+# transients and fallbacks of each point under the edge name with a suffix.
 proc whetau::constraint::collect {cell jobs results} {
+    set suffixes {"" _passfail _steps _fallbacks}
     set out {}
     set grid {}
     foreach job $jobs {
@@ -229,39 +232,31 @@ proc whetau::constraint::collect {cell jobs results} {
         set figures [whetau::pool::figures_of $results $job "$cell constraint"]
         set arc [dict get $job arc]
         set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
-        set pushout {}
-        set passfail {}
-        set steps {}
-        set fallbacks {}
+        set columns [lrepeat [llength $suffixes] {}]
         for {set i 0} {$i < [llength [dict get $job index_2]]} {incr i} {
-            lassign [whetau::constraint::point $id $figures $i] po pf count fallback
-            lappend pushout $po
-            lappend passfail $pf
-            lappend steps $count
-            lappend fallbacks $fallback
+            set point [lrange [whetau::constraint::point $id $figures $i] 0 end-1]
+            set j 0
+            foreach value $point {
+                lset columns $j [concat [lindex $columns $j] [list $value]]
+                incr j
+            }
         }
-        dict set grid $key [dict get $arc edge] [dict get $job row] [list $pushout $passfail $steps $fallbacks]
+        dict set grid $key [dict get $arc edge] [dict get $job row] $columns
         dict set out $key arc [dict remove $arc edge]
         dict set out $key index_1 [dict get $job index_1]
         dict set out $key index_2 [dict get $job index_2]
     }
     dict for {key edges} $grid {
         dict for {edge rows} $edges {
-            set values {}
-            set passfail {}
-            set steps {}
-            set fallbacks {}
-            foreach row [lsort -integer [dict keys $rows]] {
-                lassign [dict get $rows $row] po pf count fallback
-                lappend values $po
-                lappend passfail $pf
-                lappend steps $count
-                lappend fallbacks $fallback
+            set j 0
+            foreach suffix $suffixes {
+                set table {}
+                foreach row [lsort -integer [dict keys $rows]] {
+                    lappend table [lindex [dict get $rows $row] $j]
+                }
+                dict set out $key $edge$suffix $table
+                incr j
             }
-            dict set out $key $edge $values
-            dict set out $key ${edge}_passfail $passfail
-            dict set out $key ${edge}_steps $steps
-            dict set out $key ${edge}_fallbacks $fallbacks
         }
     }
     return $out
