@@ -2,7 +2,6 @@
 # joined by its forward inverter and its clocked feedback).
 
 whetau::cells::define sky130_fd_sc_hd__dfxtp_2 {
-    group ff
     ports {CLK D VGND VNB VPB VPWR Q}
     supplies {VGND vgnd VNB vgnd VPB vpwr VPWR vpwr}
     ff {state {IQ IQ_N} clocked_on CLK next_state D}
@@ -11,7 +10,6 @@ whetau::cells::define sky130_fd_sc_hd__dfxtp_2 {
         D {direction input}
         Q {direction output function IQ}
     }
-    clock {pin CLK edge rise}
     output Q
     constraints {
         {pin D related CLK types {setup_rising hold_rising} kind change side {}}

@@ -5,12 +5,7 @@ set scratch_count 0
 
 proc scratch {} {
     global scratch_count
-    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base whetau-cache-[pid]-[incr scratch_count]]
-    file delete -force $folder
-    file mkdir $folder
-    lappend ::scratch_folders $folder
-    return $folder
+    return [makeDirectory whetau-cache-[incr scratch_count]]
 }
 
 set ::env(WHETAU_CACHE) [file join [scratch] cache]
@@ -180,6 +175,97 @@ test store-dir-default {without WHETAU_CACHE the cache is build/cache} -body {
     }
 } -result [whetau::builddir cache]
 
+# ENTRY DIGEST
+
+set saved_cache $::env(WHETAU_CACHE)
+set digest_cache [makeDirectory digest-cache [scratch]]
+set ::env(WHETAU_CACHE) $digest_cache
+
+# Replaces the one place where old stands in a stored entry. An edit that finds nothing to
+# replace is an error, so a test cannot pass on an entry it never damaged.
+proc damage {key old new} {
+    set path [whetau::cache::entry $key]
+    set text [whetau::read_file $path]
+    set at [string first $old $text]
+    if {$at < 0 || [string last $old $text] != $at} {
+        error "'$old' does not stand exactly once in $path"
+    }
+    set f [open $path w]
+    puts -nonewline $f [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    close $f
+}
+
+proc removed {key reason} {
+    return "cache: removed [file join $::digest_cache [string range $key 0 1] $key] ($reason)\n"
+}
+
+set key_d [string repeat d 64]
+set delay_row [join [split [string trim [whetau::read_file [file join $cases delay_row.txt]]]]]
+
+test entry-digest-line {the last line of an entry is the SHA-256 of its figure lines} -body {
+    whetau::cache::put $key_a {vmid 9.000000e-01 tmid 5.0e-10}
+    whetau::read_file [whetau::cache::entry $key_a]
+} -result "vmid 9.000000e-01\ntmid 5.0e-10\nsha256 cb44b67b460c83ca482b3969e1acef66ab0bd1fc13e153e74e51c06bb97f4c14\n"
+
+test entry-damaged-capacitance {a capacitance cut to 2.03 still parses, is removed and is not returned} -body {
+    whetau::cache::put $key_d {rise_capacitance 2.04311E-15 fall_capacitance 2.03452E-15}
+    damage $key_d "fall_capacitance 2.03452E-15" "fall_capacitance 2.03"
+    list [whetau::cache::get $key_d] [file exists [whetau::cache::entry $key_d]]
+} -result {{} 0} -errorOutput [removed $key_d "digest mismatch"]
+
+test entry-changed-delay {a delay row with one cell_rise lowered below its neighbour is removed} -body {
+    whetau::cache::put $key_d $delay_row
+    set before [whetau::cache::get $key_d]
+    damage $key_d "cell_rise_3 4.79396E-10" "cell_rise_3 4.39396E-10"
+    list [expr {$before eq $delay_row}] [whetau::cache::get $key_d] [file exists [whetau::cache::entry $key_d]]
+} -result {1 {} 0} -errorOutput [removed $key_d "digest mismatch"]
+
+test entry-no-digest {an entry whose digest line was taken out is removed} -body {
+    whetau::cache::put $key_d {vmid 9.000000e-01}
+    damage $key_d "sha256 [whetau::cache::hash "vmid 9.000000e-01\n"]\n" ""
+    list [whetau::cache::get $key_d] [file exists [whetau::cache::entry $key_d]]
+} -result {{} 0} -errorOutput [removed $key_d "no digest line"]
+
+test entry-garbled-digest {a digest that is not 64 hex digits is removed and named} -body {
+    set answers {}
+    foreach digest {0123 cb44b67b460c83ca482b3969e1acef66ab0bd1fc13e153e74e51c06bb97f4c1g} {
+        whetau::cache::put $key_d {vmid 9.000000e-01}
+        set path [whetau::cache::entry $key_d]
+        whetau::write_atomic $path "vmid 9.000000e-01\nsha256 $digest\n"
+        lappend answers [whetau::cache::get $key_d] [file exists $path]
+    }
+    set answers
+} -result {{} 0 {} 0} -errorOutput [removed $key_d "garbled digest line 2: sha256 0123"][removed \
+    $key_d "garbled digest line 2: sha256 cb44b67b460c83ca482b3969e1acef66ab0bd1fc13e153e74e51c06bb97f4c1g"]
+
+test entry-line-after-digest {a figure line after the digest line is removed} -body {
+    whetau::cache::put $key_d {vmid 9.000000e-01}
+    set path [whetau::cache::entry $key_d]
+    set f [open $path a]
+    puts $f "tmid 5.0e-10"
+    close $f
+    list [whetau::cache::get $key_d] [file exists $path]
+} -result {{} 0} -errorOutput [removed $key_d "line 3 after the digest line"]
+
+test entry-figure-name {a figure named sha256 is not stored} -body {
+    whetau::cache::put $key_d {sha256 1.0}
+} -returnCodes error -match glob -result {*figure 'sha256'*cannot be stored}
+
+test entry-pool-rerun {a damaged divider entry is simulated again and gives the right figure} -body {
+    set deck [whetau::read_file [file join $::whetau_root tests cases pool divider.sp]]
+    set job [dict create id divider deck $deck figures {vmid} may_fail {}]
+    set first [dict get [whetau::pool::run [list $job] -jobs 1 -cache 1 -label test] divider]
+    set key [whetau::pool::job_key $job]
+    damage $key "vmid 9.000000e-01" "vmid 9.000000e+01"
+    set second [dict get [whetau::pool::run [list $job] -jobs 1 -cache 1 -label test] divider]
+    list [dict get $first cached] [dict get $second status] [dict get $second cached] \
+        [dict get $second figures] [whetau::cache::get $key]
+} -result {0 ok 0 {vmid 9.000000e-01} {vmid 9.000000e-01}} -match glob -errorOutput \
+    "test: 1 done, 0 cached, 0 failed of 1\ncache: removed $digest_cache/*/* (digest mismatch)\ntest: 1 done, 0 cached, 0 failed of 1\n"
+
+removeDirectory digest-cache [file dirname $digest_cache]
+set ::env(WHETAU_CACHE) $saved_cache
+
 # PLANTED FAULT
 
 # Runs key-include-change in a copy of lib/ and tests/, with or without the patch.
@@ -202,7 +288,4 @@ test fault-key-without-models {the planted key bug makes key-include-change fail
     list [key_test_in_copy 1] [key_test_in_copy 0]
 } -result {{passed 0 failed 1} {passed 1 failed 0}}
 
-foreach folder $::scratch_folders {
-    file delete -force $folder
-}
 cleanupTests

@@ -23,9 +23,7 @@ proc characterise_capacitance {models out cache} {
 
 test cache-fault-model-change {a model file changed under the same path is simulated again} -setup {
     # the corner files reach libs.ref by relative paths, so the copy keeps the kit's layout
-    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
-    set dir [file join $base whetau-cache-fault-[pid]]
-    file delete -force $dir
+    set dir [makeDirectory whetau-cache-fault]
     file mkdir [file join $dir kit libs.tech]
     file copy [file join [whetau::kitdir] libs.tech combined] [file join $dir kit libs.tech combined]
     file link -symbolic [file join $dir kit libs.ref] [file join [whetau::kitdir] libs.ref]

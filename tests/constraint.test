@@ -113,7 +113,7 @@ test point-open {a point whose search did not close fails} -body {
 
 test point-missing {a point with a missing figure fails} -body {
     whetau::constraint::point job [dict remove $good converged_0] 0
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {constraint job 'job' point 0: figure converged_0 missing}
 
 # ROW BEFORE
 set arc {pin D related CLK type setup_rising edge fall_constraint}

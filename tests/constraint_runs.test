@@ -19,7 +19,7 @@ proc search_jobs {arcs cache} {
             deck [whetau::constraint::deck $::cell $::corner $::context $arc 0.01 {0.01}] \
             figures [whetau::constraint::figures 1] may_fail $whetau::constraint::may_fail]
     }
-    return [whetau::pool::run $jobs -jobs 4 -cache $cache -label search]
+    return [whetau::pool::run $jobs -jobs 4 -cache $cache -keep all -label search]
 }
 
 proc probe {arc offsets} {

@@ -31,6 +31,37 @@ test options-bad-time {a tmax that is not a time fails} -body {
     whetau::deck::merge_options {tmax=fast}
 } -returnCodes error -match glob -result {*is not a time*}
 
+test options-unsupported {an option outside the supported set fails, as ngspice would ignore it} -body {
+    whetau::deck::merge_options {nosuchopt=1}
+} -returnCodes error -match glob -result {option 'nosuchopt' is not one Whetau supports *}
+
+test options-method {a method other than gear or trap fails} -body {
+    whetau::deck::merge_options {method=foo}
+} -returnCodes error -result {option method=foo: the value must be one of gear, trap}
+
+test options-reltol-text {a reltol that is not a number fails} -body {
+    whetau::deck::merge_options {reltol=abc}
+} -returnCodes error -result {option reltol=abc: the value must be a positive number}
+
+test options-reltol-bounds {reltol just below 1 passes, 1 and 0 fail} -body {
+    list [dict get [whetau::deck::merge_options {reltol=0.999}] reltol] \
+        [catch {whetau::deck::merge_options {reltol=1}}] [catch {whetau::deck::merge_options {reltol=0}}]
+} -result {0.999 1 1}
+
+test options-maxord-bounds {maxord 6 passes with gear and 7 fails, trap takes 2 and not 3} -body {
+    list [dict get [whetau::deck::merge_options {maxord=6}] maxord] [catch {whetau::deck::merge_options {maxord=7}}] \
+        [dict get [whetau::deck::merge_options {method=trap maxord=2}] maxord] \
+        [catch {whetau::deck::merge_options {method=trap maxord=3}} message] $message
+} -result {6 1 2 1 {option maxord=3: trap integrates to order 2 at most}}
+
+test options-twice {an option given twice fails} -body {
+    whetau::deck::merge_options {reltol=1e-3 RELTOL=1e-5}
+} -returnCodes error -result {option 'reltol' is given twice}
+
+test options-tmax-zero {a tmax of zero fails} -body {
+    whetau::deck::merge_options {tmax=0p}
+} -returnCodes error -result {option tmax=0.0: the value must be a positive time}
+
 # MODELS
 test models-tt-section {the tt section expands into absolute includes and its params} -body {
     set text [whetau::deck::models tt_025C_1v80]
@@ -46,6 +77,14 @@ test models-ss-section {the ss corner reads the ss section} -body {
 test models-missing-file {a missing model file fails and names it} -body {
     whetau::deck::models tt_025C_1v80 /nonexistent/sky130.lib.spice
 } -returnCodes error -match glob -result {*model file not found: /nonexistent/sky130.lib.spice*}
+
+test models-folder {a model file that is a folder fails with one clear line} -setup {
+    set dir [makeDirectory models-folder]
+} -body {
+    whetau::deck::model_file $dir
+} -cleanup {
+    removeDirectory models-folder
+} -returnCodes error -match glob -result {model file */models-folder is a folder}
 
 test models-missing-include {a section that includes a missing file fails and names it} -setup {
     set dir [makeDirectory models-missing]

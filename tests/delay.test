@@ -40,7 +40,7 @@ test delay-not-positive {a delay of zero fails and is named} -body {
 
 test delay-missing-figure {a missing transition fails} -body {
     collect [dict remove [figures] fall_transition_0]
-} -returnCodes error -match glob -result *
+} -returnCodes error -match glob -result {*delay job '*': figure fall_transition_0 missing}
 
 test delay-failed-job {a failed job fails the cell and names the job} -body {
     whetau::delay::collect $cell [list $job] [dict create [dict get $job id] {status failed message "ngspice exited with status 1" log x}]
@@ -49,30 +49,5 @@ test delay-failed-job {a failed job fails the cell and names the job} -body {
 test delay-no-result {a job without a result fails} -body {
     whetau::delay::collect $cell [list $job] {}
 } -returnCodes error -match glob -result {*has no result*}
-
-# COMMAND LINE
-test characterise-unknown-option {an unknown option fails and is named} -body {
-    whetau::characterise::parse {-corners tt_025C_1v80}
-} -returnCodes error -match glob -result {*unknown option -corners*}
-
-test characterise-odd-options {an option without a value fails} -body {
-    whetau::characterise::parse {-cells}
-} -returnCodes error -match glob -result {*come in pairs*}
-
-test characterise-bad-netlist {a netlist source other than extracted or kit fails} -body {
-    whetau::characterise::parse {-netlist schematic}
-} -returnCodes error -match glob -result {*-netlist must be extracted or kit*}
-
-test characterise-bad-step {an unknown step fails} -body {
-    whetau::characterise::parse {-steps {delay leakage}}
-} -returnCodes error -match glob -result {*unknown step 'leakage'*}
-
-test characterise-unknown-cell {an unknown cell fails} -body {
-    whetau::characterise::parse {-cells dfxtp_9}
-} -returnCodes error -match glob -result {*unknown cell 'dfxtp_9'*}
-
-test characterise-command-line {the command written into the Liberty names corner, cells and netlist} -body {
-    whetau::characterise::command_line [whetau::characterise::parse {-cells dfxtp_2 -options {reltol=1e-3}}]
-} -result {bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -netlist extracted -options reltol=1e-3}
 
 cleanupTests

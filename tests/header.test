@@ -7,14 +7,14 @@ set dfxtp sky130_fd_sc_hd__dfxtp_2
 # KIT HEADER
 
 test header-units {units and load unit of the kit tt Liberty} -body {
-    set header [whetau::header::read $kit_liberty]
+    set header [whetau::header::load $kit_liberty]
     list [dict get $header time_unit] [dict get $header voltage_unit] \
         [expr {[lindex [dict get $header capacitive_load_unit] 0] == 1.0}] \
         [lindex [dict get $header capacitive_load_unit] 1] [dict get $header delay_model]
 } -result {1ns 1V 1 pf table_lookup}
 
 test header-thresholds {delay and slew thresholds, slew derate} -body {
-    set header [whetau::header::read $kit_liberty]
+    set header [whetau::header::load $kit_liberty]
     set values {}
     foreach name {input_threshold_pct_rise input_threshold_pct_fall
             output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
@@ -25,7 +25,7 @@ test header-thresholds {delay and slew thresholds, slew derate} -body {
 } -result {50.0 50.0 50.0 50.0 20.0 20.0 80.0 80.0 1.0}
 
 test header-keys {exactly the header keys, numbers as numbers} -body {
-    set header [whetau::header::read $kit_liberty]
+    set header [whetau::header::load $kit_liberty]
     list [lsort [dict keys $header]] [dict get $header library] \
         [expr {[dict get $header nom_voltage] == 1.8}] [dict get $header operating_conditions]
 } -result [list [lsort {library delay_model time_unit voltage_unit current_unit pulling_resistance_unit
@@ -37,7 +37,7 @@ test header-keys {exactly the header keys, numbers as numbers} -body {
     {name tt_025C_1v80 voltage 1.8 process 1.0 temperature 25.0 tree_type balanced_tree}]
 
 test header-voltage-map {every voltage_map line} -body {
-    set supplies [dict get [whetau::header::read $kit_liberty] voltage_map]
+    set supplies [dict get [whetau::header::load $kit_liberty] voltage_map]
     list [dict size $supplies] [expr {[dict get $supplies VPWR] == 1.8}] [dict get $supplies VGND]
 } -result {8 1 0.0}
 
@@ -95,15 +95,15 @@ test grids-fast {a fresh process reads the kit Liberty and one cell in under two
 # GARBLED AND MISSING INPUTS
 
 test header-missing-time-unit {a missing attribute is named} -body {
-    whetau::header::read [file join $cases missing_time_unit.lib]
+    whetau::header::load [file join $cases missing_time_unit.lib]
 } -returnCodes error -match glob -result {*missing library attribute time_unit*}
 
 test header-bad-threshold {a threshold that is not a number is named with its text} -body {
-    whetau::header::read [file join $cases bad_threshold.lib]
+    whetau::header::load [file join $cases bad_threshold.lib]
 } -returnCodes error -match glob -result {*input_threshold_pct_rise is 'fifty', not a number*}
 
 test header-small-reads {the small case header differs from a good one only by its planted fault} -body {
-    set header [whetau::header::read [file join $cases bad_index.lib]]
+    set header [whetau::header::load [file join $cases bad_index.lib]]
     list [dict get $header time_unit] [dict get $header capacitive_load_unit] [dict get $header voltage_map]
 } -result {1ns {1.0 pf} {VGND 0.0 VPWR 1.8}}
 
@@ -116,11 +116,11 @@ test grids-unknown-cell {a cell not in the file is named} -body {
 } -returnCodes error -match glob -result {*cell sky130_fd_sc_hd__dfxtp_9 not found*}
 
 test header-missing-file {a missing Liberty is named} -body {
-    whetau::header::read [file join $cases no_such.lib]
+    whetau::header::load [file join $cases no_such.lib]
 } -returnCodes error -match glob -result {*cannot read Liberty *no_such.lib}
 
 test header-nokit {an unknown kit is named} -body {
-    whetau::header::read [whetau::corner::kit_liberty tt_025C_1v80 nokit]
+    whetau::header::load [whetau::corner::kit_liberty tt_025C_1v80 nokit]
 } -returnCodes error -match glob -result {*kit nokit*}
 
 test header-reread {a file changed under the same path is read again} -setup {
@@ -128,11 +128,11 @@ test header-reread {a file changed under the same path is read again} -setup {
     file mkdir [file dirname $copy]
     file copy -force [file join $cases bad_index.lib] $copy
 } -body {
-    set before [dict get [whetau::header::read $copy] time_unit]
+    set before [dict get [whetau::header::load $copy] time_unit]
     set text [string map {{time_unit : "1ns"} {time_unit : "1ps"}} [whetau::read_file $copy]]
     whetau::write_atomic $copy $text
     file mtime $copy [expr {[file mtime $copy] + 2}]
-    list $before [dict get [whetau::header::read $copy] time_unit]
+    list $before [dict get [whetau::header::load $copy] time_unit]
 } -cleanup {
     file delete $copy
 } -result {1ns 1ps}

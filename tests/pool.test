@@ -5,12 +5,7 @@ set scratch_count 0
 
 proc scratch {} {
     global scratch_count
-    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base whetau-pool-[pid]-[incr scratch_count]]
-    file delete -force $folder
-    file mkdir $folder
-    lappend ::scratch_folders $folder
-    return $folder
+    return [makeDirectory whetau-pool-[incr scratch_count]]
 }
 
 set ::env(WHETAU_CACHE) [file join [scratch] cache]
@@ -72,7 +67,7 @@ proc plain_build {done} {
 # NORMAL RUNS
 
 test pool-divider {a divider job gives its figures} -body {
-    set result [run_one [job divider [deck divider.sp] {vmid tmid}]]
+    set result [run_one [job divider [deck divider.sp] {vmid tmid}] -keep all]
     list [dict get $result status] [dict get $result cached] [dict get $result figures] \
         [file exists [dict get $result log]]
 } -result {ok 0 {vmid 9.000000e-01 tmid 5.000000e-10} 1}
@@ -92,7 +87,7 @@ test pool-jobs-3 {five jobs on three workers each get their own figures} -body {
         lappend jobs [job r$rbot [deck divider.sp $rbot] {vmid tmid}]
     }
     # flock lets one ngspice run at a time while three workers wait on it
-    set results [whetau::pool::run $jobs -jobs 3 -cache 0 -launcher [list flock $lock] -label jobs3]
+    set results [whetau::pool::run $jobs -jobs 3 -cache 0 -keep all -launcher [list flock $lock] -label jobs3]
     set answers {}
     set workers {}
     foreach rbot {1k 2k 3k 4k 5k} ohms {1e3 2e3 3e3 4e3 5e3} {
@@ -105,7 +100,7 @@ test pool-jobs-3 {five jobs on three workers each get their own figures} -body {
 
 test pool-launcher {the launcher prefix is put before ngspice} -body {
     set launcher [list sh -c {echo launched by prefix; exec "$@"} sh]
-    set result [run_one [job divider [deck divider.sp] {vmid}] -cache 0 -launcher $launcher]
+    set result [run_one [job divider [deck divider.sp] {vmid}] -cache 0 -keep all -launcher $launcher]
     list [dict get $result status] [string match "launched by prefix\n*" [whetau::read_file [dict get $result log]]]
 } -result {ok 1}
 
@@ -124,7 +119,7 @@ test pool-concurrent {two processes at once get their own figures and run folder
         whetau::write_atomic $deckfile [deck divider.sp $rbot]
         set script "source [list [file join $::whetau_root lib whetau whetau.tcl]]\n"
         append script "set job \[dict create id $name deck \[whetau::read_file [list $deckfile]\] figures vmid may_fail {}\]\n"
-        append script "puts \"RESULT \[dict get \[whetau::pool::run \[list \$job\] -jobs 1\] $name\]\"\n"
+        append script "puts \"RESULT \[dict get \[whetau::pool::run \[list \$job\] -jobs 1 -keep all\] $name\]\"\n"
         lappend processes [open |[list [info nameofexecutable] << $script 2>@1] r]
     }
     set answers {}
@@ -270,7 +265,7 @@ test pool-idle-worker {a worker left idle by a waiting job is started again when
     set launcher [list sh -c {case "$(head -n 1 deck.sp)" in *slow*) sleep 1;; esac; exec "$@"} sh]
     set jobs [list [job a [titled "idle-a slow" [deck divider.sp]] {vmid}] \
         [job x [titled idle-x [deck divider.sp]] {vmid}] [chained b a idle-b] [chained c a idle-c]]
-    set results [whetau::pool::run $jobs -jobs 2 -cache 0 -launcher $launcher -label idle]
+    set results [whetau::pool::run $jobs -jobs 2 -cache 0 -keep all -launcher $launcher -label idle]
     list [lmap id {a x b c} {dict get $results $id status}] \
         [lmap id {a x b c} {file tail [file dirname [dict get $results $id log]]}] \
         [dict get [whetau::pool::stats] workers]
@@ -350,6 +345,19 @@ test parse-warning {a warning line fails} -body {
     dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\nWarning: singular matrix\nnonce = n1\n" $parse_job n1 0] message
 } -result {job p: log has 'Warning: singular matrix'}
 
+test parse-option-not-taken {lines in which ngspice reports an option it did not take fail the job} -body {
+    lmap line {
+        "setAnalysisParm(options) ci_curOpt: unsupported integration method"
+        "Warning -- Option maxord > 6 not allowed in ngspice"
+        "Warning: option SCALM is not supported"
+        "ERROR: wrong format in option reltol!"
+    } {dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\n$line\nnonce = n1\n" $parse_job n1 0] message}
+} -result {{job p: log has 'setAnalysisParm(options) ci_curOpt: unsupported integration method'} {job p: log has 'Warning -- Option maxord > 6 not allowed in ngspice'} {job p: log has 'Warning: option SCALM is not supported'} {job p: log has 'ERROR: wrong format in option reltol!'}}
+
+test pool-option-not-taken {a deck whose .option line ngspice ignores fails} -body {
+    run_one [job badmethod [deck badmethod.sp] {vmid tmid}] -cache 0
+} -match glob -result {status failed message {job badmethod: log has '*unsupported integration method'} log *}
+
 test parse-nonce-missing {a log without the nonce fails} -body {
     dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\n" $parse_job n1 0] message
 } -result {job p: nonce missing}
@@ -393,11 +401,28 @@ test option-cache {-cache 2 fails} -body {
     whetau::pool::run [list [job divider [deck divider.sp] {vmid}]] -cache 2
 } -returnCodes error -match glob -result {*-cache must be 0 or 1*}
 
+test option-keep {-keep other than failed or all fails} -body {
+    whetau::pool::run [list [job divider [deck divider.sp] {vmid}]] -keep none
+} -returnCodes error -result {pool: -keep must be failed or all, got 'none'}
+
+# RUN FOLDERS
+test pool-tidy-passed {a run whose jobs all pass leaves no run folder} -body {
+    set results [whetau::pool::run [list [job a [deck divider.sp 11k] {vmid}] [job b [deck divider.sp 12k] {vmid}]] \
+        -jobs 2 -cache 0 -label tidy]
+    list [lmap id {a b} {dict get $results $id status}] [lmap id {a b} {dict get $results $id log}] \
+        [file exists [whetau::pool::folder]]
+} -result {{ok ok} {{} {}} 0}
+
+test pool-tidy-failed {a failed job keeps its deck and log, and the passing job's are removed} -body {
+    set results [whetau::pool::run [list [job good [deck divider.sp 13k] {vmid}] [job bad [deck wrongnonce.sp] {vmid}]] \
+        -jobs 1 -cache 0 -label tidy]
+    set log [dict get $results bad log]
+    list [dict get $results good log] [file exists $log] [file exists [file rootname $log].sp] \
+        [llength [glob -directory [whetau::pool::folder] */*]]
+} -result {{} 1 1 2}
+
 test option-unknown {an unknown option fails} -body {
     whetau::pool::run [list [job divider [deck divider.sp] {vmid}]] -workers 2
 } -returnCodes error -match glob -result {pool: unknown option -workers*}
 
-foreach folder $::scratch_folders {
-    file delete -force $folder
-}
 cleanupTests

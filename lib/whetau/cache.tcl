@@ -164,16 +164,29 @@ proc whetau::cache::remove {key reason} {
     file delete -- $path
 }
 
+# An entry is one "name value" line per figure and a last line "sha256 DIGEST" of the figure
+# lines as written. A damaged value can still parse as a number, so the digest is checked on each
+# read and an entry that fails it is removed as a miss.
 proc whetau::cache::get {key} {
     set path [whetau::cache::entry $key]
     if {![file exists $path]} {
         return ""
     }
+    set lines [split [whetau::read_file $path] \n]
     set figures [dict create]
+    set seal 0
     set number 0
-    foreach line [split [whetau::read_file $path] \n] {
+    foreach line $lines {
         incr number
         if {$line eq ""} {
+            continue
+        }
+        if {$seal} {
+            whetau::cache::remove $key "line $number after the digest line"
+            return ""
+        }
+        if {[string match "sha256 *" $line]} {
+            set seal $number
             continue
         }
         if {![regexp {^(\S+) (\S+)$} $line -> name value] || ![whetau::is_number $value]
@@ -187,6 +200,22 @@ proc whetau::cache::get {key} {
         whetau::cache::remove $key "no figures"
         return ""
     }
+
+    # digest line
+    if {!$seal} {
+        whetau::cache::remove $key "no digest line"
+        return ""
+    }
+    set line [lindex $lines $seal-1]
+    if {![regexp {^sha256 ([0-9a-f]{64})$} $line -> stored]} {
+        whetau::cache::remove $key "garbled digest line $seal: $line"
+        return ""
+    }
+    set body [join [lrange $lines 0 $seal-2] \n]\n
+    if {[whetau::cache::hash $body] ne $stored} {
+        whetau::cache::remove $key "digest mismatch"
+        return ""
+    }
     return $figures
 }
 
@@ -197,10 +226,10 @@ proc whetau::cache::put {key figures} {
     }
     set text ""
     dict for {name value} $figures {
-        if {![regexp {^\S+$} $name] || ![whetau::is_number $value]} {
+        if {![regexp {^\S+$} $name] || $name eq "sha256" || ![whetau::is_number $value]} {
             whetau::fail "cache entry $key: figure '$name' = '$value' cannot be stored"
         }
         append text "$name $value\n"
     }
-    whetau::write_atomic $path $text
+    whetau::write_atomic $path "${text}sha256 [whetau::cache::hash $text]\n"
 }

@@ -1,18 +1,29 @@
 namespace eval whetau::cells {
     variable table {}
     variable loaded 0
-    variable required {group ports supplies pins clock output constraints delays capacitance loops}
+    variable required {ports supplies pins output ff constraints delays capacitance}
+    variable optional {loops}   ;# storage loop nets, for the regeneration time constant
 }
 
 proc whetau::cells::define {name body} {
     variable table
     variable required
+    variable optional
+    if {[catch {dict size $body}]} {
+        whetau::fail "cell table: the entry of $name is not a dict"
+    }
     foreach key $required {
         if {![dict exists $body $key]} {
             whetau::fail "cell table: $name has no '$key'"
         }
     }
+    foreach key [dict keys $body] {
+        if {$key ni $required && $key ni $optional} {
+            whetau::fail "cell table: $name has '$key', which nothing reads (keys: [join [concat $required $optional] {, }])"
+        }
+    }
     dict set table $name $body
+    return
 }
 
 proc whetau::cells::load {{path ""}} {

@@ -2,37 +2,98 @@ namespace eval whetau::characterise {
     variable steps {constraint delay capacitance}
 }
 
+# Every input that can be checked without simulating is checked here, before any netlist is
+# extracted or job is run.
 proc whetau::characterise::parse {arguments} {
-    set options [dict create -corner tt_025C_1v80 -cells {} -jobs 2 -netlist extracted -options {} \
-        -models "" -out "" -steps {constraint delay capacitance} -launcher {}]
-    if {[llength $arguments] % 2} {
-        whetau::fail "characterise: options come in pairs (-name value), got: $arguments"
-    }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            whetau::fail "characterise: unknown option $name (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
-    if {[dict get $options -netlist] ni {extracted kit}} {
-        whetau::fail "characterise: -netlist must be extracted or kit, got '[dict get $options -netlist]'"
-    }
-    foreach step [dict get $options -steps] {
-        if {$step ni $whetau::characterise::steps} {
-            whetau::fail "characterise: unknown step '$step' in -steps (known: $whetau::characterise::steps)"
-        }
-    }
+    variable steps
+    set options [whetau::parse_options characterise [dict create -corner tt_025C_1v80 -cells {} -jobs 2 \
+        -netlist extracted -options {} -models "" -out "" -steps $steps] $arguments]
     whetau::corner::get [dict get $options -corner]
-    if {![llength [dict get $options -cells]]} {
+
+    # lists
+    foreach name {-cells -steps -options} {
+        if {[catch {llength [dict get $options $name]} count]} {
+            whetau::fail "characterise: $name is not a Tcl list: [dict get $options $name]"
+        }
+        if {$count == 0 && [dict exists $arguments $name] && $name ne "-options"} {
+            whetau::fail "characterise: $name is empty"
+        }
+    }
+    if {![dict exists $arguments -cells]} {
         dict set options -cells [whetau::cells::names]
     }
     set cells {}
     foreach cell [dict get $options -cells] {
-        lappend cells [whetau::cells::full $cell]
+        set cell [whetau::cells::full $cell]
+        if {$cell in $cells} {
+            whetau::fail "characterise: cell $cell is named twice in -cells"
+        }
+        lappend cells $cell
     }
     dict set options -cells $cells
+    foreach step [dict get $options -steps] {
+        if {$step ni $steps} {
+            whetau::fail "characterise: unknown step '$step' in -steps (known: $steps)"
+        }
+    }
+    if {[llength [lsort -unique [dict get $options -steps]]] != [llength [dict get $options -steps]]} {
+        whetau::fail "characterise: a step is named twice in -steps: [dict get $options -steps]"
+    }
+
+    # numbers and names
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        whetau::fail "characterise: -jobs must be a whole number of at least 1, got '$jobs'"
+    }
+    if {[dict get $options -netlist] ni {extracted kit}} {
+        whetau::fail "characterise: -netlist must be extracted or kit, got '[dict get $options -netlist]'"
+    }
     whetau::deck::merge_options [dict get $options -options]
+    whetau::deck::model_file [dict get $options -models]
+    if {[auto_execok ngspice] eq ""} {
+        whetau::fail "characterise: ngspice is not on PATH"
+    }
+
+    # output folder
+    # A Liberty without some of its steps must never replace the full one in build/lib.
+    if {[lsort [dict get $options -steps]] ne [lsort $steps] && [dict get $options -out] eq ""} {
+        whetau::fail "characterise: -steps [dict get $options -steps] leaves out part of the Liberty, so -out must name a folder of its own"
+    }
+    whetau::characterise::check_out [whetau::characterise::out $options] [dict get $options -corner]
     return $options
+}
+
+proc whetau::characterise::kept {} {
+    if {[whetau::pool::folder] eq "" || ![file isdirectory [whetau::pool::folder]]} {
+        return ""
+    }
+    return "\nthe decks and logs of the failed jobs are kept in [whetau::pool::folder]"
+}
+
+proc whetau::characterise::out {options} {
+    if {[dict get $options -out] ne ""} {
+        return [file normalize [dict get $options -out]]
+    }
+    return [whetau::builddir lib [dict get $options -corner]]
+}
+
+# The folder is made here, so a run never ends on a folder it cannot write.
+proc whetau::characterise::check_out {out corner} {
+    if {[file exists $out] && ![file isdirectory $out]} {
+        whetau::fail "characterise: -out $out is a file, not a folder"
+    }
+    foreach suffix {lib report} {
+        set path [file join $out whetau_$corner.$suffix]
+        if {[file isdirectory $path]} {
+            whetau::fail "characterise: $path is a folder, so the $suffix file cannot be written"
+        }
+    }
+    if {[catch {file mkdir $out} message]} {
+        whetau::fail "characterise: -out $out cannot be made: $message"
+    }
+    if {![file writable $out]} {
+        whetau::fail "characterise: -out $out is not writable"
+    }
 }
 
 proc whetau::characterise::command_line {options} {
@@ -61,12 +122,9 @@ proc whetau::characterise::context {cell corner header kitlib models merged sour
     set grids [whetau::header::grids $kitlib $cell]
     set netlist [whetau::netlist::build $cell -source $source]
     set delay [lindex [whetau::cells::get $cell delays] 0]
-    set key [list [dict get $delay pin] [dict get $delay related] [dict get $delay timing_type] cell_rise]
-    if {![dict exists $grids $key]} {
-        whetau::fail "$cell: the kit Liberty has no table $key to take the load index from"
-    }
-    set load [expr {[lindex [dict get $grids $key index_2] 0] * [whetau::liberty::unit_scale [dict get $header capacitive_load_unit] capacitance]}]
-    set max_transition [lindex [dict get $grids $key index_1] end]
+    set grid [whetau::header::table $grids $cell [list [dict get $delay pin] [dict get $delay related] [dict get $delay timing_type] cell_rise]]
+    set load [expr {[lindex [dict get $grid index_2] 0] * [whetau::unit_scale [dict get $header capacitive_load_unit] capacitance]}]
+    set max_transition [lindex [dict get $grid index_1] end]
     return [dict create models $models netlist $netlist options $merged load $load max_transition $max_transition \
         header $header grids $grids]
 }
@@ -74,7 +132,7 @@ proc whetau::characterise::context {cell corner header kitlib models merged sour
 # the same context for one cell with default options, as the tests build it
 proc whetau::characterise::default_context {cell {corner tt_025C_1v80} {user {}}} {
     set kitlib [whetau::corner::kit_liberty $corner]
-    return [whetau::characterise::context [whetau::cells::full $cell] $corner [whetau::header::read $kitlib] $kitlib \
+    return [whetau::characterise::context [whetau::cells::full $cell] $corner [whetau::header::load $kitlib] $kitlib \
         [whetau::deck::models $corner] [whetau::deck::merge_options $user] extracted]
 }
 
@@ -82,7 +140,7 @@ proc whetau::characterise::run {arguments} {
     set options [whetau::characterise::parse $arguments]
     set corner [dict get $options -corner]
     set kitlib [whetau::corner::kit_liberty $corner]
-    set header [whetau::header::read $kitlib]
+    set header [whetau::header::load $kitlib]
     set models [whetau::deck::models $corner [dict get $options -models]]
     set merged [whetau::deck::merge_options [dict get $options -options]]
     set started [clock milliseconds]
@@ -104,17 +162,21 @@ proc whetau::characterise::run {arguments} {
         }
     }
     puts stderr "characterise $corner: [llength $all] jobs for [llength [dict get $options -cells]] cells on [dict get $options -jobs] workers"
-    set results [whetau::pool::run $all -jobs [dict get $options -jobs] -launcher [dict get $options -launcher] -label "characterise $corner"]
+    set results [whetau::pool::run $all -jobs [dict get $options -jobs] -label "characterise $corner"]
 
     # FAILED JOBS
     set failed {}
     dict for {id result} $results {
         if {[dict get $result status] ne "ok"} {
-            lappend failed "$id: [dict get $result message] (log [dict get $result log])"
+            set line "$id: [dict get $result message]"
+            if {[dict get $result log] ne ""} {
+                append line " (log [dict get $result log])"
+            }
+            lappend failed $line
         }
     }
     if {[llength $failed]} {
-        whetau::fail "characterise $corner: [llength $failed] of [llength $all] jobs failed, nothing written\n[join $failed \n]"
+        whetau::fail "characterise $corner: [llength $failed] of [llength $all] jobs failed, nothing written\n[join $failed \n][whetau::characterise::kept]"
     }
 
     # RESULTS
@@ -151,10 +213,7 @@ proc whetau::characterise::run {arguments} {
 proc whetau::characterise::write {run} {
     set options [dict get $run options]
     set corner [dict get $options -corner]
-    set out [dict get $options -out]
-    if {$out eq ""} {
-        set out [whetau::builddir lib $corner]
-    }
+    set out [whetau::characterise::out $options]
     set name whetau_$corner
     set command [whetau::characterise::command_line $options]
     set text [whetau::liberty::text $name [dict get $run header] [dict get $run cells] $command]

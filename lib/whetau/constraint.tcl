@@ -102,8 +102,7 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
         }
     }
     set map [whetau::deck::base_map $cell $corner $context]
-    set options [dict get $context options]
-    dict set map TMAX [whetau::literal [expr {[dict exists $options tmax] ? [dict get $options tmax] : $tmax}]]
+    dict set map TMAX [whetau::deck::tmax $context $tmax]
     dict set map TOLERANCE [whetau::literal [expr {[dict exists $context tolerance] ? [dict get $context tolerance] : $tolerance}]]
     dict set map RAMP [whetau::literal [whetau::deck::ramp 1.0 [dict get $context header]]]
     dict set map PUSHOUT $pushout
@@ -166,11 +165,9 @@ proc whetau::constraint::jobs {cell corner context} {
         foreach type [dict get $entry types] {
             foreach edge {rise_constraint fall_constraint} {
                 set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
-                if {![dict exists $grids $key]} {
-                    whetau::fail "$cell: the kit Liberty has no table $key to take the index from"
-                }
-                set related [dict get $grids $key index_1]
-                set constrained [dict get $grids $key index_2]
+                set grid [whetau::header::table $grids $cell $key]
+                set related [dict get $grid index_1]
+                set constrained [dict get $grid index_2]
                 set arc [dict create pin [dict get $entry pin] related [dict get $entry related] type $type edge $edge]
                 set row 0
                 set before {}
@@ -208,17 +205,21 @@ proc whetau::constraint::next_row {cell corner context arc slew slews up_slew be
 # A point whose bracket does not hold or whose search did not close fails the cell, because a
 # table must never hold a default.
 proc whetau::constraint::point {id figures i} {
-    if {![dict get $figures bracket_$i]} {
-        whetau::fail "constraint job '$id' point $i: the bracket does not hold (the loose end must pass and the tight end must fail)"
+    set where "constraint job '$id' point $i"
+    if {![whetau::figure $figures bracket_$i $where]} {
+        whetau::fail "$where: the bracket does not hold (the loose end must pass and the tight end must fail)"
     }
-    if {![dict get $figures store_$i]} {
-        whetau::fail "constraint job '$id' point $i: Q did not hold the stored value before the measured edge"
+    if {![whetau::figure $figures store_$i $where]} {
+        whetau::fail "$where: Q did not hold the stored value before the measured edge"
     }
-    if {![dict get $figures converged_$i]} {
-        whetau::fail "constraint job '$id' point $i: the search did not close to the tolerance within its step count"
+    if {![whetau::figure $figures converged_$i $where]} {
+        whetau::fail "$where: the search did not close to the tolerance within its step count"
     }
-    return [list [dict get $figures pushout_pass_$i] [dict get $figures passfail_pass_$i] \
-        [dict get $figures steps_$i] [dict get $figures fallbacks_$i] [dict get $figures tcqref_$i]]
+    set values {}
+    foreach name {pushout_pass passfail_pass steps fallbacks tcqref} {
+        lappend values [whetau::figure $figures ${name}_$i $where]
+    }
+    return $values
 }
 
 # Tables of a cell: the pushout values under the edge's own name, and the pass-fail values,

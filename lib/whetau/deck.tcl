@@ -1,28 +1,81 @@
 namespace eval whetau::deck {
     variable defaults {reltol 1e-4 method gear}
     variable sections {}
+
+    # the options a study may set, each with the kind of value it takes
+    variable supported {
+        reltol positive abstol positive vntol positive chgtol positive trtol positive gmin positive
+        method {gear trap} maxord order tmax time
+    }
 }
 
 # OPTIONS
 # User options merge over the defaults, so a study can change one option alone. tmax is the
-# template's maximum time step and never reaches the .option line.
+# template's maximum time step and never reaches the .option line. ngspice ignores an option
+# name it does not know without a word, so only the supported set is let through.
 proc whetau::deck::merge_options {user {tmax ""}} {
     variable defaults
+    variable supported
     set merged $defaults
     if {$tmax ne ""} {
         dict set merged tmax $tmax
     }
+    if {[catch {llength $user}]} {
+        whetau::fail "options '$user' are not a Tcl list"
+    }
+    set given {}
     foreach item $user {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $item -> name value]} {
             whetau::fail "option '$item' is not of the form name=value"
         }
         set name [string tolower $name]
-        if {$name eq "tmax"} {
-            set value [whetau::deck::seconds $value]
+        if {![dict exists $supported $name]} {
+            whetau::fail "option '$name' is not one Whetau supports (supported: [join [dict keys $supported] {, }])"
+        }
+        if {$name in $given} {
+            whetau::fail "option '$name' is given twice"
+        }
+        lappend given $name
+        set kind [dict get $supported $name]
+        switch -- $kind {
+            positive {
+                if {![whetau::is_number $value] || $value <= 0} {
+                    whetau::fail "option $name=$value: the value must be a positive number"
+                }
+            }
+            order {
+                if {![string is integer -strict $value] || $value < 1 || $value > 6} {
+                    whetau::fail "option $name=$value: the value must be a whole number from 1 to 6"
+                }
+            }
+            time {
+                set value [whetau::deck::seconds $value]
+                if {$value <= 0} {
+                    whetau::fail "option $name=$value: the value must be a positive time"
+                }
+            }
+            default {
+                set value [string tolower $value]
+                if {$value ni $kind} {
+                    whetau::fail "option $name=$value: the value must be one of [join $kind {, }]"
+                }
+            }
         }
         dict set merged $name $value
     }
+    if {[dict exists $merged maxord] && [dict get $merged method] eq "trap" && [dict get $merged maxord] > 2} {
+        whetau::fail "option maxord=[dict get $merged maxord]: trap integrates to order 2 at most"
+    }
+    if {[dict exists $merged reltol] && [dict get $merged reltol] >= 1} {
+        whetau::fail "option reltol=[dict get $merged reltol]: a relative tolerance must be below 1"
+    }
     return $merged
+}
+
+# the template's maximum time step, from the options or the step's own default
+proc whetau::deck::tmax {context default} {
+    set options [dict get $context options]
+    return [whetau::literal [expr {[dict exists $options tmax] ? [dict get $options tmax] : $default}]]
 }
 
 proc whetau::deck::option_line {merged} {
@@ -57,6 +110,9 @@ proc whetau::deck::ramp {slew header} {
 # paths, because ngspice reads every section of the file for a .lib call.
 proc whetau::deck::model_file {{path ""}} {
     if {$path ne ""} {
+        if {[file isdirectory $path]} {
+            whetau::fail "model file $path is a folder"
+        }
         if {![file readable $path]} {
             whetau::fail "model file not found: $path"
         }

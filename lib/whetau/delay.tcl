@@ -9,8 +9,7 @@ proc whetau::delay::deck {cell corner context arc slew loads} {
     variable drive
     set header [dict get $context header]
     set map [whetau::deck::base_map $cell $corner $context]
-    set options [dict get $context options]
-    dict set map TMAX [whetau::literal [expr {[dict exists $options tmax] ? [dict get $options tmax] : $tmax}]]
+    dict set map TMAX [whetau::deck::tmax $context $tmax]
     dict set map PIN [dict get $arc pin]
     dict set map RELATED [dict get $arc related]
     dict set map SLEW [whetau::literal [expr {$slew * 1e-9}]]
@@ -48,12 +47,9 @@ proc whetau::delay::jobs {cell corner context} {
     set jobs {}
     set grids [dict get $context grids]
     foreach arc [whetau::cells::get $cell delays] {
-        set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc timing_type] cell_rise]
-        if {![dict exists $grids $key]} {
-            whetau::fail "$cell: the kit Liberty has no table $key to take the index from"
-        }
-        set slews [dict get $grids $key index_1]
-        set loads [dict get $grids $key index_2]
+        set grid [whetau::header::table $grids $cell [list [dict get $arc pin] [dict get $arc related] [dict get $arc timing_type] cell_rise]]
+        set slews [dict get $grid index_1]
+        set loads [dict get $grid index_2]
         set row 0
         foreach slew $slews {
             set id [list delay $cell [dict get $arc pin] [dict get $arc related] $row]
@@ -76,12 +72,13 @@ proc whetau::delay::collect {cell jobs results} {
         set arc [dict get $job arc]
         set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc timing_type]]
         set loads [dict get $job loads]
+        set where "$cell delay job '$id'"
         for {set i 0} {$i < [llength $loads]} {incr i} {
-            if {abs([dict get $figures qbefore_rise_$i]) > 0.1 || abs([dict get $figures qbefore_fall_$i] - 1.0) > 0.1} {
-                whetau::fail "$cell delay job '$id': Q was not at the stored value before load $i"
+            if {abs([whetau::figure $figures qbefore_rise_$i $where]) > 0.1 || abs([whetau::figure $figures qbefore_fall_$i $where] - 1.0) > 0.1} {
+                whetau::fail "$where: Q was not at the stored value before load $i"
             }
             foreach table $tables {
-                set value [dict get $figures ${table}_$i]
+                set value [whetau::figure $figures ${table}_$i $where]
                 if {$value <= 0} {
                     whetau::fail "$cell delay job '$id': $table at load $i is $value s"
                 }

@@ -29,7 +29,7 @@ proc whetau::header::cached {path} {
 
     set f [open $path r]
     fconfigure $f -encoding iso8859-1
-    set text [::read $f]
+    set text [read $f]
     close $f
 
     # header ends where the first cell group starts, and the cut library group is closed
@@ -199,7 +199,7 @@ proc whetau::header::library {path} {
     return $library
 }
 
-proc whetau::header::read {path} {
+proc whetau::header::load {path} {
     variable units
     variable numbers
     set path [cached $path]
@@ -231,6 +231,15 @@ proc whetau::header::read {path} {
         whetau::fail "Liberty $path: capacitive_load_unit is '$load', not a scale and a unit"
     }
     dict set header capacitive_load_unit [list [number $path capacitive_load_unit [lindex $load 0]] [lindex $load 1]]
+
+    # units the written Liberty scales its values by, checked here so a run never ends on them
+    foreach {name kind} {time_unit time capacitive_load_unit capacitance} {
+        try {
+            whetau::unit_scale [dict get $header $name] $kind
+        } trap WHETAU {message} {
+            whetau::fail "Liberty $path: $name '[dict get $header $name]' is not one Whetau writes"
+        }
+    }
 
     foreach name $numbers {
         dict set header $name [number $path $name [required $path $attributes $name]]
@@ -389,4 +398,12 @@ proc whetau::header::grids {path cell} {
 
     dict set memo $path cells $cell $result
     return $result
+}
+
+# one table's grid from the result of grids, where a step takes its index values
+proc whetau::header::table {grids cell key} {
+    if {![dict exists $grids $key]} {
+        whetau::fail "$cell: the kit Liberty has no table $key to take the index from"
+    }
+    return [dict get $grids $key]
 }

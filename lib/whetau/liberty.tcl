@@ -7,25 +7,6 @@ namespace eval whetau::liberty {
     }
 }
 
-# UNITS
-# Results are kept in seconds and farads, and the header's units scale them on the way out.
-proc whetau::liberty::unit_scale {text kind} {
-    switch -- $kind {
-        time { set base {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6} }
-        capacitance { set base {ff 1e-15 pf 1e-12 nf 1e-9} }
-    }
-    if {$kind eq "capacitance"} {
-        lassign $text number unit
-        set unit [string tolower [string trim $unit \"]]
-    } elseif {![regexp {^\s*([0-9.]+)\s*([a-z]+)\s*$} $text -> number unit]} {
-        whetau::fail "Liberty header: $kind unit '$text' does not parse"
-    }
-    if {![dict exists $base $unit] || ![string is double -strict $number]} {
-        whetau::fail "Liberty header: $kind unit '$text' is not one Whetau writes"
-    }
-    return [expr {$number * [dict get $base $unit]}]
-}
-
 proc whetau::liberty::number {value} {
     return [format %.10f $value]
 }
@@ -107,8 +88,8 @@ proc whetau::liberty::header_text {name header templates command} {
 # CELL
 proc whetau::liberty::cell_text {cell data header} {
     variable pg_types
-    set time [whetau::liberty::unit_scale [dict get $header time_unit] time]
-    set cap [whetau::liberty::unit_scale [dict get $header capacitive_load_unit] capacitance]
+    set time [whetau::unit_scale [dict get $header time_unit] time]
+    set cap [whetau::unit_scale [dict get $header capacitive_load_unit] capacitance]
     set lines {}
     lappend lines "    cell (\"$cell\") \{"
     lappend lines "        area : [format %.6f [dict get $data area]];"

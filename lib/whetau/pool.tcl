@@ -8,22 +8,16 @@ namespace eval whetau::pool {
 # OPTIONS AND JOBS
 
 proc whetau::pool::options {arguments} {
-    set options [dict create -jobs 2 -launcher {} -label pool -cache 1]
-    if {[llength $arguments] % 2} {
-        whetau::fail "pool: options must come in pairs, got '$arguments'"
-    }
-    dict for {name value} $arguments {
-        if {![dict exists $options $name]} {
-            whetau::fail "pool: unknown option $name (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [whetau::parse_options pool {-jobs 2 -launcher {} -label pool -cache 1 -keep failed} $arguments]
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         whetau::fail "pool: -jobs must be a whole number of at least 1, got '$jobs'"
     }
     if {[dict get $options -cache] ni {0 1}} {
         whetau::fail "pool: -cache must be 0 or 1, got '[dict get $options -cache]'"
+    }
+    if {[dict get $options -keep] ni {failed all}} {
+        whetau::fail "pool: -keep must be failed or all, got '[dict get $options -keep]'"
     }
     if {[catch {llength [dict get $options -launcher]}]} {
         whetau::fail "pool: -launcher is not a list: [dict get $options -launcher]"
@@ -111,11 +105,12 @@ proc whetau::pool::parse {text job nonce exit} {
         lappend causes "ngspice $exit"
     }
 
-    # error and warning lines
+    # Error and warning lines, and the lines in which ngspice reports an option it did not take.
+    # These have no fixed prefix (unsupported integration method, Warning -- Option maxord).
     set failed_measures {}
     set offending {}
     foreach line [split $text \n] {
-        if {![regexp {Error:|Warning:|Warning from} $line]} {
+        if {![regexp -nocase {error:|warning\s*(:|--|from)|unsupported|not supported|not allowed} $line]} {
             continue
         }
         if {[regexp {Error:\s*measure\s+(\S+)} $line -> name] && $name in $may_fail
@@ -273,7 +268,41 @@ proc whetau::pool::run {jobs args} {
         }
         whetau::fail "pool: $state(fatal)"
     }
+    if {[dict get $options -keep] eq "failed"} {
+        whetau::pool::tidy
+    }
     return $state(results)
+}
+
+# Deletes the deck and log of every job that ran and passed, then the folders left empty, so
+# a run folder holds only what a failed job needs for its diagnosis.
+proc whetau::pool::tidy {} {
+    variable state
+    dict for {id result} $state(results) {
+        if {[dict get $result status] ne "ok" || [dict get $result cached]} {
+            continue
+        }
+        set log [dict get $result log]
+        file delete -- $log [file rootname $log].sp
+        dict set state(results) $id log ""
+    }
+    if {$state(base) eq ""} {
+        return
+    }
+    foreach folder [glob -nocomplain -directory $state(base) -type d *] {
+        if {![llength [glob -nocomplain -directory $folder *]]} {
+            file delete -- $folder
+        }
+    }
+    if {![llength [glob -nocomplain -directory $state(base) *]]} {
+        file delete -- $state(base)
+    }
+}
+
+# run folder of the last run, "" when no job was simulated
+proc whetau::pool::folder {} {
+    variable state
+    return $state(base)
 }
 
 proc whetau::pool::stats {} {

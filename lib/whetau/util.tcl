@@ -46,6 +46,9 @@ proc whetau::kitdir {{kit ""}} {
 }
 
 proc whetau::read_file {path} {
+    if {[file isdirectory $path]} {
+        whetau::fail "$path is a folder, not a file"
+    }
     if {![file readable $path]} {
         whetau::fail "cannot read $path"
     }
@@ -67,4 +70,53 @@ proc whetau::write_atomic {path text} {
 
 proc whetau::is_number {text} {
     return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text] && ![string match -nocase *inf* $text]}]
+}
+
+# OPTIONS
+# -name value pairs over a dict of defaults, shared by the command line and the pool
+proc whetau::parse_options {who defaults arguments} {
+    if {[catch {llength $arguments} count]} {
+        whetau::fail "$who: the options are not a Tcl list: $arguments"
+    }
+    if {$count % 2} {
+        whetau::fail "$who: options come in pairs (-name value), got: $arguments"
+    }
+    set options $defaults
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            whetau::fail "$who: unknown option $name (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+# a figure of a job's result, or an error naming the job and the figure
+proc whetau::figure {figures name where} {
+    if {![dict exists $figures $name]} {
+        whetau::fail "$where: figure $name missing"
+    }
+    return [dict get $figures $name]
+}
+
+# UNITS
+# Results are kept in seconds and farads, and a Liberty header's units scale them on the way out.
+proc whetau::unit_scale {text kind} {
+    switch -- $kind {
+        time { set base {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6} }
+        capacitance { set base {ff 1e-15 pf 1e-12 nf 1e-9} }
+        default { whetau::fail "unit kind '$kind' is not time or capacitance" }
+    }
+    if {$kind eq "capacitance"} {
+        if {[catch {lassign $text number unit}]} {
+            whetau::fail "Liberty header: $kind unit '$text' does not parse"
+        }
+        set unit [string tolower [string trim $unit \"]]
+    } elseif {![regexp {^\s*([0-9.]+)\s*([a-z]+)\s*$} $text -> number unit]} {
+        whetau::fail "Liberty header: $kind unit '$text' does not parse"
+    }
+    if {![dict exists $base $unit] || ![string is double -strict $number] || $number <= 0} {
+        whetau::fail "Liberty header: $kind unit '$text' is not one Whetau writes"
+    }
+    return [expr {$number * [dict get $base $unit]}]
 }

@@ -1,0 +1,153 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set whetau [file join $::whetau_root bin whetau]
+set cases [file join [file dirname [info script]] cases]
+
+# exit code and output of bin/whetau, with the environment changed for the one call
+# Only the named variables are put back, because unsetting the whole env array detaches it
+# from the process environment.
+proc whetau {arguments {environment {}}} {
+    set saved {}
+    foreach {name value} $environment {
+        dict set saved $name [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+        set ::env($name) $value
+    }
+    set code [catch {exec [info nameofexecutable] $::whetau {*}$arguments 2>@1} output]
+    dict for {name value} $saved {
+        if {[llength $value]} {
+            set ::env($name) [lindex $value 0]
+        } else {
+            unset ::env($name)
+        }
+    }
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list $code $output]
+}
+
+# one line through whetau::fail, no trace, and no job started
+proc refused {result} {
+    lassign $result code output
+    set clean [expr {[llength [split $output \n]] == 1 && [string match "whetau: *" $output]
+        && ![string match "*internal error*" $output]}]
+    return [list $code $clean $output]
+}
+
+# PARSING
+test characterise-unknown-option {an unknown option fails and is named} -body {
+    whetau::characterise::parse {-corners tt_025C_1v80}
+} -returnCodes error -result {characterise: unknown option -corners (known: -corner, -cells, -jobs, -netlist, -options, -models, -out, -steps)}
+
+test characterise-odd-options {an option without a value fails} -body {
+    whetau::characterise::parse {-cells}
+} -returnCodes error -result {characterise: options come in pairs (-name value), got: -cells}
+
+test characterise-bad-netlist {a netlist source other than extracted or kit fails} -body {
+    whetau::characterise::parse {-netlist schematic}
+} -returnCodes error -result {characterise: -netlist must be extracted or kit, got 'schematic'}
+
+test characterise-bad-step {an unknown step fails} -body {
+    whetau::characterise::parse {-steps {delay leakage} -out x}
+} -returnCodes error -result {characterise: unknown step 'leakage' in -steps (known: constraint delay capacitance)}
+
+test characterise-unknown-cell {an unknown cell fails} -body {
+    whetau::characterise::parse {-cells dfxtp_9}
+} -returnCodes error -match glob -result {unknown cell 'dfxtp_9' (the cell table has *)}
+
+test characterise-launcher {-launcher is not an option of the command} -body {
+    whetau::characterise::parse {-launcher {}}
+} -returnCodes error -match glob -result {characterise: unknown option -launcher *}
+
+test characterise-command-line {the command written into the Liberty names corner, cells and netlist} -body {
+    whetau::characterise::command_line [whetau::characterise::parse {-cells dfxtp_2 -options {reltol=1e-3}}]
+} -result {bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -netlist extracted -options reltol=1e-3}
+
+# OPTIONS NGSPICE WOULD IGNORE
+test characterise-unknown-method {an integration method ngspice does not have fails before any run} -body {
+    refused [whetau {characterise -options method=foo}]
+} -result {1 1 {whetau: option method=foo: the value must be one of gear, trap}}
+
+test characterise-unknown-simulator-option {an option name outside the supported set fails before any run} -body {
+    refused [whetau {characterise -options nosuchopt=1}]
+} -result {1 1 {whetau: option 'nosuchopt' is not one Whetau supports (supported: reltol, abstol, vntol, chgtol, trtol, gmin, method, maxord, tmax)}}
+
+# INPUT CHECKED BEFORE SIMULATION
+test characterise-reltol-not-number {a reltol that is not a number fails before any run} -body {
+    refused [whetau {characterise -options reltol=abc}]
+} -result {1 1 {whetau: option reltol=abc: the value must be a positive number}}
+
+test characterise-jobs-zero {-jobs 0 fails before any netlist is extracted} -body {
+    refused [whetau {characterise -jobs 0}]
+} -result {1 1 {whetau: characterise: -jobs must be a whole number of at least 1, got '0'}}
+
+test characterise-out-file {-out naming an existing file fails before any run} -setup {
+    set file [makeFile "" out-file]
+} -body {
+    lassign [refused [whetau [list characterise -out $file]]] code clean output
+    list $code $clean [string equal $output "whetau: characterise: -out $file is a file, not a folder"]
+} -cleanup {
+    removeFile out-file
+} -result {1 1 1}
+
+test characterise-time-unit {a kit header whose time_unit Whetau cannot write fails before any job} -setup {
+    set pdk [makeDirectory pdk-nokit]
+    set lib [file join $pdk nokit libs.ref sky130_fd_sc_hd lib]
+    file mkdir $lib
+    file copy [file join $cases header bad_time_unit.lib] [file join $lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+} -body {
+    set out [file join $pdk out]
+    lassign [refused [whetau [list characterise -models [whetau::deck::model_file] -out $out] [list PDK_ROOT $pdk WHETAU_KIT nokit]]] code clean output
+    list $code $clean [string match "*time_unit '1ks' is not one Whetau writes" $output]
+} -cleanup {
+    removeDirectory pdk-nokit
+} -result {1 1 1}
+
+# NO TRACES
+test characterise-models-folder {-models naming a folder gives one clear line} -setup {
+    set folder [makeDirectory models-folder]
+} -body {
+    lassign [refused [whetau [list characterise -models $folder]]] code clean output
+    list $code $clean [string equal $output "whetau: model file $folder is a folder"]
+} -cleanup {
+    removeDirectory models-folder
+} -result {1 1 1}
+
+test characterise-cells-not-list {-cells that is not a Tcl list gives one clear line} -body {
+    lassign [refused [whetau [list characterise -cells "dfxtp_2 \{"]]] code clean output
+    list $code $clean [string equal $output "whetau: characterise: -cells is not a Tcl list: dfxtp_2 \{"]
+} -result {1 1 1}
+
+# PARTIAL LIBERTY
+test characterise-empty-cells {an empty cell list fails} -body {
+    refused [whetau {characterise -cells {} -steps {}}]
+} -result {1 1 {whetau: characterise: -cells is empty}}
+
+test characterise-empty-steps {an empty step list fails} -body {
+    refused [whetau {characterise -steps {}}]
+} -result {1 1 {whetau: characterise: -steps is empty}}
+
+test characterise-subset-default-out {a subset of steps without -out fails, so build/lib keeps the full Liberty} -body {
+    refused [whetau {characterise -steps {delay capacitance}}]
+} -result {1 1 {whetau: characterise: -steps delay capacitance leaves out part of the Liberty, so -out must name a folder of its own}}
+
+test characterise-step-twice {a step named twice fails} -body {
+    whetau::characterise::parse {-steps {delay delay capacitance constraint}}
+} -returnCodes error -result {characterise: a step is named twice in -steps: delay delay capacitance constraint}
+
+# A subset written where -out sends it, with its run folder removed after success.
+test characterise-subset-out {-steps capacitance -out writes only there and keeps no run folder} -setup {
+    set out [makeDirectory subset-out]
+    set lib [whetau::builddir lib tt_025C_1v80 whetau_tt_025C_1v80.lib]
+    set before [expr {[file exists $lib] ? [file mtime $lib] : "none"}]
+} -body {
+    set channel [open |[list [info nameofexecutable] $whetau characterise -steps capacitance -out $out -jobs 2 2>@1] r]
+    set child [pid $channel]
+    set output [read $channel]
+    set code [catch {close $channel}]
+    list $code [file exists [file join $out whetau_tt_025C_1v80.lib]] \
+        [expr {([file exists $lib] ? [file mtime $lib] : "none") eq $before}] \
+        [llength [glob -nocomplain -directory [whetau::builddir run] *-$child-*]]
+} -cleanup {
+    removeDirectory subset-out
+} -result {0 1 1 0}
+
+cleanupTests
