@@ -21,18 +21,11 @@ let tmax = @TMAX@
 let ramp = @RAMP@
 let settle = @SETTLE@
 
-* charge is integrated over the ramp and the settling after it, so the current that charges
-* internal nodes through the pin's gates is counted once
+* TIMELINE
 let t1 = 2e-10
 let t2 = t1 + ramp + settle
-let tend = t2 + ramp + settle
-let r_rise = 0
-let r_fall = 0
-let a1 = 0
-let b1 = 0
-let a2 = 0
-let b2 = 0
-let pw = vector(8)
+let tend = t2 + 2 * ramp
+let pw = vector(12)
 let pw[0] = 0
 let pw[1] = 0
 let pw[2] = t1
@@ -41,28 +34,22 @@ let pw[4] = t1 + ramp
 let pw[5] = vdd
 let pw[6] = t2
 let pw[7] = vdd
-let pwf = vector(12)
-let pwf[0] = pw[0]
-let pwf[1] = pw[1]
-let pwf[2] = pw[2]
-let pwf[3] = pw[3]
-let pwf[4] = pw[4]
-let pwf[5] = pw[5]
-let pwf[6] = pw[6]
-let pwf[7] = pw[7]
-let pwf[8] = t2 + ramp
-let pwf[9] = 0
-let pwf[10] = tend + 1e-9
-let pwf[11] = 0
-alter @vpin[pwl] = pwf
+let pw[8] = t2 + ramp
+let pw[9] = 0
+let pw[10] = tend
+let pw[11] = 0
+alter @vpin[pwl] = pw
 
+* CHARGE WHILE THE INPUT MOVES
+* The window closes at the end of each ramp. Internal nodes that switch later still draw Miller
+* charge through the pin, but the driver has finished its own edge by then.
+let e1 = t1 + ramp
+let e2 = t2 + ramp
+let r_rise = 0
+let r_fall = 0
 tran $&tmax $&tend 0 $&tmax
-let a1 = t1
-let b1 = t2
-let a2 = t2
-let b2 = tend
-meas tran m_qrise integ i(vpin) from=$&a1 to=$&b1
-meas tran m_qfall integ i(vpin) from=$&a2 to=$&b2
+meas tran m_qrise integ i(vpin) from=$&t1 to=$&e1
+meas tran m_qfall integ i(vpin) from=$&t2 to=$&e2
 let r_rise = 0 - m_qrise / vdd
 let r_fall = m_qfall / vdd
 destroy all

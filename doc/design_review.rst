@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work, and a second review added four cases. Each finding
+The design was reviewed before it was built, and a second review added four cases. Each finding
 below names the test or run that covers it in this repository. A finding whose part is not built
 yet says so, and its pending row in signoff/pending keeps it open.
 
@@ -101,7 +101,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. None of the parts they concern is built yet, so
+These cases were found by reading the design. None of the parts they concern is built yet, so
 none could be simulated. The rule each case sets is written into the pending row of its part.
 
 .. list-table::

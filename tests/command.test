@@ -145,9 +145,11 @@ test characterise-subset-out {-steps capacitance -out writes only there and keep
     set code [catch {close $channel}]
     list $code [file exists [file join $out whetau_tt_025C_1v80.lib]] \
         [expr {([file exists $lib] ? [file mtime $lib] : "none") eq $before}] \
-        [llength [glob -nocomplain -directory [whetau::builddir run] *-$child-*]]
+        [llength [glob -nocomplain -directory [whetau::builddir run] *-$child-*]] \
+        [regexp -line {^capacitance window: input current integrated over the 50 ps input ramp of each edge$} \
+            [whetau::read_file [file join $out whetau_tt_025C_1v80.report]]]
 } -cleanup {
     removeDirectory subset-out
-} -result {0 1 1 0}
+} -result {0 1 1 0 1}
 
 cleanupTests

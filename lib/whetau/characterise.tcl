@@ -270,6 +270,9 @@ proc whetau::characterise::report {run command} {
             lappend lines "core-seconds per constraint point: [format %.2f [expr {$busy / $points}]]"
         }
     }
+    if {"capacitance" in [dict get $run options -steps]} {
+        lappend lines "capacitance window: [whetau::capacitance::window]"
+    }
     dict for {cell data} [dict get $run cells] {
         dict for {key table} [dict get $data constraints] {
             foreach edge {rise_constraint fall_constraint} {

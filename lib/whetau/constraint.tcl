@@ -102,7 +102,7 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
         }
     }
     set map [whetau::deck::base_map $cell $corner $context]
-    dict set map TMAX [whetau::deck::tmax $context $tmax]
+    dict set map TMAX [whetau::deck::tmax [dict get $context options] $tmax]
     dict set map TOLERANCE [whetau::literal [expr {[dict exists $context tolerance] ? [dict get $context tolerance] : $tolerance}]]
     dict set map RAMP [whetau::literal [whetau::deck::ramp 1.0 [dict get $context header]]]
     dict set map PUSHOUT $pushout

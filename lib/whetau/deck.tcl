@@ -73,8 +73,7 @@ proc whetau::deck::merge_options {user {tmax ""}} {
 }
 
 # the template's maximum time step, from the options or the step's own default
-proc whetau::deck::tmax {context default} {
-    set options [dict get $context options]
+proc whetau::deck::tmax {options default} {
     return [whetau::literal [expr {[dict exists $options tmax] ? [dict get $options tmax] : $default}]]
 }
 

@@ -9,7 +9,7 @@ proc whetau::delay::deck {cell corner context arc slew loads} {
     variable drive
     set header [dict get $context header]
     set map [whetau::deck::base_map $cell $corner $context]
-    dict set map TMAX [whetau::deck::tmax $context $tmax]
+    dict set map TMAX [whetau::deck::tmax [dict get $context options] $tmax]
     dict set map PIN [dict get $arc pin]
     dict set map RELATED [dict get $arc related]
     dict set map SLEW [whetau::literal [expr {$slew * 1e-9}]]

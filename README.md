@@ -7,12 +7,12 @@ extracts from the kit's layout. The kit's Liberty is read only for its header (u
 slew derate) and for the index values of its tables.
 
 The first release covers sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80. The other cells, corners,
-checks and commands of the plan are listed in signoff/pending until they are built.
+checks and commands of the design are listed in signoff/pending until they are built.
 
 ## Set-up
 
-The machine must have tclsh 8.6 with tcllib, ngspice 45, Magic with the sky130A kit in
-$PDK_ROOT, and the `signoff` command. `.ci/run` installs the Debian packages among these where
+The machine must have tclsh 8.6, ngspice 45, Magic with the sky130A kit in $PDK_ROOT, and the
+`signoff` command. `.ci/run` installs the Debian packages among these where
 they are missing.
 
     make characterise    # dfxtp_2 at tt_025C_1v80, written to build/lib/tt_025C_1v80/
@@ -28,6 +28,18 @@ everything that failed stands in signoff/pending with its reason.
 
 signoff/whetau.limits.toml is a locked copy of the specification's limits and must not be edited.
 
+## How a run flows
+
+`bin/whetau characterise` first checks everything it can without simulating: the options and
+their values, the cell and step lists, the output folder, the model file and the units of the
+kit's Liberty header. It then reads the kit header and index values, extracts each cell's netlist
+with Magic, and fills the deck templates of decks/ into one job per table row. The jobs run in a
+pool of ngspice processes, one thread each, in run folders under build/run. A job's figures are
+read from its log, and any error or warning line fails the job. Results are cached in
+build/cache, so an unchanged job is never simulated twice. When every job has passed, the
+Liberty and its report are written and the run folder is removed. When a job fails, nothing is
+written, and the decks and logs of the failed jobs stay in the run folder that the message names.
+
 ## Command line
 
     bin/whetau characterise -corner tt_025C_1v80 -cells {dfxtp_2} -jobs 2 \
@@ -39,10 +51,24 @@ signoff/whetau.limits.toml is a locked copy of the specification's limits and mu
 | -cells | cells of the cell table, short or full names | every cell of cells/sky130_fd_sc_hd.tcl |
 | -jobs | ngspice processes at once, one thread each | 2 |
 | -netlist | `extracted` (Magic, C-only) or `kit` (the kit's SPICE) | extracted |
-| -options | simulator options merged over reltol=1e-4 and method=gear; `tmax=` sets the template's step | none |
+| -options | simulator options merged over reltol=1e-4 and method=gear | none |
 | -models | the combined model library to expand the corner's section from | the kit's libs.tech/combined/sky130.lib.spice |
 | -out | folder for the Liberty and its report | build/lib/CORNER |
 | -steps | any of constraint, delay, capacitance | all three |
+
+A study may set only the options below, because ngspice ignores an option name it does not know
+without a word. A job whose log reports an option that ngspice did not take fails.
+
+| option | value |
+|---|---|
+| reltol | positive number below 1 |
+| abstol, vntol, chgtol, trtol, gmin | positive number |
+| method | gear or trap |
+| maxord | 1 to 6 with gear, 1 or 2 with trap |
+| tmax | the templates' maximum time step, with a SPICE suffix (0.5p) |
+
+An empty -cells or -steps list fails. A run with only some of the steps must name its own -out,
+so that a partial Liberty never replaces the full one in build/lib.
 
 Setup and hold are searched inside the deck, one job a table row, so the models load once for
 every point of the row. Each point is bracketed between the window's loose end, which must pass,
@@ -53,9 +79,10 @@ starts from a narrow bracket predicted from its neighbours in the row and in the
 bracket that does not hold falls back to the window, and the report counts every such fallback
 with the transients per point and the pool's busy share.
 
-Progress is printed as jobs done, cached and failed out of the total. Results are cached in
-build/cache under a key of the deck text, the ngspice version and the content of every model
-file the deck reaches, so an unchanged job is never simulated twice.
+Progress is printed as jobs done, cached and failed out of the total. A cache entry is keyed by
+the deck text, the ngspice version and the content of every model file the deck reaches. It ends
+in a sha256 digest of its own figure lines, which is checked on every read, and an entry that
+fails the check is removed, reported and simulated again.
 
 ## Layout
 
