@@ -21,9 +21,11 @@ First review
      - ngspice exits 0 after a failed ``meas`` and after ``no such vector``, so a job read only
        by its exit code passes with a missing figure.
      - high
-     - Templates name the measures that may fail; any other ``Error:`` or ``Warning`` line fails
-       the job; a sentinel is never reported.
-     - tests/pool.test ``pool-wrong-net``, ``pool-measure-not-may-fail``;
+     - Templates name the measures that may fail; any other ``Error:`` or ``Warning`` line, and
+       any line that reports an option ngspice did not take, fails the job; a sentinel is never
+       reported.
+     - tests/pool.test ``pool-wrong-net``, ``pool-measure-not-may-fail``,
+       ``parse-option-not-taken``, ``pool-option-not-taken``;
        tests/constraint_runs.test ``constraint-wrong-net``,
        ``constraint-tight-end-measure-fails``
    * - 2

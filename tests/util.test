@@ -7,7 +7,7 @@ test literal-17-digits {a time keeps its full precision through the literal} -bo
 
 test literal-garbled {a value that is not a number fails} -body {
     whetau::literal 2ns
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {expected floating-point number but got "2ns"}
 
 test kit-nokit {an unknown kit name fails and names the kit} -body {
     whetau::kitdir nokit
@@ -16,5 +16,39 @@ test kit-nokit {an unknown kit name fails and names the kit} -body {
 test corner-unknown {an unknown corner fails} -body {
     whetau::corner::get tt_nokit
 } -returnCodes error -match glob -result {*unknown corner*}
+
+test tables-row-order {rows given last first come out in row order, each table on its own} -body {
+    whetau::tables {k {a {2 {5 6} 0 {1 2} 1 {3 4}} b {1 {8} 0 {7}}}}
+} -result {k {a {{1 2} {3 4} {5 6}} b {7 8}}}
+
+test options-parse {options over defaults, an odd count and an unknown name} -body {
+    list [whetau::parse_options test {-a 1 -b 2} {-b 3}] \
+        [catch {whetau::parse_options test {-a 1} {-a}} odd] $odd \
+        [catch {whetau::parse_options test {-a 1} {-c 1}} unknown] $unknown
+} -result {{-a 1 -b 3} 1 {test: options come in pairs (-name value), got: -a} 1 {test: unknown option -c (known: -a)}}
+
+test options-broken-list {options that are not a Tcl list fail} -body {
+    set arguments "-a \{"
+    catch {whetau::parse_options test {-a 1} $arguments} message
+    string equal $message "test: the options are not a Tcl list: $arguments"
+} -result 1
+
+test figure-missing {a missing figure fails and names the place and the figure} -body {
+    list [whetau::figure {x 1} x job] [catch {whetau::figure {x 1} y job} message] $message
+} -result {1 1 {job: figure y missing}}
+
+test read-file-folder {reading a folder fails with one clear message} -setup {
+    set dir [makeDirectory read-folder]
+} -body {
+    whetau::read_file $dir
+} -cleanup {
+    removeDirectory read-folder
+} -returnCodes error -match glob -result {*/read-folder is a folder, not a file}
+
+test unit-scale-capacitance {1 pf scales by 1e-12, a garbled capacitance unit fails} -body {
+    set garbled "1 \{pf"
+    list [whetau::unit_scale {1 pf} capacitance] [catch {whetau::unit_scale $garbled capacitance} message] \
+        [string equal $message "Liberty header: capacitance unit '$garbled' does not parse"]
+} -result {1e-12 1 1}
 
 cleanupTests

@@ -242,23 +242,15 @@ proc whetau::constraint::collect {cell jobs results} {
                 incr j
             }
         }
-        dict set grid $key [dict get $arc edge] [dict get $job row] $columns
+        foreach suffix $suffixes values $columns {
+            dict set grid $key [dict get $arc edge]$suffix [dict get $job row] $values
+        }
         dict set out $key arc [dict remove $arc edge]
         dict set out $key index_1 [dict get $job index_1]
         dict set out $key index_2 [dict get $job index_2]
     }
-    dict for {key edges} $grid {
-        dict for {edge rows} $edges {
-            set j 0
-            foreach suffix $suffixes {
-                set table {}
-                foreach row [lsort -integer [dict keys $rows]] {
-                    lappend table [lindex [dict get $rows $row] $j]
-                }
-                dict set out $key $edge$suffix $table
-                incr j
-            }
-        }
+    dict for {key filled} [whetau::tables $grid] {
+        dict set out $key [dict merge [dict get $out $key] $filled]
     }
     return $out
 }

@@ -65,7 +65,7 @@ proc whetau::delay::jobs {cell corner context} {
 proc whetau::delay::collect {cell jobs results} {
     variable tables
     set out {}
-    set rows {}
+    set grid {}
     foreach job $jobs {
         set id [dict get $job id]
         set figures [whetau::pool::figures_of $results $job "$cell delay"]
@@ -73,6 +73,7 @@ proc whetau::delay::collect {cell jobs results} {
         set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc timing_type]]
         set loads [dict get $job loads]
         set where "$cell delay job '$id'"
+        set row [dict create]
         for {set i 0} {$i < [llength $loads]} {incr i} {
             if {abs([whetau::figure $figures qbefore_rise_$i $where]) > 0.1 || abs([whetau::figure $figures qbefore_fall_$i $where] - 1.0) > 0.1} {
                 whetau::fail "$where: Q was not at the stored value before load $i"
@@ -80,30 +81,20 @@ proc whetau::delay::collect {cell jobs results} {
             foreach table $tables {
                 set value [whetau::figure $figures ${table}_$i $where]
                 if {$value <= 0} {
-                    whetau::fail "$cell delay job '$id': $table at load $i is $value s"
+                    whetau::fail "$where: $table at load $i is $value s"
                 }
-                dict lappend rows $key $table [dict get $job row] $value
+                dict lappend row $table $value
             }
+        }
+        dict for {table values} $row {
+            dict set grid $key $table [dict get $job row] $values
         }
         dict set out $key arc $arc
         dict set out $key index_1 [dict get $job slews]
         dict set out $key index_2 $loads
     }
-    # rows back into tables
-    dict for {key entries} $rows {
-        foreach table $tables {
-            set grid {}
-            foreach {name row value} $entries {
-                if {$name eq $table} {
-                    dict lappend grid $row $value
-                }
-            }
-            set values {}
-            foreach row [lsort -integer [dict keys $grid]] {
-                lappend values [dict get $grid $row]
-            }
-            dict set out $key $table $values
-        }
+    dict for {key filled} [whetau::tables $grid] {
+        dict set out $key [dict merge [dict get $out $key] $filled]
     }
     return $out
 }

@@ -91,6 +91,21 @@ proc whetau::parse_options {who defaults arguments} {
     return $options
 }
 
+# tables from rows: grid maps a key and a table name to {row values}, rows in any order
+proc whetau::tables {grid} {
+    set out {}
+    dict for {key names} $grid {
+        dict for {name rows} $names {
+            set table {}
+            foreach row [lsort -integer [dict keys $rows]] {
+                lappend table [dict get $rows $row]
+            }
+            dict set out $key $name $table
+        }
+    }
+    return $out
+}
+
 # a figure of a job's result, or an error naming the job and the figure
 proc whetau::figure {figures name where} {
     if {![dict exists $figures $name]} {
