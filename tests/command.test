@@ -152,4 +152,24 @@ test characterise-subset-out {-steps capacitance -out writes only there and keep
     removeDirectory subset-out
 } -result {0 1 1 0 1}
 
+# A stand-in ngspice that answers the version query and fails every deck.
+test characterise-failed-jobs-kept {a failed run names the folder that keeps the failed decks and logs} -setup {
+    set bin [makeDirectory fake-ngspice]
+    set fake [file join $bin ngspice]
+    whetau::write_atomic $fake "#!/bin/sh\nif \[ \"\$1\" = --version \]; then echo '** ngspice-45 stand-in'; exit 0; fi\necho 'Error: stand-in ngspice runs no deck'\nexit 1\n"
+    file attributes $fake -permissions 0755
+    set out [makeDirectory failed-out]
+} -body {
+    lassign [whetau [list characterise -steps capacitance -out $out] [list PATH $bin:$::env(PATH) WHETAU_CACHE [file join $out cache]]] code output
+    set folder ""
+    regexp -line {kept in (\S+)$} $output -> folder
+    list $code [regexp {2 of 2 jobs failed, nothing written} $output] \
+        [llength [glob -nocomplain -directory $folder */*.sp]] [llength [glob -nocomplain -directory $folder */*.log]] \
+        [file exists [file join $out whetau_tt_025C_1v80.lib]]
+} -cleanup {
+    catch {file delete -force $folder}
+    removeDirectory fake-ngspice
+    removeDirectory failed-out
+} -result {1 1 2 2 0}
+
 cleanupTests
