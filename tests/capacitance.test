@@ -90,6 +90,15 @@ test capacitance-second-method-plain {the RC deck measures a 2 fF capacitor with
         [within [dict get $elements rc/plain fall_capacitance] 2e-15 0.01]
 } -result {within within}
 
+# both methods' figures go to the test output for doc/results.md
+foreach pin {CLK D} {
+    foreach name $figures {
+        puts [format "capacitance %s %s: %.4f fF by charge, %.4f fF by RC half-swing, ratio %.3f" $pin $name \
+            [expr {[dict get $measured $pin $name] * 1e15}] [expr {[dict get $second $pin $name] * 1e15}] \
+            [expr {[dict get $measured $pin $name] / [dict get $second $pin $name]}]]
+    }
+}
+
 foreach pin {CLK D} {
     foreach name $figures {
         test capacitance-second-method-$pin-$name "$pin $name by charge agrees with RC charging within 25%" -body {

@@ -1,24 +1,39 @@
 # Results
 
-The figures below come from four kinds of run, each named where its figures stand.
+## Method
 
-- CI on 2 cores: `.ci/run` on a clean clone of main at ace5107, with an empty HOME, held to two
-  cores by `taskset -c 0,1` (`nproc` 2, so `make test` and `make characterise` ran with
-  `JOBS=2`). Its characterisation is `bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2
-  -netlist extracted`, and its report is build/lib/tt_025C_1v80/whetau_tt_025C_1v80.report.
-- CI on 8 cores: `.ci/run` on a clean clone of f6f1d28, with an empty HOME, on the 8-core machine
-  of this workplace (`JOBS=8`). The constraint code of f6f1d28 is that of ace5107, with one more
-  input check.
-- Benchmarks after the search rework: `make bench` at ace5107 (the dfxtp_2 constraint step on an
-  empty cache), with `JOBS=2` under `taskset -c 0,1` and with `JOBS=8`.
-- Benchmarks before it: the same step at 6dc0c7c, which has no `make bench`, run as
-  `WHETAU_CACHE=EMPTY tclsh bin/whetau characterise -cells dfxtp_2 -steps constraint -jobs N
-  -out DIR` with N = 2 under `taskset -c 0,1` and N = 8.
+Every figure below comes from our own ngspice runs of the Magic-extracted netlist of
+sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80 (models from the kit's combined library, reltol 1e-4,
+gear). The kit's Liberty gives only the header (thresholds, slew derate, units) and the index
+values of each table.
+
+- Setup and hold are searched in the deck, one job a table row. The pushout value is the offset
+  at which clock-to-Q grows to 1.1 times its value at the loose end of the window, and the
+  pass-fail value is the offset at which Q no longer ends within 10% of the rail. The search
+  closes to 0.5 ps. The Liberty holds the pushout values, and the report holds both.
+- CLK to Q delays and slews are measured one row of the 7x7 table a job, on the kit's slews and
+  loads, between the kit header's thresholds.
+- Pin capacitance is the input current integrated over the 50 ps ramp of each edge, divided by the
+  swing, with the other input held low and Q loaded by 0.0005 pF.
+
+## Runs
+
+| run | commit | machine | what ran |
+|---|---|---|---|
+| CI on 2 cores | e19a09c | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME |
+| CI on 8 cores | 183592c | 8 cores, `nproc` 8 | `.ci/run` on a clean clone with an empty HOME |
+| bench before | 6dc0c7c | 2 and 8 cores | the dfxtp_2 constraint step on an empty cache, before the search rework |
+| bench after | ace5107 | 2 and 8 cores | `make bench`, the same step after the search rework |
+
+The characterisation of both CI runs is `bin/whetau characterise -corner tt_025C_1v80 -cells
+dfxtp_2 -netlist extracted`. Its report (build/lib/tt_025C_1v80/whetau_tt_025C_1v80.report) gave
+the same constraint, delay and capacitance figures in both runs. Between e19a09c and 183592c only
+the code that gathers rows into tables changed.
 
 ## Sign-off
 
-`signoff run signoff/whetau.toml` in the CI run on 2 cores ended with `SIGNOFF PASS whetau: 7
-passed; not applicable: spec, rebuilt`.
+`signoff run signoff/whetau.toml` ended with `SIGNOFF PASS whetau: 7 passed; not applicable:
+spec, rebuilt` in both CI runs.
 
 | check | items | note from the sign-off |
 |---|---|---|
@@ -30,12 +45,10 @@ passed; not applicable: spec, rebuilt`.
 | goals | 1 of 1 | constraints 11.33% from the kit's at the median (goal 25%) |
 | faults | 1 of 1 | cache_key_without_models |
 
-## Constraints of sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80
+## Constraints
 
-Values are in ps, from the report of the CI run on 2 cores. Rows are the CLK slew and columns
-the D slew, both 0.01, 0.5 and 1.5 ns, with Q loaded by 0.0005 pF. The Liberty holds the pushout
-values (clock-to-Q at most 1.1 times its loose value). The pass-fail values (Q ends within 10% of
-the rail) go to the report only.
+Values are in ps. Rows are the CLK slew and columns the D slew, both 0.01, 0.5 and 1.5 ns, with Q
+loaded by 0.0005 pF.
 
 | table | criterion | CLK 0.01 ns | CLK 0.5 ns | CLK 1.5 ns |
 |---|---|---|---|---|
@@ -48,40 +61,57 @@ the rail) go to the report only.
 | hold_rising fall_constraint | pushout | -33.79, -237.29, -498.88 | 67.35, -140.78, -424.63 | 129.45, -77.00, -364.07 |
 | hold_rising fall_constraint | pass-fail | -75.06, -293.36, -604.59 | 31.39, -183.37, -493.99 | 98.90, -113.54, -420.78 |
 
-Against the report of `make characterise` at 6dc0c7c, before the search rework, the 72 values
-moved by at most 0.44 ps (setup fall pushout) and 0.37 ps (setup fall pass-fail), inside the
-0.5 ps search tolerance. tests/constraint_runs.test searches four rows again (one per table,
-among them the last row and the last column) and compares every point with the values of
-6dc0c7c committed in tests/cases/constraint/. Tests at one grid point of each table show
-clock-to-Q within 1.1 times its loose value at the written value plus 1 ps and beyond it at
-minus 1 ps. doc/convergence.md still accepts the template's 2 ps step (0.048 ps shift).
+Against the values of 6dc0c7c, before the search rework, the 72 values moved by at most 0.44 ps,
+inside the search tolerance. tests/constraint_runs.test searches four rows again and compares
+every point with the values of 6dc0c7c committed in tests/cases/constraint/. At one point of each
+table, clock-to-Q stays within 1.1 times its loose value at the written value plus 1 ps and goes
+beyond it at minus 1 ps. doc/convergence.md accepts the template's 2 ps step (0.048 ps shift).
 
-## Delays, slews and capacitance
+## Delays and slews
 
-From the report of the CI run on 2 cores, unchanged by the search rework. CLK to Q at CLK slew
-0.01 ns and 0.0005 pF: cell_rise 279.57 ps, cell_fall 297.95 ps, rise_transition 21.71 ps,
-fall_transition 18.83 ps. The whole 7x7 tables are in the report.
+CLK to Q of the written tables, in ps, at five points of the 7x7 grid. The whole tables are in
+the report.
 
-| pin | rise_capacitance | fall_capacitance |
-|---|---|---|
-| CLK | 2.0376 fF | 2.0345 fF |
-| D | 1.8294 fF | 1.8258 fF |
+| CLK slew (ns) | Q load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| 0.01 | 0.0005 | 279.57 | 297.95 | 21.71 | 18.83 |
+| 0.01 | 0.303 | 1403.17 | 809.48 | 1600.90 | 647.32 |
+| 0.122 | 0.0123 | 371.06 | 376.74 | 78.39 | 44.70 |
+| 1.5 | 0.0005 | 502.02 | 512.72 | 21.83 | 18.86 |
+| 1.5 | 0.303 | 1625.30 | 1024.37 | 1600.90 | 647.32 |
 
-Capacitance is charge over swing on a 50 ps ramp with 0.6 ns of settling. Against RC charging
-through 10 kohm to half the swing (capacitance.test) three of the four values agree within 25%.
-CLK fall is 1.33 times the RC value, which is a listed miss in tests/misses.
+## Pin capacitance
+
+The second method charges the pin through 10 kohm and takes the capacitance from the time to half
+the swing (tests/capacitance.test, bound 25%). tests/capacitance.test prints both methods'
+figures, and those below are from its run at 06c94f4 on a warm cache. The charge values equal
+those of the CI reports.
+
+| pin and edge | charge over the ramp | RC half-swing | ratio |
+|---|---|---|---|
+| CLK rise | 1.6749 fF | 1.6607 fF | 1.009 |
+| CLK fall | 1.5880 fF | 1.5287 fF | 1.039 |
+| D rise | 1.6621 fF | 1.4980 fF | 1.110 |
+| D fall | 1.5256 fF | 1.5114 fF | 1.009 |
+
+Until 05ff4ed the charge was integrated over the ramp and 0.6 ns of settling. That window took in
+the Miller charge of the inverters that switch after the input has settled, and CLK fall was 2.035
+fF, 1.33 times the RC value. In a probe of the deck with its ramp set to those of the kit's first
+slews (not committed), the value still grew with the ramp, from 1.557 fF for CLK fall at a
+16.7 ps ramp to 1.695 fF at 204 ps. The RC method reads low against any full-swing charge because
+it weights the first half of the swing. The sign-off's arcs check reports its own charge over
+swing, with a longer window, as 2.036 fF for CLK and 1.828 fF for D, and it compares capacitance
+only roughly.
 
 ## Constraint search cost
 
-Each point is searched in the deck between the loose end of its window, which must pass, and a
-tight end, which must fail. The pushout boundary is found by a secant search on
-u = exp(-(tcq - tcqref) / 40 ps), which is close to linear in the offset near the boundary, with
-regula falsi, Illinois halving and bisection as fallbacks inside the bracket. The pass-fail
-boundary is found by extending u of the two passing runs nearest to it down to zero. A row after
-the first waits for the row before it, and each point starts from a warm bracket predicted from
-its neighbours.
+The pushout boundary is found by a secant search on u = exp(-(tcq - tcqref) / 40 ps), which is
+close to linear in the offset near the boundary, with regula falsi, Illinois halving and bisection
+as fallbacks inside the bracket. The pass-fail boundary is found by extending u of the two passing
+runs nearest to it down to zero. A row after the first waits for the row before it, and each
+point starts from a warm bracket predicted from its neighbours.
 
-| figure | before, 6dc0c7c | after, ace5107 |
+| figure | bench before | bench after |
 |---|---|---|
 | transients per constraint point (36 points) | 19.7 (709) | 13.9 (501) |
 | seconds per transient, 2 workers, model loading included | 0.694 | 0.711 |
@@ -91,12 +121,11 @@ its neighbours.
 | wall time of the constraint step, 8 workers | 99.9 s | 95.3 s |
 | workers used and busy share, 8 workers | 8, not reported | 4, 92% |
 
-With 8 workers only four are used, because each of the four tables is a chain of three rows.
-Its wall time therefore falls little, while the core time falls by the same 28% as on 2 workers.
-No warm bracket fell back to the window in any of these runs. tests/constraint_runs.test runs
-one case on each side where the row before is 500 ps off.
+With 8 workers only four are used, because each of the four tables is a chain of three rows. No
+warm bracket fell back to the window in any run listed here. tests/constraint_runs.test runs one
+case on each side where the row before is 500 ps off.
 
-Transients per point by the neighbours a point starts from (`make bench`, 2 workers):
+Transients per point by the neighbours a point starts from (bench after, 2 workers):
 
 | point | points | transients per point |
 |---|---|---|
@@ -108,30 +137,24 @@ Transients per point by the neighbours a point starts from (`make bench`, 2 work
 With one neighbour, the margin of 50 ps plus 0.6 times the slew step leaves a bracket of 0.6 to
 1.3 ns, so these points cost as much as a point searched in the whole window. The pass-fail
 boundary takes four to eight runs at every kind of point, because u is concave some tens of ps
-above the boundary and convex within a few ps of it, so its straight extension lands below the
-boundary first and then closes from above.
+above the boundary and convex within a few ps of it.
 
 ## Run time
 
-| figure | value | run |
+| figure | CI on 2 cores | CI on 8 cores |
 |---|---|---|
-| CI time, 2 cores (214 passed, 0 failed, SIGNOFF PASS) | 347 s | CI on 2 cores (ace5107) |
-| CI time, 8 cores (218 passed, 0 failed, SIGNOFF PASS) | 209 s | CI on 8 cores (f6f1d28) |
-| CI time, 8 cores, before the rework | 189 s | `.ci/run` on a clean clone of 2bce878 |
-| `make characterise` in CI, 8 cores, 3 of 21 jobs cached | 81.4 s, busy share 53% | CI on 8 cores |
-| CI time, 2 cores, before the rework | 381 s | `.ci/run` on a clean clone of d624fe7 under `taskset -c 0,1` |
-| `make characterise` in CI, 2 cores, 3 of 21 jobs cached | 175.4 s | CI on 2 cores |
-| pool busy share in that characterisation | 98% | CI on 2 cores |
-| tests (214 passed, 0 failed, 1 listed miss) and sign-off | 172 s | CI on 2 cores, less its characterisation |
+| `.ci/run`, start to end | 376 s | 224 s |
+| tests (`make test`) | 275 passed, 0 failed | 269 passed, 0 failed |
+| `make characterise`, 3 of 21 jobs cached | 198.5 s | 88.9 s |
+| pool busy share in that characterisation | 98% | 53% |
 
-On 8 cores CI took 20 s longer than before the rework. The characterisation is shorter, but the
-new tests search four table rows and two fallback points on the cell, and a row of a table now
-waits for the row before it, so only four workers are busy after the delay jobs end.
+The test count grew by six between the two commits (the utility tests of e19a09c). The characterisation leaves no run folder after it passes. The folders left under
+build/run after CI hold only the decks and logs of the jobs that the tests fail on purpose.
 
 ## Projection for the six cells at tt_025C_1v80
 
 The six cells have 44 constraint tables (architecture, section "CI and budget"). The projection
-takes the dfxtp_2 figures of the 2-core benchmark (13.9 transients per point, 0.711 s per
+takes the dfxtp_2 figures of the bench after on 2 workers (13.9 transients per point, 0.711 s per
 transient, 95% busy share) and assumes that the other cells' transients cost the same.
 
 | grid | points | core-seconds | constraint step on 2 cores |
@@ -141,7 +164,7 @@ transient, 95% busy share) and assumes that the other cells' transients cost the
 
 On the refined grid more points have both neighbours (25 of 36), which gives about 12.9
 transients per point by the table above and is already counted. Delay tables for six cells add
-about 6 minutes of one core (61 s of ngspice for dfxtp_2's seven rows), and the tests and the
-sign-off took about 3 minutes of the 2-core CI run. Six cells on the kit grid would therefore
-end near 45 minutes on 2 cores, and the refined grid does not fit 60 minutes unless the midpoint
-check drops most of the added points or the cost per point falls further.
+about 6 minutes of one core, and the tests and the sign-off took about 3 minutes of the 2-core CI
+run. Six cells on the kit grid would therefore end near 45 minutes on 2 cores, and the refined
+grid does not fit 60 minutes unless the midpoint check drops most of the added points or the cost
+per point falls further.
