@@ -119,13 +119,16 @@ test header-missing-file {a missing Liberty is named} -body {
     whetau::header::load [file join $cases no_such.lib]
 } -returnCodes error -match glob -result {*cannot read Liberty *no_such.lib}
 
+test header-time-unit-not-written {a time_unit Whetau cannot write fails when the header is read} -body {
+    whetau::header::load [file join $cases bad_time_unit.lib]
+} -returnCodes error -match glob -result {Liberty *bad_time_unit.lib: time_unit '1ks' is not one Whetau writes}
+
 test header-nokit {an unknown kit is named} -body {
     whetau::header::load [whetau::corner::kit_liberty tt_025C_1v80 nokit]
 } -returnCodes error -match glob -result {*kit nokit*}
 
 test header-reread {a file changed under the same path is read again} -setup {
-    set copy [file join [whetau::builddir tests] reread.lib]
-    file mkdir [file dirname $copy]
+    set copy [file join [makeDirectory reread] reread.lib]
     file copy -force [file join $cases bad_index.lib] $copy
 } -body {
     set before [dict get [whetau::header::load $copy] time_unit]
@@ -134,7 +137,7 @@ test header-reread {a file changed under the same path is read again} -setup {
     file mtime $copy [expr {[file mtime $copy] + 2}]
     list $before [dict get [whetau::header::load $copy] time_unit]
 } -cleanup {
-    file delete $copy
+    removeDirectory reread
 } -result {1ns 1ps}
 
 cleanupTests

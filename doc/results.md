@@ -94,7 +94,7 @@ those of the CI reports.
 | D rise | 1.6621 fF | 1.4980 fF | 1.110 |
 | D fall | 1.5256 fF | 1.5114 fF | 1.009 |
 
-Until 05ff4ed the charge was integrated over the ramp and 0.6 ns of settling. That window took in
+Until 183592c the charge was integrated over the ramp and 0.6 ns of settling. That window took in
 the Miller charge of the inverters that switch after the input has settled, and CLK fall was 2.035
 fF, 1.33 times the RC value. In a probe of the deck with its ramp set to those of the kit's first
 slews (not committed), the value still grew with the ramp, from 1.557 fF for CLK fall at a
