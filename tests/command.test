@@ -125,9 +125,14 @@ test characterise-empty-steps {an empty step list fails} -body {
     refused [whetau {characterise -steps {}}]
 } -result {1 1 {whetau: characterise: -steps is empty}}
 
-test characterise-subset-default-out {a subset of steps without -out fails, so build/lib keeps the full Liberty} -body {
-    refused [whetau {characterise -steps {delay capacitance}}]
-} -result {1 1 {whetau: characterise: -steps delay capacitance leaves out part of the Liberty, so -out must name a folder of its own}}
+test characterise-subset-default-out {a subset of steps without -out, or with -out at build/lib, fails} -body {
+    set message "whetau: characterise: -steps delay capacitance leaves out part of the Liberty, so -out must name a folder other than [whetau::builddir lib tt_025C_1v80]"
+    lmap arguments [list {characterise -steps {delay capacitance}} \
+        [list characterise -steps {delay capacitance} -out [whetau::builddir lib tt_025C_1v80]]] {
+        lassign [refused [whetau $arguments]] code clean output
+        list $code $clean [string equal $output $message]
+    }
+} -result {{1 1 1} {1 1 1}}
 
 test characterise-step-twice {a step named twice fails} -body {
     whetau::characterise::parse {-steps {delay delay capacitance constraint}}

@@ -56,8 +56,10 @@ proc whetau::characterise::parse {arguments} {
 
     # output folder
     # A Liberty without some of its steps must never replace the full one in build/lib.
-    if {[lsort [dict get $options -steps]] ne [lsort $steps] && [dict get $options -out] eq ""} {
-        whetau::fail "characterise: -steps [dict get $options -steps] leaves out part of the Liberty, so -out must name a folder of its own"
+    set default [whetau::builddir lib [dict get $options -corner]]
+    if {[lsort [dict get $options -steps]] ne [lsort $steps]
+            && ([dict get $options -out] eq "" || [file normalize [dict get $options -out]] eq [file normalize $default])} {
+        whetau::fail "characterise: -steps [dict get $options -steps] leaves out part of the Liberty, so -out must name a folder other than $default"
     }
     whetau::characterise::check_out [whetau::characterise::out $options] [dict get $options -corner]
     return $options
