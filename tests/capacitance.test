@@ -143,7 +143,7 @@ test capacitance-missing-figure {a result without fall_capacitance fails and nam
     set jobs [lrange [whetau::capacitance::jobs $cell $corner $context] 0 0]
     set id [dict get [lindex $jobs 0] id]
     whetau::capacitance::collect $cell $jobs [dict create $id {status ok figures {rise_capacitance 1e-15}}]
-} -returnCodes error -match glob -result {*capacitance job 'capacitance * CLK': fall_capacitance missing}
+} -returnCodes error -match glob -result {*capacitance job 'capacitance * CLK': figure fall_capacitance missing}
 
 test capacitance-garbled-figure {a figure that is not a number fails} -body {
     set jobs [lrange [whetau::capacitance::jobs $cell $corner $context] 0 0]

@@ -52,16 +52,14 @@ proc whetau::capacitance::collect {cell jobs results} {
     foreach job $jobs {
         set id [dict get $job id]
         set values [whetau::pool::figures_of $results $job "$cell capacitance"]
+        set where "$cell capacitance job '$id'"
         foreach name $figures {
-            if {![dict exists $values $name]} {
-                whetau::fail "$cell capacitance job '$id': $name missing"
-            }
-            set value [dict get $values $name]
+            set value [whetau::figure $values $name $where]
             if {![whetau::is_number $value]} {
-                whetau::fail "$cell capacitance job '$id': $name is not a number: '$value'"
+                whetau::fail "$where: $name is not a number: '$value'"
             }
             if {$value <= 0} {
-                whetau::fail "$cell capacitance job '$id': $name is $value F"
+                whetau::fail "$where: $name is $value F"
             }
         }
         dict set out [dict get $job pin] $values

@@ -56,12 +56,12 @@ proc whetau::characterise::parse {arguments} {
 
     # output folder
     # A Liberty without some of its steps must never replace the full one in build/lib.
-    set default [whetau::builddir lib [dict get $options -corner]]
-    if {[lsort [dict get $options -steps]] ne [lsort $steps]
-            && ([dict get $options -out] eq "" || [file normalize [dict get $options -out]] eq [file normalize $default])} {
+    set out [whetau::characterise::out $options]
+    set default [file normalize [whetau::builddir lib [dict get $options -corner]]]
+    if {[lsort [dict get $options -steps]] ne [lsort $steps] && $out eq $default} {
         whetau::fail "characterise: -steps [dict get $options -steps] leaves out part of the Liberty, so -out must name a folder other than $default"
     }
-    whetau::characterise::check_out [whetau::characterise::out $options] [dict get $options -corner]
+    whetau::characterise::check_out $out [dict get $options -corner]
     return $options
 }
 

@@ -96,7 +96,7 @@ those of the CI reports.
 
 Until 183592c the charge was integrated over the ramp and 0.6 ns of settling. That window took in
 the Miller charge of the inverters that switch after the input has settled, and CLK fall was 2.035
-fF, 1.33 times the RC value. In a probe of the deck with its ramp set to those of the kit's first
+fF, 1.33 times the RC value (CI on 2 cores at ace5107). In a probe of the deck with its ramp set to those of the kit's first
 slews (not committed), the value still grew with the ramp, from 1.557 fF for CLK fall at a
 16.7 ps ramp to 1.695 fF at 204 ps. The RC method reads low against any full-swing charge because
 it weights the first half of the swing. The sign-off's arcs check reports its own charge over
