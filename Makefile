@@ -1,8 +1,8 @@
 JOBS ?= $(shell nproc)
-CELLS ?= dfxtp_2
+CELLS ?= dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2
 CORNER ?= tt_025C_1v80
 
-.PHONY: characterise test signoff convergence bench
+.PHONY: characterise test signoff convergence bench synth sta
 
 characterise:
 	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS)
@@ -21,3 +21,9 @@ bench:
 	rm -rf build/bench
 	WHETAU_CACHE=$(CURDIR)/build/bench/cache tclsh bin/whetau characterise -corner $(CORNER) -cells dfxtp_2 -steps constraint -jobs $(JOBS) -out build/bench
 	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|seconds per constraint|core-seconds)' build/bench/whetau_$(CORNER).report
+
+synth:
+	tclsh synth/synth.tcl
+
+sta: synth
+	tclsh sta/sta.tcl -netlist build/synth/whetau_flops.v

@@ -48,6 +48,11 @@
       if x < po_b + tol / 8
         let x = po_b + tol / 8
       end
+* A still arc's disturbance stays near zero and then jumps as the output flips, so no line
+* through two runs predicts it, and the bracket is bisected.
+      if change = 0
+        let x = (po_a + po_b) / 2
+      end
     end
 
 * The transformed clock-to-Q falls to zero at the pass-fail boundary, where clock-to-Q grows

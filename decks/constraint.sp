@@ -1,4 +1,4 @@
-* whetau constraint search @CELL@ @PIN@ @TIMING_TYPE@ @CONSTRAINT@ at @CORNER@
+* whetau constraint search @CELL@ @PIN@ @TIMING_TYPE@ @CONSTRAINT@ @KIND@ (@SIDE_TEXT@) at @CORNER@
 @MODELS@
 .include "@NETLIST@"
 .temp @TEMP@
@@ -6,11 +6,9 @@
 
 vpwr vpwr 0 @VDD@
 vgnd vgnd 0 0
-vclk clk 0 pwl(0 0 1n 0)
-vd d 0 pwl(0 0 1n 0)
-@SIDE@
+@SOURCES@
 @INSTANCE@
-cload q 0 @LOAD@
+cload @OUT@ 0 @LOAD@
 
 .control
 set num_threads=1
@@ -23,12 +21,15 @@ let tol = @TOLERANCE@
 let ramp = @RAMP@
 let sclk = @CLOCK_SLEW@
 let dir = @DIRECTION@
+let rising = @RISING@
 let dfrom = @FROM@
 let dto = @TO@
-let dstore = @STORE@
+let dstore = @DSTORE@
 let dprior = @PRIOR@
+let qstore = @STORE@
 let qexp = @EXPECT@
-let qrise = @QRISE@
+let change = @CHANGE@
+let trigpin = @TRIGPIN@
 let pushmax = @PUSHOUT@
 let railtol = @RAIL@
 let scale = @SCALE@
@@ -51,11 +52,23 @@ let up_po = vector(npt + 1)
 * The storing edge is sharp, and every later edge is placed from base times plus an offset so
 * that each pwl corner reaches the source as a full double.
 let tstore = 1e-10
-let tfast = 2e-11
-let tready = tstore + 5e-10
+let tfast = @FAST@
+let tready = tstore + 8e-10
 let rclk = sclk * ramp
 let settle = @SETTLE@
+let window = @WINDOW@
+let tmove = @STORE_AT@
 let vhalf = vdd / 2
+let vnear = (1 - railtol) * vdd
+if qexp = 0
+  let vnear = railtol * vdd
+end
+let clo = 0
+let chi = vdd
+if rising = 0
+  let clo = vdd
+  let chi = 0
+end
 let pwclk = vector(14)
 let pwd = vector(10)
 let last_po = 0
@@ -65,34 +78,35 @@ let converged = 0
 let k = 0
 while k < npt
   let rd = sd[k] * ramp
-  let tclk = tready + rd + rclk / 2 + 3.5e-10
+  let tclk = tready + rd + rclk / 2 + window
   let tend = tclk + rclk / 2 + settle
   let tpre = tclk - rclk / 2 - 1e-11
   let tdmeas = tclk - rclk / 2
+  let tdm = tdmeas
   let tedge = 0
-  let xlo = 0 - (rd / 2 + rclk / 2 + 3.5e-10)
+  let xlo = 0 - (rd / 2 + rclk / 2 + window)
   if dir > 0
     let xhi = tend - tclk + rd / 2 + 1e-11
   else
-    let xhi = rd / 2 + rclk / 2 + 3.5e-10
+    let xhi = rd / 2 + rclk / 2 + window
   end
 
-* clock: storing edge, fall, measured edge
+* related pin: storing edge, back, measured edge (inverted for a latch that closes falling)
   let pwclk[0] = 0
-  let pwclk[1] = 0
+  let pwclk[1] = clo
   let pwclk[2] = tstore - tfast / 2
-  let pwclk[3] = 0
+  let pwclk[3] = clo
   let pwclk[4] = tstore + tfast / 2
-  let pwclk[5] = vdd
+  let pwclk[5] = chi
   let pwclk[6] = tstore + 3e-10
-  let pwclk[7] = vdd
+  let pwclk[7] = chi
   let pwclk[8] = tstore + 3e-10 + tfast
-  let pwclk[9] = 0
+  let pwclk[9] = clo
   let pwclk[10] = tclk - rclk / 2
-  let pwclk[11] = 0
+  let pwclk[11] = clo
   let pwclk[12] = tclk + rclk / 2
-  let pwclk[13] = vdd
-  alter @vclk[pwl] = pwclk
+  let pwclk[13] = chi
+  alter @vrel[pwl] = pwclk
 
 @RESET@
 
@@ -103,18 +117,49 @@ while k < npt
 @STIMULUS@
 
 * RUN
+* The stored level is read just before the first edge of the arc, and a still arc's
+* disturbance is the largest distance from it after that time.
+    let tpre = tclk - rclk / 2 - 1e-11
+    if (tedge - rd / 2 - 1e-11) < tpre
+      let tpre = tedge - rd / 2 - 1e-11
+    end
+    let tdm = tdmeas
+    if trigpin > 0
+      let tdm = tedge - rd / 2 - 1e-12
+    end
     tran $&tmax $&tend 0 $&tmax
     let m_tcq = -1
+    let m_cross = -1
+    let m_far = -1
     let m_qpre = -1
-    if qrise > 0
-      meas tran m_tcq trig v(clk) val=$&vhalf rise=2 targ v(q) val=$&vhalf rise=1 td=$&tdmeas
+    let m_vmax = -1
+    let m_vmin = -1
+    meas tran m_qpre find v(@OUT@) at=$&tpre
+    if change > 0
+    @MEASURES@
     else
-      meas tran m_tcq trig v(clk) val=$&vhalf rise=2 targ v(q) val=$&vhalf fall=1 td=$&tdmeas
+      meas tran m_vmax max v(@OUT@) from=$&tpre to=$&tend
+      meas tran m_vmin min v(@OUT@) from=$&tpre to=$&tend
     end
-    meas tran m_qpre find v(q) at=$&tpre
     let tcq = m_tcq
     let qpre = m_qpre
-    let qend = v(q)[length(v(q)) - 1]
+    let qend = v(@OUT@)[length(v(@OUT@)) - 1]
+    let dipped = 0
+    if change > 0
+      if m_cross > 0
+        if abs(m_far - qexp * vdd) > railtol * vdd
+          let dipped = 1
+        end
+      end
+    end
+    let dist = 0
+    if change = 0
+      let dist = abs(m_vmax - qstore * vdd)
+      if abs(m_vmin - qstore * vdd) > dist
+        let dist = abs(m_vmin - qstore * vdd)
+      end
+      let dist = dist / vdd
+    end
     destroy all
     let steps = steps + 1
     if stage = loose

@@ -1,6 +1,8 @@
-* Q must hold the stored value before the measured edge, end within the rail tolerance of the
-* expected value (pass-fail), and also switch no later than the pushout limit (pushout).
-    if abs(qpre - (1 - qexp) * vdd) > railtol * vdd
+* The output must hold the stored value before the arc's first edge and end within the rail
+* tolerance of the expected value (pass-fail). A change arc must also switch no later than the
+* pushout limit and never leave the rail tolerance once inside it, and a still arc must move by
+* no more than the rail tolerance (pushout, or disturbance).
+    if abs(qpre - qstore * vdd) > railtol * vdd
       let store_ok = 0
     end
     let pass_pf = 0
@@ -9,8 +11,16 @@
     end
     let pass_po = 0
     if pass_pf > 0
-      if tcq > 0
-        if tcq <= pushmax * tcqref
+      if change > 0
+        if tcq > 0
+          if tcq <= pushmax * tcqref
+            if dipped = 0
+              let pass_po = 1
+            end
+          end
+        end
+      else
+        if dist <= railtol
           let pass_po = 1
         end
       end

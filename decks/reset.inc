@@ -7,6 +7,8 @@
     let tcq = 0
     let qpre = 0
     let qend = 0
+    let dipped = 0
+    let dist = 0
     let tcqref = 0
     let ustar = 0
     let u = 0

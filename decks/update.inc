@@ -1,13 +1,23 @@
 * TRANSFORMED CLOCK-TO-Q
 * u = exp(-(tcq - tcqref) / scale) is close to linear in the offset near both boundaries, and a
-* run that fails pass-fail counts as u = 0. A run passes pushout exactly when u >= ustar.
+* run that fails pass-fail or dips counts as u = 0. A run passes pushout exactly when u >= ustar.
+* On a still arc u is one less the disturbance, which grows smoothly towards the boundary.
     if stage = loose
       let ustar = exp((1 - pushmax) * tcqref / scale)
+      if change = 0
+        let ustar = 1 - railtol
+      end
     end
     let u = 0
     if pass_pf > 0
-      if tcq > 0
-        let u = exp((tcqref - tcq) / scale)
+      if change > 0
+        if tcq > 0
+          if dipped = 0
+            let u = exp((tcqref - tcq) / scale)
+          end
+        end
+      else
+        let u = 1 - dist
       end
     end
     let h = u - ustar
@@ -27,7 +37,7 @@
       if x < pf_a
         let pf_a = x
       end
-      if tcq > 0
+      if u > 0
         if npass > 0
           if x < xa1
             let xa2 = xa1
@@ -62,6 +72,8 @@
       echo probe_qend_$&k = $&qend
       echo probe_passfail_$&k = $&pass_pf
       echo probe_pushout_$&k = $&pass_po
+      echo probe_disturbance_$&k = $&dist
+      echo probe_dipped_$&k = $&dipped
       let running = 0
     end
     if stage = passfail

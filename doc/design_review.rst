@@ -32,8 +32,11 @@ First review
      - Still arcs (edfxtp_1 DE, dlclkp_2 GATE, latch hold) have no clock-to-Q at the loose end,
        so every bracket fails.
      - high
-     - Change and still arcs in the cell table; still arcs use the 10% disturbance criterion.
-     - Not built yet (the other five cells). Pending row ``release:arcs:still-disturbance``.
+     - Change and still arcs in the cell table, checked against the cell's function; still arcs
+       use the 10% disturbance criterion and are bisected.
+     - tests/constraint_kinds.test ``constraint-still-*`` (each still arc at the first grid
+       point against direct runs 1 ps either side of the written value); tests/constraint.test
+       ``stimulus-*``, ``criteria-still-*``; tests/search.test ``search-still``
    * - 3
      - The late side of balance moves with the stored value, and single-loop cells move no
        output on the late side.
@@ -57,7 +60,9 @@ First review
      - The default time step moves the pass-fail boundary by 2.3 ps.
      - high
      - The template's step comes from a convergence run.
-     - doc/convergence.md (``make convergence``); tests/convergence.test ``convergence-step``
+     - doc/convergence.md (``make convergence``, dfxtp_2); tests/convergence.test
+       ``convergence-step-*`` (dfxtp_2 and one arc of each new kind: latch D to Q, clock gate
+       pulse, still arc)
    * - 7
      - The constraint budget was four times too low for three corners in CI.
      - high
@@ -103,8 +108,8 @@ First review
 Second review
 -------------
 
-These cases were found by reading the design. None of the parts they concern is built yet, so
-none could be simulated. The rule each case sets is written into the pending row of its part.
+These cases were found by reading the design. The rule each case sets is written into the
+pending row of its part until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +137,9 @@ none could be simulated. The rule each case sets is written into the pending row
    * - 4
      - The clock gate's hold accepts a GCLK pulse that dips in mid-pulse, because pushout and
        the end value both pass.
-     - Not built yet (dlclkp_2). GCLK, once risen, must stay within 10% of the rail to the end
-       of the run, and the larger boundary is written. Pending row
-       ``release:arcs:clock-gate-pulse``.
+     - Built. On every change arc the output, once within 10% of the rail, must stay there to
+       the end of the run, as part of the pushout criterion, so the larger boundary is written.
+       tests/constraint_kinds.test ``constraint-clock-gate-pulse`` (a direct run 1 ps looser
+       than the written GATE hold shows no dip); tests/constraint.test
+       ``criteria-dip-fails-pushout``. No dip was seen in probe sweeps of the GATE hold fall at
+       slews of 0.01 and 1.5 ns, so the criterion has not yet moved a written value.

@@ -3,11 +3,16 @@ source [file join [file dirname [info script]] common.tcl]
 set cell sky130_fd_sc_hd__dfxtp_2
 set corner tt_025C_1v80
 set context [whetau::characterise::default_context $cell $corner]
+set cells {}
+foreach name {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} {
+    set full [whetau::cells::full $name]
+    dict set cells $full [expr {$full eq $cell ? $context : [whetau::characterise::default_context $full $corner]}]
+}
 set cases [file join $::whetau_root tests cases capacitance]
 set figures {rise_capacitance fall_capacitance}
 
 proc run_jobs {jobs} {
-    set results [whetau::pool::run $jobs -jobs 3 -cache 1 -label capacitance]
+    set results [whetau::pool::run $jobs -jobs 2 -cache 1 -label capacitance]
     dict for {id result} $results {
         if {[dict get $result status] ne "ok"} {
             error "$id failed: [dict get $result message]"
@@ -31,28 +36,30 @@ proc element_map {name} {
 }
 
 # CHARGE OVER THE RAMP
-set measured [whetau::capacitance::collect $cell [set jobs [whetau::capacitance::jobs $cell $corner $context]] [run_jobs $jobs]]
+set jobs {}
+dict for {name cellContext} $cells {
+    dict set jobs $name [whetau::capacitance::jobs $name $corner $cellContext]
+}
+set results [run_jobs [concat {*}[dict values $jobs]]]
+set measured {}
+dict for {name list} $jobs {
+    dict set measured $name [whetau::capacitance::collect $name $list $results]
+}
 
 # SECOND METHOD
 # the time a 10 kohm source takes to charge the pin to half the swing
 set rc_template [whetau::read_file [file join $cases rc.sp]]
-set second {}
 set rc {}
-dict for {pin levels} [whetau::cells::get $cell capacitance] {
-    set map [whetau::deck::base_map $cell $corner $context]
-    set side {}
-    dict for {other level} $levels {
-        lappend side "v[string tolower $other] [string tolower $other] 0 [expr {$level ? [dict get $map VDD] : 0}]"
+dict for {name cellContext} $cells {
+    dict for {pin levels} [whetau::cells::get $name capacitance] {
+        set map [whetau::capacitance::circuit_map $name $corner $cellContext $pin $levels]
+        dict set map RESISTANCE 1e4
+        lappend rc [dict create id [list rc $name $pin] deck [whetau::deck::fill $rc_template $map] figures $figures may_fail {}]
     }
-    dict set map PIN $pin
-    dict set map NET [string tolower $pin]
-    dict set map SIDE [join $side \n]
-    dict set map RESISTANCE 1e4
-    dict set map OUTPUT_LOAD "cload q 0 [whetau::literal [dict get $context load]]"
-    lappend rc [dict create id rc/$pin deck [whetau::deck::fill $rc_template $map] figures $figures may_fail {}]
 }
+set second {}
 dict for {id result} [run_jobs $rc] {
-    dict set second [lindex [split $id /] 1] [dict get $result figures]
+    dict set second [lindex $id 1] [lindex $id 2] [dict get $result figures]
 }
 
 # KNOWN ELEMENTS
@@ -91,33 +98,110 @@ test capacitance-second-method-plain {the RC deck measures a 2 fF capacitor with
 } -result {within within}
 
 # both methods' figures go to the test output for doc/results.md
-foreach pin {CLK D} {
-    foreach name $figures {
-        puts [format "capacitance %s %s: %.4f fF by charge, %.4f fF by RC half-swing, ratio %.3f" $pin $name \
-            [expr {[dict get $measured $pin $name] * 1e15}] [expr {[dict get $second $pin $name] * 1e15}] \
-            [expr {[dict get $measured $pin $name] / [dict get $second $pin $name]}]]
+dict for {name pins} $measured {
+    dict for {pin values} $pins {
+        foreach edge $figures {
+            puts [format "capacitance %s %s %s: %.4f fF by charge, %.4f fF by RC half-swing, ratio %.3f" \
+                [string map {sky130_fd_sc_hd__ ""} $name] $pin $edge [expr {[dict get $values $edge] * 1e15}] \
+                [expr {[dict get $second $name $pin $edge] * 1e15}] [expr {[dict get $values $edge] / [dict get $second $name $pin $edge]}]]
+        }
     }
 }
 
-foreach pin {CLK D} {
-    foreach name $figures {
-        test capacitance-second-method-$pin-$name "$pin $name by charge agrees with RC charging within 25%" -body {
-            set ratio [expr {[dict get $measured $pin $name] / [dict get $second $pin $name]}]
-            expr {$ratio > 0.8 && $ratio < 1.25 ? "agree" : "ratio $ratio"}
-        } -result agree
+dict for {name pins} $measured {
+    set short [string map {sky130_fd_sc_hd__ ""} $name]
+    dict for {pin values} $pins {
+        foreach edge $figures {
+            test capacitance-second-method-$short-$pin-$edge "$short $pin $edge by charge agrees with RC charging within 25%" -body {
+                set ratio [expr {[dict get $measured $name $pin $edge] / [dict get $second $name $pin $edge]}]
+                expr {$ratio > 0.8 && $ratio < 1.25 ? "agree" : "ratio $ratio"}
+            } -result agree
+        }
     }
 }
 
-test capacitance-range {CLK and D lie between 0.5 and 5 fF on both edges} -body {
+test capacitance-range {every input of the six cells lies between 0.5 and 5 fF on both edges} -body {
     set out {}
-    foreach pin {CLK D} {
-        foreach name $figures {
-            set value [dict get $measured $pin $name]
-            lappend out [expr {$value > 0.5e-15 && $value < 5e-15}]
+    dict for {name pins} $measured {
+        dict for {pin values} $pins {
+            foreach edge $figures {
+                set value [dict get $values $edge]
+                if {!($value > 0.5e-15 && $value < 5e-15)} {
+                    lappend out "$name $pin $edge $value"
+                }
+            }
         }
     }
     set out
-} -result {1 1 1 1}
+} -result {}
+
+test capacitance-every-input {every input pin of the six cells is measured} -body {
+    set out {}
+    dict for {name pins} $measured {
+        dict for {pin attributes} [whetau::cells::get $name pins] {
+            if {([dict get $attributes direction] eq "input") != [dict exists $pins $pin]} {
+                lappend out "$name $pin"
+            }
+        }
+    }
+    set out
+} -result {}
+
+# DECK TEXT
+proc deck_of {name pin} {
+    set name [whetau::cells::full $name]
+    whetau::capacitance::deck $name $::corner [dict get $::cells $name] $pin [whetau::cells::get $name capacitance $pin]
+}
+
+test capacitance-deck-output {the clock gate's deck loads GCLK} -body {
+    regexp -line -inline {^cload .*$} [deck_of dlclkp_2 GATE]
+} -result [list "cload gclk 0 [whetau::literal [dict get $cells sky130_fd_sc_hd__dlclkp_2 load]]"]
+
+test capacitance-deck-side {RESET_B is measured with CLK and D held low} -body {
+    lsort [regexp -all -line -inline {^v(?:clk|d|reset_b) .*$} [deck_of dfrtp_4 RESET_B]]
+} -result {{vclk clk 0 0} {vd d 0 0}}
+
+test capacitance-deck-side-high {D of dfrtp_4 is measured with RESET_B held at the supply} -body {
+    regexp -line -inline {^vreset_b .*$} [deck_of dfrtp_4 D]
+} -result {{vreset_b reset_b 0 1.8}}
+
+# CELL TABLE THAT MUST FAIL
+proc variant {key value} {
+    set body [whetau::cells::get $::cell]
+    dict set body $key $value
+    whetau::cells::define variant_cell $body
+    return variant_cell
+}
+
+test capacitance-not-input {a measured pin that is not an input fails} -body {
+    whetau::capacitance::jobs [variant capacitance {CLK {D 0} D {CLK 0} Q {CLK 0 D 0}}] $corner $context
+} -returnCodes error -match glob -result {*capacitance names Q, which is not an input}
+
+test capacitance-level-garbled {a level that is not 0 or 1 fails} -body {
+    whetau::capacitance::jobs [variant capacitance {CLK {D 2} D {CLK 0}}] $corner $context
+} -returnCodes error -match glob -result {*capacitance of CLK sets D to '2', not 0 or 1}
+
+test capacitance-level-self {a level on the measured pin itself fails} -body {
+    whetau::capacitance::jobs [variant capacitance {CLK {D 0 CLK 1} D {CLK 0}}] $corner $context
+} -returnCodes error -match glob -result {*capacitance of CLK sets CLK, which is not another input}
+
+test capacitance-level-missing {an input left without a level fails} -body {
+    whetau::capacitance::jobs [variant capacitance {CLK {} D {CLK 0}}] $corner $context
+} -returnCodes error -match glob -result {*capacitance of CLK gives no level for D}
+
+test capacitance-levels-odd {levels that are not pairs fail} -body {
+    whetau::capacitance::jobs [variant capacitance {CLK {D} D {CLK 0}}] $corner $context
+} -returnCodes error -match glob -result {*capacitance of CLK has levels 'D', not pin and level pairs}
+
+test capacitance-input-missing {an input with no capacitance entry fails} -body {
+    whetau::capacitance::jobs [variant capacitance {CLK {D 0}}] $corner $context
+} -returnCodes error -match glob -result {*capacitance has no entry for input D}
+
+test capacitance-output-not-output {an output that names an input fails} -body {
+    whetau::capacitance::jobs [variant output CLK] $corner $context
+} -returnCodes error -match glob -result {*output CLK is not an output pin}
+
+dict unset whetau::cells::table variant_cell
 
 test capacitance-window-text {the stated window names the deck's ramp} -body {
     whetau::capacitance::window

@@ -165,7 +165,7 @@ test characterise-failed-jobs-kept {a failed run names the folder that keeps the
     file attributes $fake -permissions 0755
     set out [makeDirectory failed-out]
 } -body {
-    lassign [whetau [list characterise -steps capacitance -out $out] [list PATH $bin:$::env(PATH) WHETAU_CACHE [file join $out cache]]] code output
+    lassign [whetau [list characterise -cells dfxtp_2 -steps capacitance -out $out] [list PATH $bin:$::env(PATH) WHETAU_CACHE [file join $out cache]]] code output
     set folder ""
     regexp -line {kept in (\S+)$} $output -> folder
     list $code [regexp {2 of 2 jobs failed, nothing written} $output] \

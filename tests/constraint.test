@@ -26,6 +26,11 @@ proc criteria {values} {
         dict set map $key [whetau::literal $value]
     }
     dict set map PFSEEN [expr {[dict exists $values PFSEEN] ? [dict get $values PFSEEN] : 1}]
+    foreach {name value} [list QSTORE [expr {1 - [dict get $map QEXP]}] CHANGE 1 DIPPED 0 DIST 0] {
+        if {![dict exists $values $name]} {
+            dict set map $name $value
+        }
+    }
     set deck [whetau::deck::fill [whetau::read_file [file join $::cases criteria.sp]] $map]
     set figures [run_ok $deck {store passfail pushout pushout_closed passfail_closed}]
     set out {}
@@ -72,6 +77,26 @@ test criteria-pushout-needs-passfail {a fast Q that ends at the wrong value fail
     lrange [criteria [list QEND [expr {$vdd * (1 - $rail) - 1e-3}]]] 1 2
 } -result {0 0}
 
+test criteria-dip-fails-pushout {an output that leaves the rail tolerance once inside it fails pushout, not pass-fail} -body {
+    lrange [criteria [list DIPPED 1]] 1 2
+} -result {1 0}
+
+test criteria-still-inside {a still arc whose output moves 1e-6 of the swing under 10% passes} -body {
+    lrange [criteria [list CHANGE 0 QEXP 1 QSTORE 1 QPRE $vdd DIST [expr {$rail - 1e-6}] TCQ -1]] 0 2
+} -result {1 1 1}
+
+test criteria-still-outside {a still arc whose output moves 1e-6 of the swing over 10% fails the disturbance criterion} -body {
+    lrange [criteria [list CHANGE 0 QEXP 1 QSTORE 1 QPRE $vdd DIST [expr {$rail + 1e-6}] TCQ -1]] 0 2
+} -result {1 1 0}
+
+test criteria-still-ends-wrong {a still arc whose output ends at the other rail fails both criteria} -body {
+    lrange [criteria [list CHANGE 0 QEXP 0 QSTORE 0 QPRE 0 QEND $vdd DIST 1 TCQ -1]] 0 2
+} -result {1 0 0}
+
+test criteria-still-store {a still arc checks the stored level it must keep, not the other one} -body {
+    lindex [criteria [list CHANGE 0 QEXP 1 QSTORE 1 QPRE 0 TCQ -1]] 0
+} -result 0
+
 test criteria-store-inside {Q 1 uV inside the limit before the measured edge counts as stored} -body {
     lindex [criteria [list QPRE [expr {$vdd * $rail - 1e-6}]]] 0
 } -result 1
@@ -115,6 +140,41 @@ test point-missing {a point with a missing figure fails} -body {
     whetau::constraint::point job [dict remove $good converged_0] 0
 } -returnCodes error -result {constraint job 'job' point 0: figure converged_0 missing}
 
+# COLLECT
+# Two side states of one SCE table at one point, with unequal values in both orders: the larger
+# pushout is written with its own pass-fail value, and the transients of both are counted.
+proc side_jobs {first second} {
+    set jobs {}
+    set results {}
+    set index 0
+    foreach values [list $first $second] side {{D 0 SCD 1} {D 1 SCD 0}} {
+        lassign $values po pf
+        set arc [whetau::constraint::arc sdfxtp_1 SCE CLK setup_rising rise_constraint $side]
+        set id [list constraint sdfxtp_1 SCE CLK setup_rising rise_constraint side$index 0]
+        lappend jobs [dict create id $id arc $arc side $index row 0 index_1 {0.01} index_2 {0.01}]
+        dict set results $id [dict create status ok figures [dict replace $::good pushout_pass_0 $po passfail_pass_0 $pf steps_0 [expr {10 + $index}]]]
+        incr index
+    }
+    set table [dict get [whetau::constraint::collect sky130_fd_sc_hd__sdfxtp_1 $jobs $results] {SCE CLK setup_rising}]
+    list [dict get $table rise_constraint] [dict get $table rise_constraint_passfail] [dict get $table rise_constraint_side] \
+        [dict get $table rise_constraint_steps]
+}
+
+test collect-sides-second {the second side state's larger pushout is written with its own pass-fail value} -body {
+    side_jobs {1.5e-10 1.0e-10} {2.7e-10 2.5e-10}
+} -result {2.7e-10 2.5e-10 1 21}
+
+test collect-sides-first {the first side state's larger pushout is written with its own pass-fail value} -body {
+    side_jobs {2.7e-10 2.5e-10} {1.5e-10 1.0e-10}
+} -result {2.7e-10 2.5e-10 0 21}
+
+test collect-side-failed {a failed side-state job fails the cell} -body {
+    set arc [whetau::constraint::arc sdfxtp_1 SCE CLK setup_rising rise_constraint {D 0 SCD 1}]
+    set id {constraint sdfxtp_1 SCE CLK setup_rising rise_constraint side0 0}
+    whetau::constraint::collect sky130_fd_sc_hd__sdfxtp_1 [list [dict create id $id arc $arc side 0 row 0 index_1 {0.01} index_2 {0.01}]] \
+        [dict create $id {status failed message "ngspice exited with status 1" log x}]
+} -returnCodes error -match glob -result {*failed: ngspice exited with status 1*}
+
 # ROW BEFORE
 set arc {pin D related CLK type setup_rising edge fall_constraint}
 
@@ -136,20 +196,97 @@ test next-row-open-point {a row whose row before did not hold its bracket is not
 } -returnCodes error -match glob -result {constraint job 'before' point 0: the bracket does not hold*}
 
 # STIMULUS
-test stimulus-arcs {each arc stores the value that makes the outcome visible} -body {
+# Each row: stored output, expected output, stored state, the constrained pin's storing level and
+# the other inputs' storing levels, as read from the cell's function.
+proc stimulus {cell pin related type edge {side ""}} {
+    set s [whetau::constraint::stimulus $cell [whetau::constraint::arc $cell $pin $related $type $edge $side]]
+    list [dict get $s DIRECTION] [dict get $s STORE] [dict get $s EXPECT] [dict get $s KIND] [dict get $s DSTORE] [dict get $s LEVELS]
+}
+
+test stimulus-flop {a flop's setup stores the level D leaves and its hold the level D goes to, so Q moves in both} -body {
     set out {}
     foreach type {setup_rising hold_rising} {
         foreach edge {rise_constraint fall_constraint} {
-            set s [whetau::constraint::stimulus $type $edge]
-            lappend out [list [dict get $s DIRECTION] [dict get $s STORE] [dict get $s PRIOR] [dict get $s FROM] [dict get $s TO] [dict get $s EXPECT]]
+            lappend out [stimulus dfxtp_2 D CLK $type $edge]
         }
     }
     set out
-} -result {{-1 0 0 0 1 1} {-1 1 1 1 0 0} {1 1 0 0 1 0} {1 0 1 1 0 1}}
+} -result {{-1 0 1 1 0 {D 0}} {-1 1 0 1 1 {D 1}} {1 1 0 1 1 {D 1}} {1 0 1 1 0 {D 0}}}
+
+test stimulus-scan-enable {SCE rising before the clock selects SCD, under each of its two side states} -body {
+    list [stimulus sdfxtp_1 SCE CLK setup_rising rise_constraint {D 0 SCD 1}] \
+        [stimulus sdfxtp_1 SCE CLK setup_rising rise_constraint {D 1 SCD 0}]
+} -result {{-1 0 1 1 0 {D 0 SCD 1 SCE 0}} {-1 1 0 1 0 {D 1 SCD 0 SCE 0}}}
+
+test stimulus-enable-still {DE falling before the clock must leave Q at the stored level, which differs from D} -body {
+    list [stimulus edfxtp_1 DE CLK setup_rising fall_constraint {D 0}] [stimulus edfxtp_1 DE CLK hold_rising rise_constraint {D 1}]
+} -result {{-1 1 1 0 1 {D 1 DE 1}} {1 0 0 0 1 {D 0 DE 1}}}
+
+test stimulus-latch {the latch setup must carry D through, its hold must keep the level it closed on} -body {
+    list [stimulus dlxtp_1 D GATE setup_falling fall_constraint] [stimulus dlxtp_1 D GATE hold_falling fall_constraint]
+} -result {{-1 1 0 1 1 {D 1}} {1 1 1 0 1 {D 1}}}
+
+test stimulus-clock-gate {the gate pulses GCLK where GATE was high at the clock edge and stays low otherwise} -body {
+    set out {}
+    foreach type {setup_rising hold_rising} {
+        foreach edge {rise_constraint fall_constraint} {
+            lappend out [lrange [stimulus dlclkp_2 GATE CLK $type $edge] 1 3]
+        }
+    }
+    set out
+} -result {{0 1 1} {0 0 0} {0 0 0} {0 1 1}}
 
 test stimulus-bad-type {a timing type that is not setup or hold fails} -body {
-    whetau::constraint::stimulus recovery_rising rise_constraint
+    whetau::constraint::stimulus dfxtp_2 {pin D related CLK type recovery_rising edge rise_constraint side {} kind change}
 } -returnCodes error -match glob -result {*not setup or hold*}
+
+test stimulus-wrong-sense {a latch arc given as a rising type fails} -body {
+    whetau::constraint::stimulus dlxtp_1 {pin D related GATE type setup_rising edge rise_constraint side {} kind change}
+} -returnCodes error -match glob -result {*closes on GATE falling*}
+
+test stimulus-kind-mismatch {DE falling before the clock marked change fails, because Q cannot move} -body {
+    whetau::constraint::stimulus edfxtp_1 {pin DE related CLK type setup_rising edge fall_constraint side {D 0} kind change}
+} -returnCodes error -match glob -result {*marks it change, but no stored state makes the output move*}
+
+test stimulus-side-missing {a side state without a level for every other input fails} -body {
+    whetau::constraint::stimulus sdfxtp_1 {pin SCE related CLK type setup_rising edge rise_constraint side {D 0} kind change}
+} -returnCodes error -match glob -result {*gives no level 0 or 1 for SCD*}
+
+test stimulus-side-hidden {a side state under which the pin does not show at Q fails} -body {
+    whetau::constraint::stimulus sdfxtp_1 {pin SCE related CLK type setup_rising edge rise_constraint side {D 0 SCD 0} kind change}
+} -returnCodes error -match glob -result {*no stored state*}
+
+test stimulus-side-clear {a side state that holds the flop in clear fails} -body {
+    whetau::constraint::stimulus dfrtp_4 {pin D related CLK type setup_rising edge rise_constraint side {RESET_B 0} kind change}
+} -returnCodes error -match glob -result {*clear or preset*}
+
+test stimulus-side-garbled {a side level that is not 0 or 1 fails} -body {
+    whetau::constraint::stimulus dfrtp_4 {pin D related CLK type setup_rising edge rise_constraint side {RESET_B high} kind change}
+} -returnCodes error -match glob -result {*no level 0 or 1 for RESET_B*}
+
+test arc-no-entry {an arc the cell table does not have fails} -body {
+    whetau::constraint::arc dfxtp_2 CLK D setup_rising rise_constraint
+} -returnCodes error -result {cell table: sky130_fd_sc_hd__dfxtp_2 has no setup_rising arc of CLK against D}
+
+# SIDE STATES
+# Two side states' tables with unequal values in both orders: each point takes the larger.
+test worst-both-orders {the larger of two side states is picked at every point, whichever is first} -body {
+    set a {{1e-10 3e-10} {-2e-10 5e-11}}
+    set b {{2e-10 1e-10} {-1e-10 4e-11}}
+    list [whetau::constraint::worst [list $a $b]] [whetau::constraint::worst [list $b $a]]
+} -result {{{{2e-10 3e-10} {-1e-10 5e-11}} {{1 0} {1 0}}} {{{2e-10 3e-10} {-1e-10 5e-11}} {{0 1} {0 1}}}}
+
+test worst-garbled {a side-state table with a value that is not a number fails} -body {
+    whetau::constraint::worst {{{1e-10 x}} {{1e-10 2e-10}}}
+} -returnCodes error -result {side-state table holds 'x', not a number}
+
+test worst-shape {side-state tables of different shapes fail} -body {
+    whetau::constraint::worst {{{1e-10 2e-10}} {{1e-10}}}
+} -returnCodes error -result {side-state tables differ in shape}
+
+test worst-none {no table to pick from fails} -body {
+    whetau::constraint::worst {}
+} -returnCodes error -result {no table to pick the worst from}
 
 # OFFSET PRECISION
 # The constrained edge is placed 1 ps before a reference edge, and again 1e-16 s further.

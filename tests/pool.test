@@ -354,6 +354,13 @@ test parse-option-not-taken {lines in which ngspice reports an option it did not
     } {dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\n$line\nnonce = n1\n" $parse_job n1 0] message}
 } -result {{job p: log has 'setAnalysisParm(options) ci_curOpt: unsupported integration method'} {job p: log has 'Warning -- Option maxord > 6 not allowed in ngspice'} {job p: log has 'Warning: option SCALM is not supported'} {job p: log has 'ERROR: wrong format in option reltol!'}}
 
+test parse-aborted {a transient that stopped on a too small time step fails the job} -body {
+    lmap line {
+        "doAnalyses: TRAN:  Timestep too small; time = 1.15e-09, timestep = 1.25e-22: trouble with node \"q\""
+        "tran simulation(s) aborted"
+    } {dict get [whetau::pool::parse "vmid = 0.9\ntmid = 1\n$line\nnonce = n1\n" $parse_job n1 0] message}
+} -result {{job p: log has 'doAnalyses: TRAN:  Timestep too small; time = 1.15e-09, timestep = 1.25e-22: trouble with node "q"'} {job p: log has 'tran simulation(s) aborted'}}
+
 test pool-option-not-taken {a deck whose .option line ngspice ignores fails} -body {
     run_one [job badmethod [deck badmethod.sp] {vmid tmid}] -cache 0
 } -match glob -result {status failed message {job badmethod: log has '*unsupported integration method'} log *}

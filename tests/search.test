@@ -22,7 +22,7 @@ proc pushout_root {curve xb xhi} {
 }
 
 proc search {curve args} {
-    set values [dict create CURVE $curve BOUNDARY $::boundary LOW $::low HIGH $::high HAS_UP 0 UP 0 STEP_LIMIT 0]
+    set values [dict create CURVE $curve BOUNDARY $::boundary LOW $::low HIGH $::high HAS_UP 0 UP 0 STEP_LIMIT 0 CHANGE 1]
     foreach {name value} $args {
         dict set values $name $value
     }
@@ -41,6 +41,7 @@ proc search {curve args} {
     dict set map CURVE $curve
     dict set map STEP_LIMIT [dict get $values STEP_LIMIT]
     dict set map HAS_UP [dict get $values HAS_UP]
+    dict set map CHANGE [dict get $values CHANGE]
     set deck [whetau::deck::fill [whetau::read_file $::testbench] $map]
     set names {pushout_pass pushout_fail passfail_pass passfail_fail tcqref steps maxsteps fallbacks bracket converged}
     set results [whetau::pool::run [list [dict create id search deck $deck figures $names may_fail {}]] \
@@ -74,6 +75,17 @@ test search-convex {on the convex curve both boundaries close within 0.5 ps insi
 test search-concave {on the concave curve both boundaries close within 0.5 ps inside the step count} -body {
     summary [search 2] 2
 } -result {1 1 1 1 1 0}
+
+# STILL ARCS
+# The disturbance boundary and the pass-fail boundary are both where the output flips, and the
+# bracket is bisected to it: about log2 of the window over the tolerance, plus the two ends.
+test search-still {a still arc closes on the flip within 0.5 ps, by bisection} -body {
+    set figures [search 3 CHANGE 0]
+    set bisections [expr {int(ceil(log(($::high - $::low) / $::tol) / log(2)))}]
+    list [expr {int([dict get $figures bracket])}] [expr {int([dict get $figures converged])}] \
+        [lands $figures pushout $::boundary] [lands $figures passfail $::boundary] \
+        [expr {[dict get $figures steps] <= $bisections + 2}]
+} -result {1 1 1 1 1}
 
 # WARM BRACKETS
 test search-warm-holds {a warm bracket around the pushout root needs no fallback and fewer runs} -body {

@@ -21,24 +21,72 @@ proc whetau::capacitance::fill {map options} {
     return [whetau::deck::fill [whetau::deck::template capacitance] $map]
 }
 
-proc whetau::capacitance::deck {cell corner context pin levels} {
+# Every other input is held at a fixed level, so no gate in the cell floats while the pin moves.
+proc whetau::capacitance::check_levels {cell pin levels} {
+    set inputs {}
+    dict for {name attributes} [whetau::cells::get $cell pins] {
+        if {[dict get $attributes direction] eq "input"} {
+            lappend inputs $name
+        }
+    }
+    if {$pin ni $inputs} {
+        whetau::fail "cell table: $cell capacitance names $pin, which is not an input"
+    }
+    if {[catch {dict size $levels}]} {
+        whetau::fail "cell table: $cell capacitance of $pin has levels '$levels', not pin and level pairs"
+    }
+    dict for {other level} $levels {
+        if {$other eq $pin || $other ni $inputs} {
+            whetau::fail "cell table: $cell capacitance of $pin sets $other, which is not another input"
+        }
+        if {$level ni {0 1}} {
+            whetau::fail "cell table: $cell capacitance of $pin sets $other to '$level', not 0 or 1"
+        }
+    }
+    foreach other $inputs {
+        if {$other ne $pin && ![dict exists $levels $other]} {
+            whetau::fail "cell table: $cell capacitance of $pin gives no level for $other"
+        }
+    }
+}
+
+# the circuit placeholders of one pin's deck: pin, held inputs and output load
+proc whetau::capacitance::circuit_map {cell corner context pin levels} {
+    whetau::capacitance::check_levels $cell $pin $levels
+    set output [whetau::cells::get $cell output]
+    if {![dict exists [whetau::cells::get $cell pins] $output] || [whetau::cells::get $cell pins $output direction] ne "output"} {
+        whetau::fail "cell table: $cell output $output is not an output pin"
+    }
     set map [whetau::deck::base_map $cell $corner $context]
     set side {}
     dict for {other level} $levels {
         lappend side "v[string tolower $other] [string tolower $other] 0 [expr {$level ? [dict get $map VDD] : 0}]"
     }
-    set output [string tolower [whetau::cells::get $cell output]]
     dict set map PIN $pin
     dict set map NET [string tolower $pin]
     dict set map SIDE [join $side \n]
-    dict set map OUTPUT_LOAD "cload $output 0 [whetau::literal [dict get $context load]]"
+    dict set map OUTPUT_LOAD "cload [string tolower $output] 0 [whetau::literal [dict get $context load]]"
+    return $map
+}
+
+proc whetau::capacitance::deck {cell corner context pin levels} {
+    set map [whetau::capacitance::circuit_map $cell $corner $context $pin $levels]
     return [whetau::capacitance::fill $map [dict get $context options]]
 }
 
 proc whetau::capacitance::jobs {cell corner context} {
     variable figures
     set jobs {}
-    dict for {pin levels} [whetau::cells::get $cell capacitance] {
+    set table [whetau::cells::get $cell capacitance]
+    if {[catch {dict size $table}]} {
+        whetau::fail "cell table: $cell capacitance is not a dict of pins and levels"
+    }
+    dict for {pin attributes} [whetau::cells::get $cell pins] {
+        if {[dict get $attributes direction] eq "input" && ![dict exists $table $pin]} {
+            whetau::fail "cell table: $cell capacitance has no entry for input $pin"
+        }
+    }
+    dict for {pin levels} $table {
         lappend jobs [dict create id [list capacitance $cell $pin] \
             deck [whetau::capacitance::deck $cell $corner $context $pin $levels] \
             figures $figures may_fail {} pin $pin]

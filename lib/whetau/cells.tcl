@@ -1,8 +1,8 @@
 namespace eval whetau::cells {
     variable table {}
     variable loaded 0
-    variable required {ports supplies pins output ff constraints delays capacitance}
-    variable optional {loops}   ;# storage loop nets, for the regeneration time constant
+    variable required {ports supplies group pins output constraints delays capacitance}
+    variable optional {attributes test_cell loops}   ;# loops: storage loop nets, for the regeneration time constant
 }
 
 proc whetau::cells::define {name body} {
@@ -63,4 +63,186 @@ proc whetau::cells::get {name args} {
     variable table
     set name [whetau::cells::full $name]
     return [dict get $table $name {*}$args]
+}
+
+# LIBERTY FUNCTIONS
+# A Liberty boolean expression (! and ' for not, & * or a space for and, | + for or, ^ for xor)
+# evaluated on a dict of 0 and 1 levels.
+proc whetau::cells::evaluate {text levels} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S} $text]
+    set position 0
+    set value [whetau::cells::parse_or $tokens position $levels $text]
+    if {$position < [llength $tokens]} {
+        whetau::fail "function '$text': unexpected '[lindex $tokens $position]'"
+    }
+    return $value
+}
+
+proc whetau::cells::parse_or {tokens positionVar levels text} {
+    upvar 1 $positionVar position
+    set value [whetau::cells::parse_xor $tokens position $levels $text]
+    while {[lindex $tokens $position] in {| +}} {
+        incr position
+        set value [expr {[whetau::cells::parse_xor $tokens position $levels $text] | $value}]
+    }
+    return $value
+}
+
+proc whetau::cells::parse_xor {tokens positionVar levels text} {
+    upvar 1 $positionVar position
+    set value [whetau::cells::parse_and $tokens position $levels $text]
+    while {[lindex $tokens $position] eq "^"} {
+        incr position
+        set value [expr {[whetau::cells::parse_and $tokens position $levels $text] ^ $value}]
+    }
+    return $value
+}
+
+# two operands side by side are and-ed, as Liberty reads a space between them
+proc whetau::cells::parse_and {tokens positionVar levels text} {
+    upvar 1 $positionVar position
+    set value [whetau::cells::parse_not $tokens position $levels $text]
+    while 1 {
+        set token [lindex $tokens $position]
+        if {$token in {& *}} {
+            incr position
+        } elseif {$token eq "" || $token in {| + ^ ) '}} {
+            break
+        }
+        set value [expr {[whetau::cells::parse_not $tokens position $levels $text] & $value}]
+    }
+    return $value
+}
+
+proc whetau::cells::parse_not {tokens positionVar levels text} {
+    upvar 1 $positionVar position
+    set token [lindex $tokens $position]
+    if {$token eq "!"} {
+        incr position
+        return [expr {1 - [whetau::cells::parse_not $tokens position $levels $text]}]
+    }
+    incr position
+    if {$token eq "("} {
+        set value [whetau::cells::parse_or $tokens position $levels $text]
+        if {[lindex $tokens $position] ne ")"} {
+            whetau::fail "function '$text': a '(' is not closed"
+        }
+        incr position
+    } elseif {$token in {0 1}} {
+        set value $token
+    } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $token]} {
+        if {![dict exists $levels $token]} {
+            whetau::fail "function '$text': no level for '$token'"
+        }
+        set value [dict get $levels $token]
+        if {$value ni {0 1}} {
+            whetau::fail "function '$text': level of $token is '$value', not 0 or 1"
+        }
+    } elseif {$token eq ""} {
+        whetau::fail "function '$text' ends early"
+    } else {
+        whetau::fail "function '$text': unexpected '$token'"
+    }
+    while {[lindex $tokens $position] eq "'"} {
+        incr position
+        set value [expr {1 - $value}]
+    }
+    return $value
+}
+
+# CELL BEHAVIOUR
+# Only what the arc searches need: the output level just before the related pin's edge and the
+# one it settles to after it, for given input levels and stored state. Input pins are those of
+# direction input.
+proc whetau::cells::inputs {cell} {
+    set inputs {}
+    dict for {pin attributes} [whetau::cells::get $cell pins] {
+        if {[dict get $attributes direction] eq "input"} {
+            lappend inputs $pin
+        }
+    }
+    return $inputs
+}
+
+proc whetau::cells::kind {cell} {
+    set group [whetau::cells::get $cell group]
+    set kind [lindex $group 0]
+    if {$kind ni {ff latch statetable}} {
+        whetau::fail "cell table: $cell has group '$kind', not ff, latch or statetable"
+    }
+    if {$kind eq "statetable" && ![dict exists [whetau::cells::get $cell attributes] clock_gating_integrated_cell]} {
+        whetau::fail "cell table: $cell has a statetable but is not a clock_gating_integrated_cell"
+    }
+    return $kind
+}
+
+proc whetau::cells::group_attribute {cell name} {
+    set attributes [lrange [whetau::cells::get $cell group] 2 end]
+    if {![dict exists $attributes $name]} {
+        whetau::fail "cell table: the group of $cell has no $name"
+    }
+    return [dict get $attributes $name]
+}
+
+# the clock gate's enable pin, the one pin marked clock_gate_enable_pin
+proc whetau::cells::enable_pin {cell} {
+    set found {}
+    dict for {pin attributes} [whetau::cells::get $cell pins] {
+        if {[dict exists $attributes clock_gate_enable_pin] && [dict get $attributes clock_gate_enable_pin]} {
+            lappend found $pin
+        }
+    }
+    if {[llength $found] != 1} {
+        whetau::fail "cell table: $cell needs exactly one clock_gate_enable_pin, has [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+# Output level after the related pin's edge. A flop takes next_state unless its clear or preset
+# is active, a latch keeps data_in as it closes, a clock gate passes the clock where the enable
+# was high as the clock rose.
+proc whetau::cells::after {cell levels state} {
+    switch -- [whetau::cells::kind $cell] {
+        ff {
+            set attributes [lrange [whetau::cells::get $cell group] 2 end]
+            set all [dict merge $levels [list [lindex [whetau::cells::get $cell group] 1 0] $state]]
+            foreach {name value} {clear 0 preset 1} {
+                if {[dict exists $attributes $name] && [whetau::cells::evaluate [dict get $attributes $name] $all]} {
+                    return $value
+                }
+            }
+            return [whetau::cells::evaluate [whetau::cells::group_attribute $cell next_state] $all]
+        }
+        latch {
+            return [whetau::cells::evaluate [whetau::cells::group_attribute $cell data_in] $levels]
+        }
+        statetable {
+            return [dict get $levels [whetau::cells::enable_pin $cell]]
+        }
+    }
+}
+
+# Output level before the related pin's edge: a flop shows its state, an open latch its data,
+# a clock gate is low while its clock is.
+proc whetau::cells::before {cell levels state} {
+    switch -- [whetau::cells::kind $cell] {
+        ff { return $state }
+        latch { return [whetau::cells::evaluate [whetau::cells::group_attribute $cell data_in] $levels] }
+        statetable { return 0 }
+    }
+}
+
+# clear or preset active under the given levels
+proc whetau::cells::forced {cell levels} {
+    if {[whetau::cells::kind $cell] ne "ff"} {
+        return 0
+    }
+    set attributes [lrange [whetau::cells::get $cell group] 2 end]
+    set all [dict merge $levels [list [lindex [whetau::cells::get $cell group] 1 0] 0]]
+    foreach name {clear preset} {
+        if {[dict exists $attributes $name] && [whetau::cells::evaluate [dict get $attributes $name] $all]} {
+            return 1
+        }
+    }
+    return 0
 }

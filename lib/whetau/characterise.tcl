@@ -279,15 +279,40 @@ proc whetau::characterise::report {run command} {
         dict for {key table} [dict get $data constraints] {
             foreach edge {rise_constraint fall_constraint} {
                 if {![dict exists $table $edge]} continue
-                lappend lines "$cell [join $key { }] $edge pushout: [whetau::characterise::rows_text [dict get $table $edge] 1e12 %.2f]"
-                lappend lines "$cell [join $key { }] $edge passfail: [whetau::characterise::rows_text [dict get $table ${edge}_passfail] 1e12 %.2f]"
-                lappend lines "$cell [join $key { }] $edge steps: [whetau::characterise::rows_text [dict get $table ${edge}_steps] 1 %.0f]"
-                lappend lines "$cell [join $key { }] $edge fallbacks: [whetau::characterise::rows_text [dict get $table ${edge}_fallbacks] 1 %.0f]"
+                set name "$cell [join $key { }] $edge"
+                set criterion [expr {[dict get $table kinds $edge] eq "still" ? "disturbance" : "pushout"}]
+                lappend lines "$name $criterion: [whetau::characterise::rows_text [dict get $table $edge] 1e12 %.2f]"
+                lappend lines "$name passfail: [whetau::characterise::rows_text [dict get $table ${edge}_passfail] 1e12 %.2f]"
+                lappend lines "$name steps: [whetau::characterise::rows_text [dict get $table ${edge}_steps] 1 %.0f]"
+                lappend lines "$name fallbacks: [whetau::characterise::rows_text [dict get $table ${edge}_fallbacks] 1 %.0f]"
+                set sides [dict get $table sides]
+                if {[llength $sides] < 2} continue
+                set index 0
+                foreach side $sides {
+                    set text [whetau::constraint::side_text $side]
+                    lappend lines "$name side $index ($text) $criterion: [whetau::characterise::rows_text [dict get $table side_tables $index $edge] 1e12 %.2f]"
+                    lappend lines "$name side $index ($text) passfail: [whetau::characterise::rows_text [dict get $table side_tables $index ${edge}_passfail] 1e12 %.2f]"
+                    incr index
+                }
+                lappend lines "$name side written: [whetau::characterise::rows_text [dict get $table ${edge}_side] 1 %.0f]"
             }
         }
         dict for {key table} [dict get $data delays] {
             foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                if {![dict exists $table $name]} continue
                 lappend lines "$cell [join $key { }] $name ps: [whetau::characterise::rows_text [dict get $table $name] 1e12 %.2f]"
+                if {![dict exists $table by_side] || [dict size [dict get $table by_side]] < 2} continue
+                set counts {}
+                foreach row [dict get $table slowest $name] {
+                    foreach side $row {
+                        dict incr counts [whetau::constraint::side_text $side]
+                    }
+                }
+                set parts {}
+                dict for {side count} $counts {
+                    lappend parts "$side at $count points"
+                }
+                lappend lines "$cell [join $key { }] $name slowest side state: [join $parts {, }]"
             }
         }
         dict for {pin figures} [dict get $data capacitance] {

@@ -4,13 +4,16 @@ namespace eval whetau::constraint {
     variable pushout 1.1
     variable rail 0.1
     variable settle 1e-9
-    variable may_fail {m_tcq}
+    variable may_fail {m_tcq m_cross}
     variable step_limit 0.1e-12 ;# boundary shift allowed against a quarter of the step
     variable scale 40e-12       ;# clock-to-Q growth per e-fold near the boundary, shapes the search only
     variable near 10e-12        ;# warm margin with both neighbours
     variable spread 0.05        ;# of the neighbours' steps, added to that margin
     variable far 50e-12         ;# warm margin with one neighbour
     variable slope 0.6          ;# boundary shift per unit of slew step, added to that margin
+    variable window 5e-10       ;# beyond both edges' ramps at the loose and tight ends
+    variable store_at 4.5e-10   ;# inputs move from their storing levels to the arc's
+    variable fast 2e-11         ;# ramp of the storing edges
 }
 
 # The template's step is accepted when both boundaries lie within the step limit of a run at a
@@ -37,27 +40,166 @@ proc whetau::constraint::step_ok {coarse fine} {
 }
 
 # ARC STIMULUS
-# Setup arcs store the value D moves away from, hold arcs the value D moves to, so Q must move
-# on the measured edge in both.
-proc whetau::constraint::stimulus {type edge} {
+# The constrained pin moves from FROM to TO at an offset before (setup) or after (hold) the
+# related pin's edge, with every other input at its side-state level. A change arc must take the
+# output from its stored level to the one the cell settles to with the pin at its level at the
+# edge, and a still arc must leave it where it is. The stored state is chosen so that the arc
+# does what the cell table says, and so that the other outcome differs.
+proc whetau::constraint::arc {cell pin related type edge {side ""}} {
+    set cell [whetau::cells::full $cell]
+    set entry {}
+    foreach candidate [whetau::cells::get $cell constraints] {
+        if {[dict get $candidate pin] eq $pin && [dict get $candidate related] eq $related && $type in [dict get $candidate types]} {
+            set entry $candidate
+        }
+    }
+    if {$entry eq ""} {
+        whetau::fail "cell table: $cell has no $type arc of $pin against $related"
+    }
+    foreach key {pin related types kinds sides} {
+        if {![dict exists $entry $key]} {
+            whetau::fail "cell table: the $pin constraint entry of $cell has no '$key'"
+        }
+    }
+    set short [dict get {rise_constraint rise fall_constraint fall} $edge]
+    if {![dict exists $entry kinds $type $short] || [dict get $entry kinds $type $short] ni {change still}} {
+        whetau::fail "cell table: $cell $pin $type $edge has no kind change or still"
+    }
+    if {$side eq ""} {
+        set side [lindex [dict get $entry sides] 0]
+    }
+    return [dict create pin $pin related $related type $type edge $edge side $side \
+        kind [dict get $entry kinds $type $short]]
+}
+
+proc whetau::constraint::side_text {side} {
+    if {![dict size $side]} {
+        return "no side state"
+    }
+    set parts {}
+    dict for {pin level} $side {
+        lappend parts $pin=$level
+    }
+    return [join $parts " "]
+}
+
+proc whetau::constraint::stimulus {cell arc} {
+    set cell [whetau::cells::full $cell]
+    dict with arc {}
+    set what "$cell $pin $type $edge ([whetau::constraint::side_text $side])"
     switch -glob -- $type {
-        setup_* { set dir -1 }
-        hold_* { set dir 1 }
+        setup_* { set direction -1 }
+        hold_* { set direction 1 }
         default { whetau::fail "constraint timing type '$type' is not setup or hold" }
+    }
+    switch -glob -- $type {
+        *_rising { set rising 1 }
+        *_falling { set rising 0 }
+        default { whetau::fail "constraint timing type '$type' names no edge of the related pin" }
     }
     switch -- $edge {
         rise_constraint { set from 0; set to 1 }
         fall_constraint { set from 1; set to 0 }
         default { whetau::fail "constraint table '$edge' is not rise_constraint or fall_constraint" }
     }
-    if {$dir < 0} {
-        set store $from
-        set expect $to
-    } else {
-        set store $to
-        set expect $from
+
+    # related edge against the cell's group
+    set group [whetau::cells::kind $cell]
+    switch -- $group {
+        ff {
+            if {[whetau::cells::group_attribute $cell clocked_on] ne $related || !$rising} {
+                whetau::fail "$what: the flop is clocked on $related rising, so the arc must be a _rising type"
+            }
+        }
+        latch {
+            if {[whetau::cells::group_attribute $cell enable] ne $related || $rising} {
+                whetau::fail "$what: the latch closes on $related falling, so the arc must be a _falling type"
+            }
+        }
+        statetable {
+            set attributes [dict get [whetau::cells::get $cell pins] $related]
+            if {![dict exists $attributes clock_gate_clock_pin] || !$rising} {
+                whetau::fail "$what: the clock gate captures on its clock_gate_clock_pin rising"
+            }
+        }
     }
-    return [dict create DIRECTION $dir FROM $from TO $to STORE $store PRIOR $from EXPECT $expect QRISE $expect]
+
+    # every other input needs a side level
+    set inputs [whetau::cells::inputs $cell]
+    foreach name [list $pin $related] {
+        if {$name ni $inputs} {
+            whetau::fail "$what: $name is not an input of the cell"
+        }
+    }
+    set others {}
+    foreach input $inputs {
+        if {$input ne $pin && $input ne $related} {
+            if {![dict exists $side $input] || [dict get $side $input] ni {0 1}} {
+                whetau::fail "$what: the side state gives no level 0 or 1 for $input"
+            }
+            lappend others $input
+        }
+    }
+    foreach name [dict keys $side] {
+        if {$name ni $others} {
+            whetau::fail "$what: the side state sets $name, which is not another input"
+        }
+    }
+    set prior [dict merge $side [list $pin $from]]
+    set level [expr {$direction < 0 ? $to : $from}]
+    set at [dict merge $side [list $pin $level]]
+    set wrong [dict merge $side [list $pin [expr {1 - $level}]]]
+    if {[whetau::cells::forced $cell $at] || [whetau::cells::forced $cell $wrong]} {
+        whetau::fail "$what: the side state holds the cell in clear or preset"
+    }
+
+    # stored state
+    set found {}
+    foreach state {0 1} {
+        set before [whetau::cells::before $cell $prior $state]
+        set after [whetau::cells::after $cell $at $state]
+        if {$after == [whetau::cells::after $cell $wrong $state]} continue
+        if {($kind eq "change") == ($before != $after)} {
+            lappend found [list $state $before $after]
+        }
+    }
+    if {![llength $found]} {
+        whetau::fail "$what: the cell table marks it $kind, but no stored state makes the output [expr {$kind eq {change} ? {move} : {stay}}] while the other outcome differs"
+    }
+    lassign [lindex $found 0] state before after
+
+    # storing vector
+    # A flop stores through its own next_state with the fewest inputs moved from the arc's levels
+    # and no dependence on the unknown state at power-up. Latch and clock gate show their data
+    # while open, so they store the arc's own levels.
+    set storing $prior
+    if {$group eq "ff"} {
+        set best ""
+        set count [llength [dict keys $prior]]
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set levels {}
+            set moved 0
+            set i 0
+            foreach name [dict keys $prior] {
+                set value [expr {($code >> $i) & 1}]
+                dict set levels $name $value
+                incr moved [expr {$value != [dict get $prior $name]}]
+                incr i
+            }
+            if {[whetau::cells::forced $cell $levels]} continue
+            if {[whetau::cells::after $cell $levels 0] != $state || [whetau::cells::after $cell $levels 1] != $state} continue
+            if {$best eq "" || $moved < [lindex $best 0]} {
+                set best [list $moved $levels]
+            }
+        }
+        if {$best eq ""} {
+            whetau::fail "$what: no input levels store $state"
+        }
+        set storing [lindex $best 1]
+    }
+    return [dict create DIRECTION $direction RISING $rising FROM $from TO $to STORE $before EXPECT $after \
+        STATE $state KIND [expr {$kind eq "change"}] DSTORE [dict get $storing $pin] PRIOR $from \
+        LEVELS $storing SIDE $side]
 }
 
 # fragments with the closing check placed inside the bracket update
@@ -68,6 +210,56 @@ proc whetau::constraint::fragments {} {
     }
     dict set map UPDATE [string map [list @CLOSED@ [whetau::deck::fragment closed]] [whetau::deck::fragment update]]
     return $map
+}
+
+# SOURCES AND MEASURES
+# Side inputs hold their storing levels until the storing edge has passed and then move to their
+# arc levels, at fixed times. The related and constrained pins are altered point by point.
+proc whetau::constraint::sources {cell arc stimulus vdd} {
+    variable store_at
+    variable fast
+    set lines {}
+    foreach input [whetau::cells::inputs $cell] {
+        set net [string tolower $input]
+        if {$input eq [dict get $arc related]} {
+            lappend lines "vrel $net 0 pwl(0 0 1n 0)"
+        } elseif {$input eq [dict get $arc pin]} {
+            lappend lines "vpin $net 0 pwl(0 0 1n 0)"
+        } else {
+            set first [expr {[dict get $stimulus LEVELS $input] * $vdd}]
+            set then [expr {[dict get $stimulus SIDE $input] * $vdd}]
+            set t1 [whetau::literal $store_at]
+            set t2 [whetau::literal [expr {$store_at + $fast}]]
+            lappend lines "v$net $net 0 pwl(0 $first $t1 $first $t2 $then)"
+        }
+    }
+    return [join $lines \n]
+}
+
+# A change arc times the output edge from the related pin's measured edge, or on the latch
+# from the constrained pin's own edge (its D to Q). Once within the rail tolerance of the
+# expected level, the output must stay there, which catches a clock gate pulse that dips.
+proc whetau::constraint::measures {cell arc stimulus} {
+    set out [string tolower [whetau::cells::get $cell output]]
+    set related [string tolower [dict get $arc related]]
+    set pin [string tolower [dict get $arc pin]]
+    set expect [expr {[dict get $stimulus EXPECT] ? "rise" : "fall"}]
+    if {[whetau::cells::kind $cell] eq "latch"} {
+        set edge [expr {[dict get $stimulus TO] ? "rise" : "fall"}]
+        set trig "v($pin) val=\$&vhalf $edge=1 td=\$&tdm"
+    } else {
+        set edge [expr {[dict get $stimulus RISING] ? "rise" : "fall"}]
+        set trig "v($related) val=\$&vhalf $edge=2"
+    }
+    set extreme [expr {[dict get $stimulus EXPECT] ? "min" : "max"}]
+    set lines [list \
+        "meas tran m_tcq trig $trig targ v($out) val=\$&vhalf $expect=1 td=\$&tdm" \
+        "meas tran m_cross when v($out)=\$&vnear $expect=1 td=\$&tdm" \
+        "if m_cross > 0" \
+        "  let tfar = m_cross + 1e-12" \
+        "  meas tran m_far $extreme v($out) from=\$&tfar to=\$&tend" \
+        "end"]
+    return [join $lines "\n    "]
 }
 
 # up is {slew values}: the related-pin slew of the row before and its pushout values
@@ -82,6 +274,9 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     variable spread
     variable far
     variable slope
+    variable window
+    variable store_at
+    variable fast
     if {[llength $probe] && [llength $probe] != [llength $slews]} {
         whetau::fail "probe offsets and slews differ in count"
     }
@@ -101,6 +296,12 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
             }
         }
     }
+    set cell [whetau::cells::full $cell]
+    if {![dict exists $arc kind]} {
+        set arc [whetau::constraint::arc $cell [dict get $arc pin] [dict get $arc related] [dict get $arc type] [dict get $arc edge] \
+            [expr {[dict exists $arc side] ? [dict get $arc side] : ""}]]
+    }
+    set stimulus [whetau::constraint::stimulus $cell $arc]
     set map [whetau::deck::base_map $cell $corner $context]
     dict set map TMAX [whetau::deck::tmax [dict get $context options] $tmax]
     dict set map TOLERANCE [whetau::literal [expr {[dict exists $context tolerance] ? [dict get $context tolerance] : $tolerance}]]
@@ -113,14 +314,25 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     dict set map SPREAD $spread
     dict set map FAR [whetau::literal $far]
     dict set map SLOPE $slope
+    dict set map WINDOW [whetau::literal $window]
+    dict set map STORE_AT [whetau::literal $store_at]
+    dict set map FAST [whetau::literal $fast]
     dict set map PIN [dict get $arc pin]
     dict set map TIMING_TYPE [dict get $arc type]
     dict set map CONSTRAINT [dict get $arc edge]
+    dict set map SIDE_TEXT [whetau::constraint::side_text [dict get $arc side]]
+    dict set map KIND [dict get $arc kind]
     dict set map CLOCK_SLEW [whetau::literal [expr {$clock_slew * 1e-9}]]
+    dict set map OUT [string tolower [whetau::cells::get $cell output]]
     dict set map LOAD [whetau::literal [dict get $context load]]
-    dict set map SIDE ""
-    set map [dict merge $map [whetau::constraint::stimulus [dict get $arc type] [dict get $arc edge]] \
-        [whetau::constraint::fragments]]
+    dict set map SOURCES [whetau::constraint::sources $cell $arc $stimulus [dict get $map VDD]]
+    dict set map MEASURES [whetau::constraint::measures $cell $arc $stimulus]
+    foreach name {DIRECTION RISING FROM TO STORE EXPECT DSTORE PRIOR} {
+        dict set map $name [dict get $stimulus $name]
+    }
+    dict set map CHANGE [dict get $stimulus KIND]
+    dict set map TRIGPIN [expr {[whetau::cells::kind $cell] eq "latch"}]
+    set map [dict merge $map [whetau::constraint::fragments]]
 
     set values {}
     set i 0
@@ -149,14 +361,14 @@ proc whetau::constraint::figures {count {probe 0}} {
             lappend names ${name}_$i
         }
         if {$probe} {
-            lappend names probe_tcq_$i probe_qend_$i probe_passfail_$i probe_pushout_$i
+            lappend names probe_tcq_$i probe_qend_$i probe_passfail_$i probe_pushout_$i probe_disturbance_$i probe_dipped_$i
         }
     }
     return $names
 }
 
-# One job a row: one arc and edge, one related-pin slew, every constrained-pin slew. A row after
-# the first waits for the row before, whose pushout values start its searches.
+# One job a row: one arc, edge and side state, one related-pin slew, every constrained-pin slew.
+# A row after the first waits for the row before, whose pushout values start its searches.
 proc whetau::constraint::jobs {cell corner context} {
     variable may_fail
     set jobs {}
@@ -168,23 +380,28 @@ proc whetau::constraint::jobs {cell corner context} {
                 set grid [whetau::header::table $grids $cell $key]
                 set related [dict get $grid index_1]
                 set constrained [dict get $grid index_2]
-                set arc [dict create pin [dict get $entry pin] related [dict get $entry related] type $type edge $edge]
-                set row 0
-                set before {}
-                foreach slew $related {
-                    set id [list constraint $cell {*}$key $row]
-                    set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
-                        may_fail $may_fail arc $arc row $row index_1 $related index_2 $constrained]
-                    if {$row == 0} {
-                        dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
-                    } else {
-                        dict set job after [list $before]
-                        dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
-                            $constrained [lindex $related [expr {$row - 1}]] $before]
+                set index 0
+                foreach side [dict get $entry sides] {
+                    set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
+                    whetau::constraint::stimulus $cell $arc
+                    set row 0
+                    set before {}
+                    foreach slew $related {
+                        set id [list constraint $cell {*}$key side$index $row]
+                        set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
+                            may_fail $may_fail arc $arc side $index row $row index_1 $related index_2 $constrained]
+                        if {$row == 0} {
+                            dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
+                        } else {
+                            dict set job after [list $before]
+                            dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
+                                $constrained [lindex $related [expr {$row - 1}]] $before]
+                        }
+                        lappend jobs $job
+                        set before $id
+                        incr row
                     }
-                    lappend jobs $job
-                    set before $id
-                    incr row
+                    incr index
                 }
             }
         }
@@ -222,17 +439,22 @@ proc whetau::constraint::point {id figures i} {
     return $values
 }
 
-# Tables of a cell: the pushout values under the edge's own name, and the pass-fail values,
-# transients and fallbacks of each point under the edge name with a suffix.
+# Tables of a cell: the pushout (or disturbance) values under the edge's own name, and the
+# pass-fail values, transients and fallbacks of each point under the edge name with a suffix.
+# Where a pin is searched under several side states, each point takes the larger value, which is
+# the tighter constraint for setup and hold alike, and _side names the side state written. The
+# transients and fallbacks are those of all side states together.
 proc whetau::constraint::collect {cell jobs results} {
     set suffixes {"" _passfail _steps _fallbacks}
     set out {}
     set grid {}
+    set sides {}
     foreach job $jobs {
         set id [dict get $job id]
         set figures [whetau::pool::figures_of $results $job "$cell constraint"]
         set arc [dict get $job arc]
         set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+        set side [dict get $job side]
         set columns [lrepeat [llength $suffixes] {}]
         for {set i 0} {$i < [llength [dict get $job index_2]]} {incr i} {
             set point [lrange [whetau::constraint::point $id $figures $i] 0 end-1]
@@ -243,14 +465,104 @@ proc whetau::constraint::collect {cell jobs results} {
             }
         }
         foreach suffix $suffixes values $columns {
-            dict set grid $key [dict get $arc edge]$suffix [dict get $job row] $values
+            dict set grid $key [dict get $arc edge]$suffix@$side [dict get $job row] $values
         }
-        dict set out $key arc [dict remove $arc edge]
+        dict set sides $key $side [dict get $arc side]
+        dict set out $key arc [dict remove $arc edge side]
+        dict set out $key kinds [dict get $arc edge] [dict get $arc kind]
         dict set out $key index_1 [dict get $job index_1]
         dict set out $key index_2 [dict get $job index_2]
     }
     dict for {key filled} [whetau::tables $grid] {
-        dict set out $key [dict merge [dict get $out $key] $filled]
+        set count [dict size [dict get $sides $key]]
+        dict set out $key sides [dict values [dict get $sides $key]]
+        foreach edge {rise_constraint fall_constraint} {
+            if {![dict exists $filled $edge@0]} continue
+            set per {}
+            foreach suffix $suffixes {
+                for {set side 0} {$side < $count} {incr side} {
+                    if {![dict exists $filled $edge$suffix@$side]} {
+                        whetau::fail "$cell [join $key { }] $edge: side state $side has no $edge$suffix table"
+                    }
+                    dict set per $suffix $side [dict get $filled $edge$suffix@$side]
+                    dict set out $key side_tables $side $edge$suffix [dict get $filled $edge$suffix@$side]
+                }
+            }
+            lassign [whetau::constraint::worst [dict values [dict get $per ""]]] values chosen
+            foreach suffix $suffixes {
+                set tables [dict values [dict get $per $suffix]]
+                if {$suffix in {_steps _fallbacks}} {
+                    dict set out $key $edge$suffix [whetau::constraint::sum $tables]
+                } else {
+                    dict set out $key $edge$suffix [whetau::constraint::pick $tables $chosen]
+                }
+            }
+            dict set out $key ${edge}_side $chosen
+        }
+    }
+    return $out
+}
+
+# Point by point the largest of several tables of one shape: {values indices}, the first of
+# equal values kept.
+proc whetau::constraint::worst {tables} {
+    if {![llength $tables]} {
+        whetau::fail "no table to pick the worst from"
+    }
+    set first [lindex $tables 0]
+    set values {}
+    set indices {}
+    for {set r 0} {$r < [llength $first]} {incr r} {
+        set value_row {}
+        set index_row {}
+        for {set c 0} {$c < [llength [lindex $first $r]]} {incr c} {
+            set best ""
+            set at 0
+            set t 0
+            foreach table $tables {
+                if {[llength $table] != [llength $first] || [llength [lindex $table $r]] != [llength [lindex $first $r]]} {
+                    whetau::fail "side-state tables differ in shape"
+                }
+                set value [lindex $table $r $c]
+                if {![whetau::is_number $value]} {
+                    whetau::fail "side-state table holds '$value', not a number"
+                }
+                if {$best eq "" || $value > $best} {
+                    set best $value
+                    set at $t
+                }
+                incr t
+            }
+            lappend value_row $best
+            lappend index_row $at
+        }
+        lappend values $value_row
+        lappend indices $index_row
+    }
+    return [list $values $indices]
+}
+
+# the value of table INDEX at each point
+proc whetau::constraint::pick {tables indices} {
+    set out {}
+    for {set r 0} {$r < [llength $indices]} {incr r} {
+        set row {}
+        for {set c 0} {$c < [llength [lindex $indices $r]]} {incr c} {
+            lappend row [lindex $tables [lindex $indices $r $c] $r $c]
+        }
+        lappend out $row
+    }
+    return $out
+}
+
+proc whetau::constraint::sum {tables} {
+    set out [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        for {set r 0} {$r < [llength $out]} {incr r} {
+            for {set c 0} {$c < [llength [lindex $out $r]]} {incr c} {
+                lset out $r $c [expr {[lindex $out $r $c] + [lindex $table $r $c]}]
+            }
+        }
     }
     return $out
 }

@@ -5,6 +5,25 @@ namespace eval whetau::liberty {
         VPB {pg_type nwell physical_connection device_layer}
         VPWR {pg_type primary_power related_bias_pin VPB}
     }
+
+    # storage groups: required attributes, then optional ones
+    variable groups {
+        ff {{clocked_on next_state} {clear preset clear_preset_var1 clear_preset_var2}}
+        latch {{enable data_in} {clear preset clear_preset_var1 clear_preset_var2}}
+        statetable {table {}}
+    }
+    variable pin_attributes {
+        direction clock clock_gate_clock_pin clock_gate_enable_pin clock_gate_out_pin
+        function state_function internal_node nextstate_type
+    }
+    variable cell_attributes {clock_gating_integrated_cell}
+    variable timing_types {
+        constraints {setup_rising hold_rising setup_falling hold_falling recovery_rising removal_rising}
+        delays {rising_edge falling_edge combinational clear preset}
+    }
+    variable timing_senses {positive_unate negative_unate non_unate}
+    variable signal_types {test_scan_in test_scan_in_inverted test_scan_out test_scan_out_inverted
+        test_scan_enable test_scan_enable_inverted test_scan_clock test_clock}
 }
 
 proc whetau::liberty::number {value} {
@@ -85,14 +104,224 @@ proc whetau::liberty::header_text {name header templates command} {
     return [join $lines \n]
 }
 
+# CELL TABLE TO LIBERTY
+# Every key of a group, pin or test_cell must be one the writer knows, so a misspelt key in the
+# cell table fails here instead of being left out of the Liberty.
+proc whetau::liberty::group_text {indent cell group} {
+    variable groups
+    set pad [string repeat " " $indent]
+    if {[catch {llength $group} count] || $count < 2 || $count % 2} {
+        whetau::fail "$cell: group '$group' is not a name, its arguments and attribute pairs"
+    }
+    set attributes [lrange $group 2 end]
+    lassign $group kind arguments
+    if {![dict exists $groups $kind]} {
+        whetau::fail "$cell: group '$kind' is not one the writer knows ([join [dict keys $groups] {, }])"
+    }
+    lassign [dict get $groups $kind] required optional
+    if {[llength $arguments] != 2} {
+        whetau::fail "$cell: group $kind has arguments '$arguments', not two"
+    }
+    foreach name $required {
+        if {![dict exists $attributes $name]} {
+            whetau::fail "$cell: group $kind has no $name"
+        }
+    }
+    dict for {name value} $attributes {
+        if {$name ni $required && $name ni $optional} {
+            whetau::fail "$cell: group $kind has '$name', which is not one of [join [concat $required $optional] {, }]"
+        }
+    }
+    set quoted {}
+    foreach argument $arguments {
+        lappend quoted "\"[join $argument { }]\""
+    }
+    set lines [list "$pad$kind ([join $quoted {, }]) \{"]
+    dict for {name value} $attributes {
+        lappend lines "$pad    $name : \"$value\";"
+    }
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
+proc whetau::liberty::pin_lines {cell pin attributes} {
+    variable pin_attributes
+    dict for {name value} $attributes {
+        if {$name ni $pin_attributes} {
+            whetau::fail "$cell pin $pin: '$name' is not a pin attribute the writer knows ([join $pin_attributes {, }])"
+        }
+    }
+    if {![dict exists $attributes direction] || [dict get $attributes direction] ni {input output internal}} {
+        whetau::fail "$cell pin $pin: direction must be input, output or internal"
+    }
+    set lines {}
+    foreach name $pin_attributes {
+        if {[dict exists $attributes $name]} {
+            lappend lines "$name : \"[dict get $attributes $name]\";"
+        }
+    }
+    return $lines
+}
+
+proc whetau::liberty::test_cell_text {cell test pins} {
+    variable signal_types
+    foreach key [dict keys $test] {
+        if {$key ni {group signal_type}} {
+            whetau::fail "$cell: test_cell has '$key', which is not group or signal_type"
+        }
+    }
+    if {![dict exists $test group]} {
+        whetau::fail "$cell: test_cell has no group"
+    }
+    set signals [expr {[dict exists $test signal_type] ? [dict get $test signal_type] : {}}]
+    dict for {pin type} $signals {
+        if {![dict exists $pins $pin] || [dict get $pins $pin direction] eq "internal"} {
+            whetau::fail "$cell: test_cell signal_type names '$pin', which is not a pin of the cell"
+        }
+        if {$type ni $signal_types} {
+            whetau::fail "$cell: test_cell signal_type of $pin is '$type', not one of [join $signal_types {, }]"
+        }
+    }
+    set lines [list "        test_cell () \{" [whetau::liberty::group_text 12 $cell [dict get $test group]]]
+    dict for {pin attributes} $pins {
+        set direction [dict get $attributes direction]
+        if {$direction eq "internal"} continue
+        lappend lines "            pin (\"$pin\") \{"
+        lappend lines "                direction : \"$direction\";"
+        if {[dict exists $attributes function]} {
+            lappend lines "                function : \"[dict get $attributes function]\";"
+        }
+        if {[dict exists $signals $pin]} {
+            lappend lines "                signal_type : \"[dict get $signals $pin]\";"
+        }
+        lappend lines "            \}"
+    }
+    lappend lines "        \}"
+    return [join $lines \n]
+}
+
+# Results must name pins of the cell in the right direction, so none is dropped unwritten.
+proc whetau::liberty::check_keys {cell data pins} {
+    variable timing_types
+    foreach {part direction} {constraints input delays output} {
+        dict for {key table} [dict get $data $part] {
+            if {[catch {llength $key} count] || $count != 3} {
+                whetau::fail "$cell $part: key '$key' is not a pin, a related pin and a timing type"
+            }
+            lassign $key pin related type
+            foreach name [list $pin $related] {
+                if {![dict exists $pins $name]} {
+                    whetau::fail "$cell $part '$key': $name is not a pin of the cell"
+                }
+            }
+            if {[dict get $pins $pin direction] ne $direction} {
+                whetau::fail "$cell $part '$key': $pin is not an $direction"
+            }
+            if {$type ni [dict get $timing_types $part]} {
+                whetau::fail "$cell $part '$key': timing_type $type is not one of [join [dict get $timing_types $part] {, }]"
+            }
+        }
+    }
+    dict for {pin figures} [dict get $data capacitance] {
+        if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input"} {
+            whetau::fail "$cell capacitance: $pin is not an input pin of the cell"
+        }
+        foreach name {rise_capacitance fall_capacitance} {
+            if {![dict exists $figures $name] || ![whetau::is_number [dict get $figures $name]]} {
+                whetau::fail "$cell capacitance of $pin: no $name number"
+            }
+        }
+    }
+}
+
+# The least of the arcs' largest loads is the load every arc of the pin was run up to.
+proc whetau::liberty::max_capacitance {cell pin delays} {
+    set least {}
+    dict for {key table} $delays {
+        if {[lindex $key 0] ne $pin} continue
+        set load [lindex [dict get $table index_2] end]
+        if {![whetau::is_number $load]} {
+            whetau::fail "$cell delays '$key': the largest load is '$load', not a number"
+        }
+        if {$least eq "" || $load < $least} {
+            set least $load
+        }
+    }
+    return $least
+}
+
+proc whetau::liberty::constraint_text {cell key table time} {
+    lassign $key pin related type
+    set lines [list "            timing () \{" "                related_pin : \"$related\";" "                timing_type : \"$type\";"]
+    set template [whetau::liberty::template_name constraint [dict get $table index_1] [dict get $table index_2]]
+    foreach edge {rise_constraint fall_constraint} {
+        if {![dict exists $table $edge]} {
+            whetau::fail "$cell constraints '$key': no $edge table"
+        }
+        lappend lines [whetau::liberty::table 16 $edge $template [dict get $table index_1] [dict get $table index_2] [dict get $table $edge] $time]
+    }
+    lappend lines "            \}"
+    return [join $lines \n]
+}
+
+# A delay arc carries the tables of the edges it makes (a clear arc only falls), and each
+# edge needs both its delay and its transition.
+proc whetau::liberty::delay_text {cell key table time} {
+    variable timing_senses
+    lassign $key pin related type
+    set arc [dict get $table arc]
+    if {![dict exists $arc timing_sense] || [dict get $arc timing_sense] ni $timing_senses} {
+        whetau::fail "$cell delays '$key': the arc's timing_sense is not one of [join $timing_senses {, }]"
+    }
+    set lines [list "            timing () \{" "                related_pin : \"$related\";" "                timing_type : \"$type\";" \
+        "                timing_sense : \"[dict get $arc timing_sense]\";"]
+    set template [whetau::liberty::template_name delay [dict get $table index_1] [dict get $table index_2]]
+    set written 0
+    foreach {delay transition} {cell_rise rise_transition cell_fall fall_transition} {
+        set has [list [dict exists $table $delay] [dict exists $table $transition]]
+        if {$has eq {0 0}} continue
+        if {$has ne {1 1}} {
+            whetau::fail "$cell delays '$key': $delay and $transition must come together"
+        }
+        foreach name [list $delay $transition] {
+            lappend lines [whetau::liberty::table 16 $name $template [dict get $table index_1] [dict get $table index_2] [dict get $table $name] $time]
+        }
+        incr written
+    }
+    if {!$written} {
+        whetau::fail "$cell delays '$key': no delay table"
+    }
+    lappend lines "            \}"
+    return [join $lines \n]
+}
+
 # CELL
 proc whetau::liberty::cell_text {cell data header} {
     variable pg_types
+    variable cell_attributes
     set time [whetau::unit_scale [dict get $header time_unit] time]
     set cap [whetau::unit_scale [dict get $header capacitive_load_unit] capacitance]
+    set pins [whetau::cells::get $cell pins]
+    set constraints [dict get $data constraints]
+    set delays [dict get $data delays]
+    set capacitance [dict get $data capacitance]
+    set pin_text {}
+    dict for {pin attributes} $pins {
+        dict set pin_text $pin [whetau::liberty::pin_lines $cell $pin $attributes]
+    }
+    whetau::liberty::check_keys $cell $data $pins
+
     set lines {}
     lappend lines "    cell (\"$cell\") \{"
     lappend lines "        area : [format %.6f [dict get $data area]];"
+    if {[dict exists [whetau::cells::get $cell] attributes]} {
+        dict for {name value} [whetau::cells::get $cell attributes] {
+            if {$name ni $cell_attributes} {
+                whetau::fail "$cell: cell attribute '$name' is not one the writer knows ([join $cell_attributes {, }])"
+            }
+            lappend lines "        $name : \"$value\";"
+        }
+    }
     foreach supply [lsort [dict keys [whetau::cells::get $cell supplies]]] {
         lappend lines "        pg_pin (\"$supply\") \{"
         lappend lines "            voltage_name : \"$supply\";"
@@ -101,27 +330,17 @@ proc whetau::liberty::cell_text {cell data header} {
         }
         lappend lines "        \}"
     }
-    set ff [whetau::cells::get $cell ff]
-    lassign [dict get $ff state] state state_n
-    lappend lines "        ff (\"$state\", \"$state_n\") \{"
-    lappend lines "            clocked_on : \"[dict get $ff clocked_on]\";"
-    lappend lines "            next_state : \"[dict get $ff next_state]\";"
-    lappend lines "        \}"
+    lappend lines [whetau::liberty::group_text 8 $cell [whetau::cells::get $cell group]]
 
-    set constraints [dict get $data constraints]
-    set delays [dict get $data delays]
-    set capacitance [dict get $data capacitance]
-    dict for {pin attributes} [whetau::cells::get $cell pins] {
+    # PINS
+    dict for {pin attributes} $pins {
         lappend lines "        pin (\"$pin\") \{"
-        lappend lines "            direction : \"[dict get $attributes direction]\";"
-        if {[dict exists $attributes clock]} {
-            lappend lines "            clock : \"[dict get $attributes clock]\";"
-        }
-        if {[dict exists $attributes function]} {
-            lappend lines "            function : \"[dict get $attributes function]\";"
+        foreach line [dict get $pin_text $pin] {
+            lappend lines "            $line"
         }
         lappend lines "            related_power_pin : \"VPWR\";"
         lappend lines "            related_ground_pin : \"VGND\";"
+        set direction [dict get $attributes direction]
         if {[dict exists $capacitance $pin]} {
             set rise [expr {[dict get $capacitance $pin rise_capacitance] / $cap}]
             set fall [expr {[dict get $capacitance $pin fall_capacitance] / $cap}]
@@ -129,37 +348,27 @@ proc whetau::liberty::cell_text {cell data header} {
             lappend lines "            rise_capacitance : [whetau::liberty::number $rise];"
             lappend lines "            fall_capacitance : [whetau::liberty::number $fall];"
         }
-        if {[dict get $attributes direction] eq "input"} {
+        if {$direction eq "input"} {
             lappend lines "            max_transition : [dict get $data max_transition];"
         }
+        set load [whetau::liberty::max_capacitance $cell $pin $delays]
+        if {$load ne ""} {
+            lappend lines "            max_capacitance : [whetau::liberty::number $load];"
+        }
         dict for {key table} $constraints {
-            lassign $key cpin related type
-            if {$cpin ne $pin} continue
-            lappend lines "            timing () \{"
-            lappend lines "                related_pin : \"$related\";"
-            lappend lines "                timing_type : \"$type\";"
-            foreach edge {rise_constraint fall_constraint} {
-                set template [whetau::liberty::template_name constraint [dict get $table index_1] [dict get $table index_2]]
-                lappend lines [whetau::liberty::table 16 $edge $template [dict get $table index_1] [dict get $table index_2] [dict get $table $edge] $time]
+            if {[lindex $key 0] eq $pin} {
+                lappend lines [whetau::liberty::constraint_text $cell $key $table $time]
             }
-            lappend lines "            \}"
         }
         dict for {key table} $delays {
-            lassign $key dpin related type
-            if {$dpin ne $pin} continue
-            set arc [dict get $table arc]
-            lappend lines "            max_capacitance : [whetau::liberty::number [lindex [dict get $table index_2] end]];"
-            lappend lines "            timing () \{"
-            lappend lines "                related_pin : \"$related\";"
-            lappend lines "                timing_type : \"$type\";"
-            lappend lines "                timing_sense : \"[dict get $arc timing_sense]\";"
-            foreach name {cell_rise rise_transition cell_fall fall_transition} {
-                set template [whetau::liberty::template_name delay [dict get $table index_1] [dict get $table index_2]]
-                lappend lines [whetau::liberty::table 16 $name $template [dict get $table index_1] [dict get $table index_2] [dict get $table $name] $time]
+            if {[lindex $key 0] eq $pin} {
+                lappend lines [whetau::liberty::delay_text $cell $key $table $time]
             }
-            lappend lines "            \}"
         }
         lappend lines "        \}"
+    }
+    if {[dict exists [whetau::cells::get $cell] test_cell]} {
+        lappend lines [whetau::liberty::test_cell_text $cell [whetau::cells::get $cell test_cell] $pins]
     }
     lappend lines "    \}"
     return [join $lines \n]

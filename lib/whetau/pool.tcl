@@ -105,12 +105,13 @@ proc whetau::pool::parse {text job nonce exit} {
         lappend causes "ngspice $exit"
     }
 
-    # Error and warning lines, and the lines in which ngspice reports an option it did not take.
-    # These have no fixed prefix (unsupported integration method, Warning -- Option maxord).
+    # Error and warning lines, the lines in which ngspice reports an option it did not take, and
+    # an aborted transient, which ngspice reports without either word and after which a control
+    # loop goes on with the vectors of the run before. None has a fixed prefix.
     set failed_measures {}
     set offending {}
     foreach line [split $text \n] {
-        if {![regexp -nocase {error:|warning\s*(:|--|from)|unsupported|not supported|not allowed} $line]} {
+        if {![regexp -nocase {error:|warning\s*(:|--|from)|unsupported|not supported|not allowed|timestep too small|simulation\(s\) aborted} $line]} {
             continue
         }
         if {[regexp {Error:\s*measure\s+(\S+)} $line -> name] && $name in $may_fail

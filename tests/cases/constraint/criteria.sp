@@ -7,6 +7,10 @@ echo nonce = @NONCE@
 op
 let vdd = @VDD@
 let qexp = @QEXP@
+let qstore = @QSTORE@
+let change = @CHANGE@
+let dipped = @DIPPED@
+let dist = @DIST@
 let railtol = @RAIL@
 let pushmax = @PUSHOUT@
 let tol = @TOLERANCE@

@@ -1,6 +1,6 @@
 * whetau stimulus offset testbench
 vref ref 0 pwl(0 0 1n 0)
-vd d 0 pwl(0 0 1n 0)
+vpin d 0 pwl(0 0 1n 0)
 rref ref 0 1k
 rd d 0 1k
 
@@ -9,6 +9,7 @@ echo nonce = @NONCE@
 let vdd = 1.8
 let tstore = 1e-10
 let tfast = 2e-11
+let tmove = 4.5e-10
 let rd = 1.6666666666666667e-11
 let dstore = 0
 let dprior = 0

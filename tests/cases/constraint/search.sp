@@ -15,6 +15,10 @@ let far = @FAR@
 let spread = @SPREAD@
 let slope = @SLOPE@
 let qexp = 1
+let change = @CHANGE@
+let qstore = 1 - change
+let dipped = 0
+let dist = 0
 let probe = 0
 let has_up = @HAS_UP@
 let sclk = 1e-11
@@ -30,7 +34,9 @@ let last_sd = 0
 
 * CURVE
 * Convex: clock-to-Q of the resolution model t0 + tau ln(1 + c0 / d). Concave: a parabola from
-* 1.2 t0 at the boundary down to t0 at d = w. Both fail pass-fail for d <= 0.
+* 1.2 t0 at the boundary down to t0 at d = w. Both fail pass-fail for d <= 0. Still (change 0):
+* the output stays high with a disturbance that grows from 0.5% to 1.5% of the swing towards the
+* boundary and flips to the other rail at it.
 let curve = @CURVE@
 let xb = @BOUNDARY@
 let t0 = 3e-10
@@ -55,7 +61,15 @@ while running > 0
   let tcq = -1
   let qpre = 0
   let qend = 0
-  if d > 0
+  if change = 0
+    let dist = 1
+    if d > 0
+      let qend = vdd
+      let qpre = vdd
+      let dist = 0.005 + 0.01 * exp(0 - d / 1e-11)
+    end
+  end
+  if (d > 0) & (change > 0)
     let qend = vdd
     if curve = 1
       let tcq = t0 + tau * ln(1 + c0 / d)

@@ -1,0 +1,381 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] synth synth.tcl]
+
+namespace eval whetau::sta {
+    variable dir [file dirname [file normalize [info script]]]
+    variable period 10.0       ;# ns
+    variable io_delay 2.0      ;# ns, every port but clk
+    variable input_slew 0.1    ;# ns, inside the index range of every table
+    variable output_load 0.005 ;# pF
+
+    # OpenSTA's words for the endpoint of each group kind
+    variable endpoints {
+        ff {rising edge-triggered flip-flop clocked by clk}
+        latch {positive level-sensitive latch clocked by clk}
+        statetable {rising clock gating-check end-point clocked by clk}
+    }
+
+    # descriptions a path row may have, checked in this order
+    variable rows {
+        {^slack \((MET|VIOLATED)\)$}
+        {^clock \S+ \((rise|fall) edge\)$}
+        {^clock network delay \((ideal|propagated)\)$}
+        {^clock reconvergence pessimism$}
+        {^(input|output) external delay$}
+        {^data (arrival|required) time$}
+        {^library (setup|hold) time$}
+        {^time borrowed from endpoint$}
+        {^\S+ \(\S+\)$}
+    }
+    variable borrow_rows {
+        {^\S+ pulse width$}
+        {^library setup time$}
+        {^max time borrow$}
+        {^actual time borrow$}
+    }
+}
+
+# The constrained pins of every cell of the cell table, with the checks (setup, hold) of each
+proc whetau::sta::checks {} {
+    set checks {}
+    foreach cell [whetau::cells::names] {
+        foreach constraint [whetau::cells::get $cell constraints] {
+            set kinds {}
+            foreach type [dict get $constraint types] {
+                if {[regexp {^(setup|hold)_(rising|falling)$} $type -> kind]} {
+                    lappend kinds $kind
+                }
+            }
+            if {[llength $kinds]} {
+                dict set checks $cell [dict get $constraint pin] $kinds
+            }
+        }
+    }
+    return $checks
+}
+
+# OPENSTA
+# Without -netlist, the design is mapped first with the same Liberty.
+proc whetau::sta::run {liberty out {netlist ""}} {
+    variable dir
+    variable period
+    variable io_delay
+    variable input_slew
+    variable output_load
+    whetau::synth::require $liberty
+    if {$netlist eq ""} {
+        set netlist [dict get [whetau::synth::run $liberty [file join $out synth]] netlist]
+    }
+    set expected $whetau::synth::expected
+    set kit_liberty [whetau::corner::kit_liberty $whetau::synth::corner]
+    set kit [whetau::synth::kit_cells $kit_liberty]
+    set cells [whetau::synth::netlist_cells $netlist]
+    whetau::synth::check_cells $cells $kit $expected
+
+    # OpenSTA compares the cells of one name in every library it reads and warns where their arcs
+    # differ, so only the combinational cells the netlist uses are read from the kit.
+    set used {}
+    foreach cell $cells {
+        set type [lindex $cell 1]
+        if {![dict exists $expected $type] && $type ni $used} {
+            lappend used $type
+        }
+    }
+    file mkdir $out
+    set subset ""
+    if {[llength $used]} {
+        set subset [file join $out kit_combinational.lib]
+        whetau::write_atomic $subset [whetau::synth::kit_subset $kit [lsort $used]]
+    }
+
+    set checks [checks]
+    set script [file join $out run.tcl]
+    set lines {}
+    foreach {name value} [list liberty [file normalize $liberty] kit_liberty $subset netlist [file normalize $netlist] \
+            top $whetau::synth::top period $period io_delay $io_delay input_slew $input_slew \
+            output_load $output_load checks $checks] {
+        lappend lines [list set $name $value]
+    }
+    lappend lines [list source [file join $dir flops.tcl]]
+    whetau::write_atomic $script [join $lines \n]\n
+
+    set log [file join $out sta.log]
+    file delete $log
+    if {[catch {exec sta -no_init -no_splash -exit $script >& $log} message]} {
+        set errors {}
+        if {[file readable $log]} {
+            set errors [lsearch -all -inline -regexp [split [whetau::read_file $log] \n] {^Error}]
+        }
+        if {[llength $errors] == 0} {
+            set errors [list $message]
+        }
+        whetau::fail "OpenSTA failed on $liberty: [join $errors {; }] (log $log)"
+    }
+
+    set report [parse_log $log]
+    set kit_name [whetau::synth::library_name $kit_liberty]
+    set summary [check $report $checks $expected [whetau::synth::library_name $liberty] $kit_name]
+    return [dict create log $log netlist $netlist summary $summary]
+}
+
+# LOG
+# The log is cut at the @@ lines that flops.tcl prints. Any line outside a section, an unknown
+# marker, a repeated section or a line naming a warning or an error fails.
+proc whetau::sta::parse_log {path} {
+    set report [dict create cells {} check_setup {} sections {} ended 0]
+    set current ""
+    set number 0
+    foreach line [split [whetau::read_file $path] \n] {
+        incr number
+        if {[regexp -nocase {warning|error} $line]} {
+            whetau::fail "OpenSTA log $path line $number: $line"
+        }
+        if {[dict get $report ended]} {
+            if {[string trim $line] ne ""} {
+                whetau::fail "OpenSTA log $path line $number follows the end: $line"
+            }
+            continue
+        }
+        if {[regexp {^@@ (.*)$} $line -> marker]} {
+            if {[regexp {^cell (\S+) ([^/\s]+)/(\S+)$} $marker -> instance library cell]} {
+                dict set report cells $instance [list $library $cell]
+                set current ""
+            } elseif {$marker eq "check_setup"} {
+                set current check_setup
+            } elseif {[regexp {^check (\S+) (setup|hold) (rise|fall)$} $marker -> pin check edge]} {
+                set current [list $pin $check $edge]
+                if {[dict exists $report sections $current]} {
+                    whetau::fail "OpenSTA log $path line $number repeats the section $current"
+                }
+                dict set report sections $current {}
+            } elseif {$marker eq "end"} {
+                dict set report ended 1
+            } else {
+                whetau::fail "OpenSTA log $path line $number: unknown marker '$marker'"
+            }
+            continue
+        }
+        if {$current eq ""} {
+            if {[string trim $line] ne ""} {
+                whetau::fail "OpenSTA log $path line $number is outside any section: $line"
+            }
+        } elseif {$current eq "check_setup"} {
+            if {[string trim $line] ne ""} {
+                dict lappend report check_setup $line
+            }
+        } else {
+            dict set report sections $current [concat [dict get $report sections $current] [list $line]]
+        }
+    }
+    if {![dict get $report ended]} {
+        whetau::fail "OpenSTA log $path has no end marker: the run stopped early"
+    }
+    return $report
+}
+
+# One report_checks section, for the pin (instance/PIN) of a cell of the given group kind.
+# Returns the slack and the line that gave the constraint.
+proc whetau::sta::check_section {section lines cell kind} {
+    variable endpoints
+    variable rows
+    variable borrow_rows
+    lassign $section pin check edge
+    set instance [file dirname $pin]
+    set heads {}
+    set descriptions {}
+    set borrow {}
+    set in_borrow 0
+    foreach line $lines {
+        if {[string trim $line] eq "" || [regexp {^-+$} $line] || [regexp {^\s*Delay\s+Time\s+Description$} $line]} {
+            continue
+        }
+        if {$line eq "No paths found."} {
+            whetau::fail "$pin $check $edge has no constraint (No paths found)"
+        }
+        if {[regexp {^(Startpoint|Endpoint): (\S+) \((.+)\)$} $line -> head name text]} {
+            dict lappend heads $head [list $name $text]
+            continue
+        }
+        if {[regexp {^(Path Group|Path Type): (\S+)$} $line -> head value]} {
+            dict lappend heads $head $value
+            continue
+        }
+        if {$line eq "Time Borrowing Information"} {
+            set in_borrow 1
+            continue
+        }
+        if {$in_borrow} {
+            if {[regexp {^(\S.*?) +(-?\d+\.\d+)$} $line -> label value] && [known $borrow_rows $label]} {
+                lappend borrow $label $value
+                continue
+            }
+        } elseif {[regexp {^ *(?:-?\d+\.\d+ +)?(-?\d+\.\d+) ([ ^v]) (\S.*)$} $line -> time mark description]
+                && [known $rows $description]} {
+            lappend descriptions [list $mark $description $time]
+            continue
+        }
+        whetau::fail "$pin $check $edge: line does not parse: $line"
+    }
+
+    foreach head {Startpoint Endpoint {Path Group} {Path Type}} {
+        if {![dict exists $heads $head] || [llength [dict get $heads $head]] != 1} {
+            whetau::fail "$pin $check $edge: the report needs one $head line"
+        }
+    }
+    lassign [lindex [dict get $heads Endpoint] 0] endpoint text
+    if {$endpoint ne $instance || $text ne [dict get $endpoints $kind]} {
+        whetau::fail "$pin $check $edge: endpoint is '$endpoint ($text)', expected '$instance ([dict get $endpoints $kind])'"
+    }
+    set type [dict get {setup max hold min} $check]
+    if {[lindex [dict get $heads {Path Type}] 0] ne $type} {
+        whetau::fail "$pin $check $edge: path type is [lindex [dict get $heads {Path Type}] 0], not $type"
+    }
+
+    set wanted [expr {$edge eq "rise" ? "^" : "v"}]
+    set counts [dict create arrival 0 required 0 pin 0 setup 0 hold 0 slack 0]
+    set slack ""
+    foreach row $descriptions {
+        lassign $row mark description time
+        if {$description eq "data arrival time"} {
+            dict incr counts arrival
+        } elseif {$description eq "data required time"} {
+            dict incr counts required
+        } elseif {$description eq "$pin ($cell)" && $mark eq $wanted} {
+            dict incr counts pin
+        } elseif {[regexp {^library (setup|hold) time$} $description -> which]} {
+            dict incr counts $which
+        } elseif {[regexp {^slack \((MET|VIOLATED)\)$} $description -> verdict]} {
+            dict incr counts slack
+            set slack $time
+        }
+    }
+    set borrowed 0
+    foreach {label value} $borrow {
+        if {$label eq "library setup time"} {
+            dict incr counts setup
+            set borrowed 1
+        }
+    }
+    if {[dict get $counts arrival] == 0 || [dict get $counts required] == 0} {
+        whetau::fail "$pin $check $edge: the report has no data arrival or required time"
+    }
+    if {[dict get $counts pin] == 0} {
+        whetau::fail "$pin $check $edge: the path does not reach $pin ($cell) on a $edge edge"
+    }
+    set other [expr {$check eq "setup" ? "hold" : "setup"}]
+    if {[dict get $counts $check] != 1 || [dict get $counts $other] != 0} {
+        whetau::fail "$pin $check $edge has no constraint: [dict get $counts $check] library $check time lines, [dict get $counts $other] library $other time lines"
+    }
+    if {[dict get $counts slack] != 1} {
+        whetau::fail "$pin $check $edge: the report needs one slack line, has [dict get $counts slack]"
+    }
+    if {$verdict ne "MET" || $slack < 0} {
+        whetau::fail "$pin $check $edge is violated (slack $slack ns)"
+    }
+    set constraint "library $check time"
+    if {$borrowed} {
+        append constraint " (time borrowing)"
+    }
+    return [dict create slack $slack constraint $constraint]
+}
+
+proc whetau::sta::known {patterns text} {
+    foreach pattern $patterns {
+        if {[regexp $pattern $text]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The whole log against the checks of the cell table: every instance of our cells links to our
+# library, every other cell to the kit's, and every constrained pin of every instance has its
+# setup and hold reports for both data edges. Returns, per cell, pin and check, the constraint
+# line and the least slack.
+proc whetau::sta::check {report checks expected library kit_library} {
+    if {[llength [dict get $report check_setup]]} {
+        whetau::fail "check_setup: [join [dict get $report check_setup] {; }]"
+    }
+    set problems {}
+    set counts {}
+    set wanted {}
+    dict for {instance link} [dict get $report cells] {
+        lassign $link name cell
+        if {[dict exists $expected $cell]} {
+            if {$name ne $library} {
+                lappend problems "$instance links to $name/$cell, not to our $library"
+            }
+            dict incr counts $cell
+            if {[dict exists $checks $cell]} {
+                dict for {pin kinds} [dict get $checks $cell] {
+                    foreach check $kinds {
+                        foreach edge {rise fall} {
+                            dict set wanted [list $instance/$pin $check $edge] $cell
+                        }
+                    }
+                }
+            }
+        } elseif {$name ne $kit_library} {
+            lappend problems "$instance links to $name/$cell, neither ours nor the kit's"
+        }
+    }
+    dict for {cell count} $expected {
+        set found [expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}]
+        if {$found != $count} {
+            lappend problems "$found instances of $cell in OpenSTA, expected $count"
+        }
+    }
+    dict for {cell pins} $checks {
+        if {![dict exists $expected $cell]} {
+            lappend problems "the design has no instance of $cell"
+        }
+    }
+    foreach section [dict keys [dict get $report sections]] {
+        if {![dict exists $wanted $section]} {
+            lappend problems "unexpected report $section"
+        }
+    }
+
+    set summary {}
+    dict for {section cell} $wanted {
+        lassign $section pin check edge
+        if {![dict exists $report sections $section]} {
+            lappend problems "no report for $pin $check $edge"
+            continue
+        }
+        if {[catch {check_section $section [dict get $report sections $section] $cell [whetau::cells::kind $cell]} result]} {
+            lappend problems $result
+            continue
+        }
+        set key [list $cell [lindex [split $pin /] end] $check]
+        set slack [dict get $result slack]
+        if {![dict exists $summary $key] || $slack < [dict get $summary $key slack]} {
+            dict set summary $key [dict create slack $slack constraint [dict get $result constraint] endpoint [dict get $whetau::sta::endpoints [whetau::cells::kind $cell]]]
+        }
+    }
+    if {[llength $problems]} {
+        whetau::fail "OpenSTA: [join $problems {; }]"
+    }
+    return $summary
+}
+
+# COMMAND LINE
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set status [catch {
+        set options [whetau::parse_options sta [dict create -liberty [whetau::synth::liberty] -out [whetau::builddir sta] -netlist ""] $argv]
+        set result [whetau::sta::run [dict get $options -liberty] [dict get $options -out] [dict get $options -netlist]]
+        puts [format "%-26s %-4s %-6s %-40s %-48s %s" cell pin check constraint endpoint "least slack (ns)"]
+        dict for {key entry} [dict get $result summary] {
+            lassign $key cell pin check
+            puts [format "%-26s %-4s %-6s %-40s %-48s %s" $cell $pin $check [dict get $entry constraint] [dict get $entry endpoint] [dict get $entry slack]]
+        }
+        puts "log [dict get $result log]"
+    } message options]
+    if {$status} {
+        if {[dict get $options -errorcode] eq "WHETAU"} {
+            puts stderr "sta: $message"
+        } else {
+            puts stderr "sta: internal error: [dict get $options -errorinfo]"
+        }
+        exit 1
+    }
+}

@@ -1,0 +1,3 @@
+library ("nocell") {
+    time_unit : "1ns";
+}

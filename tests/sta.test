@@ -1,0 +1,345 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join $::whetau_root sta sta.tcl]
+
+set cases [file join $::whetau_root tests cases sta]
+set outdir [whetau::builddir tests sta]
+file delete -force $outdir
+set dfxtp sky130_fd_sc_hd__dfxtp_2
+set flop_checks [dict create $dfxtp {D {setup hold}}]
+set ours_name whetau_tt_025C_1v80
+set kit_name sky130_fd_sc_hd__tt_025C_1v80
+
+# index of the brace that closes the group whose head starts at first
+proc group_end {text first} {
+    set depth 0
+    for {set i [string first "\{" $text $first]} {$i < [string length $text]} {incr i} {
+        switch -- [string index $text $i] {
+            "\{" { incr depth }
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return $i
+                }
+            }
+        }
+    }
+    error "group at $first does not close"
+}
+
+# the text without the timing group of one type on one pin of a cell, or without one table of it
+proc without_timing {cell pin type table text} {
+    set first [string first "cell (\"$cell\")" $text]
+    if {$first < 0} {
+        error "no cell $cell in the Liberty"
+    }
+    set cell_end [group_end $text $first]
+    set pin_first [string first "pin (\"$pin\")" $text $first]
+    if {$pin_first < 0 || $pin_first > $cell_end} {
+        error "no pin $pin in $cell"
+    }
+    set pin_end [group_end $text $pin_first]
+    set at $pin_first
+    while 1 {
+        set timing [string first "timing ()" $text $at]
+        if {$timing < 0 || $timing > $pin_end} {
+            error "no $type timing on $cell $pin"
+        }
+        set timing_end [group_end $text $timing]
+        if {[string first "timing_type : \"$type\";" [string range $text $timing $timing_end]] >= 0} {
+            break
+        }
+        set at $timing_end
+    }
+    if {$table eq ""} {
+        return [string replace $text $timing $timing_end]
+    }
+    set table_first [string first "$table (" $text $timing]
+    if {$table_first < 0 || $table_first > $timing_end} {
+        error "no $table in the $type timing of $cell $pin"
+    }
+    return [string replace $text $table_first [group_end $text $table_first]]
+}
+
+# a copy of our Liberty under build/tests/sta, after an edit that must change it
+proc copy_of {name edit} {
+    set text [whetau::read_file [whetau::synth::require [whetau::synth::liberty]]]
+    set edited [{*}$edit $text]
+    if {$edited eq $text} {
+        error "the edit of $name left our Liberty as it was"
+    }
+    set path [file join $::outdir $name.lib]
+    whetau::write_atomic $path $edited
+    return $path
+}
+
+proc timed {name liberty {netlist ""}} {
+    whetau::sta::run $liberty [file join $::outdir $name] $netlist
+}
+
+# A copy of a case log after edits. Each edit is a marker and string map pairs, applied from
+# that marker line to the next marker, or to the whole log where the marker is empty.
+proc log_with {name file edits} {
+    set text [whetau::read_file [file join $::cases $file]]
+    set original $text
+    foreach {marker pairs} $edits {
+        if {$marker eq ""} {
+            set text [string map $pairs $text]
+            continue
+        }
+        set first [string first "$marker\n" $text]
+        if {$first < 0} {
+            error "no marker '$marker' in $file"
+        }
+        set last [string first "\n@@ " $text [expr {$first + 1}]]
+        set part [string range $text $first $last]
+        set text [string replace $text $first $last [string map $pairs $part]]
+    }
+    if {$text eq $original} {
+        error "the edits of $name left $file as it was"
+    }
+    set path [file join $::outdir $name.log]
+    whetau::write_atomic $path $text
+    return $path
+}
+
+proc flop_check {path {expected {}}} {
+    if {$expected eq ""} {
+        set expected [list $::dfxtp 1]
+    }
+    whetau::sta::check [whetau::sta::parse_log $path] $::flop_checks $expected $::ours_name $::kit_name
+}
+
+proc kinds_section {path section cell kind} {
+    set report [whetau::sta::parse_log $path]
+    whetau::sta::check_section $section [dict get $report sections $section] $cell $kind
+}
+
+# THE DESIGN ON OUR LIBERTY
+
+test sta-checks {setup and hold on every constrained pin of the cell table} -body {
+    whetau::sta::checks
+} -result [dict create sky130_fd_sc_hd__dfxtp_2 {D {setup hold}} sky130_fd_sc_hd__dfrtp_4 {D {setup hold}} \
+    sky130_fd_sc_hd__sdfxtp_1 {D {setup hold} SCD {setup hold} SCE {setup hold}} \
+    sky130_fd_sc_hd__edfxtp_1 {D {setup hold} DE {setup hold}} sky130_fd_sc_hd__dlxtp_1 {D {setup hold}} \
+    sky130_fd_sc_hd__dlclkp_2 {GATE {setup hold}}]
+
+test sta-design {every cell kind is timed, with the check OpenSTA reports for each} -body {
+    set rows {}
+    dict for {key entry} [dict get [timed design [whetau::synth::liberty]] summary] {
+        lappend rows [list {*}$key [dict get $entry constraint] [lindex [dict get $entry endpoint] 1]]
+    }
+    join [lsort $rows] \n
+} -result [join [lsort {
+    {sky130_fd_sc_hd__dfxtp_2 D setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__dfxtp_2 D hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__dfrtp_4 D setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__dfrtp_4 D hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 D setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 D hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 SCD setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 SCD hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 SCE setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 SCE hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__edfxtp_1 D setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__edfxtp_1 D hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__edfxtp_1 DE setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__edfxtp_1 DE hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__dlxtp_1 D setup {library setup time (time borrowing)} level-sensitive}
+    {sky130_fd_sc_hd__dlxtp_1 D hold {library hold time} level-sensitive}
+    {sky130_fd_sc_hd__dlclkp_2 GATE setup {library setup time} clock}
+    {sky130_fd_sc_hd__dlclkp_2 GATE hold {library hold time} clock}
+}] \n]
+
+test sta-log-clean {the log of the design has no warning and a report for each check and edge} -body {
+    set text [whetau::read_file [dict get [timed clean [whetau::synth::liberty]] log]]
+    list [regexp -all -nocase {warning} $text] [regexp -all -line {^@@ check \S+ (setup|hold) (rise|fall)$} $text]
+} -result {0 140}
+
+# PLANTED LIBERTY FAULTS
+
+test sta-no-setup-group {our Liberty without the D setup of dfxtp_2 leaves that check with no constraint} -body {
+    timed no_setup [copy_of no_setup {without_timing sky130_fd_sc_hd__dfxtp_2 D setup_rising {}}]
+} -returnCodes error -match glob -result {OpenSTA: */D setup rise has no constraint (No paths found); */D setup fall has no constraint*}
+
+test sta-no-rise-table {a setup group without its rise table fails on the rising edge only} -body {
+    set code [catch {timed no_rise [copy_of no_rise {without_timing sky130_fd_sc_hd__edfxtp_1 DE setup_rising rise_constraint}]} message]
+    list $code [string match {*/DE setup rise has no constraint*} $message] [string match {*DE setup fall*} $message] \
+        [string match {*/D setup*} $message]
+} -result {1 1 0 0}
+
+test sta-no-latch-setup {the latch without its setup_falling group fails} -body {
+    timed no_latch_setup [copy_of no_latch_setup {without_timing sky130_fd_sc_hd__dlxtp_1 D setup_falling {}}]
+} -returnCodes error -match glob -result {OpenSTA: */D setup rise has no constraint (No paths found)*}
+
+test sta-no-gate-hold {the clock gate without its GATE hold fails} -body {
+    timed no_gate_hold [copy_of no_gate_hold {without_timing sky130_fd_sc_hd__dlclkp_2 GATE hold_rising {}}]
+} -returnCodes error -match glob -result {OpenSTA: clock_gate/GATE hold rise has no constraint (No paths found); clock_gate/GATE hold fall has no constraint (No paths found)}
+
+test sta-missing-liberty {a missing Liberty asks for make characterise} -body {
+    timed missing [file join $outdir no_such.lib]
+} -returnCodes error -match glob -result {our Liberty */no_such.lib is missing: run make characterise first}
+
+test sta-garbled-liberty {a Liberty cut short fails in OpenSTA on a good netlist} -body {
+    set netlist [dict get [whetau::synth::run [whetau::synth::liberty] [file join $outdir garbled_synth]] netlist]
+    timed garbled [copy_of garbled {apply {text {string range $text 0 [expr {[string length $text] / 2}]}}}] $netlist
+} -returnCodes error -match glob -result {OpenSTA failed on *garbled.lib: Error: *}
+
+test sta-kit-flop {a netlist with a kit flop fails before OpenSTA runs} -body {
+    set netlist [dict get [whetau::synth::run [whetau::synth::liberty] [file join $outdir kit_flop_synth]] netlist]
+    set text [whetau::read_file $netlist]
+    set first [string first "sky130_fd_sc_hd__dfxtp_2 " $text]
+    set edited [file join $outdir kit_flop.v]
+    whetau::write_atomic $edited [string replace $text $first [expr {$first + 23}] sky130_fd_sc_hd__dfxtp_1]
+    set code [catch {timed kit_flop [whetau::synth::liberty] $edited} message]
+    list $code [string match {mapped netlist: flop or latch mapped to the kit's sky130_fd_sc_hd__dfxtp_1 *} $message] \
+        [file exists [file join $outdir kit_flop sta.log]]
+} -result {1 1 0}
+
+test sta-no-sta {a run without OpenSTA on the PATH fails} -setup {
+    set netlist [dict get [whetau::synth::run [whetau::synth::liberty] [file join $outdir no_sta_synth]] netlist]
+    set saved $::env(PATH)
+    set ::env(PATH) [makeDirectory empty_path]
+} -body {
+    timed no_sta [whetau::synth::liberty] $netlist
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -match glob -result {OpenSTA failed on *: couldn't execute "sta": no such file or directory (log *)}
+
+test sta-command-missing {the command line fails with the make characterise hint} -body {
+    set code [catch {exec [info nameofexecutable] [file join $::whetau_root sta sta.tcl] \
+        -liberty [file join $outdir no_such.lib] -out [file join $outdir command] 2>@1} output]
+    list $code [string match "sta: our Liberty *no_such.lib is missing: run make characterise first*" $output]
+} -result {1 1}
+
+# LOG CHECKS ON CASES
+
+test log-flop {the flop case passes with its constraint lines and least slacks} -body {
+    flop_check [file join $cases flop_report.txt]
+} -result [dict create \
+    [list $dfxtp D setup] {slack 9.460 constraint {library setup time} endpoint {rising edge-triggered flip-flop clocked by clk}} \
+    [list $dfxtp D hold] {slack 0.400 constraint {library hold time} endpoint {rising edge-triggered flip-flop clocked by clk}}]
+
+test log-latch-borrow {a latch setup with time borrowing passes at zero slack} -body {
+    kinds_section [file join $cases kinds_report.txt] {_3_/D setup rise} sky130_fd_sc_hd__dlxtp_1 latch
+} -result {slack 0.000 constraint {library setup time (time borrowing)}}
+
+test log-gate-hold {the clock gate hold is a clock gating-check end-point} -body {
+    kinds_section [file join $cases kinds_report.txt] {gate/GATE hold rise} sky130_fd_sc_hd__dlclkp_2 statetable
+} -result {slack 2.100 constraint {library hold time}}
+
+test log-latch-as-flop {a latch report read as a flop's fails on its endpoint} -body {
+    kinds_section [file join $cases kinds_report.txt] {_3_/D setup rise} sky130_fd_sc_hd__dlxtp_1 ff
+} -returnCodes error -result {_3_/D setup rise: endpoint is '_3_ (positive level-sensitive latch clocked by clk)', expected '_3_ (rising edge-triggered flip-flop clocked by clk)'}
+
+test log-violated {a slack just below zero fails} -body {
+    flop_check [log_with violated flop_report.txt {{@@ check _1_/D setup rise} {{9.550   slack (MET)} {-0.001   slack (VIOLATED)}}}]
+} -returnCodes error -result {OpenSTA: _1_/D setup rise is violated (slack -0.001 ns)}
+
+test log-negative-met {a negative slack marked MET fails} -body {
+    flop_check [log_with negative_met flop_report.txt {{@@ check _1_/D hold fall} {{0.400   slack (MET)} {-0.001   slack (MET)}}}]
+} -returnCodes error -result {OpenSTA: _1_/D hold fall is violated (slack -0.001 ns)}
+
+test log-no-setup-line {a setup report without its library setup time has no constraint} -body {
+    flop_check [log_with no_setup_line flop_report.txt {{@@ check _1_/D setup fall} {{  -0.200    9.800   library setup time
+} {}}}]
+} -returnCodes error -result {OpenSTA: _1_/D setup fall has no constraint: 0 library setup time lines, 0 library hold time lines}
+
+test log-hold-line-in-setup {a setup report constrained by a hold time fails} -body {
+    flop_check [log_with hold_in_setup flop_report.txt {{@@ check _1_/D setup rise} {{library setup time} {library hold time}}}]
+} -returnCodes error -result {OpenSTA: _1_/D setup rise has no constraint: 0 library setup time lines, 1 library hold time lines}
+
+test log-no-paths {No paths found fails as a check with no constraint} -body {
+    set text [whetau::read_file [file join $cases flop_report.txt]]
+    set first [string first "@@ check _1_/D hold rise\n" $text]
+    set last [string first "@@ check _1_/D hold fall" $text]
+    set path [file join $outdir no_paths.log]
+    whetau::write_atomic $path [string replace $text $first [expr {$last - 1}] "@@ check _1_/D hold rise\nNo paths found.\n"]
+    flop_check $path
+} -returnCodes error -result {OpenSTA: _1_/D hold rise has no constraint (No paths found)}
+
+test log-missing-section {a check without its report fails} -body {
+    set text [whetau::read_file [file join $cases flop_report.txt]]
+    set first [string first "@@ check _1_/D hold fall\n" $text]
+    set last [string first "@@ end" $text]
+    set path [file join $outdir missing_section.log]
+    whetau::write_atomic $path [string replace $text $first [expr {$last - 1}]]
+    flop_check $path
+} -returnCodes error -result {OpenSTA: no report for _1_/D hold fall}
+
+test log-wrong-endpoint {a falling-edge flop endpoint fails} -body {
+    flop_check [log_with endpoint flop_report.txt {{@@ check _1_/D setup rise} {{Endpoint: _1_ (rising} {Endpoint: _1_ (falling}}}]
+} -returnCodes error -result {OpenSTA: _1_/D setup rise: endpoint is '_1_ (falling edge-triggered flip-flop clocked by clk)', expected '_1_ (rising edge-triggered flip-flop clocked by clk)'}
+
+test log-wrong-path-type {a setup report of a min path fails} -body {
+    flop_check [log_with path_type flop_report.txt {{@@ check _1_/D setup rise} {{Path Type: max} {Path Type: min}}}]
+} -returnCodes error -result {OpenSTA: _1_/D setup rise: path type is min, not max}
+
+test log-wrong-edge {a rise report that reaches the pin falling fails} -body {
+    flop_check [log_with wrong_edge flop_report.txt {{@@ check _1_/D setup rise} {{^ _1_/D (} {v _1_/D (}}}]
+} -returnCodes error -result {OpenSTA: _1_/D setup rise: the path does not reach _1_/D (sky130_fd_sc_hd__dfxtp_2) on a rise edge}
+
+test log-two-slacks {a report with two slack lines fails} -body {
+    flop_check [log_with two_slacks flop_report.txt {{@@ check _1_/D hold rise} {{0.400   slack (MET)} "0.400   slack (MET)\n            0.300   slack (MET)"}}]
+} -returnCodes error -result {OpenSTA: _1_/D hold rise: the report needs one slack line, has 2}
+
+test log-unparsed-row {a row whose delay does not parse fails} -body {
+    flop_check [log_with unparsed flop_report.txt {{@@ check _1_/D setup rise} {{   0.050    0.350 ^ _2_/Y} {   0.0x0    0.350 ^ _2_/Y}}}]
+} -returnCodes error -result {OpenSTA: _1_/D setup rise: line does not parse:    0.0x0    0.350 ^ _2_/Y (sky130_fd_sc_hd__nand2_1)}
+
+test log-unknown-row {a row with a description the check does not know fails} -body {
+    flop_check [log_with unknown_row flop_report.txt {{@@ check _1_/D setup rise} {{   0.000   10.000   clock reconvergence pessimism} {   0.000   10.000   clock uncertainty}}}]
+} -returnCodes error -result {OpenSTA: _1_/D setup rise: line does not parse:    0.000   10.000   clock uncertainty}
+
+test log-no-head {a report without its Path Type line fails} -body {
+    flop_check [log_with no_head flop_report.txt {{@@ check _1_/D hold fall} {"Path Type: min\n" {}}}]
+} -returnCodes error -result {OpenSTA: _1_/D hold fall: the report needs one Path Type line}
+
+test log-warning {a warning line anywhere fails} -body {
+    whetau::sta::parse_log [log_with warning flop_report.txt {{@@ check_setup} {{@@ check_setup} "@@ check_setup\nWarning: no clocks defined."}}]
+} -returnCodes error -match glob -result {OpenSTA log *warning.log line 4: Warning: no clocks defined.}
+
+test log-check-setup {a finding of check_setup fails} -body {
+    flop_check [log_with check_setup flop_report.txt {{@@ check_setup} {{@@ check_setup} "@@ check_setup\nThere are 2 unconstrained endpoints."}}]
+} -returnCodes error -result {check_setup: There are 2 unconstrained endpoints.}
+
+test log-no-end {a log without its end marker fails} -body {
+    whetau::sta::parse_log [log_with no_end flop_report.txt {{} {{@@ end} {}}}]
+} -returnCodes error -match glob -result {OpenSTA log *no_end.log has no end marker: the run stopped early}
+
+test log-after-end {text after the end marker fails} -body {
+    whetau::sta::parse_log [log_with after_end flop_report.txt {{} {{@@ end} "@@ end\nslack 1.0"}}]
+} -returnCodes error -match glob -result {OpenSTA log *after_end.log line * follows the end: slack 1.0}
+
+test log-unknown-marker {an unknown marker fails} -body {
+    whetau::sta::parse_log [log_with unknown_marker flop_report.txt {{} {{@@ check_setup} {@@ check_timing}}}]
+} -returnCodes error -match glob -result {OpenSTA log *unknown_marker.log line 3: unknown marker 'check_timing'}
+
+test log-outside {a line before the first marker fails} -body {
+    whetau::sta::parse_log [log_with outside flop_report.txt {{} {{@@ cell _1_ } "Startup text\n@@ cell _1_ "}}]
+} -returnCodes error -match glob -result {OpenSTA log *outside.log line 1 is outside any section: Startup text}
+
+test log-repeated {a section given twice fails} -body {
+    whetau::sta::parse_log [log_with repeated flop_report.txt {{} {{@@ check _1_/D hold fall} {@@ check _1_/D hold rise}}}]
+} -returnCodes error -match glob -result {OpenSTA log *repeated.log line * repeats the section _1_/D hold rise}
+
+test log-foreign-link {our cell linked to the kit library fails} -body {
+    flop_check [log_with foreign flop_report.txt {{} {{@@ cell _1_ whetau_tt_025C_1v80/} {@@ cell _1_ sky130_fd_sc_hd__tt_025C_1v80/}}}]
+} -returnCodes error -result {OpenSTA: _1_ links to sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2, not to our whetau_tt_025C_1v80}
+
+test log-unknown-library {a cell of a third library fails} -body {
+    flop_check [log_with third flop_report.txt {{} {{@@ cell _2_ sky130_fd_sc_hd__tt_025C_1v80/} {@@ cell _2_ nolib/}}}]
+} -returnCodes error -result {OpenSTA: _2_ links to nolib/sky130_fd_sc_hd__nand2_1, neither ours nor the kit's}
+
+test log-one-short {one instance fewer than expected fails} -body {
+    flop_check [file join $cases flop_report.txt] [list $dfxtp 2]
+} -returnCodes error -result {OpenSTA: 1 instances of sky130_fd_sc_hd__dfxtp_2 in OpenSTA, expected 2}
+
+test log-unexpected-report {a report for a pin with no check fails} -body {
+    flop_check [log_with unexpected flop_report.txt {{@@ check _1_/D hold fall} {{@@ check _1_/D hold fall} {@@ check _1_/Q hold fall}}}]
+} -returnCodes error -result {OpenSTA: unexpected report _1_/Q hold fall; no report for _1_/D hold fall}
+
+test log-missing {a missing log fails} -body {
+    whetau::sta::parse_log [file join $outdir no_such.log]
+} -returnCodes error -match glob -result {cannot read *no_such.log}
+
+cleanupTests

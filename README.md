@@ -6,18 +6,34 @@ read. Every number in a written view comes from our own ngspice runs on netlists
 extracts from the kit's layout. The kit's Liberty is read only for its header (units, thresholds,
 slew derate) and for the index values of its tables.
 
-The first release covers sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80. The other cells, corners,
-checks and commands of the design are listed in signoff/pending until they are built.
+This release covers six cells at tt_025C_1v80:
+
+| cell | Liberty group | constraints |
+|---|---|---|
+| sky130_fd_sc_hd__dfxtp_2 | ff | D against CLK rising |
+| sky130_fd_sc_hd__dfrtp_4 | ff with clear | D against CLK rising (RESET_B high) |
+| sky130_fd_sc_hd__sdfxtp_1 | ff with test_cell | D, SCD and SCE against CLK rising, SCE under two side states |
+| sky130_fd_sc_hd__edfxtp_1 | ff | D and DE against CLK rising, DE under two side states |
+| sky130_fd_sc_hd__dlxtp_1 | latch | D against GATE falling |
+| sky130_fd_sc_hd__dlclkp_2 | clock_gating_integrated_cell latch_posedge with a statetable | GATE against CLK rising |
+
+The other corners, checks and commands of the design are listed in signoff/pending until they
+are built.
 
 ## Set-up
 
-The machine must have tclsh 8.6, ngspice 45, Magic with the sky130A kit in $PDK_ROOT, and the
-`signoff` command. `.ci/run` installs the Debian packages among these where
-they are missing.
+The machine must have tclsh 8.6, ngspice 45, Magic with the sky130A kit in $PDK_ROOT, Yosys,
+OpenSTA (`sta`) and the `signoff` command. `.ci/run` installs the Debian packages among these
+where they are missing.
 
-    make characterise    # dfxtp_2 at tt_025C_1v80, written to build/lib/tt_025C_1v80/
+    make characterise    # the six cells at tt_025C_1v80, written to build/lib/tt_025C_1v80/
     make test            # the test suite; its last line is "N passed, N failed"
+    make synth           # maps synth/flops.sv onto the written Liberty with Yosys
+    make sta             # setup and hold of the mapped design in OpenSTA
     make bench           # dfxtp_2 constraint step on an empty cache, with its run figures
+
+The mapping and timing tests read the Liberty in build/lib, so `make characterise` must run
+before `make test`, as `.ci/run` does.
 
 ## Sign-off
 
@@ -70,6 +86,16 @@ without a word. A job whose log reports an option that ngspice did not take fail
 An empty -cells or -steps list fails. A run with only some of the steps must name its own -out,
 so that a partial Liberty never replaces the full one in build/lib.
 
+Every arc is a change arc, on which the output must move (Q captures, GCLK pulses), or a still
+arc, on which it must stay where it is (edfxtp_1 DE falling before the clock and rising after it,
+dlclkp_2 GATE falling before CLK and rising after it, and the latch hold). The cell table marks
+each, and the stimulus is derived from the cell's Liberty function, which must agree. A change
+arc's value is its pushout boundary: clock-to-Q (latch D to Q, CLK to GCLK) at most 1.1 times its
+value at the window's loose end, with the output never leaving 10% of the rail once inside it. A
+still arc's value is its disturbance boundary, where the output moves by at most 10% of the
+swing. Where a pin is searched under several side states, the larger value is written at each
+point.
+
 Setup and hold are searched inside the deck, one job a table row, so the models load once for
 every point of the row. Each point is bracketed between the window's loose end, which must pass,
 and a tight end, which must fail. The pushout boundary is found by a secant search on a
@@ -93,6 +119,8 @@ fails the check is removed, reported and simulated again.
 | cells/ | cell table |
 | decks/ | SPICE templates and the control-language fragments they share with the tests |
 | extract/ | Magic extraction script |
+| synth/ | the small flop design, its Yosys script and the mapping check |
+| sta/ | OpenSTA script and the setup and hold check of the mapped design |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | tcltest files, cases/ (our inputs), faults/ (planted bugs) |
 | doc/ | design review table, results, convergence report |
