@@ -360,7 +360,7 @@ proc whetau::sta::check {report checks expected library kit_library} {
 
 # COMMAND LINE
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set status [catch {
+    whetau::main sta {
         set options [whetau::parse_options sta [dict create -liberty [whetau::synth::liberty] -out [whetau::builddir sta] -netlist ""] $argv]
         set result [whetau::sta::run [dict get $options -liberty] [dict get $options -out] [dict get $options -netlist]]
         puts [format "%-26s %-4s %-6s %-40s %-48s %s" cell pin check constraint endpoint "least slack (ns)"]
@@ -369,13 +369,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             puts [format "%-26s %-4s %-6s %-40s %-48s %s" $cell $pin $check [dict get $entry constraint] [dict get $entry endpoint] [dict get $entry slack]]
         }
         puts "log [dict get $result log]"
-    } message options]
-    if {$status} {
-        if {[dict get $options -errorcode] eq "WHETAU"} {
-            puts stderr "sta: $message"
-        } else {
-            puts stderr "sta: internal error: [dict get $options -errorinfo]"
-        }
-        exit 1
     }
 }

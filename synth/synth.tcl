@@ -297,7 +297,7 @@ proc whetau::synth::check_cells {cells kit expected} {
 
 # COMMAND LINE
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set status [catch {
+    whetau::main synth {
         set options [whetau::parse_options synth [dict create -liberty [whetau::synth::liberty] -out [whetau::builddir synth]] $argv]
         set result [whetau::synth::run [dict get $options -liberty] [dict get $options -out]]
         dict for {type mapping} [dict get $result mapped] {
@@ -307,13 +307,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             puts "mapped: $count $cell"
         }
         puts "wrote [dict get $result netlist]"
-    } message options]
-    if {$status} {
-        if {[dict get $options -errorcode] eq "WHETAU"} {
-            puts stderr "synth: $message"
-        } else {
-            puts stderr "synth: internal error: [dict get $options -errorinfo]"
-        }
-        exit 1
     }
 }

@@ -23,12 +23,7 @@ proc whetau::capacitance::fill {map options} {
 
 # Every other input is held at a fixed level, so no gate in the cell floats while the pin moves.
 proc whetau::capacitance::check_levels {cell pin levels} {
-    set inputs {}
-    dict for {name attributes} [whetau::cells::get $cell pins] {
-        if {[dict get $attributes direction] eq "input"} {
-            lappend inputs $name
-        }
-    }
+    set inputs [whetau::cells::inputs $cell]
     if {$pin ni $inputs} {
         whetau::fail "cell table: $cell capacitance names $pin, which is not an input"
     }

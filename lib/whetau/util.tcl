@@ -135,3 +135,16 @@ proc whetau::unit_scale {text kind} {
     }
     return [expr {$number * [dict get $base $unit]}]
 }
+
+# A command line's body: a WHETAU error prints its message and any other its trace, both exit 1.
+proc whetau::main {who body} {
+    set status [catch {uplevel 1 $body} message options]
+    if {$status == 1} {
+        if {[dict get $options -errorcode] eq "WHETAU"} {
+            puts stderr "$who: $message"
+        } else {
+            puts stderr "$who: internal error: [dict get $options -errorinfo]"
+        }
+        exit 1
+    }
+}
