@@ -2,7 +2,7 @@ JOBS ?= $(shell nproc)
 CELLS ?= dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2
 CORNER ?= tt_025C_1v80
 
-.PHONY: characterise test signoff convergence bench synth sta
+.PHONY: characterise test signoff convergence bench synth sta tables
 
 characterise:
 	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS)
@@ -12,6 +12,9 @@ test:
 
 signoff:
 	signoff run signoff/whetau.toml
+
+tables:
+	tclsh doc/tables.tcl build/lib/$(CORNER)/whetau_$(CORNER).report "$(RUN)" > doc/tables.md.tmp && mv doc/tables.md.tmp doc/tables.md
 
 convergence:
 	tclsh doc/convergence.tcl -jobs $(JOBS) > doc/convergence.md.tmp && mv doc/convergence.md.tmp doc/convergence.md

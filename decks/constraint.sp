@@ -144,22 +144,10 @@ while k < npt
     let tcq = m_tcq
     let qpre = m_qpre
     let qend = v(@OUT@)[length(v(@OUT@)) - 1]
-    let dipped = 0
-    if change > 0
-      if m_cross > 0
-        if abs(m_far - qexp * vdd) > railtol * vdd
-          let dipped = 1
-        end
-      end
-    end
-    let dist = 0
-    if change = 0
-      let dist = abs(m_vmax - qstore * vdd)
-      if abs(m_vmin - qstore * vdd) > dist
-        let dist = abs(m_vmin - qstore * vdd)
-      end
-      let dist = dist / vdd
-    end
+    let ocross = m_cross
+    let oback = m_far
+    let omax = m_vmax
+    let omin = m_vmin
     destroy all
     let steps = steps + 1
     if stage = loose

@@ -1,3 +1,23 @@
+* A change arc's output dips when, once within the rail tolerance of the expected value
+* (ocross), it leaves it again (oback, its farthest point after that). A still arc's disturbance
+* is the output's largest distance from the stored value on either side, as a share of the
+* supply.
+    let dipped = 0
+    if change > 0
+      if ocross > 0
+        if abs(oback - qexp * vdd) > railtol * vdd
+          let dipped = 1
+        end
+      end
+    end
+    let dist = 0
+    if change = 0
+      let dist = abs(omax - qstore * vdd)
+      if abs(omin - qstore * vdd) > dist
+        let dist = abs(omin - qstore * vdd)
+      end
+      let dist = dist / vdd
+    end
 * The output must hold the stored value before the arc's first edge and end within the rail
 * tolerance of the expected value (pass-fail). A change arc must also switch no later than the
 * pushout limit and never leave the rail tolerance once inside it, and a still arc must move by

@@ -9,6 +9,10 @@
     let qend = 0
     let dipped = 0
     let dist = 0
+    let ocross = -1
+    let oback = -1
+    let omax = -1
+    let omin = -1
     let tcqref = 0
     let ustar = 0
     let u = 0

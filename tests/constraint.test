@@ -26,17 +26,18 @@ proc criteria {values} {
         dict set map $key [whetau::literal $value]
     }
     dict set map PFSEEN [expr {[dict exists $values PFSEEN] ? [dict get $values PFSEEN] : 1}]
-    foreach {name value} [list QSTORE [expr {1 - [dict get $map QEXP]}] CHANGE 1 DIPPED 0 DIST 0] {
+    foreach {name value} [list QSTORE [expr {1 - [dict get $map QEXP]}] CHANGE 1 CROSS -1 BACK -1 VMAX 0 VMIN 0] {
         if {![dict exists $values $name]} {
             dict set map $name $value
         }
     }
     set deck [whetau::deck::fill [whetau::read_file [file join $::cases criteria.sp]] $map]
-    set figures [run_ok $deck {store passfail pushout pushout_closed passfail_closed}]
+    set figures [run_ok $deck {store passfail pushout pushout_closed passfail_closed dipped disturbance}]
     set out {}
     foreach name {store passfail pushout pushout_closed passfail_closed} {
         lappend out [expr {int([dict get $figures $name])}]
     }
+    lappend out [expr {int([dict get $figures dipped])}] [dict get $figures disturbance]
     return $out
 }
 
@@ -77,24 +78,54 @@ test criteria-pushout-needs-passfail {a fast Q that ends at the wrong value fail
     lrange [criteria [list QEND [expr {$vdd * (1 - $rail) - 1e-3}]]] 1 2
 } -result {0 0}
 
-test criteria-dip-fails-pushout {an output that leaves the rail tolerance once inside it fails pushout, not pass-fail} -body {
-    lrange [criteria [list DIPPED 1]] 1 2
-} -result {1 0}
+# A change arc expected high that crossed 90% of the rail and then fell back to a low point
+test criteria-dip-inside {an output that comes back 1 uV inside the rail tolerance after crossing it has not dipped} -body {
+    set r [criteria [list CROSS 1e-9 BACK [expr {$vdd * (1 - $rail) + 1e-6}]]]
+    lmap i {1 2 5} {lindex $r $i}
+} -result {1 1 0}
+
+test criteria-dip-outside {an output that comes back 1 uV outside it has dipped and fails pushout, not pass-fail} -body {
+    set r [criteria [list CROSS 1e-9 BACK [expr {$vdd * (1 - $rail) - 1e-6}]]]
+    lmap i {1 2 5} {lindex $r $i}
+} -result {1 0 1}
+
+test criteria-dip-low {an output expected low that rises back 1 uV over 10% of the rail has dipped} -body {
+    set r [criteria [list QEXP 0 QPRE $vdd QEND 0 CROSS 1e-9 BACK [expr {$vdd * $rail + 1e-6}]]]
+    lmap i {1 2 5} {lindex $r $i}
+} -result {1 0 1}
+
+test criteria-dip-never-crossed {an output that never crossed has no dip to judge} -body {
+    lindex [criteria [list CROSS -1 BACK 0]] 5
+} -result 0
+
+# A still arc holding 1: its disturbance is the larger of the two distances from the stored level
+proc still {vmax vmin} {
+    criteria [list CHANGE 0 QEXP 1 QSTORE 1 QPRE $::vdd TCQ -1 VMAX $vmax VMIN $vmin]
+}
 
 test criteria-still-inside {a still arc whose output moves 1e-6 of the swing under 10% passes} -body {
-    lrange [criteria [list CHANGE 0 QEXP 1 QSTORE 1 QPRE $vdd DIST [expr {$rail - 1e-6}] TCQ -1]] 0 2
+    lrange [still $vdd [expr {$vdd * (1 - $rail + 1e-6)}]] 0 2
 } -result {1 1 1}
 
 test criteria-still-outside {a still arc whose output moves 1e-6 of the swing over 10% fails the disturbance criterion} -body {
-    lrange [criteria [list CHANGE 0 QEXP 1 QSTORE 1 QPRE $vdd DIST [expr {$rail + 1e-6}] TCQ -1]] 0 2
+    lrange [still $vdd [expr {$vdd * (1 - $rail - 1e-6)}]] 0 2
 } -result {1 1 0}
 
+test criteria-still-both-sides {the larger of the overshoot and the dip is the disturbance, in both orders} -body {
+    list [format %.3f [lindex [still [expr {$vdd * 1.05}] [expr {$vdd * 0.98}]] 6]] \
+        [format %.3f [lindex [still [expr {$vdd * 1.02}] [expr {$vdd * 0.95}]] 6]]
+} -result {0.050 0.050}
+
 test criteria-still-ends-wrong {a still arc whose output ends at the other rail fails both criteria} -body {
-    lrange [criteria [list CHANGE 0 QEXP 0 QSTORE 0 QPRE 0 QEND $vdd DIST 1 TCQ -1]] 0 2
+    lrange [criteria [list CHANGE 0 QEXP 0 QSTORE 0 QPRE 0 QEND $vdd TCQ -1 VMAX $vdd VMIN 0]] 0 2
 } -result {1 0 0}
 
 test criteria-still-store {a still arc checks the stored level it must keep, not the other one} -body {
-    lindex [criteria [list CHANGE 0 QEXP 1 QSTORE 1 QPRE 0 TCQ -1]] 0
+    lindex [still $vdd $vdd] 0
+} -result 1
+
+test criteria-still-store-lost {a still arc whose output was not at the stored level before the arc fails the store check} -body {
+    lindex [criteria [list CHANGE 0 QEXP 1 QSTORE 1 QPRE 0 TCQ -1 VMAX $vdd VMIN $vdd]] 0
 } -result 0
 
 test criteria-store-inside {Q 1 uV inside the limit before the measured edge counts as stored} -body {

@@ -9,8 +9,10 @@ let vdd = @VDD@
 let qexp = @QEXP@
 let qstore = @QSTORE@
 let change = @CHANGE@
-let dipped = @DIPPED@
-let dist = @DIST@
+let ocross = @CROSS@
+let oback = @BACK@
+let omax = @VMAX@
+let omin = @VMIN@
 let railtol = @RAIL@
 let pushmax = @PUSHOUT@
 let tol = @TOLERANCE@
@@ -30,6 +32,8 @@ let po_closed = 0
 let pf_closed = 0
 @CRITERIA@
 @CLOSED@
+echo dipped = $&dipped
+echo disturbance = $&dist
 echo store = $&store_ok
 echo passfail = $&pass_pf
 echo pushout = $&pass_po

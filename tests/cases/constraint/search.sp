@@ -17,8 +17,10 @@ let slope = @SLOPE@
 let qexp = 1
 let change = @CHANGE@
 let qstore = 1 - change
-let dipped = 0
-let dist = 0
+let ocross = -1
+let oback = -1
+let omax = 0
+let omin = 0
 let probe = 0
 let has_up = @HAS_UP@
 let sclk = 1e-11
@@ -62,11 +64,12 @@ while running > 0
   let qpre = 0
   let qend = 0
   if change = 0
-    let dist = 1
+    let qpre = vdd
+    let omax = vdd
+    let omin = 0
     if d > 0
       let qend = vdd
-      let qpre = vdd
-      let dist = 0.005 + 0.01 * exp(0 - d / 1e-11)
+      let omin = vdd * (1 - 0.005 - 0.01 * exp(0 - d / 1e-11))
     end
   end
   if (d > 0) & (change > 0)
