@@ -3,7 +3,7 @@ namespace eval whetau::constraint {
     variable tolerance 0.5e-12
     variable pushout 1.1
     variable rail 0.1
-    variable settle 1e-9
+    variable settle 6e-10
     variable may_fail {m_tcq m_cross}
     variable step_limit 0.1e-12 ;# boundary shift allowed against a quarter of the step
     variable scale 40e-12       ;# clock-to-Q growth per e-fold near the boundary, shapes the search only
