@@ -1,6 +1,6 @@
 namespace eval whetau::delay {
     variable tmax 2e-12
-    variable drive 8000.0       ;# ohms, sizes the settling time only
+    variable span 8e-9          ;# settling at the table's largest load, beyond a fixed 1 ns
     variable tables {cell_rise cell_fall rise_transition fall_transition}
     variable rail 0.1           ;# share of the supply the output may be off its stored value
 }
@@ -158,7 +158,7 @@ proc whetau::delay::figures {arc count} {
 
 proc whetau::delay::deck {cell corner context arc side slew loads} {
     variable tmax
-    variable drive
+    variable span
     set header [dict get $context header]
     set roles [whetau::delay::roles $cell $arc $side]
     set time [whetau::unit_scale [dict get $header time_unit] time]
@@ -187,7 +187,14 @@ proc whetau::delay::deck {cell corner context arc side slew loads} {
         }
     }
     dict set map DERATE [dict get $header slew_derate_from_library]
-    dict set map DRIVE $drive
+    # The kit sizes each cell's load index to its drive, so the largest load sets the output's
+    # time constant. 8 ns is over five of them for every cell here (1.8 ns at most, 20 to 80%,
+    # at the largest load), and the stored-value check fails a run that has not settled.
+    set largest [expr {[tcl::mathfunc::max {*}$loads] * $farad}]
+    if {$largest <= 0} {
+        whetau::fail "$cell delay arc [dict get $arc related] to [dict get $arc pin]: the largest load is not positive"
+    }
+    dict set map DRIVE [whetau::literal [expr {$span / 5.0 / $largest}]]
     set values {}
     set i 0
     foreach load $loads {
