@@ -299,6 +299,14 @@ test arc-no-entry {an arc the cell table does not have fails} -body {
     whetau::constraint::arc dfxtp_2 CLK D setup_rising rise_constraint
 } -returnCodes error -result {cell table: sky130_fd_sc_hd__dfxtp_2 has no setup_rising arc of CLK against D}
 
+test arc-bad-edge {a table that is not rise_constraint or fall_constraint fails} -body {
+    whetau::constraint::arc dfxtp_2 D CLK setup_rising rise_transition
+} -returnCodes error -result {constraint table 'rise_transition' is not rise_constraint or fall_constraint}
+
+test arc-unknown-side {a side state the cell table does not list fails} -body {
+    whetau::constraint::arc sdfxtp_1 SCE CLK setup_rising rise_constraint {D 1 SCD 1}
+} -returnCodes error -result {cell table: sky130_fd_sc_hd__sdfxtp_1 SCE has no side state 'D 1 SCD 1'}
+
 # SIDE STATES
 # Two side states' tables with unequal values in both orders: each point takes the larger.
 test worst-both-orders {the larger of two side states is picked at every point, whichever is first} -body {

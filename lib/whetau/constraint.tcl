@@ -61,12 +61,17 @@ proc whetau::constraint::arc {cell pin related type edge {side ""}} {
             whetau::fail "cell table: the $pin constraint entry of $cell has no '$key'"
         }
     }
-    set short [dict get {rise_constraint rise fall_constraint fall} $edge]
+    if {$edge ni {rise_constraint fall_constraint}} {
+        whetau::fail "constraint table '$edge' is not rise_constraint or fall_constraint"
+    }
+    set short [string range $edge 0 3]
     if {![dict exists $entry kinds $type $short] || [dict get $entry kinds $type $short] ni {change still}} {
         whetau::fail "cell table: $cell $pin $type $edge has no kind change or still"
     }
     if {$side eq ""} {
         set side [lindex [dict get $entry sides] 0]
+    } elseif {$side ni [dict get $entry sides]} {
+        whetau::fail "cell table: $cell $pin has no side state '$side'"
     }
     return [dict create pin $pin related $related type $type edge $edge side $side \
         kind [dict get $entry kinds $type $short]]

@@ -2,169 +2,168 @@
 
 ## Method
 
-Every figure below comes from our own ngspice runs of the Magic-extracted netlist of
-sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80 (models from the kit's combined library, reltol 1e-4,
-gear). The kit's Liberty gives only the header (thresholds, slew derate, units) and the index
-values of each table.
+Every figure below comes from our own ngspice runs of the Magic-extracted netlists of the six
+cells at tt_025C_1v80 (models from the kit's combined library, reltol 1e-4, gear). The kit's
+Liberty gives only the header (thresholds, slew derate, units) and the index values of each
+table.
 
-- Setup and hold are searched in the deck, one job a table row. The pushout value is the offset
-  at which clock-to-Q grows to 1.1 times its value at the loose end of the window, and the
-  pass-fail value is the offset at which Q no longer ends within 10% of the rail. The search
-  closes to 0.5 ps. The Liberty holds the pushout values, and the report holds both.
-- CLK to Q delays and slews are measured one row of the 7x7 table a job, on the kit's slews and
-  loads, between the kit header's thresholds.
+- Setup and hold are searched in the deck, one job a table row and side state, on the kit's 3x3
+  grid. Each arc is a change arc (the output must move) or a still arc (it must stay), as the
+  cell table marks it and the cell's function confirms. The written value of a change arc is its
+  pushout boundary: clock-to-Q (latch D to Q, CLK to GCLK) at most 1.1 times its value at the
+  loose end of the window, with the output never leaving 10% of the rail once inside it. The
+  written value of a still arc is its disturbance boundary, where the output moves by at most
+  10% of the swing. The pass-fail value is the offset at which the output no longer ends within
+  10% of the rail 0.6 ns after the measured edge. Searches close to 0.5 ps. The Liberty holds
+  the pushout and disturbance values, and the report holds the pass-fail values too.
+- SCE of sdfxtp_1 is searched under D=0 SCD=1 and D=1 SCD=0, and DE of edfxtp_1 under D=0 and
+  D=1 with Q stored opposite to D. The larger value is written at each point.
+- Delays and slews are measured one row of the 7x7 table a job, on the kit's slews and loads of
+  each arc, between the kit header's thresholds. Where an arc has two side states (sdfxtp_1 CLK
+  to Q through D and through SCD, dfrtp_4 clear with CLK low and high), the slower is written at
+  each point.
 - Pin capacitance is the input current integrated over the 50 ps ramp of each edge, divided by the
-  swing, with the other input held low and Q loaded by 0.0005 pF.
+  swing, with the other inputs held at the levels of the cell table and the output loaded by the
+  first load index.
 
 ## Runs
 
 | run | commit | machine | what ran |
 |---|---|---|---|
-| CI on 2 cores | e19a09c | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME |
-| CI on 8 cores | 183592c | 8 cores, `nproc` 8 | `.ci/run` on a clean clone with an empty HOME |
-| bench before | 6dc0c7c | 2 and 8 cores | the dfxtp_2 constraint step on an empty cache, before the search rework |
-| bench after | ace5107 | 2 and 8 cores | `make bench`, the same step after the search rework |
+| CI on 2 cores | 111c43b | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME |
+| CI on 2 cores, before | 8fb02e7 | `taskset -c 0,1`, `nproc` 2 | the same, before the delay settling was sized per arc |
+| CI on 8 cores | 8a22d99 | 8 cores, `nproc` 8 | the same, before the constraint runs' settling was cut from 1 ns to 0.6 ns |
+| bench before and after | 6dc0c7c, ace5107 | 2 and 8 cores | the dfxtp_2 constraint step on an empty cache, around the search rework |
 
-The characterisation of both CI runs is `bin/whetau characterise -corner tt_025C_1v80 -cells
-dfxtp_2 -netlist extracted`. Its report (build/lib/tt_025C_1v80/whetau_tt_025C_1v80.report) gave
-the same constraint, delay and capacitance figures in both runs. Between e19a09c and 183592c only
-the code that gathers rows into tables changed.
+The characterisation of the CI runs is `bin/whetau characterise -corner tt_025C_1v80 -cells
+{dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report is
+build/lib/tt_025C_1v80/whetau_tt_025C_1v80.report. Unless a figure names another run, it is
+from the CI on 2 cores at 111c43b. Its constraint and capacitance figures equal those of
+8fb02e7, whose constraint and capacitance decks are the same.
 
 ## Sign-off
 
 `signoff run signoff/whetau.toml` ended with `SIGNOFF PASS whetau: 7 passed; not applicable:
-spec, rebuilt` in both CI runs.
+spec, rebuilt`.
 
 | check | items | note from the sign-off |
 |---|---|---|
 | lock | 2 of 2 | |
-| liberty | 7 of 7 | |
-| reference | 1 of 1 | delays and slews 4.23% from the kit's tables at the median (bound 10%, extracted) |
-| logic | 1 of 1 | run with build/netlists/sky130_fd_sc_hd__dfxtp_2.spice |
-| arcs | 14 of 14 | setup, hold and capacitance compared only roughly |
-| goals | 1 of 1 | constraints 11.33% from the kit's at the median (goal 25%) |
+| liberty | 22 of 22 | |
+| reference | 1 of 1 | delays and slews @DELAY_MEDIAN@ from the kit's tables at the median (bound 10%, extracted) |
+| logic | 6 of 6 | run with the six netlists of build/netlists |
+| arcs | 112 of 112 | setup, hold and capacitance compared only roughly |
+| goals | 1 of 1 | constraints @CONSTRAINT_MEDIAN@ from the kit's at the median (goal 25%) |
 | faults | 1 of 1 | cache_key_without_models |
 
 ## Constraints
 
-Values are in ps. Rows are the CLK slew and columns the D slew, both 0.01, 0.5 and 1.5 ns, with Q
-loaded by 0.0005 pF.
+The 44 written tables, with their pass-fail values, transients and the side state written at
+each point, are in doc/tables.md, generated from the report of this run. Against the kit's
+tables, read from the sign-off's reference output (build/signoff/whetau/models), the median
+absolute error per cell is:
 
-| table | criterion | CLK 0.01 ns | CLK 0.5 ns | CLK 1.5 ns |
-|---|---|---|---|---|
-| setup_rising rise_constraint | pushout | 72.71, 183.36, 254.22 | 0.32, 98.36, 153.74 | -6.07, 86.21, 135.28 |
-| setup_rising rise_constraint | pass-fail | 41.31, 142.89, 195.08 | -16.49, 76.25, 120.69 | -20.65, 68.34, 110.27 |
-| setup_rising fall_constraint | pushout | 113.11, 334.87, 666.14 | 7.09, 223.93, 551.28 | -63.14, 152.17, 474.52 |
-| setup_rising fall_constraint | pass-fail | 98.36, 319.96, 648.40 | -4.38, 211.51, 535.76 | -73.28, 141.32, 460.72 |
-| hold_rising rise_constraint | pushout | -28.72, -126.42, -164.93 | 24.55, -64.36, -101.91 | 25.29, -61.34, -98.97 |
-| hold_rising rise_constraint | pass-fail | -31.40, -131.28, -174.23 | 22.24, -67.56, -106.80 | 23.56, -63.50, -101.74 |
-| hold_rising fall_constraint | pushout | -33.79, -237.29, -498.88 | 67.35, -140.78, -424.63 | 129.45, -77.00, -364.07 |
-| hold_rising fall_constraint | pass-fail | -75.06, -293.36, -604.59 | 31.39, -183.37, -493.99 | 98.90, -113.54, -420.78 |
+| cell | tables | points | median error against the kit |
+|---|---|---|---|
+@CONSTRAINT_CELLS@
 
-Against the values of 6dc0c7c, before the search rework, the 72 values moved by at most 0.44 ps,
-inside the search tolerance. tests/constraint_runs.test searches four rows again and compares
-every point with the values of 6dc0c7c committed in tests/cases/constraint/. At one point of each
-table, clock-to-Q stays within 1.1 times its loose value at the written value plus 1 ps and goes
-beyond it at minus 1 ps. doc/convergence.md accepts the template's 2 ps step (0.048 ps shift).
+The locked goal bounds the median over all 324 points at 25%. dlclkp_2 is the furthest from the
+kit, with our GATE setup values 20 to 85 ps above the kit's at CLK slews of 0.5 and 1.5 ns.
+Histograms per arc class and the off-grid check are the next issue's.
+
+Each new kind of figure was checked at the first grid point (both slews 0.01 ns) against direct
+runs (tests/constraint_kinds.test):
+
+- Every still arc and side state (dlxtp_1 hold, dlclkp_2 GATE setup fall and hold rise, edfxtp_1
+  DE setup fall and hold rise under both side states): 1 ps looser than the written value the
+  output moves by at most 10% of the swing and ends where it was, and 1 ps tighter it moves by
+  more.
+- Latch setup: the search's reference D to Q is within 2% of D to Q in a run with GATE held
+  high, and the written value splits the 1.1 limit 1 ps either side.
+- Clock gate setup: the same for CLK to GCLK against a run with GATE held high.
+- Clock gate hold: 1 ps looser than the written value GCLK rises and stays within 10% of the
+  rail, and 1 ps tighter the pulse fails. Probe sweeps of the GATE hold fall at slews of 0.01 and
+  1.5 ns showed no dip, so that criterion has not moved a written value yet.
+- SCE setup rise: both side states searched and collected as the characterisation does; the
+  larger is written, and the two differ by more than the search tolerance.
+
+doc/convergence.md accepts the template's 2 ps step on the two dfxtp_2 arcs and on one arc of
+each new kind. The latch setup is the closest, with a shift of 0.098 ps against a 0.1 ps limit.
+The dfxtp_2 values stay within 0.5 ps of those committed before the search rework
+(tests/constraint_runs.test).
 
 ## Delays and slews
 
-CLK to Q of the written tables, in ps, at five points of the 7x7 grid. The whole tables are in
-the report.
+Median absolute error of every delay and slew point against the kit's tables, from the sign-off's
+reference output:
 
-| CLK slew (ns) | Q load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |
-|---|---|---|---|---|---|
-| 0.01 | 0.0005 | 279.57 | 297.95 | 21.71 | 18.83 |
-| 0.01 | 0.303 | 1403.17 | 809.48 | 1600.90 | 647.32 |
-| 0.122 | 0.0123 | 371.06 | 376.74 | 78.39 | 44.70 |
-| 1.5 | 0.0005 | 502.02 | 512.72 | 21.83 | 18.86 |
-| 1.5 | 0.303 | 1625.30 | 1024.37 | 1600.90 | 647.32 |
+| cell | arcs | points | median error |
+|---|---|---|---|
+@DELAY_CELLS@
+
+The rise transitions of the _1 cells are the furthest from the kit, about 13 to 14% high at the
+median of each table. For sdfxtp_1 the two CLK to Q side states agree within 0.11 ps, and for the
+dfrtp_4 clear arc CLK high is the slower at @CLEAR_HIGH@ of 49 points of cell_fall.
 
 ## Pin capacitance
 
 The second method charges the pin through 10 kohm and takes the capacitance from the time to half
 the swing (tests/capacitance.test, bound 25%). tests/capacitance.test prints both methods'
-figures, and those below are from its run at 06c94f4 on a warm cache. The charge values equal
-those of the CI reports.
+figures, and the charge values equal those of the report.
 
-| pin and edge | charge over the ramp | RC half-swing | ratio |
-|---|---|---|---|
-| CLK rise | 1.6749 fF | 1.6607 fF | 1.009 |
-| CLK fall | 1.5880 fF | 1.5287 fF | 1.039 |
-| D rise | 1.6621 fF | 1.4980 fF | 1.110 |
-| D fall | 1.5256 fF | 1.5114 fF | 1.009 |
+| cell | pin | rise, charge | rise, RC | fall, charge | fall, RC |
+|---|---|---|---|---|---|
+@CAPACITANCE@
 
-Until 183592c the charge was integrated over the ramp and 0.6 ns of settling. That window took in
-the Miller charge of the inverters that switch after the input has settled, and CLK fall was 2.035
-fF, 1.33 times the RC value (CI on 2 cores at ace5107). In a probe of the deck with its ramp set to those of the kit's first
-slews (not committed), the value still grew with the ramp, from 1.557 fF for CLK fall at a
-16.7 ps ramp to 1.695 fF at 204 ps. The RC method reads low against any full-swing charge because
-it weights the first half of the swing. The sign-off's arcs check reports its own charge over
-swing, with a longer window, as 2.036 fF for CLK and 1.828 fF for D, and it compares capacitance
-only roughly.
+Values are in fF. The ratios of the two methods lie between 0.98 and 1.11. dlxtp_1 starts its
+capacitance run with GATE low, so its loop begins between the rails until the first edge. Held
+at either rail instead, its D and GATE values moved by at most 0.3% in a probe, so they stand.
 
 ## Constraint search cost
 
 The pushout boundary is found by a secant search on u = exp(-(tcq - tcqref) / 40 ps), which is
 close to linear in the offset near the boundary, with regula falsi, Illinois halving and bisection
-as fallbacks inside the bracket. The pass-fail boundary is found by extending u of the two passing
-runs nearest to it down to zero. A row after the first waits for the row before it, and each
-point starts from a warm bracket predicted from its neighbours.
+as fallbacks inside the bracket. A still arc's disturbance stays below 1% of the swing and then
+jumps as the output flips, so its bracket is bisected. The pass-fail boundary is found by
+extending u of the two passing runs nearest to it down to zero. A row after the first waits for
+the row before it, and each point starts from a warm bracket predicted from its neighbours.
 
-| figure | bench before | bench after |
+| searches | count | transients per search |
 |---|---|---|
-| transients per constraint point (36 points) | 19.7 (709) | 13.9 (501) |
-| seconds per transient, 2 workers, model loading included | 0.694 | 0.711 |
+@SEARCH_KINDS@
+
+A point of SCE or DE costs two searches. Over the 324 points there were @TRANSIENTS@ transients,
+@PER_POINT@ per point, at @PER_TRANSIENT@ s per transient with model loading included on 2
+workers. Three warm brackets fell back to the window.
+
+The dfxtp_2 figures of the search rework, on its bench (the constraint step alone on an empty
+cache, 36 points):
+
+| figure | bench before (6dc0c7c) | bench after (ace5107) |
+|---|---|---|
+| transients per constraint point | 19.7 | 13.9 |
 | core-seconds per constraint point, 2 workers | 13.66 | 9.89 |
 | wall time of the constraint step, 2 workers | 258.7 s | 189.6 s |
-| busy share of the pool, 2 workers | not reported | 95% |
-| wall time of the constraint step, 8 workers | 99.9 s | 95.3 s |
-| workers used and busy share, 8 workers | 8, not reported | 4, 92% |
-
-With 8 workers only four are used, because each of the four tables is a chain of three rows. No
-warm bracket fell back to the window in any run listed here. tests/constraint_runs.test runs one
-case on each side where the row before is 500 ps off.
-
-Transients per point by the neighbours a point starts from (bench after, 2 workers):
-
-| point | points | transients per point |
-|---|---|---|
-| first point of a table, whole window | 4 | 15.75 |
-| first row, the point before in the row only | 8 | 15.00 |
-| first column, the row before only | 8 | 16.50 |
-| both neighbours | 16 | 11.62 |
-
-With one neighbour, the margin of 50 ps plus 0.6 times the slew step leaves a bracket of 0.6 to
-1.3 ns, so these points cost as much as a point searched in the whole window. The pass-fail
-boundary takes four to eight runs at every kind of point, because u is concave some tens of ps
-above the boundary and convex within a few ps of it.
 
 ## Run time
 
-| figure | CI on 2 cores | CI on 8 cores |
-|---|---|---|
-| `.ci/run`, start to end | 376 s | 224 s |
-| tests (`make test`) | 275 passed, 0 failed | 269 passed, 0 failed |
-| `make characterise`, 3 of 21 jobs cached | 198.5 s | 88.9 s |
-| pool busy share in that characterisation | 98% | 53% |
-
-The test count grew by six between the two commits (the utility tests of e19a09c). The characterisation leaves no run folder after it passes. The folders left under
-build/run after CI hold only the decks and logs of the jobs that the tests fail on purpose.
-
-## Projection for the six cells at tt_025C_1v80
-
-The six cells have 44 constraint tables (architecture, section "CI and budget"). The projection
-takes the dfxtp_2 figures of the bench after on 2 workers (13.9 transients per point, 0.711 s per
-transient, 95% busy share) and assumes that the other cells' transients cost the same.
-
-| grid | points | core-seconds | constraint step on 2 cores |
+| figure | CI on 2 cores (111c43b) | CI on 2 cores (8fb02e7) | CI on 8 cores (8a22d99) |
 |---|---|---|---|
-| kit grid, 3x3 | 396 | 3,915 | 34 min |
-| refined grid, 6x6 | 1,584 | 14,500 | 127 min |
+| `.ci/run`, start to end | @CI_TIME@ | 3166 s | 1064 s |
+| `make characterise`, 218 jobs, none cached | @CHAR_TIME@ | 2790 s | 791 s |
+| ngspice seconds of constraint jobs | @CON_SECONDS@ | 4470 | 4825 |
+| ngspice seconds of delay jobs | @DELAY_SECONDS@ | 1063 | 1095 |
+| pool busy share | @BUSY@ | 100% | 95% |
+| tests (`make test`) | @TESTS@ | 534 passed, 0 failed | 529 passed, 0 failed |
 
-On the refined grid more points have both neighbours (25 of 36), which gives about 12.9
-transients per point by the table above and is already counted. Delay tables for six cells add
-about 6 minutes of one core, and the tests and the sign-off took about 3 minutes of the 2-core CI
-run. Six cells on the kit grid would therefore end near 45 minutes on 2 cores, and the refined
-grid does not fit 60 minutes unless the midpoint check drops most of the added points or the cost
-per point falls further.
+Five tests were added between 8a22d99 and 8fb02e7. The run at 8a22d99 still let each constraint
+run settle for 1 ns after the measured edge. The characterisation takes about nine tenths of the
+2-core run, and the constraint step about four fifths of the characterisation.
+
+## Projection for the refined grid
+
+The architecture plans up to six index values per axis (design review finding 5). At the
+@CORE_PER_POINT@ core-seconds per point of this run, 44 tables of 36 points would take about
+@REFINED@ minutes of the constraint step on 2 cores against @NOW_MIN@ minutes now, so the
+refinement must keep only the points that the midpoint check needs and cut the cost per point
+before it can run in CI.
