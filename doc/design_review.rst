@@ -141,5 +141,5 @@ pending row of its part until that part is built.
        the end of the run, as part of the pushout criterion, so the larger boundary is written.
        tests/constraint_kinds.test ``constraint-clock-gate-pulse`` (a direct run 1 ps looser
        than the written GATE hold shows no dip); tests/constraint.test
-       ``criteria-dip-fails-pushout``. No dip was seen in probe sweeps of the GATE hold fall at
-       slews of 0.01 and 1.5 ns, so the criterion has not yet moved a written value.
+       ``criteria-dip-*``. No dip was seen in probe sweeps of the GATE hold fall at slews of 0.01
+       and 1.5 ns, which were not committed, so the criterion has not yet moved a written value.

@@ -50,26 +50,31 @@ spec, rebuilt`.
 |---|---|---|
 | lock | 2 of 2 | |
 | liberty | 22 of 22 | |
-| reference | 1 of 1 | delays and slews @DELAY_MEDIAN@ from the kit's tables at the median (bound 10%, extracted) |
+| reference | 1 of 1 | delays and slews 4.31% from the kit's tables at the median (bound 10%, extracted) |
 | logic | 6 of 6 | run with the six netlists of build/netlists |
 | arcs | 112 of 112 | setup, hold and capacitance compared only roughly |
-| goals | 1 of 1 | constraints @CONSTRAINT_MEDIAN@ from the kit's at the median (goal 25%) |
+| goals | 1 of 1 | constraints 15.09% from the kit's at the median (goal 25%) |
 | faults | 1 of 1 | cache_key_without_models |
 
 ## Constraints
 
-The 44 written tables, with their pass-fail values, transients and the side state written at
-each point, are in doc/tables.md, generated from the report of this run. Against the kit's
-tables, read from the sign-off's reference output (build/signoff/whetau/models), the median
-absolute error per cell is:
+The 36 written tables (44 searched, as SCE and DE have two side states each), with their
+pass-fail values, transients and the side state written at each point, are in doc/tables.md,
+generated from the report of this run. Against the kit's tables, read from the sign-off's
+reference output (build/signoff/whetau/models), the median absolute error per cell is:
 
 | cell | tables | points | median error against the kit |
 |---|---|---|---|
-@CONSTRAINT_CELLS@
+| dfxtp_2 | 4 | 36 | 11.34% |
+| dfrtp_4 | 4 | 36 | 14.42% |
+| sdfxtp_1 | 12 | 108 | 13.44% |
+| edfxtp_1 | 8 | 72 | 15.66% |
+| dlxtp_1 | 4 | 36 | 14.28% |
+| dlclkp_2 | 4 | 36 | 22.00% |
 
 The locked goal bounds the median over all 324 points at 25%. dlclkp_2 is the furthest from the
-kit, with our GATE setup values 20 to 85 ps above the kit's at CLK slews of 0.5 and 1.5 ns.
-Histograms per arc class and the off-grid check are the next issue's.
+kit. Its GATE setup values lie from 14 ps below to 107 ps above the kit's, the largest at a CLK
+slew of 1.5 ns. Histograms per arc class and the off-grid check are the next issue's.
 
 Each new kind of figure was checked at the first grid point (both slews 0.01 ns) against direct
 runs (tests/constraint_kinds.test):
@@ -82,8 +87,9 @@ runs (tests/constraint_kinds.test):
   high, and the written value splits the 1.1 limit 1 ps either side.
 - Clock gate setup: the same for CLK to GCLK against a run with GATE held high.
 - Clock gate hold: 1 ps looser than the written value GCLK rises and stays within 10% of the
-  rail, and 1 ps tighter the pulse fails. Probe sweeps of the GATE hold fall at slews of 0.01 and
-  1.5 ns showed no dip, so that criterion has not moved a written value yet.
+  rail, and 1 ps tighter the pulse fails. In probe sweeps of the GATE hold fall that were not
+  committed (slews of 0.01 and 1.5 ns, offsets 4 and 10 ps apart) no run dipped, so that
+  criterion has not moved a written value yet.
 - SCE setup rise: both side states searched and collected as the characterisation does; the
   larger is written, and the two differ by more than the search tolerance.
 
@@ -99,11 +105,18 @@ reference output:
 
 | cell | arcs | points | median error |
 |---|---|---|---|
-@DELAY_CELLS@
+| dfxtp_2 | 1 | 196 | 4.27% |
+| dfrtp_4 | 2 | 294 | 2.82% |
+| sdfxtp_1 | 1 | 196 | 4.55% |
+| edfxtp_1 | 1 | 196 | 6.37% |
+| dlxtp_1 | 2 | 392 | 6.29% |
+| dlclkp_2 | 1 | 196 | 1.84% |
 
-The rise transitions of the _1 cells are the furthest from the kit, about 13 to 14% high at the
-median of each table. For sdfxtp_1 the two CLK to Q side states agree within 0.11 ps, and for the
-dfrtp_4 clear arc CLK high is the slower at @CLEAR_HIGH@ of 49 points of cell_fall.
+The rise transitions of the _1 cells are the furthest from the kit, 13.3 to 14.3% high at the
+median of each (sdfxtp_1, edfxtp_1, dlxtp_1), and edfxtp_1 cell_rise is 8.6% high. The sign-off
+bounds only the median over all points. For the dfrtp_4 clear arc CLK high is the slower side
+state at 37 of 49 points of cell_fall, and for sdfxtp_1 CLK to Q the path through SCD is the
+slower at every point of cell_fall.
 
 ## Pin capacitance
 
@@ -113,11 +126,27 @@ figures, and the charge values equal those of the report.
 
 | cell | pin | rise, charge | rise, RC | fall, charge | fall, RC |
 |---|---|---|---|---|---|
-@CAPACITANCE@
+| dfxtp_2 | CLK | 1.6749 | 1.6607 | 1.5880 | 1.5287 |
+| dfxtp_2 | D | 1.6621 | 1.4980 | 1.5256 | 1.5114 |
+| dfrtp_4 | CLK | 1.6865 | 1.6707 | 1.5988 | 1.5393 |
+| dfrtp_4 | D | 1.9555 | 1.7690 | 1.8008 | 1.7844 |
+| dfrtp_4 | RESET_B | 3.7466 | 3.7106 | 3.6969 | 3.6923 |
+| sdfxtp_1 | CLK | 1.6714 | 1.6609 | 1.5858 | 1.5282 |
+| sdfxtp_1 | D | 1.5448 | 1.5734 | 1.4608 | 1.4643 |
+| sdfxtp_1 | SCD | 1.7268 | 1.6784 | 1.6183 | 1.5632 |
+| sdfxtp_1 | SCE | 3.4656 | 3.4118 | 3.3219 | 3.1888 |
+| edfxtp_1 | CLK | 1.6686 | 1.6672 | 1.5863 | 1.5324 |
+| edfxtp_1 | D | 1.6191 | 1.6373 | 1.5279 | 1.5336 |
+| edfxtp_1 | DE | 3.2736 | 3.1946 | 3.1051 | 2.9716 |
+| dlxtp_1 | D | 1.7393 | 1.5848 | 1.5991 | 1.5000 |
+| dlxtp_1 | GATE | 1.6624 | 1.6128 | 1.5625 | 1.4902 |
+| dlclkp_2 | CLK | 4.0448 | 4.0325 | 3.8975 | 3.7896 |
+| dlclkp_2 | GATE | 1.7567 | 1.7126 | 1.7168 | 1.6899 |
 
 Values are in fF. The ratios of the two methods lie between 0.98 and 1.11. dlxtp_1 starts its
 capacitance run with GATE low, so its loop begins between the rails until the first edge. Held
-at either rail instead, its D and GATE values moved by at most 0.3% in a probe, so they stand.
+at either rail instead, in a probe run of the deck that was not committed, its D and GATE
+values moved by at most 0.3%, so they stand.
 
 ## Constraint search cost
 
@@ -130,10 +159,15 @@ the row before it, and each point starts from a warm bracket predicted from its 
 
 | searches | count | transients per search |
 |---|---|---|
-@SEARCH_KINDS@
+| flop change arcs (dfxtp_2, dfrtp_4, sdfxtp_1, edfxtp_1) | 288 | 13.91 |
+| flop still arcs (edfxtp_1 DE) | 36 | 12.39 |
+| latch change arcs (setup) | 18 | 13.39 |
+| latch still arcs (hold) | 18 | 14.78 |
+| clock gate change arcs | 18 | 15.83 |
+| clock gate still arcs | 18 | 15.00 |
 
-A point of SCE or DE costs two searches. Over the 324 points there were @TRANSIENTS@ transients,
-@PER_POINT@ per point, at @PER_TRANSIENT@ s per transient with model loading included on 2
+A point of SCE or DE costs two searches. Over the 324 points there were 5,515 transients,
+17.0 per point, at 0.847 s per transient with model loading included on 2
 workers. Three warm brackets fell back to the window.
 
 The dfxtp_2 figures of the search rework, on its bench (the constraint step alone on an empty
@@ -149,21 +183,23 @@ cache, 36 points):
 
 | figure | CI on 2 cores (111c43b) | CI on 2 cores (8fb02e7) | CI on 8 cores (8a22d99) |
 |---|---|---|---|
-| `.ci/run`, start to end | @CI_TIME@ | 3166 s | 1064 s |
-| `make characterise`, 218 jobs, none cached | @CHAR_TIME@ | 2790 s | 791 s |
-| ngspice seconds of constraint jobs | @CON_SECONDS@ | 4470 | 4825 |
-| ngspice seconds of delay jobs | @DELAY_SECONDS@ | 1063 | 1095 |
-| pool busy share | @BUSY@ | 100% | 95% |
-| tests (`make test`) | @TESTS@ | 534 passed, 0 failed | 529 passed, 0 failed |
+| `.ci/run`, start to end | 3173 s | 3166 s | 1064 s |
+| `make characterise`, 218 jobs, none cached | 2813 s | 2790 s | 791 s |
+| ngspice seconds of constraint jobs | 4673 | 4470 | 4825 |
+| ngspice seconds of delay jobs | 904 | 1063 | 1095 |
+| pool busy share | 100% | 100% | 95% |
+| tests (`make test`) | 534 passed, 0 failed | 534 passed, 0 failed | 529 passed, 0 failed |
 
 Five tests were added between 8a22d99 and 8fb02e7. The run at 8a22d99 still let each constraint
-run settle for 1 ns after the measured edge. The characterisation takes about nine tenths of the
-2-core run, and the constraint step about four fifths of the characterisation.
+run settle for 1 ns after the measured edge. Sizing the delay runs' settling per arc cut their
+ngspice seconds from 1063 to 904, but the constraint transients of the run at 111c43b were 5%
+slower than those of 8fb02e7, with the same count, while other work ran on the machine's other
+cores. The characterisation takes about nine tenths of the 2-core run.
 
 ## Projection for the refined grid
 
 The architecture plans up to six index values per axis (design review finding 5). At the
-@CORE_PER_POINT@ core-seconds per point of this run, 44 tables of 36 points would take about
-@REFINED@ minutes of the constraint step on 2 cores against @NOW_MIN@ minutes now, so the
+14.42 core-seconds per point of this run, 44 tables of 36 points would take about
+190 minutes of the constraint step on 2 cores against 39 minutes now, so the
 refinement must keep only the points that the midpoint check needs and cut the cost per point
 before it can run in CI.
