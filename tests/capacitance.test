@@ -179,11 +179,11 @@ test capacitance-not-input {a measured pin that is not an input fails} -body {
 
 test capacitance-level-garbled {a level that is not 0 or 1 fails} -body {
     whetau::capacitance::jobs [variant capacitance {CLK {D 2} D {CLK 0}}] $corner $context
-} -returnCodes error -match glob -result {*capacitance of CLK sets D to '2', not 0 or 1}
+} -returnCodes error -match glob -result {*capacitance of CLK: D has level '2', not 0 or 1}
 
 test capacitance-level-self {a level on the measured pin itself fails} -body {
     whetau::capacitance::jobs [variant capacitance {CLK {D 0 CLK 1} D {CLK 0}}] $corner $context
-} -returnCodes error -match glob -result {*capacitance of CLK sets CLK, which is not another input}
+} -returnCodes error -match glob -result {*capacitance of CLK: CLK is not another input of the cell}
 
 test capacitance-level-missing {an input left without a level fails} -body {
     whetau::capacitance::jobs [variant capacitance {CLK {} D {CLK 0}}] $corner $context
@@ -191,7 +191,7 @@ test capacitance-level-missing {an input left without a level fails} -body {
 
 test capacitance-levels-odd {levels that are not pairs fail} -body {
     whetau::capacitance::jobs [variant capacitance {CLK {D} D {CLK 0}}] $corner $context
-} -returnCodes error -match glob -result {*capacitance of CLK has levels 'D', not pin and level pairs}
+} -returnCodes error -match glob -result {*capacitance of CLK: 'D' is not a list of pins and levels}
 
 test capacitance-input-missing {an input with no capacitance entry fails} -body {
     whetau::capacitance::jobs [variant capacitance {CLK {D 0}}] $corner $context

@@ -293,7 +293,7 @@ test stimulus-side-clear {a side state that holds the flop in clear fails} -body
 
 test stimulus-side-garbled {a side level that is not 0 or 1 fails} -body {
     whetau::constraint::stimulus dfrtp_4 {pin D related CLK type setup_rising edge rise_constraint side {RESET_B high} kind change}
-} -returnCodes error -match glob -result {*no level 0 or 1 for RESET_B*}
+} -returnCodes error -match glob -result {*the side state: RESET_B has level 'high', not 0 or 1}
 
 test arc-no-entry {an arc the cell table does not have fails} -body {
     whetau::constraint::arc dfxtp_2 CLK D setup_rising rise_constraint

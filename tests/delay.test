@@ -165,11 +165,11 @@ test delay-roles-clear-no-clock {a clear arc without a clock level fails} -body 
 
 test delay-roles-bad-level {a side level other than 0 or 1 fails} -body {
     whetau::delay::roles sky130_fd_sc_hd__edfxtp_1 {pin Q related CLK timing_type rising_edge timing_sense non_unate} {DE high}
-} -returnCodes error -match glob -result {*side pin DE has level 'high', not 0 or 1}
+} -returnCodes error -match glob -result {*side pin: DE has level 'high', not 0 or 1}
 
 test delay-roles-output-side {a side pin that is not an input fails} -body {
     whetau::delay::roles sky130_fd_sc_hd__edfxtp_1 {pin Q related CLK timing_type rising_edge timing_sense non_unate} {Q 1}
-} -returnCodes error -match glob -result {*side pin Q is not another input of the cell}
+} -returnCodes error -match glob -result {*side pin: Q is not another input of the cell}
 
 # KIT INDEX
 set grid {index_1 {0.01 1.5} index_2 {0.0005 0.3}}

@@ -27,17 +27,7 @@ proc whetau::capacitance::check_levels {cell pin levels} {
     if {$pin ni $inputs} {
         whetau::fail "cell table: $cell capacitance names $pin, which is not an input"
     }
-    if {[catch {dict size $levels}]} {
-        whetau::fail "cell table: $cell capacitance of $pin has levels '$levels', not pin and level pairs"
-    }
-    dict for {other level} $levels {
-        if {$other eq $pin || $other ni $inputs} {
-            whetau::fail "cell table: $cell capacitance of $pin sets $other, which is not another input"
-        }
-        if {$level ni {0 1}} {
-            whetau::fail "cell table: $cell capacitance of $pin sets $other to '$level', not 0 or 1"
-        }
-    }
+    whetau::cells::check_levels $cell $levels [list $pin] "cell table: $cell capacitance of $pin"
     foreach other $inputs {
         if {$other ne $pin && ![dict exists $levels $other]} {
             whetau::fail "cell table: $cell capacitance of $pin gives no level for $other"

@@ -164,6 +164,22 @@ proc whetau::cells::inputs {cell} {
     return $inputs
 }
 
+# fixed levels on some inputs: a dict of other inputs of the cell, each at 0 or 1
+proc whetau::cells::check_levels {cell levels exclude where} {
+    set inputs [whetau::cells::inputs $cell]
+    if {[catch {dict size $levels}]} {
+        whetau::fail "$where: '$levels' is not a list of pins and levels"
+    }
+    dict for {pin level} $levels {
+        if {$pin ni $inputs || $pin in $exclude} {
+            whetau::fail "$where: $pin is not another input of the cell"
+        }
+        if {$level ni {0 1}} {
+            whetau::fail "$where: $pin has level '$level', not 0 or 1"
+        }
+    }
+}
+
 proc whetau::cells::kind {cell} {
     set group [whetau::cells::get $cell group]
     set kind [lindex $group 0]

@@ -136,6 +136,7 @@ proc whetau::constraint::stimulus {cell arc} {
             whetau::fail "$what: $name is not an input of the cell"
         }
     }
+    whetau::cells::check_levels $cell $side [list $pin $related] "$what: the side state"
     set others {}
     foreach input $inputs {
         if {$input ne $pin && $input ne $related} {
@@ -143,11 +144,6 @@ proc whetau::constraint::stimulus {cell arc} {
                 whetau::fail "$what: the side state gives no level 0 or 1 for $input"
             }
             lappend others $input
-        }
-    }
-    foreach name [dict keys $side] {
-        if {$name ni $others} {
-            whetau::fail "$what: the side state sets $name, which is not another input"
         }
     }
     set prior [dict merge $side [list $pin $from]]

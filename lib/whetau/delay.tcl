@@ -61,17 +61,7 @@ proc whetau::delay::roles {cell arc side} {
     if {$related ni $inputs} {
         whetau::fail "$where: related pin $related is not an input"
     }
-    if {[catch {dict size $side}]} {
-        whetau::fail "$where: the side state is not a dict of pins and levels"
-    }
-    dict for {pin level} $side {
-        if {$pin ni $inputs || $pin eq $related} {
-            whetau::fail "$where: side pin $pin is not another input of the cell"
-        }
-        if {$level ni {0 1}} {
-            whetau::fail "$where: side pin $pin has level '$level', not 0 or 1"
-        }
-    }
+    whetau::cells::check_levels $cell $side [list $related] "$where: side pin"
     set rest [lmap pin $inputs {expr {$pin eq $related || [dict exists $side $pin] ? [continue] : $pin}}]
     set roles [dict create kind $kind related $related data "" clock "" levels $side]
     if {$kind eq "combinational"} {
