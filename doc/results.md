@@ -93,8 +93,9 @@ runs (tests/constraint_kinds.test):
 - SCE setup rise: both side states searched and collected as the characterisation does; the
   larger is written, and the two differ by more than the search tolerance.
 
-doc/convergence.md accepts the template's 2 ps step on the two dfxtp_2 arcs and on one arc of
-each new kind. The latch setup is the closest, with a shift of 0.098 ps against a 0.1 ps limit.
+doc/convergence.md, made by `make convergence JOBS=8` with the template of 8fb02e7 (the same
+as 111c43b), accepts the template's 2 ps step on the two dfxtp_2 arcs and on one arc of each new
+kind. The latch setup is the closest, with a shift of 0.098 ps against a 0.1 ps limit.
 The dfxtp_2 values stay within 0.5 ps of those committed before the search rework
 (tests/constraint_runs.test).
 
