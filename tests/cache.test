@@ -175,6 +175,39 @@ test store-dir-default {without WHETAU_CACHE the cache is build/cache} -body {
     }
 } -result [whetau::builddir cache]
 
+# A GIVEN FOLDER
+# Two characterisations in fresh processes with -cache, the environment pointing elsewhere: the
+# first fills the given folder and the second reads every job from it.
+proc characterise_into {cache out} {
+    set status [catch {exec [info nameofexecutable] [file join $::whetau_root bin whetau] characterise \
+        -cells dfxtp_2 -steps capacitance -out $out -cache $cache -jobs 2 2>@1} output]
+    if {$status || ![regexp {\((\d+) jobs, (\d+) cached} $output -> jobs cached]} {
+        error "characterisation failed: $output"
+    }
+    return [list $jobs $cached]
+}
+
+test store-dir-given {-cache fills the given folder and a second run reads it} -setup {
+    set dir [scratch]
+    set elsewhere $::env(WHETAU_CACHE)
+    set before [llength [glob -nocomplain -directory $elsewhere */*]]
+} -body {
+    set first [characterise_into [file join $dir given] [file join $dir out1]]
+    set entries [llength [glob -nocomplain -directory [file join $dir given] */*]]
+    set second [characterise_into [file join $dir given] [file join $dir out2]]
+    list $first $entries $second [expr {[llength [glob -nocomplain -directory $elsewhere */*]] - $before}] \
+        [string equal [whetau::read_file [file join $dir out1 whetau_tt_025C_1v80.lib]] [whetau::read_file [file join $dir out2 whetau_tt_025C_1v80.lib]]]
+} -result {{2 0} 2 {2 2} 0 1}
+
+test store-dir-variable {the folder set by -cache wins over WHETAU_CACHE} -body {
+    set whetau::cache::folder [file join [scratch] chosen]
+    try {
+        string equal [whetau::cache::dir] $whetau::cache::folder
+    } finally {
+        set whetau::cache::folder ""
+    }
+} -result 1
+
 # ENTRY DIGEST
 
 set saved_cache $::env(WHETAU_CACHE)

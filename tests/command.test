@@ -35,7 +35,7 @@ proc refused {result} {
 # PARSING
 test characterise-unknown-option {an unknown option fails and is named} -body {
     whetau::characterise::parse {-corners tt_025C_1v80}
-} -returnCodes error -result {characterise: unknown option -corners (known: -corner, -cells, -jobs, -netlist, -options, -models, -out, -steps)}
+} -returnCodes error -result {characterise: unknown option -corners (known: -corner, -cells, -jobs, -netlist, -options, -models, -out, -steps, -cache)}
 
 test characterise-odd-options {an option without a value fails} -body {
     whetau::characterise::parse {-cells}
@@ -52,6 +52,15 @@ test characterise-bad-step {an unknown step fails} -body {
 test characterise-unknown-cell {an unknown cell fails} -body {
     whetau::characterise::parse {-cells dfxtp_9}
 } -returnCodes error -match glob -result {unknown cell 'dfxtp_9' (the cell table has *)}
+
+test characterise-cache-file {a -cache that names a file fails before any job} -setup {
+    set file [makeFile {} cache-is-a-file]
+} -body {
+    refused [whetau [list characterise -cells dfxtp_2 -steps capacitance -out [file join [file dirname $file] cache-file-out] -cache $file]]
+} -cleanup {
+    removeFile cache-is-a-file
+    file delete -force [file join [configure -tmpdir] cache-file-out]
+} -result [list 1 1 "whetau: characterise: -cache [file normalize [file join [configure -tmpdir] cache-is-a-file]] is a file, not a folder"]
 
 test characterise-launcher {-launcher is not an option of the command} -body {
     whetau::characterise::parse {-launcher {}}

@@ -2,9 +2,14 @@ namespace eval whetau::cache {
     variable digests {}     ;# {path size mtime} -> sha256
     variable scans {}       ;# {path size mtime section} -> references
     variable version ""
+    variable folder ""      ;# set by -cache
 }
 
 proc whetau::cache::dir {} {
+    variable folder
+    if {$folder ne ""} {
+        return $folder
+    }
     if {[info exists ::env(WHETAU_CACHE)] && $::env(WHETAU_CACHE) ne ""} {
         return $::env(WHETAU_CACHE)
     }

@@ -7,7 +7,7 @@ namespace eval whetau::characterise {
 proc whetau::characterise::parse {arguments} {
     variable steps
     set options [whetau::parse_options characterise [dict create -corner tt_025C_1v80 -cells {} -jobs 2 \
-        -netlist extracted -options {} -models "" -out "" -steps $steps] $arguments]
+        -netlist extracted -options {} -models "" -out "" -steps $steps -cache ""] $arguments]
     whetau::corner::get [dict get $options -corner]
 
     # lists
@@ -62,7 +62,25 @@ proc whetau::characterise::parse {arguments} {
         whetau::fail "characterise: -steps [dict get $options -steps] leaves out part of the Liberty, so -out must name a folder other than $default"
     }
     whetau::characterise::check_out $out [dict get $options -corner]
+    if {[dict get $options -cache] ne ""} {
+        dict set options -cache [whetau::characterise::check_cache [dict get $options -cache]]
+    }
     return $options
+}
+
+# A cache folder is made up front too, and one that cannot hold entries fails before any job.
+proc whetau::characterise::check_cache {folder} {
+    set folder [file normalize $folder]
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        whetau::fail "characterise: -cache $folder is a file, not a folder"
+    }
+    if {[catch {file mkdir $folder} message]} {
+        whetau::fail "characterise: -cache $folder cannot be made: $message"
+    }
+    if {![file writable $folder]} {
+        whetau::fail "characterise: -cache $folder is not writable"
+    }
+    return $folder
 }
 
 proc whetau::characterise::kept {} {
@@ -141,6 +159,7 @@ proc whetau::characterise::default_context {cell {corner tt_025C_1v80} {user {}}
 proc whetau::characterise::run {arguments} {
     set options [whetau::characterise::parse $arguments]
     set corner [dict get $options -corner]
+    set whetau::cache::folder [dict get $options -cache]
     set kitlib [whetau::corner::kit_liberty $corner]
     set header [whetau::header::load $kitlib]
     set models [whetau::deck::models $corner [dict get $options -models]]
