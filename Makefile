@@ -1,17 +1,31 @@
 JOBS ?= $(shell nproc)
 CELLS ?= dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2
 CORNER ?= tt_025C_1v80
+CORNERS ?= tt_025C_1v80
+CACHE ?= build/cache
 
-.PHONY: characterise test signoff convergence bench synth sta tables
+# One cell of each Liberty group (ff, latch, clock gate), characterised on every landing.
+SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
+
+.PHONY: characterise sample test release liberty signoff convergence bench synth sta tables
 
 characterise:
-	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS)
+	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) -cache $(CACHE)
 
-test:
+sample:
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -jobs $(JOBS) -cache $(CACHE) -out build/sample/tt_025C_1v80
+
+test: sample
 	tclsh tests/all.tcl
 
 signoff:
 	signoff run signoff/whetau.toml
+
+release:
+	tclsh bin/whetau release -corners "$(CORNERS)" -jobs $(JOBS) -cache $(CACHE)
+
+liberty:
+	tclsh bin/whetau liberty -corners "$(CORNERS)"
 
 tables:
 	tclsh doc/tables.tcl build/lib/$(CORNER)/whetau_$(CORNER).report "$(RUN)" > doc/tables.md.tmp && mv doc/tables.md.tmp doc/tables.md
@@ -19,11 +33,11 @@ tables:
 convergence:
 	tclsh doc/convergence.tcl -jobs $(JOBS) > doc/convergence.md.tmp && mv doc/convergence.md.tmp doc/convergence.md
 
-# A benchmark, not a test: the dfxtp_2 constraint step on an empty cache of its own.
+# A benchmark, not a test: the sample's constraint step on an empty cache of its own.
 bench:
 	rm -rf build/bench
-	WHETAU_CACHE=$(CURDIR)/build/bench/cache tclsh bin/whetau characterise -corner $(CORNER) -cells dfxtp_2 -steps constraint -jobs $(JOBS) -out build/bench
-	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|seconds per constraint|core-seconds)' build/bench/whetau_$(CORNER).report
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -steps constraint -jobs $(JOBS) -out build/bench -cache build/bench/cache
+	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|seconds per constraint|core-seconds)' build/bench/whetau_tt_025C_1v80.report
 
 synth:
 	tclsh synth/synth.tcl

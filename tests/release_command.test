@@ -1,0 +1,310 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set sample_configuration [file join $::whetau_root signoff whetau.toml]
+set release_configuration [file join $::whetau_root signoff whetau-release.toml]
+set sample_liberty [file join $::whetau_root build sample tt_025C_1v80 whetau_tt_025C_1v80.lib]
+set scratch [makeDirectory release-command]
+
+# a scratch copy of a file after string map pairs that must change it
+proc edited {name source pairs} {
+    set text [whetau::read_file $source]
+    set changed [string map $pairs $text]
+    if {$changed eq $text} {
+        error "the map of $name left $source as it was"
+    }
+    set path [file join $::scratch $name]
+    whetau::write_atomic $path $changed
+    return $path
+}
+
+proc written {name text} {
+    set path [file join $::scratch $name]
+    whetau::write_atomic $path $text
+    return $path
+}
+
+# CELL LISTS OF THE CONFIGURATIONS
+test cells-sample {the CI configuration lists exactly the cells of the sample Liberty} -body {
+    whetau::release::compare_cells whetau.toml [whetau::release::configured_cells $sample_configuration] \
+        sample [whetau::release::liberty_cells $sample_liberty]
+} -result 3
+
+test cells-release {the release configuration lists exactly the cells of the cell table} -body {
+    whetau::release::compare_cells whetau-release.toml [whetau::release::configured_cells $release_configuration] \
+        "the cell table" [whetau::cells::names]
+} -result 6
+
+test cells-configuration-extra {a cell added to the configuration only fails} -body {
+    set path [edited extra.toml $sample_configuration {{"sky130_fd_sc_hd__dlclkp_2"]} {"sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__dfrtp_4"]}}]
+    whetau::release::compare_cells extra.toml [whetau::release::configured_cells $path] sample [whetau::release::liberty_cells $sample_liberty]
+} -returnCodes error -result {extra.toml lists sky130_fd_sc_hd__dfrtp_4, which sample lacks}
+
+test cells-liberty-extra {a cell added to the Liberty only fails} -body {
+    set text [whetau::read_file $sample_liberty]
+    set first [string first {cell ("sky130_fd_sc_hd__dlxtp_1")} $text]
+    set group [string range $text $first [expr {[string first {cell ("sky130_fd_sc_hd__dlclkp_2")} $text] - 1}]]
+    set copy [string map {sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtp_2} $group]
+    set path [written extra.lib [string range $text 0 $first-1]$copy[string range $text $first end]]
+    whetau::release::compare_cells whetau.toml [whetau::release::configured_cells $sample_configuration] extra.lib [whetau::release::liberty_cells $path]
+} -returnCodes error -result {extra.lib holds sky130_fd_sc_hd__dlxtp_2, which whetau.toml does not list}
+
+test cells-release-table-extra {a cell added to the cell table only fails} -body {
+    whetau::release::compare_cells whetau-release.toml [whetau::release::configured_cells $release_configuration] \
+        "the cell table" [concat [whetau::cells::names] sky130_fd_sc_hd__dlxtp_2]
+} -returnCodes error -result {the cell table holds sky130_fd_sc_hd__dlxtp_2, which whetau-release.toml does not list}
+
+test cells-release-configuration-short {a cell dropped from the release configuration only fails} -body {
+    set path [edited short.toml $release_configuration {{"sky130_fd_sc_hd__edfxtp_1", } {}}]
+    whetau::release::compare_cells short.toml [whetau::release::configured_cells $path] "the cell table" [whetau::cells::names]
+} -returnCodes error -result {the cell table holds sky130_fd_sc_hd__edfxtp_1, which short.toml does not list}
+
+test cells-both-sides {a cell on each side names both} -body {
+    whetau::release::compare_cells a.toml {c1 c2} b.lib {c2 c3}
+} -returnCodes error -result {a.toml lists c1, which b.lib lacks; b.lib holds c3, which a.toml does not list}
+
+test cells-read {the cells of a list over two lines, with a comment} -body {
+    whetau::release::configured_cells [written two_lines.toml "\[library\]\ncells = \[\"a\", # first\n  \"b\"\]\nnetlist = \"x\"\n"]
+} -result {a b}
+
+test cells-other-table {a cells key outside \[library\] is not read} -body {
+    whetau::release::configured_cells [written other.toml "\[\[bench\]\]\ncells = \[\"x\"\]\n\[library\]\ncells = \[\"a\"\]\n"]
+} -result a
+
+test cells-unclosed {a cells list that does not close fails} -body {
+    whetau::release::configured_cells [written unclosed.toml "\[library\]\ncells = \[\"a\",\n\"b\"\n"]
+} -returnCodes error -match glob -result {*the cells list of \[library\] does not close}
+
+test cells-unquoted {an unquoted name fails} -body {
+    whetau::release::configured_cells [written unquoted.toml "\[library\]\ncells = \[\"a\", b\]\n"]
+} -returnCodes error -match glob -result {*'b' in the cells of \[library\] is not a quoted cell name}
+
+test cells-no-library {a configuration without \[library\] cells fails} -body {
+    whetau::release::configured_cells [written nolibrary.toml "include = \"x\"\n"]
+} -returnCodes error -match glob -result {*no cells list in \[library\]}
+
+test cells-twice {a cell listed twice fails} -body {
+    whetau::release::configured_cells [written twice.toml "\[library\]\ncells = \[\"a\", \"a\"\]\n"]
+} -returnCodes error -match glob -result {*a is listed twice*}
+
+test cells-empty {an empty list fails} -body {
+    whetau::release::configured_cells [written empty.toml "\[library\]\ncells = \[\]\n"]
+} -returnCodes error -match glob -result {*is empty}
+
+test cells-missing-configuration {a missing configuration fails} -body {
+    whetau::release::configured_cells [file join $scratch no_such.toml]
+} -returnCodes error -match glob -result {cannot read *no_such.toml}
+
+test cells-liberty-none {a Liberty without cell groups fails} -body {
+    whetau::release::liberty_cells [written nocell.lib "library (\"x\") \{\n\}\n"]
+} -returnCodes error -match glob -result {*no cell group}
+
+test cells-liberty-twice {a Liberty that writes a cell twice fails} -body {
+    whetau::release::liberty_cells [written twice.lib "library (\"x\") \{\n  cell (\"a\") \{\n  \}\n  cell (\"a\") \{\n  \}\n\}\n"]
+} -returnCodes error -match glob -result {*cell a is written twice}
+
+# FOLDERS OF THE RUNS
+# The main job of the sample's first cell reads every job from the cache that make test filled.
+# A Liberty already in build/lib is moved aside for the run and put back after it.
+test folders-main-after-sample {make characterise after make test leaves the sample Liberty byte-identical} -setup {
+    set main [whetau::builddir lib tt_025C_1v80]
+    set aside [file join $scratch main-aside]
+    if {[file exists $main]} {
+        file rename $main $aside
+    }
+} -body {
+    set before [whetau::cache::hash [whetau::read_file $sample_liberty]]
+    set status [catch {exec make -C $::whetau_root characterise CELLS=dfxtp_2 2>@1} output]
+    if {$status} {
+        error "make characterise failed: $output"
+    }
+    list [string equal $before [whetau::cache::hash [whetau::read_file $sample_liberty]]] \
+        [whetau::release::liberty_cells [file join $main whetau_tt_025C_1v80.lib]]
+} -cleanup {
+    file delete -force $main
+    if {[file exists $aside]} {
+        file rename $aside $main
+    }
+} -result {1 sky130_fd_sc_hd__dfxtp_2}
+
+# COMMAND LINE
+test release-no-corners {an empty corner list fails} -body {
+    whetau::release::parse {-corners {}}
+} -returnCodes error -result {release: -corners must be a non-empty list, got ''}
+
+test release-unknown-corner {an unknown corner fails} -body {
+    whetau::release::parse {-corners nokit}
+} -returnCodes error -match glob -result {unknown corner 'nokit' *}
+
+test release-corner-twice {a corner named twice fails} -body {
+    whetau::release::parse {-corners {tt_025C_1v80 tt_025C_1v80}}
+} -returnCodes error -result {release: corner tt_025C_1v80 is named twice in -corners}
+
+test release-unbuilt-configuration {a corner whose configuration is not built fails before any run} -body {
+    whetau::release::parse {-corners {ss_100C_1v60 ff_n40C_1v95}}
+} -returnCodes error -result {release: corner ss_100C_1v60 and ff_n40C_1v95 is signed off by signoff/whetau-corners.toml, which is not built yet (signoff/pending)}
+
+test release-bad-jobs {-jobs below one fails} -body {
+    whetau::release::parse {-jobs 0}
+} -returnCodes error -result {release: -jobs must be a whole number of at least 1, got '0'}
+
+test release-parse {tt alone is signed off by the release configuration} -body {
+    dict get [whetau::release::parse {-corners tt_025C_1v80 -jobs 2}] groups
+} -result {signoff/whetau-release.toml tt_025C_1v80}
+
+test liberty-no-corners {make liberty with an empty corner list fails} -body {
+    whetau::release::liberty_command {-corners {}}
+} -returnCodes error -result {liberty: -corners must be a non-empty list, got ''}
+
+# MAKE LIBERTY
+# A scratch release folder with a Liberty, its record and a sign-off report ending in the given line.
+proc release_folder {name last {digest ""}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set liberty [file join $folder whetau_tt_025C_1v80.lib]
+    whetau::write_atomic $liberty "library (\"whetau_tt_025C_1v80\") \{\n  cell (\"a\") \{\n  \}\n\}\n"
+    if {$digest eq ""} {
+        set digest [whetau::cache::digest $liberty]
+    }
+    whetau::write_atomic [file join $folder release.txt] [whetau::release::record_text [dict create corner tt_025C_1v80 \
+        commit 0123456789ab command {make release CORNERS="tt_025C_1v80"} cores 2 liberty_sha256 $digest verdict $last]]
+    if {$last ne ""} {
+        whetau::write_atomic [file join $folder signoff.txt] "lock: pass\n$last\n"
+    }
+    return $folder
+}
+
+test liberty-pass {a PASS report copies the Liberty under a line naming command and commit} -body {
+    set folder [release_folder pass {SIGNOFF PASS whetau-release: 7 passed}]
+    set target [whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty pass.lib]]
+    set lines [split [whetau::read_file $target] \n]
+    list [lindex $lines 0] [string equal [join [lrange $lines 1 end] \n] [whetau::read_file [file join $folder whetau_tt_025C_1v80.lib]]]
+} -result {{/* Copied by make liberty from the run of make release CORNERS="tt_025C_1v80" at commit 0123456789ab, which ended SIGNOFF PASS whetau-release: 7 passed */} 1}
+
+test liberty-open {an OPEN report copies the Liberty} -body {
+    set folder [release_folder open {SIGNOFF OPEN whetau-release: 6 passed, 1 pending}]
+    file exists [whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty open.lib]]
+} -result 1
+
+test liberty-missing-report {a missing report is refused} -body {
+    set folder [release_folder missing ""]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty missing.lib]
+} -returnCodes error -match glob -result {no sign-off report */missing/signoff.txt: run make release for this corner first}
+
+test liberty-fail {a report that ended SIGNOFF FAIL is refused and nothing is written} -body {
+    set folder [release_folder fail {SIGNOFF FAIL whetau-release: 6 passed, 1 failed}]
+    list [catch {whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty fail.lib]} message] $message \
+        [file exists [file join $scratch liberty fail.lib]]
+} -result {1 {the release sign-off of tt_025C_1v80 ended 'SIGNOFF FAIL whetau-release: 6 passed, 1 failed', so its Liberty is not copied} 0}
+
+test liberty-garbled {a report cut before its verdict is refused} -body {
+    set folder [release_folder garbled {arcs: 112 of 112}]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty garbled.lib]
+} -returnCodes error -match glob -result {sign-off report */garbled/signoff.txt does not end in a verdict line: 'arcs: 112 of 112'}
+
+test liberty-unknown-verdict {a verdict word the sign-off does not print is refused} -body {
+    set folder [release_folder unknown {SIGNOFF GREEN}]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty unknown.lib]
+} -returnCodes error -match glob -result {*does not end in a verdict line: 'SIGNOFF GREEN'}
+
+test liberty-partial {a PARTIAL report, from a run with --only, is refused} -body {
+    set folder [release_folder partial {SIGNOFF PARTIAL whetau-release: 2 passed}]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty partial.lib]
+} -returnCodes error -match glob -result {*ended 'SIGNOFF PARTIAL whetau-release: 2 passed', so its Liberty is not copied}
+
+test liberty-unreadable {a report that is a folder is refused} -body {
+    set folder [release_folder unreadable ""]
+    file mkdir [file join $folder signoff.txt]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty unreadable.lib]
+} -returnCodes error -match glob -result {sign-off report */unreadable/signoff.txt cannot be read: *is a folder, not a file}
+
+test liberty-changed {a Liberty that changed after its sign-off is refused} -body {
+    set folder [release_folder changed {SIGNOFF PASS whetau-release: 7 passed} [string repeat 0 64]]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty changed.lib]
+} -returnCodes error -match glob -result {*whetau_tt_025C_1v80.lib is not the Liberty that was signed off (its digest differs from release.txt)}
+
+test liberty-no-record {a report without its release record is refused} -body {
+    set folder [release_folder norecord {SIGNOFF PASS whetau-release: 7 passed}]
+    file delete [file join $folder release.txt]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty norecord.lib]
+} -returnCodes error -match glob -result {no release record */norecord/release.txt: run make release for this corner first}
+
+test liberty-garbled-record {a record line that does not parse is refused} -body {
+    set folder [release_folder badrecord {SIGNOFF PASS whetau-release: 7 passed}]
+    whetau::write_atomic [file join $folder release.txt] "corner tt_025C_1v80\n"
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty badrecord.lib]
+} -returnCodes error -match glob -result {release record */badrecord/release.txt line 1 does not parse: corner tt_025C_1v80}
+
+test liberty-other-corner {a record of another corner is refused} -body {
+    set folder [release_folder othercorner {SIGNOFF PASS whetau-release: 7 passed}]
+    set record [whetau::read_file [file join $folder release.txt]]
+    whetau::write_atomic [file join $folder release.txt] [string map {"corner: tt_025C_1v80" "corner: ss_100C_1v60"} $record]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty othercorner.lib]
+} -returnCodes error -match glob -result {*is of corner ss_100C_1v60, not tt_025C_1v80}
+
+# KIT MEDIANS
+set header "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+test medians-hand {medians per cell and class against a hand calculation} -body {
+    set path [written reference.csv "${header}c1,CLK-D,setup_rising,rise_constraint,0 0,110,100\nc1,CLK-D,setup_rising,fall_constraint,0 1,80,100\nc1,CLK-D,hold_rising,rise_constraint,0 0,-90,-100\nc2,CLK-Q,rising_edge,cell_rise,0 0,103,100\nc2,CLK-Q,rising_edge,rise_transition,0 0,50,40\n"]
+    set medians [whetau::release::medians [whetau::release::reference_rows $path]]
+    lmap key {{c1 setup} {c1 hold} {c2 delay} {c2 slew} {all constraints} {all {delays and slews}}} {
+        lassign [dict get $medians $key] median count
+        list [format %.4f $median] $count
+    }
+} -result {{15.0000 2} {10.0000 1} {3.0000 1} {25.0000 1} {10.0000 3} {14.0000 2}}
+
+test medians-odd-both-orders {the median of three unequal values in both orders} -body {
+    list [whetau::release::median {1.0 9.0 4.0}] [whetau::release::median {9.0 4.0 1.0}]
+} -result {4.0 4.0}
+
+test medians-even-both-orders {the median of four unequal values in both orders is the mean of the middle two} -body {
+    list [whetau::release::median {1.0 2.0 10.0 4.0}] [whetau::release::median {10.0 4.0 2.0 1.0}]
+} -result {3.0 3.0}
+
+test medians-none {a median of no values fails} -body {
+    whetau::release::median {}
+} -returnCodes error -result {median of no values}
+
+test medians-latch-classes {falling setup and hold are setup and hold, combinational tables are delays and slews} -body {
+    list [whetau::release::arc_class setup_falling rise_constraint] [whetau::release::arc_class hold_falling fall_constraint] \
+        [whetau::release::arc_class combinational cell_fall] [whetau::release::arc_class clear fall_transition]
+} -result {setup hold delay slew}
+
+test medians-unknown-class {a table of no known class fails} -body {
+    whetau::release::arc_class recovery_rising rise_constraint
+} -returnCodes error -result {no arc class for timing type 'recovery_rising' and table 'rise_constraint'}
+
+test medians-bad-header {a CSV with other columns fails} -body {
+    whetau::release::reference_rows [written header.csv "cell,arc,table,own_ps,kit_ps\nc1,CLK-D,cell_rise,1,1\n"]
+} -returnCodes error -match glob -result {*the header is not cell,arc,timing_type,table,index,own_ps,kit_ps: *}
+
+test medians-short-row {a row with a field missing fails with its line} -body {
+    whetau::release::reference_rows [written short.csv "${header}c1,CLK-Q,rising_edge,cell_rise,0 0,103\n"]
+} -returnCodes error -match glob -result {*line 2 has 6 fields, not 7: *}
+
+test medians-not-number {a value that is not a number fails} -body {
+    whetau::release::reference_rows [written nan.csv "${header}c1,CLK-Q,rising_edge,cell_rise,0 0,nan,100\n"]
+} -returnCodes error -match glob -result {*line 2: own_ps 'nan' and kit_ps '100' must be numbers, kit_ps not zero}
+
+test medians-zero-kit {a kit value of zero fails} -body {
+    whetau::release::reference_rows [written zero.csv "${header}c1,CLK-D,hold_rising,rise_constraint,0 0,1,0\n"]
+} -returnCodes error -match glob -result {*kit_ps not zero}
+
+test medians-no-rows {a CSV with only its header fails} -body {
+    whetau::release::reference_rows [written empty.csv $header]
+} -returnCodes error -match glob -result {*holds no row}
+
+test medians-missing {a missing CSV fails} -body {
+    whetau::release::reference_rows [file join $scratch no_such.csv]
+} -returnCodes error -match glob -result {cannot read *no_such.csv}
+
+test figures-read {the sign-off's figures are read from report.json} -body {
+    whetau::release::signoff_figures [written report.json "\{\"verdict\": \"PASS\", \"figures\": \{\"a_pct\": 15.09, \"b_pct\": 4.3e0\}, \"checks\": \{\}\}"]
+} -result {a_pct 15.09 b_pct 4.3e0}
+
+test figures-missing {a report without a figures object fails} -body {
+    whetau::release::signoff_figures [written nofigures.json "\{\"verdict\": \"PASS\"\}"]
+} -returnCodes error -match glob -result {*no flat figures object}
+
+removeDirectory release-command
+cleanupTests

@@ -27,22 +27,54 @@ OpenSTA (`sta`) and the `signoff` command. `.ci/run` installs the Debian package
 where they are missing.
 
     make characterise    # the six cells at tt_025C_1v80, written to build/lib/tt_025C_1v80/
-    make test            # the test suite; its last line is "N passed, N failed"
-    make synth           # maps synth/flops.sv onto the written Liberty with Yosys
-    make sta             # setup and hold of the mapped design in OpenSTA
-    make bench           # dfxtp_2 constraint step on an empty cache, with its run figures
+    make test            # the CI sample, then the test suite; its last line is "N passed, N failed"
 
-The mapping and timing tests read the Liberty in build/lib, so `make characterise` must run
-before `make test`, as `.ci/run` does.
+`make test` first makes the CI sample (`make sample`): dfxtp_2, dlxtp_1 and dlclkp_2 at
+tt_025C_1v80, one cell of each Liberty group, written to build/sample/tt_025C_1v80/. The mapping
+and timing tests read that Liberty, so `make test` works alone on a fresh machine. The sample,
+the main job and the release write different folders, so none replaces another.
+
+    make release CORNERS=tt_025C_1v80    # the six cells, own checks and sign-off, into build/release/
+    make liberty CORNERS=tt_025C_1v80    # copies a signed-off release Liberty into liberty/
+    make synth           # maps synth/flops.sv onto the Liberty in build/lib with Yosys
+    make sta             # setup and hold of the mapped design in OpenSTA
+    make bench           # the sample's constraint step on an empty cache, with its run figures
+
+All of these take `JOBS=N` (default `nproc`) and `CACHE=DIR` (default build/cache). A cache
+outside the work tree outlives it, but the key holds the absolute paths of the netlists, so a
+cache serves only a checkout at the same path.
+
+## Runs
+
+| run | cells | written to | checks | when |
+|---|---|---|---|---|
+| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80 | build/sample/tt_025C_1v80/ | the test suite, the sample design mapped and timed, `signoff run signoff/whetau.toml` in `.ci/run` | every landing |
+| `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
+| `make release` | the six cells at each corner named | build/release/CORNER/ | the full flop design mapped and timed, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
+
+Only the release judges the clear arc of dfrtp_4, the side states of sdfxtp_1 and edfxtp_1, and
+the scan chain, enable and reset registers of the full flop design. Their merge code is covered
+by unit tests in CI. `make release` writes doc/release.md with the verdict, the kit medians per
+cell and arc class, the run time with its cores, and the commit. It never writes liberty/.
+
+`make liberty` copies build/release/CORNER/whetau_CORNER.lib to liberty/CORNER/whetau_CORNER.lib
+with a first line that names the command and commit that made it. It refuses a corner whose
+release sign-off report is missing, unreadable, or did not end SIGNOFF PASS or OPEN, and a
+Liberty that changed after its sign-off. Only tt_025C_1v80 has a release configuration so far,
+and the other corners stand in signoff/pending.
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command (`signoff run signoff/whetau.toml`), a
-tool the project needs and does not contain. It re-simulates the written Liberty, and its last
-line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The project's sign-off is the machine's `signoff` command, a tool the project needs and does not
+contain. It re-simulates the written Liberty, and its last line is the verdict.
+`signoff run signoff/whetau.toml` judges the CI sample and `signoff run signoff/whetau-release.toml`
+the release at tt_025C_1v80. Each configuration lists exactly the cells of the Liberty its run
+writes. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending with its reason.
 
-signoff/whetau.limits.toml is a locked copy of the specification's limits and must not be edited.
+signoff/whetau.limits.toml (tt_025C_1v80) and signoff/whetau-corners.limits.toml (ss_100C_1v60 and
+ff_n40C_1v95) are locked copies of the specification's limits and must not be edited. They hold no
+paths, so each configuration gives its corners' `lib`.
 
 ## How a run flows
 
@@ -52,14 +84,14 @@ kit's Liberty header. It then reads the kit header and index values, extracts ea
 with Magic, and fills the deck templates of decks/ into one job per table row. The jobs run in a
 pool of ngspice processes, one thread each, in run folders under build/run. A job's figures are
 read from its log, and any error or warning line fails the job. Results are cached in
-build/cache, so an unchanged job is never simulated twice. When every job has passed, the
+build/cache (or the folder that -cache names), so an unchanged job is never simulated twice. When every job has passed, the
 Liberty and its report are written and the run folder is removed. When a job fails, nothing is
 written, and the decks and logs of the failed jobs stay in the run folder that the message names.
 
 ## Command line
 
     bin/whetau characterise -corner tt_025C_1v80 -cells {dfxtp_2} -jobs 2 \
-        -netlist extracted|kit -options {reltol=1e-3} -models FILE -out DIR
+        -netlist extracted|kit -options {reltol=1e-3} -models FILE -out DIR -cache DIR
 
 | option | meaning | default |
 |---|---|---|
@@ -71,6 +103,7 @@ written, and the decks and logs of the failed jobs stay in the run folder that t
 | -models | the combined model library to expand the corner's section from | the kit's libs.tech/combined/sky130.lib.spice |
 | -out | folder for the Liberty and its report | build/lib/CORNER |
 | -steps | any of constraint, delay, capacitance | all three |
+| -cache | folder of the result cache | build/cache |
 
 A study may set only the options below, because ngspice ignores an option name it does not know
 without a word. A job whose log reports an option that ngspice did not take fails.
@@ -121,6 +154,7 @@ fails the check is removed, reported and simulated again.
 | extract/ | Magic extraction script |
 | synth/ | the small flop design, its Yosys script and the mapping check |
 | sta/ | OpenSTA script and the setup and hold check of the mapped design |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | tcltest files, cases/ (our inputs), faults/ (planted bugs) |
-| doc/ | design review table, results, convergence report |
+| signoff/ | sign-off configurations of the sample and the release, locked limits, pending list |
+| liberty/ | release Liberty per corner, copied by `make liberty` |
+| tests/ | tcltest files, release/ (tests of the release Liberty), cases/ (our inputs), faults/ (planted bugs) |
+| doc/ | design review table, results, release record, convergence report |
