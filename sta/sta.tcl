@@ -34,10 +34,10 @@ namespace eval whetau::sta {
     }
 }
 
-# The constrained pins of every cell of the cell table, with the checks (setup, hold) of each
-proc whetau::sta::checks {} {
+# The constrained pins of the design's cells, with the checks (setup, hold) of each
+proc whetau::sta::checks {design} {
     set checks {}
-    foreach cell [whetau::cells::names] {
+    foreach cell [dict keys [whetau::synth::expected $design]] {
         foreach constraint [whetau::cells::get $cell constraints] {
             set kinds {}
             foreach type [dict get $constraint types] {
@@ -54,19 +54,22 @@ proc whetau::sta::checks {} {
 }
 
 # OPENSTA
-# Without -netlist, the design is mapped first with the same Liberty.
-proc whetau::sta::run {liberty out {netlist ""}} {
+# Without a netlist, the design is mapped first with the same Liberty.
+proc whetau::sta::run {design liberty out {netlist ""} {corner ""}} {
     variable dir
     variable period
     variable io_delay
     variable input_slew
     variable output_load
-    whetau::synth::require $liberty
-    if {$netlist eq ""} {
-        set netlist [dict get [whetau::synth::run $liberty [file join $out synth]] netlist]
+    if {$corner eq ""} {
+        set corner $whetau::synth::corner
     }
-    set expected $whetau::synth::expected
-    set kit_liberty [whetau::corner::kit_liberty $whetau::synth::corner]
+    set expected [whetau::synth::expected $design]
+    whetau::synth::require $liberty $design
+    if {$netlist eq ""} {
+        set netlist [dict get [whetau::synth::run $design $liberty [file join $out synth] $corner] netlist]
+    }
+    set kit_liberty [whetau::corner::kit_liberty $corner]
     set kit [whetau::synth::kit_cells $kit_liberty]
     set cells [whetau::synth::netlist_cells $netlist]
     whetau::synth::check_cells $cells $kit $expected
@@ -87,11 +90,11 @@ proc whetau::sta::run {liberty out {netlist ""}} {
         whetau::write_atomic $subset [whetau::synth::kit_subset $kit [lsort $used]]
     }
 
-    set checks [checks]
+    set checks [checks $design]
     set script [file join $out run.tcl]
     set lines {}
     foreach {name value} [list liberty [file normalize $liberty] kit_liberty $subset netlist [file normalize $netlist] \
-            top $whetau::synth::top period $period io_delay $io_delay input_slew $input_slew \
+            top [whetau::synth::top $design] period $period io_delay $io_delay input_slew $input_slew \
             output_load $output_load checks $checks] {
         lappend lines [list set $name $value]
     }
@@ -287,7 +290,7 @@ proc whetau::sta::known {patterns text} {
     return 0
 }
 
-# The whole log against the checks of the cell table: every instance of our cells links to our
+# The whole log against the checks of the design's cells: every instance of our cells links to our
 # library, every other cell to the kit's, and every constrained pin of every instance has its
 # setup and hold reports for both data edges. Returns, per cell, pin and check, the constraint
 # line and the least slack.
@@ -361,8 +364,9 @@ proc whetau::sta::check {report checks expected library kit_library} {
 # COMMAND LINE
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     whetau::main sta {
-        set options [whetau::parse_options sta [dict create -liberty [whetau::synth::liberty] -out [whetau::builddir sta] -netlist ""] $argv]
-        set result [whetau::sta::run [dict get $options -liberty] [dict get $options -out] [dict get $options -netlist]]
+        set options [whetau::synth::options sta $argv {-netlist ""}]
+        set design [dict get $options -design]
+        set result [whetau::sta::run $design [dict get $options -liberty] [dict get $options -out] [dict get $options -netlist]]
         puts [format "%-26s %-4s %-6s %-40s %-48s %s" cell pin check constraint endpoint "least slack (ns)"]
         dict for {key entry} [dict get $result summary] {
             lassign $key cell pin check

@@ -3,15 +3,36 @@ package require whetau
 
 namespace eval whetau::synth {
     variable dir [file dirname [file normalize [info script]]]
-    variable top whetau_flops
     variable corner tt_025C_1v80
-    variable expected {
-        sky130_fd_sc_hd__dfxtp_2  6
-        sky130_fd_sc_hd__dfrtp_4  4
-        sky130_fd_sc_hd__sdfxtp_1 4
-        sky130_fd_sc_hd__edfxtp_1 4
-        sky130_fd_sc_hd__dlxtp_1  4
-        sky130_fd_sc_hd__dlclkp_2 1
+
+    # DESIGNS
+    # Each design's default Liberty is a path under build/, written by the make target beside it.
+    variable designs {
+        flops {
+            source flops.sv
+            top whetau_flops
+            liberty {lib tt_025C_1v80 whetau_tt_025C_1v80.lib}
+            make characterise
+            expected {
+                sky130_fd_sc_hd__dfxtp_2  6
+                sky130_fd_sc_hd__dfrtp_4  4
+                sky130_fd_sc_hd__sdfxtp_1 4
+                sky130_fd_sc_hd__edfxtp_1 4
+                sky130_fd_sc_hd__dlxtp_1  4
+                sky130_fd_sc_hd__dlclkp_2 1
+            }
+        }
+        sample {
+            source sample.sv
+            top whetau_sample
+            liberty {sample tt_025C_1v80 whetau_tt_025C_1v80.lib}
+            make sample
+            expected {
+                sky130_fd_sc_hd__dfxtp_2  10
+                sky130_fd_sc_hd__dlxtp_1  4
+                sky130_fd_sc_hd__dlclkp_2 1
+            }
+        }
     }
 
     # Lines that name warnings or errors without reporting one: the summary of read_slang and
@@ -28,15 +49,31 @@ namespace eval whetau::synth {
     variable kit_memo {}
 }
 
-# OUR LIBERTY
-proc whetau::synth::liberty {} {
-    variable corner
-    return [whetau::builddir lib $corner whetau_$corner.lib]
+# DESIGN AND LIBERTY
+proc whetau::synth::design {name} {
+    variable designs
+    if {![dict exists $designs $name]} {
+        whetau::fail "unknown design '$name' (known: [join [dict keys $designs] {, }])"
+    }
+    return [dict get $designs $name]
 }
 
-proc whetau::synth::require {path} {
+proc whetau::synth::expected {design} {
+    return [dict get [design $design] expected]
+}
+
+proc whetau::synth::top {design} {
+    return [dict get [design $design] top]
+}
+
+proc whetau::synth::liberty {design} {
+    return [whetau::builddir {*}[dict get [design $design] liberty]]
+}
+
+proc whetau::synth::require {path design} {
+    set target [dict get [design $design] make]
     if {![file exists $path]} {
-        whetau::fail "our Liberty $path is missing: run make characterise first"
+        whetau::fail "our Liberty $path is missing: run make $target first"
     }
     if {![file isfile $path] || ![file readable $path]} {
         whetau::fail "cannot read our Liberty $path"
@@ -105,19 +142,23 @@ proc whetau::synth::kit_subset {kit names} {
 }
 
 # YOSYS
-proc whetau::synth::run {liberty out} {
+proc whetau::synth::run {design liberty out {corner ""}} {
     variable dir
-    variable top
-    variable corner
-    variable expected
-    require $liberty
+    if {$corner eq ""} {
+        set corner $whetau::synth::corner
+    }
+    set row [design $design]
+    set top [dict get $row top]
+    require $liberty $design
     set kit_liberty [whetau::corner::kit_liberty $corner]
     file mkdir $out
     set netlist [file join $out $top.v]
     set log [file join $out yosys.log]
     file delete $netlist $log
 
-    set environment [list WHETAU_LIBERTY $liberty WHETAU_KIT_LIBERTY $kit_liberty WHETAU_NETLIST $netlist WHETAU_TOP $top]
+    set source [file join $dir [dict get $row source]]
+    set environment [list WHETAU_LIBERTY $liberty WHETAU_KIT_LIBERTY $kit_liberty WHETAU_SOURCE $source \
+        WHETAU_NETLIST $netlist WHETAU_TOP $top]
     set saved {}
     foreach {name value} $environment {
         dict set saved $name [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
@@ -143,14 +184,14 @@ proc whetau::synth::run {liberty out} {
         set missing [lsort -unique [regexp -all -inline {unknown module '(?:\w+)'} [join $errors \n]]]
         if {[llength $missing]} {
             set names [lmap item $missing {lindex [split $item '] 1}]
-            append message ". Our Liberty lacks [join $names {, }], which the design instantiates: run make characterise first"
+            append message ". Our Liberty lacks [join $names {, }], which the design instantiates: run make [dict get $row make] first"
         }
         whetau::fail $message
     }
 
     set mapped [check_log $log]
     set cells [netlist_cells $netlist]
-    set counts [check_cells $cells [kit_cells $kit_liberty] $expected]
+    set counts [check_cells $cells [kit_cells $kit_liberty] [dict get $row expected]]
     return [dict create netlist $netlist log $log mapped $mapped counts $counts]
 }
 
@@ -296,10 +337,24 @@ proc whetau::synth::check_cells {cells kit expected} {
 }
 
 # COMMAND LINE
+# -design, then -liberty and -out defaulting by design, and any further options of the caller
+proc whetau::synth::options {who arguments {more {}}} {
+    set options [whetau::parse_options $who [dict create -design flops -liberty "" -out "" {*}$more] $arguments]
+    set design [dict get $options -design]
+    if {[dict get $options -liberty] eq ""} {
+        dict set options -liberty [liberty $design]
+    }
+    if {[dict get $options -out] eq ""} {
+        dict set options -out [whetau::builddir $who $design]
+    }
+    return $options
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     whetau::main synth {
-        set options [whetau::parse_options synth [dict create -liberty [whetau::synth::liberty] -out [whetau::builddir synth]] $argv]
-        set result [whetau::synth::run [dict get $options -liberty] [dict get $options -out]]
+        set options [whetau::synth::options synth $argv]
+        set design [dict get $options -design]
+        set result [whetau::synth::run $design [dict get $options -liberty] [dict get $options -out]]
         dict for {type mapping} [dict get $result mapped] {
             puts "dfflibmap: [lindex $mapping 1] $type to [lindex $mapping 0]"
         }

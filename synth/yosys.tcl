@@ -1,11 +1,12 @@
 set liberty $::env(WHETAU_LIBERTY)
 set kit_liberty $::env(WHETAU_KIT_LIBERTY)
+set source $::env(WHETAU_SOURCE)
 set netlist $::env(WHETAU_NETLIST)
 set top $::env(WHETAU_TOP)
 
 # READ
 yosys read_liberty -lib $liberty
-yosys read_slang [file join [file dirname [info script]] flops.sv] --top $top
+yosys read_slang $source --top $top
 
 # MAP
 yosys synth -top $top -flatten

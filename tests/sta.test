@@ -60,9 +60,9 @@ proc without_timing {cell pin type table text} {
     return [string replace $text $table_first [group_end $text $table_first]]
 }
 
-# a copy of our Liberty under build/tests/sta, after an edit that must change it
+# a copy of the sample Liberty under build/tests/sta, after an edit that must change it
 proc copy_of {name edit} {
-    set text [whetau::read_file [whetau::synth::require [whetau::synth::liberty]]]
+    set text [whetau::read_file [whetau::synth::require [whetau::synth::liberty sample] sample]]
     set edited [{*}$edit $text]
     if {$edited eq $text} {
         error "the edit of $name left our Liberty as it was"
@@ -72,8 +72,8 @@ proc copy_of {name edit} {
     return $path
 }
 
-proc timed {name liberty {netlist ""}} {
-    whetau::sta::run $liberty [file join $::outdir $name] $netlist
+proc timed {name liberty {netlist ""} {design sample}} {
+    whetau::sta::run $design $liberty [file join $::outdir $name] $netlist
 }
 
 # A copy of a case log after edits. Each edit is a marker and string map pairs, applied from
@@ -114,46 +114,50 @@ proc kinds_section {path section cell kind} {
     whetau::sta::check_section $section [dict get $report sections $section] $cell $kind
 }
 
-# THE DESIGN ON OUR LIBERTY
+# CHECKS OF EACH DESIGN
 
 test sta-checks {setup and hold on every constrained pin of the cell table} -body {
-    whetau::sta::checks
+    whetau::sta::checks flops
 } -result [dict create sky130_fd_sc_hd__dfxtp_2 {D {setup hold}} sky130_fd_sc_hd__dfrtp_4 {D {setup hold}} \
     sky130_fd_sc_hd__sdfxtp_1 {D {setup hold} SCD {setup hold} SCE {setup hold}} \
     sky130_fd_sc_hd__edfxtp_1 {D {setup hold} DE {setup hold}} sky130_fd_sc_hd__dlxtp_1 {D {setup hold}} \
     sky130_fd_sc_hd__dlclkp_2 {GATE {setup hold}}]
 
-test sta-design {every cell kind is timed, with the check OpenSTA reports for each} -body {
+test sta-checks-sample {the sample design is checked on the pins of its own cells only} -body {
+    whetau::sta::checks sample
+} -result [dict create sky130_fd_sc_hd__dfxtp_2 {D {setup hold}} sky130_fd_sc_hd__dlxtp_1 {D {setup hold}} \
+    sky130_fd_sc_hd__dlclkp_2 {GATE {setup hold}}]
+
+# THE SAMPLE ON ITS LIBERTY
+
+test sta-sample-design {every cell kind of the sample is timed, with the check OpenSTA reports for each} -body {
     set rows {}
-    dict for {key entry} [dict get [timed design [whetau::synth::liberty]] summary] {
+    dict for {key entry} [dict get [timed design [whetau::synth::liberty sample]] summary] {
         lappend rows [list {*}$key [dict get $entry constraint] [lindex [dict get $entry endpoint] 1]]
     }
     join [lsort $rows] \n
 } -result [join [lsort {
     {sky130_fd_sc_hd__dfxtp_2 D setup {library setup time} edge-triggered}
     {sky130_fd_sc_hd__dfxtp_2 D hold {library hold time} edge-triggered}
-    {sky130_fd_sc_hd__dfrtp_4 D setup {library setup time} edge-triggered}
-    {sky130_fd_sc_hd__dfrtp_4 D hold {library hold time} edge-triggered}
-    {sky130_fd_sc_hd__sdfxtp_1 D setup {library setup time} edge-triggered}
-    {sky130_fd_sc_hd__sdfxtp_1 D hold {library hold time} edge-triggered}
-    {sky130_fd_sc_hd__sdfxtp_1 SCD setup {library setup time} edge-triggered}
-    {sky130_fd_sc_hd__sdfxtp_1 SCD hold {library hold time} edge-triggered}
-    {sky130_fd_sc_hd__sdfxtp_1 SCE setup {library setup time} edge-triggered}
-    {sky130_fd_sc_hd__sdfxtp_1 SCE hold {library hold time} edge-triggered}
-    {sky130_fd_sc_hd__edfxtp_1 D setup {library setup time} edge-triggered}
-    {sky130_fd_sc_hd__edfxtp_1 D hold {library hold time} edge-triggered}
-    {sky130_fd_sc_hd__edfxtp_1 DE setup {library setup time} edge-triggered}
-    {sky130_fd_sc_hd__edfxtp_1 DE hold {library hold time} edge-triggered}
     {sky130_fd_sc_hd__dlxtp_1 D setup {library setup time (time borrowing)} level-sensitive}
     {sky130_fd_sc_hd__dlxtp_1 D hold {library hold time} level-sensitive}
     {sky130_fd_sc_hd__dlclkp_2 GATE setup {library setup time} clock}
     {sky130_fd_sc_hd__dlclkp_2 GATE hold {library hold time} clock}
 }] \n]
 
-test sta-log-clean {the log of the design has no warning and a report for each check and edge} -body {
-    set text [whetau::read_file [dict get [timed clean [whetau::synth::liberty]] log]]
+test sta-sample-log-clean {the log of the sample has no warning and a report for each check and edge} -body {
+    set text [whetau::read_file [dict get [timed clean [whetau::synth::liberty sample]] log]]
     list [regexp -all -nocase {warning} $text] [regexp -all -line {^@@ check \S+ (setup|hold) (rise|fall)$} $text]
-} -result {0 140}
+} -result {0 60}
+
+test sta-command-sample {the command line times the sample design on its default Liberty} -body {
+    set output [exec [info nameofexecutable] [file join $::whetau_root sta sta.tcl] -design sample \
+        -out [file join $outdir command_sample] 2>@1]
+    lsort [lmap line [lsearch -all -inline -regexp [split $output \n] {^sky130_fd_sc_hd__}] {lrange $line 0 2}]
+} -result [lsort {
+    {sky130_fd_sc_hd__dfxtp_2 D setup} {sky130_fd_sc_hd__dfxtp_2 D hold} {sky130_fd_sc_hd__dlxtp_1 D setup}
+    {sky130_fd_sc_hd__dlxtp_1 D hold} {sky130_fd_sc_hd__dlclkp_2 GATE setup} {sky130_fd_sc_hd__dlclkp_2 GATE hold}
+}]
 
 # PLANTED LIBERTY FAULTS
 
@@ -161,10 +165,10 @@ test sta-no-setup-group {our Liberty without the D setup of dfxtp_2 leaves that 
     timed no_setup [copy_of no_setup {without_timing sky130_fd_sc_hd__dfxtp_2 D setup_rising {}}]
 } -returnCodes error -match glob -result {OpenSTA: */D setup rise has no constraint (No paths found); */D setup fall has no constraint*}
 
-test sta-no-rise-table {a setup group without its rise table fails on the rising edge only} -body {
-    set code [catch {timed no_rise [copy_of no_rise {without_timing sky130_fd_sc_hd__edfxtp_1 DE setup_rising rise_constraint}]} message]
-    list $code [string match {*/DE setup rise has no constraint*} $message] [string match {*DE setup fall*} $message] \
-        [string match {*/D setup*} $message]
+test sta-no-gate-rise-table {a clock gate setup without its rise table fails on the rising edge only} -body {
+    set code [catch {timed no_gate_rise [copy_of no_gate_rise {without_timing sky130_fd_sc_hd__dlclkp_2 GATE setup_rising rise_constraint}]} message]
+    list $code [string match {OpenSTA: clock_gate/GATE setup rise has no constraint*} $message] \
+        [string match {*GATE setup fall*} $message] [string match {*/D *} $message]
 } -result {1 1 0 0}
 
 test sta-no-latch-setup {the latch without its setup_falling group fails} -body {
@@ -175,32 +179,36 @@ test sta-no-gate-hold {the clock gate without its GATE hold fails} -body {
     timed no_gate_hold [copy_of no_gate_hold {without_timing sky130_fd_sc_hd__dlclkp_2 GATE hold_rising {}}]
 } -returnCodes error -match glob -result {OpenSTA: clock_gate/GATE hold rise has no constraint (No paths found); clock_gate/GATE hold fall has no constraint (No paths found)}
 
-test sta-missing-liberty {a missing Liberty asks for make characterise} -body {
-    timed missing [file join $outdir no_such.lib]
+test sta-missing-liberty {a missing Liberty of the flop design asks for make characterise} -body {
+    timed missing [file join $outdir no_such.lib] "" flops
 } -returnCodes error -match glob -result {our Liberty */no_such.lib is missing: run make characterise first}
 
+test sta-missing-sample-liberty {a missing Liberty of the sample design asks for make sample} -body {
+    timed missing_sample [file join $outdir no_such.lib]
+} -returnCodes error -match glob -result {our Liberty */no_such.lib is missing: run make sample first}
+
 test sta-garbled-liberty {a Liberty cut short fails in OpenSTA on a good netlist} -body {
-    set netlist [dict get [whetau::synth::run [whetau::synth::liberty] [file join $outdir garbled_synth]] netlist]
+    set netlist [dict get [whetau::synth::run sample [whetau::synth::liberty sample] [file join $outdir garbled_synth]] netlist]
     timed garbled [copy_of garbled {apply {text {string range $text 0 [expr {[string length $text] / 2}]}}}] $netlist
 } -returnCodes error -match glob -result {OpenSTA failed on *garbled.lib: Error: *}
 
 test sta-kit-flop {a netlist with a kit flop fails before OpenSTA runs} -body {
-    set netlist [dict get [whetau::synth::run [whetau::synth::liberty] [file join $outdir kit_flop_synth]] netlist]
+    set netlist [dict get [whetau::synth::run sample [whetau::synth::liberty sample] [file join $outdir kit_flop_synth]] netlist]
     set text [whetau::read_file $netlist]
     set first [string first "sky130_fd_sc_hd__dfxtp_2 " $text]
     set edited [file join $outdir kit_flop.v]
     whetau::write_atomic $edited [string replace $text $first [expr {$first + 23}] sky130_fd_sc_hd__dfxtp_1]
-    set code [catch {timed kit_flop [whetau::synth::liberty] $edited} message]
+    set code [catch {timed kit_flop [whetau::synth::liberty sample] $edited} message]
     list $code [string match {mapped netlist: flop or latch mapped to the kit's sky130_fd_sc_hd__dfxtp_1 *} $message] \
         [file exists [file join $outdir kit_flop sta.log]]
 } -result {1 1 0}
 
 test sta-no-sta {a run without OpenSTA on the PATH fails} -setup {
-    set netlist [dict get [whetau::synth::run [whetau::synth::liberty] [file join $outdir no_sta_synth]] netlist]
+    set netlist [dict get [whetau::synth::run sample [whetau::synth::liberty sample] [file join $outdir no_sta_synth]] netlist]
     set saved $::env(PATH)
     set ::env(PATH) [makeDirectory empty_path]
 } -body {
-    timed no_sta [whetau::synth::liberty] $netlist
+    timed no_sta [whetau::synth::liberty sample] $netlist
 } -cleanup {
     set ::env(PATH) $saved
 } -returnCodes error -match glob -result {OpenSTA failed on *: couldn't execute "sta": no such file or directory (log *)}

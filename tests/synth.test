@@ -32,9 +32,9 @@ proc without_cell {cell text} {
     return [string replace $text $first [group_end $text $first]]
 }
 
-# a copy of our Liberty under build/tests/synth, after an edit that must change it
+# a copy of the sample Liberty under build/tests/synth, after an edit that must change it
 proc copy_of {name edit} {
-    set text [whetau::read_file [whetau::synth::require [whetau::synth::liberty]]]
+    set text [whetau::read_file [whetau::synth::require [whetau::synth::liberty sample] sample]]
     set edited [{*}$edit $text]
     if {$edited eq $text} {
         error "the edit of $name left our Liberty as it was"
@@ -44,8 +44,8 @@ proc copy_of {name edit} {
     return $path
 }
 
-proc mapped {name liberty} {
-    whetau::synth::run $liberty [file join $::outdir $name]
+proc mapped {name liberty {design sample}} {
+    whetau::synth::run $design $liberty [file join $::outdir $name]
 }
 
 # a copy of the small case netlist after string map pairs
@@ -71,29 +71,45 @@ proc log_with {name pairs} {
     return $path
 }
 
-# THE DESIGN ON OUR LIBERTY
+# THE DESIGNS
 
-test synth-every-cell {the design holds every cell of the cell table} -body {
-    lsort [dict keys $whetau::synth::expected]
+test synth-every-cell {the flop design holds every cell of the cell table} -body {
+    lsort [dict keys [whetau::synth::expected flops]]
 } -result [lsort [whetau::cells::names]]
 
-test synth-mapped {every flop and latch maps to our cells in the expected numbers} -body {
-    dict get [mapped ours [whetau::synth::liberty]] counts
-} -result [dict create {*}$whetau::synth::expected]
+test synth-sample-cells {the sample design holds only the cells of the CI sample} -body {
+    lsort [dict keys [whetau::synth::expected sample]]
+} -result {sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dlxtp_1}
 
-test synth-dfflibmap {dfflibmap maps the plain, reset and enable flops and the latch} -body {
-    dict get [mapped dfflibmap [whetau::synth::liberty]] mapped
-} -result [dict create \$_DFFE_PP_ {sky130_fd_sc_hd__edfxtp_1 4} \$_DFF_PN0_ {sky130_fd_sc_hd__dfrtp_4 4} \
-    \$_DFF_P_ {sky130_fd_sc_hd__dfxtp_2 6} \$_DLATCH_P_ {sky130_fd_sc_hd__dlxtp_1 4}]
+test synth-default-liberty {each design reads the Liberty its make target writes} -body {
+    lmap design {flops sample} {
+        list [whetau::synth::liberty $design] [dict get [whetau::synth::design $design] make]
+    }
+} -result [list [list [whetau::builddir lib tt_025C_1v80 whetau_tt_025C_1v80.lib] characterise] \
+    [list [whetau::builddir sample tt_025C_1v80 whetau_tt_025C_1v80.lib] sample]]
+
+test synth-unknown-design {a design name that is not in the table fails with the known names} -body {
+    whetau::synth::design latches
+} -returnCodes error -result {unknown design 'latches' (known: flops, sample)}
+
+# THE SAMPLE ON ITS LIBERTY
+
+test synth-mapped {every flop and latch maps to our cells in the expected numbers} -body {
+    dict get [mapped ours [whetau::synth::liberty sample]] counts
+} -result [dict create {*}[whetau::synth::expected sample]]
+
+test synth-sample-dfflibmap {dfflibmap maps the plain flops and the latch} -body {
+    dict get [mapped dfflibmap [whetau::synth::liberty sample]] mapped
+} -result [dict create \$_DFF_P_ {sky130_fd_sc_hd__dfxtp_2 10} \$_DLATCH_P_ {sky130_fd_sc_hd__dlxtp_1 4}]
 
 test synth-netlist-cells {the written netlist holds no internal cell, only our cells and kit logic} -body {
-    set netlist [dict get [mapped netlist [whetau::synth::liberty]] netlist]
+    set netlist [dict get [mapped netlist [whetau::synth::liberty sample]] netlist]
     set kinds {}
     foreach cell [whetau::synth::netlist_cells $netlist] {
         set type [lindex $cell 1]
         if {[string match {$*} $type]} {
             dict lappend kinds internal $type
-        } elseif {[dict exists $whetau::synth::expected $type]} {
+        } elseif {[dict exists [whetau::synth::expected sample] $type]} {
             dict incr kinds ours
         } elseif {[dict get $kit cells $type sequential]} {
             dict lappend kinds kit_flop $type
@@ -102,33 +118,39 @@ test synth-netlist-cells {the written netlist holds no internal cell, only our c
         }
     }
     list [dict exists $kinds internal] [dict exists $kinds kit_flop] [dict get $kinds ours] [dict exists $kinds kit_logic]
-} -result {0 0 23 1}
+} -result {0 0 15 1}
+
+test synth-command-sample {the command line maps the sample design on its default Liberty} -body {
+    set output [exec [info nameofexecutable] [file join $::whetau_root synth synth.tcl] -design sample \
+        -out [file join $outdir command_sample] 2>@1]
+    lsearch -all -inline [split $output \n] {mapped: *}
+} -result {{mapped: 10 sky130_fd_sc_hd__dfxtp_2} {mapped: 4 sky130_fd_sc_hd__dlxtp_1} {mapped: 1 sky130_fd_sc_hd__dlclkp_2}}
 
 # PLANTED LIBERTY FAULTS
 
-test synth-without-dfrtp {a copy without dfrtp_4 leaves the reset register unmapped} -body {
-    mapped without_dfrtp [copy_of without_dfrtp {without_cell sky130_fd_sc_hd__dfrtp_4}]
-} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_PN0_ (cleared_reg*0 instances of sky130_fd_sc_hd__dfrtp_4, expected 4}
-
-test synth-without-edfxtp {a copy without edfxtp_1 leaves the enable register unmapped} -body {
-    mapped without_edfxtp [copy_of without_edfxtp {without_cell sky130_fd_sc_hd__edfxtp_1}]
-} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFFE_PP_ (*0 instances of sky130_fd_sc_hd__edfxtp_1, expected 4}
+test synth-without-dfxtp {a copy without dfxtp_2 leaves the plain flops unmapped} -body {
+    mapped without_dfxtp [copy_of without_dfxtp {without_cell sky130_fd_sc_hd__dfxtp_2}]
+} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_P_ (*0 instances of sky130_fd_sc_hd__dfxtp_2, expected 10}
 
 test synth-without-dlxtp {a copy without dlxtp_1 leaves the latch stage unmapped} -body {
     mapped without_dlxtp [copy_of without_dlxtp {without_cell sky130_fd_sc_hd__dlxtp_1}]
 } -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DLATCH_P_ (*0 instances of sky130_fd_sc_hd__dlxtp_1, expected 4}
 
-test synth-clear-polarity {a clear of the wrong polarity is not mended with an inverter} -body {
-    mapped clear_polarity [copy_of clear_polarity {string map {{clear : "!RESET_B";} {clear : "RESET_B";}}}]
-} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_PN0_ *}
+test synth-enable-polarity {a latch enable of the wrong polarity is not mended with an inverter} -body {
+    mapped enable_polarity [copy_of enable_polarity {string map {{enable : "GATE";} {enable : "!GATE";}}}]
+} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DLATCH_P_ *}
 
-test synth-without-sdfxtp {a copy without the scan flop fails in Yosys and names the cell} -body {
-    mapped without_sdfxtp [copy_of without_sdfxtp {without_cell sky130_fd_sc_hd__sdfxtp_1}]
-} -returnCodes error -match glob -result {yosys failed on *unknown module 'sky130_fd_sc_hd__sdfxtp_1'*. Our Liberty lacks sky130_fd_sc_hd__sdfxtp_1, which the design instantiates: run make characterise first}
+test synth-without-dlclkp {a copy without the clock gate fails in Yosys and names the cell} -body {
+    mapped without_dlclkp [copy_of without_dlclkp {without_cell sky130_fd_sc_hd__dlclkp_2}]
+} -returnCodes error -match glob -result {yosys failed on *unknown module 'sky130_fd_sc_hd__dlclkp_2'*. Our Liberty lacks sky130_fd_sc_hd__dlclkp_2, which the design instantiates: run make sample first}
 
-test synth-missing-liberty {a missing Liberty asks for make characterise} -body {
-    mapped missing [file join $outdir no_such.lib]
+test synth-missing-liberty {a missing Liberty of the flop design asks for make characterise} -body {
+    mapped missing [file join $outdir no_such.lib] flops
 } -returnCodes error -match glob -result {our Liberty */no_such.lib is missing: run make characterise first}
+
+test synth-missing-sample-liberty {a missing Liberty of the sample design asks for make sample} -body {
+    mapped missing_sample [file join $outdir no_such.lib]
+} -returnCodes error -match glob -result {our Liberty */no_such.lib is missing: run make sample first}
 
 test synth-garbled-liberty {a Liberty cut short fails in Yosys} -body {
     mapped garbled [copy_of garbled {apply {text {string range $text 0 [expr {[string length $text] / 2}]}}}]
@@ -144,11 +166,23 @@ test synth-command-missing {the command line fails with the make characterise hi
     list $code [string match "synth: our Liberty *no_such.lib is missing: run make characterise first*" $output]
 } -result {1 1}
 
+test synth-command-sample-missing {the command line with the sample design fails with the make sample hint} -body {
+    set code [catch {exec [info nameofexecutable] [file join $::whetau_root synth synth.tcl] -design sample \
+        -liberty [file join $outdir no_such.lib] -out [file join $outdir command] 2>@1} output]
+    list $code [string match "synth: our Liberty *no_such.lib is missing: run make sample first*" $output]
+} -result {1 1}
+
+test synth-command-unknown-design {the command line fails on a design that is not in the table} -body {
+    set code [catch {exec [info nameofexecutable] [file join $::whetau_root synth synth.tcl] -design latches \
+        -out [file join $outdir command] 2>@1} output]
+    list $code [lindex [split $output \n] 0]
+} -result {1 {synth: unknown design 'latches' (known: flops, sample)}}
+
 test synth-no-yosys {a run without yosys on the PATH fails} -setup {
     set saved $::env(PATH)
     set ::env(PATH) [makeDirectory empty_path]
 } -body {
-    mapped no_yosys [whetau::synth::liberty]
+    mapped no_yosys [whetau::synth::liberty sample]
 } -cleanup {
     set ::env(PATH) $saved
 } -returnCodes error -match glob -result {yosys failed on *: couldn't execute "yosys": no such file or directory (log *)}
