@@ -1,0 +1,52 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set outdir [whetau::builddir tests release sta]
+file delete -force $outdir
+
+proc timed {name liberty} {
+    whetau::sta::run flops $liberty [file join $::outdir $name] "" $::corner
+}
+
+# THE FLOP DESIGN ON THE RELEASE LIBERTY
+
+test sta-design {every cell kind is timed, with the check OpenSTA reports for each} -body {
+    set rows {}
+    dict for {key entry} [dict get [timed design [release_liberty]] summary] {
+        lappend rows [list {*}$key [dict get $entry constraint] [lindex [dict get $entry endpoint] 1]]
+    }
+    join [lsort $rows] \n
+} -result [join [lsort {
+    {sky130_fd_sc_hd__dfxtp_2 D setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__dfxtp_2 D hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__dfrtp_4 D setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__dfrtp_4 D hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 D setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 D hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 SCD setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 SCD hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 SCE setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__sdfxtp_1 SCE hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__edfxtp_1 D setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__edfxtp_1 D hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__edfxtp_1 DE setup {library setup time} edge-triggered}
+    {sky130_fd_sc_hd__edfxtp_1 DE hold {library hold time} edge-triggered}
+    {sky130_fd_sc_hd__dlxtp_1 D setup {library setup time (time borrowing)} level-sensitive}
+    {sky130_fd_sc_hd__dlxtp_1 D hold {library hold time} level-sensitive}
+    {sky130_fd_sc_hd__dlclkp_2 GATE setup {library setup time} clock}
+    {sky130_fd_sc_hd__dlclkp_2 GATE hold {library hold time} clock}
+}] \n]
+
+test sta-log-clean {the log of the design has no warning and a report for each check and edge} -body {
+    set text [whetau::read_file [dict get [timed clean [release_liberty]] log]]
+    list [regexp -all -nocase {warning} $text] [regexp -all -line {^@@ check \S+ (setup|hold) (rise|fall)$} $text]
+} -result {0 140}
+
+# PLANTED LIBERTY FAULTS
+
+test sta-no-rise-table {a setup group without its rise table fails on the rising edge only} -body {
+    set code [catch {timed no_rise [copy_of no_rise {without_table sky130_fd_sc_hd__edfxtp_1 DE setup_rising rise_constraint}]} message]
+    list $code [string match {*/DE setup rise has no constraint*} $message] [string match {*DE setup fall*} $message] \
+        [string match {*/D setup*} $message]
+} -result {1 1 0 0}
+
+cleanupTests
