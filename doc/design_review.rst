@@ -1,7 +1,8 @@
 Design review findings
 ======================
 
-The design was reviewed before it was built, and a second review added four cases. Each finding
+The design was reviewed before it was built, a second review added four cases, and a third
+reading of the split into a CI sample and a release run added five. Each finding
 below names the test or run that covers it in this repository. A finding whose part is not built
 yet says so, and its pending row in signoff/pending keeps it open.
 
@@ -66,14 +67,14 @@ First review
    * - 7
      - The constraint budget was four times too low for three corners in CI.
      - high
-     - CI sample of six cells at tt and dfxtp_2 at ss and ff; full corners by ``make release``.
-       Secant search on a transformed clock-to-Q, warm brackets from the row and column
-       neighbours, and rows that wait for the row before.
+     - A CI sample of three cells at tt, and every cell and corner by ``make release``
+       (findings 20 and 21). Secant search on a transformed clock-to-Q, warm brackets from the
+       row and column neighbours, and rows that wait for the row before.
      - CI time, transients per point and the pool's busy share in doc/results.md, from
        ``make bench`` and the characterisation report; tests/search.test (search fragments on
        analytic curves); tests/constraint_runs.test ``constraint-committed-*`` (values before
-       the rework) and ``constraint-warm-fallback*``. The ss and ff sample and ``make release``
-       are pending rows ``release:corners:*``.
+       the rework) and ``constraint-warm-fallback*``. The ss and ff release is pending
+       (``release:corners:*``).
    * - 8
      - A one-tau fit with t_n fixed misses the knee by 11.2 ps against an 11.0 ps bound.
      - medium
@@ -143,3 +144,64 @@ pending row of its part until that part is built.
        than the written GATE hold shows no dip); tests/constraint.test
        ``criteria-dip-*``. No dip was seen in probe sweeps of the GATE hold fall at slews of 0.01
        and 1.5 ns, which were not committed, so the criterion has not yet moved a written value.
+
+CI sample and release run
+-------------------------
+
+These cases came from a reading of the split of the work into a CI sample and a release run,
+with the cost figures measured at 9dfd285. The first rested on a misreading and needed no change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A sample configuration that includes a locked file of three corners would need a
+       Liberty of the sample's cells at every corner.
+     - none
+     - The lock has two files, whetau.limits.toml (tt) and whetau-corners.limits.toml (ss, ff),
+       with no paths, and each configuration gives its corners' ``lib``.
+     - The lock item of ``signoff run signoff/whetau.toml`` in ``.ci/run`` and of
+       ``signoff run signoff/whetau-release.toml`` in ``make release`` (doc/release.md).
+   * - 18
+     - A ``[[rebuilt]]`` check fails the first release and every deliberate change, and a
+       later study written to build/lib would be copied as the release.
+     - high
+     - No ``[[rebuilt]]``. The release writes build/release/CORNER only, and ``make liberty``
+       copies a corner only after its own release sign-off ended PASS or OPEN, and only while
+       the Liberty is the one that was signed off.
+     - tests/release_command.test ``liberty-*`` (missing, failed, partial, garbled and
+       unreadable reports, a changed Liberty, a missing record) and
+       ``folders-main-after-sample``; the release run in doc/release.md. A clean re-run judged by
+       drift against the committed baseline waits for the drift watch
+       (``release:drift:baselines``).
+   * - 19
+     - Faults marked release are planted nowhere until the cut, which itself needs an empty
+       pending list.
+     - medium
+     - Every fault is listed unmarked in both configurations.
+     - The ``cache_key_without_models`` fault of signoff/whetau.toml and
+       signoff/whetau-release.toml, caught in both sign-off runs. The three drift faults are
+       pending (``release:faults:*``).
+   * - 20
+     - Three cells on refined grids with off-grid searches, delays and a drift fault do not fit
+       45 minutes on 2 cores at 13.6 core-seconds a point.
+     - high
+     - The sample is dfxtp_2, dlxtp_1 and dlclkp_2 on the kit's grids, sized from the last
+       ``make bench``. Refined grids join it only after the cost per point has fallen.
+     - The CI time on 2 and 8 cores and the sample's ``make bench`` figures in
+       doc/results.md, each with its run.
+   * - 21
+     - Six cells on refined grids at three corners take 3.1 hours on 8 cores and 10.2 hours on
+       2, and the cache is lost with the work tree.
+     - high
+     - The release runs per corner group, each signed off on its own, and ``-cache DIR`` keeps
+       the cache outside the work tree.
+     - tests/cache.test ``store-dir-given``; tests/command.test ``characterise-cache-file``;
+       the run time with its cores in doc/release.md. The 90-minute budget on 2 cores waits for
+       the cost goal of the constraint point.
