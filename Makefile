@@ -40,7 +40,7 @@ bench:
 	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|seconds per constraint|core-seconds)' build/bench/whetau_tt_025C_1v80.report
 
 synth:
-	tclsh synth/synth.tcl
+	tclsh synth/synth.tcl -design flops
 
 sta: synth
-	tclsh sta/sta.tcl -netlist build/synth/whetau_flops.v
+	tclsh sta/sta.tcl -design flops -netlist build/synth/flops/whetau_flops.v

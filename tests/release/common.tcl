@@ -12,7 +12,7 @@ if {[info exists ::env(WHETAU_CORNER)] && $::env(WHETAU_CORNER) ne ""} {
 proc release_liberty {} {
     set path [whetau::builddir release $::corner whetau_$::corner.lib]
     if {![file exists $path]} {
-        error "the release Liberty $path is missing: run make release CORNER=$::corner first"
+        error "the release Liberty $path is missing: run make release CORNERS=$::corner first"
     }
     return $path
 }
