@@ -37,7 +37,7 @@ the main job and the release write different folders, so none replaces another.
     make release CORNERS=tt_025C_1v80    # the six cells, own checks and sign-off, into build/release/
     make liberty CORNERS=tt_025C_1v80    # copies a signed-off release Liberty into liberty/
     make synth           # maps synth/flops.sv onto the Liberty in build/lib with Yosys
-    make sta             # setup and hold of the mapped design in OpenSTA
+    make sta             # setup and hold of the mapped flop design in OpenSTA
     make bench           # the sample's constraint step on an empty cache, with its run figures
 
 All of these take `JOBS=N` (default `nproc`) and `CACHE=DIR` (default build/cache). A cache
@@ -152,8 +152,8 @@ fails the check is removed, reported and simulated again.
 | cells/ | cell table |
 | decks/ | SPICE templates and the control-language fragments they share with the tests |
 | extract/ | Magic extraction script |
-| synth/ | the small flop design, its Yosys script and the mapping check |
-| sta/ | OpenSTA script and the setup and hold check of the mapped design |
+| synth/ | the flop design of every cell (flops.sv), the sample design (sample.sv), the Yosys script and the mapping check |
+| sta/ | OpenSTA script and the setup and hold check of a mapped design |
 | signoff/ | sign-off configurations of the sample and the release, locked limits, pending list |
 | liberty/ | release Liberty per corner, copied by `make liberty` |
 | tests/ | tcltest files, release/ (tests of the release Liberty), cases/ (our inputs), faults/ (planted bugs) |
