@@ -281,7 +281,7 @@ proc whetau::release::run {arguments} {
     # CHARACTERISATION AND OWN CHECKS
     foreach corner [dict get $options -corners] {
         set folder [whetau::release::folder $corner]
-        file delete -- [file join $folder signoff.txt] [file join $folder release.txt]
+        file delete -- [file join $folder signoff.txt] [file join $folder signoff.json] [file join $folder release.txt]
         set step [clock milliseconds]
         set arguments [list -corner $corner -jobs [dict get $options -jobs] -out $folder]
         if {[dict get $options -cache] ne ""} {
