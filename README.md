@@ -53,8 +53,9 @@ cache serves only a checkout at the same path.
 | `make release` | the six cells at each corner named | build/release/CORNER/ | the full flop design mapped and timed, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
 Only the release judges the clear arc of dfrtp_4, the side states of sdfxtp_1 and edfxtp_1, and
-the scan chain, enable and reset registers of the full flop design. Their merge code is covered
-by unit tests in CI. `make release` writes doc/release.md with the verdict, the kit medians per
+the scan chain, enable and reset registers of the full flop design. In CI, the merge of side
+states has unit tests (tests/constraint.test, tests/delay.test), and tests/constraint_kinds.test
+searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the first grid point. `make release` writes doc/release.md with the verdict, the kit medians per
 cell and arc class, the run time with its cores, and the commit. It never writes liberty/.
 
 `make liberty` copies build/release/CORNER/whetau_CORNER.lib to liberty/CORNER/whetau_CORNER.lib

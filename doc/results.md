@@ -34,12 +34,19 @@ table.
 | CI on 2 cores, before | 8fb02e7 | `taskset -c 0,1`, `nproc` 2 | the same, before the delay settling was sized per arc |
 | CI on 8 cores | 8a22d99 | 8 cores, `nproc` 8 | the same, before the constraint runs' settling was cut from 1 ns to 0.6 ns |
 | bench before and after | 6dc0c7c, ace5107 | 2 and 8 cores | the dfxtp_2 constraint step on an empty cache, around the search rework |
+| CI sample on 2 cores | 247062c | `taskset -c 6,7`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, while the release below ran on the other six cores |
+| sample bench | 006170f | `taskset -c 6,7`, 2 workers | `make bench JOBS=2`: the sample's constraint step on an empty cache |
+| release at tt | 247062c | `taskset -c 0-5`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone, then `make liberty` |
 
-The characterisation of the CI runs is `bin/whetau characterise -corner tt_025C_1v80 -cells
-{dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report is
-build/lib/tt_025C_1v80/whetau_tt_025C_1v80.report. Unless a figure names another run, it is
+Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
+-cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
+was build/lib/tt_025C_1v80/whetau_tt_025C_1v80.report. Unless a figure names another run, it is
 from the CI on 2 cores at 111c43b. Its constraint and capacitance figures equal those of
-8fb02e7, whose constraint and capacitance decks are the same.
+8fb02e7, whose constraint and capacitance decks are the same. Since 247062c, CI characterises
+only the sample (dfxtp_2, dlxtp_1 and dlclkp_2), and the six cells are characterised by
+`make release`, whose record is doc/release.md. The decks did not change between 111c43b and
+247062c, and the release at 247062c gave the same kit medians (15.09% for constraints and
+4.31% for delays and slews) as the CI at 111c43b.
 
 ## Sign-off
 
@@ -197,10 +204,39 @@ ngspice seconds from 1063 to 904, but the constraint transients of the run at 11
 slower than those of 8fb02e7, with the same count, while other work ran on the machine's other
 cores. The characterisation takes about nine tenths of the 2-core run.
 
+## CI sample and release
+
+| figure | CI sample on 2 cores (247062c) |
+|---|---|
+| `.ci/run`, start to end | 999 s |
+| `make sample`, 70 jobs, none cached | 600 s |
+| ngspice seconds of constraint, delay and capacitance jobs | 909, 267 and 4 |
+| pool busy share | 99% |
+| tests (`make test`) | 599 passed, 0 failed |
+| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed; constraints 15.32% and delays and slews 4.27% from the kit at the median |
+
+The sample's constraint step on its own (`make bench JOBS=2` at 006170f) ran 1,555 transients
+for 108 points in 512 s of wall time, so 14.4 transients and 9.07 core-seconds a point at
+0.630 s a transient. No warm bracket fell back to the window. The CI run's own characterisation
+took the same 1,555 transients, at 8.42 core-seconds a point.
+
+| cell | points | transients per point |
+|---|---|---|
+| dfxtp_2 | 36 | 13.7 |
+| dlxtp_1 | 36 | 14.1 |
+| dlclkp_2 | 36 | 15.4 |
+
+The release at tt_025C_1v80 (247062c, 6 cores) took 982 s: 945 s to characterise the six
+cells (218 jobs, none cached), 6 s to map and time the full flop design with tests/release/, and
+31 s for `signoff run signoff/whetau-release.toml`, which ended SIGNOFF PASS. Its kit medians per
+cell and arc class are in doc/release.md.
+
 ## Projection for the refined grid
 
 The architecture plans up to six index values per axis (design review finding 5). At the
-14.42 core-seconds per point of this run, 44 tables of 36 points would take about
-190 minutes of the constraint step on 2 cores against 39 minutes now, so the
-refinement must keep only the points that the midpoint check needs and cut the cost per point
-before it can run in CI.
+14.42 core-seconds per point of the CI run at 111c43b, 44 tables of 36 points would take about
+190 minutes of the constraint step on 2 cores against 39 minutes then. The sample alone, at the
+9.07 core-seconds a point of its bench, would take 12 tables of 36 points x 9.07 = 3,918
+core-seconds, about 65 minutes on 2 cores, against 45 for the whole of CI. The refinement must
+therefore keep only the points that the midpoint check needs, and the cost per point must fall
+first.
