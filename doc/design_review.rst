@@ -177,9 +177,10 @@ with the cost figures measured at 9dfd285. The first rested on a misreading and 
        the Liberty is the one that was signed off.
      - tests/release_command.test ``liberty-*`` (missing, failed, partial, garbled and
        unreadable reports, a changed Liberty, a missing record) and
-       ``folders-main-after-sample``; the release run in doc/release.md. A clean re-run judged by
-       drift against the committed baseline waits for the drift watch
-       (``release:drift:baselines``).
+       ``folders-main-after-sample``; the release run in doc/release.md. Two clean releases on
+       empty caches, at 247062c and 0abff4e, wrote byte-identical Liberty files
+       (doc/results.md). Judging a re-run by drift against the committed baseline waits for the
+       drift watch (``release:drift:baselines``).
    * - 19
      - Faults marked release are planted nowhere until the cut, which itself needs an empty
        pending list.

@@ -2,7 +2,7 @@
 
 This file is written by `make release` (lib/whetau/release.tcl) at the end of each release run and
 committed with the Liberty that `make liberty` copies from that run. It records the last run:
-`make release CORNERS="tt_025C_1v80"` at commit 247062c20b55, on 6 cores with 6 workers, 982 s from start to end.
+`make release CORNERS="tt_025C_1v80"` at commit 0abff4e50e82, on 6 cores with 6 workers, 964 s from start to end.
 
 ## tt_025C_1v80
 
@@ -12,9 +12,9 @@ committed with the Liberty that `make liberty` copies from that run. It records 
 
 | step | seconds |
 |---|---|
-| characterise, 218 jobs of which 0 cached | 945 |
+| characterise, 218 jobs of which 0 cached | 926 |
 | full flop design mapped and timed, tests/release/ (8 passed, 0 failed) | 6 |
-| sign-off | 31 |
+| sign-off | 32 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
 reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in parentheses.

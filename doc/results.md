@@ -34,9 +34,11 @@ table.
 | CI on 2 cores, before | 8fb02e7 | `taskset -c 0,1`, `nproc` 2 | the same, before the delay settling was sized per arc |
 | CI on 8 cores | 8a22d99 | 8 cores, `nproc` 8 | the same, before the constraint runs' settling was cut from 1 ns to 0.6 ns |
 | bench before and after | 6dc0c7c, ace5107 | 2 and 8 cores | the dfxtp_2 constraint step on an empty cache, around the search rework |
-| CI sample on 2 cores | 247062c | `taskset -c 6,7`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, while the release below ran on the other six cores |
+| CI sample on 2 cores | 0abff4e | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, while the release at 0abff4e ran on the other six cores |
+| CI sample on 2 cores, first | 247062c | `taskset -c 6,7`, `nproc` 2 | the same, while the release at 247062c ran on the other six cores |
 | sample bench | 006170f | `taskset -c 6,7`, 2 workers | `make bench JOBS=2`: the sample's constraint step on an empty cache |
-| release at tt | 247062c | `taskset -c 0-5`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone, then `make liberty` |
+| release at tt | 0abff4e | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone with an empty cache, then `make liberty` |
+| release at tt, first | 247062c | `taskset -c 0-5`, `nproc` 6 | the same |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
 -cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
@@ -45,8 +47,9 @@ from the CI on 2 cores at 111c43b. Its constraint and capacitance figures equal 
 8fb02e7, whose constraint and capacitance decks are the same. Since 247062c, CI characterises
 only the sample (dfxtp_2, dlxtp_1 and dlclkp_2), and the six cells are characterised by
 `make release`, whose record is doc/release.md. The decks did not change between 111c43b and
-247062c, and the release at 247062c gave the same kit medians (15.09% for constraints and
-4.31% for delays and slews) as the CI at 111c43b.
+0abff4e, and both releases gave the same kit medians (15.09% for constraints and 4.31% for
+delays and slews) as the CI at 111c43b. The two releases, each on an empty cache, wrote
+byte-identical Liberty files.
 
 ## Sign-off
 
@@ -187,7 +190,7 @@ cache, 36 points):
 | core-seconds per constraint point, 2 workers | 13.66 | 9.89 |
 | wall time of the constraint step, 2 workers | 258.7 s | 189.6 s |
 
-## Run time
+## Run time of the six-cell CI (up to 9dfd285)
 
 | figure | CI on 2 cores (111c43b) | CI on 2 cores (8fb02e7) | CI on 8 cores (8a22d99) |
 |---|---|---|---|
@@ -206,19 +209,22 @@ cores. The characterisation takes about nine tenths of the 2-core run.
 
 ## CI sample and release
 
-| figure | CI sample on 2 cores (247062c) |
-|---|---|
-| `.ci/run`, start to end | 999 s |
-| `make sample`, 70 jobs, none cached | 600 s |
-| ngspice seconds of constraint, delay and capacitance jobs | 909, 267 and 4 |
-| pool busy share | 99% |
-| tests (`make test`) | 599 passed, 0 failed |
-| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed; constraints 15.32% and delays and slews 4.27% from the kit at the median |
+| figure | CI sample on 2 cores (0abff4e) | CI sample on 2 cores (247062c) |
+|---|---|---|
+| `.ci/run`, start to end | 1021 s | 999 s |
+| `make sample`, 70 jobs, none cached | 594 s | 600 s |
+| ngspice seconds of constraint, delay and capacitance jobs | 883, 280 and 5 | 909, 267 and 4 |
+| pool busy share | 99% | 99% |
+| tests (`make test`) | 599 passed, 0 failed | 599 passed, 0 failed |
+| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed |
+
+The sign-off puts the sample's constraints 15.32% and its delays and slews 4.27% from the kit's
+tables at the median. Both 2-core runs shared the machine with a release on its other six cores.
 
 The sample's constraint step on its own (`make bench JOBS=2` at 006170f) ran 1,555 transients
 for 108 points in 512 s of wall time, so 14.4 transients and 9.07 core-seconds a point at
 0.630 s a transient. No warm bracket fell back to the window. The CI run's own characterisation
-took the same 1,555 transients, at 8.42 core-seconds a point.
+took the same 1,555 transients, at 8.17 core-seconds a point (0abff4e).
 
 | cell | points | transients per point |
 |---|---|---|
@@ -226,10 +232,10 @@ took the same 1,555 transients, at 8.42 core-seconds a point.
 | dlxtp_1 | 36 | 14.1 |
 | dlclkp_2 | 36 | 15.4 |
 
-The release at tt_025C_1v80 (247062c, 6 cores) took 982 s: 945 s to characterise the six
+The release at tt_025C_1v80 (0abff4e, 6 cores) took 964 s: 926 s to characterise the six
 cells (218 jobs, none cached), 6 s to map and time the full flop design with tests/release/, and
-31 s for `signoff run signoff/whetau-release.toml`, which ended SIGNOFF PASS. Its kit medians per
-cell and arc class are in doc/release.md.
+32 s for `signoff run signoff/whetau-release.toml`, which ended SIGNOFF PASS. The first release,
+at 247062c, took 982 s. The kit medians per cell and arc class are in doc/release.md.
 
 ## Projection for the refined grid
 
