@@ -35,6 +35,7 @@ table.
 | CI on 8 cores | 8a22d99 | 8 cores, `nproc` 8 | the same, before the constraint runs' settling was cut from 1 ns to 0.6 ns |
 | bench before and after | 6dc0c7c, ace5107 | 2 and 8 cores | the dfxtp_2 constraint step on an empty cache, around the search rework |
 | CI sample on 2 cores | 0abff4e | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, while the release at 0abff4e ran on the other six cores |
+| CI sample on 8 cores | 40d48f8 | 8 cores, `nproc` 8 | `.ci/run` on a clean clone with an empty HOME, alone on the machine |
 | CI sample on 2 cores, first | 247062c | `taskset -c 6,7`, `nproc` 2 | the same, while the release at 247062c ran on the other six cores |
 | sample bench | 006170f | `taskset -c 6,7`, 2 workers | `make bench JOBS=2`: the sample's constraint step on an empty cache |
 | release at tt | 0abff4e | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone with an empty cache, then `make liberty` |
@@ -209,17 +210,19 @@ cores. The characterisation takes about nine tenths of the 2-core run.
 
 ## CI sample and release
 
-| figure | CI sample on 2 cores (0abff4e) | CI sample on 2 cores (247062c) |
-|---|---|---|
-| `.ci/run`, start to end | 1021 s | 999 s |
-| `make sample`, 70 jobs, none cached | 594 s | 600 s |
-| ngspice seconds of constraint, delay and capacitance jobs | 883, 280 and 5 | 909, 267 and 4 |
-| pool busy share | 99% | 99% |
-| tests (`make test`) | 599 passed, 0 failed | 599 passed, 0 failed |
-| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed |
+| figure | CI sample on 2 cores (0abff4e) | CI sample on 2 cores (247062c) | CI sample on 8 cores (40d48f8) |
+|---|---|---|---|
+| `.ci/run`, start to end | 1021 s | 999 s | 501 s |
+| `make sample`, 70 jobs, none cached | 594 s | 600 s | 185 s |
+| ngspice seconds of constraint, delay and capacitance jobs | 883, 280 and 5 | 909, 267 and 4 | 853, 270 and 5 |
+| pool busy share | 99% | 99% | 78% |
+| tests (`make test`) | 599 passed, 0 failed | 599 passed, 0 failed | 599 passed, 0 failed |
+| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed |
 
 The sign-off puts the sample's constraints 15.32% and its delays and slews 4.27% from the kit's
 tables at the median. Both 2-core runs shared the machine with a release on its other six cores.
+On 8 cores the sample's rows wait for the rows before them, so the pool is busy only 78% of its
+time, and the tests take most of the run.
 
 The sample's constraint step on its own (`make bench JOBS=2` at 006170f) ran 1,555 transients
 for 108 points in 512 s of wall time, so 14.4 transients and 9.07 core-seconds a point at
