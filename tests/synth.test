@@ -7,41 +7,11 @@ file delete -force $outdir
 set kit [whetau::synth::kit_cells [whetau::corner::kit_liberty tt_025C_1v80]]
 set small_expected {sky130_fd_sc_hd__dfxtp_2 1 sky130_fd_sc_hd__sdfxtp_1 1}
 
-# index of the brace that closes the group whose head starts at first
-proc group_end {text first} {
-    set depth 0
-    for {set i [string first "\{" $text $first]} {$i < [string length $text]} {incr i} {
-        switch -- [string index $text $i] {
-            "\{" { incr depth }
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {
-                    return $i
-                }
-            }
-        }
-    }
-    error "group at $first does not close"
-}
-
-proc without_cell {cell text} {
-    set first [string first "cell (\"$cell\")" $text]
-    if {$first < 0} {
-        error "no cell $cell in the Liberty"
-    }
-    return [string replace $text $first [group_end $text $first]]
-}
+source [file join $::whetau_root tests liberty_edit.tcl]
 
 # a copy of the sample Liberty under build/tests/synth, after an edit that must change it
 proc copy_of {name edit} {
-    set text [whetau::read_file [whetau::synth::require [whetau::synth::liberty sample] sample]]
-    set edited [{*}$edit $text]
-    if {$edited eq $text} {
-        error "the edit of $name left our Liberty as it was"
-    }
-    set path [file join $::outdir $name.lib]
-    whetau::write_atomic $path $edited
-    return $path
+    edited_liberty [whetau::synth::require [whetau::synth::liberty sample] sample] $::outdir $name $edit
 }
 
 proc mapped {name liberty {design sample}} {

@@ -44,7 +44,7 @@ test sta-log-clean {the log of the design has no warning and a report for each c
 # PLANTED LIBERTY FAULTS
 
 test sta-no-rise-table {a setup group without its rise table fails on the rising edge only} -body {
-    set code [catch {timed no_rise [copy_of no_rise {without_table sky130_fd_sc_hd__edfxtp_1 DE setup_rising rise_constraint}]} message]
+    set code [catch {timed no_rise [copy_of no_rise {without_timing sky130_fd_sc_hd__edfxtp_1 DE setup_rising rise_constraint}]} message]
     list $code [string match {*/DE setup rise has no constraint*} $message] [string match {*DE setup fall*} $message] \
         [string match {*/D setup*} $message]
 } -result {1 1 0 0}
