@@ -6,7 +6,11 @@
 
 # Functions and groups are in Liberty syntax. The arc kinds say what the output must do when the
 # constrained pin moves at a safe offset: change (capture the new value, or pulse) or still (stay
-# where it is). Each side state is a set of fixed levels on the other inputs.
+# where it is). Each side state is a set of fixed levels on the other inputs. A sibling is a cell
+# whose same arc starts the searches where it was searched in the same run. Its margin, where
+# given, lets the first point of a table start from the sibling's value, which holds for dfrtp_4
+# within 25 ps at tt. The scan and enable flops lie 40 to 200 ps from dfxtp_2, so only the
+# sibling's steps are used for them.
 
 # FLOPS
 whetau::cells::define sky130_fd_sc_hd__dfxtp_2 {
@@ -46,7 +50,8 @@ whetau::cells::define sky130_fd_sc_hd__dfrtp_4 {
     output Q
     constraints {
         {pin D related CLK types {setup_rising hold_rising}
-            kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{RESET_B 1}}}
+            kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{RESET_B 1}}
+            sibling {cell dfxtp_2 margin 30e-12}}
     }
     delays {
         {pin Q related CLK timing_type rising_edge timing_sense non_unate sides {{RESET_B 1}}}
@@ -77,7 +82,8 @@ whetau::cells::define sky130_fd_sc_hd__sdfxtp_1 {
     output Q
     constraints {
         {pin D related CLK types {setup_rising hold_rising}
-            kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{SCE 0 SCD 0}}}
+            kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{SCE 0 SCD 0}}
+            sibling {cell dfxtp_2}}
         {pin SCD related CLK types {setup_rising hold_rising}
             kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{SCE 1 D 0}}}
         {pin SCE related CLK types {setup_rising hold_rising}
@@ -108,7 +114,8 @@ whetau::cells::define sky130_fd_sc_hd__edfxtp_1 {
     output Q
     constraints {
         {pin D related CLK types {setup_rising hold_rising}
-            kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{DE 1}}}
+            kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{DE 1}}
+            sibling {cell dfxtp_2}}
         {pin DE related CLK types {setup_rising hold_rising}
             kinds {setup_rising {rise change fall still} hold_rising {rise still fall change}} sides {{D 0} {D 1}}}
     }

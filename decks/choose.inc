@@ -59,7 +59,6 @@
 * without bound, so the line through the two passing runs nearest to it is extended to zero.
 * The estimate is moved near an end and replaced by a bisection step as in the pushout search,
 * and also when it lies at or below a run that has already failed.
-* Before any run has failed pass-fail, the window's tight end stands in for the failing end.
     if stage = passfail
       let xs = (pf_a + pf_b) / 2
       let extend = 0
@@ -92,15 +91,24 @@
           let x = pf_b + tol / 8
         end
       else
+* Before any run has failed pass-fail, the passing runs are extended as above. Where they give no
+* estimate, the run goes the gap between the two boundaries predicted from the neighbours and a
+* margin below the pushout value, doubling that distance while it still passes, and without such
+* a prediction the window's tight end stands in for the failing end.
         let x = xlo
         if extend > 0
           let x = xs
           if (pf_a - x) < tol / 2
             let x = pf_a - 0.9 * tol
           end
-          if x < xlo
-            let x = xlo
+        else
+          if has_gap > 0
+            let x = po_a - (gap + pmargin) * pf_reach
+            let pf_reach = 2 * pf_reach
           end
+        end
+        if x < xlo
+          let x = xlo
         end
         if x = xlo
           let fallbacks = fallbacks + 1

@@ -40,22 +40,34 @@ let slope = @SLOPE@
 let probe = @PROBE@
 let has_up = @HAS_UP@
 let up_sclk = @UP_CLOCK_SLEW@
+let has_partner = @HAS_PARTNER@
+let has_partner_up = @HAS_PARTNER_UP@
+let partner_offset = @PARTNER_OFFSET@
+let partner_margin = @PARTNER_MARGIN@
+let shape = @SHAPE@
 let npt = @POINTS@
 * one spare element, because ngspice treats a vector of length 1 as a scalar that cannot be indexed
 let sd = vector(npt + 1)
 let xprobe = vector(npt + 1)
 let up_po = vector(npt + 1)
+let up_pf = vector(npt + 1)
+let partner_po = vector(npt + 1)
+let partner_up = vector(npt + 1)
 @POINT_VALUES@
 @STAGES@
 
 * TIMELINE
 * The storing edge is sharp, and every later edge is placed from base times plus an offset so
-* that each pwl corner reaches the source as a full double.
+* that each pwl corner reaches the source as a full double. The first edge of the arc starts at
+* tready in every run, and the run ends settle after the related pin's ramp. tready lies 0.68 ns
+* after the last storing edge, because with the arc 0.25 ns earlier the dfxtp_2 hold boundary at
+* 0.5 ns slews moved by 0.5 ps. Here it lies within 0.05 ps of a run with the arc 0.5 ns later.
 let tstore = 1e-10
 let tfast = @FAST@
-let tready = tstore + 8e-10
+let tready = tstore + 1.05e-9
 let rclk = sclk * ramp
 let settle = @SETTLE@
+let lead = @LEAD@
 let window = @WINDOW@
 let tmove = @STORE_AT@
 let vhalf = vdd / 2
@@ -73,40 +85,20 @@ let pwclk = vector(14)
 let pwd = vector(10)
 let last_po = 0
 let last_sd = 0
+let last_gap = 0
 let converged = 0
 
 let k = 0
 while k < npt
   let rd = sd[k] * ramp
-  let tclk = tready + rd + rclk / 2 + window
-  let tend = tclk + rclk / 2 + settle
-  let tpre = tclk - rclk / 2 - 1e-11
-  let tdmeas = tclk - rclk / 2
-  let tdm = tdmeas
+  let span = rclk / 2 + settle
   let tedge = 0
   let xlo = 0 - (rd / 2 + rclk / 2 + window)
   if dir > 0
-    let xhi = tend - tclk + rd / 2 + 1e-11
+    let xhi = span + rd / 2 + 1e-11
   else
     let xhi = rd / 2 + rclk / 2 + window
   end
-
-* related pin: storing edge, back, measured edge (inverted for a latch that closes falling)
-  let pwclk[0] = 0
-  let pwclk[1] = clo
-  let pwclk[2] = tstore - tfast / 2
-  let pwclk[3] = clo
-  let pwclk[4] = tstore + tfast / 2
-  let pwclk[5] = chi
-  let pwclk[6] = tstore + 3e-10
-  let pwclk[7] = chi
-  let pwclk[8] = tstore + 3e-10 + tfast
-  let pwclk[9] = clo
-  let pwclk[10] = tclk - rclk / 2
-  let pwclk[11] = clo
-  let pwclk[12] = tclk + rclk / 2
-  let pwclk[13] = chi
-  alter @vrel[pwl] = pwclk
 
 @RESET@
 
@@ -123,7 +115,7 @@ while k < npt
     if (tedge - rd / 2 - 1e-11) < tpre
       let tpre = tedge - rd / 2 - 1e-11
     end
-    let tdm = tdmeas
+    let tdm = tclk - rclk / 2
     if trigpin > 0
       let tdm = tedge - rd / 2 - 1e-12
     end
@@ -174,6 +166,7 @@ while k < npt
   echo converged_$&k = $&converged
   let last_po = po_a
   let last_sd = sd[k]
+  let last_gap = po_a - pf_a
   let k = k + 1
 end
 .endc

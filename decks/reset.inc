@@ -38,6 +38,7 @@
     let pf_a = xhi
     let pf_b = xlo
     let pf_seen = 0
+    let pf_reach = 1
     let pf_width = 0
     let pf_wprev1 = 0
     let pf_wprev2 = 0
@@ -53,8 +54,12 @@
 
 * WARM BRACKET
 * The pushout value is predicted from the point before in this row plus the step between the
-* same two points of the row before. With only one of those neighbours, the neighbour's value is
-* taken with a margin that grows with the slew step.
+* same two points of the row before. With only one of those neighbours, the step is taken from a
+* partner row where there is one: the same arc of a sibling cell, or for a hold table the setup
+* table of the same edge with its sign turned, because setup and hold move by about the same
+* amount in opposite directions. Otherwise the neighbour's value is taken with a margin that
+* grows with the slew step. The first point of a table starts from the partner's value with an
+* offset where the partner gives a margin for it.
     let warm = 0
     let guess = 0
     let margin = 0
@@ -67,14 +72,54 @@
         else
           let guess = up_po[0]
           let margin = far + slope * abs(sclk - up_sclk)
+          if has_partner_up > 0
+            let guess = up_po[0] + partner_po[0] - partner_up[0]
+            let margin = near + shape * abs(partner_po[0] - partner_up[0]) + spread * abs(up_po[0] - partner_up[0])
+          end
         end
       else
         if k > 0
           let warm = 1
           let guess = last_po
           let margin = far + slope * abs(sd[k] - last_sd)
+          if has_partner > 0
+            let guess = last_po + partner_po[k] - partner_po[k - 1]
+            let margin = near + shape * abs(partner_po[k] - partner_po[k - 1]) + spread * abs(last_po - partner_po[k - 1])
+          end
+        else
+          if has_partner > 0
+            if partner_margin > 0
+              let warm = 1
+              let guess = partner_po[0] + partner_offset
+              let margin = partner_margin
+            end
+          end
         end
       end
     end
     let wloose = guess + margin
     let wtight = guess - margin
+
+* PASS-FAIL GAP
+* The distance from the pushout value down to the pass-fail value is predicted from the same
+* neighbours, and the first pass-fail run goes a quarter of it further.
+    let has_gap = 0
+    let gap = 0
+    if probe = 0
+      if has_up > 0
+        let has_gap = 1
+        let gap = up_po[k] - up_pf[k]
+        if k > 0
+          let gap = last_gap + (up_po[k] - up_pf[k]) - (up_po[k - 1] - up_pf[k - 1])
+        end
+      else
+        if k > 0
+          let has_gap = 1
+          let gap = last_gap
+        end
+      end
+    end
+    if gap < 0
+      let gap = 0
+    end
+    let pmargin = tol + 0.25 * gap

@@ -1,6 +1,31 @@
-* The constrained pin holds its storing level, moves to the prior level once the storing edge
-* has passed, and makes the constrained edge at tclk + dir * x. Every corner is a double computed here, never a $& string.
+* The first edge of the arc, the related pin's or the constrained pin's, starts lead after
+* tready whatever the offset, so no run spends time waiting for the window's earliest data edge.
+* lead is 0 except in tests. Every corner is a double computed here, never a $& string.
+    let tclk = tready + lead + rclk / 2
+    if (rd / 2 - dir * x) > rclk / 2
+      let tclk = tready + lead + rd / 2 - dir * x
+    end
+    let tend = tclk + span
     let tedge = tclk + dir * x
+
+* related pin: storing edge, back, measured edge (inverted for a latch that closes falling)
+    let pwclk[0] = 0
+    let pwclk[1] = clo
+    let pwclk[2] = tstore - tfast / 2
+    let pwclk[3] = clo
+    let pwclk[4] = tstore + tfast / 2
+    let pwclk[5] = chi
+    let pwclk[6] = tstore + 3e-10
+    let pwclk[7] = chi
+    let pwclk[8] = tstore + 3e-10 + tfast
+    let pwclk[9] = clo
+    let pwclk[10] = tclk - rclk / 2
+    let pwclk[11] = clo
+    let pwclk[12] = tclk + rclk / 2
+    let pwclk[13] = chi
+    alter @vrel[pwl] = pwclk
+
+* constrained pin: storing level, prior level once the storing edge has passed, the arc's edge
     let pwd[0] = 0
     let pwd[1] = dstore * vdd
     let pwd[2] = tmove

@@ -210,21 +210,120 @@ test collect-side-failed {a failed side-state job fails the cell} -body {
 set arc {pin D related CLK type setup_rising edge fall_constraint}
 
 test up-count {a row before with fewer values than slews fails} -body {
-    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01 0.5 1.5} {} {0.01 {1e-10 2e-10}}
-} -returnCodes error -result {the row before has 2 values for 3 slews}
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01 0.5 1.5} {} {0.01 {1e-10 2e-10} {1e-10 2e-10}}
+} -returnCodes error -result {the row before has 2 pushout and 2 pass-fail values for 3 slews}
 
 test up-garbled {a row before with a value that is not a number fails} -body {
-    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01 0.5} {} {0.01 {1e-10 2e-1O}}
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01 0.5} {} {0.01 {1e-10 2e-10} {1e-10 2e-1O}}
 } -returnCodes error -result {the row before has '2e-1O' where a number is expected}
 
-test up-shape {a row before that is not a slew and its values fails} -body {
-    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} {} {0.01}
-} -returnCodes error -result {the row before must be given as {slew values}, got '0.01'}
+test up-shape {a row before without its pass-fail values fails} -body {
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} {} {0.01 {1e-10}}
+} -returnCodes error -result {the row before must be given as {slew pushout passfail}, got '0.01 {1e-10}'}
 
 test next-row-open-point {a row whose row before did not hold its bracket is not built} -body {
-    whetau::constraint::next_row dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} 0.01 before \
+    whetau::constraint::next_row dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} 0.01 {before before} \
         [dict create before [dict create status ok figures [dict replace $good bracket_0 0]]]
 } -returnCodes error -match glob -result {constraint job 'before' point 0: the bracket does not hold*}
+
+# PARTNER ROW
+test partner-missing-margin {a partner row without its first-point margin fails} -body {
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} {} {} {values {1e-10} offset 0}
+} -returnCodes error -result {the partner row gives no margin: 'values {1e-10} offset 0'}
+
+test partner-count {a partner row with more values than slews fails} -body {
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} {} {} {values {1e-10 2e-10} offset 0 margin 0}
+} -returnCodes error -result {the partner row has 2 values for 1 slews}
+
+test partner-garbled {a partner row value that is not a number fails} -body {
+    whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} {} {} {values {1e-10} up {x} offset 0 margin 0}
+} -returnCodes error -result {the partner row has 'x' where a number is expected}
+
+# Rows of a partner are read from finished jobs: a setup row's values with their sign turned for
+# the hold table, a sibling's as they are.
+set row0 [dict replace $good pushout_pass_0 1.2e-10 passfail_pass_0 1.0e-10]
+set row1 [dict replace $good pushout_pass_0 1.7e-10 passfail_pass_0 1.4e-10]
+proc partner_deck {sign} {
+    set links [dict create partner p1 partner_up p0 sign $sign offset 5e-11 margin 5e-11]
+    set done [dict create p0 [dict create status ok figures $::row0] p1 [dict create status ok figures $::row1]]
+    set deck [whetau::constraint::next_row dfxtp_2 tt_025C_1v80 [whetau::characterise::default_context dfxtp_2] \
+        {pin D related CLK type hold_rising edge fall_constraint} 0.5 {0.01} 0.01 $links $done]
+    list [regexp -inline {let partner_po\[0\] = \S+} $deck] [regexp -inline {let partner_up\[0\] = \S+} $deck] \
+        [regexp -inline {let has_partner_up = \S+} $deck]
+}
+
+test partner-mirror {a hold row gets the setup row and the row before it with their signs turned} -body {
+    partner_deck -1
+} -result {{{let partner_po[0] = -1.7000000000000001e-10}} {{let partner_up[0] = -1.2000000000000000e-10}} {{let has_partner_up = 1}}}
+
+test partner-sibling {a sibling's rows are taken as they are} -body {
+    partner_deck 1
+} -result {{{let partner_po[0] = 1.7000000000000001e-10}} {{let partner_up[0] = 1.2000000000000000e-10}} {{let has_partner_up = 1}}}
+
+test partner-open-point {a partner row that did not close is not used} -body {
+    set done [dict create p0 [dict create status ok figures [dict replace $row0 converged_0 0]]]
+    whetau::constraint::next_row dfxtp_2 tt_025C_1v80 {} $arc 0.01 {0.01} 0 [dict create partner p0 sign 1 offset 0 margin 0] $done
+} -returnCodes error -match glob -result {constraint job 'p0' point 0: the search did not close*}
+
+# Links of the row jobs: each waits for the jobs listed before it that its deck reads.
+proc links {cell cells} {
+    set context [whetau::characterise::default_context $cell]
+    set out {}
+    foreach job [whetau::constraint::jobs [whetau::cells::full $cell] tt_025C_1v80 $context $cells] {
+        set id [dict get $job id]
+        if {[lindex $id 4] ni {hold_rising} || [lindex $id 5] ne "rise_constraint" || [lindex $id 0] ne "constraint" || [lindex $id 2] ne "D"} continue
+        set after [expr {[dict exists $job after] ? [dict get $job after] : {}}]
+        lappend out [lindex $id end] [lmap other $after {concat [lindex $other 1] [lindex $other 4] [lindex $other end]}]
+        if {[dict exists $job build]} {
+            set links [lindex [dict get $job build] end]
+            lappend out [dict get $links sign]
+        }
+    }
+    return $out
+}
+
+test jobs-mirror {a hold row waits for its row before and for the setup rows of its edge, with the sign turned} -body {
+    links dfxtp_2 {dfxtp_2}
+} -result {0 {{sky130_fd_sc_hd__dfxtp_2 setup_rising 0}} -1 1 {{sky130_fd_sc_hd__dfxtp_2 hold_rising 0} {sky130_fd_sc_hd__dfxtp_2 setup_rising 1} {sky130_fd_sc_hd__dfxtp_2 setup_rising 0}} -1 2 {{sky130_fd_sc_hd__dfxtp_2 hold_rising 1} {sky130_fd_sc_hd__dfxtp_2 setup_rising 2} {sky130_fd_sc_hd__dfxtp_2 setup_rising 1}} -1}
+
+test jobs-sibling {with dfxtp_2 in the run, the dfrtp_4 hold rows wait for the dfxtp_2 hold rows instead} -body {
+    links dfrtp_4 {dfxtp_2 dfrtp_4}
+} -result {0 {{sky130_fd_sc_hd__dfxtp_2 hold_rising 0}} 1 1 {{sky130_fd_sc_hd__dfrtp_4 hold_rising 0} {sky130_fd_sc_hd__dfxtp_2 hold_rising 1} {sky130_fd_sc_hd__dfxtp_2 hold_rising 0}} 1 2 {{sky130_fd_sc_hd__dfrtp_4 hold_rising 1} {sky130_fd_sc_hd__dfxtp_2 hold_rising 2} {sky130_fd_sc_hd__dfxtp_2 hold_rising 1}} 1}
+
+test jobs-sibling-absent {without dfxtp_2 in the run, dfrtp_4 falls back to its own setup rows} -body {
+    lindex [links dfrtp_4 {dfrtp_4}] 1
+} -result {{sky130_fd_sc_hd__dfrtp_4 setup_rising 0}}
+
+test order-sibling-first {a cell named as a sibling is put ahead, in either order given} -body {
+    list [whetau::constraint::order {dfrtp_4 dlxtp_1 dfxtp_2}] [whetau::constraint::order {dfxtp_2 dfrtp_4}]
+} -result {{dfxtp_2 dfrtp_4 dlxtp_1} {dfxtp_2 dfrtp_4}}
+
+# the D entry of dfrtp_4 with its sibling replaced
+proc sibling_entry {sibling} {
+    set entry [lindex [whetau::cells::get sky130_fd_sc_hd__dfrtp_4 constraints] 0]
+    dict set entry sibling $sibling
+    whetau::constraint::sibling sky130_fd_sc_hd__dfrtp_4 $entry {sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfrtp_4}
+}
+
+test sibling-good {a sibling in the run gives its cell and margin} -body {
+    sibling_entry {cell dfxtp_2 margin 3e-11}
+} -result {sky130_fd_sc_hd__dfxtp_2 3e-11}
+
+test sibling-no-cell {a sibling that names no cell fails} -body {
+    sibling_entry {margin 3e-11}
+} -returnCodes error -result {cell table: the D sibling of sky130_fd_sc_hd__dfrtp_4 names no cell}
+
+test sibling-negative-margin {a sibling margin below 0 fails} -body {
+    sibling_entry {cell dfxtp_2 margin -1e-12}
+} -returnCodes error -result {cell table: the D sibling margin of sky130_fd_sc_hd__dfrtp_4 is '-1e-12', not a number of at least 0}
+
+test sibling-self {a cell that names itself as its sibling fails} -body {
+    sibling_entry {cell dfrtp_4}
+} -returnCodes error -result {cell table: sky130_fd_sc_hd__dfrtp_4 names itself as its sibling}
+
+test sibling-other-arc {a sibling without the same arc fails} -body {
+    sibling_entry {cell dlxtp_1}
+} -returnCodes error -result {cell table: the sibling sky130_fd_sc_hd__dlxtp_1 has no D arc against CLK of the same types under one side state}
 
 # STIMULUS
 # Each row: stored output, expected output, stored state, the constrained pin's storing level and

@@ -117,7 +117,7 @@ foreach entry $checked {
     set arc [dict create pin D related CLK type $type edge $edge]
     set up {}
     if {$row > 0} {
-        set up [list [lindex $slews [expr {$row - 1}]] [lindex [dict get $committed [list $type $edge [expr {$row - 1}]]] 0]]
+        set up [list [lindex $slews [expr {$row - 1}]] {*}[dict get $committed [list $type $edge [expr {$row - 1}]]]]
     }
     lappend jobs [dict create id $entry deck [whetau::constraint::deck $cell $corner $context $arc [lindex $slews $row] $slews {} $up] \
         figures [whetau::constraint::figures 3] may_fail $whetau::constraint::may_fail]
@@ -125,9 +125,10 @@ foreach entry $checked {
 # one point whose row before is 500 ps off on either side
 set fallback_arc {pin D related CLK type setup_rising edge fall_constraint}
 set fallback_value [lindex [dict get $committed {setup_rising fall_constraint 1}] 0 0]
+set fallback_gap [expr {$fallback_value - [lindex [dict get $committed {setup_rising fall_constraint 1}] 1 0]}]
 foreach sign {1 -1} {
     lappend jobs [dict create id fallback$sign deck [whetau::constraint::deck $cell $corner $context $fallback_arc 0.5 {0.01} {} \
-        [list 0.01 [list [expr {$fallback_value + $sign * $wrong}]]]] \
+        [list 0.01 [list [expr {$fallback_value + $sign * $wrong}]] [list [expr {$fallback_value + $sign * $wrong - $fallback_gap}]]]] \
         figures [whetau::constraint::figures 1] may_fail $whetau::constraint::may_fail]
 }
 set reruns [whetau::pool::run $jobs -jobs 6 -cache 1 -label committed]

@@ -22,26 +22,23 @@ proc pushout_root {curve xb xhi} {
 }
 
 proc search {curve args} {
-    set values [dict create CURVE $curve BOUNDARY $::boundary LOW $::low HIGH $::high HAS_UP 0 UP 0 STEP_LIMIT 0 CHANGE 1]
+    set values [dict create CURVE $curve BOUNDARY $::boundary LOW $::low HIGH $::high HAS_UP 0 UP 0 STEP_LIMIT 0 CHANGE 1 \
+        HAS_PARTNER 0 PARTNER 0 PARTNER_OFFSET 0 PARTNER_MARGIN 0]
     foreach {name value} $args {
         dict set values $name $value
     }
-    set map [whetau::constraint::fragments]
-    dict set map TOLERANCE [whetau::literal $::tol]
-    dict set map PUSHOUT $::push
-    dict set map RAIL $whetau::constraint::rail
-    dict set map SCALE [whetau::literal $whetau::constraint::scale]
-    dict set map NEAR [whetau::literal $whetau::constraint::near]
-    dict set map FAR [whetau::literal $whetau::constraint::far]
-    dict set map SPREAD $whetau::constraint::spread
-    dict set map SLOPE $whetau::constraint::slope
+    if {![dict exists $values UP_PF]} {
+        dict set values UP_PF [expr {[dict get $values UP] - ([pushout_root $curve [dict get $values BOUNDARY] $::high] - [dict get $values BOUNDARY])}]
+    }
+    set map [dict merge [whetau::constraint::fragments] [whetau::constraint::search_map]]
     dict for {name value} $values {
         dict set map $name [whetau::literal $value]
     }
     dict set map CURVE $curve
     dict set map STEP_LIMIT [dict get $values STEP_LIMIT]
-    dict set map HAS_UP [dict get $values HAS_UP]
-    dict set map CHANGE [dict get $values CHANGE]
+    foreach name {HAS_UP CHANGE HAS_PARTNER} {
+        dict set map $name [dict get $values $name]
+    }
     set deck [whetau::deck::fill [whetau::read_file $::testbench] $map]
     set names {pushout_pass pushout_fail passfail_pass passfail_fail tcqref steps maxsteps fallbacks bracket converged}
     set results [whetau::pool::run [list [dict create id search deck $deck figures $names may_fail {}]] \
@@ -101,6 +98,36 @@ test search-warm-too-loose {a warm bracket wholly on the passing side falls back
 test search-warm-too-tight {a warm bracket wholly on the failing side falls back to the loose end} -body {
     summary [search 1 HAS_UP 1 UP [expr {[pushout_root 1 $boundary $high] - 2e-10}]] 1
 } -result {1 1 1 1 1 1}
+
+# PARTNER ROWS
+# The first point of a table starts from a sibling cell's value with the margin the cell table
+# gives. A bracket that misses the boundary falls back to the window, is counted, and still
+# closes on it.
+set sibling_margin 3e-11
+
+test search-partner-holds {a sibling value 3 ps from the pushout root needs no fallback and fewer runs than a cold search} -body {
+    set cold [search 1]
+    set warm [search 1 HAS_PARTNER 1 PARTNER [expr {[pushout_root 1 $boundary $high] + 3e-12}] PARTNER_MARGIN $sibling_margin]
+    concat [summary $warm 1] [expr {[dict get $warm steps] < [dict get $cold steps]}]
+} -result {1 1 1 1 1 0 1}
+
+test search-partner-too-tight {a sibling value 200 ps on the failing side falls back to the loose end} -body {
+    summary [search 1 HAS_PARTNER 1 PARTNER [expr {[pushout_root 1 $boundary $high] - 2e-10}] PARTNER_MARGIN $sibling_margin] 1
+} -result {1 1 1 1 1 1}
+
+test search-partner-too-loose {a sibling value 200 ps on the passing side falls back to the tight end} -body {
+    summary [search 2 HAS_PARTNER 1 PARTNER [expr {[pushout_root 2 $boundary $high] + 2e-10}] PARTNER_MARGIN $sibling_margin] 2
+} -result {1 1 1 1 1 1}
+
+test search-partner-offset {the offset moves the first guess: a sibling value 40 ps tight with a 40 ps offset holds} -body {
+    summary [search 1 HAS_PARTNER 1 PARTNER [expr {[pushout_root 1 $boundary $high] - 4e-11}] PARTNER_OFFSET 4e-11 PARTNER_MARGIN $sibling_margin] 1
+} -result {1 1 1 1 1 0}
+
+test search-partner-no-margin {without a first-point margin the partner value is not used and the search is cold} -body {
+    set cold [search 1]
+    set partner [search 1 HAS_PARTNER 1 PARTNER [expr {[pushout_root 1 $boundary $high] + 3e-12}]]
+    expr {[dict get $partner steps] == [dict get $cold steps]}
+} -result 1
 
 # BRACKETS THAT DO NOT HOLD
 test search-loose-end-fails {a boundary beyond the loose end is reported, not searched} -body {

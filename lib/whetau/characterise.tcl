@@ -167,13 +167,19 @@ proc whetau::characterise::run {arguments} {
     set started [clock milliseconds]
 
     # NETLISTS AND JOBS
+    # A sibling cell's rows come first, because a job waits only for jobs listed before it.
     set jobs {}
     set contexts {}
-    foreach cell [dict get $options -cells] {
+    set cells [dict get $options -cells]
+    foreach cell [whetau::constraint::order $cells] {
         set context [whetau::characterise::context $cell $corner $header $kitlib $models $merged [dict get $options -netlist]]
         dict set contexts $cell $context
         foreach step [dict get $options -steps] {
-            dict set jobs $cell $step [whetau::${step}::jobs $cell $corner $context]
+            if {$step eq "constraint"} {
+                dict set jobs $cell $step [whetau::constraint::jobs $cell $corner $context $cells]
+            } else {
+                dict set jobs $cell $step [whetau::${step}::jobs $cell $corner $context]
+            }
         }
     }
     set all {}

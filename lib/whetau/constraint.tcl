@@ -11,6 +11,8 @@ namespace eval whetau::constraint {
     variable spread 0.05        ;# of the neighbours' steps, added to that margin
     variable far 50e-12         ;# warm margin with one neighbour
     variable slope 0.6          ;# boundary shift per unit of slew step, added to that margin
+    variable shape 0.2          ;# of a partner row's step, added to the near margin
+    variable mirror_offset 50e-12 ;# hold's first point above the setup value with its sign turned
     variable window 5e-10       ;# beyond both edges' ramps at the loose and tight ends
     variable store_at 4.5e-10   ;# inputs move from their storing levels to the arc's
     variable fast 2e-11         ;# ramp of the storing edges
@@ -203,6 +205,18 @@ proc whetau::constraint::stimulus {cell arc} {
         LEVELS $storing SIDE $side]
 }
 
+# criteria and search constants, shared with the search testbench
+proc whetau::constraint::search_map {} {
+    set map {}
+    foreach name {tolerance scale near far} {
+        dict set map [string toupper $name] [whetau::literal [set whetau::constraint::$name]]
+    }
+    foreach name {pushout rail spread slope shape} {
+        dict set map [string toupper $name] [set whetau::constraint::$name]
+    }
+    return $map
+}
+
 # fragments with the closing check placed inside the bracket update
 proc whetau::constraint::fragments {} {
     set map {}
@@ -263,18 +277,13 @@ proc whetau::constraint::measures {cell arc stimulus} {
     return [join $lines "\n    "]
 }
 
-# up is {slew values}: the related-pin slew of the row before and its pushout values
-proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {}} {up {}}} {
+# up is {slew pushout passfail}: the related-pin slew of the row before and its values. partner
+# is a dict of a partner row of the same slews: its pushout values, those of its row before (up)
+# where there is one, and the offset and margin of the table's first point (margin 0 for none).
+proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {}} {up {}} {partner {}}} {
     variable tmax
     variable tolerance
-    variable pushout
-    variable rail
     variable settle
-    variable scale
-    variable near
-    variable spread
-    variable far
-    variable slope
     variable window
     variable store_at
     variable fast
@@ -282,18 +291,46 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
         whetau::fail "probe offsets and slews differ in count"
     }
     set up_values {}
+    set up_passfail {}
     set up_slew 0.0
     if {[llength $up]} {
-        if {[llength $up] != 2} {
-            whetau::fail "the row before must be given as {slew values}, got '$up'"
+        if {[llength $up] != 3} {
+            whetau::fail "the row before must be given as {slew pushout passfail}, got '$up'"
         }
-        lassign $up up_slew up_values
-        if {[llength $up_values] != [llength $slews]} {
-            whetau::fail "the row before has [llength $up_values] values for [llength $slews] slews"
+        lassign $up up_slew up_values up_passfail
+        if {[llength $up_values] != [llength $slews] || [llength $up_passfail] != [llength $slews]} {
+            whetau::fail "the row before has [llength $up_values] pushout and [llength $up_passfail] pass-fail values for [llength $slews] slews"
         }
-        foreach value [list $up_slew {*}$up_values] {
+        foreach value [list $up_slew {*}$up_values {*}$up_passfail] {
             if {![whetau::is_number $value]} {
                 whetau::fail "the row before has '$value' where a number is expected"
+            }
+        }
+    }
+    set partner_values {}
+    set partner_up {}
+    set partner_offset 0
+    set partner_margin 0
+    if {[dict size $partner]} {
+        foreach key {values offset margin} {
+            if {![dict exists $partner $key]} {
+                whetau::fail "the partner row gives no $key: '$partner'"
+            }
+        }
+        set partner_values [dict get $partner values]
+        set partner_offset [dict get $partner offset]
+        set partner_margin [dict get $partner margin]
+        if {[dict exists $partner up]} {
+            set partner_up [dict get $partner up]
+        }
+        foreach list [list $partner_values $partner_up] {
+            if {[llength $list] && [llength $list] != [llength $slews]} {
+                whetau::fail "the partner row has [llength $list] values for [llength $slews] slews"
+            }
+        }
+        foreach value [list $partner_offset $partner_margin {*}$partner_values {*}$partner_up] {
+            if {![whetau::is_number $value]} {
+                whetau::fail "the partner row has '$value' where a number is expected"
             }
         }
     }
@@ -305,16 +342,11 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     set stimulus [whetau::constraint::stimulus $cell $arc]
     set map [whetau::deck::base_map $cell $corner $context]
     dict set map TMAX [whetau::deck::tmax [dict get $context options] $tmax]
+    set map [dict merge $map [whetau::constraint::search_map]]
     dict set map TOLERANCE [whetau::literal [expr {[dict exists $context tolerance] ? [dict get $context tolerance] : $tolerance}]]
     dict set map RAMP [whetau::literal [whetau::deck::ramp 1.0 [dict get $context header]]]
-    dict set map PUSHOUT $pushout
-    dict set map RAIL $rail
-    dict set map SETTLE [whetau::literal $settle]
-    dict set map SCALE [whetau::literal $scale]
-    dict set map NEAR [whetau::literal $near]
-    dict set map SPREAD $spread
-    dict set map FAR [whetau::literal $far]
-    dict set map SLOPE $slope
+    dict set map SETTLE [whetau::literal [expr {[dict exists $context settle] ? [dict get $context settle] : $settle}]]
+    dict set map LEAD [whetau::literal [expr {[dict exists $context lead] ? [dict get $context lead] : 0.0}]]
     dict set map WINDOW [whetau::literal $window]
     dict set map STORE_AT [whetau::literal $store_at]
     dict set map FAST [whetau::literal $fast]
@@ -344,6 +376,13 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
         }
         if {[llength $up_values]} {
             lappend values "let up_po\[$i\] = [whetau::literal [lindex $up_values $i]]"
+            lappend values "let up_pf\[$i\] = [whetau::literal [lindex $up_passfail $i]]"
+        }
+        if {[llength $partner_values]} {
+            lappend values "let partner_po\[$i\] = [whetau::literal [lindex $partner_values $i]]"
+        }
+        if {[llength $partner_up]} {
+            lappend values "let partner_up\[$i\] = [whetau::literal [lindex $partner_up $i]]"
         }
         incr i
     }
@@ -352,6 +391,10 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     dict set map PROBE [expr {[llength $probe] > 0}]
     dict set map HAS_UP [expr {[llength $up_values] > 0}]
     dict set map UP_CLOCK_SLEW [whetau::literal [expr {$up_slew * 1e-9}]]
+    dict set map HAS_PARTNER [expr {[llength $partner_values] > 0}]
+    dict set map HAS_PARTNER_UP [expr {[llength $partner_up] > 0}]
+    dict set map PARTNER_OFFSET [whetau::literal $partner_offset]
+    dict set map PARTNER_MARGIN [whetau::literal $partner_margin]
     return [whetau::deck::fill [whetau::deck::template constraint] $map]
 }
 
@@ -368,19 +411,97 @@ proc whetau::constraint::figures {count {probe 0}} {
     return $names
 }
 
+# The cell table's sibling of a constraint entry, {} where it has none or the sibling is not
+# among the cells of the run: {cell margin}.
+proc whetau::constraint::sibling {cell entry cells} {
+    if {![dict exists $entry sibling]} {
+        return {}
+    }
+    set sibling [dict get $entry sibling]
+    if {![dict exists $sibling cell]} {
+        whetau::fail "cell table: the [dict get $entry pin] sibling of $cell names no cell"
+    }
+    set margin [expr {[dict exists $sibling margin] ? [dict get $sibling margin] : 0}]
+    if {![whetau::is_number $margin] || $margin < 0} {
+        whetau::fail "cell table: the [dict get $entry pin] sibling margin of $cell is '$margin', not a number of at least 0"
+    }
+    set other [whetau::cells::full [dict get $sibling cell]]
+    if {$other eq $cell} {
+        whetau::fail "cell table: $cell names itself as its sibling"
+    }
+    set match 0
+    foreach candidate [whetau::cells::get $other constraints] {
+        if {[dict get $candidate pin] eq [dict get $entry pin] && [dict get $candidate related] eq [dict get $entry related]
+                && [dict get $candidate types] eq [dict get $entry types] && [llength [dict get $candidate sides]] == 1} {
+            set match 1
+        }
+    }
+    if {!$match} {
+        whetau::fail "cell table: the sibling $other has no [dict get $entry pin] arc against [dict get $entry related] of the same types under one side state"
+    }
+    if {$other ni $cells} {
+        return {}
+    }
+    return [list $other $margin]
+}
+
+# cells of a run with every cell named as a sibling ahead of the others, each group in the order given
+proc whetau::constraint::order {cells} {
+    set full [lmap name $cells {whetau::cells::full $name}]
+    set first {}
+    set rest {}
+    foreach name $cells cell $full {
+        set named 0
+        foreach other $full {
+            foreach entry [whetau::cells::get $other constraints] {
+                if {[dict exists $entry sibling cell] && [whetau::cells::full [dict get $entry sibling cell]] eq $cell} {
+                    set named 1
+                }
+            }
+        }
+        if {$named} {
+            lappend first $name
+        } else {
+            lappend rest $name
+        }
+    }
+    return [concat $first $rest]
+}
+
 # One job a row: one arc, edge and side state, one related-pin slew, every constrained-pin slew.
-# A row after the first waits for the row before, whose pushout values start its searches.
-proc whetau::constraint::jobs {cell corner context} {
+# A row after the first waits for the row before, whose values start its searches. A row also
+# waits for its partner row and the row before that: the same row of a sibling cell's table
+# where the cell table names a sibling that is in the run (cells), and otherwise, for a hold
+# table, the same row of the setup table of the same edge and side state.
+proc whetau::constraint::jobs {cell corner context {cells {}}} {
     variable may_fail
+    variable mirror_offset
     set jobs {}
     set grids [dict get $context grids]
+    set cells [lmap name $cells {whetau::cells::full $name}]
     foreach entry [whetau::cells::get $cell constraints] {
+        set sibling [whetau::constraint::sibling $cell $entry $cells]
         foreach type [dict get $entry types] {
             foreach edge {rise_constraint fall_constraint} {
                 set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
                 set grid [whetau::header::table $grids $cell $key]
                 set related [dict get $grid index_1]
                 set constrained [dict get $grid index_2]
+
+                # partner table
+                set partner {}
+                if {[llength $sibling]} {
+                    lassign $sibling other margin
+                    set table [whetau::header::table $grids $other $key]
+                    if {[dict get $table index_1] eq $related && [dict get $table index_2] eq $constrained} {
+                        set partner [list $other $key 1 0.0 $margin 0]
+                    }
+                }
+                set setup [string map {hold_ setup_} $type]
+                if {![llength $partner] && [string match hold_* $type] && $setup in [dict get $entry types]} {
+                    set partner [list $cell [lreplace $key 2 2 $setup] -1 $mirror_offset $mirror_offset 1]
+                }
+
                 set index 0
                 foreach side [dict get $entry sides] {
                     set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
@@ -391,12 +512,34 @@ proc whetau::constraint::jobs {cell corner context} {
                         set id [list constraint $cell {*}$key side$index $row]
                         set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
                             may_fail $may_fail arc $arc side $index row $row index_1 $related index_2 $constrained]
-                        if {$row == 0} {
+                        set links {}
+                        if {$row > 0} {
+                            dict set links before $before
+                        }
+                        if {[llength $partner]} {
+                            lassign $partner other other_key sign offset margin same_side
+                            set other_side [expr {$same_side ? $index : 0}]
+                            dict set links partner [list constraint $other {*}$other_key side$other_side $row]
+                            if {$row > 0} {
+                                dict set links partner_up [list constraint $other {*}$other_key side$other_side [expr {$row - 1}]]
+                            }
+                            dict set links sign $sign
+                            dict set links offset $offset
+                            dict set links margin $margin
+                        }
+                        set after {}
+                        foreach name {before partner partner_up} {
+                            if {[dict exists $links $name]} {
+                                lappend after [dict get $links $name]
+                            }
+                        }
+                        if {![llength $after]} {
                             dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
                         } else {
-                            dict set job after [list $before]
+                            set up_slew [expr {$row > 0 ? [lindex $related [expr {$row - 1}]] : 0}]
+                            dict set job after $after
                             dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
-                                $constrained [lindex $related [expr {$row - 1}]] $before]
+                                $constrained $up_slew $links]
                         }
                         lappend jobs $job
                         set before $id
@@ -410,14 +553,43 @@ proc whetau::constraint::jobs {cell corner context} {
     return $jobs
 }
 
-# deck of a row from the finished row before it
-proc whetau::constraint::next_row {cell corner context arc slew slews up_slew before done} {
-    set figures [dict get $done $before figures]
-    set values {}
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        lappend values [lindex [whetau::constraint::point $before $figures $i] 0]
+# pushout and pass-fail values of a finished row
+proc whetau::constraint::row_values {id done count} {
+    set figures [dict get $done $id figures]
+    set pushout {}
+    set passfail {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [whetau::constraint::point $id $figures $i] po pf
+        lappend pushout $po
+        lappend passfail $pf
     }
-    return [whetau::constraint::deck $cell $corner $context $arc $slew $slews {} [list $up_slew $values]]
+    return [list $pushout $passfail]
+}
+
+# deck of a row from the finished rows it waits for: links holds the row before (before), the
+# partner row (partner) and its row before (partner_up), the sign the partner's values take, and
+# the offset and margin of the first point
+proc whetau::constraint::next_row {cell corner context arc slew slews up_slew links done} {
+    set count [llength $slews]
+    set up {}
+    if {[dict exists $links before]} {
+        set up [list $up_slew {*}[whetau::constraint::row_values [dict get $links before] $done $count]]
+    }
+    set partner {}
+    if {[dict exists $links partner]} {
+        set sign [dict get $links sign]
+        dict set partner values [lmap value [lindex [whetau::constraint::row_values [dict get $links partner] $done $count] 0] {
+            expr {$sign * $value}
+        }]
+        if {[dict exists $links partner_up]} {
+            dict set partner up [lmap value [lindex [whetau::constraint::row_values [dict get $links partner_up] $done $count] 0] {
+                expr {$sign * $value}
+            }]
+        }
+        dict set partner offset [dict get $links offset]
+        dict set partner margin [dict get $links margin]
+    }
+    return [whetau::constraint::deck $cell $corner $context $arc $slew $slews {} $up $partner]
 }
 
 # A point whose bracket does not hold or whose search did not close fails the cell, because a

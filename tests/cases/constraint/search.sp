@@ -30,8 +30,19 @@ let sd = vector(2)
 let xprobe = vector(2)
 let up_po = vector(2)
 let up_po[0] = @UP@
+let up_pf = vector(2)
+let up_pf[0] = @UP_PF@
+let has_partner = @HAS_PARTNER@
+let has_partner_up = 0
+let partner_offset = @PARTNER_OFFSET@
+let partner_margin = @PARTNER_MARGIN@
+let shape = @SHAPE@
+let partner_po = vector(2)
+let partner_po[0] = @PARTNER@
+let partner_up = vector(2)
 let last_po = 0
 let last_sd = 0
+let last_gap = 0
 @STAGES@
 
 * CURVE

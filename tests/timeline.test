@@ -1,0 +1,97 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# The value written at the first grid point (both slews 0.01 ns) of each kind of arc, read from
+# the sample's report, is probed 1 ps either side in direct runs that differ from the search's own
+# in one way each: the arc's first edge 0.5 ns later, as the window's earliest data edge used to
+# place it, or a tail twice as long. In every run the criterion must pass on the loose side and
+# fail on the tight side, so neither the placement nor the tail moves the written value.
+set corner tt_025C_1v80
+set report [file join $::whetau_root build sample $corner whetau_$corner.report]
+set arcs {
+    change {dfxtp_2 D CLK setup_rising rise_constraint}
+    still {dlxtp_1 D GATE hold_falling rise_constraint}
+    latch {dlxtp_1 D GATE setup_falling rise_constraint}
+    gate {dlclkp_2 GATE CLK setup_rising rise_constraint}
+    pulse {dlclkp_2 GATE CLK hold_rising fall_constraint}
+}
+set variants [dict create search {} later [list lead $whetau::constraint::window] \
+    longer [list settle [expr {2 * $whetau::constraint::settle}]]]
+
+# first value of an arc's written table in the report, in seconds
+proc written {text name} {
+    lassign $name cell pin related type edge
+    set prefix "[whetau::cells::full $cell] $pin $related $type $edge"
+    foreach line [split $text \n] {
+        if {[regexp "^[string map {. \\.} $prefix] (pushout|disturbance): (\\S+)" $line -> criterion value]} {
+            if {![whetau::is_number $value]} {
+                error "report line '$line' has no number first"
+            }
+            return [expr {$value * 1e-12}]
+        }
+    }
+    error "report has no written table of $prefix"
+}
+
+proc probe {name changes offsets} {
+    lassign $name cell pin related type edge
+    set context [dict merge [whetau::characterise::default_context $cell $::corner] $changes]
+    set arc [whetau::constraint::arc $cell $pin $related $type $edge]
+    set deck [whetau::constraint::deck $cell $::corner $context $arc 0.01 [lrepeat [llength $offsets] 0.01] $offsets]
+    return [dict create id [list $name $changes] deck $deck figures [whetau::constraint::figures [llength $offsets] 1] \
+        may_fail $whetau::constraint::may_fail]
+}
+
+test timeline-report-missing {the report the values are read from exists, so make sample ran} -body {
+    file exists $report
+} -result 1
+
+set text [expr {[file exists $report] ? [whetau::read_file $report] : ""}]
+set jobs {}
+set values {}
+dict for {kind name} $arcs {
+    if {[catch {written $text $name} value]} {
+        dict set values $kind $value
+        continue
+    }
+    dict set values $kind $value
+    dict for {variant changes} $variants {
+        lappend jobs [probe $name $changes [list [expr {$value + 1e-12}] [expr {$value - 1e-12}]]]
+    }
+}
+set results [whetau::pool::run $jobs -jobs 4 -cache 1 -label timeline]
+
+dict for {kind name} $arcs {
+    dict for {variant changes} $variants {
+        test timeline-$kind-$variant "[join $name { }]: the criterion passes 1 ps looser than the written value and fails 1 ps tighter, $variant" -body {
+            set value [dict get $values $kind]
+            if {![whetau::is_number $value]} {
+                error $value
+            }
+            set result [dict get $results [list $name $changes]]
+            if {[dict get $result status] ne "ok"} {
+                error "probe failed: [dict get $result message]"
+            }
+            set figures [dict get $result figures]
+            list [expr {int([dict get $figures probe_pushout_0])}] [expr {int([dict get $figures probe_pushout_1])}]
+        } -result {1 0}
+    }
+}
+
+# DECK TIMES
+# The first edge of the arc starts at the same time at the loose and the tight end of the
+# window, whichever pin moves first.
+test timeline-first-edge {the stored level is read at the same time for offsets 0.3 ns apart on either side of the clock} -body {
+    set context [whetau::characterise::default_context dfxtp_2 $corner]
+    set arc [whetau::constraint::arc dfxtp_2 D CLK setup_rising rise_constraint]
+    set deck [whetau::constraint::deck dfxtp_2 $corner $context $arc 0.5 {0.5 0.5} {1.5e-10 -1.5e-10}]
+    set deck [string map [list {    meas tran m_qpre} "    echo tpre_\$&k = \$&tpre\n    meas tran m_qpre"] $deck]
+    set result [dict get [whetau::pool::run [list [dict create id first deck $deck figures {tpre_0 tpre_1} \
+        may_fail $whetau::constraint::may_fail]] -jobs 1 -cache 0 -label first] first]
+    if {[dict get $result status] ne "ok"} {
+        error "run failed: [dict get $result message]"
+    }
+    set figures [dict get $result figures]
+    format %.3e [expr {[dict get $figures tpre_0] - [dict get $figures tpre_1]}]
+} -result 0.000e+00
+
+cleanupTests
