@@ -5,6 +5,9 @@
     if stage = warm_loose
       let x = wloose
     end
+    if stage = late_loose
+      let x = xhi
+    end
     if stage = warm_tight
       let x = wtight
     end
@@ -20,14 +23,32 @@
 * halved the bracket, a bisection step is taken instead.
     if stage = pushout
       let x = (po_a + po_b) / 2
-      if (ha - hb) > 0
-        let x = po_a - ha / (ha - hb) * (po_a - po_b)
+      if change > 0
+        if (ha - hb) > 0
+          let x = po_a - ha / (ha - hb) * (po_a - po_b)
+        end
+        if nq > 1
+          if hq1 <> hq2
+            let xsec = xq1 - hq1 * (xq1 - xq2) / (hq1 - hq2)
+            if (xsec > po_b) & (xsec < po_a)
+              let x = xsec
+            end
+          end
+        end
       end
-      if nq > 1
-        if hq1 <> hq2
-          let xsec = xq1 - hq1 * (xq1 - xq2) / (hq1 - hq2)
-          if (xsec > po_b) & (xsec < po_a)
-            let x = xsec
+* A still arc's disturbance grows about exponentially towards the boundary on some arcs and
+* stays flat until the output flips on others. Where the latest two runs that kept the output
+* differ by more than a fifth of an e-fold, x is put where the logarithm of the disturbance,
+* drawn through them, reaches the limit. Otherwise the bracket is bisected.
+      if change = 0
+        if nd > 1
+          if (ld1 - ld2) * (xd1 - xd2) < 0
+            if abs(ld1 - ld2) > 0.2
+              let xl = xd1 + (ln(railtol) - ld1) * (xd1 - xd2) / (ld1 - ld2)
+              if (xl > po_b) & (xl < po_a)
+                let x = xl
+              end
+            end
           end
         end
       end
@@ -48,24 +69,33 @@
       if x < po_b + tol / 8
         let x = po_b + tol / 8
       end
-* A still arc's disturbance stays near zero and then jumps as the output flips, so no line
-* through two runs predicts it, and the bracket is bisected.
-      if change = 0
-        let x = (po_a + po_b) / 2
-      end
     end
 
 * The transformed clock-to-Q falls to zero at the pass-fail boundary, where clock-to-Q grows
 * without bound, so the line through the two passing runs nearest to it is extended to zero.
 * The estimate is moved near an end and replaced by a bisection step as in the pushout search,
 * and also when it lies at or below a run that has already failed.
+* On a still arc the output flips once the disturbance passes about half the swing, so the
+* logarithm of the disturbance of the latest two runs that kept the output is extended to a half
+* instead.
     if stage = passfail
       let xs = (pf_a + pf_b) / 2
       let extend = 0
-      if npass > 1
-        if ua2 > ua1
-          let xs = xa1 - ua1 * (xa2 - xa1) / (ua2 - ua1)
-          let extend = 1
+      if change > 0
+        if npass > 1
+          if ua2 > ua1
+            let xs = xa1 - ua1 * (xa2 - xa1) / (ua2 - ua1)
+            let extend = 1
+          end
+        end
+      else
+        if nd > 1
+          if (ld1 - ld2) * (xd1 - xd2) < 0
+            if abs(ld1 - ld2) > 0.2
+              let xs = xd1 + (ln(0.5) - ld1) * (xd1 - xd2) / (ld1 - ld2)
+              let extend = 1
+            end
+          end
         end
       end
       if pf_seen > 0

@@ -33,6 +33,12 @@
     let xq2 = 0
     let hq2 = 0
     let xsec = 0
+    let nd = 0
+    let xd1 = 0
+    let ld1 = 0
+    let xd2 = 0
+    let ld2 = 0
+    let xl = 0
     let wprev1 = 0
     let wprev2 = 0
     let pf_a = xhi
@@ -99,6 +105,18 @@
     end
     let wloose = guess + margin
     let wtight = guess - margin
+
+* A still arc takes no reference from the window's loose end, so a warm bracket that lies inside
+* the window starts at its own loose end, and the window's loose end is run only where that end
+* fails.
+    if change = 0
+      let ustar = 1 - railtol
+      if warm > 0
+        if wloose < xhi
+          let stage = warm_loose
+        end
+      end
+    end
 
 * PASS-FAIL GAP
 * The distance from the pushout value down to the pass-fail value is predicted from the same

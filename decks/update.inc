@@ -32,6 +32,21 @@
       let nq = nq + 1
     end
 
+* latest two runs of a still arc that kept the output, with the logarithm of the disturbance
+    if change = 0
+      if pass_pf > 0
+        if dist > 0
+          if dist < 0.5
+            let xd2 = xd1
+            let ld2 = ld1
+            let xd1 = x
+            let ld1 = ln(dist)
+            let nd = nd + 1
+          end
+        end
+      end
+    end
+
 * PASS-FAIL ENDS AND PASSING RUNS
     if pass_pf > 0
       if x < pf_a
@@ -121,6 +136,16 @@
         let stage = pushout
       end
     end
+    if stage = late_loose
+      if pass_po > 0
+        let po_a = x
+        let ha = h
+        let stage = pushout
+      else
+        let bracket_ok = 0
+        let running = 0
+      end
+    end
     if stage = warm_loose
       if pass_po > 0
         let po_a = x
@@ -131,6 +156,9 @@
         let hb = h
         let fallbacks = fallbacks + 1
         let stage = pushout
+        if steps = 1
+          let stage = late_loose
+        end
       end
     end
     if stage = loose

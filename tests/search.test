@@ -84,6 +84,35 @@ test search-still {a still arc closes on the flip within 0.5 ps, by bisection} -
         [expr {[dict get $figures steps] <= $bisections + 2}]
 } -result {1 1 1 1 1}
 
+test search-still-smooth {a disturbance that grows smoothly is followed by its logarithm, and both boundaries close in no more runs than bisection takes for one} -body {
+    set figures [search 4 CHANGE 0]
+    set bisections [expr {int(ceil(log(($::high - $::low) / $::tol) / log(2)))}]
+    list [expr {int([dict get $figures bracket])}] [expr {int([dict get $figures converged])}] \
+        [lands $figures pushout $::boundary] [lands $figures passfail [expr {$::boundary - 3e-12}]] \
+        [expr {[dict get $figures steps] <= $bisections}]
+} -result {1 1 1 1 1}
+
+# A warm bracket of a still arc starts at its own loose end, and the window's loose end is run
+# only where that end fails.
+test search-still-warm {a warm still bracket needs no run at the window's loose end} -body {
+    set cold [search 4 CHANGE 0]
+    set warm [search 4 CHANGE 0 HAS_UP 1 UP [expr {$::boundary + 3e-12}] UP_PF [expr {$::boundary - 3e-12}]]
+    list [expr {int([dict get $warm bracket])}] [expr {int([dict get $warm converged])}] \
+        [lands $warm pushout $::boundary] [expr {int([dict get $warm fallbacks])}] \
+        [expr {[dict get $warm steps] < [dict get $cold steps]}]
+} -result {1 1 1 0 1}
+
+test search-still-warm-too-tight {a warm still bracket on the failing side runs the window's loose end and still closes} -body {
+    set figures [search 4 CHANGE 0 HAS_UP 1 UP [expr {$::boundary - 2e-10}] UP_PF [expr {$::boundary - 2e-10}]]
+    list [expr {int([dict get $figures bracket])}] [expr {int([dict get $figures converged])}] \
+        [lands $figures pushout $::boundary] [expr {int([dict get $figures fallbacks])}]
+} -result {1 1 1 1}
+
+test search-still-warm-loose-end-fails {a warm still bracket on the failing side of a boundary beyond the window is reported, not searched} -body {
+    set figures [search 4 CHANGE 0 BOUNDARY 4.5e-10 HAS_UP 1 UP 3e-10 UP_PF 3e-10]
+    list [expr {int([dict get $figures bracket])}] [expr {int([dict get $figures converged])}] [expr {int([dict get $figures steps])}]
+} -result {0 0 2}
+
 # WARM BRACKETS
 test search-warm-holds {a warm bracket around the pushout root needs no fallback and fewer runs} -body {
     set cold [search 1]

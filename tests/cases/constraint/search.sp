@@ -47,9 +47,10 @@ let last_gap = 0
 
 * CURVE
 * Convex: clock-to-Q of the resolution model t0 + tau ln(1 + c0 / d). Concave: a parabola from
-* 1.2 t0 at the boundary down to t0 at d = w. Both fail pass-fail for d <= 0. Still (change 0):
-* the output stays high with a disturbance that grows from 0.5% to 1.5% of the swing towards the
-* boundary and flips to the other rail at it.
+* 1.2 t0 at the boundary down to t0 at d = w. Both fail pass-fail for d <= 0. Still (change 0),
+* curve 3: the output stays high with a disturbance that grows from 0.5% to 1.5% of the swing
+* towards the boundary and flips to the other rail at it. Curve 4: the disturbance grows by an
+* e-fold every 2 ps, reaches 10% of the swing at the boundary and flips 3 ps beyond it.
 let curve = @CURVE@
 let xb = @BOUNDARY@
 let t0 = 3e-10
@@ -78,9 +79,16 @@ while running > 0
     let qpre = vdd
     let omax = vdd
     let omin = 0
-    if d > 0
-      let qend = vdd
-      let omin = vdd * (1 - 0.005 - 0.01 * exp(0 - d / 1e-11))
+    if curve = 3
+      if d > 0
+        let qend = vdd
+        let omin = vdd * (1 - 0.005 - 0.01 * exp(0 - d / 1e-11))
+      end
+    else
+      if d > -3e-12
+        let qend = vdd
+        let omin = vdd * (1 - 0.1 * exp(0 - d / 2e-12))
+      end
     end
   end
   if (d > 0) & (change > 0)
