@@ -7,7 +7,7 @@ CACHE ?= build/cache
 # One cell of each Liberty group (ff, latch, clock gate), characterised on every landing.
 SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
 
-.PHONY: characterise sample test release liberty signoff convergence bench synth sta tables
+.PHONY: characterise sample test release liberty signoff convergence timeline bench synth sta tables
 
 characterise:
 	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) -cache $(CACHE)
@@ -33,11 +33,14 @@ tables:
 convergence:
 	tclsh doc/convergence.tcl -jobs $(JOBS) > doc/convergence.md.tmp && mv doc/convergence.md.tmp doc/convergence.md
 
+timeline:
+	tclsh doc/timeline.tcl -jobs $(JOBS) > doc/timeline.md.tmp && mv doc/timeline.md.tmp doc/timeline.md
+
 # A benchmark, not a test: the sample's constraint step on an empty cache of its own.
 bench:
 	rm -rf build/bench
 	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -steps constraint -jobs $(JOBS) -out build/bench -cache build/bench/cache
-	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|seconds per constraint|core-seconds)' build/bench/whetau_tt_025C_1v80.report
+	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|transients per point|seconds per constraint|core-seconds)' build/bench/whetau_tt_025C_1v80.report
 
 synth:
 	tclsh synth/synth.tcl -design flops

@@ -123,8 +123,9 @@
       else
 * Before any run has failed pass-fail, the passing runs are extended as above. Where they give no
 * estimate, the run goes the gap between the two boundaries predicted from the neighbours and a
-* margin below the pushout value, doubling that distance while it still passes, and without such
-* a prediction the window's tight end stands in for the failing end.
+* margin below the pushout value, doubling that distance while it still passes, each doubling
+* counted as a fallback. Without such a prediction the window's tight end stands in for the
+* failing end.
         let x = xlo
         if extend > 0
           let x = xs
@@ -133,6 +134,9 @@
           end
         else
           if has_gap > 0
+            if pf_reach > 1
+              let fallbacks = fallbacks + 1
+            end
             let x = po_a - (gap + pmargin) * pf_reach
             let pf_reach = 2 * pf_reach
           end

@@ -186,4 +186,21 @@ test characterise-failed-jobs-kept {a failed run names the folder that keeps the
     removeDirectory failed-out
 } -result {1 1 2 2 0}
 
+# TRANSIENTS BY PLACE
+# Two 3x3 tables with unequal counts: the first point, the four points of the first row and
+# column, and the four inner points are summed apart.
+set steps_a {{20 14 15} {16 10 11} {13 9 12}}
+set steps_b {{18 12 16} {17 11 10} {15 8 9}}
+set position_cells [dict create cell [dict create constraints [dict create {D CLK setup_rising} \
+    [dict create rise_constraint_steps $steps_a fall_constraint_steps $steps_b]]]]
+
+test by-position-sums {points and transients by place in the table, against a sum by hand} -body {
+    whetau::characterise::by_position $position_cells
+} -result {first {2 38} edge {8 118} inner {8 80}}
+
+test by-position-garbled {a transient count that is not a number fails} -body {
+    whetau::characterise::by_position [dict create cell [dict create constraints [dict create {D CLK setup_rising} \
+        [dict create rise_constraint_steps {{20 x}}]]]]
+} -returnCodes error -result {cell D CLK setup_rising rise_constraint: transient count 'x' is not a number}
+
 cleanupTests

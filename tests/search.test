@@ -18,6 +18,9 @@ proc pushout_root {curve xb xhi} {
         set reference [expr {$t0 + $tau * log(1 + $c0 / ($xhi - $xb))}]
         return [expr {$xb + $c0 / (exp(($::push * $reference - $t0) / $tau) - 1)}]
     }
+    if {$curve == 5} {
+        return [expr {$xb + 6e-11}]
+    }
     return [expr {$xb + 6e-11 * sqrt((1.2 - $::push) / 0.2)}]
 }
 
@@ -156,6 +159,27 @@ test search-partner-no-margin {without a first-point margin the partner value is
     set cold [search 1]
     set partner [search 1 HAS_PARTNER 1 PARTNER [expr {[pushout_root 1 $boundary $high] + 3e-12}]]
     expr {[dict get $partner steps] == [dict get $cold steps]}
+} -result 1
+
+# PASS-FAIL GAP
+# Where the passing runs give no line to extend, the first pass-fail run goes the gap predicted
+# from the row before and a margin below the pushout value. A gap predicted too small is doubled
+# until a run fails, and each doubling is counted.
+test search-gap-holds {a gap predicted from the row before brackets the pass-fail boundary with no fallback} -body {
+    set root [pushout_root 5 $boundary $high]
+    summary [search 5 HAS_UP 1 UP [expr {$root + 1e-12}] UP_PF [expr {$boundary + 1e-12}]] 5
+} -result {1 1 1 1 1 0}
+
+test search-gap-too-small {a gap predicted at a thirtieth of the true one is doubled and still closes} -body {
+    set root [pushout_root 5 $boundary $high]
+    set figures [search 5 HAS_UP 1 UP [expr {$root + 1e-12}] UP_PF [expr {$root + 1e-12 - 2e-12}]]
+    lrange [summary $figures 5] 0 4
+} -result {1 1 1 1 1}
+
+test search-gap-too-small-counted {the doubled gap is counted as a fallback} -body {
+    set root [pushout_root 5 $boundary $high]
+    set figures [search 5 HAS_UP 1 UP [expr {$root + 1e-12}] UP_PF [expr {$root + 1e-12 - 2e-12}]]
+    expr {[dict get $figures fallbacks] >= 1}
 } -result 1
 
 # BRACKETS THAT DO NOT HOLD

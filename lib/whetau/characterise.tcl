@@ -263,6 +263,35 @@ proc whetau::characterise::rows_text {rows scale form} {
     return [join $text { | }]
 }
 
+# Constraint points and transients by place in their table: the first point, the rest of the
+# first row and column, where a search has one neighbour of its own table, and the inner points,
+# which have two. {first {points transients} edge {...} inner {...}}
+proc whetau::characterise::by_position {cells} {
+    set out [dict create first {0 0} edge {0 0} inner {0 0}]
+    dict for {cell data} $cells {
+        dict for {key table} [dict get $data constraints] {
+            foreach edge {rise_constraint fall_constraint} {
+                if {![dict exists $table ${edge}_steps]} continue
+                set r 0
+                foreach row [dict get $table ${edge}_steps] {
+                    set c 0
+                    foreach count $row {
+                        if {![whetau::is_number $count]} {
+                            whetau::fail "$cell [join $key { }] $edge: transient count '$count' is not a number"
+                        }
+                        set place [expr {$r == 0 && $c == 0 ? "first" : ($r == 0 || $c == 0 ? "edge" : "inner")}]
+                        lassign [dict get $out $place] points transients
+                        dict set out $place [list [incr points] [expr {$transients + int($count)}]]
+                        incr c
+                    }
+                    incr r
+                }
+            }
+        }
+    }
+    return $out
+}
+
 # pass-fail values, step counts and run figures, for doc/results.md and the drift summary
 proc whetau::characterise::report {run command} {
     set lines [list "command: $command" "jobs: [dict get $run jobs]" "cached: [dict get $run cached]" "wall seconds: [format %.1f [dict get $run seconds]]"]
@@ -291,6 +320,14 @@ proc whetau::characterise::report {run command} {
     if {$points} {
         lappend lines "constraint points: $points, transients: $transients, per point: [format %.1f [expr {double($transients) / $points}]]"
         lappend lines "warm brackets that fell back to the window: $fallbacks"
+        set parts {}
+        dict for {place figures} [whetau::characterise::by_position [dict get $run cells]] {
+            lassign $figures count sum
+            if {$count} {
+                lappend parts [format "%s %d at %.1f" $place $count [expr {double($sum) / $count}]]
+            }
+        }
+        lappend lines "transients per point by place in the table: [join $parts {, }]"
         if {[dict exists $run busy constraint] && [dict get $run counts constraint,cached] == 0} {
             set busy [dict get $run busy constraint]
             lappend lines "seconds per constraint transient, model loading included: [format %.3f [expr {$busy / $transients}]]"

@@ -50,7 +50,9 @@ let last_gap = 0
 * 1.2 t0 at the boundary down to t0 at d = w. Both fail pass-fail for d <= 0. Still (change 0),
 * curve 3: the output stays high with a disturbance that grows from 0.5% to 1.5% of the swing
 * towards the boundary and flips to the other rail at it. Curve 4: the disturbance grows by an
-* e-fold every 2 ps, reaches 10% of the swing at the boundary and flips 3 ps beyond it.
+* e-fold every 2 ps, reaches 10% of the swing at the boundary and flips 3 ps beyond it. Curve 5:
+* a step, clock-to-Q 1.5 t0 for d < w and t0 beyond, so that the passing runs give no line to
+* extend.
 let curve = @CURVE@
 let xb = @BOUNDARY@
 let t0 = 3e-10
@@ -95,10 +97,17 @@ while running > 0
     let qend = vdd
     if curve = 1
       let tcq = t0 + tau * ln(1 + c0 / d)
-    else
+    end
+    if curve = 2
       let tcq = t0
       if d < w
         let tcq = t0 * (1.2 - 0.2 * (d / w) * (d / w))
+      end
+    end
+    if curve = 5
+      let tcq = t0
+      if d < w
+        let tcq = 1.5 * t0
       end
     end
   end
