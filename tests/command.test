@@ -194,7 +194,7 @@ set steps_b {{18 12 16} {17 11 10} {15 8 9}}
 set position_cells [dict create cell [dict create constraints [dict create {D CLK setup_rising} \
     [dict create rise_constraint_steps $steps_a fall_constraint_steps $steps_b]]]]
 
-test by-position-sums {points and transients by place in the table, against a sum by hand} -body {
+test by-position-sums {points and transients by place in the table, against the sums of the table entries} -body {
     whetau::characterise::by_position $position_cells
 } -result {first {2 38} edge {8 118} inner {8 80}}
 
