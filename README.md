@@ -39,6 +39,8 @@ the main job and the release write different folders, so none replaces another.
     make synth           # maps synth/flops.sv onto the Liberty in build/lib with Yosys
     make sta             # setup and hold of the mapped flop design in OpenSTA
     make bench           # the sample's constraint step on an empty cache, with its run figures
+    make convergence     # doc/convergence.md, the template's time step against a quarter of it
+    make timeline        # doc/timeline.md, the tail and the start of the arc against longer ones
 
 All of these take `JOBS=N` (default `nproc`) and `CACHE=DIR` (default build/cache). A cache
 outside the work tree outlives it, but the key holds the absolute paths of the netlists, so a
@@ -131,13 +133,23 @@ swing. Where a pin is searched under several side states, the larger value is wr
 point.
 
 Setup and hold are searched inside the deck, one job a table row, so the models load once for
-every point of the row. Each point is bracketed between the window's loose end, which must pass,
-and a tight end, which must fail. The pushout boundary is found by a secant search on a
-transformed clock-to-Q, and the pass-fail boundary by extending that clock-to-Q to the point
-where it grows without bound. A row after the first waits for the row before it, and each point
-starts from a narrow bracket predicted from its neighbours in the row and in the column. A
-bracket that does not hold falls back to the window, and the report counts every such fallback
-with the transients per point and the pool's busy share.
+every point of the row. Each transient stores the state first and starts the arc's first edge,
+of whichever pin moves first, 0.68 ns after the last storing edge, and it ends 0.6 ns after the
+related pin's ramp (doc/timeline.md). Each point is bracketed between the window's loose end,
+which must pass, and a tight end, which must fail. The pushout boundary is found by a secant
+search on a transformed clock-to-Q, and the pass-fail boundary by extending that clock-to-Q to the
+point where it grows without bound. A still arc follows the logarithm of its disturbance where it
+grows smoothly and is bisected where it does not.
+
+A row after the first waits for the row before it, and each point starts from a narrow bracket
+predicted from its neighbours in the row and in the column. A row with one neighbour takes the
+step from a partner row: the same arc of a sibling cell named in the cell table (dfrtp_4,
+sdfxtp_1 and edfxtp_1 from dfxtp_2) where that cell is in the run, or else, for a hold table, the
+setup table of the same edge with its sign turned. The pass-fail search starts from the pushout
+value less the gap its neighbours had where the passing runs give no line to extend. Every
+bracket end is simulated. A bracket that does not hold falls back to the window, and the report
+counts every such fallback with the transients per point by place in the table and the pool's
+busy share.
 
 Progress is printed as jobs done, cached and failed out of the total. A cache entry is keyed by
 the deck text, the ngspice version and the content of every model file the deck reaches. It ends
@@ -158,4 +170,4 @@ fails the check is removed, reported and simulated again.
 | signoff/ | sign-off configurations of the sample and the release, locked limits, pending list |
 | liberty/ | release Liberty per corner, copied by `make liberty` |
 | tests/ | tcltest files, release/ (tests of the release Liberty), cases/ (our inputs), faults/ (planted bugs) |
-| doc/ | design review table, results, release record, convergence report |
+| doc/ | design review table, results, release record, convergence and timeline reports |
