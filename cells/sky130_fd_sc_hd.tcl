@@ -10,7 +10,7 @@
 # whose same arc starts the searches where it was searched in the same run. Its margin, where
 # given, lets the first point of a table start from the sibling's value, which holds for dfrtp_4
 # within 25 ps at tt. The scan and enable flops lie 40 to 200 ps from dfxtp_2, so only the
-# sibling's steps are used for them.
+# sibling's steps are used for their setup tables, and their hold tables follow their own setup.
 
 # FLOPS
 whetau::cells::define sky130_fd_sc_hd__dfxtp_2 {

@@ -489,16 +489,21 @@ proc whetau::constraint::jobs {cell corner context {cells {}}} {
                 set constrained [dict get $grid index_2]
 
                 # partner table
+                # A sibling given only for its steps serves the setup tables, and the hold tables
+                # follow the cell's own setup tables, whose steps lay closer in the release at
+                # f31c1ab (sdfxtp_1 D hold rise: 9 and 34 ps off, against 32 and 45 ps).
                 set partner {}
+                set setup [string map {hold_ setup_} $type]
+                set mirror [expr {[string match hold_* $type] && $setup in [dict get $entry types]}]
                 if {[llength $sibling]} {
                     lassign $sibling other margin
                     set table [whetau::header::table $grids $other $key]
-                    if {[dict get $table index_1] eq $related && [dict get $table index_2] eq $constrained} {
+                    if {[dict get $table index_1] eq $related && [dict get $table index_2] eq $constrained
+                            && ($margin > 0 || !$mirror)} {
                         set partner [list $other $key 1 0.0 $margin 0]
                     }
                 }
-                set setup [string map {hold_ setup_} $type]
-                if {![llength $partner] && [string match hold_* $type] && $setup in [dict get $entry types]} {
+                if {![llength $partner] && $mirror} {
                     set partner [list $cell [lreplace $key 2 2 $setup] -1 $mirror_offset $mirror_offset 1]
                 }
 

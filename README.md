@@ -143,9 +143,9 @@ grows smoothly and is bisected where it does not.
 
 A row after the first waits for the row before it, and each point starts from a narrow bracket
 predicted from its neighbours in the row and in the column. A row with one neighbour takes the
-step from a partner row: the same arc of a sibling cell named in the cell table (dfrtp_4,
-sdfxtp_1 and edfxtp_1 from dfxtp_2) where that cell is in the run, or else, for a hold table, the
-setup table of the same edge with its sign turned. The pass-fail search starts from the pushout
+step from a partner row: the same arc of a sibling cell named in the cell table where that cell
+is in the run (dfxtp_2 for every D table of dfrtp_4 and for the D setup tables of sdfxtp_1 and
+edfxtp_1), or else, for a hold table, the setup table of the same edge with its sign turned. The pass-fail search starts from the pushout
 value less the gap its neighbours had where the passing runs give no line to extend. Every
 bracket end is simulated. A bracket that does not hold falls back to the window, and the report
 counts every such fallback with the transients per point by place in the table and the pool's
