@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The design was reviewed before it was built, a second review added four cases, and a third
-reading of the split into a CI sample and a release run added five. Each finding
+The design was reviewed before it was built, a second review added four cases, a third
+reading of the split into a CI sample and a release run added five, and the work on the cost of
+a constraint point added three. Each finding
 below names the test or run that covers it in this repository. A finding whose part is not built
 yet says so, and its pending row in signoff/pending keeps it open.
 
@@ -206,3 +207,53 @@ with the cost figures measured at 9dfd285. The first rested on a misreading and 
      - tests/cache.test ``store-dir-given``; tests/command.test ``characterise-cache-file``;
        the run time with its cores in doc/release.md. The 90-minute budget on 2 cores waits for
        the cost goal of the constraint point.
+
+Cost of a constraint point
+--------------------------
+
+These cases came up while the timeline of the constraint runs and the bracket predictions were
+changed to cut the cost of a point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - With the arc's first edge 0.43 ns after the last storing edge, the dfxtp_2 hold rise
+       boundary at CLK and D slews of 0.5 ns came out 0.5 ps looser than with the arc later, past
+       the guard points' 0.5 ps.
+     - high
+     - The arc starts 0.68 ns after the last storing edge. There the boundary lies within 0.05 ps
+       of a run with the arc 0.5 ns later.
+     - tests/constraint_runs.test ``constraint-committed-*`` (the guard points); the
+       ``timeline-*-later`` cases of tests/timeline.test, which probe the written value 1 ps
+       either side with the arc 0.5 ns later; the start-of-arc table of doc/timeline.md.
+   * - 23
+     - A shorter tail cuts every transient, but a run that ends before the output settles
+       judges pass-fail and the dip too early.
+     - medium
+     - The tail stays 0.6 ns after the related pin's ramp.
+     - The tail table of doc/timeline.md (0.3, 0.4, 0.6 and 1.2 ns on the sample's 12 arcs at
+       two slews) and the ``timeline-*-longer`` cases of tests/timeline.test, which probe the
+       written value 1 ps either side with the tail doubled.
+   * - 24
+     - A prediction from another table can be far off and cost more runs than it saves. The
+       rise and fall tables of one arc moved by 55 to 260 ps apart along their first rows (bench
+       at 54f53c8), and the first-row steps of the sdfxtp_1 D hold rise table lay 32 and 45 ps
+       from those of dfxtp_2, against 9 and 34 ps from its own setup table (release Liberty of
+       0abff4e).
+     - medium
+     - The other edge is not used. A hold table follows the setup table of its own edge, a
+       sibling given for its steps only (sdfxtp_1, edfxtp_1) serves the setup tables, and
+       dfrtp_4 follows dfxtp_2 in every table. Each prediction is a bracket whose ends are
+       simulated, and a miss falls back to the window and is counted.
+     - tests/search.test ``search-partner-*`` (a prediction that holds, and ones that miss on
+       the tight and the loose side, on analytic curves) and ``search-gap-*``;
+       tests/constraint.test ``jobs-mirror``, ``jobs-sibling*`` and ``partner-*``; the
+       fallbacks of the bench and the release in doc/results.md.
+

@@ -490,8 +490,8 @@ proc whetau::constraint::jobs {cell corner context {cells {}}} {
 
                 # partner table
                 # A sibling given only for its steps serves the setup tables, and the hold tables
-                # follow the cell's own setup tables, whose steps lay closer in the release at
-                # f31c1ab (sdfxtp_1 D hold rise: 9 and 34 ps off, against 32 and 45 ps).
+                # follow the cell's own setup tables, whose steps lay closer in the release
+                # Liberty of 0abff4e (sdfxtp_1 D hold rise: 9 and 34 ps off, against 32 and 45 ps).
                 set partner {}
                 set setup [string map {hold_ setup_} $type]
                 set mirror [expr {[string match hold_* $type] && $setup in [dict get $entry types]}]

@@ -240,12 +240,72 @@ cells (218 jobs, none cached), 6 s to map and time the full flop design with tes
 32 s for `signoff run signoff/whetau-release.toml`, which ended SIGNOFF PASS. The first release,
 at 247062c, took 982 s. The kit medians per cell and arc class are in doc/release.md.
 
+## Cost of a constraint point
+
+Each transient now starts the arc's first edge, of whichever pin moves first, 0.68 ns after the
+last storing edge, whatever the offset tried. Before, the related pin's edge was placed for the
+earliest data edge of the window, so most runs near a boundary idled for the width of the window
+first. The tail stays 0.6 ns after the related pin's ramp (doc/timeline.md). A hold table now
+takes the steps of its first row and column from the setup table of the same edge with the sign
+turned, and its first point from that setup value plus 50 ps with a 50 ps margin. A still arc
+starts a warm bracket at the bracket's own loose end, and it follows the logarithm of its
+disturbance where that grows smoothly. The sample has no sibling cell, so its bench does not use
+the sibling prediction, which serves dfrtp_4, sdfxtp_1 and edfxtp_1 in the release.
+
+| figure | before, 2 workers (006170f) | before, 8 workers (54f53c8) | after, 2 workers (e63bea8) | after, 8 workers (39ae3c1) |
+|---|---|---|---|---|
+| transients per point | 14.4 | 14.4 | 12.5 | 12.5 |
+| seconds per transient, model loading included | 0.630 | 0.558 | 0.459 | 0.459 |
+| core-seconds per point | 9.07 | 8.04 | 5.72 | 5.71 |
+| wall time of the constraint step | 512 s | 150.9 s | 323.5 s | 121.4 s |
+| pool busy share | not recorded | 74% | 97% | 65% |
+| warm brackets that fell back | 0 | 0 | 3 | 3 |
+
+All four are `make bench` on an empty cache (the sample's 108 constraint points). The search is
+the same at 006170f and 54f53c8, and at e63bea8 and 39ae3c1 for the sample's cells, so the
+transient counts agree and only the seconds differ with the load. On 8 workers the hold rows now
+wait for the setup rows of their edge as well as for the row before, so the pool is busy 65% of
+its time against 74%.
+
+Transients per point by place in the table (from the same runs; a side state counts as a point of
+its own):
+
+| place | points | before, setup | before, hold | after, setup | after, hold |
+|---|---|---|---|---|---|
+| first point of a table | 6 + 6 | 15.67 | 16.00 | 15.50 | 11.50 |
+| rest of the first row and column | 24 + 24 | 16.67 | 16.25 | 16.25 | 10.92 |
+| inner points | 24 + 24 | 12.54 | 11.42 | 12.08 | 10.04 |
+
+The bench times jobs, not points. At the run's 0.459 s a transient, a first or edge point of a
+setup table costs about 7.1 to 7.5 core-seconds after, an inner point of a setup table 5.5, and a
+hold point 4.6 to 5.3.
+
+The counts of runs by stage below come from traces of the same decks on the sample, with every
+run's stage and offset printed, which were run at f31c1ab and not committed.
+
+The goal of at most 6 core-seconds and 0.55 s a transient is met. The goal of at most 11
+transients a point is not: the sample takes 12.5. Where it falls short:
+
+- Setup tables, first row and column (24 points, 16.25): such a point has one neighbour in its
+  own table and no partner in the sample. One slew step moves a setup value by up to 331 ps
+  (dfxtp_2 setup fall, D slew 0.5 to 1.5 ns, at 54f53c8), so the warm bracket is 344 to 650 ps
+  to either side, and the pushout search then took 8.6 runs in the traces. The other edge of the same
+  arc does not predict the step: along the first rows of the bench at 54f53c8, the rise and fall
+  tables moved by 110 and 222 ps, 71 and 331 ps (dfxtp_2), 74 and 172, 15 and 202 ps (dlxtp_1),
+  106 and 161, 78 and 237 ps (dlclkp_2). It is not used.
+- Setup tables, first point (6 points, 15.5): searched from the whole window.
+- Pass-fail on the setup tables: 4.8 to 5.7 runs a point in the traces, against 1.8 to 2.4 on
+  the hold tables. The clock gate's and the latch's
+  pass-fail values lie 20 to 150 ps below their pushout values, too far for the line through the
+  passing runs near the pushout value, and the last few ps are bisected.
+- Inner points (11.1): one reference run at the window's loose end, which the pushout limit is
+  measured against, two warm ends, then 3.6 pushout and 5.7 pass-fail runs on a setup table and
+  5.1 and 2.4 on a hold table in the traces.
+
 ## Projection for the refined grid
 
-The architecture plans up to six index values per axis (design review finding 5). At the
-14.42 core-seconds per point of the CI run at 111c43b, 44 tables of 36 points would take about
-190 minutes of the constraint step on 2 cores against 39 minutes then. The sample alone, at the
-9.07 core-seconds a point of its bench, would take 12 tables of 36 points x 9.07 = 3,918
-core-seconds, about 65 minutes on 2 cores, against 45 for the whole of CI. The refinement must
-therefore keep only the points that the midpoint check needs, and the cost per point must fall
-first.
+The architecture plans up to six index values per axis (design review finding 5). The sample
+alone, at the 5.72 core-seconds a point of its bench at e63bea8, would take 12 tables of 36 points
+x 5.72 = 2,471 core-seconds, about 21 minutes of constraint step on 2 cores, against 45 for the
+whole of CI (the bench at 006170f gave 65 minutes). The refinement must still keep only the points
+that the midpoint check needs, and the off-grid searches come on top.
