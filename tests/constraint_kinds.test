@@ -16,8 +16,10 @@ proc arc {name} {
     whetau::constraint::arc $cell $pin $related $type $edge $side
 }
 
-# The first row of the arc's table, as make characterise builds it, so a run after it reads the
-# cache. Point 0 is the first grid point.
+# The first row of the arc's table, searched from the window at every point. make characterise
+# builds the same deck for the first row of a setup table in the sample, so a run after it reads
+# the cache there. A hold table's first row follows the setup row in make characterise and is
+# searched afresh here. Point 0 is the first grid point.
 proc search {names} {
     set jobs {}
     foreach name $names {
