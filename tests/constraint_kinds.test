@@ -16,7 +16,7 @@ proc arc {name} {
     whetau::constraint::arc $cell $pin $related $type $edge $side
 }
 
-# The first row of the arc's table, searched from the window at every point. make characterise
+# The first row of the arc's table, without a partner row. make characterise
 # builds the same deck for the first row of a setup table in the sample, so a run after it reads
 # the cache there. A hold table's first row follows the setup row in make characterise and is
 # searched afresh here. Point 0 is the first grid point.
