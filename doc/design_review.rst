@@ -224,9 +224,10 @@ changed to cut the cost of a point.
      - Fix
      - Covered by
    * - 22
-     - With the arc's first edge 0.43 ns after the last storing edge, the dfxtp_2 hold rise
-       boundary at CLK and D slews of 0.5 ns came out 0.5 ps looser than with the arc later, past
-       the guard points' 0.5 ps.
+     - With the arc's first edge 0.43 ns after the last storing edge at every offset, the
+       dfxtp_2 hold rise boundary at CLK and D slews of 0.5 ns came out at -63.91 ps against
+       -64.42 ps with the arc 0.75 ns later, 0.5 ps off and past the guard points' bound. The old
+       timeline had hidden this by starting most runs later.
      - high
      - The arc starts 0.68 ns after the last storing edge. There the boundary lies within 0.05 ps
        of a run with the arc 0.5 ns later.

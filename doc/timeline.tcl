@@ -68,9 +68,12 @@ dict for {id result} $results {
     }
 }
 
-# pushout and pass-fail value of point i of a run, in ps
+# pushout and pass-fail value of point i of a run, in ps, or why the point has none
 proc values {id i} {
     set figures [dict get $::results $id figures]
+    if {![whetau::figure $figures bracket_$i $id]} {
+        return "bracket does not hold"
+    }
     whetau::constraint::point $id $figures $i
     format "%.2f / %.2f" [expr {[dict get $figures pushout_pass_$i] * 1e12}] [expr {[dict get $figures passfail_pass_$i] * 1e12}]
 }
@@ -109,8 +112,8 @@ puts ""
 puts "## Start of the arc"
 puts ""
 puts "The arc's first edge starts the given time later than the template places it (0.68 ns after"
-puts "the last storing edge). The old timeline placed it later still at every offset but the"
-puts "window's tight end."
+puts "the last storing edge). The timeline before cc4a49d started it 0.43 ns after the last storing"
+puts "edge at one end of the window and later at every other offset, by up to the window's width."
 puts ""
 set header "| dfxtp_2 arc | CLK slew (ns) | D slew (ns) |"
 set rule "|---|---|---|"
