@@ -11,6 +11,9 @@
 # given, lets the first point of a table start from the sibling's value, which holds for dfrtp_4
 # within 25 ps at tt. The scan and enable flops lie 40 to 200 ps from dfxtp_2, so only the
 # sibling's steps are used for their setup tables, and their hold tables follow their own setup.
+# ready is the time from the last storing edge to the first edge of an arc where a cell needs
+# more than the default 0.68 ns: the scan and enable flops' hold boundaries settle more slowly
+# (doc/timeline.md).
 
 # FLOPS
 whetau::cells::define sky130_fd_sc_hd__dfxtp_2 {
@@ -66,6 +69,7 @@ whetau::cells::define sky130_fd_sc_hd__dfrtp_4 {
 
 whetau::cells::define sky130_fd_sc_hd__sdfxtp_1 {
     ports {CLK D SCD SCE VGND VNB VPB VPWR Q}
+    ready 2.18e-9
     supplies {VGND vgnd VNB vgnd VPB vpwr VPWR vpwr}
     group {ff {IQ IQ_N} clocked_on CLK next_state {(D&!SCE) | (SCD&SCE)}}
     test_cell {
@@ -103,6 +107,7 @@ whetau::cells::define sky130_fd_sc_hd__sdfxtp_1 {
 # DE low holds Q, so a DE edge shows at Q only while D differs from Q.
 whetau::cells::define sky130_fd_sc_hd__edfxtp_1 {
     ports {CLK D DE VGND VNB VPB VPWR Q}
+    ready 2.18e-9
     supplies {VGND vgnd VNB vgnd VPB vpwr VPWR vpwr}
     group {ff {IQ IQ_N} clocked_on CLK next_state {(D&DE) | (IQ&!DE)}}
     pins {

@@ -58,18 +58,17 @@ let partner_up = vector(npt + 1)
 
 * TIMELINE
 * The storing edge is sharp, and every later edge is placed from base times plus an offset so
-* that each pwl corner reaches the source as a full double. The first edge of the arc starts at
-* tready in every run, and the run ends settle after the related pin's ramp. tready lies 0.68 ns
-* after the last storing edge, because with the arc 0.25 ns earlier the dfxtp_2 hold boundary at
-* 0.5 ns slews moved by 0.5 ps. Here it lies within 0.05 ps of a run with the arc 0.5 ns later.
+* that each pwl corner reaches the source as a full double. The first edge of the arc starts
+* ready after the last storing edge in every run, and the run ends settle after the related
+* pin's ramp.
 let tstore = 1e-10
 let tfast = @FAST@
-let tready = tstore + 1.05e-9
 let rclk = sclk * ramp
 let settle = @SETTLE@
 let lead = @LEAD@
 let window = @WINDOW@
 let tmove = @STORE_AT@
+let tready = tmove + tfast + @READY@
 let vhalf = vdd / 2
 let vnear = (1 - railtol) * vdd
 if qexp = 0

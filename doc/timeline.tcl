@@ -28,13 +28,22 @@ set arcs {
 }
 set slews {0.01 1.5}
 
-# LEAD
-# dfxtp_2 points where the arc's first edge moved the boundary most, with the arc that much later
-set leads {-2.5e-10 0 5e-10}
-set points {
-    {hold_rising rise_constraint 0.5 0.5}
-    {hold_rising fall_constraint 0.5 1.5}
-    {setup_rising rise_constraint 1.5 1.5}
+# START OF THE ARC
+# Every constraint arc of the six cells at the first grid point, with the arc at the cell's own
+# time after the storing phase and 3 ns later
+set later 3e-9
+set cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2}
+set starts {}
+foreach cell $cells {
+    foreach entry [whetau::cells::get $cell constraints] {
+        foreach type [dict get $entry types] {
+            foreach edge {rise_constraint fall_constraint} {
+                foreach side [dict get $entry sides] {
+                    lappend starts [list $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
+                }
+            }
+        }
+    }
 }
 
 set all {}
@@ -49,14 +58,14 @@ foreach name $arcs {
             figures [whetau::constraint::figures [llength $slews]] may_fail $whetau::constraint::may_fail]
     }
 }
-foreach point $points {
-    lassign $point type edge clock data
-    set arc [whetau::constraint::arc dfxtp_2 D CLK $type $edge]
-    foreach lead $leads {
-        set context [whetau::characterise::default_context dfxtp_2 $corner]
+foreach name $starts {
+    lassign $name cell pin related type edge side
+    set arc [whetau::constraint::arc $cell $pin $related $type $edge $side]
+    foreach lead [list 0 $later] {
+        set context [whetau::characterise::default_context $cell $corner]
         dict set context lead $lead
         dict set context tolerance $tolerance
-        lappend all [dict create id [list lead $point $lead] deck [whetau::constraint::deck dfxtp_2 $corner $context $arc $clock [list $data]] \
+        lappend all [dict create id [list start $name $lead] deck [whetau::constraint::deck $cell $corner $context $arc 0.01 {0.01}] \
             figures [whetau::constraint::figures 1] may_fail $whetau::constraint::may_fail]
     }
 }
@@ -111,23 +120,29 @@ foreach name $arcs {
 puts ""
 puts "## Start of the arc"
 puts ""
-puts "The arc's first edge starts the given time later than the template places it (0.68 ns after"
-puts "the last storing edge). The timeline before cc4a49d started it 0.43 ns after the last storing"
-puts "edge at one end of the window and later at every other offset, by up to the window's width."
+puts "Each arc at CLK (or GATE) and constrained slews of 0.01 ns starts at the cell's own time"
+puts "after the last storing edge, and again [expr {$later * 1e9}] ns later. The shift is that of the pushout"
+puts "(or disturbance) value. A cell's time is [expr {$whetau::constraint::ready * 1e9}] ns unless the cell table gives one."
 puts ""
-set header "| dfxtp_2 arc | CLK slew (ns) | D slew (ns) |"
-set rule "|---|---|---|"
-foreach lead $leads {
-    append header " [expr {$lead * 1e9}] ns |"
-    append rule "---|"
-}
-puts $header
-puts $rule
-foreach point $points {
-    lassign $point type edge clock data
-    set line "| D $type $edge | $clock | $data |"
-    foreach lead $leads {
-        append line " [values [list lead $point $lead] 0] |"
+puts "| cell | arc | side state | time after storing (ns) | at that time | [expr {$later * 1e9}] ns later | shift (ps) |"
+puts "|---|---|---|---|---|---|---|"
+set worst {}
+foreach name $starts {
+    lassign $name cell pin related type edge side
+    set own [values [list start $name 0] 0]
+    set late [values [list start $name $later] 0]
+    set shift [expr {abs([lindex $own 0] - [lindex $late 0])}]
+    if {![dict exists $worst $cell] || $shift > [dict get $worst $cell]} {
+        dict set worst $cell $shift
     }
-    puts $line
+    puts [format "| %s | %s %s %s %s | %s | %.2f | %s | %s | %.2f |" $cell $pin $related $type $edge \
+        [whetau::constraint::side_text $side] [expr {[whetau::constraint::ready $cell] * 1e9}] $own $late $shift]
+}
+puts ""
+puts "Largest shift per cell (ps):"
+puts ""
+puts "| cell | time after storing (ns) | largest shift (ps) |"
+puts "|---|---|---|"
+dict for {cell shift} $worst {
+    puts [format "| %s | %.2f | %.2f |" $cell [expr {[whetau::constraint::ready $cell] * 1e9}] $shift]
 }

@@ -226,6 +226,41 @@ test next-row-open-point {a row whose row before did not hold its bracket is not
         [dict create before [dict create status ok figures [dict replace $good bracket_0 0]]]
 } -returnCodes error -match glob -result {constraint job 'before' point 0: the bracket does not hold*}
 
+# TIME AFTER STORING
+# A copy of dfxtp_2 under another name carries the time under test.
+proc ready_of {value} {
+    set body [whetau::cells::get dfxtp_2]
+    dict set body ready $value
+    whetau::cells::define sky130_fd_sc_hd__readycopy $body
+    whetau::constraint::ready sky130_fd_sc_hd__readycopy
+}
+
+test ready-default {a cell without a time of its own starts the arc at the default} -body {
+    whetau::constraint::ready dfxtp_2
+} -result $whetau::constraint::ready
+
+test ready-own {the scan flop starts the arc at its own time} -body {
+    whetau::constraint::ready sdfxtp_1
+} -result 2.18e-9
+
+test ready-at-default {a time equal to the default is taken} -body {
+    ready_of $whetau::constraint::ready
+} -result $whetau::constraint::ready
+
+test ready-below-default {a time 1e-12 s under the default fails} -body {
+    ready_of [expr {$whetau::constraint::ready - 1e-12}]
+} -returnCodes error -match glob -result {cell table: the ready time of sky130_fd_sc_hd__readycopy is '*', not a number of at least 0.68 ns}
+
+test ready-garbled {a time that is not a number fails} -body {
+    ready_of 2e-9s
+} -returnCodes error -result {cell table: the ready time of sky130_fd_sc_hd__readycopy is '2e-9s', not a number of at least 0.68 ns}
+
+test ready-in-deck {the deck places tready the cell's time after the last storing edge} -body {
+    set deck [whetau::constraint::deck sdfxtp_1 tt_025C_1v80 [whetau::characterise::default_context sdfxtp_1] \
+        [whetau::constraint::arc sdfxtp_1 D CLK setup_rising rise_constraint {SCE 0 SCD 0}] 0.01 {0.01}]
+    regexp -inline {let tready = [^\n]*} $deck
+} -result {{let tready = tmove + tfast + 2.1799999999999999e-09}}
+
 # PARTNER ROW
 test partner-missing-margin {a partner row without its first-point margin fails} -body {
     whetau::constraint::deck dfxtp_2 tt_025C_1v80 {} $arc 0.5 {0.01} {} {} {values {1e-10} offset 0}

@@ -2,7 +2,7 @@ namespace eval whetau::cells {
     variable table {}
     variable loaded 0
     variable required {ports supplies group pins output constraints delays capacitance}
-    variable optional {attributes test_cell loops}   ;# loops: storage loop nets, for the regeneration time constant
+    variable optional {attributes test_cell loops ready}   ;# loops: storage loop nets, for the regeneration time constant
 }
 
 proc whetau::cells::define {name body} {

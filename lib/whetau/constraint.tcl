@@ -16,6 +16,7 @@ namespace eval whetau::constraint {
     variable window 5e-10       ;# beyond both edges' ramps at the loose and tight ends
     variable store_at 4.5e-10   ;# inputs move from their storing levels to the arc's
     variable fast 2e-11         ;# ramp of the storing edges
+    variable ready 6.8e-10      ;# from the last storing edge to the arc, where the cell table gives no time of its own
 }
 
 # The template's step is accepted when both boundaries lie within the step limit of a run at a
@@ -205,6 +206,20 @@ proc whetau::constraint::stimulus {cell arc} {
         LEVELS $storing SIDE $side]
 }
 
+# Time from the last storing edge to the arc's first edge: the cell table's, or the default.
+proc whetau::constraint::ready {cell} {
+    variable ready
+    set cell [whetau::cells::full $cell]
+    if {![dict exists [whetau::cells::get $cell] ready]} {
+        return $ready
+    }
+    set value [dict get [whetau::cells::get $cell] ready]
+    if {![whetau::is_number $value] || $value < $ready} {
+        whetau::fail "cell table: the ready time of $cell is '$value', not a number of at least [expr {$ready * 1e9}] ns"
+    }
+    return $value
+}
+
 # criteria and search constants, shared with the search testbench
 proc whetau::constraint::search_map {} {
     set map {}
@@ -347,6 +362,7 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     dict set map RAMP [whetau::literal [whetau::deck::ramp 1.0 [dict get $context header]]]
     dict set map SETTLE [whetau::literal [expr {[dict exists $context settle] ? [dict get $context settle] : $settle}]]
     dict set map LEAD [whetau::literal [expr {[dict exists $context lead] ? [dict get $context lead] : 0.0}]]
+    dict set map READY [whetau::literal [whetau::constraint::ready $cell]]
     dict set map WINDOW [whetau::literal $window]
     dict set map STORE_AT [whetau::literal $store_at]
     dict set map FAST [whetau::literal $fast]
