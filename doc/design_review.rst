@@ -226,14 +226,20 @@ changed to cut the cost of a point.
    * - 22
      - With the arc's first edge 0.43 ns after the last storing edge at every offset, the
        dfxtp_2 hold rise boundary at CLK and D slews of 0.5 ns came out at -63.91 ps against
-       -64.42 ps with the arc 0.75 ns later, 0.5 ps off and past the guard points' bound. The old
+       -64.42 ps with the arc 0.75 ns later, 0.5 ps off and past the guard points' bound, and
+       the hold boundaries of sdfxtp_1 and edfxtp_1 at the first grid point 8 ps off. The old
        timeline had hidden this by starting most runs later.
      - high
-     - The arc starts 0.68 ns after the last storing edge. There the boundary lies within 0.05 ps
-       of a run with the arc 0.5 ns later.
+     - The arc starts 0.68 ns after the last storing edge, and 2.18 ns for sdfxtp_1 and
+       edfxtp_1 (``ready`` in the cell table). Against runs 3 ns later, every arc of the six
+       cells at the first grid point then lies within 0.47 ps, except two hold fall arcs of
+       sdfxtp_1 at 0.52 and 0.53 ps. Those boundaries still move by about 0.2 ps a ns of
+       stored time, through nodes that settle by leakage, and no run here followed them to
+       their end.
      - tests/constraint_runs.test ``constraint-committed-*`` (the guard points); the
        ``timeline-*-later`` cases of tests/timeline.test, which probe the written value 1 ps
-       either side with the arc 0.5 ns later; the start-of-arc table of doc/timeline.md.
+       either side with the arc 0.5 ns later; ``ready-*`` of tests/constraint.test; the
+       start-of-arc table of doc/timeline.md (every arc of the six cells).
    * - 23
      - A shorter tail cuts every transient, but a run that ends before the output settles
        judges pass-fail and the dip too early.

@@ -134,7 +134,8 @@ point.
 
 Setup and hold are searched inside the deck, one job a table row, so the models load once for
 every point of the row. Each transient stores the state first and starts the arc's first edge,
-of whichever pin moves first, 0.68 ns after the last storing edge, and it ends 0.6 ns after the
+of whichever pin moves first, a fixed time after the last storing edge (0.68 ns, and 2.18 ns for
+sdfxtp_1 and edfxtp_1, whose hold boundaries settle more slowly), and it ends 0.6 ns after the
 related pin's ramp (doc/timeline.md). Each point is bracketed between the window's loose end,
 which must pass, and a tight end, which must fail. The pushout boundary is found by a secant
 search on a transformed clock-to-Q, and the pass-fail boundary by extending that clock-to-Q to the
