@@ -51,12 +51,22 @@ foreach name $arcs {
     puts ""
     puts "| tmax (ps) | pushout or disturbance (ps) | pass-fail (ps) | transients |"
     puts "|---|---|---|---|"
+    # A run at a step other than the template's and its quarter may fail and is listed as such.
+    # The acceptance needs those two, so their failure ends the report.
     set values {}
+    set template $whetau::constraint::tmax
+    set quarter [expr {$template / 4.0}]
     foreach step $steps {
         set result [dict get $results [list $name $step]]
         if {[dict get $result status] ne "ok"} {
-            puts stderr "run at tmax $step failed: [dict get $result message]"
-            exit 1
+            if {$step == $template || $step == $quarter} {
+                puts stderr "run at tmax $step failed: [dict get $result message]"
+                exit 1
+            }
+            set message [dict get $result message]
+            regexp {log has '([^']*)'} $message -> message
+            puts [format "| %.2f | run failed: %s | | |" [expr {$step * 1e12}] [string map {| /} [string trim $message]]]
+            continue
         }
         set figures [dict get $result figures]
         whetau::constraint::point [list $name $step] $figures 0
@@ -65,8 +75,6 @@ foreach name $arcs {
             [expr {[dict get $figures passfail_pass_0] * 1e12}] [expr {int([dict get $figures steps_0])}]]
     }
     puts ""
-    set template $whetau::constraint::tmax
-    set quarter [expr {$template / 4.0}]
     set shift [whetau::constraint::step_shift [dict get $values [format %.3e $template]] [dict get $values [format %.3e $quarter]]]
     puts [format "At the template's step of %.2f ps the larger shift against %.2f ps is %.3f ps (%s)." \
         [expr {$template * 1e12}] [expr {$quarter * 1e12}] [expr {$shift * 1e12}] \

@@ -11,23 +11,23 @@ On a still arc the first boundary is the disturbance boundary.
 
 | tmax (ps) | pushout or disturbance (ps) | pass-fail (ps) | transients |
 |---|---|---|---|
-| 4.00 | 113.284 | 98.340 | 23 |
-| 2.00 | 113.084 | 98.215 | 23 |
-| 1.00 | 113.044 | 98.185 | 23 |
-| 0.50 | 113.037 | 98.181 | 23 |
-| 0.25 | 113.033 | 98.180 | 23 |
+| 4.00 | 113.278 | 98.336 | 23 |
+| 2.00 | 113.078 | 98.210 | 23 |
+| 1.00 | 113.038 | 98.180 | 23 |
+| 0.50 | 113.030 | 98.177 | 23 |
+| 0.25 | 113.027 | 98.176 | 23 |
 
-At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.047 ps (accepted).
+At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.048 ps (accepted).
 
 ## dfxtp_2 D hold_rising fall_constraint
 
 | tmax (ps) | pushout or disturbance (ps) | pass-fail (ps) | transients |
 |---|---|---|---|
-| 4.00 | -33.959 | -74.941 | 21 |
-| 2.00 | -33.922 | -74.959 | 22 |
-| 1.00 | -33.911 | -74.963 | 21 |
-| 0.50 | -33.911 | -74.963 | 21 |
-| 0.25 | -33.909 | -74.963 | 21 |
+| 4.00 | -33.908 | -74.936 | 22 |
+| 2.00 | -33.858 | -74.949 | 22 |
+| 1.00 | -33.846 | -74.952 | 21 |
+| 0.50 | -33.846 | -74.952 | 21 |
+| 0.25 | -33.844 | -74.952 | 21 |
 
 At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.012 ps (accepted).
 
@@ -35,8 +35,8 @@ At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.012 ps (
 
 | tmax (ps) | pushout or disturbance (ps) | pass-fail (ps) | transients |
 |---|---|---|---|
-| 4.00 | 203.537 | 197.715 | 22 |
-| 2.00 | 203.251 | 197.520 | 22 |
+| 4.00 | 203.529 | 197.715 | 22 |
+| 2.00 | 203.251 | 197.519 | 22 |
 | 1.00 | 203.175 | 197.451 | 22 |
 | 0.50 | 203.153 | 197.431 | 22 |
 | 0.25 | 203.147 | 197.426 | 22 |
@@ -47,11 +47,11 @@ At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.098 ps (
 
 | tmax (ps) | pushout or disturbance (ps) | pass-fail (ps) | transients |
 |---|---|---|---|
-| 4.00 | -135.223 | -144.201 | 31 |
-| 2.00 | -135.038 | -144.096 | 27 |
-| 1.00 | -135.037 | -144.074 | 27 |
-| 0.50 | -135.040 | -144.070 | 27 |
-| 0.25 | -135.042 | -144.064 | 27 |
+| 4.00 | -135.305 | -144.359 | 35 |
+| 2.00 | -135.044 | -144.097 | 27 |
+| 1.00 | -135.043 | -144.074 | 27 |
+| 0.50 | -135.046 | -144.071 | 27 |
+| 0.25 | -135.048 | -144.075 | 27 |
 
 At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.026 ps (accepted).
 
@@ -59,11 +59,11 @@ At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.026 ps (
 
 | tmax (ps) | pushout or disturbance (ps) | pass-fail (ps) | transients |
 |---|---|---|---|
-| 4.00 | 227.831 | 227.831 | 19 |
-| 2.00 | 227.737 | 227.737 | 19 |
-| 1.00 | 227.721 | 227.721 | 19 |
-| 0.50 | 227.721 | 227.721 | 19 |
-| 0.25 | 227.721 | 227.721 | 19 |
+| 4.00 | 228.696 | 228.696 | 19 |
+| 2.00 | 228.556 | 228.556 | 19 |
+| 1.00 | 228.546 | 228.546 | 19 |
+| 0.50 | 228.546 | 228.546 | 19 |
+| 0.25 | run failed: doAnalyses: TRAN:  Timestep too small; time = 2.87604e-09, timestep = 3.125e-25: trouble with node "vpin#branch" | | |
 
-At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.016 ps (accepted).
+At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.010 ps (accepted).
 
