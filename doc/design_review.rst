@@ -233,13 +233,16 @@ changed to cut the cost of a point.
      - The arc starts 0.68 ns after the last storing edge, and 2.18 ns for sdfxtp_1 and
        edfxtp_1 (``ready`` in the cell table). Against runs 3 ns later, every arc of the six
        cells at the first grid point then lies within 0.47 ps, except two hold fall arcs of
-       sdfxtp_1 at 0.52 and 0.53 ps. Those boundaries still move by about 0.2 ps a ns of
-       stored time, through nodes that settle by leakage, and no run here followed them to
-       their end.
+       sdfxtp_1 at 0.52 and 0.53 ps. Over the sample's whole grid one point of 108 moves by
+       more than 0.5 ps: the dfxtp_2 hold fall at a D slew of 1.5 ns, by 1.36 ps, and the same
+       point of dfrtp_4 by 2.0 ps. These boundaries still move by about 0.1 to 0.2 ps a ns of
+       stored time, through nodes that settle slowly, and no run here followed them to their
+       end. The dfxtp_2 point is a listed miss (tests/misses).
      - tests/constraint_runs.test ``constraint-committed-*`` (the guard points); the
        ``timeline-*-later`` cases of tests/timeline.test, which probe the written value 1 ps
-       either side with the arc 0.5 ns later; ``ready-*`` of tests/constraint.test; the
-       start-of-arc table of doc/timeline.md (every arc of the six cells).
+       either side with the arc 0.5 ns later, and its ``timeline-settled-*`` cases;
+       ``ready-*`` of tests/constraint.test; the start-of-arc table of doc/timeline.md (every
+       arc of the six cells).
    * - 23
      - A shorter tail cuts every transient, but a run that ends before the output settles
        judges pass-fail and the dip too early.

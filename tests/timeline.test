@@ -77,6 +77,45 @@ dict for {kind name} $arcs {
     }
 }
 
+# SETTLING OF THE STORED STATE
+# The same point searched to 0.05 ps with the arc at the cell's own time after the storing phase
+# and 3 ns later. The dfxtp_2 hold fall at a D slew of 1.5 ns moves by 1.36 ps, through a slow
+# settling of the master loop after the storing phase, and is listed in tests/misses.
+set settled {
+    {dfxtp_2 D CLK hold_rising rise_constraint 0.01 0.01}
+    {dfxtp_2 D CLK hold_rising fall_constraint 0.01 1.5}
+}
+set jobs {}
+foreach point $settled {
+    lassign $point cell pin related type edge clock data
+    set arc [whetau::constraint::arc $cell $pin $related $type $edge]
+    foreach lead {0 3e-9} {
+        set context [dict merge [whetau::characterise::default_context $cell $corner] [list lead $lead tolerance 0.05e-12]]
+        lappend jobs [dict create id [list $point $lead] deck [whetau::constraint::deck $cell $corner $context $arc $clock [list $data]] \
+            figures [whetau::constraint::figures 1] may_fail $whetau::constraint::may_fail]
+    }
+}
+set settling [whetau::pool::run $jobs -jobs 4 -cache 1 -label settling]
+
+foreach point $settled {
+    lassign $point cell pin related type edge clock data
+    test timeline-settled-$cell-[lindex [split $type _] 0]-[lindex [split $edge _] 0]-$data "[join [lrange $point 0 4] { }] at CLK slew $clock ns and D slew $data ns: within 0.5 ps of a search with the arc 3 ns later" -body {
+        set values {}
+        foreach lead {0 3e-9} {
+            set result [dict get $settling [list $point $lead]]
+            if {[dict get $result status] ne "ok"} {
+                error "search failed: [dict get $result message]"
+            }
+            lappend values [lindex [whetau::constraint::point [list $point $lead] [dict get $result figures] 0] 0]
+        }
+        set shift [expr {abs([lindex $values 0] - [lindex $values 1])}]
+        if {$shift > 0.5e-12} {
+            error [format "moved by %.2f ps" [expr {$shift * 1e12}]]
+        }
+        return ok
+    } -result ok
+}
+
 # DECK TIMES
 # The first edge of the arc starts at the same time at the loose and the tight end of the
 # window, whichever pin moves first.
