@@ -40,6 +40,12 @@ table.
 | sample bench | 006170f | `taskset -c 6,7`, 2 workers | `make bench JOBS=2`: the sample's constraint step on an empty cache |
 | release at tt | 0abff4e | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone with an empty cache, then `make liberty` |
 | release at tt, first | 247062c | `taskset -c 0-5`, `nproc` 6 | the same |
+| sample bench, before, 8 workers | 54f53c8 | 8 cores, alone | `make bench JOBS=8` |
+| sample bench, after | 330af40 | `taskset -c 0,1`, 2 workers | `make bench JOBS=2`, while the release at 330af40 ran on the other six cores |
+| sample bench, after, 8 workers | 51d0127 | 8 cores, alone | `make bench JOBS=8` |
+| release at tt, after | 330af40 | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone with an empty cache, then `make liberty` |
+| timeline | 330af40 | 8 cores | `make timeline JOBS=8` (doc/timeline.md) |
+| convergence | 330af40 | `taskset -c 0,1`, then 8 cores | `make convergence` with the report script of b0b98f7 (doc/convergence.md) |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
 -cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
@@ -50,7 +56,10 @@ only the sample (dfxtp_2, dlxtp_1 and dlclkp_2), and the six cells are character
 `make release`, whose record is doc/release.md. The decks did not change between 111c43b and
 0abff4e, and both releases gave the same kit medians (15.09% for constraints and 4.31% for
 delays and slews) as the CI at 111c43b. The two releases, each on an empty cache, wrote
-byte-identical Liberty files.
+byte-identical Liberty files. The constraint decks changed at cc4a49d, f31c1ab and 330af40, where
+the timeline and the search were reworked for cost (section Cost of a constraint point). The
+release at 330af40 gave the same kit medians to two decimals (15.13% for constraints against
+15.09%, 4.31% for delays and slews).
 
 ## Sign-off
 
@@ -240,32 +249,50 @@ cells (218 jobs, none cached), 6 s to map and time the full flop design with tes
 32 s for `signoff run signoff/whetau-release.toml`, which ended SIGNOFF PASS. The first release,
 at 247062c, took 982 s. The kit medians per cell and arc class are in doc/release.md.
 
+The release at 330af40 (6 cores, empty cache) took 815 s against 964 s at 0abff4e: 784 s to
+characterise, 6 s for the flop design and tests/release/, and 25 s for the sign-off, which ended
+SIGNOFF PASS. Its constraint points took 15.1 transients each against 17.0 (the decks of 0abff4e
+are those of 111c43b), at 0.762 s a transient and 11.47 core-seconds a point, with 19 warm
+brackets that fell back. sdfxtp_1 and edfxtp_1 now start each arc 2.18 ns after the storing
+phase, so their transients are longer. A release at 39ae3c1, with those two cells at 0.68 ns,
+took 700 s. `make liberty` renewed liberty/tt_025C_1v80/whetau_tt_025C_1v80.lib from the release
+at 330af40. Against the Liberty of 0abff4e its 324 constraint values moved by 0.06 ps at the
+median and by at most 3.55 ps (edfxtp_1 DE hold fall at the first grid point); 21 moved by more
+than 0.5 ps and 5 by more than 1 ps, all on hold tables of the flops, where the stored state
+settles slowly (design review finding 22).
+
 ## Cost of a constraint point
 
-Each transient now starts the arc's first edge, of whichever pin moves first, 0.68 ns after the
-last storing edge, whatever the offset tried. Before, the related pin's edge was placed for the
-earliest data edge of the window, so most runs near a boundary idled for the width of the window
-first. The tail stays 0.6 ns after the related pin's ramp (doc/timeline.md). A hold table now
+Each transient now starts the arc's first edge, of whichever pin moves first, a fixed time after
+the last storing edge, whatever the offset tried: 0.68 ns, and 2.18 ns for sdfxtp_1 and
+edfxtp_1, whose hold boundaries settle more slowly. Before, the related pin's edge was placed for
+the earliest data edge of the window, so most runs near a boundary idled for the width of the
+window first. The tail stays 0.6 ns after the related pin's ramp. doc/timeline.md (`make
+timeline` at 330af40) gives the evidence for both times: with the tail at 0.4 ns the pass-fail
+values move by up to 11.3 ps, and with the arc 3 ns later every arc of the six cells at the first
+grid point moves by at most 0.47 ps, except two sdfxtp_1 hold fall arcs at 0.52 and 0.53 ps. A hold table now
 takes the steps of its first row and column from the setup table of the same edge with the sign
 turned, and its first point from that setup value plus 50 ps with a 50 ps margin. A still arc
 starts a warm bracket at the bracket's own loose end, and it follows the logarithm of its
 disturbance where that grows smoothly. The sample has no sibling cell, so its bench does not use
 the sibling prediction, which serves dfrtp_4, sdfxtp_1 and edfxtp_1 in the release.
 
-| figure | before, 2 workers (006170f) | before, 8 workers (54f53c8) | after, 2 workers (e63bea8) | after, 8 workers (39ae3c1) |
+| figure | before, 2 workers (006170f) | before, 8 workers (54f53c8) | after, 2 workers (330af40) | after, 8 workers (51d0127) |
 |---|---|---|---|---|
 | transients per point | 14.4 | 14.4 | 12.5 | 12.5 |
-| seconds per transient, model loading included | 0.630 | 0.558 | 0.459 | 0.459 |
-| core-seconds per point | 9.07 | 8.04 | 5.72 | 5.71 |
-| wall time of the constraint step | 512 s | 150.9 s | 323.5 s | 121.4 s |
-| pool busy share | not recorded | 74% | 97% | 65% |
+| seconds per transient, model loading included | 0.630 | 0.558 | 0.439 | 0.453 |
+| core-seconds per point | 9.07 | 8.04 | 5.47 | 5.64 |
+| wall time of the constraint step | 512 s | 150.9 s | 310.8 s | 111.4 s |
+| pool busy share | not recorded | 74% | 96% | 71% |
 | warm brackets that fell back | 0 | 0 | 3 | 3 |
 
-All four are `make bench` on an empty cache (the sample's 108 constraint points). The search is
-the same at 006170f and 54f53c8, and at e63bea8 and 39ae3c1 for the sample's cells, so the
-transient counts agree and only the seconds differ with the load. On 8 workers the hold rows now
-wait for the setup rows of their edge as well as for the row before, so the pool is busy 65% of
-its time against 74%.
+All four are `make bench` on an empty cache (the sample's 108 constraint points), the 2-worker
+runs under `taskset -c 0,1` while other work ran on the other cores. The search is the same at
+006170f and 54f53c8, and the decks the same at 330af40 and 51d0127, so the transient counts agree
+and only the seconds differ with the load. The earlier benches of this work, at e63bea8 (2 workers, 0.459 s a
+transient, 5.72 core-seconds a point) and 39ae3c1 (8 workers, 0.459 s, 5.71), ran the same
+transients. On 8 workers the hold rows now wait for the setup rows of their edge as well as for
+the row before, so the pool is busy 71% of its time against 74%.
 
 Transients per point by place in the table (from the same runs; a side state counts as a point of
 its own):
@@ -276,9 +303,9 @@ its own):
 | rest of the first row and column | 24 + 24 | 16.67 | 16.25 | 16.25 | 10.92 |
 | inner points | 24 + 24 | 12.54 | 11.42 | 12.08 | 10.04 |
 
-The bench times jobs, not points. At the run's 0.459 s a transient, a first or edge point of a
-setup table costs about 7.1 to 7.5 core-seconds after, an inner point of a setup table 5.5, and a
-hold point 4.6 to 5.3.
+The bench times jobs, not points. At the 0.439 s a transient of the 2-worker run at 330af40, a
+first or edge point of a setup table costs about 6.8 to 7.1 core-seconds, an inner point of a
+setup table 5.3, and a hold point 4.4 to 5.0.
 
 The counts of runs by stage below come from traces of the same decks on the sample, with every
 run's stage and offset printed, which were run at f31c1ab and not committed.
@@ -305,7 +332,7 @@ transients a point is not: the sample takes 12.5. Where it falls short:
 ## Projection for the refined grid
 
 The architecture plans up to six index values per axis (design review finding 5). The sample
-alone, at the 5.72 core-seconds a point of its bench at e63bea8, would take 12 tables of 36 points
-x 5.72 = 2,471 core-seconds, about 21 minutes of constraint step on 2 cores, against 45 for the
+alone, at the 5.47 core-seconds a point of its bench at 330af40, would take 12 tables of 36 points
+x 5.47 = 2,363 core-seconds, about 20 minutes of constraint step on 2 cores, against 45 for the
 whole of CI (the bench at 006170f gave 65 minutes). The refinement must still keep only the points
 that the midpoint check needs, and the off-grid searches come on top.
