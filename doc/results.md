@@ -257,9 +257,9 @@ brackets that fell back. sdfxtp_1 and edfxtp_1 now start each arc 2.18 ns after 
 phase, so their transients are longer. A release at 39ae3c1, with those two cells at 0.68 ns,
 took 700 s. `make liberty` renewed liberty/tt_025C_1v80/whetau_tt_025C_1v80.lib from the release
 at 330af40. Against the Liberty of 0abff4e its 324 constraint values moved by 0.06 ps at the
-median and by at most 3.55 ps (edfxtp_1 DE hold fall at the first grid point); 21 moved by more
-than 0.5 ps and 5 by more than 1 ps, all on hold tables of the flops, where the stored state
-settles slowly (design review finding 22).
+median and by at most 3.55 ps (edfxtp_1 DE hold fall at the first grid point). 21 moved by more
+than 0.5 ps and 5 by more than 1 ps, all on the flops: 17 on hold tables and 4 on the setup tables
+of dfrtp_4 D and edfxtp_1 DE, where the stored state settles slowly (design review finding 22).
 
 ## Cost of a constraint point
 
