@@ -321,6 +321,19 @@ test jobs-mirror {a hold row waits for its row before and for the setup rows of 
     links dfxtp_2 {dfxtp_2}
 } -result {0 {{sky130_fd_sc_hd__dfxtp_2 setup_rising 0}} -1 1 {{sky130_fd_sc_hd__dfxtp_2 hold_rising 0} {sky130_fd_sc_hd__dfxtp_2 setup_rising 1} {sky130_fd_sc_hd__dfxtp_2 setup_rising 0}} -1 2 {{sky130_fd_sc_hd__dfxtp_2 hold_rising 1} {sky130_fd_sc_hd__dfxtp_2 setup_rising 2} {sky130_fd_sc_hd__dfxtp_2 setup_rising 1}} -1}
 
+test jobs-mirror-other-grid {a hold table whose setup table has other index values waits only for its own row before} -body {
+    set context [whetau::characterise::default_context dfxtp_2]
+    set key {D CLK setup_rising rise_constraint}
+    dict set context grids $key index_2 {0.01 0.6 1.5}
+    set out {}
+    foreach job [whetau::constraint::jobs [whetau::cells::full dfxtp_2] tt_025C_1v80 $context {dfxtp_2}] {
+        set id [dict get $job id]
+        if {[lindex $id 4] ne "hold_rising" || [lindex $id 5] ne "rise_constraint"} continue
+        lappend out [lindex $id end] [expr {[dict exists $job after] ? [llength [dict get $job after]] : 0}]
+    }
+    set out
+} -result {0 0 1 1 2 1}
+
 test jobs-sibling {with dfxtp_2 in the run, the dfrtp_4 hold rows wait for the dfxtp_2 hold rows instead} -body {
     links dfrtp_4 {dfxtp_2 dfrtp_4}
 } -result {0 {{sky130_fd_sc_hd__dfxtp_2 hold_rising 0}} 1 1 {{sky130_fd_sc_hd__dfrtp_4 hold_rising 0} {sky130_fd_sc_hd__dfxtp_2 hold_rising 1} {sky130_fd_sc_hd__dfxtp_2 hold_rising 0}} 1 2 {{sky130_fd_sc_hd__dfrtp_4 hold_rising 1} {sky130_fd_sc_hd__dfxtp_2 hold_rising 2} {sky130_fd_sc_hd__dfxtp_2 hold_rising 1}} 1}

@@ -511,6 +511,10 @@ proc whetau::constraint::jobs {cell corner context {cells {}}} {
                 set partner {}
                 set setup [string map {hold_ setup_} $type]
                 set mirror [expr {[string match hold_* $type] && $setup in [dict get $entry types]}]
+                if {$mirror} {
+                    set table [whetau::header::table $grids $cell [lreplace $key 2 2 $setup]]
+                    set mirror [expr {[dict get $table index_1] eq $related && [dict get $table index_2] eq $constrained}]
+                }
                 if {[llength $sibling]} {
                     lassign $sibling other margin
                     set table [whetau::header::table $grids $other $key]
