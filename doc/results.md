@@ -298,17 +298,17 @@ CI before and after, each `.ci/run` on a clean clone with an empty HOME:
 
 | figure | 2 cores, before (0abff4e) | 8 cores, before (40d48f8) | 2 cores, after (8ea1342) | 8 cores, after (8ea1342) |
 |---|---|---|---|---|
-| `.ci/run`, start to end | 1021 s | 501 s | CI2_TOTAL | 461 s |
-| `make sample`, 70 jobs, none cached | 594 s | 185 s | CI2_SAMPLE | 129 s |
-| ngspice seconds of constraint, delay and capacitance jobs | 883, 280 and 5 | 853, 270 and 5 | CI2_NGSPICE | 534, 217 and 3 |
-| pool busy share | 99% | 78% | CI2_BUSY | 75% |
-| tests (`make test`) | 599 passed, 0 failed | 599 passed, 0 failed | CI2_TESTS | 653 passed, 0 failed, 1 listed miss |
-| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed | CI2_SIGNOFF | SIGNOFF PASS, 7 passed |
+| `.ci/run`, start to end | 1021 s | 501 s | 889 s | 461 s |
+| `make sample`, 70 jobs, none cached | 594 s | 185 s | 414 s | 129 s |
+| ngspice seconds of constraint, delay and capacitance jobs | 883, 280 and 5 | 853, 270 and 5 | 571, 235 and 4 | 534, 217 and 3 |
+| pool busy share | 99% | 78% | 99% | 75% |
+| tests (`make test`) | 599 passed, 0 failed | 599 passed, 0 failed | 653 passed, 0 failed, 1 listed miss | 653 passed, 0 failed, 1 listed miss |
+| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed |
 
 Both runs at 8ea1342 had the machine to themselves, the 2-core run under `taskset -c 0,1`. The
 2-core run at 0abff4e shared the machine with a release. The CI's own characterisation at
-8ea1342 on 8 cores took the same 1,345 transients, at 0.397 s a transient and 4.94
-core-seconds a point. The sign-off puts the sample's constraints 15.32% and its delays and slews
+8ea1342 took the same 1,345 transients, at 0.425 s a transient and 5.29 core-seconds a point on
+2 cores, and 0.397 s and 4.94 core-seconds on 8. The sign-off puts the sample's constraints 15.32% and its delays and slews
 4.27% from the kit's tables at the median, as before.
 
 Transients per point by place in the table (from the same runs; a side state counts as a point of
