@@ -264,13 +264,13 @@ of dfrtp_4 D and edfxtp_1 DE, where the stored state settles slowly (design revi
 ## Cost of a constraint point
 
 Each transient now starts the arc's first edge, of whichever pin moves first, a fixed time after
-the last storing edge, whatever the offset tried: 0.68 ns, and 2.18 ns for sdfxtp_1 and
-edfxtp_1, whose hold boundaries settle more slowly. Before, the related pin's edge was placed for
-the earliest data edge of the window, so most runs near a boundary idled for the width of the
-window first. The tail stays 0.6 ns after the related pin's ramp. doc/timeline.md (`make
-timeline` at 330af40) gives the evidence for both times: with the tail at 0.4 ns the pass-fail
-values move by up to 11.3 ps, and with the arc 3 ns later every arc of the six cells at the first
-grid point moves by at most 0.47 ps, except two sdfxtp_1 hold fall arcs at 0.52 and 0.53 ps. A hold table now
+the last storing edge, whatever the offset tried: 0.68 ns, and 2.18 ns for sdfxtp_1 and edfxtp_1,
+whose hold boundaries settle more slowly. Before, the related pin's edge was placed for the
+earliest data edge of the window, so most runs near a boundary idled for the width of the window
+first. The tail stays 0.6 ns after the related pin's ramp. doc/timeline.md (`make timeline` at
+330af40) gives the evidence for both times: with the tail at 0.4 ns the pass-fail values move by
+up to 11.3 ps, and with the arc 3 ns later every arc of the six cells at the first grid point
+moves by at most 0.47 ps, except two sdfxtp_1 hold fall arcs at 0.52 and 0.53 ps. A hold table now
 takes the steps of its first row and column from the setup table of the same edge with the sign
 turned, and its first point from that setup value plus 50 ps with a 50 ps margin. A still arc
 starts a warm bracket at the bracket's own loose end, and it follows the logarithm of its
@@ -287,9 +287,9 @@ the sibling prediction, which serves dfrtp_4, sdfxtp_1 and edfxtp_1 in the relea
 | warm brackets that fell back | 0 | 0 | 3 | 3 |
 
 All four are `make bench` on an empty cache (the sample's 108 constraint points), the 2-worker
-runs under `taskset -c 0,1` while other work ran on the other cores. The search is the same at
-006170f and 54f53c8, and the decks the same at 330af40 and 51d0127, so the transient counts agree
-and only the seconds differ with the load. The earlier benches of this work, at e63bea8 (2 workers, 0.459 s a
+runs pinned to two cores while other work ran on the others. The search is the same at 006170f and
+54f53c8, and the decks the same at 330af40 and 51d0127, so the transient counts agree and only the
+seconds differ with the load. The earlier benches of this work, at e63bea8 (2 workers, 0.459 s a
 transient, 5.72 core-seconds a point) and 39ae3c1 (8 workers, 0.459 s, 5.71), ran the same
 transients. On 8 workers the hold rows now wait for the setup rows of their edge as well as for
 the row before, so the pool is busy 71% of its time against 74%.
@@ -306,10 +306,10 @@ CI before and after, each `.ci/run` on a clean clone with an empty HOME:
 | `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed |
 
 Both runs at 8ea1342 had the machine to themselves, the 2-core run under `taskset -c 0,1`. The
-2-core run at 0abff4e shared the machine with a release. The CI's own characterisation at
-8ea1342 took the same 1,345 transients, at 0.425 s a transient and 5.29 core-seconds a point on
-2 cores, and 0.397 s and 4.94 core-seconds on 8. The sign-off puts the sample's constraints 15.32% and its delays and slews
-4.27% from the kit's tables at the median, as before.
+2-core run at 0abff4e shared the machine with a release. The CI's own characterisation at 8ea1342
+took the same 1,345 transients, at 0.425 s a transient and 5.29 core-seconds a point on 2 cores,
+and 0.397 s and 4.94 core-seconds on 8. The sign-off puts the sample's constraints 15.32% and its
+delays and slews 4.27% from the kit's tables at the median, as before.
 
 Transients per point by place in the table (from the same runs; a side state counts as a point of
 its own):
@@ -330,18 +330,18 @@ run's stage and offset printed, which were run at f31c1ab and not committed.
 The goal of at most 6 core-seconds and 0.55 s a transient is met. The goal of at most 11
 transients a point is not: the sample takes 12.5. Where it falls short:
 
-- Setup tables, first row and column (24 points, 16.25): such a point has one neighbour in its
-  own table and no partner in the sample. One slew step moves a setup value by up to 331 ps
-  (dfxtp_2 setup fall, D slew 0.5 to 1.5 ns, at 54f53c8), so the warm bracket is 344 to 650 ps
-  to either side, and the pushout search then took 8.6 runs in the traces. The other edge of the same
-  arc does not predict the step: along the first rows of the bench at 54f53c8, the rise and fall
+- Setup tables, first row and column (24 points, 16.25): such a point has one neighbour in its own
+  table and no partner in the sample. One slew step moves a setup value by up to 331 ps (dfxtp_2
+  setup fall, D slew 0.5 to 1.5 ns, at 54f53c8), so the warm bracket is 344 to 650 ps to either
+  side, and the pushout search then took 8.6 runs in the traces. The other edge of the same arc
+  does not predict the step: along the first rows of the bench at 54f53c8, the rise and fall
   tables moved by 110 and 222 ps, 71 and 331 ps (dfxtp_2), 74 and 172, 15 and 202 ps (dlxtp_1),
   106 and 161, 78 and 237 ps (dlclkp_2). It is not used.
 - Setup tables, first point (6 points, 15.5): searched from the whole window.
-- Pass-fail on the setup tables: 4.8 to 5.7 runs a point in the traces, against 1.8 to 2.4 on
-  the hold tables. The clock gate's and the latch's
-  pass-fail values lie 20 to 150 ps below their pushout values, too far for the line through the
-  passing runs near the pushout value, and the last few ps are bisected.
+- Pass-fail on the setup tables: 4.8 to 5.7 runs a point in the traces, against 1.8 to 2.4 on the
+  hold tables. The clock gate's and the latch's pass-fail values lie 20 to 150 ps below their
+  pushout values, too far for the line through the passing runs near the pushout value, and the
+  last few ps are bisected.
 - Inner points (11.1): one reference run at the window's loose end, which the pushout limit is
   measured against, two warm ends, then 3.6 pushout and 5.7 pass-fail runs on a setup table and
   5.1 and 2.4 on a hold table in the traces.
