@@ -272,10 +272,12 @@ first. The tail stays 0.6 ns after the related pin's ramp. doc/timeline.md (`mak
 up to 11.3 ps, and with the arc 3 ns later every arc of the six cells at the first grid point
 moves by at most 0.47 ps, except two sdfxtp_1 hold fall arcs at 0.52 and 0.53 ps. A hold table now
 takes the steps of its first row and column from the setup table of the same edge with the sign
-turned, and its first point from that setup value plus 50 ps with a 50 ps margin. A still arc
+turned, and its first point from the setup value with its sign turned plus 50 ps, with a 50 ps
+margin. A still arc
 starts a warm bracket at the bracket's own loose end, and it follows the logarithm of its
 disturbance where that grows smoothly. The sample has no sibling cell, so its bench does not use
-the sibling prediction, which serves dfrtp_4, sdfxtp_1 and edfxtp_1 in the release.
+the sibling prediction, which serves the release: dfrtp_4 in every D table and sdfxtp_1 and
+edfxtp_1 in their D setup tables, from dfxtp_2.
 
 | figure | before, 2 workers (006170f) | before, 8 workers (54f53c8) | after, 2 workers (330af40) | after, 8 workers (51d0127) |
 |---|---|---|---|---|
