@@ -603,13 +603,10 @@ proc whetau::constraint::next_row {cell corner context arc slew slews up_slew li
     set partner {}
     if {[dict exists $links partner]} {
         set sign [dict get $links sign]
-        dict set partner values [lmap value [lindex [whetau::constraint::row_values [dict get $links partner] $done $count] 0] {
-            expr {$sign * $value}
-        }]
-        if {[dict exists $links partner_up]} {
-            dict set partner up [lmap value [lindex [whetau::constraint::row_values [dict get $links partner_up] $done $count] 0] {
-                expr {$sign * $value}
-            }]
+        foreach {name key} {partner values partner_up up} {
+            if {![dict exists $links $name]} continue
+            set pushout [lindex [whetau::constraint::row_values [dict get $links $name] $done $count] 0]
+            dict set partner $key [lmap value $pushout {expr {$sign * $value}}]
         }
         dict set partner offset [dict get $links offset]
         dict set partner margin [dict get $links margin]
