@@ -310,7 +310,9 @@ CI before and after, each `.ci/run` on a clean clone with an empty HOME:
 Both runs at 8ea1342 had the machine to themselves, the 2-core run under `taskset -c 0,1`. The
 last runs, at a4b4760 on 8 cores and 425c517 on 2 cores, after a guard that leaves the job graph
 of the six cells unchanged and a new test, took 493 s and 880 s, with 654 passed, 0 failed, the
-same listed miss and SIGNOFF PASS. The
+same listed miss and SIGNOFF PASS. A last 2-core run at 0c2bb51, after a refactor of how the
+partner rows are read, took 1022 s with the same results, the spread of that machine's 2-core
+runs. The
 2-core run at 0abff4e shared the machine with a release. The CI's own characterisation at 8ea1342
 took the same 1,345 transients, at 0.425 s a transient and 5.29 core-seconds a point on 2 cores,
 and 0.397 s and 4.94 core-seconds on 8. The sign-off puts the sample's constraints 15.32% and its
