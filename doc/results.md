@@ -311,8 +311,9 @@ Both runs at 8ea1342 had the machine to themselves, the 2-core run under `taskse
 last runs, at a4b4760 on 8 cores and 425c517 on 2 cores, after a guard that leaves the job graph
 of the six cells unchanged and a new test, took 493 s and 880 s, with 654 passed, 0 failed, the
 same listed miss and SIGNOFF PASS. A last 2-core run at 0c2bb51, after a refactor of how the
-partner rows are read, took 1022 s with the same results, the spread of that machine's 2-core
-runs. The
+partner rows are read, took 1022 s with the same results. Its sample took 456 s, with the
+same 1,345 constraint transients at 0.483 s each against 0.425 s at 8ea1342, so the transients
+themselves ran slower on that run. The
 2-core run at 0abff4e shared the machine with a release. The CI's own characterisation at 8ea1342
 took the same 1,345 transients, at 0.425 s a transient and 5.29 core-seconds a point on 2 cores,
 and 0.397 s and 4.94 core-seconds on 8. The sign-off puts the sample's constraints 15.32% and its
