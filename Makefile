@@ -7,7 +7,7 @@ CACHE ?= build/cache
 # One cell of each Liberty group (ff, latch, clock gate), characterised on every landing.
 SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
 
-.PHONY: characterise sample test release liberty signoff convergence timeline bench synth sta tables
+.PHONY: characterise sample test release liberty signoff convergence timeline bench synth sta tables grids
 
 characterise:
 	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) -cache $(CACHE)
@@ -35,6 +35,12 @@ convergence:
 
 timeline:
 	tclsh doc/timeline.tcl -jobs $(JOBS) > doc/timeline.md.tmp && mv doc/timeline.md.tmp doc/timeline.md
+
+# The grids of cells/sky130_fd_sc_hd.grids, chosen from a run of the six cells on the candidate
+# grid, which writes to build/grids only.
+grids:
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(CELLS)" -grids candidates -steps constraint -jobs $(JOBS) -cache $(CACHE) -out build/grids
+	tclsh bin/whetau grids -report build/grids/whetau_tt_025C_1v80.report
 
 # A benchmark, not a test: the sample's constraint step on an empty cache of its own.
 bench:

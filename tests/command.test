@@ -35,7 +35,7 @@ proc refused {result} {
 # PARSING
 test characterise-unknown-option {an unknown option fails and is named} -body {
     whetau::characterise::parse {-corners tt_025C_1v80}
-} -returnCodes error -result {characterise: unknown option -corners (known: -corner, -cells, -jobs, -netlist, -options, -models, -out, -steps, -cache)}
+} -returnCodes error -result {characterise: unknown option -corners (known: -corner, -cells, -jobs, -netlist, -options, -models, -out, -steps, -cache, -grids)}
 
 test characterise-odd-options {an option without a value fails} -body {
     whetau::characterise::parse {-cells}
@@ -47,7 +47,7 @@ test characterise-bad-netlist {a netlist source other than extracted or kit fail
 
 test characterise-bad-step {an unknown step fails} -body {
     whetau::characterise::parse {-steps {delay leakage} -out x}
-} -returnCodes error -result {characterise: unknown step 'leakage' in -steps (known: constraint delay capacitance)}
+} -returnCodes error -result {characterise: unknown step 'leakage' in -steps (known: constraint delay capacitance offgrid)}
 
 test characterise-unknown-cell {an unknown cell fails} -body {
     whetau::characterise::parse {-cells dfxtp_9}
@@ -202,5 +202,40 @@ test by-position-garbled {a transient count that is not a number fails} -body {
     whetau::characterise::by_position [dict create cell [dict create constraints [dict create {D CLK setup_rising} \
         [dict create rise_constraint_steps {{20 x}}]]]]
 } -returnCodes error -result {cell D CLK setup_rising rise_constraint: transient count 'x' is not a number}
+
+# GRIDS AND THE OFF-GRID STEP
+test characterise-bad-grids {a grids mode other than committed, kit or candidates fails} -body {
+    refused [whetau {characterise -grids nokit}]
+} -result {1 1 {whetau: characterise: -grids must be one of committed, kit, candidates, got 'nokit'}}
+
+test characterise-offgrid-alone {the off-grid step without the constraint step fails} -body {
+    refused [whetau [list characterise -steps {delay offgrid} -out [makeDirectory offgrid-alone]]]
+} -result {1 1 {whetau: characterise: -steps offgrid checks the constraint tables, so it needs the constraint step too}}
+
+test characterise-command-line-grids {the command line names the grids only where they are not the committed ones} -body {
+    list [whetau::characterise::command_line [whetau::characterise::parse {-cells dfxtp_2 -grids candidates}]] \
+        [whetau::characterise::command_line [whetau::characterise::parse {-cells dfxtp_2}]]
+} -result {{bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -netlist extracted -grids candidates} {bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -netlist extracted}}
+
+# Two tables of dfxtp_2: the rise table misses by 3.2 ps at its last point and the fall table
+# holds, so one miss is listed and the class lines name each worst.
+proc offgrid_run {rise_error} {
+    set rise [dict create points [list {0.1325 0.1325 1e-10 1.01e-10 1e-12} [list 1.335 1.335 2e-10 [expr {2e-10 + $rise_error}] $rise_error]]]
+    dict set rise worst [lindex [dict get $rise points] [expr {abs($rise_error) > 1e-12 ? 1 : 0}]]
+    set fall [dict create points {{0.1325 0.1325 -5e-11 -5.2e-11 -2e-12}} worst {0.1325 0.1325 -5e-11 -5.2e-11 -2e-12}]
+    set checked [dict create {D CLK setup_rising} [dict create rise_constraint $rise fall_constraint $fall]]
+    dict create options {-steps {constraint offgrid}} busy {} counts {} \
+        cells [dict create sky130_fd_sc_hd__dfxtp_2 [dict create offgrid $checked]]
+}
+
+test offgrid-lines-miss {a table past the bound is counted and listed as left out} -body {
+    set lines [whetau::characterise::offgrid_lines [offgrid_run 3.2e-12]]
+    list [lindex $lines 0] [lsearch -inline -glob $lines "off-grid miss*"] [llength [lsearch -all -glob $lines "off-grid class *"]]
+} -result {{off-grid check: 2 tables, 3 points, bound 3.00 ps, 1 tables miss} {off-grid miss, left out of the Liberty: sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint +3.20 ps at (1.335, 1.335) ns, direct 200.00 ps, lookup 203.20 ps} 2}
+
+test offgrid-lines-inside {a table just inside the bound is not listed} -body {
+    set lines [whetau::characterise::offgrid_lines [offgrid_run -2.99e-12]]
+    list [lindex $lines 0] [lindex $lines end]
+} -result {{off-grid check: 2 tables, 3 points, bound 3.00 ps, 0 tables miss} {off-grid misses: none}}
 
 cleanupTests

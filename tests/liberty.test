@@ -391,6 +391,46 @@ test liberty-yosys-reads {Yosys reads the six cells with no error} -body {
     yosys_read [write_sample $sample]
 } -result 6
 
+# OWN GRIDS AND LEFT-OUT TABLES
+# The rise table of dfxtp_2 D setup gets a 4x3 grid of its own, as the refined grids give, and
+# the fall table keeps the 3x3 one.
+proc refined {} {
+    set data $::data
+    dict set data constraints {D CLK setup_rising} rise_constraint_index_1 {0.01 0.255 0.5 1.5}
+    dict set data constraints {D CLK setup_rising} rise_constraint_index_2 {0.01 0.5 1.5}
+    dict set data constraints {D CLK setup_rising} rise_constraint \
+        {{1.5e-10 2e-10 2.5e-10} {1.2e-10 1.7e-10 2.2e-10} {1e-10 1.5e-10 2e-10} {5e-11 1e-10 1.5e-10}}
+    dict set data constraints {D CLK setup_rising} fall_constraint_index_1 {0.01 0.5 1.5}
+    dict set data constraints {D CLK setup_rising} fall_constraint_index_2 {0.01 0.5 1.5}
+    return $data
+}
+
+test liberty-edge-grid {each edge table is written with its own index values and template} -body {
+    set text [whetau::liberty::text whetau_sample $::header [dict create $cell [refined]] test]
+    list [regexp {rise_constraint \("whetau_constraint_4x3"\) \{\s*index_1\("0\.0100000000, 0\.2550000000, 0\.5000000000, 1\.5000000000"\);} $text] \
+        [regexp {fall_constraint \("whetau_constraint_3x3"\) \{\s*index_1\("0\.0100000000, 0\.5000000000, 1\.5000000000"\);} $text] \
+        [regexp {lu_table_template \("whetau_constraint_4x3"\)} $text] [regexp {lu_table_template \("whetau_constraint_3x3"\)} $text]
+} -result {1 1 1 1}
+
+test liberty-edge-grid-read-back {OpenSTA reads a cell whose two edge tables have different grids with no warning} -body {
+    set path [write_sample [dict create $cell [refined]] refined.lib]
+    sta_read $path
+} -result 1
+
+test liberty-left-out-edge {an edge table named in left_out is not written and the other edge is} -body {
+    set data $::data
+    dict set data left_out {{D CLK setup_rising rise_constraint}}
+    set text [whetau::liberty::text whetau_sample $::header [dict create $cell $data] test]
+    list [regexp {rise_constraint \(} $text] [regexp {fall_constraint \(} $text] [regexp {timing_type : "setup_rising";} $text]
+} -result {0 1 1}
+
+test liberty-left-out-group {a timing group whose two edges are left out is not written} -body {
+    set data $::data
+    dict set data left_out {{D CLK setup_rising fall_constraint} {D CLK setup_rising rise_constraint}}
+    set text [whetau::liberty::text whetau_sample $::header [dict create $cell $data] test]
+    list [regexp {_constraint \(} $text] [regexp {setup_rising} $text] [regexp {timing_type : "rising_edge";} $text]
+} -result {0 0 1}
+
 test liberty-opensta-warning {a warning from OpenSTA fails the read} -body {
     set path [write_sample $sample planted.lib]
     set planted [string map {{timing_type : "clear";} {timing_type : "clearing";}} [whetau::read_file $path]]

@@ -307,4 +307,31 @@ test figures-missing {a report without a figures object fails} -body {
 } -returnCodes error -match glob -result {*no flat figures object}
 
 removeDirectory release-command
+# OFF-GRID SECTION OF DOC/RELEASE.MD
+set offgrid_report [string cat \
+    "command: bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2\n" \
+    "sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint index ns: 0.01 0.255 0.5 1.5 | 0.01 0.5 1.5\n" \
+    "sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint index ns: 0.01 0.5 1.5 | 0.01 0.5 1.5\n" \
+    "off-grid check: 2 tables, 8 points, bound 3.00 ps, 1 tables miss\n" \
+    "off-grid table sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint worst +1.20 ps at (0.1325, 1) ns, direct 150.00 ps, lookup 151.20 ps; points: x\n" \
+    "off-grid table sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint worst -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps; points: x\n" \
+    "off-grid class flop data setup fall worst -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps in sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint\n" \
+    "off-grid class flop data setup rise worst +1.20 ps at (0.1325, 1) ns, direct 150.00 ps, lookup 151.20 ps in sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint\n" \
+    "off-grid miss, left out of the Liberty: sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps\n"]
+
+test offgrid-section {the release record gives the worst per class and per table with its grid, and each miss} -body {
+    set lines [whetau::release::offgrid_section [written offgrid.report $offgrid_report]]
+    list [lsearch -inline -glob $lines "| flop data setup fall *"] [lsearch -inline -glob $lines "| dfxtp_2 D CLK setup_rising rise_constraint *"] \
+        [lsearch -inline -glob $lines "- left out*"]
+} -result {{| flop data setup fall | -3.40 ps | 1, 1 | dfxtp_2 D CLK setup_rising fall_constraint |} {| dfxtp_2 D CLK setup_rising rise_constraint | 4x3 | +1.20 ps | 0.1325, 1 | 150.00 ps | 151.20 ps |} {- left out of the Liberty: dfxtp_2 D CLK setup_rising fall_constraint -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps}}
+
+test offgrid-section-missing {a report without the off-grid check line fails} -body {
+    whetau::release::offgrid_section [written no-offgrid.report "command: x\n"]
+} -returnCodes error -match glob -result {*has no off-grid check line}
+
+test offgrid-section-short {a report with fewer table lines than the check names fails} -body {
+    set short [join [lsearch -all -inline -not -glob [split $offgrid_report \n] "off-grid table *fall_constraint*"] \n]
+    whetau::release::offgrid_section [written short.report $short]
+} -returnCodes error -match glob -result {*names 2 tables, and 1 table lines and 2 class lines were read}
+
 cleanupTests

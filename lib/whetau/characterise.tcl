@@ -1,5 +1,5 @@
 namespace eval whetau::characterise {
-    variable steps {constraint delay capacitance}
+    variable steps {constraint delay capacitance offgrid}
 }
 
 # Every input that can be checked without simulating is checked here, before any netlist is
@@ -7,7 +7,7 @@ namespace eval whetau::characterise {
 proc whetau::characterise::parse {arguments} {
     variable steps
     set options [whetau::parse_options characterise [dict create -corner tt_025C_1v80 -cells {} -jobs 2 \
-        -netlist extracted -options {} -models "" -out "" -steps $steps -cache ""] $arguments]
+        -netlist extracted -options {} -models "" -out "" -steps $steps -cache "" -grids committed] $arguments]
     whetau::corner::get [dict get $options -corner]
 
     # lists
@@ -36,6 +36,9 @@ proc whetau::characterise::parse {arguments} {
             whetau::fail "characterise: unknown step '$step' in -steps (known: $steps)"
         }
     }
+    if {"offgrid" in [dict get $options -steps] && "constraint" ni [dict get $options -steps]} {
+        whetau::fail "characterise: -steps offgrid checks the constraint tables, so it needs the constraint step too"
+    }
     if {[llength [lsort -unique [dict get $options -steps]]] != [llength [dict get $options -steps]]} {
         whetau::fail "characterise: a step is named twice in -steps: [dict get $options -steps]"
     }
@@ -44,6 +47,9 @@ proc whetau::characterise::parse {arguments} {
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         whetau::fail "characterise: -jobs must be a whole number of at least 1, got '$jobs'"
+    }
+    if {[dict get $options -grids] ni $whetau::grids::modes} {
+        whetau::fail "characterise: -grids must be one of [join $whetau::grids::modes {, }], got '[dict get $options -grids]'"
     }
     if {[dict get $options -netlist] ni {extracted kit}} {
         whetau::fail "characterise: -netlist must be extracted or kit, got '[dict get $options -netlist]'"
@@ -118,9 +124,10 @@ proc whetau::characterise::check_out {out corner} {
 
 proc whetau::characterise::command_line {options} {
     set words [list bin/whetau characterise]
-    foreach name {-corner -cells -netlist -options -steps} {
+    foreach name {-corner -cells -netlist -options -steps -grids} {
         set value [dict get $options $name]
         if {$name eq "-options" && ![llength $value]} continue
+        if {$name eq "-grids" && $value eq "committed"} continue
         if {$name eq "-steps" && $value eq $whetau::characterise::steps} continue
         if {$name eq "-cells"} {
             set short {}
@@ -137,9 +144,10 @@ proc whetau::characterise::command_line {options} {
     return [join $words " "]
 }
 
-# everything a cell's decks need: models, netlist, options, Q load, header and index grids
-proc whetau::characterise::context {cell corner header kitlib models merged source} {
-    set grids [whetau::header::grids $kitlib $cell]
+# everything a cell's decks need: models, netlist, options, Q load, header and index grids (the
+# constraint tables' grids from the grids mode, see grids.tcl)
+proc whetau::characterise::context {cell corner header kitlib models merged source {mode kit}} {
+    set grids [whetau::grids::apply [whetau::header::grids $kitlib $cell] $cell $mode]
     set netlist [whetau::netlist::build $cell -source $source]
     set delay [lindex [whetau::cells::get $cell delays] 0]
     set grid [whetau::header::table $grids $cell [list [dict get $delay pin] [dict get $delay related] [dict get $delay timing_type] cell_rise]]
@@ -172,7 +180,8 @@ proc whetau::characterise::run {arguments} {
     set contexts {}
     set cells [dict get $options -cells]
     foreach cell [whetau::constraint::order $cells] {
-        set context [whetau::characterise::context $cell $corner $header $kitlib $models $merged [dict get $options -netlist]]
+        set context [whetau::characterise::context $cell $corner $header $kitlib $models $merged [dict get $options -netlist] \
+            [dict get $options -grids]]
         dict set contexts $cell $context
         foreach step [dict get $options -steps] {
             if {$step eq "constraint"} {
@@ -212,8 +221,15 @@ proc whetau::characterise::run {arguments} {
         set data [dict create area [whetau::netlist::area $cell] constraints {} delays {} capacitance {} \
             max_transition [dict get $contexts $cell max_transition]]
         foreach step [dict get $options -steps] {
+            if {$step eq "offgrid"} continue
             set name [dict get {constraint constraints delay delays capacitance capacitance} $step]
             dict set data $name [whetau::${step}::collect $cell [dict get $jobs $cell $step] $results]
+        }
+        if {"offgrid" in [dict get $options -steps]} {
+            set direct [whetau::offgrid::collect $cell [dict get $jobs $cell offgrid] $results]
+            set checked [whetau::offgrid::check $cell [dict get $data constraints] $direct]
+            dict set data offgrid $checked
+            dict set data left_out [lmap miss [whetau::offgrid::misses $checked] {list {*}[lindex $miss 0] [lindex $miss 1]}]
         }
         dict set cells $cell $data
     }
@@ -292,9 +308,66 @@ proc whetau::characterise::by_position {cells} {
     return $out
 }
 
+# The off-grid check: totals, the worst point of each table and arc class, and the tables that
+# miss the bound, which the Liberty leaves out.
+proc whetau::characterise::offgrid_lines {run} {
+    set checks {}
+    set tables 0
+    set points 0
+    set transients 0
+    set misses {}
+    dict for {cell data} [dict get $run cells] {
+        dict set checks $cell [dict get $data offgrid]
+        dict for {key edges} [dict get $data offgrid] {
+            dict for {edge figures} $edges {
+                incr tables
+                incr points [llength [dict get $figures points]]
+            }
+        }
+        foreach miss [whetau::offgrid::misses [dict get $data offgrid]] {
+            lassign $miss key edge worst
+            lappend misses "$cell [join $key { }] $edge [whetau::offgrid::point_text $worst]"
+        }
+    }
+    set lines [list [format "off-grid check: %d tables, %d points, bound %.2f ps, %d tables miss" $tables $points \
+        [expr {$whetau::offgrid::bound * 1e12}] [llength $misses]]]
+    if {[dict exists $run busy offgrid] && [dict get $run counts offgrid,cached] == 0} {
+        lappend lines [format "off-grid direct searches: ngspice seconds %.1f, %.2f core-seconds a point" \
+            [dict get $run busy offgrid] [expr {$points ? [dict get $run busy offgrid] / $points : 0}]]
+    }
+    dict for {cell checked} $checks {
+        dict for {key edges} $checked {
+            dict for {edge figures} $edges {
+                set texts [lmap point [dict get $figures points] {whetau::offgrid::point_text $point}]
+                lappend lines "off-grid table $cell [join $key { }] $edge worst [whetau::offgrid::point_text [dict get $figures worst]]; points: [join $texts {; }]"
+            }
+        }
+    }
+    dict for {class found} [whetau::offgrid::by_class $checks] {
+        lassign $found cell key edge worst
+        lappend lines "off-grid class $class worst [whetau::offgrid::point_text $worst] in $cell [join $key { }] $edge"
+    }
+    if {[llength $misses]} {
+        foreach miss $misses {
+            lappend lines "off-grid miss, left out of the Liberty: $miss"
+        }
+    } else {
+        lappend lines "off-grid misses: none"
+    }
+    return $lines
+}
+
+# the commit the run was made at, or why it cannot be named (a copy of the tree outside git)
+proc whetau::characterise::commit {} {
+    if {[catch {whetau::release::commit} commit]} {
+        return "not known: $commit"
+    }
+    return $commit
+}
+
 # pass-fail values, step counts and run figures, for doc/results.md and the drift summary
 proc whetau::characterise::report {run command} {
-    set lines [list "command: $command" "jobs: [dict get $run jobs]" "cached: [dict get $run cached]" "wall seconds: [format %.1f [dict get $run seconds]]"]
+    set lines [list "command: $command" "commit: [whetau::characterise::commit]" "jobs: [dict get $run jobs]" "cached: [dict get $run cached]" "wall seconds: [format %.1f [dict get $run seconds]]"]
     dict for {step seconds} [dict get $run busy] {
         lappend lines "ngspice seconds of simulated $step jobs: [format %.1f $seconds]"
     }
@@ -337,12 +410,17 @@ proc whetau::characterise::report {run command} {
     if {"capacitance" in [dict get $run options -steps]} {
         lappend lines "capacitance window: [whetau::capacitance::window]"
     }
+    if {"offgrid" in [dict get $run options -steps]} {
+        lappend lines {*}[whetau::characterise::offgrid_lines $run]
+    }
     dict for {cell data} [dict get $run cells] {
         dict for {key table} [dict get $data constraints] {
             foreach edge {rise_constraint fall_constraint} {
                 if {![dict exists $table $edge]} continue
                 set name "$cell [join $key { }] $edge"
                 set criterion [expr {[dict get $table kinds $edge] eq "still" ? "disturbance" : "pushout"}]
+                lassign [whetau::liberty::edge_index $table $edge] index_1 index_2
+                lappend lines "$name index ns: [join $index_1 { }] | [join $index_2 { }]"
                 lappend lines "$name $criterion: [whetau::characterise::rows_text [dict get $table $edge] 1e12 %.2f]"
                 lappend lines "$name passfail: [whetau::characterise::rows_text [dict get $table ${edge}_passfail] 1e12 %.2f]"
                 lappend lines "$name steps: [whetau::characterise::rows_text [dict get $table ${edge}_steps] 1 %.0f]"

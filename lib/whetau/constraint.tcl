@@ -667,6 +667,8 @@ proc whetau::constraint::collect {cell jobs results} {
         dict set out $key kinds [dict get $arc edge] [dict get $arc kind]
         dict set out $key index_1 [dict get $job index_1]
         dict set out $key index_2 [dict get $job index_2]
+        dict set out $key [dict get $arc edge]_index_1 [dict get $job index_1]
+        dict set out $key [dict get $arc edge]_index_2 [dict get $job index_2]
     }
     dict for {key filled} [whetau::tables $grid] {
         set count [dict size [dict get $sides $key]]

@@ -250,15 +250,33 @@ proc whetau::liberty::max_capacitance {cell pin delays} {
     return $least
 }
 
-proc whetau::liberty::constraint_text {cell key table time} {
+# An edge's own index values where its grid was chosen apart from the other edge's, and the
+# table's otherwise.
+proc whetau::liberty::edge_index {table edge} {
+    if {[dict exists $table ${edge}_index_1]} {
+        return [list [dict get $table ${edge}_index_1] [dict get $table ${edge}_index_2]]
+    }
+    return [list [dict get $table index_1] [dict get $table index_2]]
+}
+
+# An edge named in left_out ({pin related type edge} items) is not written, and a timing group
+# with neither edge is left out whole.
+proc whetau::liberty::constraint_text {cell key table time {left_out {}}} {
     lassign $key pin related type
     set lines [list "            timing () \{" "                related_pin : \"$related\";" "                timing_type : \"$type\";"]
-    set template [whetau::liberty::template_name constraint [dict get $table index_1] [dict get $table index_2]]
+    set written 0
     foreach edge {rise_constraint fall_constraint} {
+        if {[list {*}$key $edge] in $left_out} continue
+        incr written
         if {![dict exists $table $edge]} {
             whetau::fail "$cell constraints '$key': no $edge table"
         }
-        lappend lines [whetau::liberty::table 16 $edge $template [dict get $table index_1] [dict get $table index_2] [dict get $table $edge] $time]
+        lassign [whetau::liberty::edge_index $table $edge] index_1 index_2
+        set template [whetau::liberty::template_name constraint $index_1 $index_2]
+        lappend lines [whetau::liberty::table 16 $edge $template $index_1 $index_2 [dict get $table $edge] $time]
+    }
+    if {!$written} {
+        return ""
     }
     lappend lines "            \}"
     return [join $lines \n]
@@ -305,6 +323,7 @@ proc whetau::liberty::cell_text {cell data header} {
     set constraints [dict get $data constraints]
     set delays [dict get $data delays]
     set capacitance [dict get $data capacitance]
+    set left_out [expr {[dict exists $data left_out] ? [dict get $data left_out] : {}}]
     set pin_text {}
     dict for {pin attributes} $pins {
         dict set pin_text $pin [whetau::liberty::pin_lines $cell $pin $attributes]
@@ -357,7 +376,10 @@ proc whetau::liberty::cell_text {cell data header} {
         }
         dict for {key table} $constraints {
             if {[lindex $key 0] eq $pin} {
-                lappend lines [whetau::liberty::constraint_text $cell $key $table $time]
+                set text [whetau::liberty::constraint_text $cell $key $table $time $left_out]
+                if {$text ne ""} {
+                    lappend lines $text
+                }
             }
         }
         dict for {key table} $delays {
@@ -382,9 +404,12 @@ proc whetau::liberty::templates {cells} {
     set templates {}
     dict for {cell data} $cells {
         dict for {key table} [dict get $data constraints] {
-            set name [whetau::liberty::template_name constraint [dict get $table index_1] [dict get $table index_2]]
-            dict set templates $name [list related_pin_transition [llength [dict get $table index_1]] \
-                constrained_pin_transition [llength [dict get $table index_2]]]
+            foreach edge {rise_constraint fall_constraint} {
+                if {![dict exists $table $edge]} continue
+                lassign [whetau::liberty::edge_index $table $edge] index_1 index_2
+                set name [whetau::liberty::template_name constraint $index_1 $index_2]
+                dict set templates $name [list related_pin_transition [llength $index_1] constrained_pin_transition [llength $index_2]]
+            }
         }
         dict for {key table} [dict get $data delays] {
             set name [whetau::liberty::template_name delay [dict get $table index_1] [dict get $table index_2]]

@@ -292,6 +292,7 @@ proc whetau::release::run {arguments} {
         set liberty [whetau::characterise::write $run]
         dict set corners $corner characterise [whetau::release::elapsed $step]
         dict set corners $corner jobs [dict get $run jobs]
+        dict set corners $corner run_report [file join $folder whetau_$corner.report]
         dict set corners $corner cached [dict get $run cached]
 
         set configuration [whetau::release::configuration $corner]
@@ -503,10 +504,53 @@ proc whetau::release::document {command commit cores jobs seconds corners} {
             lappend compared "$group [format %.2f $ours]% here and $theirs in the sign-off's $figure"
         }
         lappend lines "Over all cells: [join $compared {, and }]." ""
+        lappend lines {*}[whetau::release::offgrid_section [dict get $data run_report]]
     }
-    lappend lines "The worst off-grid constraint error and the tau figures are not in this record yet, because"
-    lappend lines "their checks are not built (signoff/pending, release:acceptance:offgrid-3ps and release:tau)."
+    lappend lines "The tau figures are not in this record yet, because their checks are not built (signoff/pending,"
+    lappend lines "release:tau)."
     return "[join $lines \n]\n"
+}
+
+# OFF-GRID FIGURES
+# The off-grid lines of the characterise report as tables per arc class and per table. A report
+# without them fails, because the release must show the check.
+proc whetau::release::offgrid_section {path} {
+    set text [whetau::read_file $path]
+    if {![regexp -line {^off-grid check: (\d+) tables, (\d+) points, bound ([0-9.]+) ps, (\d+) tables miss$} $text -> tables points bound count]} {
+        whetau::fail "$path has no off-grid check line"
+    }
+    set point {([-+][0-9.]+) ps at \(([^)]*)\) ns, direct ([-+]?[0-9.]+) ps, lookup ([-+]?[0-9.]+) ps}
+    set lines [list "Off-grid check: bilinear lookup of each written constraint table against direct searches at"]
+    lappend lines "the midpoints of the first and last intervals of both axes, $points points in $tables tables, bound $bound ps."
+    lappend lines "$count tables miss." ""
+    lappend lines "| arc class | worst error | at (related, constrained) ns | table |" "|---|---|---|---|"
+    set classes 0
+    foreach {- class error at direct found table} [regexp -all -inline -line "^off-grid class (.+) worst $point in (.+)\$" $text] {
+        lappend lines "| $class | $error ps | $at | [string map {sky130_fd_sc_hd__ ""} $table] |"
+        incr classes
+    }
+    lappend lines "" "| table | grid | worst error | at (related, constrained) ns | direct | lookup |" "|---|---|---|---|---|---|"
+    set grids {}
+    foreach {- name axis_1 axis_2} [regexp -all -inline -line {^(\S+ \S+ \S+ \S+ \S+_constraint) index ns: ([^|]*) \| (.*)$} $text] {
+        dict set grids $name "[llength $axis_1]x[llength $axis_2]"
+    }
+    set found 0
+    foreach {- table error at direct value} [regexp -all -inline -line "^off-grid table (\\S+ \\S+ \\S+ \\S+ \\S+) worst $point;" $text] {
+        set grid [expr {[dict exists $grids $table] ? [dict get $grids $table] : "not in the report"}]
+        lappend lines "| [string map {sky130_fd_sc_hd__ ""} $table] | $grid | $error ps | $at | $direct ps | $value ps |"
+        incr found
+    }
+    if {$found != $tables || !$classes} {
+        whetau::fail "$path: the off-grid check names $tables tables, and $found table lines and $classes class lines were read"
+    }
+    lappend lines ""
+    foreach {- miss} [regexp -all -inline -line {^off-grid miss, left out of the Liberty: (.*)$} $text] {
+        lappend lines "- left out of the Liberty: [string map {sky130_fd_sc_hd__ ""} $miss]"
+    }
+    if {$count} {
+        lappend lines ""
+    }
+    return $lines
 }
 
 # The numeric figures of the sign-off's report.json, whose figures object is flat.

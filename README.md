@@ -41,6 +41,7 @@ the main job and the release write different folders, so none replaces another.
     make bench           # the sample's constraint step on an empty cache, with its run figures
     make convergence     # doc/convergence.md, the template's time step against a quarter of it
     make timeline        # doc/timeline.md, the tail and the start of the arc against longer ones
+    make grids           # cells/sky130_fd_sc_hd.grids, from a run of the six cells on the candidate grid
 
 All of these take `JOBS=N` (default `nproc`) and `CACHE=DIR` (default build/cache). A cache
 outside the work tree outlives it, but the key holds the absolute paths of the netlists, so a
@@ -94,7 +95,7 @@ written, and the decks and logs of the failed jobs stay in the run folder that t
 ## Command line
 
     bin/whetau characterise -corner tt_025C_1v80 -cells {dfxtp_2} -jobs 2 \
-        -netlist extracted|kit -options {reltol=1e-3} -models FILE -out DIR -cache DIR
+        -netlist extracted|kit -options {reltol=1e-3} -models FILE -out DIR -cache DIR -grids committed
 
 | option | meaning | default |
 |---|---|---|
@@ -105,8 +106,9 @@ written, and the decks and logs of the failed jobs stay in the run folder that t
 | -options | simulator options merged over reltol=1e-4 and method=gear | none |
 | -models | the combined model library to expand the corner's section from | the kit's libs.tech/combined/sky130.lib.spice |
 | -out | folder for the Liberty and its report | build/lib/CORNER |
-| -steps | any of constraint, delay, capacitance | all three |
+| -steps | any of constraint, delay, capacitance, offgrid (which needs constraint) | all four |
 | -cache | folder of the result cache | build/cache |
+| -grids | constraint grids: `committed` (cells/sky130_fd_sc_hd.grids), `kit` (the kit's 3x3) or `candidates` | committed |
 
 A study may set only the options below, because ngspice ignores an option name it does not know
 without a word. A job whose log reports an option that ngspice did not take fails.
@@ -157,13 +159,31 @@ the deck text, the ngspice version and the content of every model file the deck 
 in a sha256 digest of its own figure lines, which is checked on every read, and an entry that
 fails the check is removed, reported and simulated again.
 
+## Constraint grids and the off-grid check
+
+Every constraint table keeps the kit's index values (0.01, 0.5 and 1.5 ns on both axes) and
+gains points from the candidates 0.255, 0.83 and 1.17 ns where lookup between the kit's values
+would be too far off. The grid of each table is chosen by `make grids` and committed in
+cells/sky130_fd_sc_hd.grids, whose header names the run it was chosen from. The chooser reads a
+run of the six cells on the full candidate grid and keeps, per table, the fewest points whose
+bilinear lookup lies within 2 ps of every candidate value it leaves out. The Liberty writes each
+table with its own index values.
+
+The off-grid step checks every written constraint table against direct searches, with the same
+deck and 0.5 ps resolution, at the midpoints of the first and last intervals of both axes (four
+points a table). The bound is 3 ps between bilinear lookup of the written table and the direct
+value. The report gives the worst point of every table and of every arc class. A table that
+misses is left out of the written Liberty and listed in the report with its error, and
+tests/offgrid_run.test fails CI on any miss in the sample's 12 tables. `make release` checks
+every table of the six cells and writes the figures into doc/release.md.
+
 ## Layout
 
 | path | contents |
 |---|---|
 | bin/whetau | command line |
 | lib/whetau/ | Tcl package, one file per step |
-| cells/ | cell table |
+| cells/ | cell table and the committed constraint grids |
 | decks/ | SPICE templates and the control-language fragments they share with the tests |
 | extract/ | Magic extraction script |
 | synth/ | the flop design of every cell (flops.sv), the sample design (sample.sv), the Yosys script and the mapping check |
