@@ -321,7 +321,7 @@ test jobs-mirror {a hold row waits for its row before and for the setup rows of 
     links dfxtp_2 {dfxtp_2}
 } -result {0 {{sky130_fd_sc_hd__dfxtp_2 setup_rising 0}} -1 1 {{sky130_fd_sc_hd__dfxtp_2 hold_rising 0} {sky130_fd_sc_hd__dfxtp_2 setup_rising 1} {sky130_fd_sc_hd__dfxtp_2 setup_rising 0}} -1 2 {{sky130_fd_sc_hd__dfxtp_2 hold_rising 1} {sky130_fd_sc_hd__dfxtp_2 setup_rising 2} {sky130_fd_sc_hd__dfxtp_2 setup_rising 1}} -1}
 
-test jobs-mirror-other-grid {a hold table whose setup table has other index values waits only for its own row before} -body {
+test jobs-mirror-other-grid {a hold table whose setup table has other constrained-pin slews follows it and interpolates its rows} -body {
     set context [whetau::characterise::default_context dfxtp_2]
     set key {D CLK setup_rising rise_constraint}
     dict set context grids $key index_2 {0.01 0.6 1.5}
@@ -329,10 +329,43 @@ test jobs-mirror-other-grid {a hold table whose setup table has other index valu
     foreach job [whetau::constraint::jobs [whetau::cells::full dfxtp_2] tt_025C_1v80 $context {dfxtp_2}] {
         set id [dict get $job id]
         if {[lindex $id 4] ne "hold_rising" || [lindex $id 5] ne "rise_constraint"} continue
-        lappend out [lindex $id end] [expr {[dict exists $job after] ? [llength [dict get $job after]] : 0}]
+        set links [lindex [dict get $job build] end]
+        lappend out [lindex $id end] [llength [dict get $job after]] [dict get $links partner_slews]
     }
     set out
-} -result {0 0 1 1 2 1}
+} -result {0 1 {0.01 0.6 1.5} 1 3 {0.01 0.6 1.5} 2 3 {0.01 0.6 1.5}}
+
+test jobs-mirror-missing-row {a hold row whose related-pin slew the setup grid lacks has no partner, and the next row no partner row before} -body {
+    set context [whetau::characterise::default_context dfxtp_2]
+    dict set context grids {D CLK hold_rising rise_constraint} index_1 {0.01 0.255 0.5 1.5}
+    set out {}
+    foreach job [whetau::constraint::jobs [whetau::cells::full dfxtp_2] tt_025C_1v80 $context {dfxtp_2}] {
+        set id [dict get $job id]
+        if {[lindex $id 4] ne "hold_rising" || [lindex $id 5] ne "rise_constraint"} continue
+        set links [lindex [dict get $job build] end]
+        lappend out [lindex $id end] [lmap name {partner partner_up} {expr {[dict exists $links $name] ? [lindex [dict get $links $name] end] : "-"}}]
+    }
+    set out
+} -result {0 {0 -} 1 {- -} 2 {1 -} 3 {2 1}}
+
+test resample-rows {partner values are interpolated onto other slews, held at the ends} -body {
+    whetau::constraint::resample {0.01 0.5 1.5} {1.0 3.0 5.0} {0.01 0.255 0.83 1.5 2.0}
+} -result {1.0 2.0 3.66 5.0 5.0}
+
+test partner-other-slews {a partner row on other constrained-pin slews reaches the deck interpolated} -body {
+    set row [dict replace $good pushout_pass_0 1e-10 passfail_pass_0 0.9e-10 pushout_pass_1 3e-10 passfail_pass_1 2.9e-10]
+    foreach name {bracket store converged} {
+        dict set row ${name}_1 1
+    }
+    foreach name {steps fallbacks tcqref} {
+        dict set row ${name}_1 [dict get $row ${name}_0]
+    }
+    set links [dict create partner p0 sign -1 offset 5e-11 margin 5e-11 partner_slews {0.01 1.5}]
+    set done [dict create p0 [dict create status ok figures $row]]
+    set deck [whetau::constraint::next_row dfxtp_2 tt_025C_1v80 [whetau::characterise::default_context dfxtp_2] \
+        {pin D related CLK type hold_rising edge fall_constraint} 0.01 {0.01 0.755} 0 $links $done]
+    regexp -all -inline {let partner_po\[\d\] = \S+} $deck
+} -result {{let partner_po[0] = -1.0000000000000000e-10} {let partner_po[1] = -2.0000000000000001e-10}}
 
 test jobs-sibling {with dfxtp_2 in the run, the dfrtp_4 hold rows wait for the dfxtp_2 hold rows instead} -body {
     links dfrtp_4 {dfxtp_2 dfrtp_4}

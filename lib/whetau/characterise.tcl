@@ -178,14 +178,16 @@ proc whetau::characterise::run {arguments} {
     # A sibling cell's rows come first, because a job waits only for jobs listed before it.
     set jobs {}
     set contexts {}
+    set grids_of {}
     set cells [dict get $options -cells]
     foreach cell [whetau::constraint::order $cells] {
         set context [whetau::characterise::context $cell $corner $header $kitlib $models $merged [dict get $options -netlist] \
             [dict get $options -grids]]
         dict set contexts $cell $context
+        dict set grids_of $cell [dict get $context grids]
         foreach step [dict get $options -steps] {
             if {$step eq "constraint"} {
-                dict set jobs $cell $step [whetau::constraint::jobs $cell $corner $context $cells]
+                dict set jobs $cell $step [whetau::constraint::jobs $cell $corner $context $cells $grids_of]
             } else {
                 dict set jobs $cell $step [whetau::${step}::jobs $cell $corner $context]
             }

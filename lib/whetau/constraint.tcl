@@ -488,8 +488,11 @@ proc whetau::constraint::order {cells} {
 # A row after the first waits for the row before, whose values start its searches. A row also
 # waits for its partner row and the row before that: the same row of a sibling cell's table
 # where the cell table names a sibling that is in the run (cells), and otherwise, for a hold
-# table, the same row of the setup table of the same edge and side state.
-proc whetau::constraint::jobs {cell corner context {cells {}}} {
+# table, the same row of the setup table of the same edge and side state. The partner row is the
+# one at the same related-pin slew, and none where the partner's grid lacks that slew. Where the
+# partner's constrained-pin slews differ, its values are interpolated onto the row's own.
+# grids_of gives the grids of the other cells of the run.
+proc whetau::constraint::jobs {cell corner context {cells {}} {grids_of {}}} {
     variable may_fail
     variable mirror_offset
     set jobs {}
@@ -511,20 +514,16 @@ proc whetau::constraint::jobs {cell corner context {cells {}}} {
                 set partner {}
                 set setup [string map {hold_ setup_} $type]
                 set mirror [expr {[string match hold_* $type] && $setup in [dict get $entry types]}]
-                if {$mirror} {
-                    set table [whetau::header::table $grids $cell [lreplace $key 2 2 $setup]]
-                    set mirror [expr {[dict get $table index_1] eq $related && [dict get $table index_2] eq $constrained}]
-                }
                 if {[llength $sibling]} {
                     lassign $sibling other margin
-                    set table [whetau::header::table $grids $other $key]
-                    if {[dict get $table index_1] eq $related && [dict get $table index_2] eq $constrained
-                            && ($margin > 0 || !$mirror)} {
-                        set partner [list $other $key 1 0.0 $margin 0]
+                    if {$margin > 0 || !$mirror} {
+                        set other_grids [expr {[dict exists $grids_of $other] ? [dict get $grids_of $other] : $grids}]
+                        set partner [list $other $key 1 0.0 $margin 0 [whetau::header::table $other_grids $other $key]]
                     }
                 }
                 if {![llength $partner] && $mirror} {
-                    set partner [list $cell [lreplace $key 2 2 $setup] -1 $mirror_offset $mirror_offset 1]
+                    set setup_key [lreplace $key 2 2 $setup]
+                    set partner [list $cell $setup_key -1 $mirror_offset $mirror_offset 1 [whetau::header::table $grids $cell $setup_key]]
                 }
 
                 set index 0
@@ -542,15 +541,23 @@ proc whetau::constraint::jobs {cell corner context {cells {}}} {
                             dict set links before $before
                         }
                         if {[llength $partner]} {
-                            lassign $partner other other_key sign offset margin same_side
+                            lassign $partner other other_key sign offset margin same_side other_grid
                             set other_side [expr {$same_side ? $index : 0}]
-                            dict set links partner [list constraint $other {*}$other_key side$other_side $row]
-                            if {$row > 0} {
-                                dict set links partner_up [list constraint $other {*}$other_key side$other_side [expr {$row - 1}]]
+                            set other_related [dict get $other_grid index_1]
+                            set at [whetau::constraint::slot $other_related $slew]
+                            if {$at >= 0} {
+                                dict set links partner [list constraint $other {*}$other_key side$other_side $at]
+                                set up_at [expr {$row > 0 ? [whetau::constraint::slot $other_related [lindex $related [expr {$row - 1}]]] : -1}]
+                                if {$up_at >= 0} {
+                                    dict set links partner_up [list constraint $other {*}$other_key side$other_side $up_at]
+                                }
+                                dict set links sign $sign
+                                dict set links offset $offset
+                                dict set links margin $margin
+                                if {[dict get $other_grid index_2] ne $constrained} {
+                                    dict set links partner_slews [dict get $other_grid index_2]
+                                }
                             }
-                            dict set links sign $sign
-                            dict set links offset $offset
-                            dict set links margin $margin
                         }
                         set after {}
                         foreach name {before partner partner_up} {
@@ -578,6 +585,43 @@ proc whetau::constraint::jobs {cell corner context {cells {}}} {
     return $jobs
 }
 
+# the place of a slew in an index, -1 where it is not there
+proc whetau::constraint::slot {index slew} {
+    set i 0
+    foreach value $index {
+        if {abs($value - $slew) < 1e-9} {
+            return $i
+        }
+        incr i
+    }
+    return -1
+}
+
+# A row's values interpolated from one list of slews onto another, linear between the nearest
+# two and held at the end values outside them. It only places a first bracket.
+proc whetau::constraint::resample {from values to} {
+    set out {}
+    foreach slew $to {
+        if {$slew <= [lindex $from 0]} {
+            lappend out [lindex $values 0]
+            continue
+        }
+        if {$slew >= [lindex $from end]} {
+            lappend out [lindex $values end]
+            continue
+        }
+        set i 0
+        while {[lindex $from [expr {$i + 1}]] < $slew} {
+            incr i
+        }
+        set low [lindex $from $i]
+        set high [lindex $from [expr {$i + 1}]]
+        set u [expr {double($slew - $low) / ($high - $low)}]
+        lappend out [expr {(1 - $u) * [lindex $values $i] + $u * [lindex $values [expr {$i + 1}]]}]
+    }
+    return $out
+}
+
 # pushout and pass-fail values of a finished row
 proc whetau::constraint::row_values {id done count} {
     set figures [dict get $done $id figures]
@@ -603,9 +647,13 @@ proc whetau::constraint::next_row {cell corner context arc slew slews up_slew li
     set partner {}
     if {[dict exists $links partner]} {
         set sign [dict get $links sign]
+        set from [expr {[dict exists $links partner_slews] ? [dict get $links partner_slews] : $slews}]
         foreach {name key} {partner values partner_up up} {
             if {![dict exists $links $name]} continue
-            set pushout [lindex [whetau::constraint::row_values [dict get $links $name] $done $count] 0]
+            set pushout [lindex [whetau::constraint::row_values [dict get $links $name] $done [llength $from]] 0]
+            if {$from ne $slews} {
+                set pushout [whetau::constraint::resample $from $pushout $slews]
+            }
             dict set partner $key [lmap value $pushout {expr {$sign * $value}}]
         }
         dict set partner offset [dict get $links offset]
