@@ -4,7 +4,7 @@
 # grids. index_1 is the related pin's slew and index_2 the constrained pin's, in ns, as in the
 # kit's constraint templates.
 namespace eval whetau::grids {
-    variable candidates {0.01 0.255 0.5 0.83 1.17 1.5}
+    variable candidates {0.01 0.040625 0.07125 0.1325 0.255 0.5 0.83 1.17 1.5}
     variable modes {committed kit candidates}
     variable memo {}
 }
