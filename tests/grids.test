@@ -69,10 +69,10 @@ test grids-apply-kit {the kit mode leaves the kit's grids alone} -body {
     expr {[whetau::grids::apply $kit_grids $cell kit] eq $kit_grids}
 } -result 1
 
-test grids-apply-candidates {every constraint table gets the six values on both axes} -body {
+test grids-apply-candidates {every constraint table gets the candidate values on both axes} -body {
     set grids [whetau::grids::apply $kit_grids $cell candidates]
     lmap key $constraint_keys {list [dict get $grids $key index_1] [dict get $grids $key index_2]}
-} -result [lrepeat 4 [list $six $six]]
+} -result [lrepeat 4 [list $whetau::grids::candidates $whetau::grids::candidates]]
 
 test grids-apply-candidates-others {the delay and pulse width tables keep the kit's grids} -body {
     set grids [whetau::grids::apply $kit_grids $cell candidates]
@@ -295,7 +295,7 @@ test grids-command-run {the chosen grids are written, read back and keep the kit
     set out [makeFile {} chosen.grids]
 } -body {
     lassign [whetau::grids::command [list -report [report candidates.txt $command_lines] -limit 2.5 -out $out]] \
-        path tables points dense
+        path tables points dense whole
     set read [whetau::grids::read $out]
     set kept {}
     set grids {}
@@ -305,11 +305,21 @@ test grids-command-run {the chosen grids are written, read back and keep the kit
         lappend grids [list [dict get $table index_1] [dict get $table index_2]]
     }
     set applied [whetau::grids::apply $kit_grids $cell committed $out]
-    list [expr {$path eq $out}] $tables $points $dense [dict keys $read] [lsort -unique $kept] \
+    list [expr {$path eq $out}] $tables $points $dense $whole [lsort [dict keys $read]] [lsort -unique $kept] \
         [expr {$grids eq [list [list $kit $kit] [list $kit $kit] [list $kit $five] [list $five $kit]]}] \
         [dict get $applied {D CLK hold_rising rise_constraint} index_2]
 } -cleanup {
     removeFile chosen.grids
-} -result [list 1 4 48 144 $cell 1 1 $five]
+} -result [list 1 4 48 144 32 [lsort [whetau::cells::names]] 1 1 $five]
+
+test grids-command-whole {a table the run did not cover keeps the whole candidate grid} -setup {
+    set out [makeFile {} whole.grids]
+} -body {
+    whetau::grids::command [list -report [report candidates.txt $command_lines] -limit 2.5 -out $out]
+    set table [dict get [whetau::grids::read $out] sky130_fd_sc_hd__dlxtp_1 {D GATE setup_falling rise_constraint}]
+    list [dict get $table index_1] [dict get $table index_2]
+} -cleanup {
+    removeFile whole.grids
+} -result [list $whetau::grids::candidates $whetau::grids::candidates]
 
 cleanupTests

@@ -313,6 +313,27 @@ proc whetau::grids::command {arguments} {
             [expr {[llength $index_1] * [llength $index_2]}] [expr {[llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]]
         lappend lines [list grid $cell $key $index_1 $index_2]
     }
+
+    # tables of the cell table that the run did not cover
+    variable candidates
+    set whole 0
+    foreach cell [whetau::cells::names] {
+        set grids [whetau::grids::apply [whetau::header::grids $kitlib $cell] $cell candidates]
+        foreach entry [whetau::cells::get $cell constraints] {
+            foreach type [dict get $entry types] {
+                foreach edge {rise_constraint fall_constraint} {
+                    set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
+                    if {[dict exists $found tables [list $cell $key]]} continue
+                    set grid [whetau::header::table $grids $cell $key]
+                    if {!$whole} {
+                        lappend lines "" "# The tables below were not in that run, so they keep the whole candidate grid."
+                    }
+                    lappend lines [list grid $cell $key [dict get $grid index_1] [dict get $grid index_2]]
+                    incr whole
+                }
+            }
+        }
+    }
     whetau::write_atomic [dict get $options -out] "[join $lines \n]\n"
-    return [list [dict get $options -out] [dict size [dict get $found tables]] $points $dense]
+    return [list [dict get $options -out] [dict size [dict get $found tables]] $points $dense $whole]
 }
