@@ -3,7 +3,7 @@ Design review findings
 
 The design was reviewed before it was built, a second review added four cases, a third
 reading of the split into a CI sample and a release run added five, and the work on the cost of
-a constraint point added three. Each finding
+a constraint point added three, and the refined grids two more. Each finding
 below names the test or run that covers it in this repository. A finding whose part is not built
 yet says so, and its pending row in signoff/pending keeps it open.
 
@@ -266,4 +266,27 @@ changed to cut the cost of a point.
        the tight and the loose side, on analytic curves) and ``search-gap-*``;
        tests/constraint.test ``jobs-mirror``, ``jobs-sibling*`` and ``partner-*``; the
        fallbacks of the bench and the release in doc/results.md.
-
+   * - 25
+     - The planned six values per axis (0.01, 0.255, 0.5, 0.83, 1.17 and 1.5 ns) do not hold
+       3 ps in the first interval. On that grid, 34 of the 36 tables of the six cells missed at
+       the midpoint 0.1325 ns, by up to 12.56 ps (sdfxtp_1 SCE setup fall), while the last
+       intervals held within 1.89 ps. The constraints bend most at the fastest slews, where
+       halving the interval cut the error only about threefold.
+     - high
+     - The candidate grid halves the first interval three times (0.040625, 0.07125 and 0.1325
+       ns). Each table keeps the fewest candidate values whose lookup lies within 2 ps of every
+       value it leaves out, chosen from a run on the whole candidate grid and committed in
+       cells/sky130_fd_sc_hd.grids. A table no run has chosen for keeps the whole grid.
+     - The off-grid check of every written table (tests/offgrid_run.test in CI, doc/release.md
+       in the release); tests/grids.test; the runs in doc/results.md, section Constraint grids.
+   * - 26
+     - A stimulus whose corners lie a whole number of 2 ps steps apart makes ngspice stop
+       2e-22 s short of the later corner and abort with 'Timestep too small'. All seven setup
+       rows at a related-pin slew of 1.335 ns failed so at the window's loose end.
+     - high
+     - Each corner of the constraint stimulus is moved by its own multiple of 0.1 fs, with both
+       ramps' midpoints moved alike, so the offset between the two edges stays exact. The seven
+       decks, run again with their corners moved by other multiples of 0.1 fs, all ran, and
+       their values moved by less than 0.001 ps.
+     - tests/constraint.test ``constraint-offset-1e-16``; the off-grid searches of CI and the
+       release at the related-pin slew 1.335 ns.
