@@ -251,16 +251,20 @@ proc whetau::grids::estimate {index_1 index_2 rows sub_1 sub_2} {
 # estimate among grids of the same size, and the whole candidate grid where none is: {index_1
 # index_2 {error x y}}.
 proc whetau::grids::choose {index_1 index_2 rows kit_1 kit_2 limit} {
-    set best {}
+    set pairs {}
     foreach sub_1 [whetau::grids::subsets $index_1 $kit_1] {
         foreach sub_2 [whetau::grids::subsets $index_2 $kit_2] {
-            set estimate [whetau::grids::estimate $index_1 $index_2 $rows $sub_1 $sub_2]
-            if {abs([lindex $estimate 0]) > $limit} continue
-            set size [expr {[llength $sub_1] * [llength $sub_2]}]
-            if {![llength $best] || $size < [lindex $best 0]
-                    || ($size == [lindex $best 0] && abs([lindex $estimate 0]) < abs([lindex $best 3 0]))} {
-                set best [list $size $sub_1 $sub_2 $estimate]
-            }
+            lappend pairs [list [expr {[llength $sub_1] * [llength $sub_2]}] $sub_1 $sub_2]
+        }
+    }
+    set best {}
+    foreach pair [lsort -integer -index 0 $pairs] {
+        lassign $pair size sub_1 sub_2
+        if {[llength $best] && $size > [lindex $best 0]} break
+        set estimate [whetau::grids::estimate $index_1 $index_2 $rows $sub_1 $sub_2]
+        if {abs([lindex $estimate 0]) > $limit} continue
+        if {![llength $best] || abs([lindex $estimate 0]) < abs([lindex $best 3 0])} {
+            set best [list $size $sub_1 $sub_2 $estimate]
         }
     }
     if {![llength $best]} {
