@@ -36,10 +36,11 @@ convergence:
 timeline:
 	tclsh doc/timeline.tcl -jobs $(JOBS) > doc/timeline.md.tmp && mv doc/timeline.md.tmp doc/timeline.md
 
-# The grids of cells/sky130_fd_sc_hd.grids, chosen from a run of the six cells on the candidate
-# grid, which writes to build/grids only.
+# The grids of cells/sky130_fd_sc_hd.grids, chosen from a run on the whole candidate grid, which
+# writes to build/grids only. Tables of cells outside GRID_CELLS keep the whole candidate grid.
+GRID_CELLS ?= $(SAMPLE)
 grids:
-	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(CELLS)" -grids candidates -steps constraint -jobs $(JOBS) -cache $(CACHE) -out build/grids
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(GRID_CELLS)" -grids candidates -steps constraint -jobs $(JOBS) -cache $(CACHE) -out build/grids
 	tclsh bin/whetau grids -report build/grids/whetau_tt_025C_1v80.report
 
 # A benchmark, not a test: the sample's constraint step on an empty cache of its own.

@@ -41,7 +41,7 @@ the main job and the release write different folders, so none replaces another.
     make bench           # the sample's constraint step on an empty cache, with its run figures
     make convergence     # doc/convergence.md, the template's time step against a quarter of it
     make timeline        # doc/timeline.md, the tail and the start of the arc against longer ones
-    make grids           # cells/sky130_fd_sc_hd.grids, from a run of the six cells on the candidate grid
+    make grids           # cells/sky130_fd_sc_hd.grids, from a run on the whole candidate grid
 
 All of these take `JOBS=N` (default `nproc`) and `CACHE=DIR` (default build/cache). A cache
 outside the work tree outlives it, but the key holds the absolute paths of the netlists, so a
@@ -162,12 +162,13 @@ fails the check is removed, reported and simulated again.
 ## Constraint grids and the off-grid check
 
 Every constraint table keeps the kit's index values (0.01, 0.5 and 1.5 ns on both axes) and
-gains points from the candidates 0.255, 0.83 and 1.17 ns where lookup between the kit's values
-would be too far off. The grid of each table is chosen by `make grids` and committed in
-cells/sky130_fd_sc_hd.grids, whose header names the run it was chosen from. The chooser reads a
-run of the six cells on the full candidate grid and keeps, per table, the fewest points whose
-bilinear lookup lies within 2 ps of every candidate value it leaves out. The Liberty writes each
-table with its own index values.
+gains points from the candidates 0.040625, 0.07125, 0.1325, 0.255, 0.83 and 1.17 ns where lookup
+between the kit's values would be too far off. The first interval is halved three times because
+the constraints bend most at the fastest slews. The grid of each table is chosen by `make grids`
+and committed in cells/sky130_fd_sc_hd.grids, whose header names the run it was chosen from. The
+chooser reads a run on the whole candidate grid and keeps, per table, the fewest points whose
+bilinear lookup lies within 2 ps of every candidate value it leaves out. A table outside that run
+keeps the whole candidate grid. The Liberty writes each table with its own index values.
 
 The off-grid step checks every written constraint table against direct searches, with the same
 deck and 0.5 ps resolution, at the midpoints of the first and last intervals of both axes (four
