@@ -274,7 +274,7 @@ changed to cut the cost of a point.
        halving the interval cut the error only about threefold.
      - high
      - The candidate grid halves the first interval three times (0.040625, 0.07125 and 0.1325
-       ns). Each table keeps the fewest candidate values whose lookup lies within 2 ps of every
+       ns). Each table keeps the fewest candidate values whose lookup lies within 1.5 ps of every
        value it leaves out, chosen from a run on the whole candidate grid and committed in
        cells/sky130_fd_sc_hd.grids. A table no run has chosen for keeps the whole grid.
      - The off-grid check of every written table (tests/offgrid_run.test in CI, doc/release.md

@@ -275,7 +275,7 @@ proc whetau::grids::choose {index_1 index_2 rows kit_1 kit_2 limit} {
 
 # whetau grids: the committed grids file from the report of a run on the candidate grid
 proc whetau::grids::command {arguments} {
-    set options [whetau::parse_options grids [dict create -report "" -limit 2.0 -out [whetau::grids::path] -corner tt_025C_1v80] $arguments]
+    set options [whetau::parse_options grids [dict create -report "" -limit 1.5 -out [whetau::grids::path] -corner tt_025C_1v80] $arguments]
     if {[dict get $options -report] eq ""} {
         whetau::fail "grids: -report names the report of a characterise run with -grids candidates"
     }

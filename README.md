@@ -167,7 +167,7 @@ between the kit's values would be too far off. The first interval is halved thre
 the constraints bend most at the fastest slews. The grid of each table is chosen by `make grids`
 and committed in cells/sky130_fd_sc_hd.grids, whose header names the run it was chosen from. The
 chooser reads a run on the whole candidate grid and keeps, per table, the fewest points whose
-bilinear lookup lies within 2 ps of every candidate value it leaves out. A table outside that run
+bilinear lookup lies within 1.5 ps of every candidate value it leaves out. A table outside that run
 keeps the whole candidate grid. The Liberty writes each table with its own index values.
 
 The off-grid step checks every written constraint table against direct searches, with the same
