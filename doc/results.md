@@ -354,10 +354,52 @@ transients a point is not: the sample takes 12.5. Where it falls short:
   measured against, two warm ends, then 3.6 pushout and 5.7 pass-fail runs on a setup table and
   5.1 and 2.4 on a hold table in the traces.
 
-## Projection for the refined grid
+## Constraint grids and the off-grid check
 
-The architecture plans up to six index values per axis (design review finding 5). The sample
-alone, at the 5.47 core-seconds a point of its bench at 330af40, would take 12 tables of 36 points
-x 5.47 = 2,363 core-seconds, about 20 minutes of constraint step on 2 cores, against 45 for the
-whole of CI (the bench at 006170f gave 65 minutes). The refinement must still keep only the points
-that the midpoint check needs, and the off-grid searches come on top.
+The first use case accepts a constraint table only if bilinear lookup of it lies within 3 ps of
+a direct search at off-grid slews. The off-grid step (`-steps offgrid`, part of every full run)
+searches each written table, with the same deck and the same 0.5 ps resolution, at the midpoints
+of the first and last intervals of both axes, under every side state, and takes the larger
+value over the side states as the table does. Three runs led to the committed grids.
+
+| run | commit | grid | tables | points | worst off-grid error |
+|---|---|---|---|---|---|
+| dlclkp_2, `-grids kit`, 1 worker | 187717c | the kit's 0.01, 0.5 and 1.5 ns | 4 | 36 | 14.42 ps (setup rise at 0.255, 0.255 ns); all 4 miss |
+| six cells, `-grids candidates`, 7 workers | 1f4b86d | 0.01, 0.255, 0.5, 0.83, 1.17 and 1.5 ns | 36 | 1,296 | 12.56 ps (sdfxtp_1 SCE setup fall at 0.1325, 0.1325 ns); 34 of 36 miss |
+| sample, `-grids candidates`, 7 workers | 3b8b96b | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17 and 1.5 ns | 12 | 972 | not run; the chooser's input |
+
+On the six-value grid every worst point lay in the first interval of the related pin's slew or
+of both slews (0.1325 ns). The last intervals held within 1.89 ps on all 36 tables (edfxtp_1 DE
+setup rise at 1.335, 1.335 ns). The constraints bend most at the fastest slews: halving the
+first interval cut the error about threefold, not fourfold. Its off-grid searches ran from a
+copy whose decks had their stimulus corners moved by multiples of 0.1 fs, in a pattern other than
+the committed one (design review finding 26), because seven rows at 1.335 ns aborted without.
+
+The candidate grid therefore halves the first interval three times. `bin/whetau grids` reads the
+report of the candidate run and keeps, per table, the fewest values that hold the kit's three and
+whose bilinear lookup lies within 1.5 ps of every candidate value left out, over both axes at
+once. The limit leaves 1.5 ps of the 3 ps bound for the searches' own resolution on both sides.
+The 24 tables of the three cells outside the sample were not in that run and keep the whole
+candidate grid. cells/sky130_fd_sc_hd.grids holds the result, with its estimate per table.
+
+| table | index_1 (related pin, ns) | index_2 (constrained pin, ns) | points | largest error of a left-out value |
+|---|---|---|---|---|
+| dfxtp_2 D CLK setup_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 64 | +1.12 ps at (0.040625, 0.01) |
+| dfxtp_2 D CLK setup_rising fall_constraint | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.07125, 0.255, 0.5, 0.83, 1.17, 1.5 | 56 | +0.99 ps at (0.07125, 0.040625) |
+| dfxtp_2 D CLK hold_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 64 | -1.04 ps at (0.040625, 0.01) |
+| dfxtp_2 D CLK hold_rising fall_constraint | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.07125, 0.255, 0.5, 0.83, 1.17, 1.5 | 56 | -1.11 ps at (0.07125, 0.040625) |
+| dlxtp_1 D GATE setup_falling rise_constraint | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 56 | +1.28 ps at (1.17, 0.040625) |
+| dlxtp_1 D GATE setup_falling fall_constraint | 0.01, 0.040625, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 56 | +1.07 ps at (0.1325, 0.01) |
+| dlxtp_1 D GATE hold_falling rise_constraint | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 56 | -1.34 ps at (1.17, 0.01) |
+| dlxtp_1 D GATE hold_falling fall_constraint | 0.01, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 48 | +1.41 ps at (0.07125, 0.1325) |
+| dlclkp_2 GATE CLK setup_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 56 | +1.06 ps at (0.040625, 0.01) |
+| dlclkp_2 GATE CLK setup_rising fall_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.07125, 0.255, 0.5, 0.83, 1.17, 1.5 | 56 | -0.65 ps at (1.17, 0.1325) |
+| dlclkp_2 GATE CLK hold_rising rise_constraint | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 72 | +0.63 ps at (1.5, 0.07125) |
+| dlclkp_2 GATE CLK hold_rising fall_constraint | 0.01, 0.040625, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5 | 0.01, 0.07125, 0.255, 0.5, 0.83, 1.17, 1.5 | 56 | +0.92 ps at (1.17, 0.1325) |
+
+The sample's 12 tables now have 696 points against 108 on the kit's grid. The candidate run took
+10.9 transients and 3.76 core-seconds a point (0.344 s a transient, 709 s wall on 7 workers),
+against 13.9 and 10.17 (0.731 s a transient) for the six cells on the six-value grid. That run
+holds sdfxtp_1 and edfxtp_1, whose transients store for 2.18 ns, and the SCE and DE tables with
+two side states each.
+
