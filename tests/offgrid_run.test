@@ -59,7 +59,7 @@ foreach cell $sample {
 }
 
 # PROBE OF ONE DIRECT SEARCH
-# The last point of the dfxtp_2 setup rise line (the last intervals of both axes) is run at the
+# The point of the dfxtp_2 setup rise line whose two slews lie furthest apart is run at the
 # reported slews with the data edge 1 ps looser and 1 ps tighter than the direct value: the
 # pushout criterion must pass and then fail. The same offsets at the slews swapped, and at the
 # constrained pin's slew doubled, must not bracket the value, so a swapped axis or a factor of 2
@@ -68,7 +68,13 @@ set key {D CLK setup_rising}
 set edge rise_constraint
 set probes {}
 if {![catch {offgrid_points $text sky130_fd_sc_hd__dfxtp_2 $key $edge} points]} {
-    lassign [lindex $points end] - x y direct
+    set apart [lindex $points 0]
+    foreach point $points {
+        if {abs([lindex $point 1] - [lindex $point 2]) > abs([lindex $apart 1] - [lindex $apart 2])} {
+            set apart $point
+        }
+    }
+    lassign $apart - x y direct
     set offsets [list [expr {$direct + 1e-12}] [expr {$direct - 1e-12}]]
     set context [whetau::characterise::default_context dfxtp_2 $corner]
     set arc [whetau::constraint::arc dfxtp_2 {*}$key $edge]
