@@ -403,3 +403,47 @@ against 13.9 and 10.17 (0.731 s a transient) for the six cells on the six-value 
 holds sdfxtp_1 and edfxtp_1, whose transients store for 2.18 ns, and the SCE and DE tables with
 two side states each.
 
+## Off-grid gate in CI
+
+CI characterises the sample on the committed grids and runs the off-grid step on its 12 tables;
+tests/offgrid_run.test fails on any table past 3 ps. The figures below are from `.ci/run` on a
+clean clone with an empty HOME at c1400af, on 2 cores (`taskset -c 0,1`) while the release at
+c1400af ran on the other six.
+
+| table | worst error | at (related, constrained) ns | direct | lookup |
+|---|---|---|---|---|
+| dfxtp_2 D CLK setup_rising rise_constraint | +1.12 ps | 0.040625, 0.0253125 | 65.13 ps | 66.25 ps |
+| dfxtp_2 D CLK setup_rising fall_constraint | -1.17 ps | 0.0253125, 1.335 | 613.84 ps | 612.67 ps |
+| dfxtp_2 D CLK hold_rising rise_constraint | -0.35 ps | 0.040625, 0.040625 | -33.02 ps | -33.37 ps |
+| dfxtp_2 D CLK hold_rising fall_constraint | -1.22 ps | 1.335, 0.040625 | 110.70 ps | 109.48 ps |
+| dlxtp_1 D GATE setup_falling rise_constraint | +1.16 ps | 1.165, 0.040625 | 63.27 ps | 64.44 ps |
+| dlxtp_1 D GATE setup_falling fall_constraint | +1.29 ps | 1.335, 0.0253125 | -337.81 ps | -336.52 ps |
+| dlxtp_1 D GATE hold_falling rise_constraint | -1.04 ps | 1.165, 0.040625 | 6.60 ps | 5.55 ps |
+| dlxtp_1 D GATE hold_falling fall_constraint | -1.41 ps | 1.335, 0.0253125 | 349.80 ps | 348.39 ps |
+| dlclkp_2 GATE CLK setup_rising rise_constraint | -0.81 ps | 1.335, 0.07125 | 176.71 ps | 175.90 ps |
+| dlclkp_2 GATE CLK setup_rising fall_constraint | -0.15 ps | 0.040625, 1.335 | 509.21 ps | 509.06 ps |
+| dlclkp_2 GATE CLK hold_rising rise_constraint | +0.81 ps | 0.0253125, 1.335 | -219.11 ps | -218.30 ps |
+| dlclkp_2 GATE CLK hold_rising fall_constraint | +0.37 ps | 0.0253125, 1.335 | -485.83 ps | -485.46 ps |
+
+Each table is also the worst of its arc class (flop data, latch and clock gate, setup and hold,
+rise and fall), so the largest error over the sample is 1.41 ps (dlxtp_1 hold fall), and no
+table misses. The worst points lie in the first intervals as often as in the last, as the
+chooser's limit of 1.5 ps predicted. One direct search (dfxtp_2 setup rise at 0.040625 and 1.335
+ns) is probed 1 ps either side in tests/offgrid_run.test, at its own slews and at the slews
+swapped and doubled.
+
+| figure | CI on 2 cores (c1400af) |
+|---|---|
+| `.ci/run`, start to end | 2457 s |
+| `make sample`, 150 jobs, none cached | 1803 s |
+| ngspice seconds of constraint, off-grid, delay and capacitance jobs | 3040, 302, 225 and 4 |
+| constraint points, transients a point, seconds a transient | 696, 11.1, 0.395 |
+| core-seconds a constraint point | 4.37 |
+| off-grid points, core-seconds a point | 48, 6.30 |
+| tests (`make test`) | 768 passed, 1 failed, 1 listed miss |
+| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed |
+
+The failed test was `offgrid-run-probe-swapped`: it probed the point whose two slews are both
+1.335 ns, where swapping them changes nothing. The probe now takes the point whose slews lie
+furthest apart (01b37ba).
+
