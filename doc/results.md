@@ -46,6 +46,10 @@ table.
 | release at tt, after | 330af40 | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone with an empty cache, then `make liberty` |
 | timeline | 330af40 | 8 cores | `make timeline JOBS=8` (doc/timeline.md) |
 | convergence | 330af40 | `taskset -c 0,1`, then 8 cores | `make convergence` with the report script of b0b98f7 (doc/convergence.md) |
+| off-grid on the kit's grid | 187717c | 8 cores, 1 worker | `bin/whetau characterise -cells dlclkp_2 -grids kit -steps {constraint offgrid}` |
+| six-value grid | 1f4b86d | `taskset -c 1-7`, 7 workers | `bin/whetau characterise -grids candidates -steps constraint` of the six cells on 0.01, 0.255, 0.5, 0.83, 1.17 and 1.5 ns, then its off-grid step from a copy with nudged stimulus corners |
+| candidate grid | 3b8b96b | `taskset -c 1-7`, 7 workers | `bin/whetau characterise -cells {dfxtp_2 dlxtp_1 dlclkp_2} -grids candidates -steps constraint`, the run cells/sky130_fd_sc_hd.grids was chosen from |
+| CI sample on 2 cores, off-grid gate | c1400af | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, while the release at c1400af ran on the other six cores |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
 -cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
@@ -427,8 +431,7 @@ c1400af ran on the other six.
 
 Each table is also the worst of its arc class (flop data, latch and clock gate, setup and hold,
 rise and fall), so the largest error over the sample is 1.41 ps (dlxtp_1 hold fall), and no
-table misses. The worst points lie in the first intervals as often as in the last, as the
-chooser's limit of 1.5 ps predicted. One direct search (dfxtp_2 setup rise at 0.040625 and 1.335
+table misses. The worst points lie in the first intervals as often as in the last. One direct search (dfxtp_2 setup rise at 0.040625 and 1.335
 ns) is probed 1 ps either side in tests/offgrid_run.test, at its own slews and at the slews
 swapped and doubled.
 
