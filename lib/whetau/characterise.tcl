@@ -316,7 +316,6 @@ proc whetau::characterise::offgrid_lines {run} {
     set checks {}
     set tables 0
     set points 0
-    set transients 0
     set misses {}
     dict for {cell data} [dict get $run cells] {
         dict set checks $cell [dict get $data offgrid]
@@ -334,7 +333,7 @@ proc whetau::characterise::offgrid_lines {run} {
     set lines [list [format "off-grid check: %d tables, %d points, bound %.2f ps, %d tables miss" $tables $points \
         [expr {$whetau::offgrid::bound * 1e12}] [llength $misses]]]
     if {[dict exists $run busy offgrid] && [dict get $run counts offgrid,cached] == 0} {
-        lappend lines [format "off-grid direct searches: ngspice seconds %.1f, %.2f core-seconds a point" \
+        lappend lines [format "off-grid direct searches: ngspice seconds %.1f, %.2f core-seconds a checked point" \
             [dict get $run busy offgrid] [expr {$points ? [dict get $run busy offgrid] / $points : 0}]]
     }
     dict for {cell checked} $checks {
