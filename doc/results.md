@@ -50,6 +50,8 @@ table.
 | six-value grid | 1f4b86d | `taskset -c 1-7`, 7 workers | `bin/whetau characterise -grids candidates -steps constraint` of the six cells on 0.01, 0.255, 0.5, 0.83, 1.17 and 1.5 ns, then its off-grid step from a copy with nudged stimulus corners |
 | candidate grid | 3b8b96b | `taskset -c 1-7`, 7 workers | `bin/whetau characterise -cells {dfxtp_2 dlxtp_1 dlclkp_2} -grids candidates -steps constraint`, the run cells/sky130_fd_sc_hd.grids was chosen from |
 | CI sample on 2 cores, off-grid gate | c1400af | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, while the release at c1400af ran on the other six cores |
+| CI sample on 2 cores, off-grid gate, second | 01b37ba | `taskset -c 0,1`, `nproc` 2 | the same, while the release at c1400af ran on the other six cores |
+| release at tt, refined grids | c1400af | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone with an empty cache, then `make liberty` |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
 -cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
@@ -449,4 +451,24 @@ swapped and doubled.
 The failed test was `offgrid-run-probe-swapped`: it probed the point whose two slews are both
 1.335 ns, where swapping them changes nothing. The probe now takes the point whose slews lie
 furthest apart (01b37ba).
+
+The second 2-core run, at 01b37ba with the probe mended, ended with exit 0 in 2312 s: 769
+passed, 0 failed, the same listed miss, and SIGNOFF PASS. Both 2-core runs shared the machine
+with the release, and both stayed within the 45 minutes, so no refinement point and no cell was
+cut from the sample.
+
+## Release on the refined grids
+
+The release at c1400af (6 cores, empty cache) took 4859 s: 4825 s to characterise the six cells
+(554 jobs), 5 s for the flop design and tests/release/, and 28 s for the sign-off, which ended
+SIGNOFF PASS. It checked all 36 written tables off the grid, 144 points, and none missed. The
+largest error was 1.82 ps (edfxtp_1 DE setup rise at 1.335 and 1.335 ns), and the largest on a
+table outside the sample 1.26 ps apart from that one (dfrtp_4 D setup fall). doc/release.md lists
+the worst point of every table and arc class. The 24 tables of dfrtp_4, sdfxtp_1 and edfxtp_1
+are on the whole candidate grid of 81 points, so the release searched 2,640 constraint points at
+13.6 transients and 9.56 core-seconds a point (0.703 s a transient), and the off-grid searches
+took 2,203 core-seconds. Its tables of the sample's cells equal those of the CI runs at c1400af
+to the last digit of the report. The kit medians are 13.58% for constraints (15.13% on the kit's
+grid at 330af40) and 4.31% for delays and slews. `make liberty` renewed
+liberty/tt_025C_1v80/whetau_tt_025C_1v80.lib, now 117 kB with the larger tables.
 
