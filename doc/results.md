@@ -462,13 +462,13 @@ cut from the sample.
 The release at c1400af (6 cores, empty cache) took 4859 s: 4825 s to characterise the six cells
 (554 jobs), 5 s for the flop design and tests/release/, and 28 s for the sign-off, which ended
 SIGNOFF PASS. It checked all 36 written tables off the grid, 144 points, and none missed. The
-largest error was 1.82 ps (edfxtp_1 DE setup rise at 1.335 and 1.335 ns), and the largest on a
-table outside the sample 1.26 ps apart from that one (dfrtp_4 D setup fall). doc/release.md lists
+largest error was 1.82 ps (edfxtp_1 DE setup rise at 1.335 and 1.335 ns). Apart from that table,
+the largest outside the sample was 1.26 ps (dfrtp_4 D setup fall). doc/release.md lists
 the worst point of every table and arc class. The 24 tables of dfrtp_4, sdfxtp_1 and edfxtp_1
 are on the whole candidate grid of 81 points, so the release searched 2,640 constraint points at
 13.6 transients and 9.56 core-seconds a point (0.703 s a transient), and the off-grid searches
-took 2,203 core-seconds. Its tables of the sample's cells equal those of the CI runs at c1400af
-to the last digit of the report. The kit medians are 13.58% for constraints (15.13% on the kit's
+took 2,203 core-seconds. The pushout, disturbance and pass-fail values of the sample's 12 tables
+equal those of the CI run at c1400af to the report's 0.01 ps. The kit medians are 13.58% for constraints (15.13% on the kit's
 grid at 330af40) and 4.31% for delays and slews. `make liberty` renewed
 liberty/tt_025C_1v80/whetau_tt_025C_1v80.lib, now 117 kB with the larger tables.
 
