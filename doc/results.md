@@ -8,7 +8,8 @@ Liberty gives only the header (thresholds, slew derate, units) and the index val
 table.
 
 - Setup and hold are searched in the deck, one job a table row and side state, on the kit's 3x3
-  grid. Each arc is a change arc (the output must move) or a still arc (it must stay), as the
+  grid up to 330af40 and on the committed grids of cells/sky130_fd_sc_hd.grids since c1400af
+  (section Constraint grids and the off-grid check). Each arc is a change arc (the output must move) or a still arc (it must stay), as the
   cell table marks it and the cell's function confirms. The written value of a change arc is its
   pushout boundary: clock-to-Q (latch D to Q, CLK to GCLK) at most 1.1 times its value at the
   loose end of the window, with the output never leaving 10% of the rail once inside it. The
@@ -100,7 +101,7 @@ reference output (build/signoff/whetau/models), the median absolute error per ce
 
 The locked goal bounds the median over all 324 points at 25%. dlclkp_2 is the furthest from the
 kit. Its GATE setup values lie from 14 ps below to 107 ps above the kit's, the largest at a CLK
-slew of 1.5 ns. Histograms per arc class and the off-grid check are the next issue's.
+slew of 1.5 ns. Histograms per arc class are the next issue's, and the off-grid check has its own section below.
 
 Each new kind of figure was checked at the first grid point (both slews 0.01 ns) against direct
 runs (tests/constraint_kinds.test):
