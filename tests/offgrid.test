@@ -316,4 +316,9 @@ test offgrid-point-text-positive {a positive error is written with a plus sign} 
     whetau::offgrid::point_text {0.01 1.17 1e-10 1.025e-10 2.5e-12}
 } -result {+2.50 ps at (0.01, 1.17) ns, direct 100.00 ps, lookup 102.50 ps}
 
+test offgrid-check-unsearched {a written table without direct searches fails} -body {
+    set written [dict create $key [dict create index_1 $index_1 index_2 $index_2 rise_constraint $rows fall_constraint $rows]]
+    check $written [direct {1.5} {2} rise_constraint {{14e-12}}]
+} -returnCodes error -match glob -result {*D CLK setup_rising fall_constraint is written but has no direct searches}
+
 cleanupTests

@@ -166,6 +166,13 @@ proc whetau::offgrid::check {cell written direct} {
             dict set out $key $edge [dict create points $points worst $worst]
         }
     }
+    dict for {key table} $written {
+        foreach edge {rise_constraint fall_constraint} {
+            if {[dict exists $table $edge] && ![dict exists $direct $key $edge]} {
+                whetau::fail "off-grid: $cell [join $key { }] $edge is written but has no direct searches"
+            }
+        }
+    }
     return $out
 }
 
