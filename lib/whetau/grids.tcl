@@ -63,13 +63,7 @@ proc whetau::grids::read {path} {
 # every value of the kit's index is in the grid
 proc whetau::grids::keeps_kit {kit grid} {
     foreach value $kit {
-        set found 0
-        foreach other $grid {
-            if {abs($value - $other) < 1e-9} {
-                set found 1
-            }
-        }
-        if {!$found} {
+        if {[whetau::constraint::slot $grid $value] < 0} {
             return 0
         }
     }
@@ -221,13 +215,13 @@ proc whetau::grids::subsets {index kit} {
 proc whetau::grids::estimate {index_1 index_2 rows sub_1 sub_2} {
     set picked {}
     foreach x $sub_1 {
-        set i [lsearch -real $index_1 $x]
+        set i [whetau::constraint::slot $index_1 $x]
         if {$i < 0} {
             whetau::fail "grids: $x is not a value of index_1 {$index_1}"
         }
         set row {}
         foreach y $sub_2 {
-            set j [lsearch -real $index_2 $y]
+            set j [whetau::constraint::slot $index_2 $y]
             if {$j < 0} {
                 whetau::fail "grids: $y is not a value of index_2 {$index_2}"
             }
