@@ -54,6 +54,7 @@ table.
 | CI sample on 2 cores, off-grid gate, second | 01b37ba | `taskset -c 0,1`, `nproc` 2 | the same, while the release at c1400af ran on the other six cores |
 | CI sample on 8 cores, off-grid gate | fb32835 | 8 cores, `nproc` 8 | `.ci/run` on a clean clone with an empty HOME, alone on the machine |
 | CI sample on 2 cores, off-grid gate, alone | d067a0d | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, alone on the machine |
+| CI sample on 2 cores, last | 7881553 | `taskset -c 0,1`, `nproc` 2 | the same, after a refactor of the grid chooser's lookups |
 | release at tt, refined grids | c1400af | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone with an empty cache, then `make liberty` |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
@@ -460,7 +461,8 @@ passed, 0 failed, the same listed miss, and SIGNOFF PASS. Both 2-core runs share
 with the release, and both stayed within the 45 minutes, so no refinement point and no cell was
 cut from the sample. Alone on the machine, `.ci/run` at d067a0d on 2 cores ended with exit 0 in 2281 s: 770 passed,
 0 failed, the same listed miss, and SIGNOFF PASS. Its sample took 1797 s at 4.30 core-seconds a
-constraint point (0.389 s a transient), about as long as beside the release. On 8 cores, alone,
+constraint point (0.389 s a transient), about as long as beside the release. The last run, at 7881553, ended with exit 0 in 2235 s, with
+the same counts and verdict. On 8 cores, alone,
 `.ci/run` at fb32835 ended with exit 0 in 888 s (501 s
 at 40d48f8 on the kit's grid), with the same tests and verdict. Its sample took 512 s, 3.96
 core-seconds a constraint point at 0.358 s a transient, with the pool busy 81% of its time.
