@@ -44,4 +44,7 @@ foreach instance [get_cells *] {
         }
     }
 }
+
+# SDF
+write_sdf -no_timestamp -no_version $sdf
 puts "@@ end"

@@ -91,33 +91,49 @@ proc whetau::sta::run {design liberty out {netlist ""} {corner ""}} {
     }
 
     set checks [checks $design]
+    set top [whetau::synth::top $design]
+    set sdf [file join $out $top.sdf]
     set script [file join $out run.tcl]
     set lines {}
     foreach {name value} [list liberty [file normalize $liberty] kit_liberty $subset netlist [file normalize $netlist] \
-            top [whetau::synth::top $design] period $period io_delay $io_delay input_slew $input_slew \
-            output_load $output_load checks $checks] {
+            top $top period $period io_delay $io_delay input_slew $input_slew \
+            output_load $output_load checks $checks sdf [file normalize $sdf]] {
         lappend lines [list set $name $value]
     }
     lappend lines [list source [file join $dir flops.tcl]]
     whetau::write_atomic $script [join $lines \n]\n
 
     set log [file join $out sta.log]
-    file delete $log
-    if {[catch {exec sta -no_init -no_splash -exit $script >& $log} message]} {
-        set errors {}
-        if {[file readable $log]} {
-            set errors [lsearch -all -inline -regexp [split [whetau::read_file $log] \n] {^Error}]
-        }
-        if {[llength $errors] == 0} {
-            set errors [list $message]
-        }
+    file delete $log $sdf
+    set errors [opensta $script $log]
+    if {[llength $errors]} {
         whetau::fail "OpenSTA failed on $liberty: [join $errors {; }] (log $log)"
     }
 
     set report [parse_log $log]
     set kit_name [whetau::synth::library_name $kit_liberty]
     set summary [check $report $checks $expected [whetau::synth::library_name $liberty] $kit_name]
-    return [dict create log $log netlist $netlist summary $summary]
+
+    set back [read_back $sdf $liberty $subset $netlist $top $out]
+    set annotation [check_annotation [dict get $back report] $sdf [check_arcs $report $checks]]
+    return [dict create log $log netlist $netlist summary $summary sdf $sdf sdf_log [dict get $back log] \
+        annotation $annotation]
+}
+
+# One OpenSTA process on a script, its output into the log. Returns the Error lines of a failed
+# run, or the reason it could not start, and nothing for a run that ended well.
+proc whetau::sta::opensta {script log} {
+    if {![catch {exec sta -no_init -no_splash -exit $script >& $log} message]} {
+        return {}
+    }
+    set errors {}
+    if {[file readable $log]} {
+        set errors [lsearch -all -inline -regexp [split [whetau::read_file $log] \n] {^Error}]
+    }
+    if {[llength $errors] == 0} {
+        set errors [list $message]
+    }
+    return $errors
 }
 
 # LOG
@@ -361,6 +377,194 @@ proc whetau::sta::check {report checks expected library kit_library} {
     return $summary
 }
 
+# SDF READ BACK
+# A second OpenSTA process reads the written SDF onto the same Liberty and netlist and reports
+# its annotation.
+proc whetau::sta::read_back {sdf liberty kit_liberty netlist top out} {
+    variable dir
+    if {![file exists $sdf]} {
+        whetau::fail "SDF $sdf is missing"
+    }
+    if {![file isfile $sdf] || ![file readable $sdf]} {
+        whetau::fail "cannot read SDF $sdf"
+    }
+    if {[string trim [whetau::read_file $sdf]] eq ""} {
+        whetau::fail "SDF $sdf is empty"
+    }
+    if {$kit_liberty ne ""} {
+        set kit_liberty [file normalize $kit_liberty]
+    }
+    set script [file join $out sdf_read.tcl]
+    set lines {}
+    foreach {name value} [list liberty [file normalize $liberty] kit_liberty $kit_liberty \
+            netlist [file normalize $netlist] top $top sdf [file normalize $sdf]] {
+        lappend lines [list set $name $value]
+    }
+    lappend lines [list source [file join $dir sdf.tcl]]
+    whetau::write_atomic $script [join $lines \n]\n
+
+    set log [file join $out sdf.log]
+    file delete $log
+    set errors [opensta $script $log]
+    if {[llength $errors]} {
+        whetau::fail "OpenSTA could not read back the SDF $sdf: [join $errors {; }] (log $log)"
+    }
+    return [dict create log $log report [parse_annotation $log]]
+}
+
+# The delay and check reports of sdf.tcl, each cut at its @@ line. A line naming a warning or an
+# error, or one that does not parse, fails, and so do counts that do not add up: every row's
+# total against its annotated and unannotated counts, the rows against the total row, and the
+# unannotated count against the arcs listed.
+proc whetau::sta::parse_annotation {path} {
+    set report {}
+    set current ""
+    set ended 0
+    set number 0
+    foreach line [split [whetau::read_file $path] \n] {
+        incr number
+        if {[regexp -nocase {warning|error} $line]} {
+            whetau::fail "OpenSTA log $path line $number: $line"
+        }
+        if {$ended} {
+            if {[string trim $line] ne ""} {
+                whetau::fail "OpenSTA log $path line $number follows the end: $line"
+            }
+            continue
+        }
+        if {[regexp {^@@ (.*)$} $line -> marker]} {
+            if {$marker eq "end"} {
+                set ended 1
+            } elseif {$marker in {delay check}} {
+                if {[dict exists $report $marker]} {
+                    whetau::fail "OpenSTA log $path line $number repeats the section $marker"
+                }
+                dict set report $marker [dict create heading 0 rows {} total {} listed 0 unannotated {}]
+                set current $marker
+            } else {
+                whetau::fail "OpenSTA log $path line $number: unknown marker '$marker'"
+            }
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {$current eq ""} {
+            whetau::fail "OpenSTA log $path line $number is outside any section: $line"
+        }
+        set section [dict get $report $current]
+        set heading [dict get {delay Delay check Check} $current]
+        set listed [dict get $section listed]
+        if {[regexp {^ +Not *$} $line] || [regexp {^-+$} $line]} {
+            continue
+        }
+        if {!$listed && [regexp "^$heading type +Total +Annotated +Annotated\$" $line]} {
+            dict incr section heading
+        } elseif {!$listed && [regexp {^(\S.*?) +(\d+) +(\d+) +(\d+)$} $line -> row total annotated missing]} {
+            if {[dict exists $section rows $row]} {
+                whetau::fail "OpenSTA log $path line $number repeats the row '$row'"
+            }
+            dict set section rows $row [list $total $annotated $missing]
+        } elseif {!$listed && [regexp {^ +(\d+) +(\d+) +(\d+)$} $line -> total annotated missing]} {
+            if {[llength [dict get $section total]]} {
+                whetau::fail "OpenSTA log $path line $number is a second total row: $line"
+            }
+            dict set section total [list $total $annotated $missing]
+        } elseif {!$listed && $line eq "Unannotated Arcs"} {
+            dict set section listed 1
+        } elseif {$listed && [regexp {^ (.{18}) (\S.*?) *$} $line -> role arc]} {
+            dict lappend section unannotated "[string trim $role] $arc"
+        } else {
+            whetau::fail "OpenSTA log $path line $number does not parse: $line"
+        }
+        dict set report $current $section
+    }
+    if {!$ended} {
+        whetau::fail "OpenSTA log $path has no end marker: the run stopped early"
+    }
+
+    foreach name {delay check} {
+        if {![dict exists $report $name]} {
+            whetau::fail "OpenSTA log $path has no $name report"
+        }
+        set section [dict get $report $name]
+        if {[dict get $section heading] != 1 || [dict size [dict get $section rows]] == 0
+                || [llength [dict get $section total]] == 0 || ![dict get $section listed]} {
+            whetau::fail "OpenSTA log $path: the $name report needs its heading, rows, total row and list of unannotated arcs"
+        }
+        set sums {0 0 0}
+        dict for {row counts} [dict get $section rows] {
+            lassign $counts total annotated missing
+            if {$total != $annotated + $missing} {
+                whetau::fail "OpenSTA log $path: the $name row '$row' does not add up: $total, $annotated annotated, $missing not"
+            }
+            set sums [lmap sum $sums count $counts {expr {$sum + $count}}]
+        }
+        if {$sums ne [dict get $section total]} {
+            whetau::fail "OpenSTA log $path: the $name rows add up to [join $sums /], the total row is [join [dict get $section total] /]"
+        }
+        set listed [llength [dict get $section unannotated]]
+        set missing [lindex [dict get $section total] 2]
+        if {$listed != $missing} {
+            whetau::fail "OpenSTA log $path: the $name report counts $missing unannotated arcs and lists $listed"
+        }
+    }
+    return $report
+}
+
+# Setup and hold arcs that OpenSTA must count, one of each per constrained pin of every instance
+# of our cells
+proc whetau::sta::check_arcs {report checks} {
+    set arcs {setup 0 hold 0}
+    dict for {instance link} [dict get $report cells] {
+        set cell [lindex $link 1]
+        if {![dict exists $checks $cell]} {
+            continue
+        }
+        dict for {pin kinds} [dict get $checks $cell] {
+            foreach kind $kinds {
+                dict incr arcs $kind
+            }
+        }
+    }
+    return $arcs
+}
+
+# The read-back report against the design: cell arcs are counted, the setup and hold arcs are
+# those of our cells, and no arc is left unannotated. Returns the annotated count of every row.
+proc whetau::sta::check_annotation {report sdf arcs} {
+    set problems {}
+    set delay_rows [dict get $report delay rows]
+    if {![dict exists $delay_rows {cell arcs}] || [lindex [dict get $delay_rows {cell arcs}] 0] == 0} {
+        lappend problems "OpenSTA counts no cell arcs"
+    }
+    set check_rows [dict get $report check rows]
+    dict for {kind count} $arcs {
+        set row "cell $kind arcs"
+        set found [expr {[dict exists $check_rows $row] ? [lindex [dict get $check_rows $row] 0] : 0}]
+        if {$found != $count} {
+            lappend problems "OpenSTA counts $found $kind arcs, the design's cells have $count"
+        }
+    }
+    set missing [concat [dict get $report delay unannotated] [dict get $report check unannotated]]
+    if {[llength $missing] > 10} {
+        set missing [list {*}[lrange $missing 0 9] "[expr {[llength $missing] - 10}] more"]
+    }
+    if {[llength $missing]} {
+        lappend problems "not annotated: [join $missing {; }]"
+    }
+    if {[llength $problems]} {
+        whetau::fail "SDF $sdf: [join $problems {; }]"
+    }
+    set counts {}
+    foreach name {delay check} {
+        dict for {row entry} [dict get $report $name rows] {
+            dict set counts $row [lindex $entry 1]
+        }
+    }
+    return $counts
+}
+
 # COMMAND LINE
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     whetau::main sta {
@@ -372,6 +576,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             lassign $key cell pin check
             puts [format "%-26s %-4s %-6s %-40s %-48s %s" $cell $pin $check [dict get $entry constraint] [dict get $entry endpoint] [dict get $entry slack]]
         }
+        puts ""
+        puts [format "%-32s %s" "SDF arcs" annotated]
+        dict for {row count} [dict get $result annotation] {
+            puts [format "%-32s %s" $row $count]
+        }
         puts "log [dict get $result log]"
+        puts "sdf [dict get $result sdf]"
     }
 }
