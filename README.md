@@ -43,6 +43,11 @@ the main job and the release write different folders, so none replaces another.
     make timeline        # doc/timeline.md, the tail and the start of the arc against longer ones
     make grids           # cells/sky130_fd_sc_hd.grids, from a run on the whole candidate grid
 
+`make sta` also writes the design's SDF (build/sta/flops/whetau_flops.sdf) and reads it back in a
+second OpenSTA process on the same Liberty and netlist. The read-back fails on any warning or error
+line, and on any cell arc, net arc or timing check that OpenSTA's annotation reports leave
+unannotated.
+
 All of these take `JOBS=N` (default `nproc`) and `CACHE=DIR` (default build/cache). A cache
 outside the work tree outlives it, but the key holds the absolute paths of the netlists, so a
 cache serves only a checkout at the same path.
@@ -51,9 +56,9 @@ cache serves only a checkout at the same path.
 
 | run | cells | written to | checks | when |
 |---|---|---|---|---|
-| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80 | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the test suite, the sample design mapped and timed, `signoff run signoff/whetau.toml` in `.ci/run` | every landing |
+| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80 | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the test suite, the sample design mapped and timed with its SDF read back, `signoff run signoff/whetau.toml` in `.ci/run` | every landing |
 | `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
-| `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
+| `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed with its SDF read back, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
 Only the release judges the clear arc of dfrtp_4, the side states of sdfxtp_1 and edfxtp_1, and
 the scan chain, enable and reset registers of the full flop design. In CI, the merge of side
