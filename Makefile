@@ -7,7 +7,7 @@ CACHE ?= build/cache
 # One cell of each Liberty group (ff, latch, clock gate), characterised on every landing.
 SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
 
-.PHONY: characterise sample test release liberty signoff convergence timeline bench synth sta tables grids
+.PHONY: characterise sample test release liberty signoff histograms plots convergence timeline bench synth sta tables grids
 
 characterise:
 	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) -cache $(CACHE)
@@ -20,6 +20,18 @@ test: sample
 
 signoff:
 	signoff run signoff/whetau.toml
+
+# Kit histograms of the sample's constraints per arc class, read from the reference CSV that the
+# CI sample's sign-off writes and added to the sample's report. make plots also draws them in
+# build/plots.
+REFERENCE = build/signoff/whetau/models/reference.tt_025C_1v80.csv
+SAMPLE_REPORT = build/sample/tt_025C_1v80/whetau_tt_025C_1v80.report
+
+histograms:
+	tclsh bin/whetau histograms -reference $(REFERENCE) -report $(SAMPLE_REPORT)
+
+plots:
+	tclsh bin/whetau histograms -reference $(REFERENCE) -report $(SAMPLE_REPORT) -plots build/plots
 
 release:
 	tclsh bin/whetau release -corners "$(CORNERS)" -jobs $(JOBS) -cache $(CACHE)

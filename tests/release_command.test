@@ -242,61 +242,23 @@ test liberty-other-corner {a record of another corner is refused} -body {
 } -returnCodes error -match glob -result {*is of corner ss_100C_1v60, not tt_025C_1v80}
 
 # KIT MEDIANS
+# The reference CSV is read by lib/whetau/histogram.tcl, whose cases are in tests/histogram.test.
 set header "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
 test medians-hand {medians per cell and class against a hand calculation} -body {
-    set path [written reference.csv "${header}c1,CLK-D,setup_rising,rise_constraint,0 0,110,100\nc1,CLK-D,setup_rising,fall_constraint,0 1,80,100\nc1,CLK-D,hold_rising,rise_constraint,0 0,-90,-100\nc2,CLK-Q,rising_edge,cell_rise,0 0,103,100\nc2,CLK-Q,rising_edge,rise_transition,0 0,50,40\n"]
-    set medians [whetau::release::medians [whetau::release::reference_rows $path]]
-    lmap key {{c1 setup} {c1 hold} {c2 delay} {c2 slew} {all constraints} {all {delays and slews}}} {
+    set path [written reference.csv [string cat $header \
+        "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,rise_constraint,0 0,110,100\n" \
+        "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,fall_constraint,0 1,80,100\n" \
+        "sky130_fd_sc_hd__dfxtp_2,CLK-D,hold_rising,rise_constraint,0 0,-90,-100\n" \
+        "sky130_fd_sc_hd__dlxtp_1,GATE-Q,rising_edge,cell_rise,0 0,103,100\n" \
+        "sky130_fd_sc_hd__dlxtp_1,GATE-Q,rising_edge,rise_transition,0 0,50,40\n"]]
+    set medians [whetau::release::medians [whetau::histogram::read_reference $path]]
+    lmap key {{sky130_fd_sc_hd__dfxtp_2 setup} {sky130_fd_sc_hd__dfxtp_2 hold} {sky130_fd_sc_hd__dlxtp_1 delay}
+            {sky130_fd_sc_hd__dlxtp_1 slew} {all constraints} {all {delays and slews}}} {
         lassign [dict get $medians $key] median count
         list [format %.4f $median] $count
     }
 } -result {{15.0000 2} {10.0000 1} {3.0000 1} {25.0000 1} {10.0000 3} {14.0000 2}}
-
-test medians-odd-both-orders {the median of three unequal values in both orders} -body {
-    list [whetau::release::median {1.0 9.0 4.0}] [whetau::release::median {9.0 4.0 1.0}]
-} -result {4.0 4.0}
-
-test medians-even-both-orders {the median of four unequal values in both orders is the mean of the middle two} -body {
-    list [whetau::release::median {1.0 2.0 10.0 4.0}] [whetau::release::median {10.0 4.0 2.0 1.0}]
-} -result {3.0 3.0}
-
-test medians-none {a median of no values fails} -body {
-    whetau::release::median {}
-} -returnCodes error -result {median of no values}
-
-test medians-latch-classes {falling setup and hold are setup and hold, combinational tables are delays and slews} -body {
-    list [whetau::release::arc_class setup_falling rise_constraint] [whetau::release::arc_class hold_falling fall_constraint] \
-        [whetau::release::arc_class combinational cell_fall] [whetau::release::arc_class clear fall_transition]
-} -result {setup hold delay slew}
-
-test medians-unknown-class {a table of no known class fails} -body {
-    whetau::release::arc_class recovery_rising rise_constraint
-} -returnCodes error -result {no arc class for timing type 'recovery_rising' and table 'rise_constraint'}
-
-test medians-bad-header {a CSV with other columns fails} -body {
-    whetau::release::reference_rows [written header.csv "cell,arc,table,own_ps,kit_ps\nc1,CLK-D,cell_rise,1,1\n"]
-} -returnCodes error -match glob -result {*the header is not cell,arc,timing_type,table,index,own_ps,kit_ps: *}
-
-test medians-short-row {a row with a field missing fails with its line} -body {
-    whetau::release::reference_rows [written short.csv "${header}c1,CLK-Q,rising_edge,cell_rise,0 0,103\n"]
-} -returnCodes error -match glob -result {*line 2 has 6 fields, not 7: *}
-
-test medians-not-number {a value that is not a number fails} -body {
-    whetau::release::reference_rows [written nan.csv "${header}c1,CLK-Q,rising_edge,cell_rise,0 0,nan,100\n"]
-} -returnCodes error -match glob -result {*line 2: own_ps 'nan' and kit_ps '100' must be numbers, kit_ps not zero}
-
-test medians-zero-kit {a kit value of zero fails} -body {
-    whetau::release::reference_rows [written zero.csv "${header}c1,CLK-D,hold_rising,rise_constraint,0 0,1,0\n"]
-} -returnCodes error -match glob -result {*kit_ps not zero}
-
-test medians-no-rows {a CSV with only its header fails} -body {
-    whetau::release::reference_rows [written empty.csv $header]
-} -returnCodes error -match glob -result {*holds no row}
-
-test medians-missing {a missing CSV fails} -body {
-    whetau::release::reference_rows [file join $scratch no_such.csv]
-} -returnCodes error -match glob -result {cannot read *no_such.csv}
 
 test figures-read {the sign-off's figures are read from report.json} -body {
     whetau::release::signoff_figures [written report.json "\{\"verdict\": \"PASS\", \"figures\": \{\"a_pct\": 15.09, \"b_pct\": 4.3e0\}, \"checks\": \{\}\}"]
@@ -334,4 +296,21 @@ test offgrid-section-short {a report with fewer table lines than the check names
     whetau::release::offgrid_section [written short.report $short]
 } -returnCodes error -match glob -result {*names 2 tables, and 1 table lines and 2 class lines were read}
 
+# ARC CLASSES OF DOC/RELEASE.MD
+test document-classes {the release record gives the arc classes after the per-cell medians, and those past the bound} -body {
+    set reference [written classes.csv [string cat $header \
+        "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,rise_constraint,0 0,110,100\n" \
+        "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,fall_constraint,0 0,80,100\n" \
+        "sky130_fd_sc_hd__dlxtp_1,GATE-D,hold_falling,fall_constraint,0 0,130,100\n" \
+        "sky130_fd_sc_hd__dlxtp_1,GATE-Q,rising_edge,cell_rise,0 0,103,100\n"]]
+    set data [dict create configuration signoff/whetau-release.toml verdict {SIGNOFF PASS whetau-release: 7 passed} \
+        jobs 10 cached 0 characterise 100 tests {8 passed, 0 failed} checks 5 signoff 28 reference $reference \
+        report [written classes.json "\{\"figures\": \{\"kit_median_error_tt_025C_1v80_constraints_pct\": 20.0\}\}"] \
+        run_report [written classes.report $offgrid_report]]
+    set lines [split [whetau::release::document {make release} 0123456789ab 2 2 60 [dict create tt_025C_1v80 $data]] \n]
+    set first [lsearch -exact $lines "| arc class | points | median ps | median % |"]
+    list [expr {$first > [lsearch -glob $lines "| all cells |*"]}] [lrange $lines $first+2 $first+4] [lsearch -inline -glob $lines "Arc classes past*"]
+} -result {1 {{| flop data setup rise | 1 | 10.00 | 10.00% |} {| flop data setup fall | 1 | 20.00 | 20.00% |} {| latch hold fall | 1 | 30.00 | 30.00% |}} {Arc classes past the bound: latch hold fall (30.00%).}}
+
+removeDirectory release-command
 cleanupTests

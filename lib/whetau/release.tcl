@@ -382,72 +382,21 @@ proc whetau::release::tests {corner folder} {
 }
 
 # KIT MEDIANS
-# Rows of the sign-off's reference CSV as {cell class error_pct}, the error taken as
-# |own - kit| / |kit|. Any row that does not parse fails, so a changed format is never read as
-# fewer points.
-proc whetau::release::reference_rows {path} {
-    set lines [split [string trimright [whetau::read_file $path] \n] \n]
-    set header {cell arc timing_type table index own_ps kit_ps}
-    if {[split [lindex $lines 0] ,] ne $header} {
-        whetau::fail "$path: the header is not [join $header ,]: [lindex $lines 0]"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 7} {
-            whetau::fail "$path line $number has [llength $fields] fields, not 7: $line"
-        }
-        lassign $fields cell - type table - own kit
-        if {![whetau::is_number $own] || ![whetau::is_number $kit] || $kit == 0} {
-            whetau::fail "$path line $number: own_ps '$own' and kit_ps '$kit' must be numbers, kit_ps not zero"
-        }
-        lappend rows [list $cell [whetau::release::arc_class $type $table] [expr {100.0 * abs($own - $kit) / abs($kit)}]]
-    }
-    if {![llength $rows]} {
-        whetau::fail "$path holds no row"
-    }
-    return $rows
-}
-
-proc whetau::release::arc_class {type table} {
-    if {[string match *_constraint $table] && [regexp {^(setup|hold)_(rising|falling)$} $type -> check]} {
-        return $check
-    }
-    switch -- $table {
-        cell_rise - cell_fall { return delay }
-        rise_transition - fall_transition { return slew }
-    }
-    whetau::fail "no arc class for timing type '$type' and table '$table'"
-}
-
-proc whetau::release::median {values} {
-    set count [llength $values]
-    if {$count == 0} {
-        whetau::fail "median of no values"
-    }
-    set sorted [lsort -real $values]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # Median and count per cell and class, with "all" over every cell, and the two groups that
 # the sign-off reports (constraints, delays and slews) under "all".
 proc whetau::release::medians {rows} {
     set errors {}
     foreach row $rows {
-        lassign $row cell class error
+        set cell [dict get $row cell]
+        set class [dict get $row group]
+        set error [dict get $row relative]
         dict lappend errors [list $cell $class] $error
         dict lappend errors [list all $class] $error
         dict lappend errors [list all [expr {$class in {setup hold} ? "constraints" : "delays and slews"}]] $error
     }
     set medians {}
     dict for {key values} $errors {
-        dict set medians $key [list [whetau::release::median $values] [llength $values]]
+        dict set medians $key [list [whetau::histogram::median $values] [llength $values]]
     }
     return $medians
 }
@@ -476,7 +425,8 @@ proc whetau::release::document {command commit cores jobs seconds corners} {
             lappend lines "The sign-off wrote no reference CSV, so no kit medians are given." ""
             continue
         }
-        set medians [whetau::release::medians [whetau::release::reference_rows $reference]]
+        set rows [whetau::histogram::read_reference $reference]
+        set medians [whetau::release::medians $rows]
         lappend lines "Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's"
         lappend lines "reference CSV (models/reference.$corner.csv), with the count of points in parentheses." ""
         lappend lines "| cell | setup | hold | delay | slew |" "|---|---|---|---|---|"
@@ -496,6 +446,15 @@ proc whetau::release::document {command commit cores jobs seconds corners} {
             lappend lines "| [join $row { | }] |"
         }
         lappend lines ""
+        lappend lines "Constraint error per arc class over the same points, |ours - kit| in ps and relative to |kit|,"
+        lappend lines "as \`bin/whetau histograms\` gives it. The bound of [format %g $whetau::histogram::bound]% applies to the median of each class." ""
+        lappend lines "| arc class | points | median ps | median % |" "|---|---|---|---|"
+        set classes [whetau::histogram::classes $rows]
+        dict for {class summary} $classes {
+            lappend lines [format "| %s | %d | %.2f | %.2f%% |" $class [dict get $summary count] [dict get $summary absolute] [dict get $summary relative]]
+        }
+        set misses [lmap miss [whetau::histogram::misses $classes] {format "%s (%.2f%%)" {*}$miss}]
+        lappend lines "" "Arc classes past the bound: [expr {[llength $misses] ? [join $misses {, }] : "none"}]." ""
         set figures [whetau::release::signoff_figures [dict get $data report]]
         set compared {}
         foreach {group figure} [list constraints kit_median_error_${corner}_constraints_pct "delays and slews" kit_median_error_${corner}_extracted_pct] {

@@ -56,7 +56,7 @@ cache serves only a checkout at the same path.
 
 | run | cells | written to | checks | when |
 |---|---|---|---|---|
-| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80 | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the test suite, the sample design mapped and timed with its SDF read back, `signoff run signoff/whetau.toml` in `.ci/run` | every landing |
+| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80 | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the test suite, the sample design mapped and timed with its SDF read back, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
 | `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
 | `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed with its SDF read back, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
@@ -64,8 +64,18 @@ Only the release judges the clear arc of dfrtp_4, the side states of sdfxtp_1 an
 the scan chain, enable and reset registers of the full flop design. In CI, the merge of side
 states has unit tests (tests/constraint.test, tests/delay.test), and tests/constraint_kinds.test
 searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the first grid point. `make release` writes doc/release.md with the verdict, the kit medians per
-cell and arc class, the off-grid errors per arc class and table, the run time with its cores, and
-the commit. It never writes liberty/.
+cell and arc class, the constraint errors per arc class, the off-grid errors per arc class and
+table, the run time with its cores, and the commit. It never writes liberty/.
+
+`make histograms` reads the reference CSV that `signoff run signoff/whetau.toml` writes
+(build/signoff/whetau/models/reference.tt_025C_1v80.csv) and groups its constraint points by arc
+class: the cell kind (flop data, reset flop data, scan, enable, latch or clock gate), setup or
+hold, and the constraint edge. For each class it gives the count, the median absolute error in ps
+and relative error in %, the worst point and a text histogram of both errors, in a `kit
+histograms` section of the sample's report. The median relative error of every class must be at
+most 25%, the figure of the locked goal, which the sign-off applies only to the median over all
+points. A class past it fails the command. `.ci/run` runs it after the sign-off, and then `make
+plots`, which also draws a PNG per class with gnuplot into build/plots/ (not committed).
 
 `make liberty` copies build/release/CORNER/whetau_CORNER.lib to liberty/CORNER/whetau_CORNER.lib
 with a first line that names the command and commit that made it. It refuses a corner whose
