@@ -70,25 +70,7 @@ proc whetau::sta::run {design liberty out {netlist ""} {corner ""}} {
         set netlist [dict get [whetau::synth::run $design $liberty [file join $out synth] $corner] netlist]
     }
     set kit_liberty [whetau::corner::kit_liberty $corner]
-    set kit [whetau::synth::kit_cells $kit_liberty]
-    set cells [whetau::synth::netlist_cells $netlist]
-    whetau::synth::check_cells $cells $kit $expected
-
-    # OpenSTA compares the cells of one name in every library it reads and warns where their arcs
-    # differ, so only the combinational cells the netlist uses are read from the kit.
-    set used {}
-    foreach cell $cells {
-        set type [lindex $cell 1]
-        if {![dict exists $expected $type] && $type ni $used} {
-            lappend used $type
-        }
-    }
-    file mkdir $out
-    set subset ""
-    if {[llength $used]} {
-        set subset [file join $out kit_combinational.lib]
-        whetau::write_atomic $subset [whetau::synth::kit_subset $kit [lsort $used]]
-    }
+    set subset [kit_library $design $netlist $corner $out]
 
     set checks [checks $design]
     set top [whetau::synth::top $design]
@@ -134,6 +116,30 @@ proc whetau::sta::opensta {script log} {
         set errors [list $message]
     }
     return $errors
+}
+
+# OpenSTA compares the cells of one name in every library it reads and warns where their arcs
+# differ, so only the combinational cells the netlist uses are read from the kit. Returns the
+# path of that subset, or an empty string when the netlist uses none.
+proc whetau::sta::kit_library {design netlist corner out} {
+    set expected [whetau::synth::expected $design]
+    set kit [whetau::synth::kit_cells [whetau::corner::kit_liberty $corner]]
+    set cells [whetau::synth::netlist_cells $netlist]
+    whetau::synth::check_cells $cells $kit $expected
+    set used {}
+    foreach cell $cells {
+        set type [lindex $cell 1]
+        if {![dict exists $expected $type] && $type ni $used} {
+            lappend used $type
+        }
+    }
+    file mkdir $out
+    if {![llength $used]} {
+        return ""
+    }
+    set subset [file join $out kit_combinational.lib]
+    whetau::write_atomic $subset [whetau::synth::kit_subset $kit [lsort $used]]
+    return $subset
 }
 
 # LOG

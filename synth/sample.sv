@@ -7,6 +7,7 @@ module whetau_sample (
     output logic       synced,
     output logic [3:0] registered,
     output logic [3:0] count,
+    output logic       count_top,
     output logic [3:0] latched
 );
 
@@ -33,6 +34,10 @@ module whetau_sample (
 
     always_ff @(posedge gated_clk)
         count <= count + 4'd1;
+
+    // Launched behind the clock gate and captured on clk, so a timed path crosses the gate.
+    always_ff @(posedge clk)
+        count_top <= count[3];
 
     // LATCH STAGE
     // Open while clk is high, so the register's value passes in the same cycle.

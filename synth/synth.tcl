@@ -28,7 +28,7 @@ namespace eval whetau::synth {
             liberty {sample tt_025C_1v80 whetau_tt_025C_1v80.lib}
             make sample
             expected {
-                sky130_fd_sc_hd__dfxtp_2  10
+                sky130_fd_sc_hd__dfxtp_2  11
                 sky130_fd_sc_hd__dlxtp_1  4
                 sky130_fd_sc_hd__dlclkp_2 1
             }

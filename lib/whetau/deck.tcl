@@ -191,10 +191,10 @@ proc whetau::deck::fill {text map} {
 }
 
 # X line of the cell, in the kit subcircuit's port order
-proc whetau::deck::instance {cell {nets {}}} {
+proc whetau::deck::instance {cell {nets {}} {name xdut}} {
     set ports [whetau::cells::get $cell ports]
     set supplies [whetau::cells::get $cell supplies]
-    set line "xdut"
+    set line $name
     foreach port $ports {
         if {[dict exists $supplies $port]} {
             append line " " [dict get $supplies $port]
