@@ -36,13 +36,15 @@ let nsteps = @STEPS@
 * TIMELINE
 * Storing edges A and B leave the same value in both cells. For a hold search a third edge C clocks the
 * launch cell alone, so the capture cell holds the opposite of the value it must keep. The
-* launch edge comes at t1, a fixed time after the last storing edge.
+* launch edge comes at t1, 1.5 ns after the last storing edge, because the dfrtp_4 output was
+* still crossing 50% 0.5 ns after edge B. The output is watched from 0.4 ns before the earliest
+* capture edge of either search.
 let tfast = 2e-11
 let ta = 1e-10
 let tb = 1.2e-9
 let tc = 2.3e-9
 let t1 = @LAUNCH_AT@
-let tquiet = @QUIET_FROM@
+let tquiet = t1 - 4e-10 - rclk / 2
 let settle = 1e-9
 let nudge = 1e-16
 let vhalf = vdd / 2

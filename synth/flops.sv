@@ -13,6 +13,7 @@ module whetau_flops (
     output logic [3:0] enabled,
     output logic [3:0] cleared,
     output logic [3:0] count,
+    output logic       count_top,
     output logic [3:0] latched
 );
 
@@ -45,7 +46,7 @@ module whetau_flops (
         if (!rst_n)
             cleared <= '0;
         else
-            cleared <= data;
+            cleared <= enabled;
 
     // CLOCK-GATED COUNTER
     logic gated_clk;
@@ -58,6 +59,10 @@ module whetau_flops (
 
     always_ff @(posedge gated_clk)
         count <= count + 4'd1;
+
+    // Launched behind the clock gate and captured on clk, so a timed path crosses the gate.
+    always_ff @(posedge clk)
+        count_top <= count[3];
 
     // LATCH STAGE
     // Open while clk is high, so the enable register's value passes in the same cycle.

@@ -14,7 +14,7 @@ namespace eval whetau::synth {
             liberty {lib tt_025C_1v80 whetau_tt_025C_1v80.lib}
             make characterise
             expected {
-                sky130_fd_sc_hd__dfxtp_2  6
+                sky130_fd_sc_hd__dfxtp_2  7
                 sky130_fd_sc_hd__dfrtp_4  4
                 sky130_fd_sc_hd__sdfxtp_1 4
                 sky130_fd_sc_hd__edfxtp_1 4

@@ -16,6 +16,13 @@ namespace eval whetau::paths {
             latch {launch registered[0] capture latched[0] checks setup}
             gated {launch count[3] capture count_top checks setup}
         }
+        flops {
+            sync  {launch meta capture synced checks {setup hold}}
+            latch {launch enabled[0] capture latched[0] checks setup}
+            gated {launch count[3] capture count_top checks setup}
+            scan  {launch scan_q[0] launch_pin SCD capture scan_q[1] checks {setup hold}}
+            reset {launch enabled[1] capture cleared[1] checks {setup hold}}
+        }
     }
 }
 
@@ -70,39 +77,64 @@ proc whetau::paths::net_loads {lines where} {
     return [dict create total $total loads $loads]
 }
 
-# One report_checks section. Returns the slack, the arrival, the constraint and, for a latch,
-# the borrowing lines, all in ns.
+# One report_checks section. Every line must be one OpenSTA prints in such a report. Returns the
+# slack, the arrival, the library constraint and, for a latch, the borrowing lines, all in ns.
 proc whetau::paths::check_section {lines where check edge data_pin} {
     set figures [dict create]
     set mark [expr {$edge eq "rise" ? "^" : "v"}]
     set reached 0
+    set borrowing 0
     foreach line $lines {
         if {$line eq "No paths found."} {
             whetau::fail "$where: OpenSTA found no path"
         }
-        if {[regexp {^\s*(?:[-0-9.]+\s+)*(-?[0-9.]+)\s+data arrival time$} $line -> value]} {
+        if {[string trim $line] eq "" || [regexp {^-+$} $line] || [regexp {^\s*Cap\s+Slew\s+Delay\s+Time\s+Description$} $line]
+                || [regexp {^(Startpoint|Endpoint): \S+ \(.+\)$} $line] || [regexp {^Path (Group|Type): \S+$} $line]} {
+            continue
+        }
+        if {$line eq "Time Borrowing Information"} {
+            set borrowing 1
+            continue
+        }
+        if {$borrowing} {
+            if {[regexp {^(max|actual) time borrow\s+(-?[0-9.]+)$} $line -> which value]} {
+                dict set figures ${which}_borrow $value
+                continue
+            }
+            if {[regexp {^(\S+ nominal pulse width|library setup time|clock latency difference)\s+-?[0-9.]+$} $line]} {
+                continue
+            }
+            whetau::fail "$where: borrowing line does not parse: $line"
+        }
+        if {![regexp {^\s*((?:-?[0-9.]+\s+)+)(\S.*)$} $line -> numbers description]} {
+            whetau::fail "$where: line does not parse: $line"
+        }
+        set value [lindex $numbers end]
+        if {$description eq "data arrival time"} {
             if {![dict exists $figures arrival]} {
                 dict set figures arrival $value
             }
-        } elseif {[regexp {^\s*(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)$} $line -> value]} {
+        } elseif {[regexp {^slack \((MET|VIOLATED)\)$} $description]} {
             if {[dict exists $figures slack]} {
                 whetau::fail "$where: two slack lines"
             }
             dict set figures slack $value
-        } elseif {[regexp {^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+library (setup|hold) time$} $line -> value - which]} {
+        } elseif {[regexp {^library (setup|hold) time$} $description -> which]} {
             if {$which ne $check} {
                 whetau::fail "$where: the path is constrained by a library $which time"
             }
-            dict set figures library $value
-        } elseif {[regexp {^(max|actual) time borrow\s+(-?[0-9.]+)$} $line -> which value]} {
-            dict set figures ${which}_borrow $value
-        } elseif {[regexp {^\s*(?:[-0-9.]+\s+)+(\^|v) (\S+) \(} $line -> found pin] && $found eq $mark && $pin eq $data_pin} {
-            set reached 1
+            dict set figures library [lindex $numbers 0]
+        } elseif {[regexp {^(\^|v) (\S+) \((\S+)\)$} $description -> found pin]} {
+            if {$found eq $mark && $pin eq $data_pin} {
+                set reached 1
+            }
+        } elseif {![regexp {^(clock \S+ \((rise|fall) edge\)|clock source latency|clock network delay \((ideal|propagated)\)|clock reconvergence pessimism|data required time|time borrowed from endpoint|(\^|v) \S+ \(in\))$} $description]} {
+            whetau::fail "$where: row '$description' is not one the check reads"
         }
     }
-    foreach name {arrival slack} {
-        if {![dict exists $figures $name]} {
-            whetau::fail "$where: the report has no $name"
+    foreach name {arrival slack library} {
+        if {![dict exists $figures $name] && !($name eq "library" && $borrowing)} {
+            whetau::fail "$where: the report has no [dict get {arrival {data arrival time} slack slack library {library time}} $name]"
         }
     }
     if {!$reached} {
@@ -300,12 +332,12 @@ proc whetau::paths::stimulus {check latch duty} {
             set end "t1 + x + rclk / 2 + settle"
         }
         return [dict create DATA_PWL [pwl_lines pd $data ""] CLOCK_PWL "[pwl_lines pl [concat $store $launch] {  }]\n[pwl_lines pc $capture {  }]" \
-            END $end LAUNCH_AT "tb + 1e-9" QUIET_FROM "tb + 5e-10" KEEP v1]
+            END $end LAUNCH_AT "tb + 1.5e-9" KEEP v1]
     }
     set data {{0 {v1 * vdd}} {{tb + 5e-10} {v1 * vdd}} {{tb + 5e-10 + tfast} {v0 * vdd}} {{tc + 5e-10} {v0 * vdd}} {{tc + 5e-10 + tfast} {v1 * vdd}}}
     set capture [concat $store $next]
     return [dict create DATA_PWL [pwl_lines pd $data ""] CLOCK_PWL "[pwl_lines pl [concat $store $third $launch] {  }]\n[pwl_lines pc $capture {  }]" \
-        END "t1 + rclk / 2 + settle + (x + abs(x)) / 2" LAUNCH_AT "tc + 1e-9" QUIET_FROM "tc + 5e-10" KEEP v0]
+        END "t1 + rclk / 2 + settle + (x + abs(x)) / 2" LAUNCH_AT "tc + 1.5e-9" KEEP v0]
 }
 
 # DECKS
@@ -532,5 +564,8 @@ proc whetau::paths::run {design liberty out args} {
     set comparison [whetau::paths::compare $entries $spice]
     set text [whetau::paths::text $comparison]
     whetau::write_atomic [file join $out paths.txt] "$text\n"
+    if {[llength [dict get $comparison misses]]} {
+        whetau::fail "timed paths of $design: [llength [dict get $comparison misses]] past the bound\n$text"
+    }
     return [dict create comparison $comparison text $text log $log netlist $netlist]
 }
