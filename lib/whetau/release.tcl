@@ -301,7 +301,13 @@ proc whetau::release::run {arguments} {
 
         set step [clock milliseconds]
         puts "release $corner: map and time the flop design"
-        dict set corners $corner design [whetau::release::design $corner $liberty $folder]
+        set design [whetau::release::design $corner $liberty $folder]
+        dict set corners $corner design [dict get $design log]
+        dict set corners $corner annotation [dict get $design annotation]
+        puts "release $corner: timed paths of the flop design against SPICE"
+        set paths [whetau::paths::run flops $liberty [file join $folder paths] -netlist [dict get $design netlist] \
+            -corner $corner -jobs [dict get $options -jobs]]
+        dict set corners $corner paths [dict get $paths comparison]
         puts "release $corner: release tests"
         dict set corners $corner tests [whetau::release::tests $corner $folder]
         dict set corners $corner checks [whetau::release::elapsed $step]
@@ -341,6 +347,16 @@ proc whetau::release::run {arguments} {
         }
     }
 
+    dict for {corner data} $corners {
+        if {[file exists [dict get $data reference]]} {
+            foreach miss [whetau::histogram::misses [whetau::histogram::classes [whetau::histogram::read_reference [dict get $data reference]]]] {
+                lappend failed "the kit median of arc class [lindex $miss 0] at $corner is [format %.2f [lindex $miss 1]]%"
+            }
+        }
+        foreach row [dict get $data paths misses] {
+            lappend failed "timed path [join [lrange $row 0 2]] at $corner is [format %+.2f [lindex $row end]]% off SPICE"
+        }
+    }
     set seconds [whetau::release::elapsed $started]
     whetau::write_atomic [file join [whetau::root] doc release.md] \
         [whetau::release::document $command $commit $cores [dict get $options -jobs] $seconds $corners]
@@ -355,8 +371,7 @@ proc whetau::release::design {corner liberty folder} {
     if {[info commands whetau::sta::run] eq ""} {
         uplevel #0 [list source [file join [whetau::root] sta sta.tcl]]
     }
-    set result [whetau::sta::run flops $liberty [file join $folder design] "" $corner]
-    return [dict get $result log]
+    return [whetau::sta::run flops $liberty [file join $folder design] "" $corner]
 }
 
 # The tests of tests/release/ on the corner's Liberty, whose output is kept in the release folder.
@@ -464,10 +479,28 @@ proc whetau::release::document {command commit cores jobs seconds corners} {
         }
         lappend lines "Over all cells: [join $compared {, and }]." ""
         lappend lines {*}[whetau::release::offgrid_section [dict get $data run_report]]
+        lappend lines {*}[whetau::release::paths_section [dict get $data paths] [dict get $data annotation]]
     }
     lappend lines "The tau figures are not in this record yet, because their checks are not built (signoff/pending,"
     lappend lines "release:tau)."
     return "[join $lines \n]\n"
+}
+
+# TIMED PATHS AND SDF
+proc whetau::release::paths_section {comparison annotation} {
+    set lines [list "Timed paths of the flop design: the least period (setup) or the hold slack from OpenSTA on this"]
+    lappend lines "Liberty against a SPICE search of the same two cells at the loads OpenSTA reported, bound" \
+        "[format %g $whetau::paths::bound]% of the SPICE value." ""
+    lappend lines "| path | check | data edge | OpenSTA ns | SPICE ns | error |" "|---|---|---|---|---|---|"
+    foreach row [dict get $comparison rows] {
+        lassign $row name check edge timed simulated error
+        lappend lines [format "| %s | %s | %s | %.4f | %.4f | %+.2f%% |" $name $check $edge $timed $simulated $error]
+    }
+    set misses [lmap row [dict get $comparison misses] {join [lrange $row 0 2]}]
+    lappend lines "" "Paths past the bound: [expr {[llength $misses] ? [join $misses {, }] : "none"}]." ""
+    set counts [lmap {row count} $annotation {string cat "$count $row"}]
+    lappend lines "The design's SDF was written and read back with no warning, annotated: [join $counts {, }]." ""
+    return $lines
 }
 
 # OFF-GRID FIGURES

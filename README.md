@@ -56,9 +56,9 @@ cache serves only a checkout at the same path.
 
 | run | cells | written to | checks | when |
 |---|---|---|---|---|
-| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80 | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the test suite, the sample design mapped and timed with its SDF read back, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
+| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80 | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the test suite, the sample design mapped and timed with its SDF read back, its timed paths against SPICE, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
 | `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
-| `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed with its SDF read back, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
+| `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed with its SDF read back, its timed paths against SPICE, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
 Only the release judges the clear arc of dfrtp_4, the side states of sdfxtp_1 and edfxtp_1, and
 the scan chain, enable and reset registers of the full flop design. In CI, the merge of side
@@ -76,6 +76,32 @@ histograms` section of the sample's report. The median relative error of every c
 most 25%, the figure of the locked goal, which the sign-off applies only to the median over all
 points. A class past it fails the command. `.ci/run` runs it after the sign-off, and then `make
 plots`, which also draws a PNG per class with gnuplot into build/plots/ (not committed).
+
+tests/paths.test judges whole paths of the sample design, and `make release` those of the full
+flop design. OpenSTA times each path on our Liberty with the clock propagated (through the clock
+gate where the path starts behind it), and gives the least period of a setup path (period less
+slack, or for a latch capture twice the launch's arrival plus the latch setup) or the slack of a
+hold path. A SPICE deck (decks/path.sp) holds the same two cells' netlists with the loads
+OpenSTA reported and searches, to 0.5 ps, the shortest period at which the capture still meets
+the pushout criterion, or the longest lag of the capture clock at which it still holds. Each path
+and data edge must agree within 10% of the SPICE value, and a miss fails the test or the
+release.
+
+| design | path | cells | checks |
+|---|---|---|---|
+| sample, flops | sync (meta to synced) | dfxtp_2 to dfxtp_2 | setup, hold |
+| sample | latch (registered[0] to latched[0]) | dfxtp_2 into the dlxtp_1 latch | setup |
+| sample, flops | gated (count[3] to count_top) | dfxtp_2 behind the dlclkp_2 gate to dfxtp_2 | setup |
+| flops | latch (enabled[0] to latched[0]) | edfxtp_1 into the dlxtp_1 latch | setup |
+| flops | scan (scan_q[0] to SCD of scan_q[1]) | sdfxtp_1 to sdfxtp_1 | setup, hold |
+| flops | reset (enabled[1] to cleared[1]) | edfxtp_1 to dfrtp_4 | setup, hold |
+
+The launch cell's clock stays high after the launch edge, and a flop's capture clock has no edge
+at the launch edge, because a symmetric clock near these periods is limited by the least pulse
+widths, which our Liberty does not carry. The listed miss `paths-sync-half-duty` keeps that case.
+OpenSTA's `write_path_spice` was tried for the decks on the sync path. It stopped with "missing
+definitions" for values of the extracted netlists' device and capacitor cards (0.01946f, l=0.15),
+and it writes one fixed transient where the check needs a search.
 
 `make liberty` copies build/release/CORNER/whetau_CORNER.lib to liberty/CORNER/whetau_CORNER.lib
 with a first line that names the command and commit that made it. It refuses a corner whose
