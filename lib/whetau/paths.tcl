@@ -511,7 +511,8 @@ proc whetau::paths::text {comparison} {
 
 # RUN
 # Maps the design on the Liberty where no netlist is given, times its paths in OpenSTA, searches
-# each in SPICE on the characterised netlists, and writes OUT/paths.txt. Fails on a miss.
+# each in SPICE on the characterised netlists, and writes OUT/paths.txt. A miss is returned in
+# the comparison and not raised, so the caller can record the table before it fails.
 proc whetau::paths::run {design liberty out args} {
     set options [whetau::parse_options paths {-netlist "" -corner tt_025C_1v80 -jobs 2} $args]
     set corner [dict get $options -corner]
@@ -564,8 +565,5 @@ proc whetau::paths::run {design liberty out args} {
     set comparison [whetau::paths::compare $entries $spice]
     set text [whetau::paths::text $comparison]
     whetau::write_atomic [file join $out paths.txt] "$text\n"
-    if {[llength [dict get $comparison misses]]} {
-        whetau::fail "timed paths of $design: [llength [dict get $comparison misses]] past the bound\n$text"
-    }
     return [dict create comparison $comparison text $text log $log netlist $netlist]
 }
