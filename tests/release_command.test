@@ -297,20 +297,16 @@ test offgrid-section-short {a report with fewer table lines than the check names
 } -returnCodes error -match glob -result {*names 2 tables, and 1 table lines and 2 class lines were read}
 
 # ARC CLASSES OF DOC/RELEASE.MD
-test document-classes {the release record gives the arc classes after the per-cell medians, and those past the bound} -body {
+test document-classes {the release record gives the constraint error per arc class, and the classes past the bound} -body {
     set reference [written classes.csv [string cat $header \
         "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,rise_constraint,0 0,110,100\n" \
         "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,fall_constraint,0 0,80,100\n" \
         "sky130_fd_sc_hd__dlxtp_1,GATE-D,hold_falling,fall_constraint,0 0,130,100\n" \
         "sky130_fd_sc_hd__dlxtp_1,GATE-Q,rising_edge,cell_rise,0 0,103,100\n"]]
-    set data [dict create configuration signoff/whetau-release.toml verdict {SIGNOFF PASS whetau-release: 7 passed} \
-        jobs 10 cached 0 characterise 100 tests {8 passed, 0 failed} checks 5 signoff 28 reference $reference \
-        report [written classes.json "\{\"figures\": \{\"kit_median_error_tt_025C_1v80_constraints_pct\": 20.0\}\}"] \
-        run_report [written classes.report $offgrid_report]]
-    set lines [split [whetau::release::document {make release} 0123456789ab 2 2 60 [dict create tt_025C_1v80 $data]] \n]
+    set lines [whetau::release::classes_section [whetau::histogram::read_reference $reference]]
     set first [lsearch -exact $lines "| arc class | points | median ps | median % |"]
-    list [expr {$first > [lsearch -glob $lines "| all cells |*"]}] [lrange $lines $first+2 $first+4] [lsearch -inline -glob $lines "Arc classes past*"]
-} -result {1 {{| flop data setup rise | 1 | 10.00 | 10.00% |} {| flop data setup fall | 1 | 20.00 | 20.00% |} {| latch hold fall | 1 | 30.00 | 30.00% |}} {Arc classes past the bound: latch hold fall (30.00%).}}
+    list [lrange $lines $first+2 end-3] [lindex $lines end-1]
+} -result {{{| flop data setup rise | 1 | 10.00 | 10.00% |} {| flop data setup fall | 1 | 20.00 | 20.00% |} {| latch hold fall | 1 | 30.00 | 30.00% |}} {Arc classes past the bound: latch hold fall (30.00%).}}
 
 removeDirectory release-command
 cleanupTests

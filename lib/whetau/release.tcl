@@ -461,15 +461,7 @@ proc whetau::release::document {command commit cores jobs seconds corners} {
             lappend lines "| [join $row { | }] |"
         }
         lappend lines ""
-        lappend lines "Constraint error per arc class over the same points, |ours - kit| in ps and relative to |kit|,"
-        lappend lines "as \`bin/whetau histograms\` gives it. The bound of [format %g $whetau::histogram::bound]% applies to the median of each class." ""
-        lappend lines "| arc class | points | median ps | median % |" "|---|---|---|---|"
-        set classes [whetau::histogram::classes $rows]
-        dict for {class summary} $classes {
-            lappend lines [format "| %s | %d | %.2f | %.2f%% |" $class [dict get $summary count] [dict get $summary absolute] [dict get $summary relative]]
-        }
-        set misses [lmap miss [whetau::histogram::misses $classes] {format "%s (%.2f%%)" {*}$miss}]
-        lappend lines "" "Arc classes past the bound: [expr {[llength $misses] ? [join $misses {, }] : "none"}]." ""
+        lappend lines {*}[whetau::release::classes_section $rows]
         set figures [whetau::release::signoff_figures [dict get $data report]]
         set compared {}
         foreach {group figure} [list constraints kit_median_error_${corner}_constraints_pct "delays and slews" kit_median_error_${corner}_extracted_pct] {
@@ -500,6 +492,20 @@ proc whetau::release::paths_section {comparison annotation} {
     lappend lines "" "Paths past the bound: [expr {[llength $misses] ? [join $misses {, }] : "none"}]." ""
     set counts [lmap {row count} $annotation {string cat "$count $row"}]
     lappend lines "The design's SDF was written and read back with no warning, annotated: [join $counts {, }]." ""
+    return $lines
+}
+
+# CONSTRAINT ERROR PER ARC CLASS
+proc whetau::release::classes_section {rows} {
+    set lines [list "Constraint error per arc class over the same points, |ours - kit| in ps and relative to |kit|,"]
+    lappend lines "as \`bin/whetau histograms\` gives it. The bound of [format %g $whetau::histogram::bound]% applies to the median of each class." ""
+    lappend lines "| arc class | points | median ps | median % |" "|---|---|---|---|"
+    set classes [whetau::histogram::classes $rows]
+    dict for {class summary} $classes {
+        lappend lines [format "| %s | %d | %.2f | %.2f%% |" $class [dict get $summary count] [dict get $summary absolute] [dict get $summary relative]]
+    }
+    set misses [lmap miss [whetau::histogram::misses $classes] {format "%s (%.2f%%)" {*}$miss}]
+    lappend lines "" "Arc classes past the bound: [expr {[llength $misses] ? [join $misses {, }] : "none"}]." ""
     return $lines
 }
 
