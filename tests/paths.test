@@ -428,6 +428,14 @@ test paths-log-garbled-borrow {a borrowing line that does not parse fails} -body
     resolved [log_with garbled_borrow {{@@ check latch setup rise} {{actual time borrow                      0.341008} {actual time borrow                      0.34x008}}}]
 } -returnCodes error -result {timed path latch setup rise: borrowing line does not parse: actual time borrow                      0.34x008}
 
+test paths-log-two-points {a delay with two decimal points fails as not a number} -body {
+    resolved [log_with two_points {{@@ check sync setup rise} {{0.319140 ^ _11_/Q} {0.3.19140 ^ _11_/Q}}}]
+} -returnCodes error -match glob -result {timed path sync setup rise: '0.3.19140' is not a number: *}
+
+test paths-log-two-points-borrow {a borrowing figure with two decimal points fails as not a number} -body {
+    resolved [log_with two_points_borrow {{@@ check latch setup rise} {{actual time borrow                      0.341008} {actual time borrow                      0.3.1008}}}]
+} -returnCodes error -result {timed path latch setup rise: '0.3.1008' is not a number: actual time borrow                      0.3.1008}
+
 test paths-log-time-unit {a time unit other than 1ns fails} -body {
     resolved [log_with time_unit {{@@ units} {{ time 1ns} { time 1ps}}}]
 } -returnCodes error -match glob -result {OpenSTA log */time_unit.log: OpenSTA reports time in 1ps, not 1ns}

@@ -98,6 +98,9 @@ proc whetau::paths::check_section {lines where check edge data_pin} {
         }
         if {$borrowing} {
             if {[regexp {^(max|actual) time borrow\s+(-?[0-9.]+)$} $line -> which value]} {
+                if {![whetau::is_number $value]} {
+                    whetau::fail "$where: '$value' is not a number: $line"
+                }
                 dict set figures ${which}_borrow $value
                 continue
             }
@@ -108,6 +111,11 @@ proc whetau::paths::check_section {lines where check edge data_pin} {
         }
         if {![regexp {^\s*((?:-?[0-9.]+\s+)+)(\S.*)$} $line -> numbers description]} {
             whetau::fail "$where: line does not parse: $line"
+        }
+        foreach number $numbers {
+            if {![whetau::is_number $number]} {
+                whetau::fail "$where: '$number' is not a number: $line"
+            }
         }
         set value [lindex $numbers end]
         if {$description eq "data arrival time"} {
