@@ -58,6 +58,57 @@ proc kinds_section {path section cell kind} {
     whetau::sta::check_section $section [dict get $report sections $section] $cell $kind
 }
 
+# The sample design timed once for the SDF tests, and a read-back of an SDF text on its netlist
+proc sample_sdf {} {
+    if {![info exists ::sample_sdf]} {
+        set ::sample_sdf [timed sdf [whetau::synth::liberty sample]]
+    }
+    return $::sample_sdf
+}
+
+proc read_back {name text} {
+    set run [sample_sdf]
+    set sdf [file join $::outdir sdf_$name.sdf]
+    whetau::write_atomic $sdf $text
+    set back [whetau::sta::read_back $sdf [whetau::synth::liberty sample] [file join $::outdir sdf kit_combinational.lib] \
+        [dict get $run netlist] whetau_sample [file join $::outdir sdf_$name]]
+    set arcs [whetau::sta::check_arcs [whetau::sta::parse_log [dict get $run log]] [whetau::sta::checks sample]]
+    whetau::sta::check_annotation [dict get $back report] $sdf $arcs
+}
+
+# The written SDF with the DELAY or TIMINGCHECK group of the first dfxtp_2 taken out, or with that
+# instance renamed
+proc first_flop {} {
+    set text [whetau::read_file [dict get [sample_sdf] sdf]]
+    set cell [string first {(CELLTYPE "sky130_fd_sc_hd__dfxtp_2")} $text]
+    if {$cell < 0 || ![regexp -start $cell {\(INSTANCE ([^)\s]+)\)} $text -> instance]} {
+        error "no dfxtp_2 instance in the SDF"
+    }
+    return [list $text $cell $instance]
+}
+
+proc without_group {group} {
+    lassign [first_flop] text cell
+    set first [string first "  ($group\n" $text $cell]
+    set last [string first "\n  )\n" $text $first]
+    if {$first < 0 || $last < 0} {
+        error "no $group group in the first dfxtp_2 of the SDF"
+    }
+    return [string replace $text $first [expr {$last + 4}]]
+}
+
+proc renamed_flop {name} {
+    lassign [first_flop] text cell instance
+    set first [string first "(INSTANCE $instance)" $text $cell]
+    return [string replace $text $first [expr {$first + [string length "(INSTANCE $instance)"] - 1}] "(INSTANCE $name)"]
+}
+
+proc annotation_check {path {arcs {setup 16 hold 16}}} {
+    whetau::sta::check_annotation [whetau::sta::parse_annotation $path] sample.sdf $arcs
+}
+
+set sample_annotation {{cell arcs} 38 {internal net arcs} 26 {net arcs from primary inputs} 18 {net arcs to primary outputs} 14 {cell setup arcs} 16 {cell hold arcs} 16}
+
 # CHECKS OF EACH DESIGN
 
 test sta-checks {setup and hold on every constrained pin of the cell table} -body {
@@ -92,7 +143,7 @@ test sta-sample-design {every cell kind of the sample is timed, with the check O
 test sta-sample-log-clean {the log of the sample has no warning and a report for each check and edge} -body {
     set text [whetau::read_file [dict get [timed clean [whetau::synth::liberty sample]] log]]
     list [regexp -all -nocase {warning} $text] [regexp -all -line {^@@ check \S+ (setup|hold) (rise|fall)$} $text]
-} -result {0 60}
+} -result {0 64}
 
 test sta-command-sample {the command line times the sample design on its default Liberty} -body {
     set output [exec [info nameofexecutable] [file join $::whetau_root sta sta.tcl] -design sample \
@@ -162,6 +213,60 @@ test sta-command-missing {the command line fails with the make characterise hint
         -liberty [file join $outdir no_such.lib] -out [file join $outdir command] 2>@1} output]
     list $code [string match "sta: our Liberty *no_such.lib is missing: run make characterise first*" $output]
 } -result {1 1}
+
+# SDF OF THE SAMPLE
+
+test sdf-sample {the sample's SDF reads back with every arc and check annotated} -body {
+    set run [sample_sdf]
+    list [file tail [dict get $run sdf]] [dict get $run annotation]
+} -result [list whetau_sample.sdf $sample_annotation]
+
+test sdf-stable {the SDF carries no date and no program version} -body {
+    regexp -all -line {^\s*\((DATE|VERSION) } [whetau::read_file [dict get [sample_sdf] sdf]]
+} -result 0
+
+test sdf-command {the command line prints the annotated counts and the SDF} -body {
+    set output [exec [info nameofexecutable] [file join $::whetau_root sta sta.tcl] -design sample \
+        -out [file join $outdir command_sdf] 2>@1]
+    set lines [split $output \n]
+    set first [lsearch -exact $lines [format "%-32s %s" "SDF arcs" annotated]]
+    list [lrange $lines [expr {$first + 1}] [expr {$first + 6}]] [string match *command_sdf/whetau_sample.sdf [lindex $lines end]]
+} -result [list [lmap {row count} $sample_annotation {format "%-32s %s" $row $count}] 1]
+
+test sdf-missing {a missing SDF fails before OpenSTA reads it} -body {
+    whetau::sta::read_back [file join $outdir no_such.sdf] [whetau::synth::liberty sample] "" [file join $outdir no_such.v] \
+        whetau_sample [file join $outdir sdf_missing]
+} -returnCodes error -match glob -result {SDF */no_such.sdf is missing}
+
+test sdf-empty {an empty SDF fails} -body {
+    read_back empty "\n"
+} -returnCodes error -match glob -result {SDF */sdf_empty.sdf is empty}
+
+test sdf-cut-short {an SDF cut in half fails in OpenSTA} -body {
+    set text [whetau::read_file [dict get [sample_sdf] sdf]]
+    read_back cut [string range $text 0 [expr {[string length $text] / 2}]]
+} -returnCodes error -match glob -result {OpenSTA could not read back the SDF */sdf_cut.sdf: Error: * syntax error (log */sdf.log)}
+
+test sdf-broken-token {an SDF with a misspelt keyword fails in OpenSTA} -body {
+    set text [whetau::read_file [dict get [sample_sdf] sdf]]
+    read_back token [string map {(TIMINGCHECK (TIMINGCHEK} $text]
+} -returnCodes error -match glob -result {OpenSTA could not read back the SDF */sdf_token.sdf: Error: * syntax error (log */sdf.log)}
+
+test sdf-no-cell-delay {an SDF without the delays of one flop leaves its clock-to-Q unannotated} -body {
+    set instance [lindex [first_flop] 2]
+    set code [catch {read_back no_delay [without_group DELAY]} message]
+    list $code [string equal $message "SDF [file join $outdir sdf_no_delay.sdf]: not annotated: delay $instance/CLK -> $instance/Q"]
+} -result {1 1}
+
+test sdf-no-cell-checks {an SDF without the timing checks of one flop leaves its setup and hold unannotated} -body {
+    set instance [lindex [first_flop] 2]
+    set code [catch {read_back no_checks [without_group TIMINGCHECK]} message]
+    list $code [string equal $message "SDF [file join $outdir sdf_no_checks.sdf]: not annotated: hold $instance/CLK -> $instance/D; setup $instance/CLK -> $instance/D"]
+} -result {1 1}
+
+test sdf-unknown-instance {an SDF naming an instance the netlist lacks fails on OpenSTA's warning} -body {
+    read_back unknown [renamed_flop nosuch]
+} -returnCodes error -match glob -result {OpenSTA log */sdf.log line *: Warning *instance nosuch not found.}
 
 # LOG CHECKS ON CASES
 
@@ -293,5 +398,86 @@ test log-unexpected-report {a report for a pin with no check fails} -body {
 test log-missing {a missing log fails} -body {
     whetau::sta::parse_log [file join $outdir no_such.log]
 } -returnCodes error -match glob -result {cannot read *no_such.log}
+
+# SDF LOG CHECKS ON CASES
+
+test sdf-log-clean {the sample's read-back case passes with the annotated count of every row} -body {
+    annotation_check [file join $cases sdf_report.txt]
+} -result $sample_annotation
+
+test sdf-log-one-unannotated {one unannotated cell arc fails and is named} -body {
+    annotation_check [log_with one_unannotated sdf_report.txt {{@@ delay} {
+        {cell arcs                            38          38           0} {cell arcs                            38          37           1}
+        {                                     96          96           0} {                                     96          95           1}
+        "Unannotated Arcs\n" "Unannotated Arcs\n delay              _10_/CLK -> _10_/Q \n"}}]
+} -returnCodes error -result {SDF sample.sdf: not annotated: delay _10_/CLK -> _10_/Q}
+
+test sdf-log-one-check-unannotated {one unannotated hold check fails and is named} -body {
+    annotation_check [log_with one_check sdf_report.txt {{@@ check} {
+        {cell hold arcs                       16          16           0} {cell hold arcs                       16          15           1}
+        {                                     32          32           0} {                                     32          31           1}
+        "Unannotated Arcs\n" "Unannotated Arcs\n hold               _10_/CLK -> _10_/D \n"}}]
+} -returnCodes error -result {SDF sample.sdf: not annotated: hold _10_/CLK -> _10_/D}
+
+test sdf-log-setup-more {a design with one setup arc more than OpenSTA counts fails} -body {
+    annotation_check [file join $cases sdf_report.txt] {setup 17 hold 16}
+} -returnCodes error -result {SDF sample.sdf: OpenSTA counts 16 setup arcs, the design's cells have 17}
+
+test sdf-log-hold-fewer {a design with one hold arc fewer than OpenSTA counts fails} -body {
+    annotation_check [file join $cases sdf_report.txt] {setup 16 hold 15}
+} -returnCodes error -result {SDF sample.sdf: OpenSTA counts 16 hold arcs, the design's cells have 15}
+
+test sdf-log-no-cell-arcs {a delay report without cell arcs fails} -body {
+    annotation_check [log_with no_cell_arcs sdf_report.txt {{@@ delay} {
+        "cell arcs                            38          38           0\n" {}
+        {                                     96          96           0} {                                     58          58           0}}}]
+} -returnCodes error -result {SDF sample.sdf: OpenSTA counts no cell arcs}
+
+test sdf-log-warning {a warning line in the read-back log fails} -body {
+    whetau::sta::parse_annotation [log_with sdf_warning sdf_report.txt {{@@ delay} {"@@ delay\n" "@@ delay\nWarning 195: sample.sdf line 12, instance _99_ not found.\n"}}]
+} -returnCodes error -match glob -result {OpenSTA log *sdf_warning.log line 2: Warning 195: sample.sdf line 12, instance _99_ not found.}
+
+test sdf-log-row-sum {a row whose counts do not add up fails} -body {
+    whetau::sta::parse_annotation [log_with row_sum sdf_report.txt {{@@ delay} {
+        {internal net arcs                    26          26           0} {internal net arcs                    26          25           0}}}]
+} -returnCodes error -match glob -result {OpenSTA log *row_sum.log: the delay row 'internal net arcs' does not add up: 26, 25 annotated, 0 not}
+
+test sdf-log-total {rows that do not add up to the total row fail} -body {
+    whetau::sta::parse_annotation [log_with total sdf_report.txt {{@@ check} {
+        {                                     32          32           0} {                                     33          33           0}}}]
+} -returnCodes error -match glob -result {OpenSTA log *total.log: the check rows add up to 32/32/0, the total row is 33/33/0}
+
+test sdf-log-list-short {an unannotated count without its listed arc fails} -body {
+    whetau::sta::parse_annotation [log_with list_short sdf_report.txt {{@@ delay} {
+        {cell arcs                            38          38           0} {cell arcs                            38          37           1}
+        {                                     96          96           0} {                                     96          95           1}}}]
+} -returnCodes error -match glob -result {OpenSTA log *list_short.log: the delay report counts 1 unannotated arcs and lists 0}
+
+test sdf-log-unparsed {a row with a garbled count fails} -body {
+    whetau::sta::parse_annotation [log_with unparsed sdf_report.txt {{@@ check} {
+        {cell setup arcs                      16} {cell setup arcs                      1x}}}]
+} -returnCodes error -match glob -result {OpenSTA log *unparsed.log line * does not parse: cell setup arcs                      1x          16           0}
+
+test sdf-log-no-heading {a report without its table heading fails} -body {
+    whetau::sta::parse_annotation [log_with no_heading sdf_report.txt {{@@ check} {
+        "Check type                        Total    Annotated   Annotated\n" {}}}]
+} -returnCodes error -match glob -result {OpenSTA log *no_heading.log: the check report needs its heading, rows, total row and list of unannotated arcs}
+
+test sdf-log-no-check {a log without the check report fails} -body {
+    set text [whetau::read_file [file join $cases sdf_report.txt]]
+    set first [string first "@@ check\n" $text]
+    set last [string first "@@ end" $text]
+    set path [file join $outdir no_check.log]
+    whetau::write_atomic $path [string replace $text $first [expr {$last - 1}]]
+    whetau::sta::parse_annotation $path
+} -returnCodes error -match glob -result {OpenSTA log *no_check.log has no check report}
+
+test sdf-log-no-end {a read-back log without its end marker fails} -body {
+    whetau::sta::parse_annotation [log_with sdf_no_end sdf_report.txt {{} {{@@ end} {}}}]
+} -returnCodes error -match glob -result {OpenSTA log *sdf_no_end.log has no end marker: the run stopped early}
+
+test sdf-log-missing {a missing read-back log fails} -body {
+    whetau::sta::parse_annotation [file join $outdir no_such_sdf.log]
+} -returnCodes error -match glob -result {cannot read *no_such_sdf.log}
 
 cleanupTests
