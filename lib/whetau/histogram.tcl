@@ -287,7 +287,8 @@ proc whetau::histogram::script {class summary image} {
     }
     lappend lines [format "set multiplot layout 1,2 title '%s, %d points, median %.2f%% and %.2f ps'" \
         $class [dict get $summary count] [dict get $summary relative] [dict get $summary absolute]]
-    lappend lines "set style data histograms" "set style fill solid 0.6" "set boxwidth 0.8" "set yrange \[0:*\]" "set ylabel 'points'"
+    lappend lines "set style data histograms" "set style fill solid 0.6" "set boxwidth 0.8" "set yrange \[0:*\]" "set ylabel 'points'" \
+        "set xtics rotate by -45"
     lappend lines "set title 'relative error (%)'" "plot \$relative using 2:xtic(1) notitle"
     lappend lines "set title 'absolute error (ps)'" "plot \$absolute using 2:xtic(1) notitle"
     lappend lines "unset multiplot"
