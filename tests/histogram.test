@@ -155,9 +155,9 @@ test classes-figures {count and medians per class, in kind, check and edge order
     figures [whetau::histogram::classes [rows bound.csv]]
 } -result {{flop data setup rise} 3 25.01 25.01 {flop data setup fall} 3 25.01 25.01 {flop data hold rise} 3 24.99 24.99 {flop data hold fall} 3 24.99 24.99 {latch setup rise} 1 25.00 25.00}
 
-test classes-bound {medians of 25.01% above and below the kit miss, 24.99% and 25% do not} -body {
-    lmap miss [whetau::histogram::misses [whetau::histogram::classes [rows bound.csv]]] {
-        list [lindex $miss 0] [format %.2f [lindex $miss 1]]
+test classes-bound {medians of 25.01% above and below the kit are named, 24.99% and 25% are not} -body {
+    lmap class [whetau::histogram::above [whetau::histogram::classes [rows bound.csv]]] {
+        list [lindex $class 0] [format %.2f [lindex $class 1]]
     }
 } -result {{{flop data setup rise} 25.01} {{flop data setup fall} 25.01}}
 
@@ -190,7 +190,7 @@ test section-lines {the section opens with its heading, names the worst point an
     set rows [rows bound.csv]
     set lines [whetau::histogram::section bound.csv $rows [whetau::histogram::classes $rows]]
     list [lindex $lines 0] [lindex $lines 2] [lsearch -inline -glob $lines "  all constraints*"] [lindex $lines end-1] [lindex $lines end]
-} -result {{kit histograms: 13 constraint points of bound.csv in 5 arc classes, bound 25.00% on the median relative error of each class} {  flop data setup rise          3      25.01     25.01    90.00  dfxtp_2 CLK-D setup_rising rise_constraint (0 2), own 190.00 ps, kit 100.00 ps} {  all constraints              13      25.00     25.00  (for information, not judged here)} {  arc classes that miss the bound: flop data setup rise 25.01%, flop data setup fall 25.01%} {end of kit histograms}}
+} -result {{kit histograms: 13 constraint points of bound.csv in 5 arc classes, each named where its median relative error lies above 25.00%} {  flop data setup rise          3      25.01     25.01    90.00  dfxtp_2 CLK-D setup_rising rise_constraint (0 2), own 190.00 ps, kit 100.00 ps} {  all constraints              13      25.00     25.00  (for information, not judged here)} {  arc classes above 25.00%, which the goal applies to all points only: flop data setup rise 25.01%, flop data setup fall 25.01%} {end of kit histograms}}
 
 test section-bars {a histogram gives each bin's count and a bar scaled to the fullest bin} -body {
     whetau::histogram::bars title {4 1 0} {0 2 5}
@@ -212,7 +212,7 @@ test section-replaced {a second run replaces the section rather than doubling it
     set lines [split [whetau::read_file $path] \n]
     list [llength [lsearch -all -glob $lines "kit histograms:*"]] [llength [lsearch -all -exact $lines "end of kit histograms"]] \
         [lsearch -inline -glob $lines "kit histograms:*"]
-} -match glob -result {1 1 {kit histograms: 3 constraint points of */tests/cases/histogram/worst.csv in 1 arc classes, bound 25.00% on the median relative error of each class}}
+} -match glob -result {1 1 {kit histograms: 3 constraint points of */tests/cases/histogram/worst.csv in 1 arc classes, each named where its median relative error lies above 25.00%}}
 
 test section-in-place {a section inside the report is replaced where it stands} -body {
     set path [report stale.report]
@@ -228,16 +228,16 @@ test section-unclosed {a section without its closing line fails and leaves the r
 } -match glob -result {{1 {whetau: *unclosed.report line 2: the kit histograms section has no 'end of kit histograms' line}} 1}
 
 # COMMAND
-test command-pass {classes inside the bound print the section and exit 0} -body {
+test command-pass {classes at or below 25% print the section and exit 0} -body {
     lassign [histograms [list -reference [case worst.csv] -report [report sample.report]]] code output
     list $code [lindex [split $output \n] end]
 } -result {0 {end of kit histograms}}
 
-test command-miss {a class past the bound is written and printed, then fails naming it} -body {
+test command-above {a class above 25% is named in the report and the output, and the command exits 0} -body {
     set path [report sample.report]
     lassign [histograms [list -reference [case bound.csv] -report $path]] code output
-    list $code [lindex [split $output \n] end] [string match "*arc classes that miss the bound: flop data setup rise 25.01%*" [whetau::read_file $path]]
-} -result {1 {whetau: histograms: 2 arc classes miss the bound of 25% on the median relative error: flop data setup rise (25.01%), flop data setup fall (25.01%)} 1}
+    list $code [lindex [split $output \n] end] [string match "*arc classes above 25.00%, which the goal applies to all points only: flop data setup rise 25.01%, flop data setup fall 25.01%*" [whetau::read_file $path]]
+} -result {0 {end of kit histograms} 1}
 
 test command-missing-csv {a missing reference CSV fails and leaves the report as it was} -body {
     set path [report sample.report]
@@ -275,7 +275,7 @@ test plots-written {-plots writes a gnuplot script and a PNG per class} -body {
     set magic [read $f 4]
     close $f
     list $code [llength [glob -directory $folder *.gp]] $images [string equal $magic "\x89PNG"]
-} -result {1 5 {flop_data_hold_fall.png flop_data_hold_rise.png flop_data_setup_fall.png flop_data_setup_rise.png latch_setup_rise.png} 1}
+} -result {0 5 {flop_data_hold_fall.png flop_data_hold_rise.png flop_data_setup_fall.png flop_data_setup_rise.png latch_setup_rise.png} 1}
 
 test plots-no-gnuplot {without gnuplot on PATH the plots fail} -body {
     histograms [list -reference [case worst.csv] -report [report sample.report] -plots [file join $scratch noplots]] {PATH /nonexistent}

@@ -297,7 +297,7 @@ test offgrid-section-short {a report with fewer table lines than the check names
 } -returnCodes error -match glob -result {*names 2 tables, and 1 table lines and 2 class lines were read}
 
 # ARC CLASSES OF DOC/RELEASE.MD
-test document-classes {the release record gives the constraint error per arc class, and the classes past the bound} -body {
+test document-classes {the release record gives the constraint error per arc class, and the classes above 25%} -body {
     set reference [written classes.csv [string cat $header \
         "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,rise_constraint,0 0,110,100\n" \
         "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,fall_constraint,0 0,80,100\n" \
@@ -306,7 +306,7 @@ test document-classes {the release record gives the constraint error per arc cla
     set lines [whetau::release::classes_section [whetau::histogram::read_reference $reference]]
     set first [lsearch -exact $lines "| arc class | points | median ps | median % |"]
     list [lrange $lines $first+2 end-3] [lindex $lines end-1]
-} -result {{{| flop data setup rise | 1 | 10.00 | 10.00% |} {| flop data setup fall | 1 | 20.00 | 20.00% |} {| latch hold fall | 1 | 30.00 | 30.00% |}} {Arc classes past the bound: latch hold fall (30.00%).}}
+} -result {{{| flop data setup rise | 1 | 10.00 | 10.00% |} {| flop data setup fall | 1 | 20.00 | 20.00% |} {| latch hold fall | 1 | 30.00 | 30.00% |}} {Arc classes above 25%: latch hold fall (30.00%).}}
 
 removeDirectory release-command
 cleanupTests

@@ -72,10 +72,11 @@ table, the run time with its cores, and the commit. It never writes liberty/.
 class: the cell kind (flop data, reset flop data, scan, enable, latch or clock gate), setup or
 hold, and the constraint edge. For each class it gives the count, the median absolute error in ps
 and relative error in %, the worst point and a text histogram of both errors, in a `kit
-histograms` section of the sample's report. The median relative error of every class must be at
-most 25%, the figure of the locked goal, which the sign-off applies only to the median over all
-points. A class past it fails the command. `.ci/run` runs it after the sign-off, and then `make
-plots`, which also draws a PNG per class with gnuplot into build/plots/ (not committed).
+histograms` section of the sample's report. The locked goal bounds the median relative error over
+all points at 25%, and the sign-off judges it. A class whose own median lies above 25% is named
+in the section, and the command fails only on a CSV or report it cannot read. `.ci/run` runs it
+after the sign-off, and then `make plots`, which also draws a PNG per class with gnuplot into
+build/plots/ (not committed).
 
 tests/paths.test judges whole paths of the sample design, and `make release` those of the full
 flop design. OpenSTA times each path on our Liberty with the clock propagated (through the clock
