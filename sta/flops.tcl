@@ -1,18 +1,8 @@
 # READ AND LINK
-read_liberty $liberty
-if {$kit_liberty ne ""} {
-    read_liberty $kit_liberty
-}
-read_verilog $netlist
-link_design $top
+source [file join [file dirname [info script]] read.tcl]
 
 # CLOCK AND PORTS
-create_clock -name clk -period $period [get_ports clk]
-set inputs [delete_from_list [all_inputs] [get_ports clk]]
-set_input_delay $io_delay -clock clk $inputs
-set_output_delay $io_delay -clock clk [all_outputs]
-set_input_transition $input_slew [all_inputs]
-set_load $output_load [all_outputs]
+source [file join [file dirname [info script]] ports.tcl]
 
 # CELLS
 foreach instance [get_cells *] {

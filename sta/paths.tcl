@@ -1,20 +1,10 @@
 # READ AND LINK
-read_liberty $liberty
-if {$kit_liberty ne ""} {
-    read_liberty $kit_liberty
-}
-read_verilog $netlist
-link_design $top
+source [file join [file dirname [info script]] read.tcl]
 
 # CLOCK AND PORTS
 # Clocks are propagated, so a path behind the clock gate carries the gate's CLK to GCLK delay.
-create_clock -name clk -period $period [get_ports clk]
+source [file join [file dirname [info script]] ports.tcl]
 set_propagated_clock [all_clocks]
-set inputs [delete_from_list [all_inputs] [get_ports clk]]
-set_input_delay $io_delay -clock clk $inputs
-set_output_delay $io_delay -clock clk [all_outputs]
-set_input_transition $input_slew [all_inputs]
-set_load $output_load [all_outputs]
 
 proc driver_of {net} {
     foreach pin [get_pins -of_objects [get_nets $net]] {

@@ -1,10 +1,5 @@
 # READ AND LINK
-read_liberty $liberty
-if {$kit_liberty ne ""} {
-    read_liberty $kit_liberty
-}
-read_verilog $netlist
-link_design $top
+source [file join [file dirname [info script]] read.tcl]
 
 # SDF
 read_sdf $sdf

@@ -146,20 +146,9 @@ proc whetau::sta::kit_library {design netlist corner out} {
 # The log is cut at the @@ lines that flops.tcl prints. Any line outside a section, an unknown
 # marker, a repeated section or a line naming a warning or an error fails.
 proc whetau::sta::parse_log {path} {
-    set report [dict create cells {} check_setup {} sections {} ended 0]
+    set report [dict create cells {} check_setup {} sections {}]
     set current ""
-    set number 0
-    foreach line [split [whetau::read_file $path] \n] {
-        incr number
-        if {[regexp -nocase {warning|error} $line]} {
-            whetau::fail "OpenSTA log $path line $number: $line"
-        }
-        if {[dict get $report ended]} {
-            if {[string trim $line] ne ""} {
-                whetau::fail "OpenSTA log $path line $number follows the end: $line"
-            }
-            continue
-        }
+    foreach {number line} [whetau::log_lines $path] {
         if {[regexp {^@@ (.*)$} $line -> marker]} {
             if {[regexp {^cell (\S+) ([^/\s]+)/(\S+)$} $marker -> instance library cell]} {
                 dict set report cells $instance [list $library $cell]
@@ -172,8 +161,6 @@ proc whetau::sta::parse_log {path} {
                     whetau::fail "OpenSTA log $path line $number repeats the section $current"
                 }
                 dict set report sections $current {}
-            } elseif {$marker eq "end"} {
-                dict set report ended 1
             } else {
                 whetau::fail "OpenSTA log $path line $number: unknown marker '$marker'"
             }
@@ -190,9 +177,6 @@ proc whetau::sta::parse_log {path} {
         } else {
             dict set report sections $current [concat [dict get $report sections $current] [list $line]]
         }
-    }
-    if {![dict get $report ended]} {
-        whetau::fail "OpenSTA log $path has no end marker: the run stopped early"
     }
     return $report
 }
@@ -425,23 +409,9 @@ proc whetau::sta::read_back {sdf liberty kit_liberty netlist top out} {
 proc whetau::sta::parse_annotation {path} {
     set report {}
     set current ""
-    set ended 0
-    set number 0
-    foreach line [split [whetau::read_file $path] \n] {
-        incr number
-        if {[regexp -nocase {warning|error} $line]} {
-            whetau::fail "OpenSTA log $path line $number: $line"
-        }
-        if {$ended} {
-            if {[string trim $line] ne ""} {
-                whetau::fail "OpenSTA log $path line $number follows the end: $line"
-            }
-            continue
-        }
+    foreach {number line} [whetau::log_lines $path] {
         if {[regexp {^@@ (.*)$} $line -> marker]} {
-            if {$marker eq "end"} {
-                set ended 1
-            } elseif {$marker in {delay check}} {
+            if {$marker in {delay check}} {
                 if {[dict exists $report $marker]} {
                     whetau::fail "OpenSTA log $path line $number repeats the section $marker"
                 }
@@ -484,9 +454,6 @@ proc whetau::sta::parse_annotation {path} {
             whetau::fail "OpenSTA log $path line $number does not parse: $line"
         }
         dict set report $current $section
-    }
-    if {!$ended} {
-        whetau::fail "OpenSTA log $path has no end marker: the run stopped early"
     }
 
     foreach name {delay check} {

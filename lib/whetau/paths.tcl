@@ -151,24 +151,12 @@ proc whetau::paths::check_section {lines where check edge data_pin} {
     return $figures
 }
 
-# The log cut at its @@ markers into paths, clocks, nets and checks. A line outside a section,
-# a warning or an error, or a missing end marker fails.
+# The log cut at its @@ markers into paths, clocks, nets, checks and units. A line outside a
+# section or an unknown marker fails, as whetau::log_lines does for the rest.
 proc whetau::paths::parse_log {path} {
     set log [dict create paths {} clocks {} nets {} checks {} units {}]
     set current ""
-    set ended 0
-    set number 0
-    foreach line [split [whetau::read_file $path] \n] {
-        incr number
-        if {[regexp -nocase {warning|error} $line]} {
-            whetau::fail "OpenSTA log $path line $number: $line"
-        }
-        if {$ended} {
-            if {[string trim $line] ne ""} {
-                whetau::fail "OpenSTA log $path line $number follows the end: $line"
-            }
-            continue
-        }
+    foreach {number line} [whetau::log_lines $path] {
         if {[regexp {^@@ (.*)$} $line -> marker]} {
             if {[regexp {^path (\S+) (\S+) \S+/(\S+) (\S+) \S+/(\S+) (\S+)$} $marker -> name launch launch_cell capture capture_cell pin]} {
                 dict set log paths $name [dict create launch $launch launch_cell $launch_cell capture $capture capture_cell $capture_cell pin $pin]
@@ -187,8 +175,6 @@ proc whetau::paths::parse_log {path} {
                 dict set log checks $name $check $edge {}
             } elseif {$marker eq "units"} {
                 set current [list units]
-            } elseif {$marker eq "end"} {
-                set ended 1
             } else {
                 whetau::fail "OpenSTA log $path line $number: unknown marker '$marker'"
             }
@@ -212,9 +198,6 @@ proc whetau::paths::parse_log {path} {
         } else {
             dict set log checks $name $role $edge [concat [dict get $log checks $name $role $edge] [list $line]]
         }
-    }
-    if {!$ended} {
-        whetau::fail "OpenSTA log $path has no end marker: the run stopped early"
     }
     return $log
 }

@@ -148,3 +148,32 @@ proc whetau::main {who body} {
         exit 1
     }
 }
+
+# OPENSTA LOGS
+# The lines of a log that OpenSTA scripts cut with @@ markers, as {number line} pairs up to the
+# @@ end marker. A line naming a warning or an error anywhere, text after the end, or a log
+# without the end fails, so a run that stopped early is never read as a short report.
+proc whetau::log_lines {path} {
+    set lines {}
+    set ended 0
+    set number 0
+    foreach line [split [whetau::read_file $path] \n] {
+        incr number
+        if {[regexp -nocase {warning|error} $line]} {
+            whetau::fail "OpenSTA log $path line $number: $line"
+        }
+        if {$ended} {
+            if {[string trim $line] ne ""} {
+                whetau::fail "OpenSTA log $path line $number follows the end: $line"
+            }
+        } elseif {$line eq "@@ end"} {
+            set ended 1
+        } else {
+            lappend lines $number $line
+        }
+    }
+    if {!$ended} {
+        whetau::fail "OpenSTA log $path has no end marker: the run stopped early"
+    }
+    return $lines
+}
