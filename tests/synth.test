@@ -70,7 +70,7 @@ test synth-mapped {every flop and latch maps to our cells in the expected number
 
 test synth-sample-dfflibmap {dfflibmap maps the plain flops and the latch} -body {
     dict get [mapped dfflibmap [whetau::synth::liberty sample]] mapped
-} -result [dict create \$_DFF_P_ {sky130_fd_sc_hd__dfxtp_2 10} \$_DLATCH_P_ {sky130_fd_sc_hd__dlxtp_1 4}]
+} -result [dict create \$_DFF_P_ {sky130_fd_sc_hd__dfxtp_2 11} \$_DLATCH_P_ {sky130_fd_sc_hd__dlxtp_1 4}]
 
 test synth-netlist-cells {the written netlist holds no internal cell, only our cells and kit logic} -body {
     set netlist [dict get [mapped netlist [whetau::synth::liberty sample]] netlist]
@@ -88,19 +88,19 @@ test synth-netlist-cells {the written netlist holds no internal cell, only our c
         }
     }
     list [dict exists $kinds internal] [dict exists $kinds kit_flop] [dict get $kinds ours] [dict exists $kinds kit_logic]
-} -result {0 0 15 1}
+} -result {0 0 16 1}
 
 test synth-command-sample {the command line maps the sample design on its default Liberty} -body {
     set output [exec [info nameofexecutable] [file join $::whetau_root synth synth.tcl] -design sample \
         -out [file join $outdir command_sample] 2>@1]
     lsearch -all -inline [split $output \n] {mapped: *}
-} -result {{mapped: 10 sky130_fd_sc_hd__dfxtp_2} {mapped: 4 sky130_fd_sc_hd__dlxtp_1} {mapped: 1 sky130_fd_sc_hd__dlclkp_2}}
+} -result {{mapped: 11 sky130_fd_sc_hd__dfxtp_2} {mapped: 4 sky130_fd_sc_hd__dlxtp_1} {mapped: 1 sky130_fd_sc_hd__dlclkp_2}}
 
 # PLANTED LIBERTY FAULTS
 
 test synth-without-dfxtp {a copy without dfxtp_2 leaves the plain flops unmapped} -body {
     mapped without_dfxtp [copy_of without_dfxtp {without_cell sky130_fd_sc_hd__dfxtp_2}]
-} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_P_ (*0 instances of sky130_fd_sc_hd__dfxtp_2, expected 10}
+} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_P_ (*0 instances of sky130_fd_sc_hd__dfxtp_2, expected 11}
 
 test synth-without-dlxtp {a copy without dlxtp_1 leaves the latch stage unmapped} -body {
     mapped without_dlxtp [copy_of without_dlxtp {without_cell sky130_fd_sc_hd__dlxtp_1}]
