@@ -39,7 +39,7 @@ test sta-design {every cell kind is timed, with the check OpenSTA reports for ea
 test sta-log-clean {the log of the design has no warning and a report for each check and edge} -body {
     set text [whetau::read_file [dict get [timed clean [release_liberty]] log]]
     list [regexp -all -nocase {warning} $text] [regexp -all -line {^@@ check \S+ (setup|hold) (rise|fall)$} $text]
-} -result {0 140}
+} -result {0 144}
 
 # PLANTED LIBERTY FAULTS
 

@@ -12,7 +12,7 @@ proc mapped {name liberty} {
 test synth-dfflibmap {dfflibmap maps the plain, reset and enable flops and the latch} -body {
     dict get [mapped dfflibmap [release_liberty]] mapped
 } -result [dict create \$_DFFE_PP_ {sky130_fd_sc_hd__edfxtp_1 4} \$_DFF_PN0_ {sky130_fd_sc_hd__dfrtp_4 4} \
-    \$_DFF_P_ {sky130_fd_sc_hd__dfxtp_2 6} \$_DLATCH_P_ {sky130_fd_sc_hd__dlxtp_1 4}]
+    \$_DFF_P_ {sky130_fd_sc_hd__dfxtp_2 7} \$_DLATCH_P_ {sky130_fd_sc_hd__dlxtp_1 4}]
 
 # PLANTED LIBERTY FAULTS
 
