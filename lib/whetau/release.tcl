@@ -425,7 +425,7 @@ proc whetau::release::document {command commit cores jobs seconds corners} {
         lappend lines "    [dict get $data verdict]" ""
         lappend lines "| step | seconds |" "|---|---|"
         lappend lines "| characterise, [dict get $data jobs] jobs of which [dict get $data cached] cached | [format %.0f [dict get $data characterise]] |"
-        lappend lines "| full flop design mapped and timed, tests/release/ ([dict get $data tests]) | [format %.0f [dict get $data checks]] |"
+        lappend lines "| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ ([dict get $data tests]) | [format %.0f [dict get $data checks]] |"
         lappend lines "| sign-off | [format %.0f [dict get $data signoff]] |" ""
         set reference [dict get $data reference]
         if {![file exists $reference]} {
