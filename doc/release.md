@@ -2,7 +2,7 @@
 
 This file is written by `make release` (lib/whetau/release.tcl) at the end of each release run and
 committed with the Liberty that `make liberty` copies from that run. It records the last run:
-`make release CORNERS="tt_025C_1v80"` at commit c1400af24d8b, on 6 cores with 6 workers, 4859 s from start to end.
+`make release CORNERS="tt_025C_1v80"` at commit 1af400a64cb0, on 6 cores with 6 workers, 61 s from start to end.
 
 ## tt_025C_1v80
 
@@ -12,9 +12,9 @@ committed with the Liberty that `make liberty` copies from that run. It records 
 
 | step | seconds |
 |---|---|
-| characterise, 554 jobs of which 0 cached | 4825 |
-| full flop design mapped and timed, tests/release/ (8 passed, 0 failed) | 5 |
-| sign-off | 28 |
+| characterise, 554 jobs of which 554 cached | 23 |
+| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (8 passed, 0 failed) | 8 |
+| sign-off | 29 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
 reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in parentheses.
@@ -28,6 +28,39 @@ reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in p
 | dlxtp_1 | 12.07% (112) | 14.41% (104) | 5.51% (196) | 8.10% (196) |
 | dlclkp_2 | 21.04% (112) | 17.35% (128) | 0.81% (98) | 2.98% (98) |
 | all cells | 13.32% (1316) | 13.76% (1324) | 3.21% (735) | 4.81% (735) |
+
+Constraint error per arc class over the same points, |ours - kit| in ps and relative to |kit|,
+as `bin/whetau histograms` gives it. The locked goal bounds the median over all points at
+25%, and a class whose own median lies above that figure is named below.
+
+| arc class | points | median ps | median % |
+|---|---|---|---|
+| flop data setup rise | 226 | 20.20 | 16.29% |
+| flop data setup fall | 218 | 33.79 | 16.26% |
+| flop data hold rise | 226 | 15.09 | 11.83% |
+| flop data hold fall | 218 | 31.53 | 15.97% |
+| reset flop data setup rise | 81 | 14.98 | 16.50% |
+| reset flop data setup fall | 81 | 15.95 | 8.66% |
+| reset flop data hold rise | 81 | 12.46 | 22.35% |
+| reset flop data hold fall | 81 | 8.86 | 8.25% |
+| scan setup rise | 162 | 22.34 | 9.49% |
+| scan setup fall | 162 | 21.62 | 5.23% |
+| scan hold rise | 162 | 12.76 | 9.36% |
+| scan hold fall | 162 | 35.04 | 16.76% |
+| enable setup rise | 81 | 66.28 | 24.89% |
+| enable setup fall | 81 | 9.61 | 3.05% |
+| enable hold rise | 81 | 12.23 | 7.95% |
+| enable hold fall | 81 | 20.07 | 9.64% |
+| latch setup rise | 56 | 14.88 | 8.48% |
+| latch setup fall | 56 | 19.75 | 16.69% |
+| latch hold rise | 56 | 20.52 | 11.06% |
+| latch hold fall | 48 | 20.53 | 18.16% |
+| clock gate setup rise | 56 | 28.65 | 12.38% |
+| clock gate setup fall | 56 | 56.42 | 27.56% |
+| clock gate hold rise | 72 | 15.04 | 12.51% |
+| clock gate hold fall | 56 | 48.87 | 23.98% |
+
+Arc classes above 25%: clock gate setup fall (27.56%).
 
 Over all cells: constraints 13.58% here and 13.58% in the sign-off's kit_median_error_tt_025C_1v80_constraints_pct, and delays and slews 4.31% here and 4.31% in the sign-off's kit_median_error_tt_025C_1v80_extracted_pct.
 
@@ -100,6 +133,33 @@ the midpoints of the first and last intervals of both axes, 144 points in 36 tab
 | dlclkp_2 GATE CLK setup_rising fall_constraint | 8x7 | -0.15 ps | 0.040625, 1.335 | 509.21 ps | 509.06 ps |
 | dlclkp_2 GATE CLK hold_rising rise_constraint | 9x8 | +0.81 ps | 0.0253125, 1.335 | -219.11 ps | -218.30 ps |
 | dlclkp_2 GATE CLK hold_rising fall_constraint | 8x7 | +0.37 ps | 0.0253125, 1.335 | -485.83 ps | -485.46 ps |
+
+Timed paths of the flop design: the least period (setup) or the hold slack from OpenSTA on this
+Liberty against a SPICE search of the same two cells at the loads OpenSTA reported, bound
+10% of the SPICE value.
+
+| path | check | data edge | OpenSTA ns | SPICE ns | error |
+|---|---|---|---|---|---|
+| sync | setup | rise | 0.3669 | 0.3673 | -0.11% |
+| sync | setup | fall | 0.4261 | 0.4260 | +0.04% |
+| sync | hold | rise | 0.3339 | 0.3360 | -0.62% |
+| sync | hold | fall | 0.3499 | 0.3519 | -0.57% |
+| latch | setup | rise | 1.2166 | 1.2259 | -0.76% |
+| latch | setup | fall | 0.9551 | 0.9618 | -0.69% |
+| gated | setup | rise | 0.5744 | 0.5833 | -1.52% |
+| gated | setup | fall | 0.6142 | 0.6222 | -1.28% |
+| scan | setup | rise | 0.5052 | 0.5052 | +0.01% |
+| scan | setup | fall | 0.5988 | 0.5995 | -0.12% |
+| scan | hold | rise | 0.4588 | 0.4636 | -1.04% |
+| scan | hold | fall | 0.4650 | 0.4747 | -2.05% |
+| reset | setup | rise | 0.4860 | 0.4893 | -0.69% |
+| reset | setup | fall | 0.5606 | 0.5646 | -0.70% |
+| reset | hold | rise | 0.4582 | 0.4617 | -0.76% |
+| reset | hold | fall | 0.4812 | 0.4846 | -0.69% |
+
+Paths past the bound: none.
+
+The design's SDF was written and read back with no warning, annotated: 50 cell arcs, 33 internal net arcs, 43 net arcs from primary inputs, 22 net arcs to primary outputs, 36 cell setup arcs, 36 cell hold arcs.
 
 The tau figures are not in this record yet, because their checks are not built (signoff/pending,
 release:tau).
