@@ -65,7 +65,8 @@ the scan chain, enable and reset registers of the full flop design. In CI, the m
 states has unit tests (tests/constraint.test, tests/delay.test), and tests/constraint_kinds.test
 searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the first grid point. `make release` writes doc/release.md with the verdict, the kit medians per
 cell and arc class, the constraint errors per arc class, the off-grid errors per arc class and
-table, the run time with its cores, and the commit. It never writes liberty/.
+table, the timed paths and the SDF annotation of the flop design, the run time with its cores,
+and the commit. It never writes liberty/.
 
 `make histograms` reads the reference CSV that `signoff run signoff/whetau.toml` writes
 (build/signoff/whetau/models/reference.tt_025C_1v80.csv) and groups its constraint points by arc
