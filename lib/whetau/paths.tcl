@@ -8,8 +8,8 @@ namespace eval whetau::paths {
 
     # PATHS OF EACH DESIGN
     # A path is named by the net its launch cell drives and the net its capture cell drives. A
-    # data pin other than D, and the levels of pins that carry neither clock nor data, are given
-    # per cell where the cell table's first side state of that pin does not serve.
+    # launch data pin other than D is named, and the pins of either cell that carry neither clock
+    # nor data sit at the cell table's first side state of its data pin.
     variable designs {
         sample {
             sync  {launch meta capture synced checks {setup hold}}
