@@ -31,7 +31,9 @@ let railtol = @RAIL@
 let tol = @TOLERANCE@
 let xpass = @PASS_END@
 let xfail = @FAIL_END@
-let nsteps = @STEPS@
+let ppass = @PREDICTED_PASS@
+let pfail = @PREDICTED_FAIL@
+let nmax = @STEPS@
 
 * TIMELINE
 * Storing edges A and B leave the same value in both cells. For a hold search a third edge C clocks the
@@ -45,7 +47,7 @@ let tb = 1.2e-9
 let tc = 2.3e-9
 let t1 = @LAUNCH_AT@
 let tquiet = t1 - 4e-10 - rclk / 2
-let settle = 1e-9
+let settle = 6e-10
 let nudge = 1e-16
 let vhalf = vdd / 2
 let vexp = railtol * vdd
@@ -57,25 +59,38 @@ end
 @DATA_PWL@
 alter @vdata[pwl] = pd
 
+* SEARCH
+* stage 0 runs the window's passing end for the reference delay, 1 and 2 the bracket predicted
+* from OpenSTA's figure, 3 the window's failing end where the predicted failing end passed, and
+* 4 bisects. A predicted end that does not hold falls back to the window's and is counted.
 let ref = -1
-let lo = 0
-let hi = 0
+let lo = xfail
+let hi = xpass
 let steps = 0
+let fallbacks = 0
 let bracket_ok = 1
 let dq = -1
 let qend = 0
 let ok = 0
 let tend = 0
 let x = xpass
-let k = 0
-while k < nsteps + 2
-  if k = 0
+let stage = 0
+let nstage = 0
+let count = 0
+while count < nmax
+  if stage = 0
     let x = xpass
   end
-  if k = 1
+  if stage = 1
+    let x = ppass
+  end
+  if stage = 2
+    let x = pfail
+  end
+  if stage = 3
     let x = xfail
   end
-  if k > 1
+  if stage = 4
     let x = (lo + hi) / 2
   end
 
@@ -126,35 +141,62 @@ while k < nsteps + 2
       end
     end
   end
-  if k = 0
+  if stage = 0
     let ref = dq
-    if ok = 0
-      let bracket_ok = 0
-    end
   end
   if ok > 0
     if dq > pushmax * ref
       let ok = 0
     end
   end
-  if k = 1
+  let nstage = 4
+  if stage = 0
+    let nstage = 1
+    if ok = 0
+      let bracket_ok = 0
+    end
+  end
+  if stage = 1
+    let nstage = 2
+    if ok > 0
+      let hi = x
+    else
+      let lo = x
+      let fallbacks = fallbacks + 1
+      let nstage = 4
+    end
+  end
+  if stage = 2
+    if ok > 0
+      let hi = x
+      let fallbacks = fallbacks + 1
+      let nstage = 3
+    else
+      let lo = x
+    end
+  end
+  if stage = 3
     if ok > 0
       let bracket_ok = 0
     end
-    let hi = xpass
-    let lo = xfail
   end
-  if bracket_ok = 0
-    let k = nsteps + 2
-  end
-  if k > 1
+  if stage = 4
     if ok > 0
       let hi = x
     else
       let lo = x
     end
   end
-  let k = k + 1
+  let stage = nstage
+  let count = count + 1
+  if bracket_ok = 0
+    let count = nmax
+  end
+  if stage = 4
+    if abs(hi - lo) <= tol
+      let count = nmax
+    end
+  end
 end
 
 * RESULTS
@@ -166,6 +208,7 @@ echo pass_end = $&hi
 echo fail_end = $&lo
 echo reference = $&ref
 echo steps = $&steps
+echo fallbacks = $&fallbacks
 echo bracket = $&bracket_ok
 echo converged = $&converged
 .endc

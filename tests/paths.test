@@ -541,7 +541,7 @@ test paths-sync-half-duty {sync setup with a half-duty capture clock lies within
         if {[dict get $entry name] eq "sync" && [dict get $entry check] eq "setup"} {
             lappend entries $entry
             lappend jobs [dict create id [list half [dict get $entry edge]] deck [whetau::paths::deck $entry $corner $context half] \
-                figures {pass_end fail_end reference steps bracket converged} may_fail $whetau::paths::may_fail]
+                figures {pass_end fail_end reference steps fallbacks bracket converged} may_fail $whetau::paths::may_fail]
         }
     }
     set results [whetau::pool::run $jobs -jobs 2 -label "half duty"]

@@ -5,6 +5,7 @@ namespace eval whetau::paths {
     variable pushout 1.1
     variable rail 0.1
     variable may_fail {m_tq m_tin m_tck}
+    variable margin_share 0.1    ;# the predicted bracket's half width, a share of OpenSTA's figure
 
     # PATHS OF EACH DESIGN
     # A path is named by the net its launch cell drives and the net its capture cell drives. A
@@ -336,6 +337,7 @@ proc whetau::paths::stimulus {check latch duty} {
 proc whetau::paths::deck {path corner context {duty short}} {
     variable tmax
     variable tolerance
+    variable margin_share
     variable pushout
     variable rail
     set header [dict get $context header]
@@ -381,7 +383,18 @@ proc whetau::paths::deck {path corner context {duty short}} {
         set pass -3e-10
         set fail 1e-9
     }
-    set steps [expr {int(ceil(log(abs($pass - $fail) / $tolerance) / log(2)))}]
+    # The bracket predicted from OpenSTA's figure, 10% either side. Each end is simulated, so the
+    # prediction sets only how many steps the search takes.
+    set figure [expr {[dict get $path sta] * 1e-9}]
+    set margin [expr {$margin_share * abs($figure)}]
+    if {$check eq "setup"} {
+        set predicted_pass [expr {min($pass, $figure + $margin)}]
+        set predicted_fail [expr {max($fail, $figure - $margin)}]
+    } else {
+        set predicted_pass [expr {max($pass, $figure - $margin)}]
+        set predicted_fail [expr {min($fail, $figure + $margin)}]
+    }
+    set steps [expr {int(ceil(log(abs($pass - $fail) / $tolerance) / log(2))) + 4}]
 
     set map [dict create PATH [dict get $path name] CHECK $check EDGE [dict get $path edge] CORNER $corner \
         MODELS [dict get $context models] NETLISTS [join $netlists \n] TEMP [dict get $conditions temp] \
@@ -390,7 +403,7 @@ proc whetau::paths::deck {path corner context {duty short}} {
         TMAX [whetau::deck::tmax [dict get $context options] $tmax] RAMP [whetau::literal $ramp] LATCH $latch \
         VALUE [expr {[dict get $path edge] eq "rise" ? 1 : 0}] PUSHOUT $pushout RAIL $rail \
         TOLERANCE [whetau::literal $tolerance] PASS_END [whetau::literal $pass] FAIL_END [whetau::literal $fail] \
-        STEPS $steps OUT out NET path CAPTURE_PIN [dict get $capture_clock net]]
+        PREDICTED_PASS [whetau::literal $predicted_pass] PREDICTED_FAIL [whetau::literal $predicted_fail] STEPS $steps OUT out NET path CAPTURE_PIN [dict get $capture_clock net]]
     set map [dict merge $map [stimulus $check $latch $duty]]
     return [whetau::deck::fill [whetau::deck::template path] $map]
 }
@@ -538,10 +551,12 @@ proc whetau::paths::run {design liberty out args} {
     foreach entry $entries {
         lappend jobs [dict create id [list path $design [dict get $entry name] [dict get $entry check] [dict get $entry edge]] \
             deck [whetau::paths::deck $entry $corner $context] \
-            figures {pass_end fail_end reference steps bracket converged} may_fail $whetau::paths::may_fail]
+            figures {pass_end fail_end reference steps fallbacks bracket converged} may_fail $whetau::paths::may_fail]
     }
     set results [whetau::pool::run $jobs -jobs [dict get $options -jobs] -label "timed paths $design"]
     set spice {}
+    set transients 0
+    set fallbacks 0
     foreach job $jobs entry $entries {
         set figures [whetau::pool::figures_of $results $job "timed path"]
         set key [list [dict get $entry name] [dict get $entry check] [dict get $entry edge]]
@@ -552,9 +567,11 @@ proc whetau::paths::run {design liberty out args} {
             whetau::fail "timed path [join $key]: the search did not close to [whetau::literal $whetau::paths::tolerance] s"
         }
         dict set spice $key [expr {[dict get $figures pass_end] * 1e9}]
+        incr transients [dict get $figures steps]
+        incr fallbacks [dict get $figures fallbacks]
     }
     set comparison [whetau::paths::compare $entries $spice]
-    set text [whetau::paths::text $comparison]
+    set text "[whetau::paths::text $comparison]\nsearches: [llength $jobs], transients: $transients, predicted bracket ends that fell back: $fallbacks"
     whetau::write_atomic [file join $out paths.txt] "$text\n"
     return [dict create comparison $comparison text $text log $log netlist $netlist]
 }
