@@ -2,7 +2,7 @@
 
 This file is written by `make release` (lib/whetau/release.tcl) at the end of each release run and
 committed with the Liberty that `make liberty` copies from that run. It records the last run:
-`make release CORNERS="tt_025C_1v80"` at commit 1af400a64cb0, on 6 cores with 6 workers, 61 s from start to end.
+`make release CORNERS="tt_025C_1v80"` at commit c14e386516c8, on 8 cores with 8 workers, 114 s from start to end.
 
 ## tt_025C_1v80
 
@@ -12,8 +12,8 @@ committed with the Liberty that `make liberty` copies from that run. It records 
 
 | step | seconds |
 |---|---|
-| characterise, 554 jobs of which 554 cached | 23 |
-| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (8 passed, 0 failed) | 8 |
+| characterise, 554 jobs of which 554 cached | 26 |
+| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (8 passed, 0 failed) | 59 |
 | sign-off | 29 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
@@ -140,22 +140,22 @@ Liberty against a SPICE search of the same two cells at the loads OpenSTA report
 
 | path | check | data edge | OpenSTA ns | SPICE ns | error |
 |---|---|---|---|---|---|
-| sync | setup | rise | 0.3669 | 0.3673 | -0.11% |
-| sync | setup | fall | 0.4261 | 0.4260 | +0.04% |
-| sync | hold | rise | 0.3339 | 0.3360 | -0.62% |
-| sync | hold | fall | 0.3499 | 0.3519 | -0.57% |
-| latch | setup | rise | 1.2166 | 1.2259 | -0.76% |
-| latch | setup | fall | 0.9551 | 0.9618 | -0.69% |
-| gated | setup | rise | 0.5744 | 0.5833 | -1.52% |
-| gated | setup | fall | 0.6142 | 0.6222 | -1.28% |
-| scan | setup | rise | 0.5052 | 0.5052 | +0.01% |
-| scan | setup | fall | 0.5988 | 0.5995 | -0.12% |
-| scan | hold | rise | 0.4588 | 0.4636 | -1.04% |
-| scan | hold | fall | 0.4650 | 0.4747 | -2.05% |
-| reset | setup | rise | 0.4860 | 0.4893 | -0.69% |
+| sync | setup | rise | 0.3669 | 0.3672 | -0.08% |
+| sync | setup | fall | 0.4261 | 0.4261 | +0.00% |
+| sync | hold | rise | 0.3339 | 0.3363 | -0.70% |
+| sync | hold | fall | 0.3499 | 0.3521 | -0.62% |
+| latch | setup | rise | 1.2166 | 1.2261 | -0.78% |
+| latch | setup | fall | 0.9551 | 0.9619 | -0.70% |
+| gated | setup | rise | 0.5744 | 0.5834 | -1.54% |
+| gated | setup | fall | 0.6142 | 0.6224 | -1.31% |
+| scan | setup | rise | 0.5052 | 0.5052 | +0.00% |
+| scan | setup | fall | 0.5988 | 0.5997 | -0.16% |
+| scan | hold | rise | 0.4588 | 0.4638 | -1.08% |
+| scan | hold | fall | 0.4650 | 0.4748 | -2.07% |
+| reset | setup | rise | 0.4860 | 0.4894 | -0.70% |
 | reset | setup | fall | 0.5606 | 0.5646 | -0.70% |
-| reset | hold | rise | 0.4582 | 0.4617 | -0.76% |
-| reset | hold | fall | 0.4812 | 0.4846 | -0.69% |
+| reset | hold | rise | 0.4582 | 0.4618 | -0.78% |
+| reset | hold | fall | 0.4812 | 0.4843 | -0.62% |
 
 Paths past the bound: none.
 
