@@ -32,7 +32,9 @@ where they are missing.
 `make test` first makes the CI sample (`make sample`): dfxtp_2, dlxtp_1 and dlclkp_2 at
 tt_025C_1v80, one cell of each Liberty group, written to build/sample/tt_025C_1v80/. The mapping
 and timing tests read that Liberty, so `make test` works alone on a fresh machine. The sample,
-the main job and the release write different folders, so none replaces another.
+the main job and the release write different folders, so none replaces another. The five test
+files that spend most of their time in ngspice (constraint_kinds, constraint_runs, convergence,
+paths and timeline) run side by side, as many as there are cores, and the others one at a time.
 
     make release CORNERS=tt_025C_1v80    # the six cells, own checks and sign-off, into build/release/
     make liberty CORNERS=tt_025C_1v80    # copies a signed-off release Liberty into liberty/
@@ -85,7 +87,9 @@ gate where the path starts behind it), and gives the least period of a setup pat
 slack, or for a latch capture twice the launch's arrival plus the latch setup) or the slack of a
 hold path. A SPICE deck (decks/path.sp) holds the same two cells' netlists with the loads
 OpenSTA reported and searches, to 0.5 ps, the shortest period at which the capture still meets
-the pushout criterion, or the longest lag of the capture clock at which it still holds. Each path
+the pushout criterion, or the longest lag of the capture clock at which it still holds. The
+search starts from a bracket 10% either side of OpenSTA's figure, whose ends are simulated and
+fall back to the whole window where they do not hold. Each path
 and data edge must agree within 10% of the SPICE value, and a miss fails the test or the
 release.
 
