@@ -36,10 +36,10 @@ let pfail = @PREDICTED_FAIL@
 let nmax = @STEPS@
 
 * TIMELINE
-* Storing edges A and B leave the same value in both cells. For a hold search a third edge C clocks the
-* launch cell alone, so the capture cell holds the opposite of the value it must keep. The
-* launch edge comes at t1, 1.5 ns after the last storing edge, because the dfrtp_4 output was
-* still crossing 50% 0.5 ns after edge B. The output is watched from 0.4 ns before the earliest
+* Storing edges A and B leave the same value in both cells. For a hold search a third edge C
+* clocks the launch cell alone, so the capture cell holds the opposite of the value it must keep.
+* The launch edge comes at t1, 1.5 ns after the last storing edge, because the dfrtp_4 output was
+* still crossing 50% 0.5 ns after edge B. The output is watched from 0.1 ns before the earliest
 * capture edge of either search.
 let tfast = 2e-11
 let ta = 1e-10
