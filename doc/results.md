@@ -56,6 +56,11 @@ table.
 | CI sample on 2 cores, off-grid gate, alone | d067a0d | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, alone on the machine |
 | CI sample on 2 cores, last | 7881553 | `taskset -c 0,1`, `nproc` 2 | the same, after a refactor of the grid chooser's lookups |
 | release at tt, refined grids | c1400af | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clean clone with an empty cache, then `make liberty` |
+| CI sample on 2 cores, timed paths, beside the release | 7a26bba | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, while the release at 7a26bba ran on the other six cores |
+| CI sample on 2 cores, timed paths, alone | 638cfd3 | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, alone on the machine |
+| CI sample on 2 cores, last | c14e386 | `taskset -c 0,1`, `nproc` 2 | the same, with the predicted path bracket and the test files side by side |
+| release at tt, timed paths | 7a26bba | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clone whose cache (outside the clone) held 315 of the 554 jobs from two runs stopped part way at 2ad498e and 5403cf9, whose decks are the same |
+| release at tt, record | c14e386 | 8 cores, `nproc` 8 | the same with every characterisation job cached, then `make liberty`; doc/release.md is its record |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
 -cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
@@ -104,7 +109,8 @@ reference output (build/signoff/whetau/models), the median absolute error per ce
 
 The locked goal bounds the median over all 324 points at 25%. dlclkp_2 is the furthest from the
 kit. Its GATE setup values lie from 14 ps below to 107 ps above the kit's, the largest at a CLK
-slew of 1.5 ns. Histograms per arc class are the next issue's, and the off-grid check has its own section below.
+slew of 1.5 ns. The errors per arc class are in the section Kit histograms, timed paths and SDF,
+and the off-grid check has its own section below.
 
 Each new kind of figure was checked at the first grid point (both slews 0.01 ns) against direct
 runs (tests/constraint_kinds.test):
@@ -482,3 +488,172 @@ equal those of the CI run at c1400af to the report's 0.01 ps. The kit medians ar
 grid at 330af40) and 4.31% for delays and slews. `make liberty` renewed
 liberty/tt_025C_1v80/whetau_tt_025C_1v80.lib, now 117 kB with the larger tables.
 
+## Kit histograms, timed paths and SDF
+
+These are the acceptance figures of the constraints beside the off-grid check. Each is a check
+of our own, because the sign-off compares constraints with the kit only at the median over all
+points and times no whole path.
+
+### Kit histograms
+
+`make histograms` groups the constraint points of the sign-off's reference CSV by arc class and
+gives the median error per class, both as |ours - kit| and relative to |kit|. The figures below
+are from `signoff run signoff/whetau.toml` on the CI sample of `.ci/run` at 7a26bba on 2 cores. The locked goal bounds
+the median over all 696 points at 25%, and the sign-off reported 15.18%.
+
+| arc class | points | median ps | median % |
+|---|---|---|---|
+| flop data setup rise | 64 | 15.20 | 16.70 |
+| flop data setup fall | 56 | 27.74 | 9.85 |
+| flop data hold rise | 64 | 12.50 | 16.69 |
+| flop data hold fall | 56 | 9.92 | 6.42 |
+| latch setup rise | 56 | 14.88 | 8.48 |
+| latch setup fall | 56 | 19.75 | 16.69 |
+| latch hold rise | 56 | 20.52 | 11.06 |
+| latch hold fall | 48 | 20.53 | 18.16 |
+| clock gate setup rise | 56 | 28.65 | 12.38 |
+| clock gate setup fall | 56 | 56.42 | 27.56 |
+| clock gate hold rise | 72 | 15.04 | 12.51 |
+| clock gate hold fall | 56 | 48.87 | 23.98 |
+| all points | 696 | 21.06 | 15.18 |
+
+The clock gate setup fall class lies above 25% at the median (27.56%, 56 ps). Our values are the
+larger at 51 of its 56 points, and every error in the class is at least 20 ps. Its arc is a still
+arc here (GCLK must not move by more than 10% of the swing when GATE falls before CLK), and we
+have not read how the kit's table was defined. The goal applies to the median over all points
+only, so the class is named in the report and in this note and fails nothing. The relative
+errors of the flop hold and setup rise classes reach past 100% at a few points, all where the
+kit's value lies within a few ps of zero, which is why the absolute error is given too.
+
+Histograms of the relative error per class, points per bin:
+
+| arc class | [0,5) | [5,10) | [10,15) | [15,20) | [20,25) | [25,35) | [35,50) | [50,100) | >=100 |
+|---|---|---|---|---|---|---|---|---|---|
+| flop data setup rise | 11 | 10 | 10 | 6 | 3 | 5 | 1 | 6 | 12 |
+| flop data setup fall | 12 | 16 | 7 | 5 | 3 | 5 | 2 | 3 | 3 |
+| flop data hold rise | 8 | 7 | 14 | 5 | 3 | 9 | 1 | 8 | 9 |
+| flop data hold fall | 21 | 12 | 9 | 3 | 0 | 2 | 3 | 3 | 3 |
+| latch setup rise | 19 | 16 | 11 | 4 | 4 | 2 | 0 | 0 | 0 |
+| latch setup fall | 7 | 7 | 10 | 13 | 7 | 2 | 4 | 4 | 2 |
+| latch hold rise | 15 | 11 | 11 | 4 | 1 | 5 | 0 | 5 | 4 |
+| latch hold fall | 6 | 4 | 6 | 12 | 9 | 5 | 2 | 2 | 2 |
+| clock gate setup rise | 14 | 8 | 8 | 4 | 5 | 4 | 3 | 10 | 0 |
+| clock gate setup fall | 0 | 0 | 4 | 14 | 8 | 8 | 8 | 4 | 10 |
+| clock gate hold rise | 15 | 16 | 13 | 9 | 3 | 2 | 2 | 8 | 4 |
+| clock gate hold fall | 0 | 0 | 4 | 21 | 5 | 9 | 3 | 5 | 9 |
+
+Histograms of the absolute error per class, points per bin in ps:
+
+| arc class | [0,2) | [2,5) | [5,10) | [10,20) | [20,40) | [40,80) | >=80 |
+|---|---|---|---|---|---|---|---|
+| flop data setup rise | 7 | 5 | 7 | 19 | 23 | 3 | 0 |
+| flop data setup fall | 0 | 10 | 3 | 10 | 15 | 18 | 0 |
+| flop data hold rise | 5 | 9 | 10 | 21 | 16 | 3 | 0 |
+| flop data hold fall | 5 | 8 | 15 | 15 | 11 | 2 | 0 |
+| latch setup rise | 4 | 7 | 11 | 14 | 16 | 4 | 0 |
+| latch setup fall | 7 | 3 | 2 | 16 | 13 | 15 | 0 |
+| latch hold rise | 5 | 6 | 4 | 12 | 17 | 11 | 1 |
+| latch hold fall | 3 | 5 | 4 | 12 | 12 | 12 | 0 |
+| clock gate setup rise | 2 | 5 | 4 | 13 | 12 | 17 | 3 |
+| clock gate setup fall | 0 | 0 | 0 | 0 | 16 | 29 | 11 |
+| clock gate hold rise | 9 | 8 | 12 | 15 | 23 | 5 | 0 |
+| clock gate hold fall | 0 | 0 | 0 | 5 | 17 | 26 | 8 |
+
+### Timed paths
+
+tests/paths.test times three paths of the sample design and the release five of the full flop
+design (README, section Runs, lists them). OpenSTA gives the least period of a setup path and the
+slack of a hold path on our Liberty, with the clock propagated, and a SPICE search of the same
+two cells' extracted netlists, loaded as OpenSTA reported, gives the shortest period at which
+the capture meets the pushout criterion, or the longest lag of the capture clock at which it
+still holds its value. The bound is 10% of the SPICE value per path and data edge.
+
+| design | path | check | data edge | OpenSTA ns | SPICE ns | error |
+|---|---|---|---|---|---|---|
+| sample | sync | setup | rise | 0.3669 | 0.3672 | -0.08% |
+| sample | sync | setup | fall | 0.4261 | 0.4261 | +0.00% |
+| sample | sync | hold | rise | 0.3339 | 0.3363 | -0.70% |
+| sample | sync | hold | fall | 0.3499 | 0.3521 | -0.62% |
+| sample | latch | setup | rise | 1.0478 | 1.0584 | -1.01% |
+| sample | latch | setup | fall | 0.7223 | 0.7268 | -0.62% |
+| sample | gated | setup | rise | 0.5744 | 0.5834 | -1.54% |
+| sample | gated | setup | fall | 0.6142 | 0.6224 | -1.31% |
+| flops | latch | setup | rise | 1.2166 | 1.2261 | -0.78% |
+| flops | latch | setup | fall | 0.9551 | 0.9619 | -0.70% |
+| flops | scan | setup | rise | 0.5052 | 0.5052 | +0.00% |
+| flops | scan | setup | fall | 0.5988 | 0.5997 | -0.16% |
+| flops | scan | hold | rise | 0.4588 | 0.4638 | -1.08% |
+| flops | scan | hold | fall | 0.4650 | 0.4748 | -2.07% |
+| flops | reset | setup | rise | 0.4860 | 0.4894 | -0.70% |
+| flops | reset | setup | fall | 0.5606 | 0.5646 | -0.70% |
+| flops | reset | hold | rise | 0.4582 | 0.4618 | -0.78% |
+| flops | reset | hold | fall | 0.4812 | 0.4843 | -0.62% |
+
+The sample rows are from tests/paths.test in `.ci/run` at c14e386 on 2 cores, and the flops rows
+from `make release CORNERS=tt_025C_1v80` at c14e386. The full design's sync and gated paths equal
+the sample's to the digits shown. The worst error is -2.07% (scan hold fall), and OpenSTA is the
+lower figure on 16 of the 18 rows and equal on the other two.
+
+Each search first runs the window's passing end (3 ns, or a capture clock 0.3 ns ahead for
+hold) for the reference delay, then a bracket 10% either side of OpenSTA's figure, and bisects
+to 0.5 ps. Both bracket ends are simulated, and an end that does not hold falls back to the
+window's and is counted, so OpenSTA's figure sets only the number of steps. The sample's eight
+searches took 90 transients and no fallback. Before the bracket was predicted (7a26bba and
+638cfd3) every search bisected the whole window, with 15 transients, and the figures were the
+same within 0.3 ps (the sample rows of those runs differ by 0.1 to 0.3 ps, because the run also
+ended 1 ns rather than 0.6 ns after the capture edge).
+
+The template's 2 ps step was held against a run at a quarter of it (0.5 ps) on the sample's eight
+searches at c14e386: the figures moved by at most 0.3 ps (sync setup fall and hold rise), 0.07%
+of the figure, against a bound of 10%. A 5 ps step moved them by up to 1.3 ps (latch setup
+rise) at less than half the cost, and was not taken.
+
+The sync path was also worked out from the table entries it uses (tests/paths.test,
+`paths-hand-setup` and `paths-hand-hold`). The test reads the sample Liberty itself and looks up
+CLK to Q and the output slew of dfxtp_2 at a CLK slew of 0.1 ns and the 1.662 fF of the D pin it
+drives, then the D setup (or hold) rise at that slew. Its sums agree with OpenSTA's least period
+of 366.87 ps (319.14 ps CLK to Q plus 47.73 ps setup) and hold slack of 333.94 ps within 1 ps,
+and swapping setup and hold or doubling either term misses OpenSTA by more than 1 ps.
+
+With a symmetric capture clock the sync setup search gave 0.4531 ns (rise) and 0.5015 ns (fall),
+19.0% and 15.0% above OpenSTA. Near 0.4 ns the capture cell's clock is low for about 0.2 ns,
+less than its master latch needs to open before the data arrives, so that period is set by the
+least low pulse width, which our Liberty does not carry (the kit's table gives about 0.32 ns at a
+0.1 ns slew). The search therefore gives a flop capture no clock edge at the launch edge, and the
+symmetric case stays in the suite as the listed miss `paths-sync-half-duty`, with the pending row
+`release:arcs:min-pulse-width`. A latch capture keeps the symmetric clock, because the latch
+closes half a period after it opens.
+
+### SDF
+
+OpenSTA writes the SDF of the mapped design and reads it back in a second process, and the
+read-back log must hold no warning or error and OpenSTA's annotation reports must leave nothing
+unannotated, with one setup and one hold check per constrained pin.
+
+| design | cell arcs | internal net arcs | from inputs | to outputs | setup checks | hold checks |
+|---|---|---|---|---|---|---|
+| sample, in CI | 38 | 26 | 18 | 14 | 16 | 16 |
+| flops, in the release at 1af400a | 50 | 33 | 43 | 22 | 36 | 36 |
+
+Every row was annotated in full, and the read-back logs held no warning.
+
+### CI time
+
+| figure | 2 cores, beside the release (7a26bba) | 2 cores, alone (638cfd3) | 2 cores, alone (c14e386) |
+|---|---|---|---|
+| `.ci/run`, start to end | 2750 s | 2836 s | 2276 s |
+| `make sample`, 150 jobs, none cached | 1970 s | 2077 s | 1727 s |
+| seconds a constraint transient | | 0.451 | 0.377 |
+| tests, sign-off and histograms | 780 s | 759 s | 549 s |
+| tests (`make test`) | 884 passed, 0 failed, 2 listed misses | the same | the same |
+| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | the same | the same |
+
+The run at 638cfd3 was over the 45 minutes. Its sample did the same 7,693 constraint transients
+as the one at c14e386, at 0.451 s against 0.377 s a transient, so most of the difference is the
+machine's speed on the day, 20% apart between the two runs alone. On 2 cores with the cache
+holding only the sample's jobs, the test files took 747 s one after another at 638cfd3, of which
+constraint_kinds 226 s, convergence 119 s, paths 110 s, constraint_runs 102 s and timeline 61 s,
+and 659 s with those five side by side. Since c14e386 they run side by side, and the path search
+starts from OpenSTA's bracket, which cut paths.test from 135 s to 99 s on 2 cores with an empty
+cache. The budget has no margin left on a slow day, as the plan's section CI and budget already
+said of a 222 s spread between two runs of one commit.
