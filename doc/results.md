@@ -639,14 +639,14 @@ Every row was annotated in full, and the read-back logs held no warning.
 
 ### CI time
 
-| figure | 2 cores, beside the release (7a26bba) | 2 cores, alone (638cfd3) | 2 cores, alone (c14e386) |
-|---|---|---|---|
-| `.ci/run`, start to end | 2750 s | 2836 s | 2276 s |
-| `make sample`, 150 jobs, none cached | 1970 s | 2077 s | 1727 s |
-| seconds a constraint transient | | 0.451 | 0.377 |
-| tests, sign-off and histograms | 780 s | 759 s | 549 s |
-| tests (`make test`) | 884 passed, 0 failed, 2 listed misses | the same | the same |
-| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | the same | the same |
+| figure | 2 cores, beside the release (7a26bba) | 2 cores, alone (638cfd3) | 2 cores, alone (c14e386) | 8 cores, alone (39965b6) |
+|---|---|---|---|---|
+| `.ci/run`, start to end | 2750 s | 2836 s | 2276 s | 908 s |
+| `make sample`, 150 jobs, none cached | 1970 s | 2077 s | 1727 s | 623 s |
+| seconds a constraint transient | | 0.451 | 0.377 | |
+| tests, sign-off and histograms | 780 s | 759 s | 549 s | 285 s |
+| tests (`make test`) | 884 passed, 0 failed, 2 listed misses | the same | the same | the same |
+| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | the same | the same | the same |
 
 The run at 638cfd3 was over the 45 minutes. Its sample did the same 7,693 constraint transients
 as the one at c14e386, at 0.451 s against 0.377 s a transient, so most of the difference is the
