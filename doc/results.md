@@ -643,7 +643,7 @@ Every row was annotated in full, and the read-back logs held no warning.
 |---|---|---|---|---|
 | `.ci/run`, start to end | 2750 s | 2836 s | 2276 s | 908 s |
 | `make sample`, 150 jobs, none cached | 1970 s | 2077 s | 1727 s | 623 s |
-| seconds a constraint transient | | 0.451 | 0.377 | |
+| seconds a constraint transient | | 0.451 | 0.377 | 0.438 |
 | tests, sign-off and histograms | 780 s | 759 s | 549 s | 285 s |
 | tests (`make test`) | 884 passed, 0 failed, 2 listed misses | the same | the same | the same |
 | `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | the same | the same | the same |
