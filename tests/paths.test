@@ -531,6 +531,19 @@ test paths-deck-gate {a path behind the clock gate drives the launch clock throu
 } -result [list {xlaunch_gate lclk vpwr vgnd vgnd vpwr vpwr lclk_gated sky130_fd_sc_hd__dlclkp_2} \
     {xlaunch lclk_gated data vgnd vgnd vpwr vpwr path sky130_fd_sc_hd__dfxtp_2} {claunch_gate lclk_gated 0 5.0250000000000002e-15}]
 
+# PREDICTED BRACKET
+# With OpenSTA's figure doubled, both predicted ends pass, so the search falls back once to the
+# window's failing end and must close on the same boundary as the gate's search.
+test paths-bracket-fallback {a predicted bracket that does not hold falls back and finds the same boundary} -body {
+    set entry [lindex [gate_entries] 0]
+    set entry [dict replace $entry sta [expr {2 * [dict get $entry sta]}]]
+    set job [whetau::paths::job sample $entry $corner [deck_context]]
+    set figures [whetau::pool::figures_of [whetau::pool::run [list $job] -jobs 1 -label fallback] $job "fallback"]
+    set gate [lindex [gate_row sync setup rise] 4]
+    list [dict get $figures fallbacks] [dict get $figures bracket] [dict get $figures converged] \
+        [expr {abs([dict get $figures pass_end] * 1e9 - $gate) <= 1e-3}]
+} -result {1 1 1 1}
+
 # KNOWN WEAKNESS
 
 test paths-sync-half-duty {sync setup with a half-duty capture clock lies within the bound of OpenSTA} -body {
@@ -540,8 +553,7 @@ test paths-sync-half-duty {sync setup with a half-duty capture clock lies within
     foreach entry [gate_entries] {
         if {[dict get $entry name] eq "sync" && [dict get $entry check] eq "setup"} {
             lappend entries $entry
-            lappend jobs [dict create id [list half [dict get $entry edge]] deck [whetau::paths::deck $entry $corner $context half] \
-                figures {pass_end fail_end reference steps fallbacks bracket converged} may_fail $whetau::paths::may_fail]
+            lappend jobs [whetau::paths::job sample $entry $corner $context half]
         }
     }
     set results [whetau::pool::run $jobs -jobs 2 -label "half duty"]

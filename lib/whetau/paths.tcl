@@ -394,6 +394,8 @@ proc whetau::paths::deck {path corner context {duty short}} {
         set predicted_pass [expr {max($pass, $figure - $margin)}]
         set predicted_fail [expr {min($fail, $figure + $margin)}]
     }
+    # the bisection of the whole window, and the reference run, both predicted ends and the
+    # window's failing end
     set steps [expr {int(ceil(log(abs($pass - $fail) / $tolerance) / log(2))) + 4}]
 
     set map [dict create PATH [dict get $path name] CHECK $check EDGE [dict get $path edge] CORNER $corner \
@@ -406,6 +408,12 @@ proc whetau::paths::deck {path corner context {duty short}} {
         PREDICTED_PASS [whetau::literal $predicted_pass] PREDICTED_FAIL [whetau::literal $predicted_fail] STEPS $steps OUT out NET path CAPTURE_PIN [dict get $capture_clock net]]
     set map [dict merge $map [stimulus $check $latch $duty]]
     return [whetau::deck::fill [whetau::deck::template path] $map]
+}
+
+proc whetau::paths::job {design entry corner context {duty short}} {
+    return [dict create id [list path $design [dict get $entry name] [dict get $entry check] [dict get $entry edge] $duty] \
+        deck [whetau::paths::deck $entry $corner $context $duty] \
+        figures {pass_end fail_end reference steps fallbacks bracket converged} may_fail $whetau::paths::may_fail]
 }
 
 # RESOLVED PATHS
@@ -547,12 +555,7 @@ proc whetau::paths::run {design liberty out args} {
     set kitlib [whetau::corner::kit_liberty $corner]
     set context [dict create models [whetau::deck::models $corner] header [whetau::header::load $kitlib] \
         options [whetau::deck::merge_options {}]]
-    set jobs {}
-    foreach entry $entries {
-        lappend jobs [dict create id [list path $design [dict get $entry name] [dict get $entry check] [dict get $entry edge]] \
-            deck [whetau::paths::deck $entry $corner $context] \
-            figures {pass_end fail_end reference steps fallbacks bracket converged} may_fail $whetau::paths::may_fail]
-    }
+    set jobs [lmap entry $entries {whetau::paths::job $design $entry $corner $context}]
     set results [whetau::pool::run $jobs -jobs [dict get $options -jobs] -label "timed paths $design"]
     set spice {}
     set transients 0
