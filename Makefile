@@ -7,13 +7,16 @@ CACHE ?= build/cache
 # One cell of each Liberty group (ff, latch, clock gate), characterised on every landing.
 SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
 
-.PHONY: characterise sample test release liberty signoff histograms plots convergence timeline bench synth sta tables grids
+.PHONY: characterise sample test release liberty signoff histograms plots convergence timeline bench synth sta tables grids grids-check
 
 characterise:
 	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) -cache $(CACHE)
 
+# The sample's off-grid check takes the main diagonal of each table's intervals and the two
+# corners of the cross diagonal (every interval of both axes), to keep CI within its budget; the
+# release takes both diagonals.
 sample:
-	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -jobs $(JOBS) -cache $(CACHE) -out build/sample/tt_025C_1v80
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -jobs $(JOBS) -cache $(CACHE) -out build/sample/tt_025C_1v80 -offgrid main
 
 test: sample
 	tclsh tests/all.tcl
@@ -48,12 +51,20 @@ convergence:
 timeline:
 	tclsh doc/timeline.tcl -jobs $(JOBS) > doc/timeline.md.tmp && mv doc/timeline.md.tmp doc/timeline.md
 
-# The grids of cells/sky130_fd_sc_hd.grids, chosen from a run on the whole candidate grid, which
-# writes to build/grids only. Tables of cells outside GRID_CELLS keep the whole candidate grid.
+# The grids of cells/sky130_fd_sc_hd.grids, chosen from runs whose tables hold the kit's values:
+# a run of GRID_CELLS on the candidate grid, which writes to build/grids only, and the reports in
+# GRID_REPORTS, such as a release whose tables were on the candidate grid. Tables in none of them
+# keep the whole candidate grid. make grids-check then runs the off-grid check of GRID_CELLS on
+# the committed grids, both diagonals, into build/grids-check.
 GRID_CELLS ?= $(SAMPLE)
+GRID_REPORTS ?=
+GRID_LIMIT ?= 2.0
 grids:
 	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(GRID_CELLS)" -grids candidates -steps constraint -jobs $(JOBS) -cache $(CACHE) -out build/grids
-	tclsh bin/whetau grids -report build/grids/whetau_tt_025C_1v80.report
+	tclsh bin/whetau grids -report "build/grids/whetau_tt_025C_1v80.report $(GRID_REPORTS)" -limit $(GRID_LIMIT)
+
+grids-check:
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(GRID_CELLS)" -steps "constraint offgrid" -jobs $(JOBS) -cache $(CACHE) -out build/grids-check
 
 # A benchmark, not a test: the sample's constraint step on an empty cache of its own.
 bench:

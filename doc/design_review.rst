@@ -290,3 +290,44 @@ changed to cut the cost of a point.
        their values moved by less than 0.001 ps.
      - tests/constraint.test ``constraint-offset-1e-16``; the off-grid searches of CI and the
        release at the related-pin slew 1.335 ns.
+
+Off-grid check inside every interval
+------------------------------------
+
+This case came from the plan's review (finding 34): a held-back probe of the committed
+liberty/tt_025C_1v80 at off-grid slews inside the inner intervals of both axes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The off-grid check searched only the midpoints of the first and last intervals of each
+       axis, and the chooser judged a grid only at the candidate values it left out, so neither
+       saw inside the interval from 0.255 to 0.5 ns. The probe found 23 of 900 direct searches
+       more than 3 ps from bilinear lookup, worst 6.62 ps (sdfxtp_1 SCE setup rise), in 8 of 36
+       tables, most of them written as the larger of two side states, whose surface has a
+       crease where the side states cross.
+     - high
+     - The check searches the interval midpoints along both diagonals of each table, which put
+       a point inside every interval of both axes and hold the four corner pairs of the earlier
+       check; CI takes the main diagonal and those corners. Each direct search starts from a
+       bracket 10 ps either side of lookup of its side state's table, both ends run, and falls
+       back to the whole window where it does not hold. The chooser models each table from a
+       run that holds the kit's values, by shape-preserving cubics through each side state's
+       values and the larger over the side states, and judges a grid at every point of a lattice
+       a quarter of the run's intervals apart and at the middle of every cell of the grid; it
+       adds values from that lattice until lookup lies within 2 ps of the model everywhere. The
+       release cells' 24 tables are chosen the same way.
+     - tests/offgrid.test ``offgrid-pairs-*`` and ``offgrid-points-*`` (worked lists for 3, 6
+       and 9 values, and a point in every interval for 2 to 10 values), ``offgrid-crease-found``
+       and the bound, worst-point and failed-input cases on the new point list;
+       tests/grids.test ``grids-pchip-*``, ``grids-model-larger``, ``grids-choose-*``,
+       ``grids-judge-worst-*`` and ``grids-crease-chosen``; tests/offgrid_run.test
+       ``offgrid-run-intervals-*`` on the CI sample; the runs in doc/results.md, section
+       "Constraint grids inside every interval".

@@ -35,7 +35,7 @@ proc refused {result} {
 # PARSING
 test characterise-unknown-option {an unknown option fails and is named} -body {
     whetau::characterise::parse {-corners tt_025C_1v80}
-} -returnCodes error -result {characterise: unknown option -corners (known: -corner, -cells, -jobs, -netlist, -options, -models, -out, -steps, -cache, -grids)}
+} -returnCodes error -result {characterise: unknown option -corners (known: -corner, -cells, -jobs, -netlist, -options, -models, -out, -steps, -cache, -grids, -offgrid)}
 
 test characterise-odd-options {an option without a value fails} -body {
     whetau::characterise::parse {-cells}
@@ -208,6 +208,15 @@ test characterise-bad-grids {a grids mode other than committed, kit or candidate
     refused [whetau {characterise -grids nokit}]
 } -result {1 1 {whetau: characterise: -grids must be one of committed, kit, candidates, got 'nokit'}}
 
+test characterise-offgrid-mode {an off-grid point list other than both or main fails before any job} -body {
+    refused [whetau [list characterise -offgrid cross -out [makeDirectory offgrid-mode]]]
+} -result {1 1 {whetau: characterise: -offgrid must be one of both, main, got 'cross'}}
+
+test characterise-command-line-offgrid {the command line names the off-grid points only where they are not both diagonals} -body {
+    list [whetau::characterise::command_line [whetau::characterise::parse {-cells dfxtp_2 -offgrid main}]] \
+        [whetau::characterise::command_line [whetau::characterise::parse [list -cells dfxtp_2 -offgrid main -steps constraint -out [makeDirectory offgrid-line]]]]
+} -result {{bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -netlist extracted -offgrid main} {bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -netlist extracted -steps constraint}}
+
 test characterise-offgrid-alone {the off-grid step without the constraint step fails} -body {
     refused [whetau [list characterise -steps {delay offgrid} -out [makeDirectory offgrid-alone]]]
 } -result {1 1 {whetau: characterise: -steps offgrid checks the constraint tables, so it needs the constraint step too}}
@@ -224,7 +233,7 @@ proc offgrid_run {rise_error} {
     dict set rise worst [lindex [dict get $rise points] [expr {abs($rise_error) > 1e-12 ? 1 : 0}]]
     set fall [dict create points {{0.1325 0.1325 -5e-11 -5.2e-11 -2e-12}} worst {0.1325 0.1325 -5e-11 -5.2e-11 -2e-12}]
     set checked [dict create {D CLK setup_rising} [dict create rise_constraint $rise fall_constraint $fall]]
-    dict create options {-steps {constraint offgrid}} busy {} counts {} \
+    dict create options {-steps {constraint offgrid} -offgrid both} busy {} counts {} \
         cells [dict create sky130_fd_sc_hd__dfxtp_2 [dict create offgrid $checked]]
 }
 

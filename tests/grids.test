@@ -115,74 +115,162 @@ test grids-apply-unknown-mode {an unknown mode fails listing the known ones} -bo
     whetau::grids::apply $kit_grids $cell nokit
 } -returnCodes error -match glob -result {*unknown mode 'nokit' (known: committed, kit, candidates)*}
 
-# SUBSETS
-test grids-subsets {eight subsets of the six values keep the kit's, fewest first} -body {
-    set subsets [whetau::grids::subsets $six $kit]
-    list [llength $subsets] [llength [lsort -unique $subsets]] [lmap subset $subsets {llength $subset}] \
-        [lmap subset $subsets {whetau::grids::keeps_kit $kit $subset}] [lindex $subsets 0] [lindex $subsets end]
-} -result [list 8 8 {3 4 4 4 5 5 5 6} {1 1 1 1 1 1 1 1} $kit $six]
+# SHAPE-PRESERVING CUBIC
+# Through (0, 0), (1, 1), (2, 4): the secants are 1 and 3. The inner slope is the weighted
+# harmonic mean 6 / (3 / 1 + 3 / 3) = 1.5. The end slopes are ((2 + 1) 1 - 3) / 2 = 0 and
+# ((2 + 1) 3 - 1) / 2 = 4. At t = 0.5 the Hermite weights are 0.5, 0.125, 0.5 and -0.125, so
+#   x = 0.5:  0.5 * 0 + 0.125 * 0 + 0.5 * 1 - 0.125 * 1.5 = 0.3125
+#   x = 1.5:  0.5 * 1 + 0.125 * 1.5 + 0.5 * 4 - 0.125 * 4 = 2.1875
+test grids-pchip-slopes {slopes of the worked cubic} -body {
+    whetau::grids::pchip_slopes {0 1 2} {0 1 4}
+} -result {0.0 1.5 4.0}
 
-# ESTIMATE
-# On f = 2x + y^2, lookup is exact along x, and along y the chord from a to b lies above f by
-# (y - a)(b - y). On index_2 {1 5} that is 4 at y = 3; on {1 3 5} it is 1 at y = 2 and y = 4. Of
-# equal errors the first point is kept, which is the one at x = 1.
-set estimate_1 {1.0 2.0 3.0}
-set estimate_2 {1.0 2.0 3.0 4.0 5.0}
-set estimate_rows [lmap x $estimate_1 {lmap y $estimate_2 {expr {2 * $x + $y * $y}}}]
+test grids-pchip-values {values of the worked cubic in both intervals and at a point of the data} -body {
+    set ms [whetau::grids::pchip_slopes {0 1 2} {0 1 4}]
+    lmap x {0.5 1.5 1.0} {format %.4f [whetau::grids::pchip_at {0 1 2} {0 1 4} $ms $x]}
+} -result {0.3125 2.1875 1.0000}
 
-test grids-estimate-wide {a sub-grid of index_2 {1 5} misses by 4 at y = 3} -body {
-    whetau::grids::estimate $estimate_1 $estimate_2 $estimate_rows $estimate_1 {1.0 5.0}
-} -result {4.0 1.0 3.0}
+test grids-pchip-no-overshoot {a step stays between its levels, where a spline would ring} -body {
+    set xs {0 1 2 3}
+    set ys {0 0 1 1}
+    set ms [whetau::grids::pchip_slopes $xs $ys]
+    set low 1.0
+    set high 0.0
+    for {set k 0} {$k <= 30} {incr k} {
+        set value [whetau::grids::pchip_at $xs $ys $ms [expr {$k / 10.0}]]
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    list $low $high
+} -result {0.0 1.0}
 
-test grids-estimate-both {dropping x = 2 costs nothing and index_2 {1 3 5} misses by 1 at y = 2} -body {
-    whetau::grids::estimate $estimate_1 $estimate_2 $estimate_rows {1.0 3.0} {1.0 3.0 5.0}
-} -result {1.0 1.0 2.0}
+test grids-pchip-two-points {two points give a line} -body {
+    set ms [whetau::grids::pchip_slopes {1 3} {10 20}]
+    list $ms [whetau::grids::pchip_at {1 3} {10 20} $ms 2.5]
+} -result {{5.0 5.0} 17.5}
 
-test grids-estimate-whole {the whole grid has no error} -body {
-    whetau::grids::estimate $estimate_1 $estimate_2 $estimate_rows $estimate_1 $estimate_2
-} -result {0.0 1.0 1.0}
+test grids-pchip-falling {values that do not rise fail} -body {
+    whetau::grids::pchip_slopes {0 2 1} {0 1 4}
+} -returnCodes error -match glob -result {*the values of a cubic must rise, got '0 2 1'*}
 
-test grids-estimate-not-in-index {a sub-grid value that is not in the index fails} -body {
-    whetau::grids::estimate $estimate_1 $estimate_2 $estimate_rows {1.0 2.5 3.0} $estimate_2
-} -returnCodes error -match glob -result {*2.5 is not a value of index_1 {1.0 2.0 3.0}*}
+test grids-pchip-one-point {one point fails} -body {
+    whetau::grids::pchip_slopes {0} {0}
+} -returnCodes error -match glob -result {*a cubic needs two or more points*}
+
+test grids-pchip-outside {a point outside the data fails} -body {
+    whetau::grids::pchip_at {0 1 2} {0 1 4} {0.0 1.5 4.0} 2.5
+} -returnCodes error -match glob -result {*2.5 lies outside 0 to 2*}
+
+# MODEL
+# Two side states on {0 1} x {0 1}: planes a = 10 x and b = 10 - 10 x, constant along y. The
+# model is the larger, so it is 10 at both ends of x and 5 at x = 0.5, where lookup would read 10.
+set plane_a {{0 0} {10 10}}
+set plane_b {{10 10} {0 0}}
+
+test grids-model-larger {the model takes the larger side state, in both orders} -body {
+    set one [whetau::grids::model {0 1} {0 1} [list $plane_a $plane_b]]
+    set two [whetau::grids::model {0 1} {0 1} [list $plane_b $plane_a]]
+    lmap model [list $one $two] {
+        lmap x {0 0.25 0.5 1} {format %.2f [whetau::grids::model_at $model $x 0.5]}
+    }
+} -result {{10.00 7.50 5.00 10.00} {10.00 7.50 5.00 10.00}}
+
+test grids-pool {each interval divided into split parts, to 6 significant digits} -body {
+    list [whetau::grids::pool {0.01 0.5 1.5} 2] [whetau::grids::pool {0.01 0.040625} 4] [whetau::grids::pool {0.01 0.5} 1]
+} -result {{0.01 0.255 0.5 1.0 1.5} {0.01 0.0176562 0.0253125 0.0329687 0.040625} {0.01 0.5}}
 
 # CHOOSE
-# With 40 y^2 ps along index_2 the kit grid misses by 40 * (y - a)(b - y):
-#   y = 0.255 on [0.01, 0.5]:          40 * 0.245 * 0.245 = 2.401
-#   y = 0.83 or 1.17 on [0.5, 1.5]:    40 * 0.33 * 0.67 = 8.844
-#   one of 0.83 and 1.17 added:        40 * 0.34 * 0.33 = 4.488
-# so at 2.5 ps the grid takes 0.83 and 1.17 and leaves out 0.255, and below 2.401 ps it takes all six.
-proc choose {rows limit} {
-    lassign [whetau::grids::choose $::six $::six $rows $::kit $::kit $limit] index_1 index_2 estimate
+# One table on index_1 {0.01 0.5 1.5} (the kit's) and index_2 {0.01 0.5 1.0 1.5}, with split 1
+# so that the lattice is the run's own points. Along index_1 the values do not change. Along
+# index_2 they are 0, 0, 1 - e and 2 ps. On the kit's index_2 lookup at y = 1.0 reads
+# (0 + 2) / 2 = 1, e above the run's value; between 0.01 and 0.5 the cubic is flat at 0, so
+# nothing else is off. Past a limit of e the chooser adds 1.0.
+proc step_rows {e} {
+    set row [list 0.0 0.0 [expr {1 - $e}] 2.0]
+    list $row $row $row
+}
+proc choose_step {e limit} {
+    lassign [whetau::grids::choose {0.01 0.5 1.5} {0.01 0.5 1.0 1.5} [list [step_rows $e]] $::kit $::kit $limit 1] \
+        index_1 index_2 estimate held
     lassign $estimate error x y
-    list $index_1 $index_2 [format %.3f $error]
+    list $index_1 $index_2 [format %.3f $error] $y $held
 }
 
+test grids-choose-inside {an error just inside the limit keeps the kit's grid} -body {
+    choose_step 1.49 1.5
+} -result {{0.01 0.5 1.5} {0.01 0.5 1.5} 1.490 1.0 1}
+
+test grids-choose-past {an error just past the limit adds the value where it lies} -body {
+    lrange [choose_step 1.51 1.5] 0 1
+} -result {{0.01 0.5 1.5} {0.01 0.5 1.0 1.5}}
+
 test grids-choose-plane {a plane needs only the kit's values} -body {
-    lrange [choose [rows_of {100 + 20 * $x + 10 * $y}] 0.5] 0 1
+    lrange [whetau::grids::choose $six $six [list [rows_of {100 + 20 * $x + 10 * $y}]] $kit $kit 0.5] 0 1
 } -result [list $kit $kit]
 
 test grids-choose-index-2 {curvature along index_2 adds points on index_2 only} -body {
-    set chosen [whetau::grids::choose $six $six [rows_of {100 + 20 * $x + 40 * $y * $y}] $kit $kit 2.5]
-    list {*}[lrange $chosen 0 1] [format %.3f [lindex $chosen 2 0]] [lindex $chosen 2 2]
-} -result [list $kit $five 2.401 0.255]
+    lassign [whetau::grids::choose $six $six [list [rows_of {100 + 20 * $x + 40 * $y * $y}]] $kit $kit 1.0] index_1 index_2
+    list $index_1 [expr {[llength $index_2] > 3}]
+} -result [list $kit 1]
 
 test grids-choose-index-1 {curvature along index_1 adds points on index_1 only} -body {
-    set chosen [whetau::grids::choose $six $six [rows_of {100 + 40 * $x * $x + 20 * $y}] $kit $kit 2.5]
-    list {*}[lrange $chosen 0 1] [format %.3f [lindex $chosen 2 0]] [lindex $chosen 2 1]
-} -result [list $five $kit 2.401 0.255]
+    lassign [whetau::grids::choose $six $six [list [rows_of {100 + 40 * $x * $x + 20 * $y}]] $kit $kit 1.0] index_1 index_2
+    list [expr {[llength $index_1] > 3}] $index_2
+} -result [list 1 $kit]
 
-test grids-choose-above {a limit just above 2.401 ps keeps the five-value grid} -body {
-    lrange [choose [rows_of {100 + 20 * $x + 40 * $y * $y}] 2.402] 0 1
-} -result [list $kit $five]
+test grids-choose-kit-value {a run whose index lacks a kit value fails} -body {
+    whetau::grids::choose {0.01 1.5} $six [list [lrepeat 2 [lrepeat 6 0.0]]] $kit $kit 1.0
+} -returnCodes error -match glob -result {*the run's index_1 {0.01 1.5} lacks the kit's value 0.5*}
 
-test grids-choose-below {a limit just below 2.401 ps takes all six values} -body {
-    lrange [choose [rows_of {100 + 20 * $x + 40 * $y * $y}] 2.400] 0 1
-} -result [list $kit $six]
+# The worst error of a grid, picked in both orders: a model with two bumps of different size on
+# index_2, one near each end, and the grid of the kit's values. The larger is found whether it
+# comes first or last.
+proc judge_bumps {first last} {
+    set row [list 0.0 $first 0.0 0.0 $last 0.0]
+    set state [whetau::grids::state $::six {0.01 0.1 0.5 1.0 1.2 1.5} [list [list $row $row $row $row $row $row]] 1]
+    lassign [whetau::grids::judge state $::kit {0.01 0.5 1.5} 0.1] excess error x y
+    list [format %.2f $error] $y
+}
 
-test grids-choose-none {with no sub-grid within the limit the whole grid comes back} -body {
-    choose [rows_of {100 + 40 * $x * $x + 40 * $y * $y}] 0
-} -result [list $six $six 0.000]
+test grids-judge-worst-first {the larger error is kept when it comes first} -body {
+    judge_bumps 2.0 1.0
+} -result {-2.00 0.1}
+
+test grids-judge-worst-last {the larger error is taken when it comes last} -body {
+    judge_bumps 1.0 2.0
+} -result {-2.00 1.2}
+
+# THE CREASE OF TWO SIDE STATES
+# Two side states whose planes cross inside the grid, in ps of the slews in ns:
+#   a = 100 + 10 x + 10 y        b = 120 - 10 x + 15 y
+# cross where x = 1 + 0.25 y, between the kit's 0.5 and 1.5 on index_1 for every y, and the slope
+# of the larger plane along x turns by 20 ps/ns there. On the kit's grid the check's point (1.0,
+# 0.255) lies in the cell [0.5, 1.5] x [0.01, 0.5], whose corners are max(a, b) = 115.15, 122.5,
+# 115.1 and 120 ps: lookup reads 118.19 ps against max(112.55, 113.825) = 113.83 ps, 4.36 ps off.
+# The chooser, given both planes on the kit's grid, adds index_1 values until the model holds
+# 1.5 ps; the off-grid check of the chosen grid against max(a, b) at its points then holds too.
+proc crease_a {x y} { expr {100 + 10 * $x + 10 * $y} }
+proc crease_b {x y} { expr {120 - 10 * $x + 15 * $y} }
+proc crease_max {x y} { expr {max([crease_a $x $y], [crease_b $x $y])} }
+
+test grids-crease-chosen {the chooser's grid holds the bound at the check's points across the crease} -body {
+    set side_a [lmap x $kit {lmap y $kit {crease_a $x $y}}]
+    set side_b [lmap x $kit {lmap y $kit {crease_b $x $y}}]
+    lassign [whetau::grids::choose $kit $kit [list $side_a $side_b] $kit $kit 1.5] index_1 index_2 estimate held
+    set rows [lmap x $index_1 {lmap y $index_2 {crease_max $x $y}}]
+    set kit_rows [lmap x $kit {lmap y $kit {crease_max $x $y}}]
+    set worst 0.0
+    set kit_worst 0.0
+    foreach point [whetau::offgrid::points $index_1 $index_2] {
+        lassign $point x y
+        set worst [expr {max($worst, abs([whetau::offgrid::lookup $index_1 $index_2 $rows $x $y] - [crease_max $x $y]))}]
+    }
+    foreach point [whetau::offgrid::points $kit $kit] {
+        lassign $point x y
+        set kit_worst [expr {max($kit_worst, abs([whetau::offgrid::lookup $kit $kit $kit_rows $x $y] - [crease_max $x $y]))}]
+    }
+    list $held [expr {$kit_worst > 3.0}] [expr {$worst <= 1.5}] [expr {[llength $index_1] > 3}]
+} -result {1 1 1 1}
 
 # REPORT TABLES
 set report_head {
@@ -256,7 +344,8 @@ test grids-report-missing {a missing report fails} -body {
 # COMMAND
 # Four dfxtp_2 tables on the six-value grid, in ps to two decimals as a report writes them:
 # planes for both setup_rising edges, 40 y^2 along index_2 for hold rise and 40 x^2 along index_1
-# for hold fall. At -limit 2.5 these take 9, 9, 15 and 15 of 36 points (see CHOOSE above).
+# for hold fall. At -limit 2.5 the planes keep the kit's grid and each curved table gains values
+# along its curved axis only.
 proc table_lines {key function criterion} {
     set name "$::cell [join $key { }]"
     set rows [lmap row [rows_of $function] {join [lmap value $row {format %.2f $value}] " "}]
@@ -284,12 +373,43 @@ test grids-command-limit-text {a limit that is not a number fails} -body {
 
 test grids-command-no-report {a run without -report fails} -body {
     whetau::grids::command {-limit 2}
-} -returnCodes error -match glob -result {*-report names the report of a characterise run with -grids candidates*}
+} -returnCodes error -match glob -result {*-report names the reports of characterise runs on the candidate grid*}
 
-test grids-command-not-candidates {a report of a run without -grids candidates fails} -body {
-    whetau::grids::command [list -report [report kit_run.txt $command_lines \
-        [list "command: bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2" "commit: 0123456789ab"]]]
-} -returnCodes error -match glob -result {*kit_run.txt is not from a run with -grids candidates: bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2*}
+test grids-command-no-kit-value {a table whose run leaves out a kit value is not chosen and keeps the whole candidate grid} -setup {
+    set out [makeFile {} nokit.grids]
+} -body {
+    set name "$cell D CLK setup_rising rise_constraint"
+    set lines [list "$name index ns: 0.01 1.5 | 0.01 0.5 1.5" "$name pushout: 1.00 2.00 3.00 | 4.00 5.00 6.00"]
+    lassign [whetau::grids::command [list -report [report nokit.txt $lines] -out $out]] path tables points dense whole
+    set table [dict get [whetau::grids::read $out] $cell {D CLK setup_rising rise_constraint}]
+    list $tables [dict get $table index_1] [dict get $table index_2]
+} -cleanup {
+    removeFile nokit.grids
+} -result [list 0 $whetau::grids::candidates $whetau::grids::candidates]
+
+test grids-command-denser {a table in two reports is taken from the run with more points of it, in both orders} -setup {
+    set out [makeFile {} denser.grids]
+} -body {
+    set name "$cell D CLK setup_rising rise_constraint"
+    set sparse [list "$name index ns: 0.01 0.5 1.5 | 0.01 0.5 1.5" "$name pushout: 1.00 2.00 3.00 | 4.00 5.00 6.00 | 7.00 8.00 9.00"]
+    set dense [table_lines {D CLK setup_rising rise_constraint} {100 + 20 * $x + 10 * $y} pushout]
+    set found {}
+    foreach order [list [list sparse.txt $sparse dense.txt $dense] [list dense.txt $dense sparse.txt $sparse]] {
+        set reports {}
+        foreach {name lines} $order {
+            lappend reports [report $name $lines]
+        }
+        whetau::grids::command [list -report $reports -out $out]
+        lappend found [regexp -inline {from run \d \(\d+ points there, side states: 1\)} [whetau::read_file $out]]
+    }
+    set found
+} -cleanup {
+    removeFile denser.grids
+} -result {{{from run 2 (36 points there, side states: 1)}} {{from run 1 (36 points there, side states: 1)}}}
+
+test grids-command-split {a split outside 1 to 8 fails} -body {
+    whetau::grids::command [list -report [report split.txt $command_lines] -split 9]
+} -returnCodes error -match glob -result {*-split must be a whole number from 1 to 8, got '9'*}
 
 test grids-command-run {the chosen grids are written, read back and keep the kit's values} -setup {
     set out [makeFile {} chosen.grids]
@@ -305,12 +425,14 @@ test grids-command-run {the chosen grids are written, read back and keep the kit
         lappend grids [list [dict get $table index_1] [dict get $table index_2]]
     }
     set applied [whetau::grids::apply $kit_grids $cell committed $out]
-    list [expr {$path eq $out}] $tables $points $dense $whole [lsort [dict keys $read]] [lsort -unique $kept] \
-        [expr {$grids eq [list [list $kit $kit] [list $kit $kit] [list $kit $five] [list $five $kit]]}] \
-        [dict get $applied {D CLK hold_rising rise_constraint} index_2]
+    lassign $grids setup_rise setup_fall hold_rise hold_fall
+    list [expr {$path eq $out}] $tables $dense $whole [lsort [dict keys $read]] [lsort -unique $kept] \
+        $setup_rise $setup_fall [lindex $hold_rise 0] [expr {[llength [lindex $hold_rise 1]] > 3}] \
+        [expr {[llength [lindex $hold_fall 0]] > 3}] [lindex $hold_fall 1] \
+        [expr {[dict get $applied {D CLK hold_rising rise_constraint} index_2] eq [lindex $hold_rise 1]}]
 } -cleanup {
     removeFile chosen.grids
-} -result [list 1 4 48 144 32 [lsort [whetau::cells::names]] 1 1 $five]
+} -result [list 1 4 144 32 [lsort [whetau::cells::names]] 1 [list $kit $kit] [list $kit $kit] $kit 1 1 $kit 1]
 
 test grids-command-whole {a table the run did not cover keeps the whole candidate grid} -setup {
     set out [makeFile {} whole.grids]

@@ -26,28 +26,38 @@ proc lookup {x y} {
     format %.4f [whetau::offgrid::lookup $::index_1 $::index_2 $::rows $x $y]
 }
 
-# one table each of written and direct, keyed as whetau::constraint::collect keys them
+# one table each of written and direct, keyed as whetau::constraint::collect and
+# whetau::offgrid::collect key them
 proc written {fields} {
     dict create $::key [dict merge [dict create index_1 $::index_1 index_2 $::index_2] $fields]
 }
 
-proc direct {xs ys edge rows args} {
-    dict create $::key [dict create index_1 $xs index_2 $ys $edge $rows {*}$args]
+proc direct {edge points args} {
+    dict create $::key [dict create $edge $points {*}$args]
 }
 
 proc check {written direct} {
     whetau::offgrid::check sky130_fd_sc_hd__dfxtp_2 $written $direct
 }
 
+# the check's points of the table above, {x y} items
+set check_points [whetau::offgrid::points $index_1 $index_2]
+
+# direct values (s) at the check's points, in their order
+proc at_points {values} {
+    lmap point $::check_points value $values {list {*}$point $value}
+}
+
 # the worst point against a zero table, in ps where it is a time
-proc worst_against_zero {ys values} {
-    set checked [check [written [list rise_constraint $::zeros]] [direct {1.5} $ys rise_constraint [list $values]]]
+proc worst_against_zero {values} {
+    set checked [check [written [list rise_constraint $::zeros]] [direct rise_constraint [at_points $values]]]
     lassign [dict get $checked $::key rise_constraint worst] x y value found error
     list $x $y [ps $error]
 }
 
+# misses with one direct value at the last point of the list and zero at the others
 proc misses_at {value} {
-    set checked [check [written [list rise_constraint $::zeros]] [direct {1.5} {2} rise_constraint [list [list $value]]]]
+    set checked [check [written [list rise_constraint $::zeros]] [direct rise_constraint [at_points [list 0 0 0 $value]]]]
     llength [whetau::offgrid::misses $checked]
 }
 
@@ -106,25 +116,108 @@ test offgrid-lookup-garbled {a value that is not a number fails with its text} -
     whetau::offgrid::lookup $index_1 $index_2 [lreplace $rows 2 2 {18 1.0x 40}] 1.5 2
 } -returnCodes error -match glob -result {*table value '1.0x' is not a number*}
 
-# MIDPOINTS
-test offgrid-midpoints-three {three values give the middles of the first and last intervals} -body {
-    lmap value [whetau::offgrid::midpoints {0.01 0.5 1.5}] {format %.4f $value}
-} -result {0.2550 1.0000}
+# POINTS
+# interval midpoints of an index, one an interval
+test offgrid-interval-midpoints {each interval has its midpoint} -body {
+    lmap value [whetau::offgrid::interval_midpoints {0.01 0.5 1.17 1.5}] {format %.4f $value}
+} -result {0.2550 0.8350 1.3350}
 
-test offgrid-midpoints-four {four values skip the inner interval} -body {
-    lmap value [whetau::offgrid::midpoints {0.01 0.5 1.17 1.5}] {format %.4f $value}
-} -result {0.2550 1.3350}
-
-test offgrid-midpoints-two {two values have one interval and one midpoint} -body {
-    lmap value [whetau::offgrid::midpoints {0.01 1.5}] {format %.4f $value}
-} -result {0.7550}
-
-test offgrid-midpoints-one {one value has no interval} -body {
-    whetau::offgrid::midpoints {0.5}
+test offgrid-interval-midpoints-one {one value has no interval} -body {
+    whetau::offgrid::interval_midpoints {0.5}
 } -returnCodes error -match glob -result {*needs two values for an interval, got '0.5'*}
 
+test offgrid-interval-midpoints-falling {values that do not rise fail} -body {
+    whetau::offgrid::interval_midpoints {0.01 0.5 0.5 1.5}
+} -returnCodes error -match glob -result {*index values must be numbers that rise, got '0.01 0.5 0.5 1.5'*}
+
+test offgrid-interval-midpoints-garbled {a value that is not a number fails} -body {
+    whetau::offgrid::interval_midpoints {0.01 0.5x 1.5}
+} -returnCodes error -match glob -result {*index values must be numbers that rise*}
+
+# Worked lists of interval pairs {i j}. With p intervals on index_1, q on index_2 and K the
+# larger, step k of the main diagonal is (floor(k p / K), floor(k q / K)) and of the cross
+# diagonal (floor(k p / K), q - 1 - floor(k q / K)).
+#   3 values (2 intervals): main (0 0) (1 1), cross (0 1) (1 0): every pair of the table
+#   6 values (5 intervals): main (0 0) .. (4 4), cross (0 4) (1 3) (2 2) (3 1) (4 0); (2 2) is on both
+#   9 values (8 intervals): main (0 0) .. (7 7), cross (0 7) (1 6) .. (7 0); the two never meet
+#   3 by 9 values (2 and 8 intervals): i = floor(k / 4) = 0 0 0 0 1 1 1 1, main j = k, cross j = 7 - k
+#   9 by 6 values (8 and 5 intervals): i = k, main j = floor(5 k / 8) = 0 0 1 1 2 3 3 4, cross
+#     j = 4 - main j = 4 4 3 3 2 1 1 0; (4 2) is on both
+test offgrid-pairs-three {3 values on each axis give the four pairs of the table} -body {
+    whetau::offgrid::pairs 2 2
+} -result {{0 0} {0 1} {1 0} {1 1}}
+
+test offgrid-pairs-six {6 values on each axis give both diagonals, the middle pair once} -body {
+    whetau::offgrid::pairs 5 5
+} -result {{0 0} {0 4} {1 1} {1 3} {2 2} {3 1} {3 3} {4 0} {4 4}}
+
+test offgrid-pairs-nine {9 values on each axis give both diagonals, 16 pairs} -body {
+    whetau::offgrid::pairs 8 8
+} -result {{0 0} {0 7} {1 1} {1 6} {2 2} {2 5} {3 3} {3 4} {4 3} {4 4} {5 2} {5 5} {6 1} {6 6} {7 0} {7 7}}
+
+test offgrid-pairs-three-by-nine {3 values on index_1 and 9 on index_2} -body {
+    whetau::offgrid::pairs 2 8
+} -result {{0 0} {0 1} {0 2} {0 3} {0 4} {0 5} {0 6} {0 7} {1 0} {1 1} {1 2} {1 3} {1 4} {1 5} {1 6} {1 7}}
+
+test offgrid-pairs-nine-by-six {9 values on index_1 and 6 on index_2} -body {
+    whetau::offgrid::pairs 8 5
+} -result {{0 0} {0 4} {1 0} {1 4} {2 1} {2 3} {3 1} {3 3} {4 2} {5 1} {5 3} {6 1} {6 3} {7 0} {7 4}}
+
+test offgrid-pairs-main {the main diagonal keeps the two corner pairs of the cross diagonal} -body {
+    list [whetau::offgrid::pairs 5 5 main] [whetau::offgrid::pairs 2 2 main]
+} -result {{{0 0} {0 4} {1 1} {2 2} {3 3} {4 0} {4 4}} {{0 0} {0 1} {1 0} {1 1}}}
+
+# every interval of both axes holds a point, on grids of 2 to 10 values, both lists
+test offgrid-pairs-every-interval {every interval of index_1 and of index_2 is paired, and the four corner pairs are there} -body {
+    set out {}
+    foreach mode {both main} {
+        for {set p 1} {$p <= 9} {incr p} {
+            for {set q 1} {$q <= 9} {incr q} {
+                set pairs [whetau::offgrid::pairs $p $q $mode]
+                set is [lsort -unique -integer [lmap pair $pairs {lindex $pair 0}]]
+                set js [lsort -unique -integer [lmap pair $pairs {lindex $pair 1}]]
+                set corners [list {0 0} [list 0 [expr {$q - 1}]] [list [expr {$p - 1}] 0] [list [expr {$p - 1}] [expr {$q - 1}]]]
+                if {[llength $is] != $p || [llength $js] != $q} {
+                    lappend out "$mode $p $q: $pairs"
+                }
+                foreach corner $corners {
+                    if {$corner ni $pairs} {
+                        lappend out "$mode $p $q lacks $corner"
+                    }
+                }
+            }
+        }
+    }
+    set out
+} -result {}
+
+test offgrid-pairs-unknown {a diagonal mode other than both or main fails} -body {
+    whetau::offgrid::pairs 2 2 cross
+} -returnCodes error -match glob -result {*must be one of both, main, got 'cross'*}
+
+test offgrid-pairs-none {an axis without an interval fails} -body {
+    whetau::offgrid::pairs 0 2
+} -returnCodes error -match glob -result {*must be whole numbers of at least 1, got '0' and '2'*}
+
+# points of the 3 by 3 table above: midpoints 1.5 and 3.0 of index_1, 2.0 and 3.5 of index_2
+test offgrid-points-three {the points of a 3 by 3 table are its four interval middles} -body {
+    set check_points
+} -result {{1.5 2.0} {1.5 3.5} {3.0 2.0} {3.0 3.5}}
+
+# 9 values on index_1 and 6 on index_2, as in the worked pairs above, in ns and grouped by
+# index_1 value for the jobs: midpoints 0.0253125 0.0559375 0.101875 0.19375 0.3775 0.665 1.0
+# 1.335 of index_1 and 0.040625 0.163125 0.3775 0.665 1.165 of index_2
+test offgrid-points-kit-slews {the points of a 9 by 6 grid in ns, grouped by row for the jobs} -body {
+    set found [whetau::offgrid::points {0.01 0.040625 0.07125 0.1325 0.255 0.5 0.83 1.17 1.5} {0.01 0.07125 0.255 0.5 0.83 1.5}]
+    set out {}
+    dict for {x ys} [whetau::offgrid::rows $found] {
+        lappend out [format %.7g $x] [lmap y $ys {format %.7g $y}]
+    }
+    set out
+} -result {0.0253125 {0.040625 1.165} 0.0559375 {0.040625 1.165} 0.101875 {0.163125 0.665} 0.19375 {0.163125 0.665} 0.3775 0.3775 0.665 {0.163125 0.665} 1 {0.163125 0.665} 1.335 {0.040625 1.165}}
+
 # CHECK
-# The written table is the one above in ps. At the four midpoints the lookups are
+# The written table is the one above in ps. At the four points the lookups are
 #   (1.5, 2.0):  0.25 * (10 + 14 + 12 + 20) = 14.0
 #   (1.5, 3.5):  0.25 * (14 + 16 + 20 + 23) = 18.25
 #   (3.0, 2.0):  0.25 * (12 + 20 + 18 + 25) = 18.75
@@ -132,7 +225,7 @@ test offgrid-midpoints-one {one value has no interval} -body {
 # and against direct values 14.5 18.0 18.75 29.0 the errors are -0.5 +0.25 0 -2.0.
 test offgrid-check-points {every point carries its slews, both values and the error, and the worst is the largest} -body {
     set checked [check [written [list rise_constraint [seconds $rows]]] \
-        [direct {1.5 3.0} {2.0 3.5} rise_constraint [seconds {{14.5 18.0} {18.75 29.0}}]]]
+        [direct rise_constraint [at_points {14.5e-12 18.0e-12 18.75e-12 29.0e-12}]]]
     set figures [dict get $checked $key rise_constraint]
     set out {}
     foreach point [dict get $figures points] {
@@ -145,38 +238,64 @@ test offgrid-check-points {every point carries its slews, both values and the er
 
 test offgrid-check-edges {each edge of the direct searches is checked against the same edge written} -body {
     set checked [check [written [list rise_constraint [seconds $rows] fall_constraint $zeros]] \
-        [direct {1.5} {2.0} rise_constraint [seconds {{14.0}}] fall_constraint [seconds {{1.0}}]]]
+        [direct rise_constraint {{1.5 2.0 14.0e-12}} fall_constraint {{1.5 2.0 1.0e-12}}]]
     list [ps [lindex [dict get $checked $key rise_constraint worst] 4]] [ps [lindex [dict get $checked $key fall_constraint worst] 4]]
 } -result {0.000 -1.000}
 
 # With the written rise table on {2 4 8} x {2 6 8}, (3, 3.5) lies in [2, 4] x [2, 6]: u = 0.5,
 # v = 0.375, corners 10 14 12 20
 #   0.5*0.625*10 + 0.5*0.375*14 + 0.5*0.625*12 + 0.5*0.375*20 = 3.125 + 2.625 + 3.75 + 3.75 = 13.25
-# while on index_1 and index_2 it would read 27.0. The direct table's own per-edge index is the
-# only one inside the grid.
-test offgrid-check-edge-index {per-edge index values of both tables are used where they are given} -body {
+# while on index_1 and index_2 it would read 27.0.
+test offgrid-check-edge-index {the written table's per-edge index values are used where they are given} -body {
     set checked [check [written [list rise_constraint [seconds $rows] rise_constraint_index_1 {2 4 8} rise_constraint_index_2 {2 6 8}]] \
-        [direct {9} {9} rise_constraint [seconds {{13.0}}] rise_constraint_index_1 {3.0} rise_constraint_index_2 {3.5}]]
+        [direct rise_constraint {{3.0 3.5 13.0e-12}}]]
     lassign [dict get $checked $key rise_constraint worst] x y value found error
     list $x $y [ps $found] [ps $error]
 } -result {3.0 3.5 13.250 0.250}
 
+# THE CREASE OF TWO SIDE STATES
+# A table written as the larger of two side states is the larger of two surfaces, with a crease
+# where they cross. Here both are planes in ps of the slews x and y in ns:
+#   a = 100 + 100 x + 20 y        b = 300 - 100 x + 40 y
+# which cross where x = 1 + 0.1 y. On the grid {0.5 1.5} x {0.5 1.5} the written corners are
+#   (0.5, 0.5) 270 (b)   (0.5, 1.5) 310 (b)   (1.5, 0.5) 260 (a)   (1.5, 1.5) 280 (a)
+# all different, so lookup at the one check point (1, 1) is (270 + 310 + 260 + 280) / 4 = 280 ps,
+# while there a = 220 and b = 240 ps: the direct value is 240 ps and lookup lies 40 ps above it.
+proc crease {x y} {
+    expr {max(100 + 100 * $x + 20 * $y, 300 - 100 * $x + 40 * $y) * 1e-12}
+}
+proc crease_table {index_1 index_2} {
+    lmap x $index_1 {lmap y $index_2 {crease $x $y}}
+}
+proc crease_check {index_1 index_2} {
+    set written [dict create $::key [dict create index_1 $index_1 index_2 $index_2 rise_constraint [crease_table $index_1 $index_2]]]
+    set found [lmap point [whetau::offgrid::points $index_1 $index_2] {list {*}$point [crease {*}$point]}]
+    set checked [check $written [direct rise_constraint $found]]
+    lassign [dict get $checked $::key rise_constraint worst] x y value lookup error
+    list $x $y [ps $value] [ps $lookup] [ps $error] [llength [whetau::offgrid::misses $checked]]
+}
+
+test offgrid-crease-found {the check finds the crease between two grid points of both axes} -body {
+    crease_check {0.5 1.5} {0.5 1.5}
+} -result {1.0 1.0 240.000 280.000 40.000 1}
+
 # WORST POINT
+# the points are (1.5, 2.0), (1.5, 3.5), (3.0, 2.0) and (3.0, 3.5)
 test offgrid-worst-first {the larger |error| is kept when it comes first, though it is negative} -body {
-    worst_against_zero {2 3.5} {2.5e-12 -1e-12}
-} -result {1.5 2 -2.500}
+    worst_against_zero {2.5e-12 -1e-12 0 0}
+} -result {1.5 2.0 -2.500}
 
 test offgrid-worst-last {the larger |error| is taken when it comes last} -body {
-    worst_against_zero {2 3.5} {-1e-12 2.5e-12}
-} -result {1.5 3.5 -2.500}
+    worst_against_zero {-1e-12 0 0 2.5e-12}
+} -result {3.0 3.5 -2.500}
 
 test offgrid-worst-last-positive {a larger positive error after a smaller negative one is taken} -body {
-    worst_against_zero {2 3.5} {1e-12 -2.5e-12}
-} -result {1.5 3.5 2.500}
+    worst_against_zero {1e-12 0 -2.5e-12 0}
+} -result {3.0 2.0 2.500}
 
 test offgrid-worst-equal {of equal |errors| the first is kept} -body {
-    worst_against_zero {2 3.5} {2e-12 -2e-12}
-} -result {1.5 2 -2.000}
+    worst_against_zero {0 2e-12 0 -2e-12}
+} -result {1.5 3.5 -2.000}
 
 # BOUND
 test offgrid-bound {the bound is 3 ps} -body {
@@ -201,44 +320,56 @@ test offgrid-inside-negative {an error of -2.99 ps is not a miss} -body {
 
 test offgrid-misses-name {a miss names its key, its edge and its worst point, and the edge inside the bound is left alone} -body {
     set checked [check [written [list rise_constraint $zeros fall_constraint $zeros]] \
-        [direct {1.5} {2 3.5} rise_constraint {{1e-12 2.99e-12}} fall_constraint {{-3.01e-12 1e-12}}]]
+        [direct rise_constraint [at_points {1e-12 2.99e-12 0 0}] fall_constraint [at_points {0 -3.01e-12 1e-12 0}]]]
     set out {}
     foreach miss [whetau::offgrid::misses $checked] {
         lassign $miss missed edge worst
         lappend out [list $missed $edge [lrange $worst 0 1] [ps [lindex $worst 4]]]
     }
     set out
-} -result {{{D CLK setup_rising} fall_constraint {1.5 2} 3.010}}
+} -result {{{D CLK setup_rising} fall_constraint {1.5 3.5} 3.010}}
 
 # FAILED CHECKS
 test offgrid-check-no-written-table {direct searches of a table never written fail} -body {
     check [written [list rise_constraint $zeros]] \
-        [dict create {D CLK hold_rising} [dict create index_1 {1.5} index_2 {2} rise_constraint {{0}}]]
+        [dict create {D CLK hold_rising} [dict create rise_constraint {{1.5 2 0}}]]
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__dfxtp_2 D CLK hold_rising rise_constraint has direct searches but no written table*}
 
 test offgrid-check-no-written-edge {direct searches of an edge the written table lacks fail} -body {
-    check [written [list rise_constraint $zeros]] [direct {1.5} {2} fall_constraint {{0}}]
+    check [written [list rise_constraint $zeros]] [direct fall_constraint {{1.5 2 0}}]
 } -returnCodes error -match glob -result {*D CLK setup_rising fall_constraint has direct searches but no written table*}
 
-test offgrid-check-missing-row {direct searches with a row fewer than their points fail} -body {
-    check [written [list rise_constraint $zeros]] [direct {1.5 3} {2 3.5} rise_constraint {{0 0}}]
-} -returnCodes error -match glob -result {*has 1 rows of direct searches for 2 points*}
+test offgrid-check-written-unchecked {a written edge without direct searches fails} -body {
+    check [written [list rise_constraint $zeros fall_constraint $zeros]] [direct rise_constraint {{1.5 2 0}}]
+} -returnCodes error -match glob -result {*D CLK setup_rising fall_constraint is written but has no direct searches*}
 
-test offgrid-check-short-row {a row of direct searches with a value missing fails} -body {
-    check [written [list rise_constraint $zeros]] [direct {1.5 3} {2 3.5} rise_constraint {{0 0} {0}}]
-} -returnCodes error -match glob -result {*a row of direct searches has 1 values for 2 points*}
+test offgrid-check-no-points {a table with an empty list of direct searches fails} -body {
+    check [written [list rise_constraint $zeros]] [direct rise_constraint {}]
+} -returnCodes error -match glob -result {*D CLK setup_rising rise_constraint has no direct search*}
+
+test offgrid-check-missing-value {a direct search without its value fails} -body {
+    check [written [list rise_constraint $zeros]] [direct rise_constraint {{1.5 2 0} {1.5 3.5}}]
+} -returnCodes error -match glob -result {*a direct search must be {x y value}, got '1.5 3.5'*}
 
 test offgrid-check-nan {a direct result of nan fails with its point} -body {
-    check [written [list rise_constraint $zeros]] [direct {1.5} {2 3.5} rise_constraint {{0 nan}}]
+    check [written [list rise_constraint $zeros]] [direct rise_constraint {{1.5 2 0} {1.5 3.5 nan}}]
 } -returnCodes error -match glob -result {*direct search result 'nan' at (1.5, 3.5) is not a number*}
 
 test offgrid-check-garbled {a direct result that is not a number fails with its text} -body {
-    check [written [list rise_constraint $zeros]] [direct {1.5} {2 3.5} rise_constraint {{x 0}}]
+    check [written [list rise_constraint $zeros]] [direct rise_constraint {{1.5 2 x} {1.5 3.5 0}}]
 } -returnCodes error -match glob -result {*direct search result 'x' at (1.5, 2) is not a number*}
 
+test offgrid-check-garbled-slew {a direct point whose slew is not a number fails naming the table} -body {
+    check [written [list rise_constraint $zeros]] [direct rise_constraint {{1.5 2y 0}}]
+} -returnCodes error -match glob -result {*D CLK setup_rising rise_constraint: lookup: index_2 point '2y' is not a number*}
+
 test offgrid-check-outside {a direct point outside the written grid fails naming the table} -body {
-    check [written [list rise_constraint $zeros]] [direct {1.5} {5} rise_constraint {{0}}]
+    check [written [list rise_constraint $zeros]] [direct rise_constraint {{1.5 5 0}}]
 } -returnCodes error -match glob -result {*D CLK setup_rising rise_constraint: lookup: index_2 point 5 lies outside 1 to 4*}
+
+test offgrid-check-unknown-edge {an edge that is not a constraint edge fails} -body {
+    check [written [list rise_constraint $zeros]] [direct cell_rise {{1.5 2 0}}]
+} -returnCodes error -match glob -result {*'cell_rise' is not a constraint edge*}
 
 # ARC CLASSES
 test offgrid-class-cells {every constrained pin of the cell table has its class} -body {
@@ -315,10 +446,5 @@ test offgrid-point-text-negative {a negative error is written with its sign in p
 test offgrid-point-text-positive {a positive error is written with a plus sign} -body {
     whetau::offgrid::point_text {0.01 1.17 1e-10 1.025e-10 2.5e-12}
 } -result {+2.50 ps at (0.01, 1.17) ns, direct 100.00 ps, lookup 102.50 ps}
-
-test offgrid-check-unsearched {a written table without direct searches fails} -body {
-    set written [dict create $key [dict create index_1 $index_1 index_2 $index_2 rise_constraint $rows fall_constraint $rows]]
-    check $written [direct {1.5} {2} rise_constraint {{14e-12}}]
-} -returnCodes error -match glob -result {*D CLK setup_rising fall_constraint is written but has no direct searches}
 
 cleanupTests

@@ -28,14 +28,59 @@ proc offgrid_points {text cell key edge} {
 }
 
 # GATE
-# Every constraint table of the sample holds 3 ps at the midpoints of the first and last
-# intervals of both axes. A miss fails here, and the Liberty leaves the table out.
+# Every constraint table of the sample holds 3 ps at the check's points: the interval midpoints
+# along the main diagonal of the table and the two corners of the cross diagonal (make sample
+# runs -offgrid main), which put a point inside every interval of both axes. A miss fails here,
+# and the Liberty leaves the table out.
 test offgrid-run-totals {the report checks the sample's 12 tables and lists no miss} -body {
     if {![regexp -line {^off-grid check: (\d+) tables, (\d+) points, bound ([0-9.]+) ps, (\d+) tables miss$} $text -> tables points bound misses]} {
         error "the report has no off-grid check line"
     }
     list $tables $bound $misses [regexp -line {^off-grid misses: none$} $text]
 } -result {12 3.00 0 1}
+
+test offgrid-run-points {the report says the sample's points lie along the main diagonal} -body {
+    regexp -line -inline {^off-grid points: .*$} $text
+} -result {{off-grid points: the interval midpoints along the main diagonal of each table and the two corners of the cross diagonal}}
+
+# the index of a table from its report line, {index_1 index_2}
+proc report_index {text cell key edge} {
+    if {![regexp -line "^[join [list $cell {*}$key $edge] { }] index ns: (\[^|\]*) \\| (.*)\$" $text -> index_1 index_2]} {
+        error "the report has no index line of $cell [join $key { }] $edge"
+    }
+    list $index_1 $index_2
+}
+
+foreach cell $sample {
+    foreach entry [whetau::cells::get $cell constraints] {
+        foreach type [dict get $entry types] {
+            foreach edge {rise_constraint fall_constraint} {
+                set key [list [dict get $entry pin] [dict get $entry related] $type]
+                test offgrid-run-intervals-[string map {sky130_fd_sc_hd__ ""} $cell]-[dict get $entry pin]-$type-[lindex [split $edge _] 0] \
+                        "$cell [join $key { }] $edge: a checked point lies inside every interval of both axes of the written grid" -body {
+                    lassign [report_index $text $cell $key $edge] index_1 index_2
+                    set points [offgrid_points $text $cell $key $edge]
+                    set empty {}
+                    foreach axis {1 2} index [list $index_1 $index_2] {
+                        foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+                            set inside 0
+                            foreach point $points {
+                                set at [lindex $point $axis]
+                                if {$at > $low && $at < $high} {
+                                    set inside 1
+                                }
+                            }
+                            if {!$inside} {
+                                lappend empty "index_$axis $low to $high"
+                            }
+                        }
+                    }
+                    set empty
+                } -result {}
+            }
+        }
+    }
+}
 
 foreach cell $sample {
     foreach entry [whetau::cells::get $cell constraints] {

@@ -275,6 +275,7 @@ set offgrid_report [string cat \
     "sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint index ns: 0.01 0.255 0.5 1.5 | 0.01 0.5 1.5\n" \
     "sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint index ns: 0.01 0.5 1.5 | 0.01 0.5 1.5\n" \
     "off-grid check: 2 tables, 8 points, bound 3.00 ps, 1 tables miss\n" \
+    "off-grid points: the interval midpoints along both diagonals of each table\n" \
     "off-grid table sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint worst +1.20 ps at (0.1325, 1) ns, direct 150.00 ps, lookup 151.20 ps; points: x\n" \
     "off-grid table sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint worst -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps; points: x\n" \
     "off-grid class flop data setup fall worst -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps in sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint\n" \
@@ -290,6 +291,15 @@ test offgrid-section {the release record gives the worst per class and per table
 test offgrid-section-missing {a report without the off-grid check line fails} -body {
     whetau::release::offgrid_section [written no-offgrid.report "command: x\n"]
 } -returnCodes error -match glob -result {*has no off-grid check line}
+
+test offgrid-section-no-points {a report without the line that says where the points lie fails} -body {
+    set lines [lsearch -all -inline -not -glob [split $offgrid_report \n] "off-grid points: *"]
+    whetau::release::offgrid_section [written no-points.report [join $lines \n]]
+} -returnCodes error -match glob -result {*has no off-grid points line}
+
+test offgrid-section-where {the record says where the points lie} -body {
+    lindex [whetau::release::offgrid_section [written offgrid.report $offgrid_report]] 1
+} -result {the interval midpoints along both diagonals of each table, 8 points in 2 tables, bound 3.00 ps.}
 
 test offgrid-section-short {a report with fewer table lines than the check names fails} -body {
     set short [join [lsearch -all -inline -not -glob [split $offgrid_report \n] "off-grid table *fall_constraint*"] \n]

@@ -7,7 +7,8 @@ namespace eval whetau::characterise {
 proc whetau::characterise::parse {arguments} {
     variable steps
     set options [whetau::parse_options characterise [dict create -corner tt_025C_1v80 -cells {} -jobs 2 \
-        -netlist extracted -options {} -models "" -out "" -steps $steps -cache "" -grids committed] $arguments]
+        -netlist extracted -options {} -models "" -out "" -steps $steps -cache "" -grids committed \
+        -offgrid both] $arguments]
     whetau::corner::get [dict get $options -corner]
 
     # lists
@@ -50,6 +51,9 @@ proc whetau::characterise::parse {arguments} {
     }
     if {[dict get $options -grids] ni $whetau::grids::modes} {
         whetau::fail "characterise: -grids must be one of [join $whetau::grids::modes {, }], got '[dict get $options -grids]'"
+    }
+    if {[dict get $options -offgrid] ni $whetau::offgrid::diagonals} {
+        whetau::fail "characterise: -offgrid must be one of [join $whetau::offgrid::diagonals {, }], got '[dict get $options -offgrid]'"
     }
     if {[dict get $options -netlist] ni {extracted kit}} {
         whetau::fail "characterise: -netlist must be extracted or kit, got '[dict get $options -netlist]'"
@@ -124,10 +128,11 @@ proc whetau::characterise::check_out {out corner} {
 
 proc whetau::characterise::command_line {options} {
     set words [list bin/whetau characterise]
-    foreach name {-corner -cells -netlist -options -steps -grids} {
+    foreach name {-corner -cells -netlist -options -steps -grids -offgrid} {
         set value [dict get $options $name]
         if {$name eq "-options" && ![llength $value]} continue
         if {$name eq "-grids" && $value eq "committed"} continue
+        if {$name eq "-offgrid" && ($value eq "both" || "offgrid" ni [dict get $options -steps])} continue
         if {$name eq "-steps" && $value eq $whetau::characterise::steps} continue
         if {$name eq "-cells"} {
             set short {}
@@ -188,6 +193,8 @@ proc whetau::characterise::run {arguments} {
         foreach step [dict get $options -steps] {
             if {$step eq "constraint"} {
                 dict set jobs $cell $step [whetau::constraint::jobs $cell $corner $context $cells $grids_of]
+            } elseif {$step eq "offgrid"} {
+                dict set jobs $cell $step [whetau::offgrid::jobs $cell $corner $context [dict get $options -offgrid]]
             } else {
                 dict set jobs $cell $step [whetau::${step}::jobs $cell $corner $context]
             }
@@ -231,6 +238,7 @@ proc whetau::characterise::run {arguments} {
             set direct [whetau::offgrid::collect $cell [dict get $jobs $cell offgrid] $results]
             set checked [whetau::offgrid::check $cell [dict get $data constraints] $direct]
             dict set data offgrid $checked
+            dict set data offgrid_effort [whetau::offgrid::effort $cell [dict get $jobs $cell offgrid] $results]
             dict set data left_out [lmap miss [whetau::offgrid::misses $checked] {list {*}[lindex $miss 0] [lindex $miss 1]}]
         }
         dict set cells $cell $data
@@ -332,6 +340,18 @@ proc whetau::characterise::offgrid_lines {run} {
     }
     set lines [list [format "off-grid check: %d tables, %d points, bound %.2f ps, %d tables miss" $tables $points \
         [expr {$whetau::offgrid::bound * 1e12}] [llength $misses]]]
+    lappend lines "off-grid points: [dict get {both {the interval midpoints along both diagonals of each table} main {the interval midpoints along the main diagonal of each table and the two corners of the cross diagonal}} [dict get $run options -offgrid]]"
+    set steps 0
+    set fallbacks 0
+    dict for {cell data} [dict get $run cells] {
+        if {[dict exists $data offgrid_effort]} {
+            lassign [dict get $data offgrid_effort] count back
+            incr steps $count
+            incr fallbacks $back
+        }
+    }
+    lappend lines [format "off-grid transients: %d, %.1f a checked point, of which %d brackets about lookup fell back to the whole window" \
+        $steps [expr {$points ? double($steps) / $points : 0}] $fallbacks]
     if {[dict exists $run busy offgrid] && [dict get $run counts offgrid,cached] == 0} {
         lappend lines [format "off-grid direct searches: ngspice seconds %.1f, %.2f core-seconds a checked point" \
             [dict get $run busy offgrid] [expr {$points ? [dict get $run busy offgrid] / $points : 0}]]

@@ -7,6 +7,7 @@ namespace eval whetau::grids {
     variable candidates {0.01 0.040625 0.07125 0.1325 0.255 0.5 0.83 1.17 1.5}
     variable modes {committed kit candidates}
     variable memo {}
+    variable subset_limit 6     ;# values beside the kit's on an axis, for the search of all subsets
 }
 
 proc whetau::grids::path {} {
@@ -128,9 +129,10 @@ proc whetau::grids::apply {grids cell mode {path ""}} {
 }
 
 # CHOOSING
-# The run on the candidate grid (characterise -grids candidates) is read from its report: the
-# index and the written values of every constraint table. Returns {command C commit M tables
-# {{CELL KEY} {index_1 .. index_2 .. rows ..}}} with values in ps.
+# A run whose constraint tables hold the kit's index values (the candidate grid, or a release on
+# it) is read from its report: per table the index, the written values and, where the pin is
+# searched under several side states, each side state's own table. Returns {command C commit M
+# tables {{CELL KEY} {index_1 .. index_2 .. rows .. sides {ROWS ..}}}} with values in ps.
 proc whetau::grids::report_tables {path} {
     if {![file readable $path]} {
         whetau::fail "grids: report $path cannot be read"
@@ -143,14 +145,20 @@ proc whetau::grids::report_tables {path} {
             dict set out $name $value
             continue
         }
+        set side ""
         if {![regexp {^(\S+) (\S+) (\S+) (\S+) (rise_constraint|fall_constraint) (index ns|pushout|disturbance): (.*)$} $line -> \
-                cell pin related type edge what text]} {
+                cell pin related type edge what text]
+            && ![regexp {^(\S+) (\S+) (\S+) (\S+) (rise_constraint|fall_constraint) side (\d+) \([^)]*\) (pushout|disturbance): (.*)$} $line -> \
+                cell pin related type edge side what text]} {
             continue
         }
         set name [list $cell [list $pin $related $type $edge]]
         set rows {}
         foreach part [split $text |] {
             set row [string trim $part]
+            if {[catch {llength $row}]} {
+                whetau::fail "grids: $path line $number: '$row' is not a list of numbers"
+            }
             foreach value $row {
                 if {![whetau::is_number $value]} {
                     whetau::fail "grids: $path line $number: '$value' is not a number"
@@ -158,7 +166,12 @@ proc whetau::grids::report_tables {path} {
             }
             lappend rows $row
         }
-        if {$what eq "index ns"} {
+        if {$side ne ""} {
+            if {[dict exists $out tables $name sides $side]} {
+                whetau::fail "grids: $path line $number: side state $side of [join $name { }] is given twice"
+            }
+            dict set out tables $name sides $side $rows
+        } elseif {$what eq "index ns"} {
             if {[llength $rows] != 2} {
                 whetau::fail "grids: $path line $number: the index needs two axes, got '$text'"
             }
@@ -177,12 +190,241 @@ proc whetau::grids::report_tables {path} {
                 whetau::fail "grids: $path gives no $field for [join $name { }]"
             }
         }
-        if {[llength [dict get $table rows]] != [llength [dict get $table index_1]]} {
-            whetau::fail "grids: $path: [join $name { }] has [llength [dict get $table rows]] rows for [llength [dict get $table index_1]] index_1 values"
+        set shapes [list [dict get $table rows]]
+        if {[dict exists $table sides]} {
+            set sides [dict get $table sides]
+            for {set i 0} {$i < [dict size $sides]} {incr i} {
+                if {![dict exists $sides $i]} {
+                    whetau::fail "grids: $path gives side states [lsort -integer [dict keys $sides]] of [join $name { }], not 0 to [expr {[dict size $sides] - 1}]"
+                }
+                lappend shapes [dict get $sides $i]
+            }
+            dict set out tables $name sides [lmap i [lsort -integer [dict keys $sides]] {dict get $sides $i}]
         }
-        foreach row [dict get $table rows] {
-            if {[llength $row] != [llength [dict get $table index_2]]} {
-                whetau::fail "grids: $path: [join $name { }] has a row of [llength $row] values for [llength [dict get $table index_2]] index_2 values"
+        foreach rows $shapes {
+            if {[llength $rows] != [llength [dict get $table index_1]]} {
+                whetau::fail "grids: $path: [join $name { }] has [llength $rows] rows for [llength [dict get $table index_1]] index_1 values"
+            }
+            foreach row $rows {
+                if {[llength $row] != [llength [dict get $table index_2]]} {
+                    whetau::fail "grids: $path: [join $name { }] has a row of [llength $row] values for [llength [dict get $table index_2]] index_2 values"
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# MODEL
+# Between the values of the run the chooser needs each table's value, for its check's points and
+# for values it may add. Each side state's table is smooth, so it is read by shape-preserving
+# (Fritsch and Carlson) cubics, first along index_2 in each row and then along index_1, and the
+# model of the written table is the larger value over the side states, as the table is. The
+# crease where two side states cross is where their two smooth surfaces cross. At the run's own
+# points the model is the run's value.
+
+# slopes of the shape-preserving cubic through xs and ys, as scipy's PchipInterpolator takes them
+proc whetau::grids::pchip_slopes {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || [llength $ys] != $n} {
+        whetau::fail "grids: a cubic needs two or more points and one value a point, got '$xs' and '$ys'"
+    }
+    set h {}
+    set d {}
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set step [expr {double([lindex $xs [expr {$k + 1}]] - [lindex $xs $k])}]
+        if {$step <= 0} {
+            whetau::fail "grids: the values of a cubic must rise, got '$xs'"
+        }
+        lappend h $step
+        lappend d [expr {([lindex $ys [expr {$k + 1}]] - [lindex $ys $k]) / $step}]
+    }
+    if {$n == 2} {
+        return [list [lindex $d 0] [lindex $d 0]]
+    }
+    set m [lrepeat $n 0.0]
+    for {set k 1} {$k < $n - 1} {incr k} {
+        set d0 [lindex $d [expr {$k - 1}]]
+        set d1 [lindex $d $k]
+        if {$d0 * $d1 <= 0} continue
+        set h0 [lindex $h [expr {$k - 1}]]
+        set h1 [lindex $h $k]
+        set w1 [expr {2 * $h1 + $h0}]
+        set w2 [expr {$h1 + 2 * $h0}]
+        lset m $k [expr {($w1 + $w2) / ($w1 / $d0 + $w2 / $d1)}]
+    }
+    foreach {k h0 h1 d0 d1} [list 0 [lindex $h 0] [lindex $h 1] [lindex $d 0] [lindex $d 1] \
+            [expr {$n - 1}] [lindex $h end] [lindex $h end-1] [lindex $d end] [lindex $d end-1]] {
+        set end [expr {((2 * $h0 + $h1) * $d0 - $h0 * $d1) / ($h0 + $h1)}]
+        if {$end * $d0 <= 0} {
+            set end 0.0
+        } elseif {$d0 * $d1 <= 0 && abs($end) > abs(3 * $d0)} {
+            set end [expr {3 * $d0}]
+        }
+        lset m $k $end
+    }
+    return $m
+}
+
+# the cubic through xs and ys with slopes ms at x, inside [first x, last x]
+proc whetau::grids::pchip_at {xs ys ms x} {
+    set n [llength $xs]
+    if {$x < [lindex $xs 0] - 1e-12 || $x > [lindex $xs end] + 1e-12} {
+        whetau::fail "grids: $x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    set k 0
+    while {$k < $n - 2 && $x > [lindex $xs [expr {$k + 1}]]} {
+        incr k
+    }
+    set x0 [lindex $xs $k]
+    set step [expr {[lindex $xs [expr {$k + 1}]] - $x0}]
+    set t [expr {($x - $x0) / $step}]
+    set y0 [lindex $ys $k]
+    set y1 [lindex $ys [expr {$k + 1}]]
+    set m0 [lindex $ms $k]
+    set m1 [lindex $ms [expr {$k + 1}]]
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    return [expr {(2 * $t3 - 3 * $t2 + 1) * $y0 + ($t3 - 2 * $t2 + $t) * $step * $m0 \
+        + (-2 * $t3 + 3 * $t2) * $y1 + ($t3 - $t2) * $step * $m1}]
+}
+
+# A model of a table: {index_1 .. index_2 .. sides {{rows slopes} ..}}, the slopes along index_2
+# of each row of each side state. sides is a list of tables (one where the pin has one state).
+proc whetau::grids::model {index_1 index_2 sides} {
+    set out [dict create index_1 $index_1 index_2 $index_2 sides {}]
+    foreach rows $sides {
+        set slopes [lmap row $rows {whetau::grids::pchip_slopes $index_2 $row}]
+        dict lappend out sides [list $rows $slopes]
+    }
+    return $out
+}
+
+# the model's value at (x, y), the larger over the side states
+proc whetau::grids::model_at {model x y} {
+    set index_1 [dict get $model index_1]
+    set index_2 [dict get $model index_2]
+    set best ""
+    foreach side [dict get $model sides] {
+        lassign $side rows slopes
+        set column [lmap row $rows ms $slopes {whetau::grids::pchip_at $index_2 $row $ms $y}]
+        set value [whetau::grids::pchip_at $index_1 $column [whetau::grids::pchip_slopes $index_1 $column] $x]
+        if {$best eq "" || $value > $best} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# The values the chooser may take on an axis: the run's values and the points that divide each of
+# its intervals into split equal parts, to 6 significant digits.
+proc whetau::grids::pool {index split} {
+    set out {}
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        for {set k 0} {$k < $split} {incr k} {
+            lappend out [expr {double([format %.6g [expr {$low + $k * ($high - $low) / double($split)}]])}]
+        }
+    }
+    lappend out [expr {double([lindex $index end])}]
+    return $out
+}
+
+# for each value, its interval in index and the weight of the interval's upper end: {i u} items
+proc whetau::grids::weights {index values} {
+    set out {}
+    foreach value $values {
+        lappend out {*}[whetau::offgrid::interval $index $value]
+    }
+    return $out
+}
+
+# JUDGING A GRID
+# A grid (sub_1, sub_2, values taken from the pools) is judged by bilinear lookup of the model's
+# values at its points, against the model at every point of the pools' lattice and at the middle
+# of every cell of the grid, which holds the off-grid check's points. Returns {excess error x y
+# xs ys}: the sum of squares of the amounts by which |error| passes limit, the error of largest
+# size with its point, the first of equal ones (lattice rows by index_1, then the cell middles),
+# and the points past limit.
+proc whetau::grids::judge {state sub_1 sub_2 limit} {
+    upvar 1 $state s
+    set pool_1 [dict get $s pool_1]
+    set pool_2 [dict get $s pool_2]
+    set lattice [dict get $s lattice]
+    set picked {}
+    foreach x $sub_1 {
+        set a [dict get $s slot_1 $x]
+        lappend picked [lmap y $sub_2 {lindex $lattice $a [dict get $s slot_2 $y]}]
+    }
+    set excess 0.0
+    set xs {}
+    set ys {}
+    set worst [list 0.0 [lindex $pool_1 0] [lindex $pool_2 0]]
+    set w2 [whetau::grids::weights $sub_2 $pool_2]
+    foreach x $pool_1 row $lattice {i u} [whetau::grids::weights $sub_1 $pool_1] {
+        set low [lindex $picked $i]
+        set high [lindex $picked [expr {$i + 1}]]
+        foreach y $pool_2 value $row {j v} $w2 {
+            set j1 [expr {$j + 1}]
+            set error [expr {(1 - $u) * ((1 - $v) * [lindex $low $j] + $v * [lindex $low $j1]) \
+                + $u * ((1 - $v) * [lindex $high $j] + $v * [lindex $high $j1]) - $value}]
+            if {abs($error) > $limit} {
+                set excess [expr {$excess + (abs($error) - $limit) ** 2}]
+                lappend xs $x
+                lappend ys $y
+            }
+            if {abs($error) > abs([lindex $worst 0])} {
+                set worst [list $error $x $y]
+            }
+        }
+    }
+    set mid_2 [whetau::offgrid::interval_midpoints $sub_2]
+    foreach x [whetau::offgrid::interval_midpoints $sub_1] low [lrange $picked 0 end-1] high [lrange $picked 1 end] {
+        foreach y $mid_2 q11 [lrange $low 0 end-1] q12 [lrange $low 1 end] q21 [lrange $high 0 end-1] q22 [lrange $high 1 end] {
+            set key "$x $y"
+            if {![dict exists $s memo $key]} {
+                dict set s memo $key [whetau::grids::model_at [dict get $s model] $x $y]
+            }
+            set error [expr {($q11 + $q12 + $q21 + $q22) / 4.0 - [dict get $s memo $key]}]
+            if {abs($error) > $limit} {
+                set excess [expr {$excess + (abs($error) - $limit) ** 2}]
+                lappend xs $x
+                lappend ys $y
+            }
+            if {abs($error) > abs([lindex $worst 0])} {
+                set worst [list $error $x $y]
+            }
+        }
+    }
+    return [list $excess {*}$worst $xs $ys]
+}
+
+# The chooser's state of one table: the model, the pools and the model on their lattice.
+proc whetau::grids::state {index_1 index_2 sides split} {
+    set model [whetau::grids::model $index_1 $index_2 $sides]
+    set pool_1 [whetau::grids::pool $index_1 $split]
+    set pool_2 [whetau::grids::pool $index_2 $split]
+    set lattice [lmap x $pool_1 {lmap y $pool_2 {whetau::grids::model_at $model $x $y}}]
+    set state [dict create model $model pool_1 $pool_1 pool_2 $pool_2 lattice $lattice memo {}]
+    foreach axis {1 2} {
+        set i 0
+        foreach value [dict get $state pool_$axis] {
+            dict set state slot_$axis $value $i
+            incr i
+        }
+    }
+    return $state
+}
+
+# the pool values of one axis strictly inside the grid's intervals that hold points past limit
+proc whetau::grids::inside {pool sub points} {
+    set out {}
+    foreach value $pool {
+        if {[whetau::constraint::slot $sub $value] >= 0} continue
+        foreach at $points {
+            set i [lindex [whetau::grids::weights $sub [list $at]] 0]
+            if {$value > [lindex $sub $i] && $value < [lindex $sub [expr {$i + 1}]]} {
+                lappend out $value
+                break
             }
         }
     }
@@ -210,110 +452,191 @@ proc whetau::grids::subsets {index kit} {
     return [lsort -command {::apply {{a b} {expr {[llength $a] - [llength $b]}}}} $out]
 }
 
-# The largest |error| of bilinear lookup on the sub-grid against the table's own values at
-# every point the sub-grid leaves out, as {error x y}.
-proc whetau::grids::estimate {index_1 index_2 rows sub_1 sub_2} {
-    set picked {}
-    foreach x $sub_1 {
-        set i [whetau::constraint::slot $index_1 $x]
-        if {$i < 0} {
-            whetau::fail "grids: $x is not a value of index_1 {$index_1}"
-        }
-        set row {}
-        foreach y $sub_2 {
-            set j [whetau::constraint::slot $index_2 $y]
-            if {$j < 0} {
-                whetau::fail "grids: $y is not a value of index_2 {$index_2}"
-            }
-            lappend row [lindex $rows $i $j]
-        }
-        lappend picked $row
-    }
-    set worst [list 0.0 [lindex $index_1 0] [lindex $index_2 0]]
-    foreach x $index_1 row $rows {
-        foreach y $index_2 value $row {
-            set error [expr {[whetau::offgrid::lookup $sub_1 $sub_2 $picked $x $y] - $value}]
-            if {abs($error) > abs([lindex $worst 0])} {
-                set worst [list $error $x $y]
+# The grid of a table. The chooser first takes the fewest of the run's own values, keeping the
+# kit's, that leave no point past limit, the smaller worst error among grids of that size (the
+# first of equal ones), where the run has at most subset_limit values beside the kit's on each
+# axis and the run's whole grid leaves no point past limit (dropping values is taken never to
+# help where the whole grid does not hold, so the subsets are not searched then). Otherwise,
+# from the kit's values it adds one pool value at a time, the one
+# that leaves the smallest excess (then the smaller worst error, index_1 before index_2, the
+# smaller value), among the values inside an interval that holds a point past limit, until no
+# point is past limit or no value lowers the excess. It then drops each added value, index_1
+# first and smallest first, whose loss leaves no point past limit. Returns {index_1 index_2
+# {error x y} held}, held 1 where no point of the model lies past limit.
+proc whetau::grids::choose {index_1 index_2 sides kit_1 kit_2 limit {split 4}} {
+    variable subset_limit
+    foreach axis {1 2} {
+        set index [set index_$axis]
+        foreach value [set kit_$axis] {
+            if {[whetau::constraint::slot $index $value] < 0} {
+                whetau::fail "grids: the run's index_$axis {$index} lacks the kit's value $value"
             }
         }
     }
-    return $worst
-}
-
-# The smallest grid of a table, in points, whose estimate is within limit (ps), the smaller
-# estimate among grids of the same size, and the whole candidate grid where none is: {index_1
-# index_2 {error x y}}.
-proc whetau::grids::choose {index_1 index_2 rows kit_1 kit_2 limit} {
-    set pairs {}
-    foreach sub_1 [whetau::grids::subsets $index_1 $kit_1] {
-        foreach sub_2 [whetau::grids::subsets $index_2 $kit_2] {
-            lappend pairs [list [expr {[llength $sub_1] * [llength $sub_2]}] $sub_1 $sub_2]
+    set state [whetau::grids::state $index_1 $index_2 $sides $split]
+    set whole [whetau::grids::judge state $index_1 $index_2 $limit]
+    if {[lindex $whole 0] == 0 && [llength $index_1] - [llength $kit_1] <= $subset_limit
+            && [llength $index_2] - [llength $kit_2] <= $subset_limit} {
+        set pairs {}
+        foreach sub_1 [whetau::grids::subsets $index_1 $kit_1] {
+            foreach sub_2 [whetau::grids::subsets $index_2 $kit_2] {
+                lappend pairs [list [expr {[llength $sub_1] * [llength $sub_2]}] $sub_1 $sub_2]
+            }
+        }
+        set best {}
+        foreach pair [lsort -integer -index 0 $pairs] {
+            lassign $pair size sub_1 sub_2
+            if {[llength $best] && $size > [lindex $best 0]} break
+            set judged [whetau::grids::judge state $sub_1 $sub_2 $limit]
+            if {[lindex $judged 0] > 0} continue
+            if {![llength $best] || abs([lindex $judged 1]) < abs([lindex $best 3 1])} {
+                set best [list $size $sub_1 $sub_2 $judged]
+            }
+        }
+        if {[llength $best]} {
+            lassign $best - sub_1 sub_2 judged
+            return [list $sub_1 $sub_2 [lrange $judged 1 3] 1]
         }
     }
-    set best {}
-    foreach pair [lsort -integer -index 0 $pairs] {
-        lassign $pair size sub_1 sub_2
-        if {[llength $best] && $size > [lindex $best 0]} break
-        set estimate [whetau::grids::estimate $index_1 $index_2 $rows $sub_1 $sub_2]
-        if {abs([lindex $estimate 0]) > $limit} continue
-        if {![llength $best] || abs([lindex $estimate 0]) < abs([lindex $best 3 0])} {
-            set best [list $size $sub_1 $sub_2 $estimate]
+    set sub_1 [whetau::grids::union $kit_1 {}]
+    set sub_2 [whetau::grids::union $kit_2 {}]
+    set judged [whetau::grids::judge state $sub_1 $sub_2 $limit]
+    while {[lindex $judged 0] > 0} {
+        set past [lrange $judged 4 5]
+        set best {}
+        foreach axis {1 2} {
+            set sub [set sub_$axis]
+            foreach value [whetau::grids::inside [dict get $state pool_$axis] $sub [lindex $past [expr {$axis - 1}]]] {
+                set trial_1 $sub_1
+                set trial_2 $sub_2
+                set trial_$axis [whetau::grids::union $sub [list $value]]
+                set found [whetau::grids::judge state $trial_1 $trial_2 $limit]
+                set score [list [lindex $found 0] [expr {abs([lindex $found 1])}]]
+                if {![llength $best] || [lindex $score 0] < [lindex $best 0 0]
+                        || ([lindex $score 0] == [lindex $best 0 0] && [lindex $score 1] < [lindex $best 0 1])} {
+                    set best [list $score $trial_1 $trial_2 $found]
+                }
+            }
+        }
+        if {![llength $best] || [lindex $best 0 0] >= [lindex $judged 0]} break
+        lassign $best - sub_1 sub_2 judged
+    }
+    set held [expr {[lindex $judged 0] == 0}]
+    if {$held} {
+        set dropped 1
+        while {$dropped} {
+            set dropped 0
+            foreach axis {1 2} {
+                foreach value [set sub_$axis] {
+                    if {[whetau::constraint::slot [set kit_$axis] $value] >= 0} continue
+                    set trial_1 $sub_1
+                    set trial_2 $sub_2
+                    set trial_$axis [lsearch -all -inline -not -exact [set sub_$axis] $value]
+                    set found [whetau::grids::judge state $trial_1 $trial_2 $limit]
+                    if {[lindex $found 0] == 0} {
+                        set sub_1 $trial_1
+                        set sub_2 $trial_2
+                        set judged $found
+                        set dropped 1
+                        break
+                    }
+                }
+                if {$dropped} break
+            }
         }
     }
-    if {![llength $best]} {
-        return [list $index_1 $index_2 [list 0.0 [lindex $index_1 0] [lindex $index_2 0]]]
-    }
-    return [lrange $best 1 3]
+    return [list $sub_1 $sub_2 [lrange $judged 1 3] $held]
 }
 
-# whetau grids: the committed grids file from the report of a run on the candidate grid
+
+# whetau grids: the committed grids file from the reports of runs whose tables hold the kit's
+# values (the candidate run, and a release whose tables were on the candidate grid). A table in
+# several reports is taken from the one whose grid has the most points, the first of equal ones.
 proc whetau::grids::command {arguments} {
-    set options [whetau::parse_options grids [dict create -report "" -limit 1.5 -out [whetau::grids::path] -corner tt_025C_1v80] $arguments]
-    if {[dict get $options -report] eq ""} {
-        whetau::fail "grids: -report names the report of a characterise run with -grids candidates"
+    set options [whetau::parse_options grids [dict create -report "" -limit 2.0 -split 4 -out [whetau::grids::path] \
+        -corner tt_025C_1v80] $arguments]
+    if {[dict get $options -report] eq "" || [catch {llength [dict get $options -report]}]} {
+        whetau::fail "grids: -report names the reports of characterise runs on the candidate grid"
     }
     set limit [dict get $options -limit]
     if {![whetau::is_number $limit] || $limit <= 0 || $limit >= $whetau::offgrid::bound * 1e12} {
         whetau::fail "grids: -limit must be a number of ps above 0 and below the off-grid bound, got '$limit'"
     }
-    set found [whetau::grids::report_tables [dict get $options -report]]
-    if {![string match "*-grids candidates*" [dict get $found command]]} {
-        whetau::fail "grids: [dict get $options -report] is not from a run with -grids candidates: [dict get $found command]"
+    set split [dict get $options -split]
+    if {![string is integer -strict $split] || $split < 1 || $split > 8} {
+        whetau::fail "grids: -split must be a whole number from 1 to 8, got '$split'"
     }
     set kitlib [whetau::corner::kit_liberty [dict get $options -corner]]
+    set tables {}
+    set sources {}
+    set number 0
+    foreach report [dict get $options -report] {
+        incr number
+        set found [whetau::grids::report_tables $report]
+        lappend sources [list $report [dict get $found command] [dict get $found commit]]
+        dict for {name table} [dict get $found tables] {
+            lassign $name cell key
+            if {$cell ni [whetau::cells::names]} {
+                whetau::fail "grids: $report names $cell, which is not in the cell table"
+            }
+            set kit [whetau::header::table [whetau::header::grids $kitlib $cell] $cell $key]
+            if {![whetau::grids::keeps_kit [dict get $kit index_1] [dict get $table index_1]]
+                    || ![whetau::grids::keeps_kit [dict get $kit index_2] [dict get $table index_2]]} {
+                continue
+            }
+            set size [expr {[llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]
+            if {[dict exists $tables $name] && [dict get $tables $name size] >= $size} continue
+            dict set tables $name [dict merge $table [dict create size $size run $number kit $kit]]
+        }
+    }
     set lines [list \
         "# Constraint grids of the cell table, one line a table, index values in ns:" \
         "#   grid CELL {PIN RELATED TIMING_TYPE EDGE} {INDEX_1} {INDEX_2}" \
         "# index_1 is the related pin's slew and index_2 the constrained pin's." \
-        "# Generated by: tclsh bin/whetau grids -report REPORT -limit $limit (lib/whetau/grids.tcl); do not edit." \
-        "# Chosen from the report of: [dict get $found command]" \
-        "# at commit [dict get $found commit]. Each table has the fewest points that keep the kit's index" \
-        "# values and whose bilinear lookup lies within $limit ps of every value of that run which it" \
-        "# leaves out. The estimate line gives that largest error and its point. The off-grid check" \
+        "# Generated by: tclsh bin/whetau grids -report REPORTS -limit $limit -split $split (lib/whetau/grids.tcl); do not edit." \
+        "# Chosen from the reports of these runs:"]
+    set number 0
+    foreach source $sources {
+        lassign $source report command commit
+        lappend lines "#   run [incr number]: $command (commit $commit)"
+    }
+    lappend lines \
+        "# Each table is modelled from the run with the most points of it: shape-preserving cubics through" \
+        "# each side state's values, the larger over the side states. From the kit's values the chooser" \
+        "# adds values from the run's index and the points dividing each of its intervals into $split, one" \
+        "# at a time, until bilinear lookup of the grid lies within $limit ps of the model at every point of" \
+        "# that lattice and at the middle of every cell of the grid, then drops the values not needed." \
+        "# The estimate line gives the largest error of the model and its point. The off-grid check" \
         "# (lib/whetau/offgrid.tcl) judges the written tables against direct searches." \
-        ""]
+        ""
     set points 0
     set dense 0
-    dict for {name table} [dict get $found tables] {
+    set over {}
+    foreach name [lsort [dict keys $tables]] {
+        set table [dict get $tables $name]
         lassign $name cell key
-        set kit [whetau::header::table [whetau::header::grids $kitlib $cell] $cell $key]
-        set rows [dict get $table rows]
-        lassign [whetau::grids::choose [dict get $table index_1] [dict get $table index_2] $rows \
-            [dict get $kit index_1] [dict get $kit index_2] $limit] index_1 index_2 estimate
+        set kit [dict get $table kit]
+        set sides [expr {[dict exists $table sides] ? [dict get $table sides] : [list [dict get $table rows]]}]
+        lassign [whetau::grids::choose [dict get $table index_1] [dict get $table index_2] $sides \
+            [dict get $kit index_1] [dict get $kit index_2] $limit $split] index_1 index_2 estimate held
         lassign $estimate error x y
         if {abs($error) < 0.005} {
             set error 0.0
         }
-        incr points [expr {[llength $index_1] * [llength $index_2]}]
-        incr dense [expr {[llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]
-        lappend lines [format "# estimate %+.2f ps at (%g, %g) ns, %d of %d points" $error $x $y \
-            [expr {[llength $index_1] * [llength $index_2]}] [expr {[llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]]
+        set size [expr {[llength $index_1] * [llength $index_2]}]
+        incr points $size
+        incr dense [dict get $table size]
+        lappend lines [format "# estimate %+.2f ps at (%g, %g) ns, %d points, from run %d (%d points there, side states: %d)" \
+            $error $x $y $size [dict get $table run] [dict get $table size] [llength $sides]]
+        if {!$held} {
+            lappend lines "# no grid of the lattice holds $limit ps: the off-grid check decides this table"
+            lappend over [list $cell $key $error]
+        }
         lappend lines [list grid $cell $key $index_1 $index_2]
+        puts stderr [format "grids: %s %s: %d points, estimate %+.2f ps" $cell [join $key { }] $size $error]
     }
 
-    # tables of the cell table that the run did not cover
-    variable candidates
+    # tables of the cell table that no run covered
     set whole 0
     foreach cell [whetau::cells::names] {
         set grids [whetau::grids::apply [whetau::header::grids $kitlib $cell] $cell candidates]
@@ -321,10 +644,10 @@ proc whetau::grids::command {arguments} {
             foreach type [dict get $entry types] {
                 foreach edge {rise_constraint fall_constraint} {
                     set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
-                    if {[dict exists $found tables [list $cell $key]]} continue
+                    if {[dict exists $tables [list $cell $key]]} continue
                     set grid [whetau::header::table $grids $cell $key]
                     if {!$whole} {
-                        lappend lines "" "# The tables below were not in that run, so they keep the whole candidate grid."
+                        lappend lines "" "# The tables below were not in those runs, so they keep the whole candidate grid."
                     }
                     lappend lines [list grid $cell $key [dict get $grid index_1] [dict get $grid index_2]]
                     incr whole
@@ -333,5 +656,5 @@ proc whetau::grids::command {arguments} {
         }
     }
     whetau::write_atomic [dict get $options -out] "[join $lines \n]\n"
-    return [list [dict get $options -out] [dict size [dict get $found tables]] $points $dense $whole]
+    return [list [dict get $options -out] [dict size $tables] $points $dense $whole $over]
 }

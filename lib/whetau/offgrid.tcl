@@ -1,31 +1,103 @@
 # OFF-GRID CHECK
 # Every written constraint table is checked against direct searches at off-grid slews: the
-# midpoints of the first and last intervals of both axes, a fixed list of up to four points a
-# table. A direct search is the table's own search (the same deck, the same 0.5 ps resolution),
-# run at those slews under every side state, and the larger value over the side states is taken,
-# as for the table. Its pushout (or disturbance) value is compared with bilinear lookup of the
-# written table. The bound is the first use case's 3 ps; a table that misses is left out of the
-# written Liberty and listed by name with its error.
+# midpoints of intervals of both axes, paired along the table's two diagonals, so that every
+# interval of index_1 and every interval of index_2 holds a point (whetau::offgrid::points). A
+# direct search is the table's own search (the same deck, the same 0.5 ps resolution), run at
+# those slews under every side state, and the larger value over the side states is taken, as for
+# the table. Its pushout (or disturbance) value is compared with bilinear lookup of the written
+# table. The bound is the first use case's 3 ps; a table that misses is left out of the written
+# Liberty and listed by name with its error.
 namespace eval whetau::offgrid {
     variable bound 3e-12
+    variable diagonals {both main}
+    variable margin 10e-12      ;# first bracket of a direct search, either side of lookup
 }
 
-# the midpoints of the first and last intervals of an index (one where they are the same)
-proc whetau::offgrid::midpoints {index} {
-    if {[llength $index] < 2} {
+# the midpoint of each interval of an index
+proc whetau::offgrid::interval_midpoints {index} {
+    if {[catch {llength $index} count] || $count < 2} {
         whetau::fail "off-grid: an index needs two values for an interval, got '$index'"
     }
-    set first [expr {([lindex $index 0] + [lindex $index 1]) / 2.0}]
-    set last [expr {([lindex $index end-1] + [lindex $index end]) / 2.0}]
-    if {[llength $index] == 2} {
-        return [list $first]
+    set out {}
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        if {![whetau::is_number $low] || ![whetau::is_number $high] || $high <= $low} {
+            whetau::fail "off-grid: index values must be numbers that rise, got '$index'"
+        }
+        lappend out [expr {($low + $high) / 2.0}]
     }
-    return [list $first $last]
+    return $out
 }
 
-# One job a table, side state and related-pin midpoint, searching both constrained-pin
-# midpoints. The jobs have the constraint jobs' shape, so whetau::constraint::collect reads them.
-proc whetau::offgrid::jobs {cell corner context} {
+# The intervals the check pairs, as {i j} items (interval i of index_1, j of index_2), for p
+# intervals of index_1 and q of index_2. With K the larger of p and q, step k (0 to K - 1) of the
+# main diagonal pairs interval floor(k p / K) with interval floor(k q / K), and the cross diagonal
+# pairs the same interval of index_1 with interval q - 1 - floor(k q / K). Along either diagonal
+# the interval of each axis starts at the first, ends at the last and moves by at most one a step,
+# so each diagonal alone passes through every interval of both axes. Both together hold the four
+# corner pairs (first and last intervals of both axes). "main" is the main diagonal with the two
+# corner pairs that only the cross diagonal holds, so it keeps those four corners too.
+proc whetau::offgrid::pairs {p q {mode both}} {
+    variable diagonals
+    if {![string is integer -strict $p] || ![string is integer -strict $q] || $p < 1 || $q < 1} {
+        whetau::fail "off-grid: the interval counts must be whole numbers of at least 1, got '$p' and '$q'"
+    }
+    if {$mode ni $diagonals} {
+        whetau::fail "off-grid: the diagonals must be one of [join $diagonals {, }], got '$mode'"
+    }
+    set most [expr {max($p, $q)}]
+    set out {}
+    for {set k 0} {$k < $most} {incr k} {
+        set i [expr {$k * $p / $most}]
+        set j [expr {$k * $q / $most}]
+        lappend out [list $i $j]
+        if {$mode eq "both"} {
+            lappend out [list $i [expr {$q - 1 - $j}]]
+        }
+    }
+    if {$mode eq "main"} {
+        lappend out [list 0 [expr {$q - 1}]] [list [expr {$p - 1}] 0]
+    }
+    return [lsort -unique -command whetau::offgrid::compare_pairs $out]
+}
+
+proc whetau::offgrid::compare_pairs {a b} {
+    foreach x $a y $b {
+        if {$x != $y} {
+            return [expr {$x < $y ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+# The check's points of a table on index_1 and index_2, as {x y} items in ns, by index_1 and
+# then index_2.
+proc whetau::offgrid::points {index_1 index_2 {diagonals both}} {
+    set mid_1 [whetau::offgrid::interval_midpoints $index_1]
+    set mid_2 [whetau::offgrid::interval_midpoints $index_2]
+    return [lmap pair [whetau::offgrid::pairs [llength $mid_1] [llength $mid_2] $diagonals] {
+        lassign $pair i j
+        list [lindex $mid_1 $i] [lindex $mid_2 $j]
+    }]
+}
+
+# The points grouped by index_1 value: {x {y ...} ...}, in the order of points.
+proc whetau::offgrid::rows {points} {
+    set out {}
+    foreach point $points {
+        lassign $point x y
+        dict lappend out $x $y
+    }
+    return $out
+}
+
+# One job a table, side state and index_1 value of its points, searching that row's index_2
+# values with the constraint jobs' deck. A job waits for the two rows of the same side state's
+# table around its index_1 value and starts each search from a bracket about bilinear lookup of
+# that side state's table: the first point 10 ps either side of it (margin), the later points by
+# the deck's warm-bracket rule with lookup's steps as the partner row's. Both ends of a bracket
+# are run, and one that does not hold falls back to the whole window, so the value found is the
+# search's own, to its 0.5 ps resolution, and the fallbacks are counted.
+proc whetau::offgrid::jobs {cell corner context {diagonals both}} {
     set jobs {}
     set grids [dict get $context grids]
     foreach entry [whetau::cells::get $cell constraints] {
@@ -33,18 +105,23 @@ proc whetau::offgrid::jobs {cell corner context} {
             foreach edge {rise_constraint fall_constraint} {
                 set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
                 set grid [whetau::header::table $grids $cell $key]
-                set related [whetau::offgrid::midpoints [dict get $grid index_1]]
-                set constrained [whetau::offgrid::midpoints [dict get $grid index_2]]
+                set index_1 [dict get $grid index_1]
+                set index_2 [dict get $grid index_2]
+                set rows [whetau::offgrid::rows [whetau::offgrid::points $index_1 $index_2 $diagonals]]
                 set index 0
                 foreach side [dict get $entry sides] {
                     set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
                     set row 0
-                    foreach slew $related {
+                    dict for {slew constrained} $rows {
+                        set i [lindex [whetau::offgrid::interval $index_1 $slew] 0]
+                        set after [list [list constraint $cell {*}$key side$index $i] \
+                            [list constraint $cell {*}$key side$index [expr {$i + 1}]]]
                         lappend jobs [dict create id [list offgrid $cell {*}$key side$index $row] \
                             figures [whetau::constraint::figures [llength $constrained]] \
                             may_fail $whetau::constraint::may_fail arc $arc side $index row $row \
-                            index_1 $related index_2 $constrained \
-                            deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]]
+                            index_1 [list $slew] index_2 $constrained after $after \
+                            build [list whetau::offgrid::next_deck $cell $corner $context $arc $slew $constrained \
+                                [lrange $index_1 $i [expr {$i + 1}]] $index_2 $after]]
                         incr row
                     }
                     incr index
@@ -55,8 +132,84 @@ proc whetau::offgrid::jobs {cell corner context} {
     return $jobs
 }
 
+# the interval of an index that holds value, and the weight of its upper end: {i u}
+proc whetau::offgrid::interval {index value} {
+    set last [expr {[llength $index] - 2}]
+    set i 0
+    while {$i < $last && $value > [lindex $index [expr {$i + 1}]]} {
+        incr i
+    }
+    set low [lindex $index $i]
+    return [list $i [expr {double($value - $low) / ([lindex $index [expr {$i + 1}]] - $low)}]]
+}
+
+# The deck of a direct search from the finished rows of the side state's table that lie either
+# side of its index_1 value (pair: the two index_1 values, ids: the two rows).
+proc whetau::offgrid::next_deck {cell corner context arc slew slews pair index_2 ids done} {
+    variable margin
+    set rows [lmap id $ids {lindex [whetau::constraint::row_values $id $done [llength $index_2]] 0}]
+    set predicted [lmap y $slews {whetau::offgrid::lookup $pair $index_2 $rows $slew $y}]
+    set partner [dict create values $predicted offset 0.0 margin $margin]
+    return [whetau::constraint::deck $cell $corner $context $arc $slew $slews {} {} $partner]
+}
+
+# The direct searches of a cell: {PIN RELATED TYPE} -> edge -> {{x y value} ...}, each value the
+# larger over the side states, in the order of the jobs. A point that lacks a side state fails.
 proc whetau::offgrid::collect {cell jobs results} {
-    return [whetau::constraint::collect $cell $jobs $results]
+    set values {}
+    set sides {}
+    foreach job $jobs {
+        set id [dict get $job id]
+        set figures [whetau::pool::figures_of $results $job "$cell off-grid"]
+        set arc [dict get $job arc]
+        set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+        set edge [dict get $arc edge]
+        set x [lindex [dict get $job index_1] 0]
+        dict set sides $key $edge [dict get $job side] 1
+        set i 0
+        foreach y [dict get $job index_2] {
+            set value [lindex [whetau::constraint::point $id $figures $i] 0]
+            set at [list $x $y]
+            if {![dict exists $values $key $edge $at]} {
+                dict set values $key $edge $at [list $value 1]
+            } else {
+                lassign [dict get $values $key $edge $at] best count
+                dict set values $key $edge $at [list [expr {$value > $best ? $value : $best}] [incr count]]
+            }
+            incr i
+        }
+    }
+    set out {}
+    dict for {key edges} $values {
+        dict for {edge points} $edges {
+            set count [dict size [dict get $sides $key $edge]]
+            set list {}
+            dict for {at found} $points {
+                lassign $found value seen
+                if {$seen != $count} {
+                    whetau::fail "off-grid: $cell [join $key { }] $edge at ([join $at {, }]) ns has $seen of $count side states"
+                }
+                lappend list [list {*}$at $value]
+            }
+            dict set out $key $edge $list
+        }
+    }
+    return $out
+}
+
+# transients and brackets that fell back to the whole window, over a cell's direct searches
+proc whetau::offgrid::effort {cell jobs results} {
+    set steps 0
+    set fallbacks 0
+    foreach job $jobs {
+        set figures [whetau::pool::figures_of $results $job "$cell off-grid"]
+        for {set i 0} {$i < [llength [dict get $job index_2]]} {incr i} {
+            lassign [whetau::constraint::point [dict get $job id] $figures $i] - - count back
+            incr steps [expr {int($count)}]
+            incr fallbacks [expr {int($back)}]
+        }
+    }
+    return [list $steps $fallbacks]
 }
 
 # Bilinear lookup of a table (rows along index_1, columns along index_2) at x on index_1 and y
@@ -125,42 +278,43 @@ proc whetau::offgrid::arc_class {cell pin type edge} {
 }
 
 # The check of one cell: for each table of the direct searches, the written table's lookup at
-# each point against the direct value. written and direct are collected constraint tables
-# (key -> edge -> rows, index_1, index_2, and per-edge index where the edges differ). Returns
-# key -> edge -> {points {{x y direct lookup error} ...} worst {x y direct lookup error}}, the
-# worst being the largest |error|, the first of equal ones.
+# each point against the direct value. written holds collected constraint tables (key -> edge ->
+# rows, index_1, index_2, and per-edge index where the edges differ) and direct the collected
+# direct searches (key -> edge -> {{x y value} ...}). Returns key -> edge -> {points {{x y direct
+# lookup error} ...} worst {x y direct lookup error}}, the worst being the largest |error|, the
+# first of equal ones.
 proc whetau::offgrid::check {cell written direct} {
     set out {}
-    dict for {key table} $direct {
-        foreach edge {rise_constraint fall_constraint} {
-            if {![dict exists $table $edge]} continue
+    dict for {key edges} $direct {
+        dict for {edge found} $edges {
+            set name "$cell [join $key { }] $edge"
+            if {$edge ni {rise_constraint fall_constraint}} {
+                whetau::fail "off-grid: $name: '$edge' is not a constraint edge"
+            }
             if {![dict exists $written $key $edge]} {
-                whetau::fail "off-grid: $cell [join $key { }] $edge has direct searches but no written table"
+                whetau::fail "off-grid: $name has direct searches but no written table"
+            }
+            if {![llength $found]} {
+                whetau::fail "off-grid: $name has no direct search"
             }
             lassign [whetau::liberty::edge_index [dict get $written $key] $edge] index_1 index_2
-            lassign [whetau::liberty::edge_index $table $edge] xs ys
-            set rows [dict get $table $edge]
-            if {[llength $rows] != [llength $xs]} {
-                whetau::fail "off-grid: $cell [join $key { }] $edge has [llength $rows] rows of direct searches for [llength $xs] points"
-            }
             set points {}
             set worst {}
-            foreach x $xs row $rows {
-                if {[llength $row] != [llength $ys]} {
-                    whetau::fail "off-grid: $cell [join $key { }] $edge: a row of direct searches has [llength $row] values for [llength $ys] points"
+            foreach item $found {
+                if {[catch {llength $item} count] || $count != 3} {
+                    whetau::fail "off-grid: $name: a direct search must be {x y value}, got '$item'"
                 }
-                foreach y $ys value $row {
-                    if {![whetau::is_number $value]} {
-                        whetau::fail "off-grid: $cell [join $key { }] $edge: direct search result '$value' at ($x, $y) is not a number"
-                    }
-                    if {[catch {whetau::offgrid::lookup $index_1 $index_2 [dict get $written $key $edge] $x $y} found]} {
-                        whetau::fail "off-grid: $cell [join $key { }] $edge: $found"
-                    }
-                    set point [list $x $y $value $found [expr {$found - $value}]]
-                    lappend points $point
-                    if {![llength $worst] || abs([lindex $point 4]) > abs([lindex $worst 4])} {
-                        set worst $point
-                    }
+                lassign $item x y value
+                if {![whetau::is_number $value]} {
+                    whetau::fail "off-grid: $name: direct search result '$value' at ($x, $y) is not a number"
+                }
+                if {[catch {whetau::offgrid::lookup $index_1 $index_2 [dict get $written $key $edge] $x $y} lookup]} {
+                    whetau::fail "off-grid: $name: $lookup"
+                }
+                set point [list $x $y $value $lookup [expr {$lookup - $value}]]
+                lappend points $point
+                if {![llength $worst] || abs([lindex $point 4]) > abs([lindex $worst 4])} {
+                    set worst $point
                 }
             }
             dict set out $key $edge [dict create points $points worst $worst]

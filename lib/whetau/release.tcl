@@ -513,9 +513,12 @@ proc whetau::release::offgrid_section {path} {
     if {![regexp -line {^off-grid check: (\d+) tables, (\d+) points, bound ([0-9.]+) ps, (\d+) tables miss$} $text -> tables points bound count]} {
         whetau::fail "$path has no off-grid check line"
     }
+    if {![regexp -line {^off-grid points: (.+)$} $text -> where]} {
+        whetau::fail "$path has no off-grid points line"
+    }
     set point {([-+][0-9.]+) ps at \(([^)]*)\) ns, direct ([-+]?[0-9.]+) ps, lookup ([-+]?[0-9.]+) ps}
     set lines [list "Off-grid check: bilinear lookup of each written constraint table against direct searches at"]
-    lappend lines "the midpoints of the first and last intervals of both axes, $points points in $tables tables, bound $bound ps."
+    lappend lines "$where, $points points in $tables tables, bound $bound ps."
     lappend lines "$count tables miss." ""
     lappend lines "| arc class | worst error | at (related, constrained) ns | table |" "|---|---|---|---|"
     set classes 0
