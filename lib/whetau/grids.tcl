@@ -355,26 +355,15 @@ proc whetau::grids::judge {state sub_1 sub_2 limit} {
         set a [dict get $s slot_1 $x]
         lappend picked [lmap y $sub_2 {lindex $lattice $a [dict get $s slot_2 $y]}]
     }
-    set excess 0.0
-    set xs {}
-    set ys {}
-    set worst [list 0.0 [lindex $pool_1 0] [lindex $pool_2 0]]
+    set errors {}
     set w2 [whetau::grids::weights $sub_2 $pool_2]
     foreach x $pool_1 row $lattice {i u} [whetau::grids::weights $sub_1 $pool_1] {
         set low [lindex $picked $i]
         set high [lindex $picked [expr {$i + 1}]]
         foreach y $pool_2 value $row {j v} $w2 {
             set j1 [expr {$j + 1}]
-            set error [expr {(1 - $u) * ((1 - $v) * [lindex $low $j] + $v * [lindex $low $j1]) \
-                + $u * ((1 - $v) * [lindex $high $j] + $v * [lindex $high $j1]) - $value}]
-            if {abs($error) > $limit} {
-                set excess [expr {$excess + (abs($error) - $limit) ** 2}]
-                lappend xs $x
-                lappend ys $y
-            }
-            if {abs($error) > abs([lindex $worst 0])} {
-                set worst [list $error $x $y]
-            }
+            lappend errors [expr {(1 - $u) * ((1 - $v) * [lindex $low $j] + $v * [lindex $low $j1]) \
+                + $u * ((1 - $v) * [lindex $high $j] + $v * [lindex $high $j1]) - $value}] $x $y
         }
     }
     set mid_2 [whetau::offgrid::interval_midpoints $sub_2]
@@ -384,15 +373,21 @@ proc whetau::grids::judge {state sub_1 sub_2 limit} {
             if {![dict exists $s memo $key]} {
                 dict set s memo $key [whetau::grids::model_at [dict get $s model] $x $y]
             }
-            set error [expr {($q11 + $q12 + $q21 + $q22) / 4.0 - [dict get $s memo $key]}]
-            if {abs($error) > $limit} {
-                set excess [expr {$excess + (abs($error) - $limit) ** 2}]
-                lappend xs $x
-                lappend ys $y
-            }
-            if {abs($error) > abs([lindex $worst 0])} {
-                set worst [list $error $x $y]
-            }
+            lappend errors [expr {($q11 + $q12 + $q21 + $q22) / 4.0 - [dict get $s memo $key]}] $x $y
+        }
+    }
+    set excess 0.0
+    set xs {}
+    set ys {}
+    set worst [list 0.0 [lindex $pool_1 0] [lindex $pool_2 0]]
+    foreach {error x y} $errors {
+        if {abs($error) > $limit} {
+            set excess [expr {$excess + (abs($error) - $limit) ** 2}]
+            lappend xs $x
+            lappend ys $y
+        }
+        if {abs($error) > abs([lindex $worst 0])} {
+            set worst [list $error $x $y]
         }
     }
     return [list $excess {*}$worst $xs $ys]

@@ -44,6 +44,7 @@ paths and timeline) run side by side, as many as there are cores, and the others
     make convergence     # doc/convergence.md, the template's time step against a quarter of it
     make timeline        # doc/timeline.md, the tail and the start of the arc against longer ones
     make grids           # cells/sky130_fd_sc_hd.grids, from a run on the whole candidate grid
+    make grids-check     # the off-grid check, both diagonals, of GRID_CELLS on the committed grids
 
 `make sta` also writes the design's SDF (build/sta/flops/whetau_flops.sdf) and reads it back in a
 second OpenSTA process on the same Liberty and netlist. The read-back fails on any warning or error
@@ -143,7 +144,8 @@ written, and the decks and logs of the failed jobs stay in the run folder that t
 ## Command line
 
     bin/whetau characterise -corner tt_025C_1v80 -cells {dfxtp_2} -jobs 2 \
-        -netlist extracted|kit -options {reltol=1e-3} -models FILE -out DIR -cache DIR -grids committed
+        -netlist extracted|kit -options {reltol=1e-3} -models FILE -out DIR -cache DIR -grids committed \
+        -offgrid both|main
 
 | option | meaning | default |
 |---|---|---|
@@ -157,6 +159,7 @@ written, and the decks and logs of the failed jobs stay in the run folder that t
 | -steps | any of constraint, delay, capacitance, offgrid (which needs constraint) | all four |
 | -cache | folder of the result cache | build/cache |
 | -grids | constraint grids: `committed` (cells/sky130_fd_sc_hd.grids), `kit` (the kit's 3x3) or `candidates` | committed |
+| -offgrid | the off-grid check's points: `both` diagonals of each table's intervals, or the `main` diagonal and the two corners of the cross diagonal | both |
 
 A study may set only the options below, because ngspice ignores an option name it does not know
 without a word. A job whose log reports an option that ngspice did not take fails.
@@ -210,21 +213,29 @@ fails the check is removed, reported and simulated again.
 ## Constraint grids and the off-grid check
 
 Every constraint table keeps the kit's index values (0.01, 0.5 and 1.5 ns on both axes) and
-gains points from the candidates 0.040625, 0.07125, 0.1325, 0.255, 0.83 and 1.17 ns where lookup
-between the kit's values would be too far off. The first interval is halved three times because
-the constraints bend most at the fastest slews. The grid of each table is chosen by `make grids`
-and committed in cells/sky130_fd_sc_hd.grids, whose header names the run it was chosen from. The
-chooser reads a run on the whole candidate grid and keeps, per table, the fewest points whose
-bilinear lookup lies within 1.5 ps of every candidate value it leaves out. A table outside that run
-keeps the whole candidate grid. The Liberty writes each table with its own index values.
+gains values where lookup between the kit's values would be too far off. A run on the candidate
+grid (0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17 and 1.5 ns) gives each table's
+values, per side state where a pin is searched under several. `bin/whetau grids` models each
+table from it: shape-preserving cubics through each side state's values, first along index_2 and
+then along index_1, and the larger over the side states, as the table is written. It then picks,
+per table, the fewest of the run's values whose bilinear lookup lies within 2 ps of the model at
+every point of a lattice a quarter of the run's intervals apart and at the middle of every cell of
+the grid. Where none does, it adds values from that lattice one at a time, and then drops each
+that is not needed. The grids are committed in cells/sky130_fd_sc_hd.grids, whose header names
+the runs they were chosen from and gives each table's largest model error. The Liberty writes
+each table with its own index values.
 
 The off-grid step checks every written constraint table against direct searches, with the same
-deck and 0.5 ps resolution, at the midpoints of the first and last intervals of both axes (four
-points a table). The bound is 3 ps between bilinear lookup of the written table and the direct
-value. The report gives the worst point of every table and of every arc class. A table that
-misses is left out of the written Liberty and listed in the report with its error, and
-tests/offgrid_run.test fails CI on any miss in the sample's 12 tables. `make release` checks
-every table of the six cells and writes the figures into doc/release.md.
+deck and 0.5 ps resolution, at the midpoints of the intervals of both axes paired along the two
+diagonals of the table, which put a point inside every interval of each axis. Each search starts
+from a bracket 10 ps either side of bilinear lookup of its side state's table, runs both ends,
+and falls back to the whole window where the bracket does not hold, so the value is the search's
+own. The bound is 3 ps between bilinear lookup of the written table and the direct value. The
+report gives the worst point of every table and of every arc class. A table that misses is left
+out of the written Liberty and listed in the report with its error. The CI sample checks the main
+diagonal and the two corners of the cross diagonal (`-offgrid main`, still every interval of both
+axes), and tests/offgrid_run.test fails CI on any miss in the sample's 12 tables. `make release`
+checks both diagonals of every table of the six cells and writes the figures into doc/release.md.
 
 ## Layout
 

@@ -488,6 +488,92 @@ equal those of the CI run at c1400af to the report's 0.01 ps. The kit medians ar
 grid at 330af40) and 4.31% for delays and slews. `make liberty` renewed
 liberty/tt_025C_1v80/whetau_tt_025C_1v80.lib, now 117 kB with the larger tables.
 
+## Constraint grids inside every interval
+
+A held-back probe of liberty/tt_025C_1v80 at c1400af found bilinear lookup more than 3 ps from
+direct searches inside the inner intervals, worst 6.62 ps (design review, finding 34). Neither the
+check (first and last intervals) nor the chooser (left-out candidate values) looked there. Both
+are now built to see inside every interval.
+
+### The check's points
+
+The check searches, per table, the midpoints of the intervals of both axes paired along the two
+diagonals of the table (`whetau::offgrid::points`): with p intervals on index_1, q on index_2 and
+K the larger, step k of the main diagonal pairs interval floor(kp/K) with floor(kq/K), and the
+cross diagonal pairs the same index_1 interval with q - 1 - floor(kq/K). Each diagonal passes
+through every interval of both axes, and the two hold the four corner pairs of the earlier check.
+A grid of 9 values on each axis gets 16 points, one of 6 values 9, one of 3 values 4. The CI
+sample runs the main diagonal and the two corners of the cross diagonal (`-offgrid main`, 10
+points on a 9 by 9 grid), to stay within its budget; the release runs both diagonals.
+
+Each direct search now starts from a bracket 10 ps either side of bilinear lookup of its own side
+state's table. Both ends are run and a bracket that does not hold falls back to the whole window,
+as the constraint search's own warm brackets do, so the value is the search's own to its 0.5 ps
+resolution; the report counts the fallbacks. On dlclkp_2 on the kit's 3x3 grid (`-grids kit`,
+2 workers beside other runs, 16 points) the worst error came out 14.44 ps at (0.255, 0.255) ns
+against 14.42 ps from the searches started from the whole window at 187717c, at 6.29
+core-seconds a checked point against 8.63 in CI at c14e386. On the sample's whole candidate grid
+(below) the searches took 11.3 transients and 4.68 core-seconds a point, and 8 of 192 brackets
+fell back.
+
+### The chooser
+
+`whetau grids` models each table from a run that holds the kit's values, by shape-preserving
+(Fritsch and Carlson) cubics through each side state's values, first along index_2 and then along
+index_1, and takes the larger over the side states, so the model has the crease where two side
+states cross. It judges a grid by bilinear lookup against the model at every point of a lattice a
+quarter of the run's intervals apart and at the middle of every cell of the grid, which holds the
+check's points. Per table it takes the fewest of the run's own values that leave no point past
+the limit; where the run's whole grid does not hold, it adds lattice values one at a time, the
+one that most lowers the sum of squared excess, and then drops each added value not needed.
+
+The model was compared with direct searches that it was not built from:
+
+| direct searches | model from | points | largest difference | median of the differences' sizes |
+|---|---|---|---|---|
+| CI sample at c14e386, first and last intervals | the sample's candidate run at fb2c819 | 48 | 0.48 ps | 0.15 ps |
+| release at c14e386, release cells, first and last intervals | the same release (whole candidate grid) | 96 | 0.57 ps | 0.18 ps |
+| the sample's candidate grid, both diagonals (below) | the sample's candidate run at fb2c819 | 192 | 2.70 ps | 0.14 ps |
+
+The 2.70 ps lies in dlclkp_2 GATE CLK setup_rising rise_constraint at (0.3775, 0.19375) ns, where
+the model stands 2.70 and 2.33 ps above the direct values at two points and 1.38 ps below at a
+third: that table bends more sharply between 0.255 and 0.5 ns of the CLK slew than the cubics
+through the run's values show. Everywhere else the model lay within 0.68 ps of the searches.
+
+What was tried, on the sample's candidate run at fb2c819 (run 1 below) and the release at
+c14e386 (its 24 tables of dfrtp_4, sdfxtp_1 and edfxtp_1 were on the whole candidate grid, run 2).
+Each row is one `bin/whetau grids` process of this work's code before 58d8f60, some side by side;
+the sample-only rows read run 1 alone, and the time is that of the whole process:
+
+| chooser | limit | lattice | sample points (12 tables) | all points (36 tables) | tables over the limit | time |
+|---|---|---|---|---|---|---|
+| adding values only | 1.5 ps | quarter | 1,113 | 4,854 | 5 | 2 min |
+| adding values only | 2.0 ps | half | 865 | | | 1 min |
+| adding values only | 2.0 ps | quarter | 844 | 3,635 | 1 | 2 min |
+| adding values only | 2.0 ps | eighth | 859 | | | 4 min |
+| adding values only | 2.5 ps | quarter | 710 | 3,035 | 1 | 2 min |
+| the run's values first, then adding | 2.0 ps | quarter | 822 | 3,613 | 1 | 7 min |
+
+The last is committed (cells/sky130_fd_sc_hd.grids, from both runs, `-limit 2.0 -split 4`).
+The limit leaves 1 ps of the 3 ps bound for the model's error and the searches' resolution. The
+previous chooser (1.5 ps at the left-out candidate values only) gave the sample 696 points. The
+whole candidate grid itself does not hold 2 ps of the model in 10 of the sample's 12 tables,
+mostly at 0.3775 and 0.665 ns, the middles of the intervals from 0.255 to 0.5 and from 0.5 to
+0.83 ns, which is where the probe found its misses. The checked figures of that grid agree: with
+both diagonals searched on the sample's whole candidate grid (`-steps "constraint offgrid" -grids
+candidates` at fb2c819 with this work's check, 6 workers, 192 points), no table missed 3 ps but
+the worst errors per arc class reached 2.59 ps (dfxtp_2 setup fall at (0.101875, 0.665) ns),
+2.35 ps (clock gate hold fall at (0.3775, 0.19375) ns) and 2.29 ps (latch setup fall).
+
+The side-state tables need far more points than the others, because bilinear lookup is poor
+across a crease: sdfxtp_1 SCE setup rise and fall take 255 points each, SCE hold rise 154, and
+the four edfxtp_1 DE tables 156 to 272, each searched under both side states. For sdfxtp_1 SCE
+setup rise no grid of the lattice holds 2 ps of the model (estimate 2.76 ps); the off-grid check
+decides it in the release.
+
+The sample's candidate run (run 1) took 932.6 s on 6 workers: 972 points, 10.9 transients and
+4.58 core-seconds a point.
+
 ## Kit histograms, timed paths and SDF
 
 These are the acceptance figures of the constraints beside the off-grid check. Each is a check
