@@ -331,6 +331,37 @@ test grids-report-no-index {a table with no index line fails} -body {
         "$setup_rise pushout: 1.00 2.00 3.00 | 4.00 5.00 6.00 | 7.00 8.00 9.00"]]
 } -returnCodes error -match glob -result {*gives no index_1 for sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint*}
 
+test grids-report-sides {each side state's table is read, in the order of its number} -body {
+    set found [whetau::grids::report_tables [report sides.txt [list \
+        "$scan index ns: 0.01 1.5 | 0.01 1.5" \
+        "$scan pushout: 31.00 32.00 | 33.00 34.00" \
+        "$scan side 1 (D=1 SCD=0) pushout: 31.00 32.00 | 33.00 34.00" \
+        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00"]]]
+    dict get $found tables {sky130_fd_sc_hd__sdfxtp_1 {SCE CLK setup_rising rise_constraint}} sides
+} -result {{{21.00 22.00} {23.00 24.00}} {{31.00 32.00} {33.00 34.00}}}
+
+test grids-report-side-twice {a side state given twice fails with its line} -body {
+    whetau::grids::report_tables [report side_twice.txt [list \
+        "$scan index ns: 0.01 1.5 | 0.01 1.5" \
+        "$scan pushout: 11.00 12.00 | 13.00 14.00" \
+        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00" \
+        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00"]]
+} -returnCodes error -match glob -result {*side_twice.txt line 6: side state 0 of sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint is given twice*}
+
+test grids-report-side-missing {side states that skip a number fail} -body {
+    whetau::grids::report_tables [report side_gap.txt [list \
+        "$scan index ns: 0.01 1.5 | 0.01 1.5" \
+        "$scan pushout: 11.00 12.00 | 13.00 14.00" \
+        "$scan side 1 (D=1 SCD=0) pushout: 31.00 32.00 | 33.00 34.00"]]
+} -returnCodes error -match glob -result {*gives side states 1 of sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint, not 0 to 0*}
+
+test grids-report-side-short {a side state's table with a row fewer than index_1 fails} -body {
+    whetau::grids::report_tables [report side_short.txt [list \
+        "$scan index ns: 0.01 1.5 | 0.01 1.5" \
+        "$scan pushout: 11.00 12.00 | 13.00 14.00" \
+        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00"]]
+} -returnCodes error -match glob -result {*SCE CLK setup_rising rise_constraint has 1 rows for 2 index_1 values*}
+
 test grids-report-no-command {a file with no command line is not a report} -body {
     whetau::grids::report_tables [report no_command.txt [list \
         "$setup_rise index ns: 0.01 0.5 1.5 | 0.01 0.5 1.5" \
