@@ -16,10 +16,10 @@ proc arc {name} {
     whetau::constraint::arc $cell $pin $related $type $edge $side
 }
 
-# The first row of the arc's table, without a partner row. make characterise
-# builds the same deck for the first row of a setup table in the sample, so a run after it reads
-# the cache there. A hold table's first row follows the setup row in make characterise and is
-# searched afresh here. Point 0 is the first grid point.
+# The first grid point of the arc's table, searched alone. The first point of a row is searched
+# from the window without a neighbour, so its value is the one make characterise finds for the
+# first point of a setup table's first row; the rest of the row is not searched, because only
+# point 0 is tested.
 proc search {names} {
     set jobs {}
     foreach name $names {
@@ -30,8 +30,8 @@ proc search {names} {
             error "$name: the first grid point is not at $::slew ns"
         }
         lappend jobs [dict create id $name deck [whetau::constraint::deck $cell $::corner $context [arc $name] \
-            [lindex [dict get $grid index_1] 0] [dict get $grid index_2]] \
-            figures [whetau::constraint::figures [llength [dict get $grid index_2]]] may_fail $whetau::constraint::may_fail]
+            [lindex [dict get $grid index_1] 0] [list [lindex [dict get $grid index_2] 0]]] \
+            figures [whetau::constraint::figures 1] may_fail $whetau::constraint::may_fail]
     }
     set out {}
     dict for {id result} [whetau::pool::run $jobs -jobs 4 -cache 1 -label search] {

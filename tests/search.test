@@ -26,7 +26,7 @@ proc pushout_root {curve xb xhi} {
 
 proc search {curve args} {
     set values [dict create CURVE $curve BOUNDARY $::boundary LOW $::low HIGH $::high HAS_UP 0 UP 0 STEP_LIMIT 0 CHANGE 1 \
-        HAS_PARTNER 0 PARTNER 0 PARTNER_OFFSET 0 PARTNER_MARGIN 0]
+        HAS_PARTNER 0 PARTNER 0 PARTNER_OFFSET 0 PARTNER_MARGIN 0 PUSHOUT_ONLY 0]
     foreach {name value} $args {
         dict set values $name $value
     }
@@ -39,7 +39,7 @@ proc search {curve args} {
     }
     dict set map CURVE $curve
     dict set map STEP_LIMIT [dict get $values STEP_LIMIT]
-    foreach name {HAS_UP CHANGE HAS_PARTNER} {
+    foreach name {HAS_UP CHANGE HAS_PARTNER PUSHOUT_ONLY} {
         dict set map $name [dict get $values $name]
     }
     set deck [whetau::deck::fill [whetau::read_file $::testbench] $map]
@@ -75,6 +75,20 @@ test search-convex {on the convex curve both boundaries close within 0.5 ps insi
 test search-concave {on the concave curve both boundaries close within 0.5 ps inside the step count} -body {
     summary [search 2] 2
 } -result {1 1 1 1 1 0}
+
+# PUSHOUT ONLY
+# A direct search of the off-grid check stops once the pushout boundary closes: the same pushout
+# ends as the full search, converged, and fewer runs, on both curves.
+foreach curve {1 2} {
+    test search-pushout-only-$curve "curve $curve: the pushout-only search closes on the same pushout ends in fewer runs" -body {
+        set full [search $curve]
+        set short [search $curve PUSHOUT_ONLY 1]
+        list [expr {[dict get $short pushout_pass] == [dict get $full pushout_pass]}] \
+            [expr {[dict get $short pushout_fail] == [dict get $full pushout_fail]}] \
+            [expr {int([dict get $short converged])}] [expr {[dict get $short steps] < [dict get $full steps]}] \
+            [lands $short pushout [pushout_root $curve $::boundary $::high]]
+    } -result {1 1 1 1 1}
+}
 
 # STILL ARCS
 # The disturbance boundary and the pass-fail boundary are both where the output flips, and the

@@ -295,7 +295,9 @@ proc whetau::constraint::measures {cell arc stimulus} {
 # up is {slew pushout passfail}: the related-pin slew of the row before and its values. partner
 # is a dict of a partner row of the same slews: its pushout values, those of its row before (up)
 # where there is one, and the offset and margin of the table's first point (margin 0 for none).
-proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {}} {up {}} {partner {}}} {
+# pushout_only 1 ends each point's search once the pushout (or disturbance) boundary closes,
+# without the pass-fail search, as the off-grid check's direct searches need.
+proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {}} {up {}} {partner {}} {pushout_only 0}} {
     variable tmax
     variable tolerance
     variable settle
@@ -405,6 +407,10 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     dict set map POINTS [llength $slews]
     dict set map POINT_VALUES [join $values \n]
     dict set map PROBE [expr {[llength $probe] > 0}]
+    if {$pushout_only ni {0 1}} {
+        whetau::fail "pushout_only must be 0 or 1, got '$pushout_only'"
+    }
+    dict set map PUSHOUT_ONLY $pushout_only
     dict set map HAS_UP [expr {[llength $up_values] > 0}]
     dict set map UP_CLOCK_SLEW [whetau::literal [expr {$up_slew * 1e-9}]]
     dict set map HAS_PARTNER [expr {[llength $partner_values] > 0}]

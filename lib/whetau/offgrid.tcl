@@ -96,7 +96,9 @@ proc whetau::offgrid::rows {points} {
 # that side state's table: the first point 10 ps either side of it (margin), the later points by
 # the deck's warm-bracket rule with lookup's steps as the partner row's. Both ends of a bracket
 # are run, and one that does not hold falls back to the whole window, so the value found is the
-# search's own, to its 0.5 ps resolution, and the fallbacks are counted.
+# search's own, to its 0.5 ps resolution, and the fallbacks are counted. Only the pushout (or
+# disturbance) value is compared, so a direct search ends when that boundary closes, without the
+# pass-fail search that follows it in a table's search and never moves it.
 proc whetau::offgrid::jobs {cell corner context {diagonals both}} {
     set jobs {}
     set grids [dict get $context grids]
@@ -150,7 +152,7 @@ proc whetau::offgrid::next_deck {cell corner context arc slew slews pair index_2
     set rows [lmap id $ids {lindex [whetau::constraint::row_values $id $done [llength $index_2]] 0}]
     set predicted [lmap y $slews {whetau::offgrid::lookup $pair $index_2 $rows $slew $y}]
     set partner [dict create values $predicted offset 0.0 margin $margin]
-    return [whetau::constraint::deck $cell $corner $context $arc $slew $slews {} {} $partner]
+    return [whetau::constraint::deck $cell $corner $context $arc $slew $slews {} {} $partner 1]
 }
 
 # The direct searches of a cell: {PIN RELATED TYPE} -> edge -> {{x y value} ...}, each value the

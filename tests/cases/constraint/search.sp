@@ -22,6 +22,7 @@ let oback = -1
 let omax = 0
 let omin = 0
 let probe = 0
+let pushout_only = @PUSHOUT_ONLY@
 let has_up = @HAS_UP@
 let sclk = 1e-11
 let up_sclk = 1e-11
@@ -121,7 +122,6 @@ while running > 0
 @UPDATE@
 end
 
-let converged = po_closed * pf_closed
 echo pushout_pass = $&po_a
 echo pushout_fail = $&po_b
 echo passfail_pass = $&pf_a
