@@ -574,6 +574,41 @@ decides it in the release.
 The sample's candidate run (run 1) took 932.6 s on 6 workers: 972 points, 10.9 transients and
 4.58 core-seconds a point.
 
+### Direct searches that stop at the pushout boundary
+
+The check compares only the pushout (or disturbance) value, and in the search the pass-fail
+search comes after the pushout bracket has closed and never moves it. Since 2ea41d7 a direct
+search ends there (`pushout_only` in the constraint template); a table's search is unchanged.
+Run again on dlclkp_2 on the kit's grid (2 workers beside the release), the 16 direct values and
+lookups came out the same to the report's 0.01 ps as with the full search, in 118 transients
+(7.4 a point) and 73.2 ngspice seconds (4.58 core-seconds a point) against 100.7 seconds for the
+full searches. tests/search.test ``search-pushout-only-*`` holds the same on the analytic curves.
+
+### The check in CI
+
+`.ci/run` at 58d8f60 on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) while the
+release ran on the other six: the sample's 12 tables on the new grids, 117 points (main diagonal
+and the cross diagonal's corners), none past 3 ps. Each table here is also the worst of its arc
+class.
+
+| table | points | worst error | at (related, constrained) ns | direct | lookup |
+|---|---|---|---|---|---|
+| dfxtp_2 D CLK setup_rising rise_constraint | 81 | -1.58 ps | 0.0291406, 1.2925 | 238.19 ps | 236.61 ps |
+| dfxtp_2 D CLK setup_rising fall_constraint | 90 | +1.57 ps | 0.0750781, 0.0291406 | 98.15 ps | 99.72 ps |
+| dfxtp_2 D CLK hold_rising rise_constraint | 80 | +1.42 ps | 0.224375, 0.239687 | -51.41 ps | -49.99 ps |
+| dfxtp_2 D CLK hold_rising fall_constraint | 80 | -1.72 ps | 0.07125, 0.0597656 | -35.50 ps | -37.22 ps |
+| dlxtp_1 D GATE setup_falling rise_constraint | 72 | +1.89 ps | 0.0789063, 0.0176563 | 178.12 ps | 180.01 ps |
+| dlxtp_1 D GATE setup_falling fall_constraint | 81 | -1.72 ps | 0.0253125, 1.25 | 360.62 ps | 358.91 ps |
+| dlxtp_1 D GATE hold_falling rise_constraint | 48 | -1.55 ps | 1.165, 0.040625 | 6.97 ps | 5.42 ps |
+| dlxtp_1 D GATE hold_falling fall_constraint | 72 | -1.56 ps | 1.2925, 0.0214843 | 342.79 ps | 341.23 ps |
+| dlclkp_2 GATE CLK setup_rising rise_constraint | 64 | +2.00 ps | 0.3775, 0.408125 | 177.29 ps | 179.29 ps |
+| dlclkp_2 GATE CLK setup_rising fall_constraint | 42 | +1.01 ps | 0.07125, 1.335 | 500.26 ps | 501.27 ps |
+| dlclkp_2 GATE CLK hold_rising rise_constraint | 56 | +1.86 ps | 0.0253125, 1.25 | -215.31 ps | -213.45 ps |
+| dlclkp_2 GATE CLK hold_rising fall_constraint | 56 | -1.13 ps | 1.25, 0.0482812 | -13.61 ps | -14.74 ps |
+
+The largest, 2.00 ps in dlclkp_2 setup rise, is in the table whose model was furthest from the
+searches (above); the chooser's estimate there was 1.90 ps.
+
 ## Kit histograms, timed paths and SDF
 
 These are the acceptance figures of the constraints beside the off-grid check. Each is a check
