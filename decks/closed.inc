@@ -8,9 +8,3 @@
         let pf_closed = 1
       end
     end
-* A direct search of the off-grid check needs only the pushout (or disturbance) boundary, so it
-* has converged once that closes.
-    let converged = po_closed * pf_closed
-    if pushout_only > 0
-      let converged = po_closed
-    end

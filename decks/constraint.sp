@@ -38,7 +38,6 @@ let far = @FAR@
 let spread = @SPREAD@
 let slope = @SLOPE@
 let probe = @PROBE@
-let pushout_only = @PUSHOUT_ONLY@
 let has_up = @HAS_UP@
 let up_sclk = @UP_CLOCK_SLEW@
 let has_partner = @HAS_PARTNER@
@@ -153,6 +152,7 @@ while k < npt
   end
 
 * RESULTS
+  let converged = po_closed * pf_closed
   echo pushout_pass_$&k = $&po_a
   echo pushout_fail_$&k = $&po_b
   echo passfail_pass_$&k = $&pf_a

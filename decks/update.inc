@@ -194,9 +194,6 @@
     if stage = pushout
       if po_closed > 0
         let stage = passfail
-        if pushout_only > 0
-          let running = 0
-        end
       end
     end
     if stage = passfail

@@ -30,6 +30,8 @@ proc search {curve args} {
     foreach {name value} $args {
         dict set values $name $value
     }
+    set pushout_only [dict get $values PUSHOUT_ONLY]
+    dict unset values PUSHOUT_ONLY
     if {![dict exists $values UP_PF]} {
         dict set values UP_PF [expr {[dict get $values UP] - ([pushout_root $curve [dict get $values BOUNDARY] $::high] - [dict get $values BOUNDARY])}]
     }
@@ -39,10 +41,13 @@ proc search {curve args} {
     }
     dict set map CURVE $curve
     dict set map STEP_LIMIT [dict get $values STEP_LIMIT]
-    foreach name {HAS_UP CHANGE HAS_PARTNER PUSHOUT_ONLY} {
+    foreach name {HAS_UP CHANGE HAS_PARTNER} {
         dict set map $name [dict get $values $name]
     }
     set deck [whetau::deck::fill [whetau::read_file $::testbench] $map]
+    if {$pushout_only} {
+        set deck [whetau::constraint::pushout_only $deck]
+    }
     set names {pushout_pass pushout_fail passfail_pass passfail_fail tcqref steps maxsteps fallbacks bracket converged}
     set results [whetau::pool::run [list [dict create id search deck $deck figures $names may_fail {}]] \
         -jobs 1 -cache 0 -label search]
@@ -78,7 +83,8 @@ test search-concave {on the concave curve both boundaries close within 0.5 ps in
 
 # PUSHOUT ONLY
 # A direct search of the off-grid check stops once the pushout boundary closes: the same pushout
-# ends as the full search, converged, and fewer runs, on both curves.
+# ends as the full search, converged, and fewer runs, on both curves. The testbench takes the
+# same two edited lines as the constraint template.
 foreach curve {1 2} {
     test search-pushout-only-$curve "curve $curve: the pushout-only search closes on the same pushout ends in fewer runs" -body {
         set full [search $curve]
@@ -89,6 +95,14 @@ foreach curve {1 2} {
             [lands $short pushout [pushout_root $curve $::boundary $::high]]
     } -result {1 1 1 1 1}
 }
+
+test search-pushout-only-anchor {a deck without the lines the edit needs fails} -body {
+    whetau::constraint::pushout_only "let running = 1\n"
+} -returnCodes error -match glob -result {*is found 0 times in the constraint template, not once*}
+
+test search-pushout-only-twice {a deck with a line the edit needs twice fails} -body {
+    whetau::constraint::pushout_only "  let stage = passfail\n  let stage = passfail\n  let converged = po_closed * pf_closed\n"
+} -returnCodes error -match glob -result {*let stage = passfail* is found 2 times*}
 
 # STILL ARCS
 # The disturbance boundary and the pass-fail boundary are both where the output flips, and the

@@ -410,14 +410,36 @@ proc whetau::constraint::deck {cell corner context arc clock_slew slews {probe {
     if {$pushout_only ni {0 1}} {
         whetau::fail "pushout_only must be 0 or 1, got '$pushout_only'"
     }
-    dict set map PUSHOUT_ONLY $pushout_only
     dict set map HAS_UP [expr {[llength $up_values] > 0}]
     dict set map UP_CLOCK_SLEW [whetau::literal [expr {$up_slew * 1e-9}]]
     dict set map HAS_PARTNER [expr {[llength $partner_values] > 0}]
     dict set map HAS_PARTNER_UP [expr {[llength $partner_up] > 0}]
     dict set map PARTNER_OFFSET [whetau::literal $partner_offset]
     dict set map PARTNER_MARGIN [whetau::literal $partner_margin]
-    return [whetau::deck::fill [whetau::deck::template constraint] $map]
+    set text [whetau::deck::fill [whetau::deck::template constraint] $map]
+    if {$pushout_only} {
+        set text [whetau::constraint::pushout_only $text]
+    }
+    return $text
+}
+
+# A direct search of the off-grid check needs only the pushout (or disturbance) boundary, and
+# the pass-fail search that follows it in a table's search never moves it. Its deck is the
+# table's deck with two lines edited: the search ends where it would move on to the pass-fail
+# stage, and it counts as converged on the pushout bracket alone. The lines are edited here,
+# rather than switched by a variable in the template, so that a table's deck and its cache entry
+# stay as they were. Each line must be found exactly once.
+proc whetau::constraint::pushout_only {text} {
+    foreach {pattern replacement} {
+        {^( *)let stage = passfail$} "\\1let stage = passfail\n\\1let running = 0"
+        {^( *)let converged = po_closed \* pf_closed$} {\1let converged = po_closed}
+    } {
+        set count [regsub -all -line $pattern $text $replacement text]
+        if {$count != 1} {
+            whetau::fail "pushout-only deck: '$pattern' is found $count times in the constraint template, not once"
+        }
+    }
+    return $text
 }
 
 proc whetau::constraint::figures {count {probe 0}} {

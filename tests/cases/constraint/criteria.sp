@@ -30,7 +30,6 @@ let pass_pf = 0
 let pass_po = 0
 let po_closed = 0
 let pf_closed = 0
-let pushout_only = 0
 @CRITERIA@
 @CLOSED@
 echo dipped = $&dipped

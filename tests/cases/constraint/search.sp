@@ -22,7 +22,6 @@ let oback = -1
 let omax = 0
 let omin = 0
 let probe = 0
-let pushout_only = @PUSHOUT_ONLY@
 let has_up = @HAS_UP@
 let sclk = 1e-11
 let up_sclk = 1e-11
@@ -122,6 +121,7 @@ while running > 0
 @UPDATE@
 end
 
+let converged = po_closed * pf_closed
 echo pushout_pass = $&po_a
 echo pushout_fail = $&po_b
 echo passfail_pass = $&pf_a
