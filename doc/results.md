@@ -577,12 +577,16 @@ The sample's candidate run (run 1) took 932.6 s on 6 workers: 972 points, 10.9 t
 ### Direct searches that stop at the pushout boundary
 
 The check compares only the pushout (or disturbance) value, and in the search the pass-fail
-search comes after the pushout bracket has closed and never moves it. Since 2ea41d7 a direct
-search ends there (`pushout_only` in the constraint template); a table's search is unchanged.
-Run again on dlclkp_2 on the kit's grid (2 workers beside the release), the 16 direct values and
-lookups came out the same to the report's 0.01 ps as with the full search, in 118 transients
-(7.4 a point) and 73.2 ngspice seconds (4.58 core-seconds a point) against 100.7 seconds for the
-full searches. tests/search.test ``search-pushout-only-*`` holds the same on the analytic curves.
+search comes after the pushout bracket has closed and never moves it. Since 4ca5dc2 a direct
+search ends there: its deck is the table's deck with two lines edited
+(`whetau::constraint::pushout_only`), so a table's deck, and its cache entry, is the same as
+before. The first-row decks of all 22 table-and-side-state pairs of the six cells came out the
+same byte for byte as at 58d8f60. Run again on dlclkp_2 on the kit's grid (2 workers beside the
+release), the 16 direct values and lookups came out the same to the report's 0.01 ps as with the
+full search, in 118 transients, 7.4 a point, against 11.3 a point for the full searches on the
+sample's candidate grid above; the ngspice seconds were 94.1 against 100.7 for the full searches
+of the same decks, both runs beside other work. tests/search.test ``search-pushout-only-*`` holds
+the same on the analytic curves, and a deck without either edited line fails.
 
 ### The check in CI
 
