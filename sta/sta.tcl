@@ -54,8 +54,10 @@ proc whetau::sta::checks {design} {
 }
 
 # OPENSTA
-# Without a netlist, the design is mapped first with the same Liberty.
-proc whetau::sta::run {design liberty out {netlist ""} {corner ""}} {
+# Without a netlist, the design is mapped first with the same Liberty. left_out names the
+# constraint tables the characterisation left out of the Liberty, as {CELL PIN CHECK EDGE} items
+# (check setup or hold, edge rise or fall), which OpenSTA must then find without a constraint.
+proc whetau::sta::run {design liberty out {netlist ""} {corner ""} {left_out {}}} {
     variable dir
     variable period
     variable io_delay
@@ -94,10 +96,10 @@ proc whetau::sta::run {design liberty out {netlist ""} {corner ""}} {
 
     set report [parse_log $log]
     set kit_name [whetau::synth::library_name $kit_liberty]
-    set summary [check $report $checks $expected [whetau::synth::library_name $liberty] $kit_name]
+    set summary [check $report $checks $expected [whetau::synth::library_name $liberty] $kit_name $left_out]
 
     set back [read_back $sdf $liberty $subset $netlist $top $out]
-    set annotation [check_annotation [dict get $back report] $sdf [check_arcs $report $checks]]
+    set annotation [check_annotation [dict get $back report] $sdf [check_arcs $report $checks $left_out]]
     return [dict create log $log netlist $netlist summary $summary sdf $sdf sdf_log [dict get $back log] \
         annotation $annotation]
 }
@@ -300,7 +302,7 @@ proc whetau::sta::known {patterns text} {
 # library, every other cell to the kit's, and every constrained pin of every instance has its
 # setup and hold reports for both data edges. Returns, per cell, pin and check, the constraint
 # line and the least slack.
-proc whetau::sta::check {report checks expected library kit_library} {
+proc whetau::sta::check {report checks expected library kit_library {left_out {}}} {
     if {[llength [dict get $report check_setup]]} {
         whetau::fail "check_setup: [join [dict get $report check_setup] {; }]"
     }
@@ -344,6 +346,11 @@ proc whetau::sta::check {report checks expected library kit_library} {
         }
     }
 
+    foreach item $left_out {
+        if {[llength $item] != 4 || [lindex $item 2] ni {setup hold} || [lindex $item 3] ni {rise fall}} {
+            lappend problems "a left-out table must be given as {CELL PIN setup|hold rise|fall}, got '$item'"
+        }
+    }
     set summary {}
     dict for {section cell} $wanted {
         lassign $section pin check edge
@@ -351,14 +358,34 @@ proc whetau::sta::check {report checks expected library kit_library} {
             lappend problems "no report for $pin $check $edge"
             continue
         }
-        if {[catch {check_section $section [dict get $report sections $section] $cell [whetau::cells::kind $cell]} result]} {
+        set key [list $cell [lindex [split $pin /] end] $check]
+        set failed [catch {check_section $section [dict get $report sections $section] $cell [whetau::cells::kind $cell]} result]
+        if {[list {*}$key $edge] in $left_out} {
+            # A table left out of the Liberty must leave its check without a constraint.
+            if {!$failed || ![string match "*has no constraint*" $result]} {
+                lappend problems "$pin $check $edge is left out of the Liberty, but OpenSTA [expr {$failed ? "failed otherwise: $result" : "reports its constraint"}]"
+                continue
+            }
+            dict lappend summary_left $key $edge
+            continue
+        }
+        if {$failed} {
             lappend problems $result
             continue
         }
-        set key [list $cell [lindex [split $pin /] end] $check]
         set slack [dict get $result slack]
         if {![dict exists $summary $key] || $slack < [dict get $summary $key slack]} {
             dict set summary $key [dict create slack $slack constraint [dict get $result constraint] endpoint [dict get $whetau::sta::endpoints [whetau::cells::kind $cell]]]
+        }
+    }
+    if {[info exists summary_left]} {
+        dict for {key edges} $summary_left {
+            set edges [lsort -unique $edges]
+            if {![dict exists $summary $key]} {
+                dict set summary $key [dict create slack "" constraint "left out of the Liberty" \
+                    endpoint [dict get $whetau::sta::endpoints [whetau::cells::kind [lindex $key 0]]]]
+            }
+            dict set summary $key left_out $edges
         }
     }
     if {[llength $problems]} {
@@ -487,7 +514,7 @@ proc whetau::sta::parse_annotation {path} {
 
 # Setup and hold arcs that OpenSTA must count, one of each per constrained pin of every instance
 # of our cells
-proc whetau::sta::check_arcs {report checks} {
+proc whetau::sta::check_arcs {report checks {left_out {}}} {
     set arcs {setup 0 hold 0}
     dict for {instance link} [dict get $report cells] {
         set cell [lindex $link 1]
@@ -496,6 +523,10 @@ proc whetau::sta::check_arcs {report checks} {
         }
         dict for {pin kinds} [dict get $checks $cell] {
             foreach kind $kinds {
+                # a timing group whose both tables were left out is not in the Liberty
+                if {[list $cell $pin $kind rise] in $left_out && [list $cell $pin $kind fall] in $left_out} {
+                    continue
+                }
                 dict incr arcs $kind
             }
         }

@@ -269,6 +269,19 @@ test figures-missing {a report without a figures object fails} -body {
 } -returnCodes error -match glob -result {*no flat figures object}
 
 removeDirectory release-command
+# LEFT-OUT TABLES FOR THE FLOP DESIGN
+test left-out-names {the run's left-out tables are named as the timing checks name them} -body {
+    whetau::release::left_out [dict create cells [dict create \
+        sky130_fd_sc_hd__sdfxtp_1 [dict create left_out {{SCE CLK setup_rising rise_constraint} {SCE CLK hold_rising fall_constraint}}] \
+        sky130_fd_sc_hd__dlxtp_1 [dict create left_out {{D GATE setup_falling fall_constraint}}] \
+        sky130_fd_sc_hd__dfxtp_2 [dict create]]]
+} -result {{sky130_fd_sc_hd__sdfxtp_1 SCE setup rise} {sky130_fd_sc_hd__sdfxtp_1 SCE hold fall} {sky130_fd_sc_hd__dlxtp_1 D setup fall}}
+
+test left-out-not-check {a left-out item that is not a setup or hold table edge fails} -body {
+    whetau::release::left_out [dict create cells [dict create \
+        sky130_fd_sc_hd__dfrtp_4 [dict create left_out {{RESET_B CLK recovery_rising rise_constraint}}]]]
+} -returnCodes error -match glob -result {*left-out table 'RESET_B CLK recovery_rising rise_constraint' of sky130_fd_sc_hd__dfrtp_4 is not a setup or hold table edge*}
+
 # OFF-GRID SECTION OF DOC/RELEASE.MD
 set offgrid_report [string cat \
     "command: bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2\n" \

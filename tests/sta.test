@@ -16,8 +16,8 @@ proc copy_of {name edit} {
     edited_liberty [whetau::synth::require [whetau::synth::liberty sample] sample] $::outdir $name $edit
 }
 
-proc timed {name liberty {netlist ""} {design sample}} {
-    whetau::sta::run $design $liberty [file join $::outdir $name] $netlist
+proc timed {name liberty {netlist ""} {design sample} {left_out {}}} {
+    whetau::sta::run $design $liberty [file join $::outdir $name] $netlist "" $left_out
 }
 
 # A copy of a case log after edits. Each edit is a marker and string map pairs, applied from
@@ -173,6 +173,40 @@ test sta-no-latch-setup {the latch without its setup_falling group fails} -body 
 test sta-no-gate-hold {the clock gate without its GATE hold fails} -body {
     timed no_gate_hold [copy_of no_gate_hold {without_timing sky130_fd_sc_hd__dlclkp_2 GATE hold_rising {}}]
 } -returnCodes error -match glob -result {OpenSTA: clock_gate/GATE hold rise has no constraint (No paths found); clock_gate/GATE hold fall has no constraint (No paths found)}
+
+# TABLES LEFT OUT OF THE LIBERTY
+# A table that the off-grid check left out of the Liberty is named to the run, which then expects
+# its check without a constraint and says so in the summary; every other check stays as it was.
+test sta-left-out-edge {a left-out rise table leaves the check's fall edge timed and names the rise edge} -body {
+    set result [timed left_rise [copy_of left_rise {without_timing sky130_fd_sc_hd__dlclkp_2 GATE setup_rising rise_constraint}] \
+        "" sample {{sky130_fd_sc_hd__dlclkp_2 GATE setup rise}}]
+    set entry [dict get $result summary {sky130_fd_sc_hd__dlclkp_2 GATE setup}]
+    list [dict get $entry constraint] [dict get $entry left_out] [string is double -strict [dict get $entry slack]] \
+        [dict get $result summary {sky130_fd_sc_hd__dfxtp_2 D setup} constraint]
+} -result {{library setup time} rise 1 {library setup time}}
+
+test sta-left-out-group {a timing group left out whole is named, and the annotation counts one arc fewer a cell} -body {
+    set result [timed left_group [copy_of left_group {without_timing sky130_fd_sc_hd__dlclkp_2 GATE hold_rising {}}] \
+        "" sample {{sky130_fd_sc_hd__dlclkp_2 GATE hold rise} {sky130_fd_sc_hd__dlclkp_2 GATE hold fall}}]
+    set entry [dict get $result summary {sky130_fd_sc_hd__dlclkp_2 GATE hold}]
+    set gates [dict get [whetau::synth::expected sample] sky130_fd_sc_hd__dlclkp_2]
+    list [dict get $entry constraint] [dict get $entry left_out] [dict get $entry slack] \
+        [expr {[dict get $result annotation {cell setup arcs}] - [dict get $result annotation {cell hold arcs}] == $gates}]
+} -result {{left out of the Liberty} {fall rise} {} 1}
+
+test sta-left-out-present {a table named as left out that the Liberty still holds fails} -body {
+    timed left_present [whetau::synth::liberty sample] "" sample {{sky130_fd_sc_hd__dlclkp_2 GATE setup rise}}
+} -returnCodes error -match glob -result {OpenSTA: clock_gate/GATE setup rise is left out of the Liberty, but OpenSTA reports its constraint}
+
+test sta-left-out-other {a missing table that is not named as left out still fails} -body {
+    set code [catch {timed left_other [copy_of left_other {without_timing sky130_fd_sc_hd__dlclkp_2 GATE setup_rising rise_constraint}] \
+        "" sample {{sky130_fd_sc_hd__dlclkp_2 GATE setup fall}}} message]
+    list $code [string match {*GATE setup rise has no constraint*} $message] [string match {*GATE setup fall is left out of the Liberty, but OpenSTA reports its constraint*} $message]
+} -result {1 1 1}
+
+test sta-left-out-garbled {a left-out item that is not {CELL PIN setup|hold rise|fall} fails} -body {
+    timed left_garbled [whetau::synth::liberty sample] "" sample {{sky130_fd_sc_hd__dlclkp_2 GATE setup rising}}
+} -returnCodes error -match glob -result {*a left-out table must be given as {CELL PIN setup|hold rise|fall}, got 'sky130_fd_sc_hd__dlclkp_2 GATE setup rising'*}
 
 test sta-missing-liberty {a missing Liberty of the flop design asks for make characterise} -body {
     timed missing [file join $outdir no_such.lib] "" flops

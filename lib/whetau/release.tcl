@@ -301,7 +301,7 @@ proc whetau::release::run {arguments} {
 
         set step [clock milliseconds]
         puts "release $corner: map and time the flop design"
-        set design [whetau::release::design $corner $liberty $folder]
+        set design [whetau::release::design $corner $liberty $folder [whetau::release::left_out $run]]
         dict set corners $corner design [dict get $design log]
         dict set corners $corner annotation [dict get $design annotation]
         puts "release $corner: timed paths of the flop design against SPICE"
@@ -361,12 +361,30 @@ proc whetau::release::run {arguments} {
     return [dict create corners $corners seconds $seconds]
 }
 
-# The full flop design mapped and timed on the corner's Liberty.
-proc whetau::release::design {corner liberty folder} {
+# The full flop design mapped and timed on the corner's Liberty, whose left-out tables must leave
+# their checks without a constraint.
+proc whetau::release::design {corner liberty folder {left_out {}}} {
     if {[info commands whetau::sta::run] eq ""} {
         uplevel #0 [list source [file join [whetau::root] sta sta.tcl]]
     }
-    return [whetau::sta::run flops $liberty [file join $folder design] "" $corner]
+    return [whetau::sta::run flops $liberty [file join $folder design] "" $corner $left_out]
+}
+
+# The tables a characterise run left out of its Liberty, as the timing check names them: {CELL
+# PIN setup|hold rise|fall} items.
+proc whetau::release::left_out {run} {
+    set out {}
+    dict for {cell data} [dict get $run cells] {
+        if {![dict exists $data left_out]} continue
+        foreach item [dict get $data left_out] {
+            lassign $item pin related type edge
+            if {![regexp {^(setup|hold)_(rising|falling)$} $type -> check] || ![regexp {^(rise|fall)_constraint$} $edge -> word]} {
+                whetau::fail "release: left-out table '$item' of $cell is not a setup or hold table edge"
+            }
+            lappend out [list $cell $pin $check $word]
+        }
+    }
+    return $out
 }
 
 # The tests of tests/release/ on the corner's Liberty, whose output is kept in the release folder.

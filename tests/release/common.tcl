@@ -17,6 +17,22 @@ proc release_liberty {} {
     return $path
 }
 
+# The tables the release's off-grid check left out of its Liberty, from its report, as the timing
+# checks name them: {CELL PIN setup|hold rise|fall} items.
+proc release_left_out {} {
+    set path [whetau::builddir release $::corner whetau_$::corner.report]
+    if {![file exists $path]} {
+        error "the release report $path is missing: run make release CORNERS=$::corner first"
+    }
+    set out {}
+    foreach line [split [whetau::read_file $path] \n] {
+        if {[regexp {^off-grid miss, left out of the Liberty: (\S+) (\S+) \S+ (setup|hold)_\S+ (rise|fall)_constraint } $line -> cell pin check edge]} {
+            lappend out [list $cell $pin $check $edge]
+        }
+    }
+    return $out
+}
+
 source [file join $::whetau_root tests liberty_edit.tcl]
 
 # a copy of the release Liberty under outdir, after an edit that must change it
