@@ -323,11 +323,13 @@ liberty/tt_025C_1v80 at off-grid slews inside the inner intervals of both axes.
        values and the larger over the side states, and judges a grid at every point of a lattice
        a quarter of the run's intervals apart and at the middle of every cell of the grid; it
        adds values from that lattice until lookup lies within 2 ps of the model everywhere. The
-       release cells' 24 tables are chosen the same way.
+       release cells' 24 tables are chosen the same way. A table that still misses is left out
+       of the Liberty, and the release's flop design then expects its check without a
+       constraint and names it.
      - tests/offgrid.test ``offgrid-pairs-*`` and ``offgrid-points-*`` (worked lists for 3, 6
        and 9 values, and a point in every interval for 2 to 10 values), ``offgrid-crease-found``
        and the bound, worst-point and failed-input cases on the new point list;
        tests/grids.test ``grids-pchip-*``, ``grids-model-larger``, ``grids-choose-*``,
        ``grids-judge-worst-*`` and ``grids-crease-chosen``; tests/offgrid_run.test
-       ``offgrid-run-intervals-*`` on the CI sample; the runs in doc/results.md, section
-       "Constraint grids inside every interval".
+       ``offgrid-run-intervals-*`` on the CI sample; tests/sta.test ``sta-left-out-*``; the
+       runs in doc/results.md, section "Constraint grids inside every interval".

@@ -580,8 +580,8 @@ The check compares only the pushout (or disturbance) value, and in the search th
 search comes after the pushout bracket has closed and never moves it. Since 4ca5dc2 a direct
 search ends there: its deck is the table's deck with two lines edited
 (`whetau::constraint::pushout_only`), so a table's deck, and its cache entry, is the same as
-before. The first-row decks of all 22 table-and-side-state pairs of the six cells came out the
-same byte for byte as at 58d8f60. Run again on dlclkp_2 on the kit's grid (2 workers beside the
+before. The 22 first-row decks of the six cells that wait for no other row (those a run builds
+before any result) came out the same byte for byte as at 58d8f60. Run again on dlclkp_2 on the kit's grid (2 workers beside the
 release), the 16 direct values and lookups came out the same to the report's 0.01 ps as with the
 full search, in 118 transients, 7.4 a point, against 11.3 a point for the full searches on the
 sample's candidate grid above; the ngspice seconds were 94.1 against 100.7 for the full searches
