@@ -236,6 +236,8 @@ out of the written Liberty and listed in the report with its error. The CI sampl
 diagonal and the two corners of the cross diagonal (`-offgrid main`, still every interval of both
 axes), and tests/offgrid_run.test fails CI on any miss in the sample's 12 tables. `make release`
 checks both diagonals of every table of the six cells and writes the figures into doc/release.md.
+Its flop design is timed with the left-out tables named, so OpenSTA must find those checks
+without a constraint, and its summary says which checks they are.
 
 ## Layout
 
