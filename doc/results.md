@@ -613,6 +613,35 @@ class.
 The largest, 2.00 ps in dlclkp_2 setup rise, is in the table whose model was furthest from the
 searches (above); the chooser's estimate there was 1.90 ps.
 
+### CI time
+
+| figure | 2 cores, beside the release (58d8f60) | 2 cores, alone (0915a07) |
+|---|---|---|
+| `.ci/run`, start to end | 3180 s | 2958 s |
+| `make sample`, 220 jobs, none cached | 2377 s | 2294 s |
+| constraint points, transients a point, seconds a transient | 822, 11.0, 0.428 | 822, 11.0, 0.416 |
+| core-seconds a constraint point | 4.71 | 4.59 |
+| off-grid points, transients a point, core-seconds a point | 117, 11.0, 4.93 | 117, 7.1, 3.45 |
+| ngspice seconds of constraint, off-grid, delay and capacitance jobs | 3875, 577, 252 and 4 | 3772, 404, 269 and 5 |
+| tests, sign-off and histograms | 803 s | 664 s |
+| tests (`make test`) | 925 passed, 0 failed, 2 listed misses | 940 passed, 0 failed, 2 listed misses |
+| `signoff run signoff/whetau.toml` | SIGNOFF PASS, 7 passed | SIGNOFF PASS, 7 passed |
+
+Both ended with exit 0. The run at 0915a07 had the machine to itself: the release was stopped
+(SIGSTOP) for its whole length and resumed after it, and the last two ngspice processes of an
+earlier CI run, killed as it started, shared its two cores for about its first minute. Between
+the two, direct searches came to stop at the pushout boundary (7.1 against 11.0 transients a
+point) and constraint_kinds.test came to search only the first grid point it tests.
+
+CI does not fit its budget: 2958 s is 258 s over the 45 minutes, with the machine at 0.416 s a
+transient against 0.377 s at c14e386. The sample's tables grew from 696 to 822 points, which is
+what holding 3 ps inside every interval costs on this search (11.0 transients and 4.59
+core-seconds a point), and the sample's characterisation alone now takes 38 minutes of the 45.
+No check was cut to fit. The plan's remedies are the DC start of each transient (section CI and
+budget), which removes 0.68 ns of every sample transient before its arc, or a sample without
+one of its cells; both are beyond this issue, and the row release:cost:ci-budget of
+signoff/pending keeps the figure open.
+
 ## Kit histograms, timed paths and SDF
 
 These are the acceptance figures of the constraints beside the off-grid check. Each is a check
