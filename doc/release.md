@@ -2,7 +2,7 @@
 
 This file is written by `make release` (lib/whetau/release.tcl) at the end of each release run and
 committed with the Liberty that `make liberty` copies from that run. It records the last run:
-`make release CORNERS="tt_025C_1v80"` at commit c14e386516c8, on 8 cores with 8 workers, 114 s from start to end.
+`make release CORNERS="tt_025C_1v80"` at commit 368cf3d7bc66, on 8 cores with 8 workers, 4098 s from start to end.
 
 ## tt_025C_1v80
 
@@ -12,22 +12,22 @@ committed with the Liberty that `make liberty` copies from that run. It records 
 
 | step | seconds |
 |---|---|
-| characterise, 554 jobs of which 554 cached | 26 |
-| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (8 passed, 0 failed) | 59 |
-| sign-off | 29 |
+| characterise, 988 jobs of which 554 cached | 3995 |
+| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (8 passed, 0 failed) | 67 |
+| sign-off | 36 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
 reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in parentheses.
 
 | cell | setup | hold | delay | slew |
 |---|---|---|---|---|
-| dfxtp_2 | 12.24% (120) | 11.73% (120) | 2.38% (98) | 4.54% (98) |
-| dfrtp_4 | 11.29% (162) | 13.48% (162) | 1.66% (147) | 4.48% (147) |
-| sdfxtp_1 | 9.31% (486) | 15.04% (486) | 2.98% (98) | 5.58% (98) |
-| edfxtp_1 | 17.30% (324) | 10.98% (324) | 4.69% (98) | 8.06% (98) |
-| dlxtp_1 | 12.07% (112) | 14.41% (104) | 5.51% (196) | 8.10% (196) |
-| dlclkp_2 | 21.04% (112) | 17.35% (128) | 0.81% (98) | 2.98% (98) |
-| all cells | 13.32% (1316) | 13.76% (1324) | 3.21% (735) | 4.81% (735) |
+| dfxtp_2 | 11.40% (171) | 11.90% (160) | 2.38% (98) | 4.54% (98) |
+| dfrtp_4 | 11.75% (171) | 9.79% (154) | 1.66% (147) | 4.48% (147) |
+| sdfxtp_1 | 8.70% (786) | 13.00% (459) | 2.98% (98) | 5.58% (98) |
+| edfxtp_1 | 13.98% (531) | 10.43% (690) | 4.69% (98) | 8.06% (98) |
+| dlxtp_1 | 11.77% (153) | 14.91% (120) | 5.51% (196) | 8.10% (196) |
+| dlclkp_2 | 20.64% (106) | 18.12% (112) | 0.81% (98) | 2.98% (98) |
+| all cells | 11.32% (1918) | 11.87% (1695) | 3.21% (735) | 4.81% (735) |
 
 Constraint error per arc class over the same points, |ours - kit| in ps and relative to |kit|,
 as `bin/whetau histograms` gives it. The locked goal bounds the median over all points at
@@ -35,104 +35,104 @@ as `bin/whetau histograms` gives it. The locked goal bounds the median over all 
 
 | arc class | points | median ps | median % |
 |---|---|---|---|
-| flop data setup rise | 226 | 20.20 | 16.29% |
-| flop data setup fall | 218 | 33.79 | 16.26% |
-| flop data hold rise | 226 | 15.09 | 11.83% |
-| flop data hold fall | 218 | 31.53 | 15.97% |
-| reset flop data setup rise | 81 | 14.98 | 16.50% |
-| reset flop data setup fall | 81 | 15.95 | 8.66% |
-| reset flop data hold rise | 81 | 12.46 | 22.35% |
-| reset flop data hold fall | 81 | 8.86 | 8.25% |
-| scan setup rise | 162 | 22.34 | 9.49% |
-| scan setup fall | 162 | 21.62 | 5.23% |
-| scan hold rise | 162 | 12.76 | 9.36% |
-| scan hold fall | 162 | 35.04 | 16.76% |
-| enable setup rise | 81 | 66.28 | 24.89% |
-| enable setup fall | 81 | 9.61 | 3.05% |
-| enable hold rise | 81 | 12.23 | 7.95% |
-| enable hold fall | 81 | 20.07 | 9.64% |
-| latch setup rise | 56 | 14.88 | 8.48% |
-| latch setup fall | 56 | 19.75 | 16.69% |
-| latch hold rise | 56 | 20.52 | 11.06% |
-| latch hold fall | 48 | 20.53 | 18.16% |
-| clock gate setup rise | 56 | 28.65 | 12.38% |
-| clock gate setup fall | 56 | 56.42 | 27.56% |
-| clock gate hold rise | 72 | 15.04 | 12.51% |
-| clock gate hold fall | 56 | 48.87 | 23.98% |
+| flop data setup rise | 217 | 17.96 | 14.04% |
+| flop data setup fall | 261 | 33.44 | 15.99% |
+| flop data hold rise | 192 | 15.36 | 12.87% |
+| flop data hold fall | 242 | 30.77 | 15.74% |
+| reset flop data setup rise | 81 | 14.16 | 17.56% |
+| reset flop data setup fall | 90 | 19.09 | 10.39% |
+| reset flop data hold rise | 64 | 13.43 | 22.96% |
+| reset flop data hold fall | 90 | 8.86 | 7.50% |
+| scan setup rise | 318 | 24.09 | 10.82% |
+| scan setup fall | 315 | 18.23 | 4.53% |
+| scan hold rise | 218 | 14.22 | 10.24% |
+| scan hold fall | 113 | 35.35 | 14.79% |
+| enable setup rise | 156 | 66.57 | 27.68% |
+| enable setup fall | 221 | 9.99 | 2.59% |
+| enable hold rise | 272 | 16.12 | 7.30% |
+| enable hold fall | 272 | 30.30 | 10.78% |
+| latch setup rise | 72 | 16.41 | 8.96% |
+| latch setup fall | 81 | 18.47 | 15.37% |
+| latch hold rise | 48 | 21.74 | 12.84% |
+| latch hold fall | 72 | 19.03 | 15.74% |
+| clock gate setup rise | 64 | 28.70 | 13.55% |
+| clock gate setup fall | 42 | 60.14 | 30.48% |
+| clock gate hold rise | 56 | 14.38 | 11.88% |
+| clock gate hold fall | 56 | 47.14 | 25.64% |
 
-Arc classes above 25%: clock gate setup fall (27.56%).
+Arc classes above 25%: enable setup rise (27.68%), clock gate setup fall (30.48%), clock gate hold fall (25.64%).
 
-Over all cells: constraints 13.58% here and 13.58% in the sign-off's kit_median_error_tt_025C_1v80_constraints_pct, and delays and slews 4.31% here and 4.31% in the sign-off's kit_median_error_tt_025C_1v80_extracted_pct.
+Over all cells: constraints 11.62% here and 11.62% in the sign-off's kit_median_error_tt_025C_1v80_constraints_pct, and delays and slews 4.31% here and 4.31% in the sign-off's kit_median_error_tt_025C_1v80_extracted_pct.
 
 Off-grid check: bilinear lookup of each written constraint table against direct searches at
-the midpoints of the first and last intervals of both axes, 144 points in 36 tables, bound 3.00 ps.
+the interval midpoints along both diagonals of each table, 644 points in 36 tables, bound 3.00 ps.
 0 tables miss.
 
 | arc class | worst error | at (related, constrained) ns | table |
 |---|---|---|---|
-| flop data setup rise | +1.12 ps | 0.040625, 0.0253125 | dfxtp_2 D CLK setup_rising rise_constraint |
-| flop data setup fall | -1.17 ps | 0.0253125, 1.335 | dfxtp_2 D CLK setup_rising fall_constraint |
-| flop data hold rise | -0.65 ps | 0.0253125, 0.0253125 | edfxtp_1 D CLK hold_rising rise_constraint |
-| flop data hold fall | -1.22 ps | 1.335, 0.040625 | dfxtp_2 D CLK hold_rising fall_constraint |
-| reset flop data setup rise | -0.59 ps | 0.0253125, 1.335 | dfrtp_4 D CLK setup_rising rise_constraint |
-| reset flop data setup fall | -1.26 ps | 0.0253125, 1.335 | dfrtp_4 D CLK setup_rising fall_constraint |
-| reset flop data hold rise | -0.68 ps | 0.0253125, 0.0253125 | dfrtp_4 D CLK hold_rising rise_constraint |
-| reset flop data hold fall | +1.02 ps | 0.0253125, 1.335 | dfrtp_4 D CLK hold_rising fall_constraint |
-| scan setup rise | -0.93 ps | 0.0253125, 1.335 | sdfxtp_1 SCE CLK setup_rising rise_constraint |
-| scan setup fall | +0.85 ps | 1.335, 0.0253125 | sdfxtp_1 SCE CLK setup_rising fall_constraint |
-| scan hold rise | +0.52 ps | 0.0253125, 1.335 | sdfxtp_1 SCD CLK hold_rising rise_constraint |
-| scan hold fall | -0.65 ps | 1.335, 0.0253125 | sdfxtp_1 SCE CLK hold_rising fall_constraint |
-| enable setup rise | +1.82 ps | 1.335, 1.335 | edfxtp_1 DE CLK setup_rising rise_constraint |
-| enable setup fall | +0.92 ps | 1.335, 0.0253125 | edfxtp_1 DE CLK setup_rising fall_constraint |
-| enable hold rise | +0.70 ps | 0.0253125, 1.335 | edfxtp_1 DE CLK hold_rising rise_constraint |
-| enable hold fall | -0.73 ps | 0.0253125, 0.0253125 | edfxtp_1 DE CLK hold_rising fall_constraint |
-| latch setup rise | +1.16 ps | 1.165, 0.040625 | dlxtp_1 D GATE setup_falling rise_constraint |
-| latch setup fall | +1.29 ps | 1.335, 0.0253125 | dlxtp_1 D GATE setup_falling fall_constraint |
-| latch hold rise | -1.04 ps | 1.165, 0.040625 | dlxtp_1 D GATE hold_falling rise_constraint |
-| latch hold fall | -1.41 ps | 1.335, 0.0253125 | dlxtp_1 D GATE hold_falling fall_constraint |
-| clock gate setup rise | -0.81 ps | 1.335, 0.07125 | dlclkp_2 GATE CLK setup_rising rise_constraint |
-| clock gate setup fall | -0.15 ps | 0.040625, 1.335 | dlclkp_2 GATE CLK setup_rising fall_constraint |
-| clock gate hold rise | +0.81 ps | 0.0253125, 1.335 | dlclkp_2 GATE CLK hold_rising rise_constraint |
-| clock gate hold fall | +0.37 ps | 0.0253125, 1.335 | dlclkp_2 GATE CLK hold_rising fall_constraint |
+| flop data setup rise | -1.58 ps | 0.0291406, 1.2925 | dfxtp_2 D CLK setup_rising rise_constraint |
+| flop data setup fall | +2.33 ps | 0.285625, 0.1325 | sdfxtp_1 D CLK setup_rising fall_constraint |
+| flop data hold rise | +1.54 ps | 0.0138281, 1.2925 | sdfxtp_1 D CLK hold_rising rise_constraint |
+| flop data hold fall | -1.95 ps | 0.128672, 0.0559375 | edfxtp_1 D CLK hold_rising fall_constraint |
+| reset flop data setup rise | +1.50 ps | 0.0482812, 0.0367969 | dfrtp_4 D CLK setup_rising rise_constraint |
+| reset flop data setup fall | -1.68 ps | 1.0425, 1 | dfrtp_4 D CLK setup_rising fall_constraint |
+| reset flop data hold rise | -1.45 ps | 0.3775, 0.43875 | dfrtp_4 D CLK hold_rising rise_constraint |
+| reset flop data hold fall | -1.53 ps | 0.0903906, 0.0367969 | dfrtp_4 D CLK hold_rising fall_constraint |
+| scan setup rise | -1.46 ps | 0.0214843, 1.2925 | sdfxtp_1 SCD CLK setup_rising rise_constraint |
+| scan setup fall | +1.82 ps | 0.0789063, 0.0138281 | sdfxtp_1 SCD CLK setup_rising fall_constraint |
+| scan hold rise | +1.92 ps | 0.0214843, 1.2075 | sdfxtp_1 SCE CLK hold_rising rise_constraint |
+| scan hold fall | -1.80 ps | 1.2075, 0.0253125 | sdfxtp_1 SCD CLK hold_rising fall_constraint |
+| enable setup rise | +2.17 ps | 1.16875, 1.29375 | edfxtp_1 DE CLK setup_rising rise_constraint |
+| enable setup fall | +1.34 ps | 0.78875, 0.70625 | edfxtp_1 DE CLK setup_rising fall_constraint |
+| enable hold rise | +1.88 ps | 1.29375, 0.331562 | edfxtp_1 DE CLK hold_rising rise_constraint |
+| enable hold fall | +1.63 ps | 0.285625, 0.300937 | edfxtp_1 DE CLK hold_rising fall_constraint |
+| latch setup rise | +1.89 ps | 0.0789063, 0.0176563 | dlxtp_1 D GATE setup_falling rise_constraint |
+| latch setup fall | -1.82 ps | 0.7475, 0.147812 | dlxtp_1 D GATE setup_falling fall_constraint |
+| latch hold rise | -1.55 ps | 1.165, 0.040625 | dlxtp_1 D GATE hold_falling rise_constraint |
+| latch hold fall | +1.60 ps | 0.0214843, 0.91625 | dlxtp_1 D GATE hold_falling fall_constraint |
+| clock gate setup rise | +2.00 ps | 0.3775, 0.408125 | dlclkp_2 GATE CLK setup_rising rise_constraint |
+| clock gate setup fall | +1.01 ps | 0.07125, 1.335 | dlclkp_2 GATE CLK setup_rising fall_constraint |
+| clock gate hold rise | +1.63 ps | 0.0253125, 1.25 | dlclkp_2 GATE CLK hold_rising rise_constraint |
+| clock gate hold fall | -1.13 ps | 1.25, 0.0482812 | dlclkp_2 GATE CLK hold_rising fall_constraint |
 
 | table | grid | worst error | at (related, constrained) ns | direct | lookup |
 |---|---|---|---|---|---|
-| dfxtp_2 D CLK setup_rising rise_constraint | 8x8 | +1.12 ps | 0.040625, 0.0253125 | 65.13 ps | 66.25 ps |
-| dfxtp_2 D CLK setup_rising fall_constraint | 8x7 | -1.17 ps | 0.0253125, 1.335 | 613.84 ps | 612.67 ps |
-| dfxtp_2 D CLK hold_rising rise_constraint | 8x8 | -0.35 ps | 0.040625, 0.040625 | -33.02 ps | -33.37 ps |
-| dfxtp_2 D CLK hold_rising fall_constraint | 8x7 | -1.22 ps | 1.335, 0.040625 | 110.70 ps | 109.48 ps |
-| dfrtp_4 D CLK setup_rising rise_constraint | 9x9 | -0.59 ps | 0.0253125, 1.335 | 249.31 ps | 248.72 ps |
-| dfrtp_4 D CLK setup_rising fall_constraint | 9x9 | -1.26 ps | 0.0253125, 1.335 | 610.62 ps | 609.36 ps |
-| dfrtp_4 D CLK hold_rising rise_constraint | 9x9 | -0.68 ps | 0.0253125, 0.0253125 | -37.80 ps | -38.49 ps |
-| dfrtp_4 D CLK hold_rising fall_constraint | 9x9 | +1.02 ps | 0.0253125, 1.335 | -439.95 ps | -438.93 ps |
-| sdfxtp_1 D CLK setup_rising rise_constraint | 9x9 | -0.88 ps | 0.0253125, 1.335 | 369.12 ps | 368.24 ps |
-| sdfxtp_1 D CLK setup_rising fall_constraint | 9x9 | -1.00 ps | 0.0253125, 1.335 | 681.12 ps | 680.12 ps |
-| sdfxtp_1 D CLK hold_rising rise_constraint | 9x9 | +0.42 ps | 0.0253125, 1.335 | -273.66 ps | -273.24 ps |
-| sdfxtp_1 D CLK hold_rising fall_constraint | 9x9 | -0.86 ps | 1.335, 0.0253125 | 41.27 ps | 40.41 ps |
-| sdfxtp_1 SCD CLK setup_rising rise_constraint | 9x9 | -0.92 ps | 0.0253125, 1.335 | 395.49 ps | 394.57 ps |
-| sdfxtp_1 SCD CLK setup_rising fall_constraint | 9x9 | -0.46 ps | 0.0253125, 1.335 | 701.05 ps | 700.58 ps |
-| sdfxtp_1 SCD CLK hold_rising rise_constraint | 9x9 | +0.52 ps | 0.0253125, 1.335 | -314.29 ps | -313.78 ps |
-| sdfxtp_1 SCD CLK hold_rising fall_constraint | 9x9 | +0.53 ps | 0.0253125, 1.335 | -494.58 ps | -494.05 ps |
-| sdfxtp_1 SCE CLK setup_rising rise_constraint | 9x9 | -0.93 ps | 0.0253125, 1.335 | 399.84 ps | 398.90 ps |
-| sdfxtp_1 SCE CLK setup_rising fall_constraint | 9x9 | +0.85 ps | 1.335, 0.0253125 | 131.32 ps | 132.17 ps |
-| sdfxtp_1 SCE CLK hold_rising rise_constraint | 9x9 | +0.44 ps | 0.0253125, 1.335 | -255.56 ps | -255.12 ps |
-| sdfxtp_1 SCE CLK hold_rising fall_constraint | 9x9 | -0.65 ps | 1.335, 0.0253125 | 33.79 ps | 33.14 ps |
-| edfxtp_1 D CLK setup_rising rise_constraint | 9x9 | -0.84 ps | 0.0253125, 1.335 | 374.36 ps | 373.52 ps |
-| edfxtp_1 D CLK setup_rising fall_constraint | 9x9 | -1.12 ps | 0.0253125, 1.335 | 806.66 ps | 805.55 ps |
-| edfxtp_1 D CLK hold_rising rise_constraint | 9x9 | -0.65 ps | 0.0253125, 0.0253125 | -102.31 ps | -102.96 ps |
-| edfxtp_1 D CLK hold_rising fall_constraint | 9x9 | +0.92 ps | 0.0253125, 1.335 | -680.91 ps | -679.98 ps |
-| edfxtp_1 DE CLK setup_rising rise_constraint | 9x9 | +1.82 ps | 1.335, 1.335 | 278.28 ps | 280.10 ps |
-| edfxtp_1 DE CLK setup_rising fall_constraint | 9x9 | +0.92 ps | 1.335, 0.0253125 | 122.04 ps | 122.96 ps |
-| edfxtp_1 DE CLK hold_rising rise_constraint | 9x9 | +0.70 ps | 0.0253125, 1.335 | -334.86 ps | -334.16 ps |
-| edfxtp_1 DE CLK hold_rising fall_constraint | 9x9 | -0.73 ps | 0.0253125, 0.0253125 | -176.21 ps | -176.94 ps |
-| dlxtp_1 D GATE setup_falling rise_constraint | 7x8 | +1.16 ps | 1.165, 0.040625 | 63.27 ps | 64.44 ps |
-| dlxtp_1 D GATE setup_falling fall_constraint | 7x8 | +1.29 ps | 1.335, 0.0253125 | -337.81 ps | -336.52 ps |
-| dlxtp_1 D GATE hold_falling rise_constraint | 7x8 | -1.04 ps | 1.165, 0.040625 | 6.60 ps | 5.55 ps |
-| dlxtp_1 D GATE hold_falling fall_constraint | 6x8 | -1.41 ps | 1.335, 0.0253125 | 349.80 ps | 348.39 ps |
-| dlclkp_2 GATE CLK setup_rising rise_constraint | 8x7 | -0.81 ps | 1.335, 0.07125 | 176.71 ps | 175.90 ps |
-| dlclkp_2 GATE CLK setup_rising fall_constraint | 8x7 | -0.15 ps | 0.040625, 1.335 | 509.21 ps | 509.06 ps |
-| dlclkp_2 GATE CLK hold_rising rise_constraint | 9x8 | +0.81 ps | 0.0253125, 1.335 | -219.11 ps | -218.30 ps |
-| dlclkp_2 GATE CLK hold_rising fall_constraint | 8x7 | +0.37 ps | 0.0253125, 1.335 | -485.83 ps | -485.46 ps |
+| dfxtp_2 D CLK setup_rising rise_constraint | 9x9 | -1.58 ps | 0.0291406, 1.2925 | 238.19 ps | 236.61 ps |
+| dfxtp_2 D CLK setup_rising fall_constraint | 10x9 | +1.77 ps | 1.125, 0.0750781 | -17.09 ps | -15.32 ps |
+| dfxtp_2 D CLK hold_rising rise_constraint | 10x8 | +1.42 ps | 0.224375, 0.239687 | -51.41 ps | -49.99 ps |
+| dfxtp_2 D CLK hold_rising fall_constraint | 8x10 | -1.78 ps | 0.95875, 0.0597656 | 83.61 ps | 81.83 ps |
+| dfrtp_4 D CLK setup_rising rise_constraint | 9x9 | +1.50 ps | 0.0482812, 0.0367969 | 66.61 ps | 68.11 ps |
+| dfrtp_4 D CLK setup_rising fall_constraint | 10x9 | -1.68 ps | 1.0425, 1 | 349.45 ps | 347.77 ps |
+| dfrtp_4 D CLK hold_rising rise_constraint | 8x8 | -1.45 ps | 0.3775, 0.43875 | -75.13 ps | -76.58 ps |
+| dfrtp_4 D CLK hold_rising fall_constraint | 10x9 | -1.53 ps | 0.0903906, 0.0367969 | -15.18 ps | -16.71 ps |
+| sdfxtp_1 D CLK setup_rising rise_constraint | 8x9 | +1.36 ps | 0.147813, 0.270312 | 170.77 ps | 172.12 ps |
+| sdfxtp_1 D CLK setup_rising fall_constraint | 9x9 | +2.33 ps | 0.285625, 0.1325 | 176.81 ps | 179.14 ps |
+| sdfxtp_1 D CLK hold_rising rise_constraint | 8x7 | +1.54 ps | 0.0138281, 1.2925 | -275.43 ps | -273.88 ps |
+| sdfxtp_1 D CLK hold_rising fall_constraint | 8x9 | -1.53 ps | 0.91625, 0.124844 | -17.81 ps | -19.34 ps |
+| sdfxtp_1 SCD CLK setup_rising rise_constraint | 9x7 | -1.46 ps | 0.0214843, 1.2925 | 392.82 ps | 391.36 ps |
+| sdfxtp_1 SCD CLK setup_rising fall_constraint | 10x6 | +1.82 ps | 0.0789063, 0.0138281 | 245.67 ps | 247.49 ps |
+| sdfxtp_1 SCD CLK hold_rising rise_constraint | 8x8 | +1.70 ps | 0.54125, 0.74875 | -208.60 ps | -206.90 ps |
+| sdfxtp_1 SCD CLK hold_rising fall_constraint | 7x7 | -1.80 ps | 1.2075, 0.0253125 | -24.50 ps | -26.30 ps |
+| sdfxtp_1 SCE CLK setup_rising rise_constraint | 17x15 | +1.40 ps | 0.163125, 1.1275 | 331.84 ps | 333.24 ps |
+| sdfxtp_1 SCE CLK setup_rising fall_constraint | 17x15 | -1.61 ps | 0.8725, 0.186094 | 201.41 ps | 199.80 ps |
+| sdfxtp_1 SCE CLK hold_rising rise_constraint | 11x14 | +1.92 ps | 0.0214843, 1.2075 | -255.45 ps | -253.53 ps |
+| sdfxtp_1 SCE CLK hold_rising fall_constraint | 8x8 | +1.62 ps | 0.109531, 1.20875 | -415.91 ps | -414.28 ps |
+| edfxtp_1 D CLK setup_rising rise_constraint | 8x8 | +1.15 ps | 0.0482812, 0.1325 | 149.14 ps | 150.29 ps |
+| edfxtp_1 D CLK setup_rising fall_constraint | 10x9 | -1.68 ps | 0.5825, 0.665 | 453.44 ps | 451.76 ps |
+| edfxtp_1 D CLK hold_rising rise_constraint | 8x7 | +1.05 ps | 0.0253125, 1.2925 | -328.59 ps | -327.54 ps |
+| edfxtp_1 D CLK hold_rising fall_constraint | 10x9 | -1.95 ps | 0.128672, 0.0559375 | -182.52 ps | -184.46 ps |
+| edfxtp_1 DE CLK setup_rising rise_constraint | 13x12 | +2.17 ps | 1.16875, 1.29375 | 273.09 ps | 275.26 ps |
+| edfxtp_1 DE CLK setup_rising fall_constraint | 17x13 | +1.34 ps | 0.78875, 0.70625 | 347.79 ps | 349.13 ps |
+| edfxtp_1 DE CLK hold_rising rise_constraint | 17x16 | +1.88 ps | 1.29375, 0.331562 | -143.50 ps | -141.63 ps |
+| edfxtp_1 DE CLK hold_rising fall_constraint | 17x16 | +1.63 ps | 0.285625, 0.300937 | -251.65 ps | -250.02 ps |
+| dlxtp_1 D GATE setup_falling rise_constraint | 9x8 | +1.89 ps | 0.0789063, 0.0176563 | 178.12 ps | 180.01 ps |
+| dlxtp_1 D GATE setup_falling fall_constraint | 9x9 | -1.82 ps | 0.7475, 0.147812 | -158.95 ps | -160.77 ps |
+| dlxtp_1 D GATE hold_falling rise_constraint | 6x8 | -1.55 ps | 1.165, 0.040625 | 6.97 ps | 5.42 ps |
+| dlxtp_1 D GATE hold_falling fall_constraint | 8x9 | +1.60 ps | 0.0214843, 0.91625 | -293.38 ps | -291.78 ps |
+| dlclkp_2 GATE CLK setup_rising rise_constraint | 8x8 | +2.00 ps | 0.3775, 0.408125 | 177.29 ps | 179.29 ps |
+| dlclkp_2 GATE CLK setup_rising fall_constraint | 7x6 | +1.01 ps | 0.07125, 1.335 | 500.26 ps | 501.27 ps |
+| dlclkp_2 GATE CLK hold_rising rise_constraint | 7x8 | +1.63 ps | 0.0253125, 1.25 | -215.07 ps | -213.45 ps |
+| dlclkp_2 GATE CLK hold_rising fall_constraint | 8x7 | -1.13 ps | 1.25, 0.0482812 | -13.61 ps | -14.74 ps |
 
 Timed paths of the flop design: the least period (setup) or the hold slack from OpenSTA on this
 Liberty against a SPICE search of the same two cells at the loads OpenSTA reported, bound
@@ -140,22 +140,22 @@ Liberty against a SPICE search of the same two cells at the loads OpenSTA report
 
 | path | check | data edge | OpenSTA ns | SPICE ns | error |
 |---|---|---|---|---|---|
-| sync | setup | rise | 0.3669 | 0.3672 | -0.08% |
-| sync | setup | fall | 0.4261 | 0.4261 | +0.00% |
-| sync | hold | rise | 0.3339 | 0.3363 | -0.70% |
-| sync | hold | fall | 0.3499 | 0.3521 | -0.62% |
-| latch | setup | rise | 1.2166 | 1.2261 | -0.78% |
-| latch | setup | fall | 0.9551 | 0.9619 | -0.70% |
-| gated | setup | rise | 0.5744 | 0.5834 | -1.54% |
-| gated | setup | fall | 0.6142 | 0.6224 | -1.31% |
-| scan | setup | rise | 0.5052 | 0.5052 | +0.00% |
-| scan | setup | fall | 0.5988 | 0.5997 | -0.16% |
-| scan | hold | rise | 0.4588 | 0.4638 | -1.08% |
-| scan | hold | fall | 0.4650 | 0.4748 | -2.07% |
-| reset | setup | rise | 0.4860 | 0.4894 | -0.70% |
-| reset | setup | fall | 0.5606 | 0.5646 | -0.70% |
-| reset | hold | rise | 0.4582 | 0.4618 | -0.78% |
-| reset | hold | fall | 0.4812 | 0.4843 | -0.62% |
+| sync | setup | rise | 0.3676 | 0.3670 | +0.16% |
+| sync | setup | fall | 0.4264 | 0.4261 | +0.08% |
+| sync | hold | rise | 0.3333 | 0.3362 | -0.85% |
+| sync | hold | fall | 0.3500 | 0.3522 | -0.62% |
+| latch | setup | rise | 1.2180 | 1.2261 | -0.66% |
+| latch | setup | fall | 0.9529 | 0.9619 | -0.93% |
+| gated | setup | rise | 0.5749 | 0.5834 | -1.46% |
+| gated | setup | fall | 0.6143 | 0.6224 | -1.31% |
+| scan | setup | rise | 0.5043 | 0.5055 | -0.23% |
+| scan | setup | fall | 0.5989 | 0.5999 | -0.16% |
+| scan | hold | rise | 0.4570 | 0.4638 | -1.46% |
+| scan | hold | fall | 0.4653 | 0.4747 | -1.99% |
+| reset | setup | rise | 0.4849 | 0.4895 | -0.93% |
+| reset | setup | fall | 0.5613 | 0.5644 | -0.54% |
+| reset | hold | rise | 0.4583 | 0.4616 | -0.70% |
+| reset | hold | fall | 0.4824 | 0.4843 | -0.39% |
 
 Paths past the bound: none.
 

@@ -613,6 +613,59 @@ class.
 The largest, 2.00 ps in dlclkp_2 setup rise, is in the table whose model was furthest from the
 searches (above); the chooser's estimate there was 1.90 ps.
 
+### The release on the new grids
+
+`make release CORNERS=tt_025C_1v80` on a clean clone at 368cf3d (`JOBS=8`, cache outside the
+work tree): SIGNOFF PASS (whetau-release, 7 passed), and `make liberty` copied its Liberty into
+liberty/tt_025C_1v80 and doc/release.md is its record. The run began at 58d8f60 on 6 workers,
+was stopped and started again twice from the same cache (at 0bd398a and 368cf3d, whose table
+decks are the same byte for byte), and was held for 50 minutes while CI ran alone; the last run
+took 4098 s, 3995 s of it characterising with 554 of 988 jobs read from the cache. The 36 tables
+have 3,613 points (15.4 transients a point, side states counted together). The check searched
+both diagonals of every table, 644 points in 9.9 transients a point, no bracket fell back, and no
+table missed 3 ps, so none was left out. The largest error is 2.33 ps (sdfxtp_1 D setup fall),
+and the side-state tables hold within 2.17 ps (edfxtp_1 DE setup rise). The kit medians are
+11.62% for constraints and 4.31% for delays and slews.
+
+| table | checked points | worst error | at (related, constrained) ns | direct | lookup |
+|---|---|---|---|---|---|
+| dfxtp_2 D CLK setup_rising rise_constraint | 16 | -1.58 ps | 0.0291406, 1.2925 | 238.19 ps | 236.61 ps |
+| dfxtp_2 D CLK setup_rising fall_constraint | 18 | +1.77 ps | 1.125, 0.0750781 | -17.09 ps | -15.32 ps |
+| dfxtp_2 D CLK hold_rising rise_constraint | 16 | +1.42 ps | 0.224375, 0.239687 | -51.41 ps | -49.99 ps |
+| dfxtp_2 D CLK hold_rising fall_constraint | 17 | -1.78 ps | 0.95875, 0.0597656 | 83.61 ps | 81.83 ps |
+| dfrtp_4 D CLK setup_rising rise_constraint | 16 | +1.50 ps | 0.0482812, 0.0367969 | 66.61 ps | 68.11 ps |
+| dfrtp_4 D CLK setup_rising fall_constraint | 18 | -1.68 ps | 1.0425, 1 | 349.45 ps | 347.77 ps |
+| dfrtp_4 D CLK hold_rising rise_constraint | 13 | -1.45 ps | 0.3775, 0.43875 | -75.13 ps | -76.58 ps |
+| dfrtp_4 D CLK hold_rising fall_constraint | 18 | -1.53 ps | 0.0903906, 0.0367969 | -15.18 ps | -16.71 ps |
+| sdfxtp_1 D CLK setup_rising rise_constraint | 16 | +1.36 ps | 0.147813, 0.270312 | 170.77 ps | 172.12 ps |
+| sdfxtp_1 D CLK setup_rising fall_constraint | 16 | +2.33 ps | 0.285625, 0.1325 | 176.81 ps | 179.14 ps |
+| sdfxtp_1 D CLK hold_rising rise_constraint | 14 | +1.54 ps | 0.0138281, 1.2925 | -275.43 ps | -273.88 ps |
+| sdfxtp_1 D CLK hold_rising fall_constraint | 16 | -1.53 ps | 0.91625, 0.124844 | -17.81 ps | -19.34 ps |
+| sdfxtp_1 SCD CLK setup_rising rise_constraint | 16 | -1.46 ps | 0.0214843, 1.2925 | 392.82 ps | 391.36 ps |
+| sdfxtp_1 SCD CLK setup_rising fall_constraint | 16 | +1.82 ps | 0.0789063, 0.0138281 | 245.67 ps | 247.49 ps |
+| sdfxtp_1 SCD CLK hold_rising rise_constraint | 13 | +1.70 ps | 0.54125, 0.74875 | -208.60 ps | -206.90 ps |
+| sdfxtp_1 SCD CLK hold_rising fall_constraint | 12 | -1.80 ps | 1.2075, 0.0253125 | -24.50 ps | -26.30 ps |
+| sdfxtp_1 SCE CLK setup_rising rise_constraint | 32 | +1.40 ps | 0.163125, 1.1275 | 331.84 ps | 333.24 ps |
+| sdfxtp_1 SCE CLK setup_rising fall_constraint | 32 | -1.61 ps | 0.8725, 0.186094 | 201.41 ps | 199.80 ps |
+| sdfxtp_1 SCE CLK hold_rising rise_constraint | 25 | +1.92 ps | 0.0214843, 1.2075 | -255.45 ps | -253.53 ps |
+| sdfxtp_1 SCE CLK hold_rising fall_constraint | 13 | +1.62 ps | 0.109531, 1.20875 | -415.91 ps | -414.28 ps |
+| edfxtp_1 D CLK setup_rising rise_constraint | 13 | +1.15 ps | 0.0482812, 0.1325 | 149.14 ps | 150.29 ps |
+| edfxtp_1 D CLK setup_rising fall_constraint | 18 | -1.68 ps | 0.5825, 0.665 | 453.44 ps | 451.76 ps |
+| edfxtp_1 D CLK hold_rising rise_constraint | 14 | +1.05 ps | 0.0253125, 1.2925 | -328.59 ps | -327.54 ps |
+| edfxtp_1 D CLK hold_rising fall_constraint | 18 | -1.95 ps | 0.128672, 0.0559375 | -182.52 ps | -184.46 ps |
+| edfxtp_1 DE CLK setup_rising rise_constraint | 23 | +2.17 ps | 1.16875, 1.29375 | 273.09 ps | 275.26 ps |
+| edfxtp_1 DE CLK setup_rising fall_constraint | 32 | +1.34 ps | 0.78875, 0.70625 | 347.79 ps | 349.13 ps |
+| edfxtp_1 DE CLK hold_rising rise_constraint | 31 | +1.88 ps | 1.29375, 0.331562 | -143.50 ps | -141.63 ps |
+| edfxtp_1 DE CLK hold_rising fall_constraint | 31 | +1.63 ps | 0.285625, 0.300937 | -251.65 ps | -250.02 ps |
+| dlxtp_1 D GATE setup_falling rise_constraint | 15 | +1.89 ps | 0.0789063, 0.0176563 | 178.12 ps | 180.01 ps |
+| dlxtp_1 D GATE setup_falling fall_constraint | 16 | -1.82 ps | 0.7475, 0.147812 | -158.95 ps | -160.77 ps |
+| dlxtp_1 D GATE hold_falling rise_constraint | 13 | -1.55 ps | 1.165, 0.040625 | 6.97 ps | 5.42 ps |
+| dlxtp_1 D GATE hold_falling fall_constraint | 16 | +1.60 ps | 0.0214843, 0.91625 | -293.38 ps | -291.78 ps |
+| dlclkp_2 GATE CLK setup_rising rise_constraint | 13 | +2.00 ps | 0.3775, 0.408125 | 177.29 ps | 179.29 ps |
+| dlclkp_2 GATE CLK setup_rising fall_constraint | 11 | +1.01 ps | 0.07125, 1.335 | 500.26 ps | 501.27 ps |
+| dlclkp_2 GATE CLK hold_rising rise_constraint | 13 | +1.63 ps | 0.0253125, 1.25 | -215.07 ps | -213.45 ps |
+| dlclkp_2 GATE CLK hold_rising fall_constraint | 14 | -1.13 ps | 1.25, 0.0482812 | -13.61 ps | -14.74 ps |
+
 ### CI time
 
 | figure | 2 cores, beside the release (58d8f60) | 2 cores, alone (0915a07) |
