@@ -568,8 +568,8 @@ the worst errors per arc class reached 2.59 ps (dfxtp_2 setup fall at (0.101875,
 The side-state tables need far more points than the others, because bilinear lookup is poor
 across a crease: sdfxtp_1 SCE setup rise and fall take 255 points each, SCE hold rise 154, and
 the four edfxtp_1 DE tables 156 to 272, each searched under both side states. For sdfxtp_1 SCE
-setup rise no grid of the lattice holds 2 ps of the model (estimate 2.76 ps); the off-grid check
-decides it in the release.
+setup rise no grid of the lattice holds 2 ps of the model (estimate 2.76 ps); in the release
+(below) it held within 1.40 ps at its 32 checked points.
 
 The sample's candidate run (run 1) took 932.6 s on 6 workers: 972 points, 10.9 transients and
 4.58 core-seconds a point.
