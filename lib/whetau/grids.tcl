@@ -6,7 +6,6 @@
 namespace eval whetau::grids {
     variable candidates {0.01 0.040625 0.07125 0.1325 0.255 0.5 0.83 1.17 1.5}
     variable modes {committed kit candidates}
-    variable memo {}
     variable subset_limit 6     ;# values beside the kit's on an axis, for the search of all subsets
 }
 
