@@ -17,6 +17,12 @@ test corner-unknown {an unknown corner fails} -body {
     whetau::corner::get tt_nokit
 } -returnCodes error -match glob -result {*unknown corner*}
 
+test corner-default {the default corner is one of the corner table's, and every command takes it} -body {
+    set known [dict keys $whetau::corner::table]
+    list [expr {[whetau::corner::default] in $known}] [dict get [whetau::characterise::parse {-cells dfxtp_2}] -corner] \
+        [dict get [whetau::release::parse {}] -corners]
+} -result {1 tt_025C_1v80 tt_025C_1v80}
+
 test tables-row-order {rows given last first come out in row order, each table on its own} -body {
     whetau::tables {k {a {2 {5 6} 0 {1 2} 1 {3 4}} b {1 {8} 0 {7}}}}
 } -result {k {a {{1 2} {3 4} {5 6}} b {7 8}}}

@@ -6,7 +6,7 @@ namespace eval whetau::characterise {
 # extracted or job is run.
 proc whetau::characterise::parse {arguments} {
     variable steps
-    set options [whetau::parse_options characterise [dict create -corner tt_025C_1v80 -cells {} -jobs 2 \
+    set options [whetau::parse_options characterise [dict create -corner [whetau::corner::default] -cells {} -jobs 2 \
         -netlist extracted -options {} -models "" -out "" -steps $steps -cache "" -grids committed \
         -offgrid both] $arguments]
     whetau::corner::get [dict get $options -corner]
@@ -163,7 +163,10 @@ proc whetau::characterise::context {cell corner header kitlib models merged sour
 }
 
 # the same context for one cell with default options, as the tests build it
-proc whetau::characterise::default_context {cell {corner tt_025C_1v80} {user {}}} {
+proc whetau::characterise::default_context {cell {corner ""} {user {}}} {
+    if {$corner eq ""} {
+        set corner [whetau::corner::default]
+    }
     set kitlib [whetau::corner::kit_liberty $corner]
     return [whetau::characterise::context [whetau::cells::full $cell] $corner [whetau::header::load $kitlib] $kitlib \
         [whetau::deck::models $corner] [whetau::deck::merge_options $user] extracted]

@@ -5,6 +5,12 @@ namespace eval whetau::corner {
         ss_100C_1v60 {process ss vdd 1.60 temp 100}
         ff_n40C_1v95 {process ff vdd 1.95 temp -40}
     }
+    variable default tt_025C_1v80
+}
+
+proc whetau::corner::default {} {
+    variable default
+    return $default
 }
 
 proc whetau::corner::get {name} {

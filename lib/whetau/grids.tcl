@@ -548,7 +548,7 @@ proc whetau::grids::choose {index_1 index_2 sides kit_1 kit_2 limit {split 4}} {
 # several reports is taken from the one whose grid has the most points, the first of equal ones.
 proc whetau::grids::command {arguments} {
     set options [whetau::parse_options grids [dict create -report "" -limit 2.0 -split 4 -out [whetau::grids::path] \
-        -corner tt_025C_1v80] $arguments]
+        -corner [whetau::corner::default]] $arguments]
     if {[dict get $options -report] eq "" || [catch {llength [dict get $options -report]}]} {
         whetau::fail "grids: -report names the reports of characterise runs on the candidate grid"
     }

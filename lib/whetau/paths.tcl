@@ -526,7 +526,7 @@ proc whetau::paths::text {comparison} {
 # each in SPICE on the characterised netlists, and writes OUT/paths.txt. A miss is returned in
 # the comparison and not raised, so the caller can record the table before it fails.
 proc whetau::paths::run {design liberty out args} {
-    set options [whetau::parse_options paths {-netlist "" -corner tt_025C_1v80 -jobs 2} $args]
+    set options [whetau::parse_options paths [dict create -netlist "" -corner [whetau::corner::default] -jobs 2] $args]
     set corner [dict get $options -corner]
     if {[info commands whetau::sta::run] eq ""} {
         uplevel #0 [list source [file join [whetau::root] sta sta.tcl]]

@@ -210,7 +210,7 @@ proc whetau::release::copy {corner {folder ""} {target ""}} {
 }
 
 proc whetau::release::liberty_command {arguments} {
-    set options [whetau::parse_options liberty {-corners tt_025C_1v80} $arguments]
+    set options [whetau::parse_options liberty [dict create -corners [whetau::corner::default]] $arguments]
     if {[catch {llength [dict get $options -corners]} count] || $count == 0} {
         whetau::fail "liberty: -corners must be a non-empty list, got '[dict get $options -corners]'"
     }
@@ -226,7 +226,7 @@ proc whetau::release::liberty_command {arguments} {
 
 # MAKE RELEASE
 proc whetau::release::parse {arguments} {
-    set options [whetau::parse_options release [dict create -corners tt_025C_1v80 -jobs 2 -cache ""] $arguments]
+    set options [whetau::parse_options release [dict create -corners [whetau::corner::default] -jobs 2 -cache ""] $arguments]
     if {[catch {llength [dict get $options -corners]} count] || $count == 0} {
         whetau::fail "release: -corners must be a non-empty list, got '[dict get $options -corners]'"
     }
