@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-The design was reviewed before it was built, a second review added four cases, a third
-reading of the split into a CI sample and a release run added five, and the work on the cost of
-a constraint point added three, and the refined grids two more. Each finding
-below names the test or run that covers it in this repository. A finding whose part is not built
-yet says so, and its pending row in signoff/pending keeps it open.
+The design was reviewed before it was built, and a second review added four cases. A reading of
+the split into a CI sample and a release run added five, the work on the cost of a constraint
+point three and the refined grids two more. The third review of the plan added seven, and its
+probe of the off-grid check one. Each finding below names the test or run that covers it in this
+repository. A finding whose part is not built yet says so, and its pending row in signoff/pending
+keeps it open.
 
 First review
 ------------
@@ -290,6 +291,90 @@ changed to cut the cost of a point.
        their values moved by less than 0.001 ps.
      - tests/constraint.test ``constraint-offset-1e-16``; the off-grid searches of CI and the
        release at the related-pin slew 1.335 ns.
+
+Third review
+------------
+
+A third review of the plan worked cases through with ngspice runs at ff and tt and with the
+kit's tables, and a code read and bad-input probe of the build at 2ad498e added more. Findings
+27 to 32 belong to parts that are not built yet. Each stands in signoff/pending under the part
+named in its last column, which covers it when that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Every job fails at ss and ff. A DC point of dlclkp_2 at ff_n40C_1v95 prints ten lines
+       ``Warning: Eta0 = -0.0261666 is negative.``, as the kit's own ``.lib ... ss`` does, and a
+       job fails on any ``Warning:`` line.
+     - high
+     - That one BSIM4 parameter warning, matched exactly, is accepted and its count kept in the
+       run conditions of the summary. Any other warning still fails the job.
+     - The release at three corners (``release:corners:ss_100C_1v60``,
+       ``release:corners:ff_n40C_1v95``): one job per cell completing at ss and at ff, and a
+       deck with another warning that must fail.
+   * - 28
+     - The release budget cannot hold at tt. 36 tables at 58 points, the off-grid searches, two
+       studies on the kit grid, tau of ten loops and delays make about 14,000 core-seconds, 116
+       minutes on 2 cores against 90. Scaling the tt tables by the first point's ratio misses
+       the kit's ff tables by a median of 159 ps, so it saves nothing.
+     - high
+     - The release budget is two hours a corner on 2 cores at tt and ff, ss in proportion to its
+       transients. The studies are their own run, each corner's candidate run is its own step
+       with its cost recorded, and the ratio prediction is dropped.
+     - The release at three corners (``release:cost:release-budget``): the release and study
+       times per corner in their records.
+   * - 29
+     - ngspice prints ``echo b = $&b`` with six digits, so a balance time passed from one job to
+       the next lies anywhere within 5e-16 s, and the 1e-15 s offset lands 0.5e-15 to 1.5e-15 s
+       from balance. Clock-to-Q there came out 500.8 to 545.5 ps against 517.3 ps.
+     - high
+     - Times that leave a deck (balance, bracket ends) are printed at 17 digits.
+     - Tau (``release:tau:balance-efold``): a test that a balance read back resolves 1e-17 s.
+   * - 30
+     - One tt baseline serves the three-cell CI sample and the six-cell release, so a baseline
+       renewed in CI drops 24 tables and 8 loops, and one renewed by a release cannot be renewed
+       by a landing.
+     - medium
+     - A sample baseline renewed in the commit that moves a figure, and a release baseline per
+       corner renewed by the release with the moved rows named. Drift exits 2 only for a row of
+       its own scope without a baseline.
+     - The drift watch (``release:drift:baselines``): drift tests on both scopes.
+   * - 31
+     - The ss candidate grid (tt candidates with 3.33 and 4.17 ns) leaves out the kit's 2.5 and
+       5.0 ns and a gap from 1.5 to 2.5 ns. A quadratic through the kit's ss dfrtp_4 hold fall
+       row gives 7.9 ps at the middle of that gap.
+     - medium
+     - The ss candidates are 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17, 1.5,
+       2.0, 2.5, 3.33, 4.17 and 5.0 ns, and the release's off-grid check also tests the middle
+       of each table's widest interval on both axes.
+     - The release at three corners (``release:corners:ss_100C_1v60``): the off-grid record of
+       each corner.
+   * - 32
+     - Grids serve tt alone. ``bin/whetau characterise -corner ss_100C_1v60 -cells dfxtp_2
+       -steps constraint`` fails, because the one grids file has no corner and leaves out the ss
+       kit's 2.5 and 5.0 ns, and a grids run at another corner would overwrite tt's lines.
+     - high
+     - The grids file holds a corner on each line, the candidates come from the corner's kit
+       values, and ``whetau grids`` refuses a report of another corner.
+     - The release at three corners (``release:corners:ss_100C_1v60``,
+       ``release:corners:ff_n40C_1v95``): the per-corner grid tests.
+   * - 33
+     - The release record was one file, doc/release.md, rewritten whole by every run before its
+       failure check. A release of ss and ff would delete the tt section that documents the
+       committed tt Liberty, and a run that fails at sign-off would overwrite the last good
+       record.
+     - medium
+     - One record per corner, build/release/CORNER/release.md, written after the run's verdict
+       and copied to doc/release/CORNER.md by ``make liberty`` with its Liberty, once every
+       corner named has passed the copy checks.
+     - COVERED33
 
 Off-grid check inside every interval
 ------------------------------------
