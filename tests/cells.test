@@ -111,4 +111,29 @@ test cells-all-six {the table holds the six cells} -body {
     llength [whetau::cells::names]
 } -result 6
 
+# CONSTRAINT TABLES
+test cells-constraint-keys {keys by entry, then type, rise before fall, for a short or a full name} -body {
+    list [whetau::cells::constraint_keys dfxtp_2] [lrange [whetau::cells::constraint_keys sky130_fd_sc_hd__sdfxtp_1] 3 5]
+} -result {{{D CLK setup_rising rise_constraint} {D CLK setup_rising fall_constraint} {D CLK hold_rising rise_constraint} {D CLK hold_rising fall_constraint}} {{D CLK hold_rising fall_constraint} {SCD CLK setup_rising rise_constraint} {SCD CLK setup_rising fall_constraint}}}
+
+test cells-constraint-entry {each key comes with its own entry} -body {
+    set tables [whetau::cells::constraint_tables edfxtp_1]
+    list [dict size $tables] [dict get $tables {D CLK hold_rising fall_constraint} sides] \
+        [llength [dict get $tables {DE CLK setup_rising rise_constraint} sides]]
+} -result {8 {{DE 1}} 2}
+
+test cells-constraint-twice {an arc listed twice fails naming its table} -body {
+    set constraints [dict get $entry constraints]
+    whetau::cells::define test_cell [dict replace $entry constraints [concat $constraints $constraints]]
+    try {
+        whetau::cells::constraint_keys test_cell
+    } finally {
+        dict unset whetau::cells::table test_cell
+    }
+} -returnCodes error -result {cell table: test_cell gives the constraint table 'D CLK setup_rising rise_constraint' twice}
+
+test cells-constraint-unknown {an unknown cell fails} -body {
+    whetau::cells::constraint_keys nokit_1
+} -returnCodes error -match glob -result {unknown cell 'nokit_1'*}
+
 cleanupTests

@@ -65,6 +65,28 @@ proc whetau::cells::get {name args} {
     return [dict get $table $name {*}$args]
 }
 
+# The constraint tables of a cell, {PIN RELATED TYPE EDGE} keys in the cell table's order (entry,
+# then type, rise_constraint before fall_constraint), each with its entry.
+proc whetau::cells::constraint_tables {cell} {
+    set out {}
+    foreach entry [whetau::cells::get $cell constraints] {
+        foreach type [dict get $entry types] {
+            foreach edge {rise_constraint fall_constraint} {
+                set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
+                if {[dict exists $out $key]} {
+                    whetau::fail "cell table: [whetau::cells::full $cell] gives the constraint table '$key' twice"
+                }
+                dict set out $key $entry
+            }
+        }
+    }
+    return $out
+}
+
+proc whetau::cells::constraint_keys {cell} {
+    return [dict keys [whetau::cells::constraint_tables $cell]]
+}
+
 # LIBERTY FUNCTIONS
 # A Liberty boolean expression (! and ' for not, & * or a space for and, | + for or, ^ for xor)
 # evaluated on a dict of 0 and 1 levels.

@@ -526,88 +526,84 @@ proc whetau::constraint::jobs {cell corner context {cells {}} {grids_of {}}} {
     set jobs {}
     set grids [dict get $context grids]
     set cells [lmap name $cells {whetau::cells::full $name}]
-    foreach entry [whetau::cells::get $cell constraints] {
+    dict for {key entry} [whetau::cells::constraint_tables $cell] {
+        lassign $key - - type edge
         set sibling [whetau::constraint::sibling $cell $entry $cells]
-        foreach type [dict get $entry types] {
-            foreach edge {rise_constraint fall_constraint} {
-                set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
-                set grid [whetau::header::table $grids $cell $key]
-                set related [dict get $grid index_1]
-                set constrained [dict get $grid index_2]
+        set grid [whetau::header::table $grids $cell $key]
+        set related [dict get $grid index_1]
+        set constrained [dict get $grid index_2]
 
-                # partner table
-                # A sibling given only for its steps serves the setup tables, and the hold tables
-                # follow the cell's own setup tables, whose steps lay closer in the release
-                # Liberty of 0abff4e (sdfxtp_1 D hold rise: 9 and 34 ps off, against 32 and 45 ps).
-                set partner {}
-                set setup [string map {hold_ setup_} $type]
-                set mirror [expr {[string match hold_* $type] && $setup in [dict get $entry types]}]
-                if {[llength $sibling]} {
-                    lassign $sibling other margin
-                    if {$margin > 0 || !$mirror} {
-                        set other_grids [expr {[dict exists $grids_of $other] ? [dict get $grids_of $other] : $grids}]
-                        set partner [list $other $key 1 0.0 $margin 0 [whetau::header::table $other_grids $other $key]]
-                    }
-                }
-                if {![llength $partner] && $mirror} {
-                    set setup_key [lreplace $key 2 2 $setup]
-                    set partner [list $cell $setup_key -1 $mirror_offset $mirror_offset 1 [whetau::header::table $grids $cell $setup_key]]
-                }
-
-                set index 0
-                foreach side [dict get $entry sides] {
-                    set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
-                    whetau::constraint::stimulus $cell $arc
-                    set row 0
-                    set before {}
-                    foreach slew $related {
-                        set id [list constraint $cell {*}$key side$index $row]
-                        set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
-                            may_fail $may_fail arc $arc side $index row $row index_1 $related index_2 $constrained]
-                        set links {}
-                        if {$row > 0} {
-                            dict set links before $before
-                        }
-                        if {[llength $partner]} {
-                            lassign $partner other other_key sign offset margin same_side other_grid
-                            set other_side [expr {$same_side ? $index : 0}]
-                            set other_related [dict get $other_grid index_1]
-                            set at [whetau::constraint::slot $other_related $slew]
-                            if {$at >= 0} {
-                                dict set links partner [list constraint $other {*}$other_key side$other_side $at]
-                                set up_at [expr {$row > 0 ? [whetau::constraint::slot $other_related [lindex $related [expr {$row - 1}]]] : -1}]
-                                if {$up_at >= 0} {
-                                    dict set links partner_up [list constraint $other {*}$other_key side$other_side $up_at]
-                                }
-                                dict set links sign $sign
-                                dict set links offset $offset
-                                dict set links margin $margin
-                                if {[dict get $other_grid index_2] ne $constrained} {
-                                    dict set links partner_slews [dict get $other_grid index_2]
-                                }
-                            }
-                        }
-                        set after {}
-                        foreach name {before partner partner_up} {
-                            if {[dict exists $links $name]} {
-                                lappend after [dict get $links $name]
-                            }
-                        }
-                        if {![llength $after]} {
-                            dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
-                        } else {
-                            set up_slew [expr {$row > 0 ? [lindex $related [expr {$row - 1}]] : 0}]
-                            dict set job after $after
-                            dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
-                                $constrained $up_slew $links]
-                        }
-                        lappend jobs $job
-                        set before $id
-                        incr row
-                    }
-                    incr index
-                }
+        # partner table
+        # A sibling given only for its steps serves the setup tables, and the hold tables follow
+        # the cell's own setup tables, whose steps lay closer in the release Liberty of 0abff4e
+        # (sdfxtp_1 D hold rise: 9 and 34 ps off, against 32 and 45 ps).
+        set partner {}
+        set setup [string map {hold_ setup_} $type]
+        set mirror [expr {[string match hold_* $type] && $setup in [dict get $entry types]}]
+        if {[llength $sibling]} {
+            lassign $sibling other margin
+            if {$margin > 0 || !$mirror} {
+                set other_grids [expr {[dict exists $grids_of $other] ? [dict get $grids_of $other] : $grids}]
+                set partner [list $other $key 1 0.0 $margin 0 [whetau::header::table $other_grids $other $key]]
             }
+        }
+        if {![llength $partner] && $mirror} {
+            set setup_key [lreplace $key 2 2 $setup]
+            set partner [list $cell $setup_key -1 $mirror_offset $mirror_offset 1 [whetau::header::table $grids $cell $setup_key]]
+        }
+
+        set index 0
+        foreach side [dict get $entry sides] {
+            set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
+            whetau::constraint::stimulus $cell $arc
+            set row 0
+            set before {}
+            foreach slew $related {
+                set id [list constraint $cell {*}$key side$index $row]
+                set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
+                    may_fail $may_fail arc $arc side $index row $row index_1 $related index_2 $constrained]
+                set links {}
+                if {$row > 0} {
+                    dict set links before $before
+                }
+                if {[llength $partner]} {
+                    lassign $partner other other_key sign offset margin same_side other_grid
+                    set other_side [expr {$same_side ? $index : 0}]
+                    set other_related [dict get $other_grid index_1]
+                    set at [whetau::constraint::slot $other_related $slew]
+                    if {$at >= 0} {
+                        dict set links partner [list constraint $other {*}$other_key side$other_side $at]
+                        set up_at [expr {$row > 0 ? [whetau::constraint::slot $other_related [lindex $related [expr {$row - 1}]]] : -1}]
+                        if {$up_at >= 0} {
+                            dict set links partner_up [list constraint $other {*}$other_key side$other_side $up_at]
+                        }
+                        dict set links sign $sign
+                        dict set links offset $offset
+                        dict set links margin $margin
+                        if {[dict get $other_grid index_2] ne $constrained} {
+                            dict set links partner_slews [dict get $other_grid index_2]
+                        }
+                    }
+                }
+                set after {}
+                foreach name {before partner partner_up} {
+                    if {[dict exists $links $name]} {
+                        lappend after [dict get $links $name]
+                    }
+                }
+                if {![llength $after]} {
+                    dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
+                } else {
+                    set up_slew [expr {$row > 0 ? [lindex $related [expr {$row - 1}]] : 0}]
+                    dict set job after $after
+                    dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
+                        $constrained $up_slew $links]
+                }
+                lappend jobs $job
+                set before $id
+                incr row
+            }
+            incr index
         }
     }
     return $jobs

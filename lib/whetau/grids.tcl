@@ -99,30 +99,25 @@ proc whetau::grids::apply {grids cell mode {path ""}} {
         }
         set committed [whetau::grids::read $path]
     }
-    foreach entry [whetau::cells::get $cell constraints] {
-        foreach type [dict get $entry types] {
-            foreach edge {rise_constraint fall_constraint} {
-                set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
-                set kit [whetau::header::table $grids $cell $key]
-                if {$mode eq "candidates"} {
-                    foreach axis {index_1 index_2} {
-                        dict set kit $axis [whetau::grids::union [dict get $kit $axis] $candidates]
-                    }
-                } else {
-                    if {![dict exists $committed $cell $key]} {
-                        whetau::fail "grids: $path has no grid for $cell '$key'; whetau grids makes it"
-                    }
-                    foreach axis {index_1 index_2} {
-                        set values [dict get $committed $cell $key $axis]
-                        if {![whetau::grids::keeps_kit [dict get $kit $axis] $values]} {
-                            whetau::fail "grids: $path gives $cell '$key' $axis {$values}, which leaves out a kit value of {[dict get $kit $axis]}"
-                        }
-                        dict set kit $axis $values
-                    }
+    foreach key [whetau::cells::constraint_keys $cell] {
+        set kit [whetau::header::table $grids $cell $key]
+        if {$mode eq "candidates"} {
+            foreach axis {index_1 index_2} {
+                dict set kit $axis [whetau::grids::union [dict get $kit $axis] $candidates]
+            }
+        } else {
+            if {![dict exists $committed $cell $key]} {
+                whetau::fail "grids: $path has no grid for $cell '$key'; whetau grids makes it"
+            }
+            foreach axis {index_1 index_2} {
+                set values [dict get $committed $cell $key $axis]
+                if {![whetau::grids::keeps_kit [dict get $kit $axis] $values]} {
+                    whetau::fail "grids: $path gives $cell '$key' $axis {$values}, which leaves out a kit value of {[dict get $kit $axis]}"
                 }
-                dict set grids $key $kit
+                dict set kit $axis $values
             }
         }
+        dict set grids $key $kit
     }
     return $grids
 }
@@ -634,19 +629,14 @@ proc whetau::grids::command {arguments} {
     set whole 0
     foreach cell [whetau::cells::names] {
         set grids [whetau::grids::apply [whetau::header::grids $kitlib $cell] $cell candidates]
-        foreach entry [whetau::cells::get $cell constraints] {
-            foreach type [dict get $entry types] {
-                foreach edge {rise_constraint fall_constraint} {
-                    set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
-                    if {[dict exists $tables [list $cell $key]]} continue
-                    set grid [whetau::header::table $grids $cell $key]
-                    if {!$whole} {
-                        lappend lines "" "# The tables below were not in those runs, so they keep the whole candidate grid."
-                    }
-                    lappend lines [list grid $cell $key [dict get $grid index_1] [dict get $grid index_2]]
-                    incr whole
-                }
+        foreach key [whetau::cells::constraint_keys $cell] {
+            if {[dict exists $tables [list $cell $key]]} continue
+            set grid [whetau::header::table $grids $cell $key]
+            if {!$whole} {
+                lappend lines "" "# The tables below were not in those runs, so they keep the whole candidate grid."
             }
+            lappend lines [list grid $cell $key [dict get $grid index_1] [dict get $grid index_2]]
+            incr whole
         }
     }
     whetau::write_atomic [dict get $options -out] "[join $lines \n]\n"

@@ -102,33 +102,29 @@ proc whetau::offgrid::rows {points} {
 proc whetau::offgrid::jobs {cell corner context {diagonals both}} {
     set jobs {}
     set grids [dict get $context grids]
-    foreach entry [whetau::cells::get $cell constraints] {
-        foreach type [dict get $entry types] {
-            foreach edge {rise_constraint fall_constraint} {
-                set key [list [dict get $entry pin] [dict get $entry related] $type $edge]
-                set grid [whetau::header::table $grids $cell $key]
-                set index_1 [dict get $grid index_1]
-                set index_2 [dict get $grid index_2]
-                set rows [whetau::offgrid::rows [whetau::offgrid::points $index_1 $index_2 $diagonals]]
-                set index 0
-                foreach side [dict get $entry sides] {
-                    set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
-                    set row 0
-                    dict for {slew constrained} $rows {
-                        set i [lindex [whetau::offgrid::interval $index_1 $slew] 0]
-                        set after [list [list constraint $cell {*}$key side$index $i] \
-                            [list constraint $cell {*}$key side$index [expr {$i + 1}]]]
-                        lappend jobs [dict create id [list offgrid $cell {*}$key side$index $row] \
-                            figures [whetau::constraint::figures [llength $constrained]] \
-                            may_fail $whetau::constraint::may_fail arc $arc side $index row $row \
-                            index_1 [list $slew] index_2 $constrained after $after \
-                            build [list whetau::offgrid::next_deck $cell $corner $context $arc $slew $constrained \
-                                [lrange $index_1 $i [expr {$i + 1}]] $index_2 $after]]
-                        incr row
-                    }
-                    incr index
-                }
+    dict for {key entry} [whetau::cells::constraint_tables $cell] {
+        lassign $key - - type edge
+        set grid [whetau::header::table $grids $cell $key]
+        set index_1 [dict get $grid index_1]
+        set index_2 [dict get $grid index_2]
+        set rows [whetau::offgrid::rows [whetau::offgrid::points $index_1 $index_2 $diagonals]]
+        set index 0
+        foreach side [dict get $entry sides] {
+            set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
+            set row 0
+            dict for {slew constrained} $rows {
+                set i [lindex [whetau::offgrid::interval $index_1 $slew] 0]
+                set after [list [list constraint $cell {*}$key side$index $i] \
+                    [list constraint $cell {*}$key side$index [expr {$i + 1}]]]
+                lappend jobs [dict create id [list offgrid $cell {*}$key side$index $row] \
+                    figures [whetau::constraint::figures [llength $constrained]] \
+                    may_fail $whetau::constraint::may_fail arc $arc side $index row $row \
+                    index_1 [list $slew] index_2 $constrained after $after \
+                    build [list whetau::offgrid::next_deck $cell $corner $context $arc $slew $constrained \
+                        [lrange $index_1 $i [expr {$i + 1}]] $index_2 $after]]
+                incr row
             }
+            incr index
         }
     }
     return $jobs
