@@ -4,19 +4,23 @@ CORNER ?= tt_025C_1v80
 CORNERS ?= tt_025C_1v80
 CACHE ?= build/cache
 
+# An empty CACHE would leave -cache without its value and shift the options after it, so it is
+# refused here by name. The quotes keep a folder name with a space in one word.
+CACHE_OPTION = -cache "$(if $(strip $(CACHE)),$(CACHE),$(error CACHE is empty, so -cache would have no folder (leave CACHE out for build/cache)))"
+
 # One cell of each Liberty group (ff, latch, clock gate), characterised on every landing.
 SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
 
 .PHONY: characterise sample test release liberty signoff histograms plots convergence timeline bench synth sta tables grids grids-check
 
 characterise:
-	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) -cache $(CACHE)
+	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) $(CACHE_OPTION)
 
 # The sample's off-grid check takes the main diagonal of each table's intervals and the two
 # corners of the cross diagonal (every interval of both axes), to keep CI within its budget; the
 # release takes both diagonals.
 sample:
-	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -jobs $(JOBS) -cache $(CACHE) -out build/sample/tt_025C_1v80 -offgrid main
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -jobs $(JOBS) $(CACHE_OPTION) -out build/sample/tt_025C_1v80 -offgrid main
 
 test: sample
 	tclsh tests/all.tcl
@@ -37,7 +41,7 @@ plots:
 	tclsh bin/whetau histograms -reference $(REFERENCE) -report $(SAMPLE_REPORT) -plots build/plots
 
 release:
-	tclsh bin/whetau release -corners "$(CORNERS)" -jobs $(JOBS) -cache $(CACHE)
+	tclsh bin/whetau release -corners "$(CORNERS)" -jobs $(JOBS) $(CACHE_OPTION)
 
 liberty:
 	tclsh bin/whetau liberty -corners "$(CORNERS)"
@@ -60,11 +64,11 @@ GRID_CELLS ?= $(SAMPLE)
 GRID_REPORTS ?=
 GRID_LIMIT ?= 2.0
 grids:
-	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(GRID_CELLS)" -grids candidates -steps constraint -jobs $(JOBS) -cache $(CACHE) -out build/grids
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(GRID_CELLS)" -grids candidates -steps constraint -jobs $(JOBS) $(CACHE_OPTION) -out build/grids
 	tclsh bin/whetau grids -report "build/grids/whetau_tt_025C_1v80.report $(GRID_REPORTS)" -limit $(GRID_LIMIT)
 
 grids-check:
-	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(GRID_CELLS)" -steps "constraint offgrid" -jobs $(JOBS) -cache $(CACHE) -out build/grids-check
+	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(GRID_CELLS)" -steps "constraint offgrid" -jobs $(JOBS) $(CACHE_OPTION) -out build/grids-check
 
 # A benchmark, not a test: the sample's constraint step on an empty cache of its own.
 bench:

@@ -62,6 +62,38 @@ test characterise-cache-file {a -cache that names a file fails before any job} -
     file delete -force [file join [configure -tmpdir] cache-file-out]
 } -result [list 1 1 "whetau: characterise: -cache [file normalize [file join [configure -tmpdir] cache-is-a-file]] is a file, not a folder"]
 
+test characterise-cache-empty {an explicitly empty -cache fails and is named, blank or not} -body {
+    lmap value {{} { }} {
+        catch {whetau::characterise::parse [list -cells dfxtp_2 -cache $value]} message
+        set message
+    }
+} -result [lrepeat 2 {characterise: -cache is empty (leave it out for the default cache folder)}]
+
+test characterise-cache-default {-cache left out keeps the default cache folder} -body {
+    dict get [whetau::characterise::parse {-cells dfxtp_2}] -cache
+} -result {}
+
+test characterise-refused-no-out {a run refused for its -cache makes no -out folder} -setup {
+    set file [makeFile {} refused-cache]
+    set out [file join [configure -tmpdir] refused-out]
+    file delete -force $out
+} -body {
+    lassign [refused [whetau [list characterise -cells dfxtp_2 -steps capacitance -out $out -cache $file]]] code clean
+    list $code $clean [file exists $out]
+} -cleanup {
+    removeFile refused-cache
+    file delete -force $out
+} -result {1 1 0}
+
+test characterise-out-under-file {an -out below a file fails and names the file} -setup {
+    set file [makeFile {} out-parent]
+} -body {
+    catch {whetau::characterise::parse [list -cells dfxtp_2 -steps capacitance -out [file join $file lib]]} message
+    string equal $message "characterise: -out [file join $file lib] cannot be made, because $file is a file"
+} -cleanup {
+    removeFile out-parent
+} -result 1
+
 test characterise-launcher {-launcher is not an option of the command} -body {
     whetau::characterise::parse {-launcher {}}
 } -returnCodes error -match glob -result {characterise: unknown option -launcher *}
@@ -166,25 +198,75 @@ test characterise-subset-out {-steps capacitance -out writes only there and keep
     removeDirectory subset-out
 } -result {0 1 1 0 1}
 
-# A stand-in ngspice that answers the version query and fails every deck.
-test characterise-failed-jobs-kept {a failed run names the folder that keeps the failed decks and logs} -setup {
+# A stand-in ngspice that answers the version query and fails every deck. The -out folder is
+# not made beforehand, and a run that writes nothing must not make it.
+test characterise-failed-jobs-kept {a failed run names the folder that keeps the failed decks and logs, and makes no -out folder} -setup {
     set bin [makeDirectory fake-ngspice]
     set fake [file join $bin ngspice]
     whetau::write_atomic $fake "#!/bin/sh\nif \[ \"\$1\" = --version \]; then echo '** ngspice-45 stand-in'; exit 0; fi\necho 'Error: stand-in ngspice runs no deck'\nexit 1\n"
     file attributes $fake -permissions 0755
-    set out [makeDirectory failed-out]
+    set cache [makeDirectory failed-cache]
+    set out [file join [configure -tmpdir] failed-out]
+    file delete -force $out
 } -body {
-    lassign [whetau [list characterise -cells dfxtp_2 -steps capacitance -out $out] [list PATH $bin:$::env(PATH) WHETAU_CACHE [file join $out cache]]] code output
+    lassign [whetau [list characterise -cells dfxtp_2 -steps capacitance -out $out] [list PATH $bin:$::env(PATH) WHETAU_CACHE $cache]] code output
     set folder ""
     regexp -line {kept in (\S+)$} $output -> folder
     list $code [regexp {2 of 2 jobs failed, nothing written} $output] \
         [llength [glob -nocomplain -directory $folder */*.sp]] [llength [glob -nocomplain -directory $folder */*.log]] \
-        [file exists [file join $out whetau_tt_025C_1v80.lib]]
+        [file exists $out]
 } -cleanup {
     catch {file delete -force $folder}
     removeDirectory fake-ngspice
-    removeDirectory failed-out
+    removeDirectory failed-cache
+    file delete -force $out
 } -result {1 1 2 2 0}
+
+# MAKEFILE
+# A stand-in tclsh on PATH prints the words each recipe passes, one a line, so make runs no
+# characterisation.
+set fake_tclsh [makeDirectory fake-tclsh]
+whetau::write_atomic [file join $fake_tclsh tclsh] "#!/bin/sh\necho ARGV\nfor word in \"\$@\"; do printf '%s\\n' \"\$word\"; done\n"
+file attributes [file join $fake_tclsh tclsh] -permissions 0755
+set cache_targets {characterise sample release grids grids-check}
+
+proc make_run {arguments} {
+    set code [catch {exec env PATH=$::fake_tclsh:$::env(PATH) make -C $::whetau_root -s {*}$arguments 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list $code $output]
+}
+
+# the value after -cache in the first command of the target
+proc make_cache {target cache} {
+    lassign [make_run [list $target CACHE=$cache]] code output
+    set commands [lrange [split [string map [list ARGV\n \x01] $output] \x01] 1 end]
+    set words [split [string trimright [lindex $commands 0] \n] \n]
+    return [list $code [lindex $words [lsearch -exact $words -cache]+1]]
+}
+
+test make-cache-space {a CACHE with a space reaches -cache as one word in every target that passes it} -body {
+    set path [file join [configure -tmpdir] {cache with space}]
+    lmap target $cache_targets {
+        lassign [make_cache $target $path] code value
+        list $target $code [string equal $value $path]
+    }
+} -result {{characterise 0 1} {sample 0 1} {release 0 1} {grids 0 1} {grids-check 0 1}}
+
+test make-cache-empty {an empty or blank CACHE stops make with a message that names CACHE} -body {
+    set found {}
+    foreach target $cache_targets {
+        foreach value {{} { }} {
+            lassign [make_run [list -n $target CACHE=$value]] code output
+            lappend found [list $target $code [string match "*\*\*\* CACHE is empty*" $output] [string match *ARGV* $output]]
+        }
+    }
+    lsort -unique $found
+} -result {{characterise 1 1 0} {grids 1 1 0} {grids-check 1 1 0} {release 1 1 0} {sample 1 1 0}}
+
+test make-cache-default {CACHE left out gives build/cache} -body {
+    lassign [make_run sample] code output
+    list $code [regexp -line {^-cache\nbuild/cache\n-out$} $output]
+} -result {0 1}
 
 # TRANSIENTS BY PLACE
 # Two 3x3 tables with unequal counts: the first point, the four points of the first row and

@@ -72,13 +72,20 @@ proc whetau::characterise::parse {arguments} {
         whetau::fail "characterise: -steps [dict get $options -steps] leaves out part of the Liberty, so -out must name a folder other than $default"
     }
     whetau::characterise::check_out $out [dict get $options -corner]
+
+    # cache folder
+    # Left out, -cache means the default folder. Given empty, it is taken for a caller's slip,
+    # such as an empty make variable, and refused rather than read as the default.
+    if {[dict exists $arguments -cache] && [string trim [dict get $arguments -cache]] eq ""} {
+        whetau::fail "characterise: -cache is empty (leave it out for the default cache folder)"
+    }
     if {[dict get $options -cache] ne ""} {
         dict set options -cache [whetau::characterise::check_cache [dict get $options -cache]]
     }
     return $options
 }
 
-# A cache folder is made up front too, and one that cannot hold entries fails before any job.
+# The cache folder is made up front, so one that cannot hold entries fails before any job.
 proc whetau::characterise::check_cache {folder} {
     set folder [file normalize $folder]
     if {[file exists $folder] && ![file isdirectory $folder]} {
@@ -107,7 +114,8 @@ proc whetau::characterise::out {options} {
     return [whetau::builddir lib [dict get $options -corner]]
 }
 
-# The folder is made here, so a run never ends on a folder it cannot write.
+# The folder itself is made only when the Liberty is written, so a refused or failed run leaves
+# no empty folder behind. Here the nearest folder that exists must be able to take it.
 proc whetau::characterise::check_out {out corner} {
     if {[file exists $out] && ![file isdirectory $out]} {
         whetau::fail "characterise: -out $out is a file, not a folder"
@@ -118,10 +126,14 @@ proc whetau::characterise::check_out {out corner} {
             whetau::fail "characterise: $path is a folder, so the $suffix file cannot be written"
         }
     }
-    if {[catch {file mkdir $out} message]} {
-        whetau::fail "characterise: -out $out cannot be made: $message"
+    set existing $out
+    while {![file exists $existing]} {
+        set existing [file dirname $existing]
     }
-    if {![file writable $out]} {
+    if {![file isdirectory $existing]} {
+        whetau::fail "characterise: -out $out cannot be made, because $existing is a file"
+    }
+    if {![file writable $existing]} {
         whetau::fail "characterise: -out $out is not writable"
     }
 }
