@@ -57,4 +57,31 @@ test unit-scale-capacitance {1 pf scales by 1e-12, a garbled capacitance unit fa
         [string equal $message "Liberty header: capacitance unit '$garbled' does not parse"]
 } -result {1e-12 1 1}
 
+# QUOTED LINES
+test printable-plain {a printable line is quoted as it is} -body {
+    whetau::printable {SIGNOFF PASS whetau-release: 7 passed}
+} -result {SIGNOFF PASS whetau-release: 7 passed}
+
+test printable-bytes {control characters and bytes above \x7e are escaped} -body {
+    whetau::printable "a\x00b\x1b\t\x7f\xffc"
+} -result {a\x00b\x1b\x09\x7f\xffc}
+
+test printable-wide {a character above \xff is escaped as its UTF-8 bytes} -body {
+    whetau::printable "a\u2014b"
+} -result {a\xe2\x80\x94b}
+
+test printable-limit {80 characters are kept whole, and 81 are cut to 77 and a mark} -body {
+    set whole [whetau::printable [string repeat a 80]]
+    set cut [whetau::printable [string repeat a 81]]
+    list [string length $whole] [string length $cut] [string range $cut end-3 end]
+} -result {80 80 a...}
+
+test printable-escape-at-cut {an escape that does not fit before the mark is left out whole} -body {
+    whetau::printable "[string repeat a 75]\x01\x02[string repeat b 10]"
+} -result "[string repeat a 75]..."
+
+test printable-bad-limit {a limit that is not a whole number of at least 4 fails} -body {
+    list [catch {whetau::printable abc x} message] $message [catch {whetau::printable abc 3}]
+} -result {1 {printable: the limit must be a whole number of at least 4, got 'x'} 1}
+
 cleanupTests

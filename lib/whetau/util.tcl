@@ -72,6 +72,39 @@ proc whetau::is_number {text} {
     return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text] && ![string match -nocase *inf* $text]}]
 }
 
+# A line of a report or record as a message quotes it: characters outside printable ASCII as \xNN
+# (one above \xff as its UTF-8 bytes), and a line longer than limit cut to fit with "..." at the end.
+proc whetau::printable {text {limit 80}} {
+    if {![string is integer -strict $limit] || $limit < 4} {
+        whetau::fail "printable: the limit must be a whole number of at least 4, got '$limit'"
+    }
+    set out ""
+    set fit 0
+    set count [string length $text]
+    for {set i 0} {$i < $count} {incr i} {
+        set char [string index $text $i]
+        scan $char %c code
+        if {$code >= 0x20 && $code < 0x7f} {
+            set piece $char
+        } elseif {$code < 0x100} {
+            set piece [format {\x%02x} $code]
+        } else {
+            set piece ""
+            foreach byte [split [encoding convertto utf-8 $char] ""] {
+                append piece [format {\x%02x} [scan $byte %c]]
+            }
+        }
+        if {[string length $out] + [string length $piece] > $limit} {
+            return "[string range $out 0 [expr {$fit - 1}]]..."
+        }
+        append out $piece
+        if {[string length $out] <= $limit - 3} {
+            set fit [string length $out]
+        }
+    }
+    return $out
+}
+
 # OPTIONS
 # -name value pairs over a dict of defaults, shared by the command line and the pool
 proc whetau::parse_options {who defaults arguments} {
