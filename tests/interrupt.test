@@ -140,6 +140,15 @@ proc interrupt {signal} {
         lassign [check_entries $cache $child] finished bad
         set between [expr {[llength $finished] >= 1 && [llength $finished] < 4}]
 
+        # Only the deck and log of a job cut short may stay in the killed run's folder. A run in
+        # another process may have swept the folder already.
+        set left {}
+        foreach path [glob -nocomplain -directory [whetau::builddir run] -type f ????????-??????-$child-*/*/*] {
+            if {[file tail $path] ni {deck.sp job.log}} {
+                lappend left [file tail $path]
+            }
+        }
+
         # rerun
         set channel [start_child {}]
         set output [read $channel]
@@ -147,6 +156,7 @@ proc interrupt {signal} {
         if {![regexp -line {^RESULT (.*)$} $output -> results]} {
             error "rerun printed no RESULT line: $output"
         }
+        set swept [expr {![llength [glob -nocomplain -directory [whetau::builddir run] ????????-??????-$child-*]]}]
         set cached {}
         set figures {}
         foreach id [dict keys $::expected] {
@@ -159,7 +169,7 @@ proc interrupt {signal} {
             }
         }
         return [list $killed [llength $running] $between \
-            [expr {[llength $bad] ? $bad : "whole"}] [expr {[lsort $cached] eq $finished}] $figures]
+            [expr {[llength $bad] ? $bad : "whole"}] [expr {[lsort $cached] eq $finished}] $figures [lsort $left] $swept]
     } finally {
         foreach pid $orphans {
             if {[alive $pid]} {
@@ -167,7 +177,7 @@ proc interrupt {signal} {
             }
         }
         if {$child ne ""} {
-            foreach folder [glob -nocomplain -directory [whetau::builddir run] *-$child-*] {
+            foreach folder [glob -nocomplain -directory [whetau::builddir run] ????????-??????-$child-*] {
                 file delete -force $folder
             }
         }
@@ -179,13 +189,13 @@ proc interrupt {signal} {
     }
 }
 
-test interrupt-term {a child killed by SIGTERM leaves whole entries, and the rerun uses them} -body {
+test interrupt-term {a child killed by SIGTERM leaves whole entries and no passed deck, and the rerun uses the entries and removes its folder} -body {
     interrupt TERM
-} -result [list {CHILDKILLED SIGTERM} 0 1 whole 1 $expected] -errorOutput {}
+} -result [list {CHILDKILLED SIGTERM} 0 1 whole 1 $expected {} 1] -errorOutput {}
 
-test interrupt-int {a child killed by SIGINT leaves whole entries, and the rerun uses them} -body {
+test interrupt-int {a child killed by SIGINT leaves whole entries and no passed deck, and the rerun uses the entries and removes its folder} -body {
     interrupt INT
-} -result [list {CHILDKILLED SIGINT} 0 1 whole 1 $expected] -errorOutput {}
+} -result [list {CHILDKILLED SIGINT} 0 1 whole 1 $expected {} 1] -errorOutput {}
 
 file delete -force $scratch
 cleanupTests

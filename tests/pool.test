@@ -420,16 +420,102 @@ test pool-tidy-passed {a run whose jobs all pass leaves no run folder} -body {
         [file exists [whetau::pool::folder]]
 } -result {{ok ok} {{} {}} 0}
 
-test pool-tidy-failed {a failed job keeps its deck and log, and the passing job's are removed} -body {
+test pool-tidy-failed {a failed job keeps its deck and log, listed in failed.txt, and the passing job's are removed} -body {
     set results [whetau::pool::run [list [job good [deck divider.sp 13k] {vmid}] [job bad [deck wrongnonce.sp] {vmid}]] \
         -jobs 1 -cache 0 -label tidy]
     set log [dict get $results bad log]
     list [dict get $results good log] [file exists $log] [file exists [file rootname $log].sp] \
-        [llength [glob -directory [whetau::pool::folder] */*]]
-} -result {{} 1 1 2}
+        [llength [glob -directory [whetau::pool::folder] */*]] \
+        [string equal [whetau::read_file [file join [whetau::pool::folder] failed.txt]] "bad: [dict get $results bad message]\n"]
+} -cleanup {
+    file delete -force [whetau::pool::folder]
+} -result {{} 1 1 2 1}
+
+# The build of the second job of a chain looks at the run folder, where the first job's deck and
+# log must already be gone.
+proc looking_build {title before done} {
+    set ::seen [lsort [lmap path [glob -nocomplain -directory [whetau::pool::folder] */*] {file tail $path}]]
+    return [chain_deck $title $before $done]
+}
+
+test pool-passed-removed-at-once {a passed job's deck and log are removed when it finishes, not when the run ends} -body {
+    set ::seen unset
+    set jobs [list [job first [deck divider.sp 14k] {vmid}] \
+        [dict create id second after first build {looking_build second first} figures {vmid} may_fail {}]]
+    set results [whetau::pool::run $jobs -jobs 1 -cache 0 -label once]
+    list [lmap id {first second} {dict get $results $id status}] $::seen
+} -result {{ok ok} {}}
+
+# The cache folder lies under a file, so storing the first result stops the run while the second
+# job, held back a second by its launcher, is still running.
+test pool-stopped-tidy {a run stopped by an error removes its run folder with the files of the job it cut short} -setup {
+    set blocker [file join [scratch] blocker]
+    whetau::write_atomic $blocker "\n"
+    set saved $::env(WHETAU_CACHE)
+    set ::env(WHETAU_CACHE) [file join $blocker cache]
+} -body {
+    set jobs [list [job fast [deck divider.sp 16k] {vmid}] [job slow [deck divider.sp 17k] {vmid}]]
+    set launcher [list sh -c {if grep -q rbot=17k deck.sp; then sleep 1; fi; exec "$@"} sh]
+    set code [catch {whetau::pool::run $jobs -jobs 2 -launcher $launcher -label stopped} message]
+    list $code [string match "pool: job fast: *" $message] [file exists [whetau::pool::folder]]
+} -cleanup {
+    set ::env(WHETAU_CACHE) $saved
+} -result {1 1 0}
+
+# A process that has ended, from a pipe that was opened and closed.
+proc ended_pid {} {
+    set channel [open |[list true]]
+    set ended [pid $channel]
+    close $channel
+    return $ended
+}
+
+proc run_folder {runs name {files {w1/1.sp w1/1.log}}} {
+    foreach file $files {
+        whetau::write_atomic [file join $runs $name $file] "\n"
+    }
+    return [file join $runs $name]
+}
+
+test pool-alive {a process that runs is alive and one that ended is not} -body {
+    list [whetau::pool::alive [pid]] [whetau::pool::alive [ended_pid]]
+} -result {1 0}
+
+test pool-sweep {the sweep removes the folders of ended runs only, and keeps those of live runs and failed jobs} -setup {
+    set runs [scratch]
+    set ended [ended_pid]
+} -body {
+    set names [list 20260101-000000-$ended-1 20260101-000000-[pid]-1 20260101-000000-$ended-2 20260101-000000-$ended-x notes]
+    foreach name $names files [list {w1/1.sp w1/1.log} {w1/1.sp} {failed.txt w1/2.sp} {w1/1.sp} {w1/1.sp}] {
+        run_folder $runs $name $files
+    }
+    whetau::write_atomic [file join $runs 20260101-000000-$ended-3] "\n"
+    set removed [lmap folder [whetau::pool::sweep $runs] {file tail $folder}]
+    list [string equal $removed [lrange $names 0 0]] \
+        [lmap name [concat $names 20260101-000000-$ended-3] {file exists [file join $runs $name]}]
+} -result {1 {0 1 1 1 1 1}}
+
+test pool-sweep-no-runs {a sweep of a runs folder that does not exist removes nothing} -body {
+    whetau::pool::sweep [file join [scratch] run]
+} -result {}
+
+test pool-sweep-on-run {a run removes the folder of an ended run and keeps that of a live one} -setup {
+    set ended [ended_pid]
+    set dead [run_folder [whetau::builddir run] 20260101-000000-$ended-1]
+    set live [run_folder [whetau::builddir run] 20260101-000000-[pid]-999999]
+} -body {
+    set result [run_one [job sweep [deck divider.sp 15k] {vmid}] -cache 0 -label sweep]
+    list [dict get $result status] [file exists $dead] [file exists $live]
+} -cleanup {
+    file delete -force $dead $live
+} -result {ok 0 1}
 
 test option-unknown {an unknown option fails} -body {
     whetau::pool::run [list [job divider [deck divider.sp] {vmid}]] -workers 2
 } -returnCodes error -match glob -result {pool: unknown option -workers*}
 
+# The failed jobs above keep their run folders, which no sweep removes.
+foreach folder [glob -nocomplain -directory [whetau::builddir run] -type d ????????-??????-[pid]-*] {
+    file delete -force $folder
+}
 cleanupTests

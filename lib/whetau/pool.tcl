@@ -248,56 +248,94 @@ proc whetau::pool::run {jobs args} {
         }
     }
 
-    # cache look-ups, which may release waiting jobs
-    set position 0
-    foreach job $jobs {
-        incr position
-        if {[dict exists $job build]} {
-            continue
+    whetau::pool::sweep [whetau::builddir run]
+    try {
+        # cache look-ups, which may release waiting jobs
+        set position 0
+        foreach job $jobs {
+            incr position
+            if {[dict exists $job build]} {
+                continue
+            }
+            whetau::pool::enter $job [whetau::pool::key_of $job] $position
         }
-        whetau::pool::enter $job [whetau::pool::key_of $job] $position
-    }
 
-    whetau::pool::dispatch
-    while {$state(done) < $state(total) && $state(fatal) eq ""} {
-        vwait whetau::pool::state(done)
-    }
-    if {$state(fatal) ne ""} {
-        foreach channel $state(running) {
-            catch {exec kill {*}[pid $channel]}
-            catch {close $channel}
+        whetau::pool::dispatch
+        while {$state(done) < $state(total) && $state(fatal) eq ""} {
+            vwait whetau::pool::state(done)
         }
-        whetau::fail "pool: $state(fatal)"
-    }
-    if {[dict get $options -keep] eq "failed"} {
+        if {$state(fatal) ne ""} {
+            foreach channel $state(running) {
+                catch {exec kill {*}[pid $channel]}
+                catch {close $channel}
+            }
+            whetau::fail "pool: $state(fatal)"
+        }
+    } finally {
         whetau::pool::tidy
     }
     return $state(results)
 }
 
-# Deletes the deck and log of every job that ran and passed, then the folders left empty, so
-# a run folder holds only what a failed job needs for its diagnosis.
+# RUN FOLDERS
+
+# Deletes the files of jobs that were cut short, then the folders left empty. A run folder that
+# still holds the decks and logs of failed jobs gets their list in failed.txt, which also keeps
+# it from the sweep of later runs.
 proc whetau::pool::tidy {} {
     variable state
-    dict for {id result} $state(results) {
-        if {[dict get $result status] ne "ok" || [dict get $result cached]} {
-            continue
-        }
-        set log [dict get $result log]
-        file delete -- $log [file rootname $log].sp
-        dict set state(results) $id log ""
-    }
-    if {$state(base) eq ""} {
+    if {$state(base) eq "" || ![file isdirectory $state(base)]} {
         return
     }
     foreach folder [glob -nocomplain -directory $state(base) -type d *] {
+        file delete -- [file join $folder deck.sp] [file join $folder job.log]
         if {![llength [glob -nocomplain -directory $folder *]]} {
             file delete -- $folder
         }
     }
     if {![llength [glob -nocomplain -directory $state(base) *]]} {
         file delete -- $state(base)
+        return
     }
+    set failed {}
+    dict for {id result} $state(results) {
+        if {[dict get $result status] ne "ok"} {
+            lappend failed "$id: [dict get $result message]"
+        }
+    }
+    if {[llength $failed]} {
+        whetau::write_atomic [file join $state(base) failed.txt] "[join $failed \n]\n"
+    }
+}
+
+# Without /proc no process can be told from an ended one, so every process is then taken to be
+# alive and no folder is swept.
+proc whetau::pool::alive {pid} {
+    if {![file isdirectory /proc/[pid]]} {
+        return 1
+    }
+    return [file isdirectory /proc/$pid]
+}
+
+# Tcl cannot catch a signal, so a run that is interrupted or killed leaves its folder behind.
+# Later runs remove the folders whose process (the number before the run count in the name) has
+# ended, except those kept for failed jobs. Returns the folders removed.
+proc whetau::pool::sweep {runs} {
+    set removed {}
+    foreach folder [lsort [glob -nocomplain -directory $runs -type d *]] {
+        if {![regexp {^[0-9]{8}-[0-9]{6}-([0-9]+)-[0-9]+$} [file tail $folder] -> owner]} {
+            continue
+        }
+        if {[whetau::pool::alive $owner] || [file exists [file join $folder failed.txt]]} {
+            continue
+        }
+        if {[catch {file delete -force -- $folder} message] && [file exists $folder]} {
+            puts stderr "pool: cannot remove $folder, the folder of an ended run: $message"
+            continue
+        }
+        lappend removed $folder
+    }
+    return $removed
 }
 
 # run folder of the last run, "" when no job was simulated
@@ -548,6 +586,13 @@ proc whetau::pool::collect {folder channel output job key position nonce error} 
     set state(last) $finished
     if {[dict get $result status] eq "ok"} {
         dict set result cached 0
+
+        # A passed job's deck and log go at once, before its cache entry is written, so an
+        # interrupt leaves only the files of jobs that were still running.
+        if {[dict get $state(options) -keep] eq "failed"} {
+            file delete -- $log [file rootname $log].sp
+            dict set result log ""
+        }
         if {$key ne "" && [dict size [dict get $result figures]]} {
             whetau::cache::put $key [dict get $result figures]
         }
