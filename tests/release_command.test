@@ -103,9 +103,11 @@ test cells-liberty-twice {a Liberty that writes a cell twice fails} -body {
 } -returnCodes error -match glob -result {*cell a is written twice}
 
 # FOLDERS OF THE RUNS
-# The main job of the sample's first cell reads every job from the cache that make test filled.
-# A Liberty already in build/lib is moved aside for the run and put back after it.
-test folders-main-after-sample {make characterise after make test leaves the sample Liberty byte-identical} -setup {
+# The main job of the sample's first cell reads its constraint, delay and capacitance jobs from the
+# cache that make test filled. Its off-grid check takes both diagonals where the sample takes the
+# main one, so direct searches of the cross diagonal may be simulated, and no other job may be. A
+# Liberty already in build/lib is moved aside for the run and put back after it.
+test folders-main-after-sample {make characterise after make test leaves the sample Liberty byte-identical and simulates only off-grid jobs} -setup {
     set main [whetau::builddir lib tt_025C_1v80]
     set aside [file join $scratch main-aside]
     if {[file exists $main]} {
@@ -117,14 +119,20 @@ test folders-main-after-sample {make characterise after make test leaves the sam
     if {$status} {
         error "make characterise failed: $output"
     }
+    set report [whetau::read_file [file join $main whetau_tt_025C_1v80.report]]
+    if {![regexp -line {^jobs: (\d+)$} $report -> jobs] || ![regexp -line {^cached: (\d+)$} $report -> cached]} {
+        error "the main job's report has no jobs or cached line"
+    }
+    set simulated [regexp -all -inline -line {^ngspice seconds of simulated (\S+) jobs: } $report]
     list [string equal $before [whetau::cache::hash [whetau::read_file $sample_liberty]]] \
-        [whetau::release::liberty_cells [file join $main whetau_tt_025C_1v80.lib]]
+        [whetau::release::liberty_cells [file join $main whetau_tt_025C_1v80.lib]] \
+        [expr {$cached > 0 && $cached <= $jobs}] [lsearch -all -inline -not [lmap {- step} $simulated {set step}] offgrid]
 } -cleanup {
     file delete -force $main
     if {[file exists $aside]} {
         file rename $aside $main
     }
-} -result {1 sky130_fd_sc_hd__dfxtp_2}
+} -result {1 sky130_fd_sc_hd__dfxtp_2 1 {}}
 
 # COMMAND LINE
 test release-no-corners {an empty corner list fails} -body {
@@ -155,91 +163,268 @@ test liberty-no-corners {make liberty with an empty corner list fails} -body {
     whetau::release::liberty_command {-corners {}}
 } -returnCodes error -result {liberty: -corners must be a non-empty list, got ''}
 
+test liberty-corner-twice {make liberty refuses a corner named twice, as make release does} -body {
+    whetau::release::liberty_command {-corners {tt_025C_1v80 tt_025C_1v80}}
+} -returnCodes error -result {liberty: corner tt_025C_1v80 is named twice in -corners}
+
+test liberty-unknown-corner {make liberty refuses an unknown corner} -body {
+    whetau::release::liberty_command {-corners {tt_025C_1v80 nokit}}
+} -returnCodes error -match glob -result {unknown corner 'nokit' *}
+
+test corners-order {the corner list keeps its order} -body {
+    whetau::release::corners liberty {ss_100C_1v60 tt_025C_1v80}
+} -result {ss_100C_1v60 tt_025C_1v80}
+
+test corners-broken-list {a corner list that is not a Tcl list fails} -body {
+    whetau::release::corners release "tt_025C_1v80 \{"
+} -returnCodes error -result "release: -corners must be a non-empty list, got 'tt_025C_1v80 \{'"
+
 # MAKE LIBERTY
-# A scratch release folder with a Liberty, its record and a sign-off report ending in the given line.
-proc release_folder {name last {digest ""}} {
+# A scratch release folder as make release leaves it: a Liberty, its record, a sign-off report
+# ending in the given line, and release.txt with their digests and the open items.
+proc release_folder {name last {open {}} {corner tt_025C_1v80}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
-    set liberty [file join $folder whetau_tt_025C_1v80.lib]
-    whetau::write_atomic $liberty "library (\"whetau_tt_025C_1v80\") \{\n  cell (\"a\") \{\n  \}\n\}\n"
-    if {$digest eq ""} {
-        set digest [whetau::cache::digest $liberty]
-    }
-    whetau::write_atomic [file join $folder release.txt] [whetau::release::record_text [dict create corner tt_025C_1v80 \
-        commit 0123456789ab command {make release CORNERS="tt_025C_1v80"} cores 2 liberty_sha256 $digest verdict $last]]
-    if {$last ne ""} {
-        whetau::write_atomic [file join $folder signoff.txt] "lock: pass\n$last\n"
-    }
+    whetau::write_atomic [file join $folder whetau_$corner.lib] "library (\"whetau_$corner\") \{\n  cell (\"a\") \{\n  \}\n\}\n"
+    whetau::write_atomic [file join $folder release.md] "# Release record of $corner\n\n    $last\n"
+    whetau::write_atomic [file join $folder signoff.txt] "PASS  lock         1 of 1 items passed, 0 s\n$last\n"
+    whetau::write_atomic [file join $folder release.txt] [whetau::release::record_text \
+        [whetau::release::record $folder $corner 0123456789ab "make release CORNERS=\"$corner\"" 2 $last $open]]
     return $folder
 }
 
-test liberty-pass {a PASS report copies the Liberty under a line naming command and commit} -body {
-    set folder [release_folder pass {SIGNOFF PASS whetau-release: 7 passed}]
-    set target [whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty pass.lib]]
-    set lines [split [whetau::read_file $target] \n]
-    list [lindex $lines 0] [string equal [join [lrange $lines 1 end] \n] [whetau::read_file [file join $folder whetau_tt_025C_1v80.lib]]]
-} -result {{/* Copied by make liberty from the run of make release CORNERS="tt_025C_1v80" at commit 0123456789ab, which ended SIGNOFF PASS whetau-release: 7 passed */} 1}
+# a record field replaced, the others kept
+proc record_field {folder name value} {
+    set path [file join $folder release.txt]
+    set fields [whetau::release::read_record $path]
+    dict set fields $name $value
+    whetau::write_atomic $path [whetau::release::record_text $fields]
+}
 
-test liberty-open {an OPEN report copies the Liberty} -body {
-    set folder [release_folder open {SIGNOFF OPEN whetau-release: 6 passed, 1 pending}]
-    file exists [whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty open.lib]]
-} -result 1
+# the files under a scratch tree, relative to it
+proc tree_files {root} {
+    set found {}
+    foreach path [glob -nocomplain -directory $root *] {
+        if {[file isdirectory $path]} {
+            lappend found {*}[lmap name [tree_files $path] {file join [file tail $path] $name}]
+        } else {
+            lappend found [file tail $path]
+        }
+    }
+    return [lsort $found]
+}
+
+test liberty-pass {a PASS report copies the Liberty under a line naming command and commit, and the record beside it} -body {
+    set folder [release_folder pass {SIGNOFF PASS whetau-release: 7 passed}]
+    set root [file join $scratch pass-tree]
+    lassign [whetau::release::copy tt_025C_1v80 $folder $root] liberty record
+    set lines [split [whetau::read_file $liberty] \n]
+    list [lindex $lines 0] [string equal [join [lrange $lines 1 end] \n] [whetau::read_file [file join $folder whetau_tt_025C_1v80.lib]]] \
+        [string equal [whetau::read_file $record] [whetau::read_file [file join $folder release.md]]] [tree_files $root]
+} -result {{/* Copied by make liberty from the run of make release CORNERS="tt_025C_1v80" at commit 0123456789ab, which ended SIGNOFF PASS whetau-release: 7 passed */} 1 1 {doc/release/tt_025C_1v80.md liberty/tt_025C_1v80/whetau_tt_025C_1v80.lib}}
+
+test liberty-open {an OPEN report copies the Liberty with the open items in its first line} -body {
+    set folder [release_folder open {SIGNOFF OPEN whetau-release (not signed off): 6 passed; open: arcs} \
+        {whetau-release:arcs:a/tt_025C_1v80/x whetau-release:arcs:a/tt_025C_1v80/y}]
+    lassign [whetau::release::copy tt_025C_1v80 $folder [file join $scratch open-tree]] liberty
+    lindex [split [whetau::read_file $liberty] \n] 0
+} -result {/* Copied by make liberty from the run of make release CORNERS="tt_025C_1v80" at commit 0123456789ab, which ended SIGNOFF OPEN whetau-release (not signed off): 6 passed; open: arcs, with these items open: whetau-release:arcs:a/tt_025C_1v80/x, whetau-release:arcs:a/tt_025C_1v80/y */}
+
+test liberty-open-without-items {an OPEN report whose record names no open item is refused} -body {
+    set folder [release_folder open-none {SIGNOFF OPEN whetau-release (not signed off): 6 passed; open: arcs}]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch open-none-tree]
+} -returnCodes error -match glob -result {release record */open-none/release.txt names no open item, but the sign-off of tt_025C_1v80 ended OPEN}
+
+test liberty-pass-with-items {a PASS report whose record names open items is refused} -body {
+    set folder [release_folder pass-items {SIGNOFF PASS whetau-release: 7 passed} {whetau-release:arcs:x}]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch pass-items-tree]
+} -returnCodes error -match glob -result {release record */pass-items/release.txt names open items, but the sign-off of tt_025C_1v80 ended PASS}
+
+test liberty-comment-end {a first line that would close its comment early is refused} -body {
+    set folder [release_folder comment {SIGNOFF PASS whetau-release: 7 passed */ x}]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch comment-tree]
+} -returnCodes error -match glob -result {the first line for tt_025C_1v80 would end its comment early: *}
 
 test liberty-missing-report {a missing report is refused} -body {
-    set folder [release_folder missing ""]
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty missing.lib]
+    set folder [release_folder missing {SIGNOFF PASS whetau-release: 7 passed}]
+    file delete [file join $folder signoff.txt]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch missing-tree]
 } -returnCodes error -match glob -result {no sign-off report */missing/signoff.txt: run make release for this corner first}
 
 test liberty-fail {a report that ended SIGNOFF FAIL is refused and nothing is written} -body {
-    set folder [release_folder fail {SIGNOFF FAIL whetau-release: 6 passed, 1 failed}]
-    list [catch {whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty fail.lib]} message] $message \
-        [file exists [file join $scratch liberty fail.lib]]
-} -result {1 {the release sign-off of tt_025C_1v80 ended 'SIGNOFF FAIL whetau-release: 6 passed, 1 failed', so its Liberty is not copied} 0}
+    set folder [release_folder fail {SIGNOFF FAIL whetau-release (not signed off): 6 passed; failed: arcs}]
+    set root [file join $scratch fail-tree]
+    list [catch {whetau::release::copy tt_025C_1v80 $folder $root} message] $message [file exists $root]
+} -result {1 {the release sign-off of tt_025C_1v80 ended 'SIGNOFF FAIL whetau-release (not signed off): 6 passed; failed: arcs', so its Liberty is not copied} 0}
 
 test liberty-garbled {a report cut before its verdict is refused} -body {
     set folder [release_folder garbled {arcs: 112 of 112}]
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty garbled.lib]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch garbled-tree]
 } -returnCodes error -match glob -result {sign-off report */garbled/signoff.txt does not end in a verdict line: 'arcs: 112 of 112'}
+
+test liberty-binary-report {a report that ends in binary is quoted escaped and cut to 80 characters} -body {
+    set folder [release_folder binary {SIGNOFF PASS whetau-release: 7 passed}]
+    set f [open [file join $folder signoff.txt] wb]
+    puts -nonewline $f "\x7fELF\x02\x01\x01[string repeat \x00 40]\x1b\[2J[string repeat \xff 40]\n"
+    close $f
+    catch {whetau::release::copy tt_025C_1v80 $folder [file join $scratch binary-tree]} message
+    regexp {does not end in a verdict line: '(.*)'$} $message -> quoted
+    list [expr {[string length $quoted] <= 80}] [string match {\\x7fELF\\x02\\x01\\x01\\x00*...} $quoted] [string is ascii $message]
+} -result {1 1 1}
 
 test liberty-unknown-verdict {a verdict word the sign-off does not print is refused} -body {
     set folder [release_folder unknown {SIGNOFF GREEN}]
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty unknown.lib]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch unknown-tree]
 } -returnCodes error -match glob -result {*does not end in a verdict line: 'SIGNOFF GREEN'}
 
 test liberty-partial {a PARTIAL report, from a run with --only, is refused} -body {
     set folder [release_folder partial {SIGNOFF PARTIAL whetau-release: 2 passed}]
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty partial.lib]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch partial-tree]
 } -returnCodes error -match glob -result {*ended 'SIGNOFF PARTIAL whetau-release: 2 passed', so its Liberty is not copied}
 
 test liberty-unreadable {a report that is a folder is refused} -body {
-    set folder [release_folder unreadable ""]
+    set folder [release_folder unreadable {SIGNOFF PASS whetau-release: 7 passed}]
+    file delete [file join $folder signoff.txt]
     file mkdir [file join $folder signoff.txt]
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty unreadable.lib]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch unreadable-tree]
 } -returnCodes error -match glob -result {sign-off report */unreadable/signoff.txt cannot be read: *is a folder, not a file}
 
 test liberty-changed {a Liberty that changed after its sign-off is refused} -body {
-    set folder [release_folder changed {SIGNOFF PASS whetau-release: 7 passed} [string repeat 0 64]]
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty changed.lib]
+    set folder [release_folder changed {SIGNOFF PASS whetau-release: 7 passed}]
+    record_field $folder liberty_sha256 [string repeat 0 64]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch changed-tree]
 } -returnCodes error -match glob -result {*whetau_tt_025C_1v80.lib is not the Liberty that was signed off (its digest differs from release.txt)}
+
+test liberty-other-verdict {a record whose verdict line differs from the report's is refused} -body {
+    set folder [release_folder verdict {SIGNOFF PASS whetau-release: 7 passed}]
+    record_field $folder verdict {SIGNOFF FAIL 3}
+    set root [file join $scratch verdict-tree]
+    list [catch {whetau::release::copy tt_025C_1v80 $folder $root} message] [string map [list $folder FOLDER] $message] [file exists $root]
+} -result {1 {FOLDER/signoff.txt ends 'SIGNOFF PASS whetau-release: 7 passed', but release.txt records 'SIGNOFF FAIL 3'} 0}
+
+test liberty-report-changed {a report that changed after the run, with the same verdict line, is refused} -body {
+    set folder [release_folder report {SIGNOFF PASS whetau-release: 7 passed}]
+    whetau::write_atomic [file join $folder signoff.txt] "FAIL  lock         0 of 1 items passed, 0 s\nFAIL  logic        0 of 6 items passed, 12 s\nSIGNOFF PASS whetau-release: 7 passed\n"
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch report-tree]
+} -returnCodes error -match glob -result {*/report/signoff.txt is not the sign-off report of the release run (its digest differs from release.txt)}
 
 test liberty-no-record {a report without its release record is refused} -body {
     set folder [release_folder norecord {SIGNOFF PASS whetau-release: 7 passed}]
     file delete [file join $folder release.txt]
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty norecord.lib]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch norecord-tree]
 } -returnCodes error -match glob -result {no release record */norecord/release.txt: run make release for this corner first}
+
+test liberty-record-short {a record without the report's digest is refused} -body {
+    set folder [release_folder short {SIGNOFF PASS whetau-release: 7 passed}]
+    set path [file join $folder release.txt]
+    whetau::write_atomic $path [join [lsearch -all -inline -not -glob [split [whetau::read_file $path] \n] signoff_sha256:*] \n]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch short-tree]
+} -returnCodes error -match glob -result {release record */short/release.txt has no signoff_sha256 line}
+
+test liberty-record-twice {a record that gives a field twice is refused} -body {
+    set folder [release_folder twice {SIGNOFF PASS whetau-release: 7 passed}]
+    set path [file join $folder release.txt]
+    whetau::write_atomic $path "[whetau::read_file $path]verdict: SIGNOFF PASS whetau-release: 7 passed\n"
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch twice-tree]
+} -returnCodes error -match glob -result {release record */twice/release.txt gives verdict twice}
 
 test liberty-garbled-record {a record line that does not parse is refused} -body {
     set folder [release_folder badrecord {SIGNOFF PASS whetau-release: 7 passed}]
     whetau::write_atomic [file join $folder release.txt] "corner tt_025C_1v80\n"
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty badrecord.lib]
-} -returnCodes error -match glob -result {release record */badrecord/release.txt line 1 does not parse: corner tt_025C_1v80}
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch badrecord-tree]
+} -returnCodes error -match glob -result {release record */badrecord/release.txt line 1 does not parse: 'corner tt_025C_1v80'}
+
+test liberty-binary-record {a record line in binary is quoted escaped} -body {
+    set folder [release_folder binrecord {SIGNOFF PASS whetau-release: 7 passed}]
+    whetau::write_atomic [file join $folder release.txt] "\x00\x01corner\x1b\n"
+    catch {whetau::release::copy tt_025C_1v80 $folder [file join $scratch binrecord-tree]} message
+    lindex [split $message '] 1
+} -result {\x00\x01corner\x1b}
 
 test liberty-other-corner {a record of another corner is refused} -body {
     set folder [release_folder othercorner {SIGNOFF PASS whetau-release: 7 passed}]
-    set record [whetau::read_file [file join $folder release.txt]]
-    whetau::write_atomic [file join $folder release.txt] [string map {"corner: tt_025C_1v80" "corner: ss_100C_1v60"} $record]
-    whetau::release::copy tt_025C_1v80 $folder [file join $scratch liberty othercorner.lib]
-} -returnCodes error -match glob -result {*is of corner ss_100C_1v60, not tt_025C_1v80}
+    record_field $folder corner ss_100C_1v60
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch othercorner-tree]
+} -returnCodes error -match glob -result {*is of corner 'ss_100C_1v60', not tt_025C_1v80}
+
+test liberty-no-document {a release folder without its release.md is refused and nothing is written} -body {
+    set folder [release_folder nodocument {SIGNOFF PASS whetau-release: 7 passed}]
+    file delete [file join $folder release.md]
+    set root [file join $scratch nodocument-tree]
+    list [catch {whetau::release::copy tt_025C_1v80 $folder $root} message] [string match {no release record */nodocument/release.md:*} $message] \
+        [file exists $root]
+} -result {1 1 0}
+
+test liberty-document-changed {a release.md that changed after the run is refused} -body {
+    set folder [release_folder document {SIGNOFF PASS whetau-release: 7 passed}]
+    whetau::write_atomic [file join $folder release.md] "# Release record of tt_025C_1v80, edited\n"
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch document-tree]
+} -returnCodes error -match glob -result {*/document/release.md is not the record of the release run (its digest differs from release.txt)}
+
+test liberty-all-checked-first {a corner that is refused stops every copy, although the corner before it passes} -body {
+    set release [file join $scratch both-release]
+    file mkdir $release
+    release_folder [file join both-release tt_025C_1v80] {SIGNOFF PASS whetau-release: 7 passed}
+    set root [file join $scratch both-tree]
+    list [catch {whetau::release::liberty_command {-corners {tt_025C_1v80 ss_100C_1v60}} $release $root} message] \
+        [string match {no sign-off report */both-release/ss_100C_1v60/signoff.txt:*} $message] [file exists $root]
+} -result {1 1 0}
+
+test liberty-command-writes {make liberty writes each corner's Liberty and record once all are checked} -body {
+    set release [file join $scratch good-release]
+    file mkdir $release
+    release_folder [file join good-release tt_025C_1v80] {SIGNOFF PASS whetau-release: 7 passed}
+    release_folder [file join good-release ss_100C_1v60] {SIGNOFF PASS whetau-corners: 7 passed} {} ss_100C_1v60
+    set root [file join $scratch good-tree]
+    set written [whetau::release::liberty_command {-corners {tt_025C_1v80 ss_100C_1v60}} $release $root]
+    list [llength $written] [tree_files $root]
+} -result {4 {doc/release/ss_100C_1v60.md doc/release/tt_025C_1v80.md liberty/ss_100C_1v60/whetau_ss_100C_1v60.lib liberty/tt_025C_1v80/whetau_tt_025C_1v80.lib}}
+
+# OPEN ITEMS OF THE SIGN-OFF
+set open_report [file join $::whetau_root tests cases release-open-signoff.txt]
+
+test open-items {the items under each OPEN check are keyed NAME:CHECK:ITEM} -body {
+    whetau::release::open_items $open_report
+} -result {whetau-release:liberty:tt_025C_1v80/listed whetau-release:logic:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/liberty/Q whetau-release:logic:sky130_fd_sc_hd__dlclkp_2/tt_025C_1v80/liberty/GCLK}
+
+test open-items-last-check {an OPEN check just before the verdict line ends at that line} -body {
+    set lines [split [string trimright [whetau::read_file $open_report] \n] \n]
+    set at [lsearch -glob $lines "OPEN  liberty *"]
+    set moved [concat [lrange $lines 0 $at-1] [lrange $lines $at+2 end-1] [lrange $lines $at $at+1] [lrange $lines end end]]
+    whetau::release::open_items [written last-check.txt [join $moved \n]]
+} -result {whetau-release:logic:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/liberty/Q whetau-release:logic:sky130_fd_sc_hd__dlclkp_2/tt_025C_1v80/liberty/GCLK whetau-release:liberty:tt_025C_1v80/listed}
+
+test open-items-pass {a report that passed has no open item} -body {
+    whetau::release::open_items [written pass-report.txt "PASS  lock         1 of 1 items passed, 0 s\nSIGNOFF PASS whetau-release: 7 passed\n"]
+} -result {}
+
+test open-items-unlisted {an OPEN check that the verdict line does not call open fails} -body {
+    set text [string map {"open: liberty, logic;" "open: liberty;"} [whetau::read_file $open_report]]
+    whetau::release::open_items [written unlisted.txt $text]
+} -returnCodes error -match glob -result {*marks liberty, logic OPEN, but its verdict line calls liberty open}
+
+test open-items-missing-check {a check the verdict line calls open, with no OPEN line, fails} -body {
+    set text [string map {"OPEN  logic" "PASS  logic"} [whetau::read_file $open_report]]
+    whetau::release::open_items [written missing-check.txt $text]
+} -returnCodes error -match glob -result {*marks liberty OPEN, but its verdict line calls liberty, logic open}
+
+test open-items-unparsed {a line under an OPEN check that is neither a note nor an open item fails} -body {
+    set text [string map {" \[open: dfxtp_4 is written before its configuration lists it\]" ""} [whetau::read_file $open_report]]
+    whetau::release::open_items [written unparsed.txt $text]
+} -returnCodes error -match glob -result {*line 6, under open check liberty, is not a note or an open item: 'fail tt_025C_1v80/listed: 1 cells *}
+
+test open-items-none {an OPEN check without an open item fails} -body {
+    set lines [lsearch -all -inline -not -glob [split [whetau::read_file $open_report] \n] "*tt_025C_1v80/listed*"]
+    whetau::release::open_items [written no-items.txt [join $lines \n]]
+} -returnCodes error -match glob -result {*open check liberty lists no open item}
+
+test open-items-no-list {an OPEN verdict line without its open checks fails} -body {
+    whetau::release::open_items [written no-list.txt "SIGNOFF OPEN whetau-release (not signed off): 6 passed\n"]
+} -returnCodes error -match glob -result {*the verdict line names no open check: 'SIGNOFF OPEN whetau-release (not signed off): 6 passed'}
+
+test open-items-missing {a missing report fails} -body {
+    whetau::release::open_items [file join $scratch no-report.txt]
+} -returnCodes error -match glob -result {no sign-off report *}
 
 # KIT MEDIANS
 # The reference CSV is read by lib/whetau/histogram.tcl, whose cases are in tests/histogram.test.
@@ -268,7 +453,6 @@ test figures-missing {a report without a figures object fails} -body {
     whetau::release::signoff_figures [written nofigures.json "\{\"verdict\": \"PASS\"\}"]
 } -returnCodes error -match glob -result {*no flat figures object}
 
-removeDirectory release-command
 # LEFT-OUT TABLES FOR THE FLOP DESIGN
 test left-out-names {the run's left-out tables are named as the timing checks name them} -body {
     whetau::release::left_out [dict create cells [dict create \
@@ -282,44 +466,89 @@ test left-out-not-check {a left-out item that is not a setup or hold table edge 
         sky130_fd_sc_hd__dfrtp_4 [dict create left_out {{RESET_B CLK recovery_rising rise_constraint}}]]]
 } -returnCodes error -match glob -result {*left-out table 'RESET_B CLK recovery_rising rise_constraint' of sky130_fd_sc_hd__dfrtp_4 is not a setup or hold table edge*}
 
-# OFF-GRID SECTION OF DOC/RELEASE.MD
-set offgrid_report [string cat \
-    "command: bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2\n" \
-    "sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint index ns: 0.01 0.255 0.5 1.5 | 0.01 0.5 1.5\n" \
-    "sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint index ns: 0.01 0.5 1.5 | 0.01 0.5 1.5\n" \
-    "off-grid check: 2 tables, 8 points, bound 3.00 ps, 1 tables miss\n" \
-    "off-grid points: the interval midpoints along both diagonals of each table\n" \
-    "off-grid table sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint worst +1.20 ps at (0.1325, 1) ns, direct 150.00 ps, lookup 151.20 ps; points: x\n" \
-    "off-grid table sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint worst -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps; points: x\n" \
-    "off-grid class flop data setup fall worst -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps in sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint\n" \
-    "off-grid class flop data setup rise worst +1.20 ps at (0.1325, 1) ns, direct 150.00 ps, lookup 151.20 ps in sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint\n" \
-    "off-grid miss, left out of the Liberty: sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps\n"]
+# OFF-GRID SECTION OF THE RELEASE RECORD
+# A run of two dfxtp_2 tables: the rise table on a 4x3 grid has its worst point given error
+# (seconds) and the fall table on its own 3x3 grid holds, as characterise collects them.
+proc offgrid_run {error {mode both}} {
+    set rise [dict create points [list {0.1325 0.1325 1e-10 1.01e-10 1e-12} [list 1 1 2e-10 [expr {2e-10 + $error}] $error]]]
+    dict set rise worst [lindex [dict get $rise points] [expr {abs($error) > 1e-12 ? 1 : 0}]]
+    set fall [dict create points {{0.255 0.255 -5e-11 -5.2e-11 -2e-12}} worst {0.255 0.255 -5e-11 -5.2e-11 -2e-12}]
+    set table [dict create index_1 {0.01 0.255 0.5 1.5} index_2 {0.01 0.5 1.5} rise_constraint {} fall_constraint {} \
+        fall_constraint_index_1 {0.01 0.5 1.5} fall_constraint_index_2 {0.01 0.5 1.5}]
+    dict create options [dict create -steps {constraint offgrid} -offgrid $mode] cells [dict create sky130_fd_sc_hd__dfxtp_2 \
+        [dict create constraints [dict create {D CLK setup_rising} $table] \
+            offgrid [dict create {D CLK setup_rising} [dict create rise_constraint $rise fall_constraint $fall]]]]
+}
 
 test offgrid-section {the release record gives the worst per class and per table with its grid, and each miss} -body {
-    set lines [whetau::release::offgrid_section [written offgrid.report $offgrid_report]]
-    list [lsearch -inline -glob $lines "| flop data setup fall *"] [lsearch -inline -glob $lines "| dfxtp_2 D CLK setup_rising rise_constraint *"] \
-        [lsearch -inline -glob $lines "- left out*"]
-} -result {{| flop data setup fall | -3.40 ps | 1, 1 | dfxtp_2 D CLK setup_rising fall_constraint |} {| dfxtp_2 D CLK setup_rising rise_constraint | 4x3 | +1.20 ps | 0.1325, 1 | 150.00 ps | 151.20 ps |} {- left out of the Liberty: dfxtp_2 D CLK setup_rising fall_constraint -3.40 ps at (1, 1) ns, direct 300.00 ps, lookup 296.60 ps}}
+    set lines [whetau::release::offgrid_section [offgrid_run 3.01e-12]]
+    list [lrange $lines 1 2] [lsearch -inline -glob $lines "| flop data setup rise *"] \
+        [lsearch -all -inline -glob $lines "| dfxtp_2 D CLK setup_rising *"] [lsearch -inline -glob $lines "- left out*"]
+} -result {{{the interval midpoints along both diagonals of each table, 3 points in 2 tables, bound 3.00 ps.} {1 tables miss.}} {| flop data setup rise | +3.01 ps | 1, 1 | dfxtp_2 D CLK setup_rising rise_constraint |} {{| dfxtp_2 D CLK setup_rising rise_constraint | 4x3 | +3.01 ps | 1, 1 | 200.00 ps | 203.01 ps |} {| dfxtp_2 D CLK setup_rising fall_constraint | 3x3 | -2.00 ps | 0.255, 0.255 | -50.00 ps | -52.00 ps |}} {- left out of the Liberty: dfxtp_2 D CLK setup_rising rise_constraint +3.01 ps at (1, 1) ns, direct 200.00 ps, lookup 203.01 ps}}
 
-test offgrid-section-missing {a report without the off-grid check line fails} -body {
-    whetau::release::offgrid_section [written no-offgrid.report "command: x\n"]
-} -returnCodes error -match glob -result {*has no off-grid check line}
+test offgrid-section-inside {a table just inside the bound is not listed as left out} -body {
+    set lines [whetau::release::offgrid_section [offgrid_run -2.99e-12 main]]
+    list [lrange $lines 1 2] [lsearch -all -glob $lines "- left out*"]
+} -result {{{the interval midpoints along the main diagonal of each table and the two corners of the cross diagonal, 3 points in 2 tables, bound 3.00 ps.} {0 tables miss.}} {}}
 
-test offgrid-section-no-points {a report without the line that says where the points lie fails} -body {
-    set lines [lsearch -all -inline -not -glob [split $offgrid_report \n] "off-grid points: *"]
-    whetau::release::offgrid_section [written no-points.report [join $lines \n]]
-} -returnCodes error -match glob -result {*has no off-grid points line}
+test offgrid-section-unchecked-cell {a cell of the run without the off-grid check fails} -body {
+    set run [offgrid_run 1e-12]
+    dict set run cells sky130_fd_sc_hd__dlxtp_1 [dict create constraints {}]
+    whetau::release::offgrid_section $run
+} -returnCodes error -result {release: the run has no off-grid check of sky130_fd_sc_hd__dlxtp_1}
 
-test offgrid-section-where {the record says where the points lie} -body {
-    lindex [whetau::release::offgrid_section [written offgrid.report $offgrid_report]] 1
-} -result {the interval midpoints along both diagonals of each table, 8 points in 2 tables, bound 3.00 ps.}
+test offgrid-section-no-table {a checked table that the run does not hold fails} -body {
+    set run [offgrid_run 1e-12]
+    dict unset run cells sky130_fd_sc_hd__dfxtp_2 constraints {D CLK setup_rising} fall_constraint
+    whetau::release::offgrid_section $run
+} -returnCodes error -result {release: sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising fall_constraint is checked off the grid but has no table in the run}
 
-test offgrid-section-short {a report with fewer table lines than the check names fails} -body {
-    set short [join [lsearch -all -inline -not -glob [split $offgrid_report \n] "off-grid table *fall_constraint*"] \n]
-    whetau::release::offgrid_section [written short.report $short]
-} -returnCodes error -match glob -result {*names 2 tables, and 1 table lines and 2 class lines were read}
+test offgrid-section-empty {a run whose check holds no table fails} -body {
+    set run [offgrid_run 1e-12]
+    dict set run cells sky130_fd_sc_hd__dfxtp_2 offgrid {}
+    whetau::release::offgrid_section $run
+} -returnCodes error -result {release: the run's off-grid check has no table}
 
-# ARC CLASSES OF DOC/RELEASE.MD
+test offgrid-section-mode {a run whose off-grid points are neither mode fails} -body {
+    whetau::release::offgrid_section [offgrid_run 1e-12 cross]
+} -returnCodes error -result {release: the run's off-grid points 'cross' are not one of both, main}
+
+# RELEASE RECORD
+# The data of one corner as release::run gathers it, with a sign-off that ended FAIL and wrote no
+# reference CSV.
+proc corner_data {verdict open} {
+    dict create configuration signoff/whetau-release.toml verdict $verdict open $open jobs 988 cached 554 \
+        characterise 3995.2 tests {8 passed, 0 failed} checks 67.4 signoff 36.0 \
+        reference [file join $::scratch no-reference.csv] report [file join $::scratch no-report.json] \
+        run [offgrid_run 1e-12] paths {rows {} misses {}} annotation {}
+}
+
+test document-failed {a record of a failed run says so, with the sign-off's line, and still gives the off-grid check} -body {
+    set text [whetau::release::document {make release CORNERS="tt_025C_1v80"} 0123456789ab 8 8 4098.4 tt_025C_1v80 \
+        [corner_data {SIGNOFF FAIL whetau-release (not signed off): 6 passed; failed: arcs} {}] \
+        {{signoff/whetau-release.toml ended 'SIGNOFF FAIL whetau-release (not signed off): 6 passed; failed: arcs'}}]
+    set lines [split $text \n]
+    list [lindex $lines 0] [lsearch -inline -glob $lines "The run *"] [lsearch -inline -glob $lines "    SIGNOFF *"] \
+        [lsearch -inline -glob $lines "*no kit medians*"] [llength [lsearch -all -glob $lines "| dfxtp_2 D CLK *"]]
+} -result {{# Release record of tt_025C_1v80} {The run failed: signoff/whetau-release.toml ended 'SIGNOFF FAIL whetau-release (not signed off): 6 passed; failed: arcs'.} {    SIGNOFF FAIL whetau-release (not signed off): 6 passed; failed: arcs} {The sign-off wrote no reference CSV, so no kit medians are given.} 2}
+
+test document-open {a record of an OPEN run lists the open items} -body {
+    set reference [written open-reference.csv [string cat $header \
+        "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,rise_constraint,0 0,110,100\n" \
+        "sky130_fd_sc_hd__dfxtp_2,CLK-Q,rising_edge,cell_rise,0 0,103,100\n"]]
+    set report [written open-report.json "\{\"figures\": \{\"kit_median_error_tt_025C_1v80_constraints_pct\": 10.0\}\}"]
+    set data [corner_data {SIGNOFF OPEN whetau-release (not signed off): 6 passed; open: arcs} {whetau-release:arcs:x whetau-release:arcs:y}]
+    dict set data reference $reference
+    dict set data report $report
+    set lines [split [whetau::release::document make 0123456789ab 8 8 10 tt_025C_1v80 $data {}] \n]
+    list [lsearch -inline -glob $lines "The run *"] [lsearch -all -inline -glob $lines "- whetau-release:*"] [lsearch -inline -glob $lines "Over all cells: *"]
+} -result {{The run passed its own checks, and its sign-off ended OPEN.} {{- whetau-release:arcs:x} {- whetau-release:arcs:y}} {Over all cells: constraints 10.00% here and 10.00% in the sign-off's kit_median_error_tt_025C_1v80_constraints_pct, and delays and slews 3.00% here and not reported in the sign-off's kit_median_error_tt_025C_1v80_extracted_pct.}}
+
+test document-pass-without-reference {a sign-off that passed without its reference CSV fails} -body {
+    whetau::release::document make 0123456789ab 8 8 10 tt_025C_1v80 [corner_data {SIGNOFF PASS whetau-release: 7 passed} {}] {}
+} -returnCodes error -match glob -result {the sign-off of tt_025C_1v80 passed but wrote no reference CSV *no-reference.csv}
+
+# ARC CLASSES OF THE RELEASE RECORD
 test document-classes {the release record gives the constraint error per arc class, and the classes above 25%} -body {
     set reference [written classes.csv [string cat $header \
         "sky130_fd_sc_hd__dfxtp_2,CLK-D,setup_rising,rise_constraint,0 0,110,100\n" \

@@ -22,6 +22,23 @@ proc whetau::release::configuration {corner} {
     return [dict get $configurations $corner]
 }
 
+# CORNER LISTS
+# The -corners list of make release and make liberty, each corner known and named once.
+proc whetau::release::corners {who value} {
+    if {[catch {llength $value} count] || $count == 0} {
+        whetau::fail "$who: -corners must be a non-empty list, got '$value'"
+    }
+    set corners {}
+    foreach corner $value {
+        whetau::corner::get $corner
+        if {$corner in $corners} {
+            whetau::fail "$who: corner $corner is named twice in -corners"
+        }
+        lappend corners $corner
+    }
+    return $corners
+}
+
 # CELL LISTS
 # The cells of a configuration's [library] table, as the sign-off reads them. Anything in the
 # list other than quoted names, commas and comments fails, so an edit the parser does not follow
@@ -127,14 +144,69 @@ proc whetau::release::verdict {path} {
     }
     set last [lindex [split [string trimright $text] \n] end]
     if {![regexp {^SIGNOFF (\S+)} $last -> word] || $word ni $verdicts} {
-        whetau::fail "sign-off report $path does not end in a verdict line: '$last'"
+        whetau::fail "sign-off report $path does not end in a verdict line: '[whetau::printable $last]'"
     }
     return [list $word $last]
 }
 
+# The items that pending rows left open in a run that ended OPEN, as NAME:CHECK:ITEM keys. They
+# are read from the item lines under each check marked OPEN, and these checks must be the ones
+# that the verdict line calls open. Any other line under such a check than a note or an open
+# item fails, so an output the parser does not follow never gives a shorter list.
+proc whetau::release::open_items {path} {
+    lassign [whetau::release::verdict $path] word last
+    if {$word ne "OPEN"} {
+        return {}
+    }
+    if {![regexp {^SIGNOFF OPEN (\S+)} $last -> name] || ![regexp {; open: ([^;]+)} $last -> listed]} {
+        whetau::fail "sign-off report $path: the verdict line names no open check: '[whetau::printable $last]'"
+    }
+    set listed [lsort [split [string map {", " ,} [string trim $listed]] ,]]
+    set checks {}
+    set items {}
+    set check ""
+    set number 0
+    foreach line [split [string trimright [whetau::read_file $path] \n] \n] {
+        incr number
+        if {[regexp {^([A-Z][A-Z/]*) +(\S+) } $line -> status found]} {
+            set check [expr {$status eq "OPEN" ? $found : ""}]
+            if {$check ne ""} {
+                lappend checks $check
+                dict set items $check {}
+            }
+            continue
+        }
+        if {$check eq "" || [regexp {^\s+note: } $line]} continue
+        if {![regexp {^\s+fail (\S+?): .*\[open: [^\]]*\]$} $line -> item]} {
+            whetau::fail "sign-off report $path line $number, under open check $check, is not a note or an open item: '[whetau::printable [string trim $line]]'"
+        }
+        dict lappend items $check "$name:$check:$item"
+    }
+    if {[lsort $checks] ne $listed} {
+        whetau::fail "sign-off report $path marks [expr {[llength $checks] ? [join $checks {, }] : "no check"}] OPEN, but its verdict line calls [join $listed {, }] open"
+    }
+    set keys {}
+    dict for {check found} $items {
+        if {![llength $found]} {
+            whetau::fail "sign-off report $path: open check $check lists no open item"
+        }
+        lappend keys {*}$found
+    }
+    return $keys
+}
+
 # RECORD
-# build/release/CORNER/release.txt holds what make liberty needs to know about the run: the
-# commit, the command and the digest of the Liberty that was signed off.
+# build/release/CORNER/release.txt holds what make liberty checks before it copies: the commit and
+# command of the run, the digests of the Liberty, of the sign-off report and of the release
+# record, the report's verdict line and the items the sign-off left open.
+proc whetau::release::record {folder corner commit command cores verdict open} {
+    return [dict create corner $corner commit $commit command $command cores $cores \
+        liberty_sha256 [whetau::cache::digest [file join $folder whetau_$corner.lib]] \
+        signoff_sha256 [whetau::cache::digest [file join $folder signoff.txt]] verdict $verdict \
+        open [expr {[llength $open] ? $open : "none"}] \
+        record_sha256 [whetau::cache::digest [file join $folder release.md]]]
+}
+
 proc whetau::release::record_text {fields} {
     set lines {}
     dict for {name value} $fields {
@@ -152,14 +224,20 @@ proc whetau::release::read_record {path} {
     foreach line [split [string trimright [whetau::read_file $path] \n] \n] {
         incr number
         if {![regexp {^(\w+): (.+)$} $line -> name value]} {
-            whetau::fail "release record $path line $number does not parse: $line"
+            whetau::fail "release record $path line $number does not parse: '[whetau::printable $line]'"
+        }
+        if {[dict exists $fields $name]} {
+            whetau::fail "release record $path gives $name twice"
         }
         dict set fields $name $value
     }
-    foreach name {corner commit command liberty_sha256} {
+    foreach name {corner commit command liberty_sha256 signoff_sha256 verdict open record_sha256} {
         if {![dict exists $fields $name]} {
             whetau::fail "release record $path has no $name line"
         }
+    }
+    if {[catch {llength [dict get $fields open]}]} {
+        whetau::fail "release record $path: the open items are not a list: '[whetau::printable [dict get $fields open]]'"
     }
     return $fields
 }
@@ -178,24 +256,38 @@ proc whetau::release::commit {} {
 }
 
 # MAKE LIBERTY
-# A corner's Liberty is copied only after its own release sign-off ended PASS or OPEN, and only
-# while it is still the file that was signed off.
-proc whetau::release::copy {corner {folder ""} {target ""}} {
+# A corner is copied only after its own release sign-off ended PASS, or OPEN with the open items
+# in its record, and only while its Liberty, report and record are the files of that run.
+# Returns the Liberty under its first line and the record, to be written by install.
+proc whetau::release::prepare {corner {folder ""}} {
     whetau::corner::get $corner
     if {$folder eq ""} {
         set folder [whetau::release::folder $corner]
     }
-    if {$target eq ""} {
-        set target [file join [whetau::root] liberty $corner whetau_$corner.lib]
-    }
-    lassign [whetau::release::verdict [file join $folder signoff.txt]] word line
+    set report [file join $folder signoff.txt]
+    set path [file join $folder release.txt]
+    lassign [whetau::release::verdict $report] word line
     if {$word ni {PASS OPEN}} {
-        whetau::fail "the release sign-off of $corner ended '$line', so its Liberty is not copied"
+        whetau::fail "the release sign-off of $corner ended '[whetau::printable $line]', so its Liberty is not copied"
     }
-    set record [whetau::release::read_record [file join $folder release.txt]]
+    set record [whetau::release::read_record $path]
     if {[dict get $record corner] ne $corner} {
-        whetau::fail "release record [file join $folder release.txt] is of corner [dict get $record corner], not $corner"
+        whetau::fail "release record $path is of corner '[whetau::printable [dict get $record corner]]', not $corner"
     }
+    if {[whetau::cache::digest $report] ne [dict get $record signoff_sha256]} {
+        whetau::fail "$report is not the sign-off report of the release run (its digest differs from release.txt)"
+    }
+    if {[dict get $record verdict] ne $line} {
+        whetau::fail "$report ends '[whetau::printable $line]', but release.txt records '[whetau::printable [dict get $record verdict]]'"
+    }
+    set open [dict get $record open]
+    if {$word eq "OPEN" && $open eq "none"} {
+        whetau::fail "release record $path names no open item, but the sign-off of $corner ended OPEN"
+    }
+    if {$word eq "PASS" && $open ne "none"} {
+        whetau::fail "release record $path names open items, but the sign-off of $corner ended PASS"
+    }
+
     set source [file join $folder whetau_$corner.lib]
     if {![file exists $source]} {
         whetau::fail "no release Liberty $source"
@@ -203,23 +295,52 @@ proc whetau::release::copy {corner {folder ""} {target ""}} {
     if {[whetau::cache::digest $source] ne [dict get $record liberty_sha256]} {
         whetau::fail "$source is not the Liberty that was signed off (its digest differs from release.txt)"
     }
-    set text [whetau::read_file $source]
-    set head "/* Copied by make liberty from the run of [dict get $record command] at commit [dict get $record commit], which ended $line */"
-    whetau::write_atomic $target "$head\n$text"
-    return $target
+    set document [file join $folder release.md]
+    if {![file exists $document]} {
+        whetau::fail "no release record $document: run make release for this corner first"
+    }
+    if {[whetau::cache::digest $document] ne [dict get $record record_sha256]} {
+        whetau::fail "$document is not the record of the release run (its digest differs from release.txt)"
+    }
+
+    set head "Copied by make liberty from the run of [dict get $record command] at commit [dict get $record commit], which ended $line"
+    if {$word eq "OPEN"} {
+        append head ", with these items open: [join $open {, }]"
+    }
+    if {[string first "*/" $head] >= 0} {
+        whetau::fail "the first line for $corner would end its comment early: '[whetau::printable $head]'"
+    }
+    return [dict create corner $corner liberty "/* $head */\n[whetau::read_file $source]" record [whetau::read_file $document]]
 }
 
-proc whetau::release::liberty_command {arguments} {
+# the Liberty and the record of a prepared corner under root, the work tree by default
+proc whetau::release::install {prepared {root ""}} {
+    if {$root eq ""} {
+        set root [whetau::root]
+    }
+    set corner [dict get $prepared corner]
+    set liberty [file join $root liberty $corner whetau_$corner.lib]
+    set record [file join $root doc release $corner.md]
+    whetau::write_atomic $liberty [dict get $prepared liberty]
+    whetau::write_atomic $record [dict get $prepared record]
+    return [list $liberty $record]
+}
+
+proc whetau::release::copy {corner {folder ""} {root ""}} {
+    return [whetau::release::install [whetau::release::prepare $corner $folder] $root]
+}
+
+# Every corner named is checked before any is written, so a refused run writes nothing.
+proc whetau::release::liberty_command {arguments {release ""} {root ""}} {
     set options [whetau::parse_options liberty [dict create -corners [whetau::corner::default]] $arguments]
-    if {[catch {llength [dict get $options -corners]} count] || $count == 0} {
-        whetau::fail "liberty: -corners must be a non-empty list, got '[dict get $options -corners]'"
+    set corners [whetau::release::corners liberty [dict get $options -corners]]
+    if {$release eq ""} {
+        set release [whetau::builddir release]
     }
-    foreach corner [dict get $options -corners] {
-        whetau::corner::get $corner
-    }
+    set prepared [lmap corner $corners {whetau::release::prepare $corner [file join $release $corner]}]
     set written {}
-    foreach corner [dict get $options -corners] {
-        lappend written [whetau::release::copy $corner]
+    foreach item $prepared {
+        lappend written {*}[whetau::release::install $item $root]
     }
     return $written
 }
@@ -227,17 +348,7 @@ proc whetau::release::liberty_command {arguments} {
 # MAKE RELEASE
 proc whetau::release::parse {arguments} {
     set options [whetau::parse_options release [dict create -corners [whetau::corner::default] -jobs 2 -cache ""] $arguments]
-    if {[catch {llength [dict get $options -corners]} count] || $count == 0} {
-        whetau::fail "release: -corners must be a non-empty list, got '[dict get $options -corners]'"
-    }
-    set corners {}
-    foreach corner [dict get $options -corners] {
-        whetau::corner::get $corner
-        if {$corner in $corners} {
-            whetau::fail "release: corner $corner is named twice in -corners"
-        }
-        lappend corners $corner
-    }
+    set corners [whetau::release::corners release [dict get $options -corners]]
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         whetau::fail "release: -jobs must be a whole number of at least 1, got '$jobs'"
@@ -281,7 +392,7 @@ proc whetau::release::run {arguments} {
     # CHARACTERISATION AND OWN CHECKS
     foreach corner [dict get $options -corners] {
         set folder [whetau::release::folder $corner]
-        file delete -- [file join $folder signoff.txt] [file join $folder signoff.json] [file join $folder release.txt]
+        file delete -- {*}[lmap name {signoff.txt signoff.json release.txt release.md} {file join $folder $name}]
         set step [clock milliseconds]
         set arguments [list -corner $corner -jobs [dict get $options -jobs] -out $folder]
         if {[dict get $options -cache] ne ""} {
@@ -292,8 +403,8 @@ proc whetau::release::run {arguments} {
         set liberty [whetau::characterise::write $run]
         dict set corners $corner characterise [whetau::release::elapsed $step]
         dict set corners $corner jobs [dict get $run jobs]
-        dict set corners $corner run_report [file join $folder whetau_$corner.report]
         dict set corners $corner cached [dict get $run cached]
+        dict set corners $corner run $run
 
         set configuration [whetau::release::configuration $corner]
         whetau::release::compare_cells $configuration [whetau::release::configured_cells [file join [whetau::root] $configuration]] \
@@ -325,6 +436,7 @@ proc whetau::release::run {arguments} {
         catch {exec signoff run $configuration > $output 2>@1}
         cd $here
         lassign [whetau::release::verdict $output] word line
+        set open [whetau::release::open_items $output]
         set seconds [whetau::release::elapsed $step]
         foreach corner $named {
             set folder [whetau::release::folder $corner]
@@ -336,14 +448,12 @@ proc whetau::release::run {arguments} {
             dict set corners $corner report [file join $folder signoff.json]
             dict set corners $corner signoff $seconds
             dict set corners $corner verdict $line
+            dict set corners $corner open $open
             dict set corners $corner configuration $configuration
             dict set corners $corner reference [whetau::builddir signoff $name models reference.$corner.csv]
-            whetau::write_atomic [file join $folder release.txt] [whetau::release::record_text [dict create \
-                corner $corner commit $commit command $command cores $cores \
-                liberty_sha256 [whetau::cache::digest [whetau::release::liberty $corner]] verdict $line]]
         }
         if {$word ni {PASS OPEN}} {
-            lappend failed "$configuration ended '$line'"
+            lappend failed "$configuration ended '[whetau::printable $line]'"
         }
     }
 
@@ -352,13 +462,25 @@ proc whetau::release::run {arguments} {
             lappend failed "timed path [join [lrange $row 0 2]] at $corner is [format %+.2f [lindex $row end]]% off SPICE"
         }
     }
+
+    # RECORDS
+    # Each corner's record is written once the run has decided, and release.txt after it, because
+    # it holds the record's digest.
     set seconds [whetau::release::elapsed $started]
-    whetau::write_atomic [file join [whetau::root] doc release.md] \
-        [whetau::release::document $command $commit $cores [dict get $options -jobs] $seconds $corners]
-    if {[llength $failed]} {
-        whetau::fail "release: [join $failed {; }] (see doc/release.md)"
+    set documents {}
+    dict for {corner data} $corners {
+        set folder [whetau::release::folder $corner]
+        set document [file join $folder release.md]
+        whetau::write_atomic $document [whetau::release::document $command $commit $cores [dict get $options -jobs] $seconds \
+            $corner $data $failed]
+        whetau::write_atomic [file join $folder release.txt] [whetau::release::record_text \
+            [whetau::release::record $folder $corner $commit $command $cores [dict get $data verdict] [dict get $data open]]]
+        lappend documents [string map [list [whetau::root]/ ""] $document]
     }
-    return [dict create corners $corners seconds $seconds]
+    if {[llength $failed]} {
+        whetau::fail "release: [join $failed {; }] (see [join $documents {, }])"
+    }
+    return [dict create corners $corners seconds $seconds documents $documents]
 }
 
 # The full flop design mapped and timed on the corner's Liberty, whose left-out tables must leave
@@ -404,7 +526,7 @@ proc whetau::release::tests {corner folder} {
         whetau::fail "release tests of $corner printed no summary line (output $output)"
     }
     if {$status || $failed > 0 || $passed == 0} {
-        whetau::fail "release tests of $corner: $last (output $output)"
+        whetau::fail "release tests of $corner: '[whetau::printable $last]' (output $output)"
     }
     return $last
 }
@@ -429,66 +551,85 @@ proc whetau::release::medians {rows} {
     return $medians
 }
 
-# DOC/RELEASE.MD
-proc whetau::release::document {command commit cores jobs seconds corners} {
+# RELEASE RECORD
+# build/release/CORNER/release.md, which make liberty copies to doc/release/CORNER.md
+proc whetau::release::document {command commit cores jobs seconds corner data failed} {
     set lines {}
-    lappend lines "# Release record" ""
-    lappend lines "This file is written by `make release` (lib/whetau/release.tcl) at the end of each release run and"
-    lappend lines "committed with the Liberty that `make liberty` copies from that run. It records the last run:"
-    lappend lines "`$command` at commit $commit, on $cores cores with $jobs workers, [format %.0f $seconds] s from start to end." ""
-    foreach corner [dict keys $corners] {
-        set data [dict get $corners $corner]
-        lappend lines "## $corner" ""
-        lappend lines "`signoff run [dict get $data configuration]` ended with this line." ""
-        lappend lines "    [dict get $data verdict]" ""
-        lappend lines "| step | seconds |" "|---|---|"
-        lappend lines "| characterise, [dict get $data jobs] jobs of which [dict get $data cached] cached | [format %.0f [dict get $data characterise]] |"
-        lappend lines "| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ ([dict get $data tests]) | [format %.0f [dict get $data checks]] |"
-        lappend lines "| sign-off | [format %.0f [dict get $data signoff]] |" ""
-        set reference [dict get $data reference]
-        if {![file exists $reference]} {
-            if {[string match "SIGNOFF PASS*" [dict get $data verdict]] || [string match "SIGNOFF OPEN*" [dict get $data verdict]]} {
-                whetau::fail "the sign-off of $corner passed but wrote no reference CSV $reference"
-            }
-            lappend lines "The sign-off wrote no reference CSV, so no kit medians are given." ""
-            continue
-        }
-        set rows [whetau::histogram::read_reference $reference]
-        set medians [whetau::release::medians $rows]
-        lappend lines "Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's"
-        lappend lines "reference CSV (models/reference.$corner.csv), with the count of points in parentheses." ""
-        lappend lines "| cell | setup | hold | delay | slew |" "|---|---|---|---|---|"
-        set cells [lsort -unique [lmap key [dict keys $medians] {lindex $key 0}]]
-        set order [concat [lmap cell [whetau::cells::names] {expr {$cell in $cells ? $cell : [continue]}}] \
-            [lmap cell $cells {expr {$cell in [whetau::cells::names] || $cell eq "all" ? [continue] : $cell}}] all]
-        foreach cell $order {
-            set row [list [expr {$cell eq "all" ? "all cells" : [string map {sky130_fd_sc_hd__ ""} $cell]}]]
-            foreach class {setup hold delay slew} {
-                if {[dict exists $medians [list $cell $class]]} {
-                    lassign [dict get $medians [list $cell $class]] median count
-                    lappend row "[format %.2f $median]% ($count)"
-                } else {
-                    lappend row "none"
-                }
-            }
-            lappend lines "| [join $row { | }] |"
+    lappend lines "# Release record of $corner" ""
+    lappend lines "This record is written by `make release` (lib/whetau/release.tcl) to build/release/$corner/release.md"
+    lappend lines "once the run has decided, and `make liberty` copies it to doc/release/$corner.md with the Liberty it"
+    lappend lines "documents. The run was `$command` at commit $commit, on $cores cores with $jobs workers,"
+    lappend lines "[format %.0f $seconds] s from start to end." ""
+    if {[llength $failed]} {
+        lappend lines "The run failed: [join $failed {; }]." ""
+    } else {
+        lappend lines "The run passed its own checks, and its sign-off ended [lindex [dict get $data verdict] 1]." ""
+    }
+    lappend lines "`signoff run [dict get $data configuration]` ended with this line." ""
+    lappend lines "    [dict get $data verdict]" ""
+    if {[llength [dict get $data open]]} {
+        lappend lines "These items of the sign-off stood open under rows of signoff/pending:" ""
+        foreach key [dict get $data open] {
+            lappend lines "- $key"
         }
         lappend lines ""
-        lappend lines {*}[whetau::release::classes_section $rows]
-        set figures [whetau::release::signoff_figures [dict get $data report]]
-        set compared {}
-        foreach {group figure} [list constraints kit_median_error_${corner}_constraints_pct "delays and slews" kit_median_error_${corner}_extracted_pct] {
-            set ours [lindex [dict get $medians [list all $group]] 0]
-            set theirs [expr {[dict exists $figures $figure] ? "[format %.2f [dict get $figures $figure]]%" : "not reported"}]
-            lappend compared "$group [format %.2f $ours]% here and $theirs in the sign-off's $figure"
-        }
-        lappend lines "Over all cells: [join $compared {, and }]." ""
-        lappend lines {*}[whetau::release::offgrid_section [dict get $data run_report]]
-        lappend lines {*}[whetau::release::paths_section [dict get $data paths] [dict get $data annotation]]
     }
+    lappend lines "| step | seconds |" "|---|---|"
+    lappend lines "| characterise, [dict get $data jobs] jobs of which [dict get $data cached] cached | [format %.0f [dict get $data characterise]] |"
+    lappend lines "| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ ([dict get $data tests]) | [format %.0f [dict get $data checks]] |"
+    lappend lines "| sign-off | [format %.0f [dict get $data signoff]] |" ""
+
+    # KIT MEDIANS
+    set reference [dict get $data reference]
+    if {[file exists $reference]} {
+        lappend lines {*}[whetau::release::medians_section $corner $reference [dict get $data report]]
+    } elseif {[string match "SIGNOFF PASS*" [dict get $data verdict]] || [string match "SIGNOFF OPEN*" [dict get $data verdict]]} {
+        whetau::fail "the sign-off of $corner passed but wrote no reference CSV $reference"
+    } else {
+        lappend lines "The sign-off wrote no reference CSV, so no kit medians are given." ""
+    }
+
+    lappend lines {*}[whetau::release::offgrid_section [dict get $data run]]
+    lappend lines {*}[whetau::release::paths_section [dict get $data paths] [dict get $data annotation]]
     lappend lines "The tau figures are not in this record yet, because their checks are not built (signoff/pending,"
     lappend lines "release:tau)."
     return "[join $lines \n]\n"
+}
+
+# Kit medians per cell and class over the reference CSV, the error per arc class, and the
+# medians over all cells beside the sign-off's own figures.
+proc whetau::release::medians_section {corner reference report} {
+    set rows [whetau::histogram::read_reference $reference]
+    set medians [whetau::release::medians $rows]
+    set lines [list "Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's"]
+    lappend lines "reference CSV (models/reference.$corner.csv), with the count of points in parentheses." ""
+    lappend lines "| cell | setup | hold | delay | slew |" "|---|---|---|---|---|"
+    set cells [lsort -unique [lmap key [dict keys $medians] {lindex $key 0}]]
+    set order [concat [lmap cell [whetau::cells::names] {expr {$cell in $cells ? $cell : [continue]}}] \
+        [lmap cell $cells {expr {$cell in [whetau::cells::names] || $cell eq "all" ? [continue] : $cell}}] all]
+    foreach cell $order {
+        set row [list [expr {$cell eq "all" ? "all cells" : [string map {sky130_fd_sc_hd__ ""} $cell]}]]
+        foreach class {setup hold delay slew} {
+            if {[dict exists $medians [list $cell $class]]} {
+                lassign [dict get $medians [list $cell $class]] median count
+                lappend row "[format %.2f $median]% ($count)"
+            } else {
+                lappend row "none"
+            }
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines ""
+    lappend lines {*}[whetau::release::classes_section $rows]
+    set figures [whetau::release::signoff_figures $report]
+    set compared {}
+    foreach {group figure} [list constraints kit_median_error_${corner}_constraints_pct "delays and slews" kit_median_error_${corner}_extracted_pct] {
+        set ours [lindex [dict get $medians [list all $group]] 0]
+        set theirs [expr {[dict exists $figures $figure] ? "[format %.2f [dict get $figures $figure]]%" : "not reported"}]
+        lappend compared "$group [format %.2f $ours]% here and $theirs in the sign-off's $figure"
+    }
+    lappend lines "Over all cells: [join $compared {, and }]." ""
+    return $lines
 }
 
 # TIMED PATHS AND SDF
@@ -524,45 +665,64 @@ proc whetau::release::classes_section {rows} {
 }
 
 # OFF-GRID FIGURES
-# The off-grid lines of the characterise report as tables per arc class and per table. A report
-# without them fails, because the release must show the check.
-proc whetau::release::offgrid_section {path} {
-    set text [whetau::read_file $path]
-    if {![regexp -line {^off-grid check: (\d+) tables, (\d+) points, bound ([0-9.]+) ps, (\d+) tables miss$} $text -> tables points bound count]} {
-        whetau::fail "$path has no off-grid check line"
+# The run's off-grid check as tables per arc class and per table. A run without it fails, because
+# the release must show the check.
+proc whetau::release::offgrid_section {run} {
+    set where [dict create both "the interval midpoints along both diagonals of each table" \
+        main "the interval midpoints along the main diagonal of each table and the two corners of the cross diagonal"]
+    set mode [dict get $run options -offgrid]
+    if {![dict exists $where $mode]} {
+        whetau::fail "release: the run's off-grid points '[whetau::printable $mode]' are not one of [join [dict keys $where] {, }]"
     }
-    if {![regexp -line {^off-grid points: (.+)$} $text -> where]} {
-        whetau::fail "$path has no off-grid points line"
+    set checks {}
+    set tables 0
+    set points 0
+    set rows {}
+    set misses {}
+    dict for {cell data} [dict get $run cells] {
+        if {![dict exists $data offgrid]} {
+            whetau::fail "release: the run has no off-grid check of $cell"
+        }
+        dict set checks $cell [dict get $data offgrid]
+        dict for {key edges} [dict get $data offgrid] {
+            dict for {edge figures} $edges {
+                if {![dict exists $data constraints $key $edge]} {
+                    whetau::fail "release: $cell [join $key { }] $edge is checked off the grid but has no table in the run"
+                }
+                lassign [whetau::liberty::edge_index [dict get $data constraints $key] $edge] index_1 index_2
+                lassign [dict get $figures worst] x y direct found error
+                lappend rows [format "| %s | %dx%d | %+.2f ps | %.6g, %.6g | %.2f ps | %.2f ps |" \
+                    [string map {sky130_fd_sc_hd__ ""} "$cell [join $key { }] $edge"] [llength $index_1] [llength $index_2] \
+                    [expr {$error * 1e12}] $x $y [expr {$direct * 1e12}] [expr {$found * 1e12}]]
+                incr tables
+                incr points [llength [dict get $figures points]]
+            }
+        }
+        foreach miss [whetau::offgrid::misses [dict get $data offgrid]] {
+            lassign $miss key edge worst
+            lappend misses [string map {sky130_fd_sc_hd__ ""} "$cell [join $key { }] $edge [whetau::offgrid::point_text $worst]"]
+        }
     }
-    set point {([-+][0-9.]+) ps at \(([^)]*)\) ns, direct ([-+]?[0-9.]+) ps, lookup ([-+]?[0-9.]+) ps}
+    if {!$tables} {
+        whetau::fail "release: the run's off-grid check has no table"
+    }
+
     set lines [list "Off-grid check: bilinear lookup of each written constraint table against direct searches at"]
-    lappend lines "$where, $points points in $tables tables, bound $bound ps."
-    lappend lines "$count tables miss." ""
+    lappend lines "[dict get $where $mode], $points points in $tables tables, bound [format %.2f [expr {$whetau::offgrid::bound * 1e12}]] ps."
+    lappend lines "[llength $misses] tables miss." ""
     lappend lines "| arc class | worst error | at (related, constrained) ns | table |" "|---|---|---|---|"
-    set classes 0
-    foreach {- class error at direct found table} [regexp -all -inline -line "^off-grid class (.+) worst $point in (.+)\$" $text] {
-        lappend lines "| $class | $error ps | $at | [string map {sky130_fd_sc_hd__ ""} $table] |"
-        incr classes
+    dict for {class found} [whetau::offgrid::by_class $checks] {
+        lassign $found cell key edge worst
+        lassign $worst x y direct value error
+        lappend lines [format "| %s | %+.2f ps | %.6g, %.6g | %s |" $class [expr {$error * 1e12}] $x $y \
+            [string map {sky130_fd_sc_hd__ ""} "$cell [join $key { }] $edge"]]
     }
     lappend lines "" "| table | grid | worst error | at (related, constrained) ns | direct | lookup |" "|---|---|---|---|---|---|"
-    set grids {}
-    foreach {- name axis_1 axis_2} [regexp -all -inline -line {^(\S+ \S+ \S+ \S+ \S+_constraint) index ns: ([^|]*) \| (.*)$} $text] {
-        dict set grids $name "[llength $axis_1]x[llength $axis_2]"
+    lappend lines {*}$rows ""
+    foreach miss $misses {
+        lappend lines "- left out of the Liberty: $miss"
     }
-    set found 0
-    foreach {- table error at direct value} [regexp -all -inline -line "^off-grid table (\\S+ \\S+ \\S+ \\S+ \\S+) worst $point;" $text] {
-        set grid [expr {[dict exists $grids $table] ? [dict get $grids $table] : "not in the report"}]
-        lappend lines "| [string map {sky130_fd_sc_hd__ ""} $table] | $grid | $error ps | $at | $direct ps | $value ps |"
-        incr found
-    }
-    if {$found != $tables || !$classes} {
-        whetau::fail "$path: the off-grid check names $tables tables, and $found table lines and $classes class lines were read"
-    }
-    lappend lines ""
-    foreach {- miss} [regexp -all -inline -line {^off-grid miss, left out of the Liberty: (.*)$} $text] {
-        lappend lines "- left out of the Liberty: [string map {sky130_fd_sc_hd__ ""} $miss]"
-    }
-    if {$count} {
+    if {[llength $misses]} {
         lappend lines ""
     }
     return $lines
