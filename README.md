@@ -37,7 +37,7 @@ files that spend most of their time in ngspice (constraint_kinds, constraint_run
 paths and timeline) run side by side, as many as there are cores, and the others one at a time.
 
     make release CORNERS=tt_025C_1v80    # the six cells, own checks and sign-off, into build/release/
-    make liberty CORNERS=tt_025C_1v80    # copies a signed-off release Liberty into liberty/
+    make liberty CORNERS=tt_025C_1v80    # copies a release Liberty into liberty/ and its record into doc/release/
     make synth           # maps synth/flops.sv onto the Liberty in build/lib with Yosys
     make sta             # setup and hold of the mapped flop design in OpenSTA
     make bench           # the sample's constraint step on an empty cache, with its run figures
@@ -66,10 +66,13 @@ cache serves only a checkout at the same path.
 Only the release judges the clear arc of dfrtp_4, the side states of sdfxtp_1 and edfxtp_1, and
 the scan chain, enable and reset registers of the full flop design. In CI, the merge of side
 states has unit tests (tests/constraint.test, tests/delay.test), and tests/constraint_kinds.test
-searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the first grid point. `make release` writes doc/release.md with the verdict, the kit medians per
-cell and arc class, the constraint errors per arc class, the off-grid errors per arc class and
-table, the timed paths and the SDF annotation of the flop design, the run time with its cores,
-and the commit. It never writes liberty/.
+searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the first grid point.
+
+`make release` writes a record of each corner to build/release/CORNER/release.md once the run has
+decided. It gives the run's outcome and the sign-off's verdict line, any items the sign-off left
+open, the kit medians per cell and arc class, the constraint errors per arc class, the off-grid
+errors per arc class and table, the timed paths and the SDF annotation of the flop design, the run
+time with its cores, and the commit. The release never writes liberty/ or doc/.
 
 `make histograms` reads the reference CSV that `signoff run signoff/whetau.toml` writes
 (build/signoff/whetau/models/reference.tt_025C_1v80.csv) and groups its constraint points by arc
@@ -110,11 +113,21 @@ OpenSTA's `write_path_spice` was tried for the decks on the sync path. It stoppe
 definitions" for values of the extracted netlists' device and capacitor cards (0.01946f, l=0.15),
 and it writes one fixed transient where the check needs a search.
 
-`make liberty` copies build/release/CORNER/whetau_CORNER.lib to liberty/CORNER/whetau_CORNER.lib
-with a first line that names the command and commit that made it. It refuses a corner whose
-release sign-off report is missing, unreadable, or did not end SIGNOFF PASS or OPEN, and a
-Liberty that changed after its sign-off. Only tt_025C_1v80 has a release configuration so far,
-and the other corners stand in signoff/pending.
+`make liberty` copies build/release/CORNER/whetau_CORNER.lib to liberty/CORNER/whetau_CORNER.lib,
+with a first line that names the command, commit and verdict of the run that made it, and the
+corner's record to doc/release/CORNER.md. build/release/CORNER/release.txt holds the sha256 of
+the Liberty, of the sign-off report and of the record, with the report's verdict line. Every
+corner named is checked before any file is written, and a corner is refused when:
+
+- its sign-off report is missing or unreadable, or did not end SIGNOFF PASS or OPEN,
+- its report's digest or verdict line differs from release.txt,
+- its Liberty or record changed after the run.
+
+A run that ended SIGNOFF OPEN is copied too, and its first line then lists the items that rows of
+signoff/pending left open, as release.txt holds them. liberty/ may therefore hold a Liberty that
+is not signed off. A release is cut only from `signoff run --release`, which needs an empty
+pending list. Only tt_025C_1v80 has a release configuration so far, and the other corners stand in
+signoff/pending.
 
 ## Sign-off
 
@@ -235,7 +248,7 @@ report gives the worst point of every table and of every arc class. A table that
 out of the written Liberty and listed in the report with its error. The CI sample checks the main
 diagonal and the two corners of the cross diagonal (`-offgrid main`, still every interval of both
 axes), and tests/offgrid_run.test fails CI on any miss in the sample's 12 tables. `make release`
-checks both diagonals of every table of the six cells and writes the figures into doc/release.md.
+checks both diagonals of every table of the six cells and writes the figures into its record.
 Its flop design is timed with the left-out tables named, so OpenSTA must find those checks
 without a constraint, and its summary says which checks they are.
 
@@ -253,4 +266,4 @@ without a constraint, and its summary says which checks they are.
 | signoff/ | sign-off configurations of the sample and the release, locked limits, pending list |
 | liberty/ | release Liberty per corner, copied by `make liberty` |
 | tests/ | tcltest files, release/ (tests of the release Liberty), cases/ (our inputs), faults/ (planted bugs) |
-| doc/ | design review table, results, release record, convergence and timeline reports |
+| doc/ | design review table, results, release records per corner (release/), convergence and timeline reports |

@@ -60,7 +60,7 @@ table.
 | CI sample on 2 cores, timed paths, alone | 638cfd3 | `taskset -c 0,1`, `nproc` 2 | `.ci/run` on a clean clone with an empty HOME, alone on the machine |
 | CI sample on 2 cores, last | c14e386 | `taskset -c 0,1`, `nproc` 2 | the same, with the predicted path bracket and the test files side by side |
 | release at tt, timed paths | 7a26bba | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clone whose cache (outside the clone) held 315 of the 554 jobs from two runs stopped part way at 2ad498e and 5403cf9, whose decks are the same |
-| release at tt, record | c14e386 | 8 cores, `nproc` 8 | the same with every characterisation job cached, then `make liberty`; doc/release.md is its record |
+| release at tt, record | c14e386 | 8 cores, `nproc` 8 | the same with every characterisation job cached, then `make liberty`; doc/release.md at f741525 is its record |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
 -cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
@@ -68,9 +68,9 @@ was build/lib/tt_025C_1v80/whetau_tt_025C_1v80.report. Unless a figure names ano
 from the CI on 2 cores at 111c43b. Its constraint and capacitance figures equal those of
 8fb02e7, whose constraint and capacitance decks are the same. Since 247062c, CI characterises
 only the sample (dfxtp_2, dlxtp_1 and dlclkp_2), and the six cells are characterised by
-`make release`, whose record is doc/release.md. The decks did not change between 111c43b and
-0abff4e, and both releases gave the same kit medians (15.09% for constraints and 4.31% for
-delays and slews) as the CI at 111c43b. The two releases, each on an empty cache, wrote
+`make release`, whose record of each corner is copied to doc/release/CORNER.md. The decks did
+not change between 111c43b and 0abff4e, and both releases gave the same kit medians (15.09% for
+constraints and 4.31% for delays and slews) as the CI at 111c43b. The two releases, each on an empty cache, wrote
 byte-identical Liberty files. The constraint decks changed at cc4a49d, f31c1ab and 330af40, where
 the timeline and the search were reworked for cost (section Cost of a constraint point). The
 release at 330af40 gave the same kit medians to two decimals (15.13% for constraints against
@@ -263,7 +263,7 @@ took the same 1,555 transients, at 8.17 core-seconds a point (0abff4e).
 The release at tt_025C_1v80 (0abff4e, 6 cores) took 964 s: 926 s to characterise the six
 cells (218 jobs, none cached), 6 s to map and time the full flop design with tests/release/, and
 32 s for `signoff run signoff/whetau-release.toml`, which ended SIGNOFF PASS. The first release,
-at 247062c, took 982 s. The kit medians per cell and arc class are in doc/release.md.
+at 247062c, took 982 s. The kit medians per cell and arc class are in doc/release.md at 40d48f8.
 
 The release at 330af40 (6 cores, empty cache) took 815 s against 964 s at 0abff4e: 784 s to
 characterise, 6 s for the flop design and tests/release/, and 25 s for the sign-off, which ended
@@ -479,7 +479,7 @@ The release at c1400af (6 cores, empty cache) took 4859 s: 4825 s to characteris
 (554 jobs), 5 s for the flop design and tests/release/, and 28 s for the sign-off, which ended
 SIGNOFF PASS. It checked all 36 written tables off the grid, 144 points, and none missed. The
 largest error was 1.82 ps (edfxtp_1 DE setup rise at 1.335 and 1.335 ns). Apart from that table,
-the largest outside the sample was 1.26 ps (dfrtp_4 D setup fall). doc/release.md lists
+the largest outside the sample was 1.26 ps (dfrtp_4 D setup fall). doc/release.md at ac36649 lists
 the worst point of every table and arc class. The 24 tables of dfrtp_4, sdfxtp_1 and edfxtp_1
 are on the whole candidate grid of 81 points, so the release searched 2,640 constraint points at
 13.6 transients and 9.56 core-seconds a point (0.703 s a transient), and the off-grid searches
@@ -617,7 +617,7 @@ searches (above); the chooser's estimate there was 1.90 ps.
 
 `make release CORNERS=tt_025C_1v80` on a clean clone at 368cf3d (`JOBS=8`, cache outside the
 work tree): SIGNOFF PASS (whetau-release, 7 passed), and `make liberty` copied its Liberty into
-liberty/tt_025C_1v80 and doc/release.md is its record. The run began at 58d8f60 on 6 workers,
+liberty/tt_025C_1v80 and doc/release/tt_025C_1v80.md is its record. The run began at 58d8f60 on 6 workers,
 was stopped and started again twice from the same cache (at 0bd398a and 368cf3d, whose table
 decks are the same byte for byte), and was held for 50 minutes while CI ran alone; the last run
 took 4098 s, 3995 s of it characterising with 554 of 988 jobs read from the cache. The 36 tables
