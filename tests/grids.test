@@ -240,6 +240,47 @@ test grids-judge-worst-last {the larger error is taken when it comes last} -body
     judge_bumps 1.0 2.0
 } -result {-2.00 1.2}
 
+# ERRORS OF BOTH SIGNS
+# Rows of 100 + 20 x - 40 y^2 on the six values bend down along index_2, so lookup reads below
+# the model and every error is negative. On the kit's index_2 the error reaches -10.02 ps at
+# (1.0, 1.0), and at 2.5 ps the chooser keeps 0.83 and 1.17 with a worst error of -2.40 ps.
+# With rows of 100 + 20 x +- 4 y^3 at 1.6 ps, the subsets {0.01 0.5 0.83 1.5} and
+# {0.01 0.5 1.17 1.5} both hold, 1.57 ps and 1.13 ps off in size, and the better one comes
+# second. With 100 + 20 x +- 4 (2 - y)^3 the better one is {0.01 0.5 0.83 1.5}, 1.26 ps against
+# 1.57 ps, and it comes first.
+proc choose_six {function limit} {
+    lassign [whetau::grids::choose $::six $::six [list [rows_of $function]] $::kit $::kit $limit] \
+        index_1 index_2 estimate held
+    list $index_1 $index_2 [format %.2f [lindex $estimate 0]] $held
+}
+
+test grids-choose-negative {negative errors past the limit add values and give the estimate} -body {
+    choose_six {100 + 20 * $x - 40 * $y * $y} 2.5
+} -result [list $kit {0.01 0.5 0.83 1.17 1.5} -2.40 1]
+
+test grids-choose-smaller-second {the subset of smaller error is taken when it comes second} -body {
+    choose_six {100 + 20 * $x + 4 * $y ** 3} 1.6
+} -result [list $kit {0.01 0.5 1.17 1.5} 1.13 1]
+
+test grids-choose-smaller-first {the subset of smaller error is kept when it comes first} -body {
+    choose_six {100 + 20 * $x + 4 * (2 - $y) ** 3} 1.6
+} -result [list $kit {0.01 0.5 0.83 1.5} 1.26 1]
+
+test grids-choose-negative-second {of two negative errors the smaller in size is taken when it comes second} -body {
+    choose_six {100 + 20 * $x - 4 * $y ** 3} 1.6
+} -result [list $kit {0.01 0.5 1.17 1.5} -1.13 1]
+
+test grids-choose-negative-first {of two negative errors the smaller in size is kept when it comes first} -body {
+    choose_six {100 + 20 * $x - 4 * (2 - $y) ** 3} 1.6
+} -result [list $kit {0.01 0.5 0.83 1.5} -1.26 1]
+
+# At 0.3 ps even the six values leave points past limit, so values are added one at a time. At
+# the last step 1.2525 and 1.335 both leave none, 0.22 ps and 0.27 ps off in size (both errors
+# negative), and 1.2525 is taken.
+test grids-choose-added-negative {an added value is picked by the size of its error, not its sign} -body {
+    choose_six {100 + 20 * $x - 4 * $y ** 3} 0.3
+} -result [list $kit {0.01 0.5 0.83 1.085 1.2525 1.5} -0.22 1]
+
 # THE CREASE OF TWO SIDE STATES
 # Two side states whose planes cross inside the grid, in ps of the slews in ns:
 #   a = 100 + 10 x + 10 y        b = 120 - 10 x + 15 y
