@@ -3,6 +3,7 @@ CELLS ?= dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2
 CORNER ?= tt_025C_1v80
 CORNERS ?= tt_025C_1v80
 CACHE ?= build/cache
+OFFGRID ?= both
 
 # An empty CACHE would leave -cache without its value and shift the options after it, so it is
 # refused here by name. The quotes keep a folder name with a space in one word.
@@ -14,7 +15,7 @@ SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
 .PHONY: characterise sample test release liberty signoff histograms plots convergence timeline bench synth sta tables grids grids-check
 
 characterise:
-	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) $(CACHE_OPTION)
+	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) $(CACHE_OPTION) -offgrid $(OFFGRID)
 
 # The sample's off-grid check takes the main diagonal of each table's intervals and the two
 # corners of the cross diagonal (every interval of both axes), to keep CI within its budget; the

@@ -103,11 +103,10 @@ test cells-liberty-twice {a Liberty that writes a cell twice fails} -body {
 } -returnCodes error -match glob -result {*cell a is written twice}
 
 # FOLDERS OF THE RUNS
-# The main job of the sample's first cell reads its constraint, delay and capacitance jobs from the
-# cache that make test filled. Its off-grid check takes both diagonals where the sample takes the
-# main one, so direct searches of the cross diagonal may be simulated, and no other job may be. A
-# Liberty already in build/lib is moved aside for the run and put back after it.
-test folders-main-after-sample {make characterise after make test leaves the sample Liberty byte-identical and simulates only off-grid jobs} -setup {
+# The main job of the sample's first cell, with the sample's off-grid points, reads every job from
+# the cache that make test filled. A Liberty already in build/lib is moved aside for the run and
+# put back after it.
+test folders-main-after-sample {make characterise after make test leaves the sample Liberty byte-identical and reads every job from the cache} -setup {
     set main [whetau::builddir lib tt_025C_1v80]
     set aside [file join $scratch main-aside]
     if {[file exists $main]} {
@@ -115,7 +114,7 @@ test folders-main-after-sample {make characterise after make test leaves the sam
     }
 } -body {
     set before [whetau::cache::hash [whetau::read_file $sample_liberty]]
-    set status [catch {exec make -C $::whetau_root characterise CELLS=dfxtp_2 2>@1} output]
+    set status [catch {exec make -C $::whetau_root characterise CELLS=dfxtp_2 OFFGRID=main 2>@1} output]
     if {$status} {
         error "make characterise failed: $output"
     }
@@ -126,7 +125,7 @@ test folders-main-after-sample {make characterise after make test leaves the sam
     set simulated [regexp -all -inline -line {^ngspice seconds of simulated (\S+) jobs: } $report]
     list [string equal $before [whetau::cache::hash [whetau::read_file $sample_liberty]]] \
         [whetau::release::liberty_cells [file join $main whetau_tt_025C_1v80.lib]] \
-        [expr {$cached > 0 && $cached <= $jobs}] [lsearch -all -inline -not [lmap {- step} $simulated {set step}] offgrid]
+        [expr {$jobs > 0 && $cached == $jobs}] [lmap {- step} $simulated {set step}]
 } -cleanup {
     file delete -force $main
     if {[file exists $aside]} {
@@ -301,6 +300,24 @@ test liberty-other-verdict {a record whose verdict line differs from the report'
     set root [file join $scratch verdict-tree]
     list [catch {whetau::release::copy tt_025C_1v80 $folder $root} message] [string map [list $folder FOLDER] $message] [file exists $root]
 } -result {1 {FOLDER/signoff.txt ends 'SIGNOFF PASS whetau-release: 7 passed', but release.txt records 'SIGNOFF FAIL 3'} 0}
+
+test liberty-run-failed {a run whose own checks failed is refused, although its sign-off passed} -body {
+    set folder [release_folder runfailed {SIGNOFF PASS whetau-release: 7 passed}]
+    record_field $folder run {failed: timed path whetau_flops sync max at tt_025C_1v80 is +6.10% off SPICE}
+    set root [file join $scratch runfailed-tree]
+    list [catch {whetau::release::copy tt_025C_1v80 $folder $root} message] $message [file exists $root]
+} -result {1 {the release run of tt_025C_1v80 failed: timed path whetau_flops sync max at tt_025C_1v80 is +6.10% off SPICE, so its Liberty is not copied} 0}
+
+test liberty-record-no-run {a record without the run's outcome is refused} -body {
+    set folder [release_folder norun {SIGNOFF PASS whetau-release: 7 passed}]
+    set path [file join $folder release.txt]
+    whetau::write_atomic $path [join [lsearch -all -inline -not [split [whetau::read_file $path] \n] run:*] \n]
+    whetau::release::copy tt_025C_1v80 $folder [file join $scratch norun-tree]
+} -returnCodes error -match glob -result {release record */norun/release.txt has no run line}
+
+test liberty-record-passed {a passed run's record says so} -body {
+    dict get [whetau::release::read_record [file join [release_folder passed {SIGNOFF PASS whetau-release: 7 passed}] release.txt]] run
+} -result passed
 
 test liberty-report-changed {a report that changed after the run, with the same verdict line, is refused} -body {
     set folder [release_folder report {SIGNOFF PASS whetau-release: 7 passed}]

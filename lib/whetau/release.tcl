@@ -198,9 +198,11 @@ proc whetau::release::open_items {path} {
 # RECORD
 # build/release/CORNER/release.txt holds what make liberty checks before it copies: the commit and
 # command of the run, the digests of the Liberty, of the sign-off report and of the release
-# record, the report's verdict line and the items the sign-off left open.
-proc whetau::release::record {folder corner commit command cores verdict open} {
+# record, the report's verdict line, the items the sign-off left open, and the outcome of the
+# run's own checks (passed, or failed with the reasons).
+proc whetau::release::record {folder corner commit command cores verdict open {failed {}}} {
     return [dict create corner $corner commit $commit command $command cores $cores \
+        run [expr {[llength $failed] ? "failed: [join $failed {; }]" : "passed"}] \
         liberty_sha256 [whetau::cache::digest [file join $folder whetau_$corner.lib]] \
         signoff_sha256 [whetau::cache::digest [file join $folder signoff.txt]] verdict $verdict \
         open [expr {[llength $open] ? $open : "none"}] \
@@ -231,7 +233,7 @@ proc whetau::release::read_record {path} {
         }
         dict set fields $name $value
     }
-    foreach name {corner commit command liberty_sha256 signoff_sha256 verdict open record_sha256} {
+    foreach name {corner commit command run liberty_sha256 signoff_sha256 verdict open record_sha256} {
         if {![dict exists $fields $name]} {
             whetau::fail "release record $path has no $name line"
         }
@@ -279,6 +281,9 @@ proc whetau::release::prepare {corner {folder ""}} {
     }
     if {[dict get $record verdict] ne $line} {
         whetau::fail "$report ends '[whetau::printable $line]', but release.txt records '[whetau::printable [dict get $record verdict]]'"
+    }
+    if {[dict get $record run] ne "passed"} {
+        whetau::fail "the release run of $corner [whetau::printable [dict get $record run]], so its Liberty is not copied"
     }
     set open [dict get $record open]
     if {$word eq "OPEN" && $open eq "none"} {
@@ -474,7 +479,8 @@ proc whetau::release::run {arguments} {
         whetau::write_atomic $document [whetau::release::document $command $commit $cores [dict get $options -jobs] $seconds \
             $corner $data $failed]
         whetau::write_atomic [file join $folder release.txt] [whetau::release::record_text \
-            [whetau::release::record $folder $corner $commit $command $cores [dict get $data verdict] [dict get $data open]]]
+            [whetau::release::record $folder $corner $commit $command $cores [dict get $data verdict] [dict get $data open] \
+            $failed]]
         lappend documents [string map [list [whetau::root]/ ""] $document]
     }
     if {[llength $failed]} {

@@ -51,9 +51,11 @@ second OpenSTA process on the same Liberty and netlist. The read-back fails on a
 line, and on any cell arc, net arc or timing check that OpenSTA's annotation reports leave
 unannotated.
 
-All of these take `JOBS=N` (default `nproc`) and `CACHE=DIR` (default build/cache). A cache
+All of these take `JOBS=N` (default `nproc`) and `CACHE=DIR` (default build/cache). A folder
+name with a space is accepted, and an empty CACHE is refused, as is an empty `-cache`. A cache
 outside the work tree outlives it, but the key holds the absolute paths of the netlists, so a
-cache serves only a checkout at the same path.
+cache serves only a checkout at the same path. `make characterise` takes `OFFGRID=main` for the
+sample's off-grid points (default both diagonals).
 
 ## Runs
 
@@ -120,6 +122,7 @@ the Liberty, of the sign-off report and of the record, with the report's verdict
 corner named is checked before any file is written, and a corner is refused when:
 
 - its sign-off report is missing or unreadable, or did not end SIGNOFF PASS or OPEN,
+- the run's own checks failed (a timed path off SPICE), as release.txt records,
 - its report's digest or verdict line differs from release.txt,
 - its Liberty or record changed after the run.
 
