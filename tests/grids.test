@@ -31,7 +31,7 @@ test grids-read-good {comments and blank lines are skipped and index values read
         [grid_line {D CLK setup_rising rise_constraint} {0.01 0.5 1.5} {0.01 0.255 0.5 1.5}] \
         [grid_line {D CLK hold_rising fall_constraint} {0.01 0.5 1 1.5} {0.01 0.5 1.5}]]]
     whetau::grids::read $path
-} -result {sky130_fd_sc_hd__dfxtp_2 {{D CLK setup_rising rise_constraint} {index_1 {0.01 0.5 1.5} index_2 {0.01 0.255 0.5 1.5}} {D CLK hold_rising fall_constraint} {index_1 {0.01 0.5 1.0 1.5} index_2 {0.01 0.5 1.5}}}}
+} -result {sky130_fd_sc_hd__dfxtp_2 {{D CLK setup_rising rise_constraint} {index_1 {0.01 0.5 1.5} index_2 {0.01 0.255 0.5 1.5} line 3} {D CLK hold_rising fall_constraint} {index_1 {0.01 0.5 1.0 1.5} index_2 {0.01 0.5 1.5} line 4}}}
 
 test grids-read-four-items {a line of four items fails with its line} -body {
     whetau::grids::read [grid_file four.grids [list "# grids" \
@@ -59,6 +59,33 @@ test grids-read-twice {the same table given twice fails} -body {
         [grid_line {D CLK setup_rising rise_constraint} $kit $kit] \
         [grid_line {D CLK setup_rising rise_constraint} $six $six]]]
 } -returnCodes error -match glob -result {*twice.grids line 2: sky130_fd_sc_hd__dfxtp_2 'D CLK setup_rising rise_constraint' is given twice*}
+
+test grids-read-unknown-cell {a line for a cell outside the cell table fails with its line} -body {
+    whetau::grids::read [grid_file unknown_cell.grids [list [grid_line {D CLK setup_rising rise_constraint} $kit $kit] \
+        [list grid sky130_fd_sc_hd__nokit_1 {D CLK setup_rising rise_constraint} $kit $kit]]]
+} -returnCodes error -match glob -result {*unknown_cell.grids line 2: sky130_fd_sc_hd__nokit_1 is not in the cell table}
+
+test grids-read-unknown-table {a line for a table the cell table does not search fails with its line} -body {
+    whetau::grids::read [grid_file unknown_table.grids [list "# grids" [grid_line {Q CLK setup_rising rise_constraint} $kit $kit]]]
+} -returnCodes error -match glob -result {*unknown_table.grids line 2: sky130_fd_sc_hd__dfxtp_2 has no constraint table 'Q CLK setup_rising rise_constraint' in the cell table}
+
+test grids-read-kit-table {a line for a kit table outside the cell table fails} -body {
+    whetau::grids::read [grid_file recovery.grids [list \
+        [list grid sky130_fd_sc_hd__dfrtp_4 {RESET_B CLK recovery_rising rise_constraint} $kit $kit]]]
+} -returnCodes error -match glob -result {*recovery.grids line 1: sky130_fd_sc_hd__dfrtp_4 has no constraint table 'RESET_B CLK recovery_rising rise_constraint' in the cell table}
+
+test grids-read-committed {the committed file names only tables of the cell table, and all of them} -body {
+    set read [whetau::grids::read [whetau::grids::path]]
+    set missing {}
+    foreach name [whetau::cells::names] {
+        foreach key [whetau::cells::constraint_keys $name] {
+            if {![dict exists $read $name $key]} {
+                lappend missing [list $name $key]
+            }
+        }
+    }
+    list [lsort [dict keys $read]] $missing
+} -result [list [lsort [whetau::cells::names]] {}]
 
 test grids-read-missing {a missing file fails naming the command that makes it} -body {
     whetau::grids::read [file join [temporaryDirectory] no_such.grids]
@@ -109,7 +136,7 @@ test grids-apply-committed-kit-value {a grid that leaves out a kit value fails} 
         lappend lines [grid_line $key $kit [expr {$key eq "D CLK hold_rising rise_constraint" ? {0.01 0.83 1.5} : $kit}]]
     }
     whetau::grids::apply $kit_grids $cell committed [grid_file no_kit_value.grids $lines]
-} -returnCodes error -match glob -result {*gives sky130_fd_sc_hd__dfxtp_2 'D CLK hold_rising rise_constraint' index_2 {0.01 0.83 1.5}, which leaves out a kit value of {0.01 0.5 1.5}*}
+} -returnCodes error -match glob -result {*no_kit_value.grids line 3 gives sky130_fd_sc_hd__dfxtp_2 'D CLK hold_rising rise_constraint' index_2 {0.01 0.83 1.5}, which leaves out a kit value of {0.01 0.5 1.5}}
 
 test grids-apply-unknown-mode {an unknown mode fails listing the known ones} -body {
     whetau::grids::apply $kit_grids $cell nokit

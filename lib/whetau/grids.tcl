@@ -33,7 +33,7 @@ proc whetau::grids::check_index {values where} {
 
 # The committed file: comment lines, and lines of five list items
 #   grid CELL {PIN RELATED TIMING_TYPE EDGE} {INDEX_1} {INDEX_2}
-# Returns {CELL {KEY {index_1 .. index_2 ..}} ...}.
+# naming a constraint table of the cell table. Returns {CELL {KEY {index_1 .. index_2 .. line N}} ...}.
 proc whetau::grids::read {path} {
     if {![file readable $path]} {
         whetau::fail "grids: $path cannot be read; the committed grids are made by whetau grids"
@@ -52,10 +52,17 @@ proc whetau::grids::read {path} {
         if {[llength $key] != 4 || [lindex $key 3] ni {rise_constraint fall_constraint}} {
             whetau::fail "$where: the table key must be {PIN RELATED TYPE rise_constraint|fall_constraint}, got '$key'"
         }
+        if {$cell ni [whetau::cells::names]} {
+            whetau::fail "$where: $cell is not in the cell table"
+        }
+        if {$key ni [whetau::cells::constraint_keys $cell]} {
+            whetau::fail "$where: $cell has no constraint table '$key' in the cell table"
+        }
         if {[dict exists $out $cell $key]} {
             whetau::fail "$where: $cell '$key' is given twice"
         }
-        dict set out $cell $key [dict create index_1 [check_index $index_1 $where] index_2 [check_index $index_2 $where]]
+        dict set out $cell $key [dict create index_1 [check_index $index_1 $where] index_2 [check_index $index_2 $where] \
+            line $number]
     }
     return $out
 }
@@ -109,10 +116,11 @@ proc whetau::grids::apply {grids cell mode {path ""}} {
             if {![dict exists $committed $cell $key]} {
                 whetau::fail "grids: $path has no grid for $cell '$key'; whetau grids makes it"
             }
+            set where "grids: $path line [dict get $committed $cell $key line]"
             foreach axis {index_1 index_2} {
                 set values [dict get $committed $cell $key $axis]
                 if {![whetau::grids::keeps_kit [dict get $kit $axis] $values]} {
-                    whetau::fail "grids: $path gives $cell '$key' $axis {$values}, which leaves out a kit value of {[dict get $kit $axis]}"
+                    whetau::fail "$where gives $cell '$key' $axis {$values}, which leaves out a kit value of {[dict get $kit $axis]}"
                 }
                 dict set kit $axis $values
             }
