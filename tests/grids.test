@@ -342,8 +342,9 @@ test grids-crease-chosen {the chooser's grid holds the bound at the check's poin
 
 # REPORT TABLES
 set report_head {
-    "command: bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -grids candidates"
+    "command: bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -netlist extracted -steps constraint"
     "commit: 0123456789ab"
+    "constraint points: 144, transients: 1440, per point: 10.0"
 }
 set setup_rise "sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint"
 set hold_fall "sky130_fd_sc_hd__dlxtp_1 D GATE hold_falling fall_constraint"
@@ -371,7 +372,7 @@ test grids-report-good {index, pushout and disturbance lines are read and the ot
         [dict get $found tables [list $cell {D CLK setup_rising rise_constraint}]] \
         [dict get $found tables {sky130_fd_sc_hd__dlxtp_1 {D GATE hold_falling fall_constraint}} rows] \
         [dict get $found tables {sky130_fd_sc_hd__sdfxtp_1 {SCE CLK setup_rising rise_constraint}} rows]
-} -result [list {bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -grids candidates} 0123456789ab \
+} -result [list {bin/whetau characterise -corner tt_025C_1v80 -cells dfxtp_2 -netlist extracted -steps constraint} 0123456789ab \
     {{sky130_fd_sc_hd__dfxtp_2 {D CLK setup_rising rise_constraint}} {sky130_fd_sc_hd__dlxtp_1 {D GATE hold_falling fall_constraint}} {sky130_fd_sc_hd__sdfxtp_1 {SCE CLK setup_rising rise_constraint}}} \
     {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5} rows {{1.00 2.00 3.00} {4.00 5.00 6.00} {7.00 8.00 9.00}}} \
     {{-1.00 -2.00 -3.00} {-4.00 -5.00 -6.00}} {{11.00 12.00} {13.00 14.00}}]
@@ -392,7 +393,7 @@ test grids-report-garbled {a value that is not a number fails with its line} -bo
     whetau::grids::report_tables [report garbled.txt [list \
         "$setup_rise index ns: 0.01 0.5 1.5 | 0.01 0.5 1.5" \
         "$setup_rise pushout: 1.00 2.00 3.00 | 4.00 5.0x 6.00 | 7.00 8.00 9.00"]]
-} -returnCodes error -match glob -result {*garbled.txt line 4: '5.0x' is not a number*}
+} -returnCodes error -match glob -result {*garbled.txt line 5: '5.0x' is not a number*}
 
 test grids-report-no-index {a table with no index line fails} -body {
     whetau::grids::report_tables [report no_index.txt [list \
@@ -414,21 +415,89 @@ test grids-report-side-twice {a side state given twice fails with its line} -bod
         "$scan pushout: 11.00 12.00 | 13.00 14.00" \
         "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00" \
         "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00"]]
-} -returnCodes error -match glob -result {*side_twice.txt line 6: side state 0 of sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint is given twice*}
+} -returnCodes error -match glob -result {*side_twice.txt line 7: side state 0 of sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint is given twice*}
 
 test grids-report-side-missing {side states that skip a number fail} -body {
     whetau::grids::report_tables [report side_gap.txt [list \
         "$scan index ns: 0.01 1.5 | 0.01 1.5" \
         "$scan pushout: 11.00 12.00 | 13.00 14.00" \
-        "$scan side 1 (D=1 SCD=0) pushout: 31.00 32.00 | 33.00 34.00"]]
-} -returnCodes error -match glob -result {*gives side states 1 of sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint, not 0 to 0*}
+        "$scan side 1 (D=1 SCD=0) pushout: 31.00 32.00 | 33.00 34.00" \
+        "$scan side 2 (D=1 SCD=1) pushout: 31.00 32.00 | 33.00 34.00"]]
+} -returnCodes error -match glob -result {*gives side states {1 2} of sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint, where the cell table has 0 to 1}
+
+test grids-report-side-cut {a table cut after its first side state fails} -body {
+    whetau::grids::report_tables [report side_cut.txt [list \
+        "$scan index ns: 0.01 1.5 | 0.01 1.5" \
+        "$scan pushout: 11.00 12.00 | 13.00 14.00" \
+        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00"]]
+} -returnCodes error -match glob -result {*gives side states {0} of sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint, where the cell table has 0 to 1}
+
+test grids-report-side-extra {a side state past those of the cell table fails} -body {
+    whetau::grids::report_tables [report side_extra.txt [list \
+        "$scan index ns: 0.01 1.5 | 0.01 1.5" \
+        "$scan pushout: 11.00 12.00 | 13.00 14.00" \
+        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00" \
+        "$scan side 1 (D=1 SCD=0) pushout: 31.00 32.00 | 33.00 34.00" \
+        "$scan side 2 (D=1 SCD=1) pushout: 31.00 32.00 | 33.00 34.00"]]
+} -returnCodes error -match glob -result {*gives side states {0 1 2} of sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint, where the cell table has 0 to 1}
+
+test grids-report-side-one {side states of a table searched under one state fail} -body {
+    whetau::grids::report_tables [report side_one.txt [list \
+        "$setup_rise index ns: 0.01 1.5 | 0.01 1.5" \
+        "$setup_rise pushout: 11.00 12.00 | 13.00 14.00" \
+        "$setup_rise side 0 (D=0) pushout: 21.00 22.00 | 23.00 24.00"]]
+} -returnCodes error -match glob -result {*gives side states {0} of sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint, which the cell table searches under one side state}
 
 test grids-report-side-short {a side state's table with a row fewer than index_1 fails} -body {
     whetau::grids::report_tables [report side_short.txt [list \
         "$scan index ns: 0.01 1.5 | 0.01 1.5" \
         "$scan pushout: 11.00 12.00 | 13.00 14.00" \
-        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00"]]
+        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00" \
+        "$scan side 1 (D=1 SCD=0) pushout: 31.00 32.00"]]
 } -returnCodes error -match glob -result {*SCE CLK setup_rising rise_constraint has 1 rows for 2 index_1 values*}
+
+test grids-report-unknown-cell {a table of a cell outside the cell table fails with the report's line} -body {
+    whetau::grids::report_tables [report unknown_cell.txt [list \
+        "$setup_rise index ns: 0.01 1.5 | 0.01 1.5" \
+        "sky130_fd_sc_hd__nokit_1 D CLK setup_rising rise_constraint index ns: 0.01 1.5 | 0.01 1.5"]]
+} -returnCodes error -match glob -result {*unknown_cell.txt line 5: sky130_fd_sc_hd__nokit_1 is not in the cell table}
+
+test grids-report-other-cell-arc {a table of a cell with another cell's arc names the report's line, not the kit} -body {
+    whetau::grids::report_tables [report other_arc.txt [list \
+        "sky130_fd_sc_hd__dlxtp_1 D CLK setup_rising rise_constraint index ns: 0.01 1.5 | 0.01 1.5"]]
+} -returnCodes error -match glob -result {*other_arc.txt line 4: sky130_fd_sc_hd__dlxtp_1 has no constraint table 'D CLK setup_rising rise_constraint' in the cell table}
+
+test grids-report-unknown-pin {a table of a pin the cell table does not search fails with the report's line} -body {
+    whetau::grids::report_tables [report unknown_pin.txt [list \
+        "$setup_rise index ns: 0.01 1.5 | 0.01 1.5" \
+        "$setup_rise pushout: 11.00 12.00 | 13.00 14.00" \
+        "sky130_fd_sc_hd__dfxtp_2 Q CLK setup_rising rise_constraint pushout: 11.00 12.00 | 13.00 14.00"]]
+} -returnCodes error -match glob -result {*unknown_pin.txt line 6: sky130_fd_sc_hd__dfxtp_2 has no constraint table 'Q CLK setup_rising rise_constraint' in the cell table}
+
+test grids-report-index-twice {an index line given twice fails with its line} -body {
+    whetau::grids::report_tables [report index_twice.txt [list \
+        "$setup_rise index ns: 0.01 1.5 | 0.01 1.5" \
+        "$setup_rise pushout: 11.00 12.00 | 13.00 14.00" \
+        "$setup_rise index ns: 0.01 0.5 1.5 | 0.01 1.5"]]
+} -returnCodes error -match glob -result {*index_twice.txt line 6: the index ns line of sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint is given twice}
+
+test grids-report-values-twice {a second line of values fails with its line} -body {
+    whetau::grids::report_tables [report values_twice.txt [list \
+        "$setup_rise index ns: 0.01 1.5 | 0.01 1.5" \
+        "$setup_rise pushout: 11.00 12.00 | 13.00 14.00" \
+        "$setup_rise disturbance: 11.00 12.00 | 13.00 14.00"]]
+} -returnCodes error -match glob -result {*values_twice.txt line 6: the disturbance line of sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint is given twice}
+
+test grids-report-points {the count of the constraint points line is read, and "" without one} -body {
+    set lines [list "$setup_rise index ns: 0.01 1.5 | 0.01 1.5" "$setup_rise pushout: 11.00 12.00 | 13.00 14.00"]
+    list [dict get [whetau::grids::report_tables [report points.txt $lines]] points] \
+        [dict get [whetau::grids::report_tables [report no_points.txt $lines [lrange $report_head 0 1]]] points]
+} -result {144 {}}
+
+test grids-report-points-garbled {a constraint points line without a count fails} -body {
+    whetau::grids::report_tables [report points_garbled.txt [list "$setup_rise index ns: 0.01 1.5 | 0.01 1.5" \
+        "$setup_rise pushout: 11.00 12.00 | 13.00 14.00"] [list [lindex $report_head 0] "constraint points: many"]]
+} -returnCodes error -match glob -result {*points_garbled.txt line 2: 'many' does not start with a count of constraint points}
 
 test grids-report-no-command {a file with no command line is not a report} -body {
     whetau::grids::report_tables [report no_command.txt [list \
@@ -444,12 +513,31 @@ test grids-report-missing {a missing report fails} -body {
 # Four dfxtp_2 tables on the six-value grid, in ps to two decimals as a report writes them:
 # planes for both setup_rising edges, 40 y^2 along index_2 for hold rise and 40 x^2 along index_1
 # for hold fall. At -limit 2.5 the planes keep the kit's grid and each curved table gains values
-# along its curved axis only.
-proc table_lines {key function criterion} {
+# along its curved axis only. The report head names a run of dfxtp_2 on the committed grids.
+proc table_lines {key function criterion {index_1 ""} {index_2 ""}} {
+    if {$index_1 eq ""} {
+        set index_1 $::six
+    }
+    if {$index_2 eq ""} {
+        set index_2 $::six
+    }
     set name "$::cell [join $key { }]"
-    set rows [lmap row [rows_of $function] {join [lmap value $row {format %.2f $value}] " "}]
-    list "$name index ns: $::six | $::six" "$name $criterion: [join $rows { | }]" \
+    set rows [lmap x $index_1 {join [lmap y $index_2 {format %.2f [expr $function]}] " "}]
+    list "$name index ns: $index_1 | $index_2" "$name $criterion: [join $rows { | }]" \
         "$name passfail: [join $rows { | }]"
+}
+
+proc head_with_points {count} {
+    lreplace $::report_head 2 2 "constraint points: $count"
+}
+
+# the command on one report, as "CODE FILE_WRITTEN: MESSAGE"
+proc refused {name lines} {
+    set report [makeFile [join $lines \n] $name.report]
+    set out [file join [temporaryDirectory] $name.grids]
+    file delete $out
+    set code [catch {whetau::grids::command [list -report $report -out $out]} message]
+    return "$code [file exists $out]: $message"
 }
 
 set command_lines [concat \
@@ -470,41 +558,47 @@ test grids-command-limit-text {a limit that is not a number fails} -body {
     whetau::grids::command [list -report [report limit.txt $command_lines] -limit x]
 } -returnCodes error -match glob -result {*-limit must be a number of ps*got 'x'*}
 
-test grids-command-no-report {a run without -report fails} -body {
+test grids-command-no-report {a run without -report fails saying that it is missing} -body {
     whetau::grids::command {-limit 2}
-} -returnCodes error -match glob -result {*-report names the reports of characterise runs on the candidate grid*}
+} -returnCodes error -match glob -result {grids: -report is missing (the reports of characterise runs on the candidate grid)}
 
-test grids-command-no-kit-value {a table whose run leaves out a kit value is not chosen and keeps the whole candidate grid} -setup {
-    set out [makeFile {} nokit.grids]
-} -body {
-    set name "$cell D CLK setup_rising rise_constraint"
-    set lines [list "$name index ns: 0.01 1.5 | 0.01 0.5 1.5" "$name pushout: 1.00 2.00 3.00 | 4.00 5.00 6.00"]
-    lassign [whetau::grids::command [list -report [report nokit.txt $lines] -out $out]] path tables points dense whole
-    set table [dict get [whetau::grids::read $out] $cell {D CLK setup_rising rise_constraint}]
-    list $tables [dict get $table index_1] [dict get $table index_2]
-} -cleanup {
-    removeFile nokit.grids
-} -result [list 0 $whetau::grids::candidates $whetau::grids::candidates]
+test grids-command-report-garbled {a -report that is not a list fails} -body {
+    whetau::grids::command {-report "\{a"}
+} -returnCodes error -result "grids: -report is not a Tcl list: \{a"
+
+test grids-command-no-kit-value {a table of a committed run that leaves out a kit value fails with its line} -body {
+    refused no_kit_value [concat [head_with_points 138] \
+        [table_lines {D CLK setup_rising rise_constraint} {100 + 20 * $x + 10 * $y} pushout $six {0.01 0.255 0.83 1.17 1.5}] \
+        [lrange $command_lines 3 end]]
+} -match glob -result {1 0: *no_kit_value.report line 4: sky130_fd_sc_hd__dfxtp_2 'D CLK setup_rising rise_constraint' index_2 {0.01 0.255 0.83 1.17 1.5} leaves out a kit value of {0.01 0.5 1.5}}
+
+test grids-command-kit-table {a kit table outside the cell table fails with its line and writes nothing} -body {
+    refused recovery [concat $report_head $command_lines \
+        [list "sky130_fd_sc_hd__dfrtp_4 RESET_B CLK recovery_rising rise_constraint index ns: $kit | $kit"]]
+} -match glob -result {1 0: *recovery.report line 16: sky130_fd_sc_hd__dfrtp_4 has no constraint table 'RESET_B CLK recovery_rising rise_constraint' in the cell table}
 
 test grids-command-denser {a table in two reports is taken from the run with more points of it, in both orders} -setup {
     set out [makeFile {} denser.grids]
 } -body {
-    set name "$cell D CLK setup_rising rise_constraint"
-    set sparse [list "$name index ns: 0.01 0.5 1.5 | 0.01 0.5 1.5" "$name pushout: 1.00 2.00 3.00 | 4.00 5.00 6.00 | 7.00 8.00 9.00"]
-    set dense [table_lines {D CLK setup_rising rise_constraint} {100 + 20 * $x + 10 * $y} pushout]
+    set sparse [concat [head_with_points 36] \
+        [table_lines {D CLK setup_rising rise_constraint} {100 + 20 * $x + 10 * $y} pushout $kit $kit] \
+        [table_lines {D CLK setup_rising fall_constraint} {120 + 30 * $x - 10 * $y} pushout $kit $kit] \
+        [table_lines {D CLK hold_rising rise_constraint} {-50 + 20 * $x + 40 * $y * $y} pushout $kit $kit] \
+        [table_lines {D CLK hold_rising fall_constraint} {-60 + 40 * $x * $x + 20 * $y} pushout $kit $kit]]
+    set dense [concat $report_head $command_lines]
     set found {}
     foreach order [list [list sparse.txt $sparse dense.txt $dense] [list dense.txt $dense sparse.txt $sparse]] {
         set reports {}
         foreach {name lines} $order {
-            lappend reports [report $name $lines]
+            lappend reports [makeFile [join $lines \n] $name]
         }
-        whetau::grids::command [list -report $reports -out $out]
-        lappend found [regexp -inline {from run \d \(\d+ points there, side states: 1\)} [whetau::read_file $out]]
+        whetau::grids::command [list -report $reports -out $out -limit 2.5]
+        lappend found [lsort -unique [regexp -all -inline {from run \d \(\d+ points there} [whetau::read_file $out]]]
     }
     set found
 } -cleanup {
     removeFile denser.grids
-} -result {{{from run 2 (36 points there, side states: 1)}} {{from run 1 (36 points there, side states: 1)}}}
+} -result {{{from run 2 (36 points there}} {{from run 1 (36 points there}}}
 
 test grids-command-split {a split outside 1 to 8 fails} -body {
     whetau::grids::command [list -report [report split.txt $command_lines] -split 9]
@@ -513,7 +607,7 @@ test grids-command-split {a split outside 1 to 8 fails} -body {
 test grids-command-run {the chosen grids are written, read back and keep the kit's values} -setup {
     set out [makeFile {} chosen.grids]
 } -body {
-    lassign [whetau::grids::command [list -report [report candidates.txt $command_lines] -limit 2.5 -out $out]] \
+    lassign [whetau::grids::command [list -report [report dfxtp_2.txt $command_lines] -limit 2.5 -out $out]] \
         path tables points dense whole
     set read [whetau::grids::read $out]
     set kept {}
@@ -536,11 +630,100 @@ test grids-command-run {the chosen grids are written, read back and keep the kit
 test grids-command-whole {a table the run did not cover keeps the whole candidate grid} -setup {
     set out [makeFile {} whole.grids]
 } -body {
-    whetau::grids::command [list -report [report candidates.txt $command_lines] -limit 2.5 -out $out]
+    whetau::grids::command [list -report [report dfxtp_2.txt $command_lines] -limit 2.5 -out $out]
     set table [dict get [whetau::grids::read $out] sky130_fd_sc_hd__dlxtp_1 {D GATE setup_falling rise_constraint}]
     list [dict get $table index_1] [dict get $table index_2]
 } -cleanup {
     removeFile whole.grids
 } -result [list $whetau::grids::candidates $whetau::grids::candidates]
+
+# THE CANDIDATE RUN
+# tests/cases/grids-candidates.report is the report of the candidate run of the sample cells at
+# fb2c819, cut to its head and its index and value lines: twelve tables on the nine values of
+# the candidate grid, 972 points. The faults below are made from it.
+set case_lines [split [string trimright [whetau::read_file [file join [file dirname [file normalize [info script]]] \
+    cases grids-candidates.report]] \n] \n]
+set first_index 13      ;# the line of the first table's index, dfxtp_2 D CLK setup_rising rise_constraint
+
+# the case's lines with the count of its constraint points line replaced
+proc with_points {lines count} {
+    lmap line $lines {regsub {^constraint points: \d+} $line "constraint points: $count"}
+}
+
+# the case's tables cut to the kit's values, the places 0, 5 and 8 of the nine
+proc kit_cut {lines} {
+    lmap line $lines {
+        if {![regexp {^(.* (index ns|pushout|disturbance): )(.*)$} $line -> name what text]} {
+            set line
+        } else {
+            set parts [lmap part [split $text |] {string trim $part}]
+            if {$what eq "index ns"} {
+                set kept [lmap part $parts {lmap i {0 5 8} {lindex $part $i}}]
+            } else {
+                set kept [lmap i {0 5 8} {lmap j {0 5 8} {lindex [lindex $parts $i] $j}}]
+            }
+            string cat $name [join [lmap part $kept {join $part " "}] " | "]
+        }
+    }
+}
+
+test grids-run-case {the candidate run's report is taken with every table and its kit grid} -body {
+    set found [whetau::grids::run_tables [makeFile [join $case_lines \n] case.report] tt_025C_1v80]
+    set table [dict get $found tables [list $cell {D CLK setup_rising rise_constraint}]]
+    list [dict size [dict get $found tables]] [dict get $found points] [dict get $table kit index_2] \
+        [llength [dict get $table index_1]] [lindex [dict get $table rows] 0 0]
+} -result {12 972 {0.01 0.5 1.5} 9 72.80}
+
+test grids-command-cut {a report cut at a table boundary, with its count mended, fails naming the table} -body {
+    refused cut [with_points [lrange $case_lines 0 end-2] 891]
+} -match glob -result {1 0: *cut.report has no table sky130_fd_sc_hd__dlclkp_2 GATE CLK hold_rising fall_constraint, which its command names}
+
+test grids-command-points-over {a constraint points line one above the tables' count fails} -body {
+    refused over [with_points $case_lines 973]
+} -match glob -result {1 0: *over.report has 972 points in its tables, where its constraint points line gives 973}
+
+test grids-command-points-under {a constraint points line one below the tables' count fails} -body {
+    refused under [with_points $case_lines 971]
+} -match glob -result {1 0: *under.report has 972 points in its tables, where its constraint points line gives 971}
+
+test grids-command-no-points {a report without its constraint points line fails} -body {
+    refused no_points [lsearch -all -inline -not -glob $case_lines {constraint points:*}]
+} -match glob -result {1 0: *no_points.report has no constraint points line to count its tables against}
+
+test grids-command-kit-grid {a candidates run whose tables hold only the kit's values fails with the line} -body {
+    refused kit_grid [with_points [kit_cut $case_lines] 108]
+} -match glob -result "1 0: *kit_grid.report line $first_index: sky130_fd_sc_hd__dfxtp_2 'D CLK setup_rising rise_constraint' index_1 {0.01 0.5 1.5} is not the candidates grid {0.01 0.040625 0.07125 0.1325 0.255 0.5 0.83 1.17 1.5} of the command"
+
+test grids-run-kit-grid {the same tables are taken from a kit run and from a committed run} -body {
+    set lines [with_points [kit_cut $case_lines] 108]
+    lmap grids {{ -grids kit} {}} {
+        set head [string map [list { -grids candidates} $grids] [lindex $lines 0]]
+        set found [whetau::grids::run_tables [makeFile [join [lreplace $lines 0 0 $head] \n] kit_run.report] tt_025C_1v80]
+        list [regexp -- {-grids \S+} $head mode] [dict size [dict get $found tables]]
+    }
+} -result {{1 12} {0 12}}
+
+test grids-command-candidate-off {an index value just off the candidate grid fails} -body {
+    set line [lindex $case_lines $first_index-1]
+    refused value_off [lreplace $case_lines $first_index-1 $first_index-1 [string map {" | 0.01 0.040625 " " | 0.01 0.0406 "} $line]]
+} -match glob -result "1 0: *value_off.report line $first_index: sky130_fd_sc_hd__dfxtp_2 'D CLK setup_rising rise_constraint' index_2 {0.01 0.0406 0.07125 *} is not the candidates grid *"
+
+test grids-command-other-cell {a table of a cell the command does not name fails with its line} -body {
+    set lines [lrange $case_lines $first_index-1 $first_index]
+    set other [lmap line $lines {string map {sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfrtp_4} $line}]
+    refused other_cell [with_points [concat $case_lines $other] [expr {972 + 81}]]
+} -match glob -result "1 0: *other_cell.report line [expr {[llength $case_lines] + 1}]: sky130_fd_sc_hd__dfrtp_4 is not among the cells of the command"
+
+test grids-command-corner {a run at another corner fails} -body {
+    refused corner [lmap line $case_lines {string map {tt_025C_1v80 ss_100C_1v60} $line}]
+} -match glob -result {1 0: *corner.report is a run at ss_100C_1v60, not at the -corner tt_025C_1v80}
+
+test grids-command-unknown-cell {a command naming a cell outside the cell table fails} -body {
+    refused command_cell [lreplace $case_lines 0 0 [string map {dlclkp_2 nokit_1} [lindex $case_lines 0]]]
+} -match glob -result {1 0: *command_cell.report: the command names cell 'nokit_1', which is not in the cell table}
+
+test grids-command-not-characterise {a report whose command is not a characterise run fails} -body {
+    refused release [lreplace $case_lines 0 0 "command: bin/whetau release -corners tt_025C_1v80"]
+} -match glob -result {1 0: *release.report: the command 'bin/whetau release -corners tt_025C_1v80' is not a characterise run with options in pairs}
 
 cleanupTests

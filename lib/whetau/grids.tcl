@@ -133,18 +133,28 @@ proc whetau::grids::apply {grids cell mode {path ""}} {
 # CHOOSING
 # A run whose constraint tables hold the kit's index values (the candidate grid, or a release on
 # it) is read from its report: per table the index, the written values and, where the pin is
-# searched under several side states, each side state's own table. Returns {command C commit M
-# tables {{CELL KEY} {index_1 .. index_2 .. rows .. sides {ROWS ..}}}} with values in ps.
+# searched under several side states, each side state's own table. Every table must be a
+# constraint table of the cell table, with the side states the cell table gives it. Returns
+# {command C commit M points N tables {{CELL KEY} {index_1 .. index_2 .. rows .. sides {ROWS ..}}}
+# lines {{CELL KEY} LINE}} with values in ps, points from the constraint points line ("" without
+# one) and the line of each table's index.
 proc whetau::grids::report_tables {path} {
     if {![file readable $path]} {
         whetau::fail "grids: report $path cannot be read"
     }
-    set out [dict create command "" commit "" tables {}]
+    set out [dict create command "" commit "" points "" tables {} lines {}]
     set number 0
     foreach line [split [whetau::read_file $path] \n] {
         incr number
         if {[regexp {^(command|commit): (.*)$} $line -> name value]} {
             dict set out $name $value
+            continue
+        }
+        if {[regexp {^constraint points: (.*)$} $line -> text]} {
+            if {![regexp {^(\d+)(,|$)} $text -> count]} {
+                whetau::fail "grids: $path line $number: '$text' does not start with a count of constraint points"
+            }
+            dict set out points $count
             continue
         }
         set side ""
@@ -154,7 +164,14 @@ proc whetau::grids::report_tables {path} {
                 cell pin related type edge side what text]} {
             continue
         }
-        set name [list $cell [list $pin $related $type $edge]]
+        set key [list $pin $related $type $edge]
+        if {$cell ni [whetau::cells::names]} {
+            whetau::fail "grids: $path line $number: $cell is not in the cell table"
+        }
+        if {$key ni [whetau::cells::constraint_keys $cell]} {
+            whetau::fail "grids: $path line $number: $cell has no constraint table '$key' in the cell table"
+        }
+        set name [list $cell $key]
         set rows {}
         foreach part [split $text |] {
             set row [string trim $part]
@@ -173,12 +190,18 @@ proc whetau::grids::report_tables {path} {
                 whetau::fail "grids: $path line $number: side state $side of [join $name { }] is given twice"
             }
             dict set out tables $name sides $side $rows
-        } elseif {$what eq "index ns"} {
+            continue
+        }
+        if {[dict exists $out tables $name [expr {$what eq "index ns" ? "index_1" : "rows"}]]} {
+            whetau::fail "grids: $path line $number: the $what line of [join $name { }] is given twice"
+        }
+        if {$what eq "index ns"} {
             if {[llength $rows] != 2} {
                 whetau::fail "grids: $path line $number: the index needs two axes, got '$text'"
             }
             dict set out tables $name index_1 [lindex $rows 0]
             dict set out tables $name index_2 [lindex $rows 1]
+            dict set out lines $name $number
         } else {
             dict set out tables $name rows $rows
         }
@@ -193,15 +216,23 @@ proc whetau::grids::report_tables {path} {
             }
         }
         set shapes [list [dict get $table rows]]
-        if {[dict exists $table sides]} {
-            set sides [dict get $table sides]
-            for {set i 0} {$i < [dict size $sides]} {incr i} {
-                if {![dict exists $sides $i]} {
-                    whetau::fail "grids: $path gives side states [lsort -integer [dict keys $sides]] of [join $name { }], not 0 to [expr {[dict size $sides] - 1}]"
-                }
-                lappend shapes [dict get $sides $i]
-            }
-            dict set out tables $name sides [lmap i [lsort -integer [dict keys $sides]] {dict get $sides $i}]
+        set count [llength [dict get [whetau::cells::constraint_tables [lindex $name 0]] [lindex $name 1] sides]]
+        set sides [expr {[dict exists $table sides] ? [dict get $table sides] : {}}]
+        set given [lsort -integer [dict keys $sides]]
+        set expected {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend expected $i
+        }
+        if {$count > 1 && $given ne $expected} {
+            whetau::fail "grids: $path gives side states {$given} of [join $name { }], where the cell table has 0 to [expr {$count - 1}]"
+        }
+        if {$count == 1 && [llength $given]} {
+            whetau::fail "grids: $path gives side states {$given} of [join $name { }], which the cell table searches under one side state"
+        }
+        if {[llength $given]} {
+            set ordered [lmap i $given {dict get $sides $i}]
+            dict set out tables $name sides $ordered
+            lappend shapes {*}$ordered
         }
         foreach rows $shapes {
             if {[llength $rows] != [llength [dict get $table index_1]]} {
@@ -215,6 +246,99 @@ proc whetau::grids::report_tables {path} {
         }
     }
     return $out
+}
+
+# two index lists of the same values
+proc whetau::grids::same {a b} {
+    if {[llength $a] != [llength $b]} {
+        return 0
+    }
+    foreach x $a y $b {
+        if {abs($x - $y) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The tables of a report, checked against its own command: the corner, every constraint table of
+# each cell the command names, the count of its constraint points line and the index values of
+# the -grids mode. A kit or candidates run must hold exactly that mode's grid. A committed run
+# must keep the kit's values, since the committed file of its commit is not at hand. Returns the
+# report as report_tables does, each table with its kit grid (kit).
+proc whetau::grids::run_tables {path corner} {
+    variable modes
+    set found [whetau::grids::report_tables $path]
+    set command [dict get $found command]
+    if {[catch {llength $command} count] || $count % 2 || [lrange $command 0 1] ne {bin/whetau characterise}} {
+        whetau::fail "grids: $path: the command '$command' is not a characterise run with options in pairs"
+    }
+    set options [dict merge [dict create -corner [whetau::corner::default] -cells [whetau::cells::names] -grids committed] \
+        [lrange $command 2 end]]
+    if {[dict get $options -corner] ne $corner} {
+        whetau::fail "grids: $path is a run at [dict get $options -corner], not at the -corner $corner"
+    }
+    set mode [dict get $options -grids]
+    if {$mode ni $modes} {
+        whetau::fail "grids: $path: the command's -grids '$mode' is not one of [join $modes {, }]"
+    }
+    set cells {}
+    foreach name [dict get $options -cells] {
+        if {[catch {whetau::cells::full $name} cell]} {
+            whetau::fail "grids: $path: the command names cell '$name', which is not in the cell table"
+        }
+        lappend cells $cell
+    }
+
+    # every table of the command's cells, and no other
+    set tables [dict get $found tables]
+    dict for {name line} [dict get $found lines] {
+        if {[lindex $name 0] ni $cells} {
+            whetau::fail "grids: $path line $line: [lindex $name 0] is not among the cells of the command"
+        }
+    }
+    set points 0
+    foreach cell $cells {
+        foreach key [whetau::cells::constraint_keys $cell] {
+            if {![dict exists $tables [list $cell $key]]} {
+                whetau::fail "grids: $path has no table $cell [join $key { }], which its command names"
+            }
+            set table [dict get $tables [list $cell $key]]
+            incr points [expr {[llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]
+        }
+    }
+    if {[dict get $found points] eq ""} {
+        whetau::fail "grids: $path has no constraint points line to count its tables against"
+    }
+    if {$points != [dict get $found points]} {
+        whetau::fail "grids: $path has $points points in its tables, where its constraint points line gives [dict get $found points]"
+    }
+
+    # the grid of the mode
+    set kitlib [whetau::corner::kit_liberty $corner]
+    foreach cell $cells {
+        set kit_grids [whetau::header::grids $kitlib $cell]
+        set run_grids [whetau::grids::apply $kit_grids $cell [expr {$mode eq "committed" ? "kit" : $mode}]]
+        foreach key [whetau::cells::constraint_keys $cell] {
+            set name [list $cell $key]
+            set where "grids: $path line [dict get $found lines $name]"
+            set kit [whetau::header::table $kit_grids $cell $key]
+            foreach axis {index_1 index_2} {
+                set values [dict get $tables $name $axis]
+                set expected [dict get [whetau::header::table $run_grids $cell $key] $axis]
+                if {$mode eq "committed"} {
+                    if {![whetau::grids::keeps_kit $expected $values]} {
+                        whetau::fail "$where: $cell '$key' $axis {$values} leaves out a kit value of {$expected}"
+                    }
+                } elseif {![whetau::grids::same $values $expected]} {
+                    whetau::fail "$where: $cell '$key' $axis {$values} is not the $mode grid {$expected} of the command"
+                }
+            }
+            dict set tables $name kit $kit
+        }
+    }
+    dict set found tables $tables
+    return $found
 }
 
 # MODEL
@@ -552,8 +676,11 @@ proc whetau::grids::choose {index_1 index_2 sides kit_1 kit_2 limit {split 4}} {
 proc whetau::grids::command {arguments} {
     set options [whetau::parse_options grids [dict create -report "" -limit 2.0 -split 4 -out [whetau::grids::path] \
         -corner [whetau::corner::default]] $arguments]
-    if {[dict get $options -report] eq "" || [catch {llength [dict get $options -report]}]} {
-        whetau::fail "grids: -report names the reports of characterise runs on the candidate grid"
+    if {[catch {llength [dict get $options -report]} count]} {
+        whetau::fail "grids: -report is not a Tcl list: [dict get $options -report]"
+    }
+    if {!$count} {
+        whetau::fail "grids: -report is missing (the reports of characterise runs on the candidate grid)"
     }
     set limit [dict get $options -limit]
     if {![whetau::is_number $limit] || $limit <= 0 || $limit >= $whetau::offgrid::bound * 1e12} {
@@ -569,21 +696,12 @@ proc whetau::grids::command {arguments} {
     set number 0
     foreach report [dict get $options -report] {
         incr number
-        set found [whetau::grids::report_tables $report]
+        set found [whetau::grids::run_tables $report [dict get $options -corner]]
         lappend sources [list $report [dict get $found command] [dict get $found commit]]
         dict for {name table} [dict get $found tables] {
-            lassign $name cell key
-            if {$cell ni [whetau::cells::names]} {
-                whetau::fail "grids: $report names $cell, which is not in the cell table"
-            }
-            set kit [whetau::header::table [whetau::header::grids $kitlib $cell] $cell $key]
-            if {![whetau::grids::keeps_kit [dict get $kit index_1] [dict get $table index_1]]
-                    || ![whetau::grids::keeps_kit [dict get $kit index_2] [dict get $table index_2]]} {
-                continue
-            }
             set size [expr {[llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]
             if {[dict exists $tables $name] && [dict get $tables $name size] >= $size} continue
-            dict set tables $name [dict merge $table [dict create size $size run $number kit $kit]]
+            dict set tables $name [dict merge $table [dict create size $size run $number]]
         }
     }
     set lines [list \
