@@ -169,7 +169,7 @@ with the cost figures measured at 9dfd285. The first rested on a misreading and 
      - The lock has two files, whetau.limits.toml (tt) and whetau-corners.limits.toml (ss, ff),
        with no paths, and each configuration gives its corners' ``lib``.
      - The lock item of ``signoff run signoff/whetau.toml`` in ``.ci/run`` and of
-       ``signoff run signoff/whetau-release.toml`` in ``make release`` (doc/release.md).
+       ``signoff run signoff/whetau-release.toml`` in ``make release`` (doc/release/tt_025C_1v80.md).
    * - 18
      - A ``[[rebuilt]]`` check fails the first release and every deliberate change, and a
        later study written to build/lib would be copied as the release.
@@ -179,7 +179,7 @@ with the cost figures measured at 9dfd285. The first rested on a misreading and 
        the Liberty is the one that was signed off.
      - tests/release_command.test ``liberty-*`` (missing, failed, partial, garbled and
        unreadable reports, a changed Liberty, a missing record) and
-       ``folders-main-after-sample``; the release run in doc/release.md. Two clean releases on
+       ``folders-main-after-sample``; the release run in doc/release/tt_025C_1v80.md. Two clean releases on
        empty caches, at 247062c and 0abff4e, wrote byte-identical Liberty files
        (doc/results.md). Judging a re-run by drift against the committed baseline waits for the
        drift watch (``release:drift:baselines``).
@@ -206,7 +206,7 @@ with the cost figures measured at 9dfd285. The first rested on a misreading and 
      - The release runs per corner group, each signed off on its own, and ``-cache DIR`` keeps
        the cache outside the work tree.
      - tests/cache.test ``store-dir-given``; tests/command.test ``characterise-cache-file``;
-       the run time with its cores in doc/release.md. The 90-minute budget on 2 cores waits for
+       the run time with its cores in doc/release/tt_025C_1v80.md. The 90-minute budget on 2 cores waits for
        the cost goal of the constraint point.
 
 Cost of a constraint point
@@ -278,7 +278,7 @@ changed to cut the cost of a point.
        ns). Each table keeps the fewest candidate values whose lookup lies within 1.5 ps of every
        value it leaves out, chosen from a run on the whole candidate grid and committed in
        cells/sky130_fd_sc_hd.grids. A table no run has chosen for keeps the whole grid.
-     - The off-grid check of every written table (tests/offgrid_run.test in CI, doc/release.md
+     - The off-grid check of every written table (tests/offgrid_run.test in CI, doc/release/tt_025C_1v80.md
        in the release); tests/grids.test; the runs in doc/results.md, section Constraint grids.
    * - 26
      - A stimulus whose corners lie a whole number of 2 ps steps apart makes ngspice stop
@@ -374,7 +374,12 @@ named in its last column, which covers it when that part is built.
      - One record per corner, build/release/CORNER/release.md, written after the run's verdict
        and copied to doc/release/CORNER.md by ``make liberty`` with its Liberty, once every
        corner named has passed the copy checks.
-     - COVERED33
+     - tests/release_command.test ``liberty-all-checked-first`` and ``liberty-command-writes``
+       (every corner checked before any file is written, and each record beside its Liberty),
+       ``liberty-no-document`` and ``liberty-document-changed`` (a record not of the run is
+       refused), ``document-failed`` (a failed run's record says so) and ``liberty-run-failed``
+       (such a run is not copied). The record of the release at 368cf3d moved to
+       doc/release/tt_025C_1v80.md.
 
 Off-grid check inside every interval
 ------------------------------------

@@ -153,9 +153,13 @@ kit's Liberty header. It then reads the kit header and index values, extracts ea
 with Magic, and fills the deck templates of decks/ into one job per table row. The jobs run in a
 pool of ngspice processes, one thread each, in run folders under build/run. A job's figures are
 read from its log, and any error or warning line fails the job. Results are cached in
-build/cache (or the folder that -cache names), so an unchanged job is never simulated twice. When every job has passed, the
-Liberty and its report are written and the run folder is removed. When a job fails, nothing is
-written, and the decks and logs of the failed jobs stay in the run folder that the message names.
+build/cache (or the folder that -cache names), so an unchanged job is never simulated twice. A
+passed job's deck and log are deleted as it finishes. When every job has passed, the -out folder
+is made, the Liberty and its report are written and the run folder is removed, so a refused or
+failed run leaves no -out folder. When a job fails, nothing is written, and the decks and logs of
+the failed jobs stay in the run folder that the message names, listed in its failed.txt, until
+they are removed by hand. A run that was interrupted or killed leaves its folder (a Tcl script
+cannot catch the signal), and the next run removes it once that process has ended.
 
 ## Command line
 
