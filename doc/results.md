@@ -617,7 +617,7 @@ searches (above); the chooser's estimate there was 1.90 ps.
 
 `make release CORNERS=tt_025C_1v80` on a clean clone at 368cf3d (`JOBS=8`, cache outside the
 work tree): SIGNOFF PASS (whetau-release, 7 passed), and `make liberty` copied its Liberty into
-liberty/tt_025C_1v80 and doc/release/tt_025C_1v80.md is its record. The run began at 58d8f60 on 6 workers,
+liberty/tt_025C_1v80, and its record is doc/release.md at f490efd. The run began at 58d8f60 on 6 workers,
 was stopped and started again twice from the same cache (at 0bd398a and 368cf3d, whose table
 decks are the same byte for byte), and was held for 50 minutes while CI ran alone; the last run
 took 4098 s, 3995 s of it characterising with 554 of 988 jobs read from the cache. The 36 tables
@@ -864,3 +864,16 @@ and 659 s with those five side by side. Since c14e386 they run side by side, and
 starts from OpenSTA's bracket, which cut paths.test from 135 s to 99 s on 2 cores with an empty
 cache. The budget has no margin left on a slow day, as the plan's section CI and budget already
 said of a 222 s spread between two runs of one commit.
+
+## Release record per corner
+
+Since 6c1423b each corner's record is written to build/release/CORNER/release.md once the run
+has decided, built from the run's data, and `make liberty` copies it to doc/release/CORNER.md with
+the Liberty after every corner named has passed its checks. To write the tt record in that form,
+`make release CORNERS=tt_025C_1v80` ran again on the clone of the 368cf3d release, at 526257c
+(`JOBS=6`, the same cache outside the work tree). Every one of its 988 characterisation jobs
+came from the cache and it took 89 s, 36 s of them in the sign-off, which ended SIGNOFF PASS
+(whetau-release, 7 passed). The Liberty below its first line is byte for byte the one of the
+368cf3d run. Its record, doc/release/tt_025C_1v80.md, differs from that run's (doc/release.md
+at f490efd) only in its opening lines and the step times, so the off-grid and kit-median tables
+built from the run's data match those read from the report's text.

@@ -1,10 +1,11 @@
-# Release record
+# Release record of tt_025C_1v80
 
-This file is written by `make release` (lib/whetau/release.tcl) at the end of each release run and
-committed with the Liberty that `make liberty` copies from that run. It records the last run:
-`make release CORNERS="tt_025C_1v80"` at commit 368cf3d7bc66, on 8 cores with 8 workers, 4098 s from start to end.
+This record is written by `make release` (lib/whetau/release.tcl) to build/release/tt_025C_1v80/release.md
+once the run has decided, and `make liberty` copies it to doc/release/tt_025C_1v80.md with the Liberty it
+documents. The run was `make release CORNERS="tt_025C_1v80"` at commit 526257c20da6, on 6 cores with 6 workers,
+89 s from start to end.
 
-## tt_025C_1v80
+The run passed its own checks, and its sign-off ended PASS.
 
 `signoff run signoff/whetau-release.toml` ended with this line.
 
@@ -12,8 +13,8 @@ committed with the Liberty that `make liberty` copies from that run. It records 
 
 | step | seconds |
 |---|---|
-| characterise, 988 jobs of which 554 cached | 3995 |
-| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (8 passed, 0 failed) | 67 |
+| characterise, 988 jobs of which 988 cached | 44 |
+| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (8 passed, 0 failed) | 8 |
 | sign-off | 36 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
