@@ -157,9 +157,9 @@ build/cache (or the folder that -cache names), so an unchanged job is never simu
 passed job's deck and log are deleted as it finishes. When every job has passed, the -out folder
 is made, the Liberty and its report are written and the run folder is removed, so a refused or
 failed run leaves no -out folder. When a job fails, nothing is written, and the decks and logs of
-the failed jobs stay in the run folder that the message names, listed in its failed.txt, until
-they are removed by hand. A run that was interrupted or killed leaves its folder (a Tcl script
-cannot catch the signal), and the next run removes it once that process has ended.
+the failed jobs stay in the run folder that the message names, listed in its failed.txt, and no
+later run removes that folder. A run that was interrupted or killed leaves its folder (a Tcl
+script cannot catch the signal), and the next run removes it once that process has ended.
 
 ## Command line
 
