@@ -30,6 +30,19 @@ foreach name $arcs {
             figures [whetau::constraint::figures 1] may_fail $whetau::constraint::may_fail]
     }
 }
+
+# the four stimuli of the dfxtp_2 master loop, on the balance template
+set tau_steps {4e-12 2e-12 1e-12 0.5e-12}
+set stimuli {{rise early} {rise late} {fall early} {fall late}}
+foreach stimulus $stimuli {
+    lassign $stimulus edge side
+    foreach step $tau_steps {
+        set context [whetau::characterise::default_context dfxtp_2 $corner [list tmax=$step]]
+        set job [whetau::balance::job dfxtp_2 $corner $context master $edge $side]
+        dict set job id [list tau $stimulus $step]
+        lappend all $job
+    }
+}
 set results [whetau::pool::run $all -jobs $jobs -label convergence]
 
 puts "# Time step of the constraint template"
@@ -80,4 +93,43 @@ foreach name $arcs {
         [expr {$template * 1e12}] [expr {$quarter * 1e12}] [expr {$shift * 1e12}] \
         [expr {[whetau::constraint::step_ok [dict get $values [format %.3e $template]] [dict get $values [format %.3e $quarter]]] ? "accepted" : "not accepted"}]]
     puts ""
+}
+
+puts "# Time step of the tau balance template"
+puts ""
+puts "The balance searches of the dfxtp_2 master loop below were run at $corner with the default"
+puts "options at each maximum time step. tau_efold is taken on a pair of runs [format %g [expr {$whetau::balance::spread * 1e15}]] fs either"
+puts "side of the balance, and t1, its 10 mV point, is counted from the capture edge. The template's"
+puts "step is accepted when tau_efold lies within [format %g [expr {$whetau::balance::step_limit * 100}]]% of the run at a quarter of that step."
+puts ""
+puts "| data edge | side | tmax (ps) | balance (ps) | tau_efold (ps) | t1 (ps) | transients |"
+puts "|---|---|---|---|---|---|---|"
+set template $whetau::balance::tmax
+set quarter [expr {$template / 4.0}]
+set efold {}
+foreach stimulus $stimuli {
+    lassign $stimulus edge side
+    foreach step $tau_steps {
+        set id [list tau $stimulus $step]
+        set result [dict get $results $id]
+        if {[dict get $result status] ne "ok"} {
+            puts stderr "tau run $stimulus at tmax $step failed: [dict get $result message]"
+            exit 1
+        }
+        set figures [whetau::balance::result [dict get $result figures] $id]
+        dict set efold $stimulus [format %.3e $step] [dict get $figures tau_efold]
+        puts [format "| %s | %s | %.2f | %.4f | %.3f | %.1f | %d |" $edge $side [expr {$step * 1e12}] \
+            [expr {[dict get $figures balance] * 1e12}] [expr {[dict get $figures tau_efold] * 1e12}] \
+            [expr {[dict get $figures t1] * 1e12}] [dict get $figures steps]]
+    }
+}
+puts ""
+puts [format "| data edge | side | shift at %.2f ps against %.2f ps | accepted |" [expr {$template * 1e12}] [expr {$quarter * 1e12}]]
+puts "|---|---|---|---|"
+foreach stimulus $stimuli {
+    lassign $stimulus edge side
+    set coarse [dict get $efold $stimulus [format %.3e $template]]
+    set fine [dict get $efold $stimulus [format %.3e $quarter]]
+    puts [format "| %s | %s | %.2f%% | %s |" $edge $side [expr {[whetau::balance::step_shift $coarse $fine] * 100}] \
+        [expr {[whetau::balance::step_ok $coarse $fine] ? "yes" : "no"}]]
 }

@@ -67,3 +67,35 @@ At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.026 ps (
 
 At the template's step of 2.00 ps the larger shift against 0.50 ps is 0.010 ps (accepted).
 
+# Time step of the tau balance template
+
+The balance searches of the dfxtp_2 master loop below were run at tt_025C_1v80 with the default
+options at each maximum time step. tau_efold is taken on a pair of runs 1 fs either
+side of the balance, and t1, its 10 mV point, is counted from the capture edge. The template's
+step is accepted when tau_efold lies within 1% of the run at a quarter of that step.
+
+| data edge | side | tmax (ps) | balance (ps) | tau_efold (ps) | t1 (ps) | transients |
+|---|---|---|---|---|---|---|
+| rise | early | 4.00 | -41.1062 | 72.048 | 474.1 | 26 |
+| rise | early | 2.00 | -41.0851 | 72.062 | 473.3 | 26 |
+| rise | early | 1.00 | -41.0672 | 72.157 | 473.7 | 26 |
+| rise | early | 0.50 | -41.0607 | 72.129 | 473.7 | 26 |
+| rise | late | 4.00 | -34.4159 | 65.373 | 405.7 | 26 |
+| rise | late | 2.00 | -34.4592 | 65.668 | 410.5 | 26 |
+| rise | late | 1.00 | -34.4596 | 65.802 | 411.7 | 26 |
+| rise | late | 0.50 | -34.4559 | 65.673 | 410.4 | 26 |
+| fall | early | 4.00 | -98.1103 | 69.205 | 507.1 | 26 |
+| fall | early | 2.00 | -98.0292 | 69.502 | 516.0 | 26 |
+| fall | early | 1.00 | -98.0160 | 69.489 | 516.0 | 26 |
+| fall | early | 0.50 | -98.0142 | 69.446 | 516.0 | 26 |
+| fall | late | 4.00 | -75.1274 | 71.846 | 565.9 | 26 |
+| fall | late | 2.00 | -75.1575 | 71.886 | 561.7 | 26 |
+| fall | late | 1.00 | -75.1678 | 71.891 | 561.9 | 26 |
+| fall | late | 0.50 | -75.1699 | 71.838 | 562.0 | 26 |
+
+| data edge | side | shift at 2.00 ps against 0.50 ps | accepted |
+|---|---|---|---|
+| rise | early | 0.09% | yes |
+| rise | late | 0.01% | yes |
+| fall | early | 0.08% | yes |
+| fall | late | 0.07% | yes |
