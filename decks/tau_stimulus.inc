@@ -1,9 +1,10 @@
-* Both ramps are 20 ps from rail to rail, as the storing edges of the constraint template, so
-* the master closes quickly and the balance does not follow a table slew that varies by corner.
-* Every corner is a double computed here from fixed base times and the offset x (the data edge's
-* 50% crossing less the capture edge's), never a $& string, and each corner carries its own
-* multiple of nudge so that no two corners coincide. The capture edge does not move with x, and
-* x must lie between xearly and xlate, the window the balance search starts from.
+* Both ramps are fixed at 20 ps from rail to rail, the storing edges' ramp of the constraint
+* template, so that every corner and run finds its balance under the same edges. Every corner is
+* a double computed here from fixed base times and the offset x (the data edge's 50% crossing
+* less the capture edge's), never a $& string, and each corner carries its own multiple of nudge
+* so that no two corners coincide. The capture edge does not move with x, and x must lie between
+* xearly and xlate, the window the balance search starts from. The window holds the balance at
+* every corner (at ss_100C_1v60 the data fall, early side lies at -178 ps).
     let rclk = 2e-11
     let rdata = 2e-11
     let nudge = 1e-16
