@@ -877,3 +877,10 @@ came from the cache and it took 89 s, 36 s of them in the sign-off, which ended 
 368cf3d run. Its record, doc/release/tt_025C_1v80.md, differs from that run's (doc/release.md
 at f490efd) only in its opening lines and the step times, so the off-grid and kit-median tables
 built from the run's data match those read from the report's text.
+
+`.ci/run` on a clean clone at 526257c, on 2 cores (`taskset -c 0,1`) with an empty HOME, while
+other ngspice work used cores 2 to 7: exit 0 in 2960 s, 1031 passed, 0 failed, the two listed
+misses as before (paths-sync-half-duty, timeline-settled-dfxtp_2-hold-fall-1.5), and SIGNOFF PASS
+(whetau, 7 passed). `make sample` took 2414 s for the same 822 points and 9,056 transients, 4.91
+core-seconds a point, so the run stays over the 45 minutes as pending row release:cost:ci-budget
+says.
