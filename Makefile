@@ -12,7 +12,7 @@ CACHE_OPTION = -cache "$(if $(strip $(CACHE)),$(CACHE),$(error CACHE is empty, s
 # One cell of each Liberty group (ff, latch, clock gate), characterised on every landing.
 SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
 
-.PHONY: characterise sample test release liberty signoff histograms plots convergence timeline bench synth sta tables grids grids-check
+.PHONY: characterise sample test release liberty signoff histograms plots convergence timeline bench tau bench-tau synth sta tables grids grids-check
 
 characterise:
 	tclsh bin/whetau characterise -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS) $(CACHE_OPTION) -offgrid $(OFFGRID)
@@ -23,7 +23,11 @@ characterise:
 sample:
 	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -jobs $(JOBS) $(CACHE_OPTION) -out build/sample/tt_025C_1v80 -offgrid main
 
-test: sample
+# The regeneration time constant of dfxtp_2's master loop, which CI measures after the sample.
+tau:
+	tclsh bin/whetau tau -corner tt_025C_1v80 -cells dfxtp_2 -jobs $(JOBS) $(CACHE_OPTION) -out build/tau/tt_025C_1v80
+
+test: sample tau
 	tclsh tests/all.tcl
 
 signoff:
@@ -76,6 +80,12 @@ bench:
 	rm -rf build/bench
 	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -steps constraint -jobs $(JOBS) -out build/bench -cache build/bench/cache
 	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|transients per point|seconds per constraint|core-seconds)' build/bench/whetau_tt_025C_1v80.report
+
+# The same for tau: dfxtp_2's master loop on an empty cache, with transients and core-seconds per loop.
+bench-tau:
+	rm -rf build/bench-tau
+	tclsh bin/whetau tau -corner tt_025C_1v80 -cells dfxtp_2 -jobs $(JOBS) -out build/bench-tau -cache build/bench-tau/cache
+	@grep -E '^(command|wall seconds|pool|loop )' build/bench-tau/whetau_tt_025C_1v80.tau.report
 
 synth:
 	tclsh synth/synth.tcl -design flops
