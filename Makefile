@@ -81,11 +81,13 @@ bench:
 	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -steps constraint -jobs $(JOBS) -out build/bench -cache build/bench/cache
 	@grep -E '^(command|wall seconds|pool|constraint points|warm brackets|transients per point|seconds per constraint|core-seconds)' build/bench/whetau_tt_025C_1v80.report
 
-# The same for tau: dfxtp_2's master loop on an empty cache, with transients and core-seconds per loop.
+# The same for tau: dfxtp_2's master loop on an empty cache, with transients and core-seconds per
+# loop. A row that misses a gate still has its report written, so the figures are printed before
+# the command's status is passed on.
 bench-tau:
 	rm -rf build/bench-tau
-	tclsh bin/whetau tau -corner tt_025C_1v80 -cells dfxtp_2 -jobs $(JOBS) -out build/bench-tau -cache build/bench-tau/cache
-	@grep -E '^(command|wall seconds|pool|loop )' build/bench-tau/whetau_tt_025C_1v80.tau.report
+	tclsh bin/whetau tau -corner tt_025C_1v80 -cells dfxtp_2 -jobs $(JOBS) -out build/bench-tau -cache build/bench-tau/cache; \
+	status=$$?; grep -E '^(command|wall seconds|pool|loop )' build/bench-tau/whetau_tt_025C_1v80.tau.report; exit $$status
 
 synth:
 	tclsh synth/synth.tcl -design flops
