@@ -96,7 +96,7 @@ proc whetau::tau::parse {arguments} {
     return $options
 }
 
-# The loop nets of a cell, checked against the cell table.
+# loop nets from the cell table
 proc whetau::tau::nets {cell loop} {
     set cell [whetau::cells::full $cell]
     set entry [whetau::cells::get $cell]
@@ -204,8 +204,7 @@ proc whetau::tau::capture {ready} {
     whetau::fail "tau: decks/tau_stimulus.inc computes no tclk"
 }
 
-# The offsets or playback deck of one stimulus: clock-to-Q at each offset from balance on the
-# side's own side, early before balance and late after it.
+# offsets or playback deck of one stimulus, early offsets before balance and late ones after it
 proc whetau::tau::deck {cell corner context loop edge side balance offsets {purpose offsets}} {
     set cell [whetau::cells::full $cell]
     set map [whetau::balance::map $cell $corner $context $loop $edge $side]
@@ -242,8 +241,8 @@ proc whetau::tau::figures {count} {
     return $names
 }
 
-# Clock-to-Q at each offset, after checking that Q held its stored value before the capture
-# edge, ended on the side's own value, and that the data edge lay where it was placed.
+# clock-to-Q at each offset, where Q held its stored value, ended on the side's own and the data
+# edge lay where it was placed
 proc whetau::tau::times {figures cell loop edge side offsets corner where} {
     variable placement
     set stimulus [whetau::balance::stimulus $cell $edge $side]
@@ -280,8 +279,6 @@ proc whetau::tau::times {figures cell loop edge side offsets corner where} {
 }
 
 # JOBS
-# Per stimulus a balance job, an offsets job built from its balance, and a playback job built
-# from the fit of its offsets.
 proc whetau::tau::jobs {cell corner context loop} {
     variable edges
     variable sides
@@ -334,8 +331,7 @@ proc whetau::tau::playback_build {cell corner context loop edge side balance mea
 }
 
 # JUDGING A SIDE
-# A side is first fitted, which gives its playback offsets, and then judged on its playback
-# times. A fit that fails or a gate that is missed makes the side a miss with its reason.
+# A fit that fails or a gate that is missed makes the side a miss with its reason.
 proc whetau::tau::fitted {balance offsets times} {
     set side [dict create balance [dict get $balance balance] tau_efold [dict get $balance tau_efold] \
         offsets $offsets times $times error ""]
@@ -375,7 +371,7 @@ proc whetau::tau::judge {side played} {
     return $side
 }
 
-# A data edge's row from its two sides, or the reasons it is left out.
+# a data edge's row from its two sides, or why it is left out
 proc whetau::tau::row {early late} {
     set errors {}
     foreach name {early late} {
