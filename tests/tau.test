@@ -285,6 +285,30 @@ test tau-write-miss {a run with a miss writes both files and then fails naming t
     removeDirectory tau-write-miss
 } -result {1 1 1 1 1}
 
+set agreement_rows [list \
+    [list $cell master rise [made_side 40e-12 166e-12 40.7e-12 5.6e-12] [made_side 40e-12 172e-12 40.2e-12 4.9e-12]] \
+    [list $cell master fall [made_side 46e-12 181e-12 40.7e-12 6.1e-12] [made_side 40e-12 175e-12 40.2e-12 4.4e-12]]]
+
+test tau-write-agreement-miss {a side that misses only the 10% agreement is left out and named, and the run does not fail} -setup {
+    set out [makeDirectory tau-write-agreement]
+    file delete -force $out
+} -body {
+    set options [dict create -corner $corner -cells [list $cell] -loops master -out $out]
+    set run [dict create options $options rows $agreement_rows conditions $conditions jobs 12 cached 0 seconds 60.0 \
+        pool {workers 2 wall 58.0 busy 115.0 share 0.99}]
+    set code [catch {whetau::tau::write $run} message]
+    set summary [whetau::read_file [file join $out whetau_$corner.summary]]
+    list $code [lindex [split $message \n] 1] [regexp -all -line {^tau } $summary] [whetau::tau::misses $agreement_rows hard]
+} -cleanup {
+    removeDirectory tau-write-agreement
+} -match glob -result {0 {left out, tau_fit against tau_efold (signoff/pending): sky130_fd_sc_hd__dfxtp_2 master fall: early side: tau_fit 40.* ps is 0.8* times tau_efold 46.00 ps, outside 10%} 1 {}}
+
+test tau-write-agreement-just-inside {a side 9.9% below its tau_efold keeps its row} -body {
+    set rows [list [list $cell master fall [made_side [expr {40.7e-12 / 0.901}] 181e-12 40.7e-12 6.1e-12] \
+        [made_side 40e-12 175e-12 40.2e-12 4.4e-12]]]
+    list [whetau::tau::misses $rows] [regexp -all -line {^tau } [whetau::tau::summary {tclsh bin/whetau tau} $conditions $rows]]
+} -result {{} 1}
+
 # REAL RUNS
 # dfxtp_2 master at tt, from the summary that make tau writes, or from a run of our own into a
 # scratch folder with the project cache where make tau has not run. A run that fails leaves no

@@ -331,17 +331,22 @@ proc whetau::tau::playback_build {cell corner context loop edge side balance mea
 }
 
 # JUDGING A SIDE
-# A fit that fails or a gate that is missed makes the side a miss with its reason.
+# A fit that fails or a gate that is missed makes the side a miss with its reason. The playback
+# gate is an accuracy gate and a failed fit a check that could not run, so either fails the
+# command (hard); a side that misses only the agreement of tau_fit with tau_efold is left out
+# and named, and its row stands in signoff/pending.
 proc whetau::tau::fitted {balance offsets times} {
     set side [dict create balance [dict get $balance balance] tau_efold [dict get $balance tau_efold] \
-        offsets $offsets times $times error ""]
+        offsets $offsets times $times error "" hard 0]
     if {[catch {whetau::resolution::fit $offsets $times} fit]} {
         dict set side error "fit failed: [regsub {^resolution: } $fit {}]"
+        dict set side hard 1
         return $side
     }
     dict set side fit $fit
     if {[catch {whetau::resolution::heldout $fit $offsets} heldout]} {
         dict set side error "no playback offsets: [regsub {^resolution: } $heldout {}]"
+        dict set side hard 1
         return $side
     }
     dict set side heldout $heldout
@@ -366,6 +371,7 @@ proc whetau::tau::judge {side played} {
     if {![dict get $playback pass]} {
         lappend errors [format "playback error %+.2f ps (%.2f%%) at offset %.3e s, past 5%% or 2 ps" \
             [expr {[dict get $playback worst] * 1e12}] [expr {[dict get $playback fraction] * 100}] [dict get $playback at]]
+        dict set side hard 1
     }
     dict set side error [join $errors "; "]
     return $side
@@ -374,14 +380,18 @@ proc whetau::tau::judge {side played} {
 # a data edge's row from its two sides, or why it is left out
 proc whetau::tau::row {early late} {
     set errors {}
+    set hard 0
     foreach name {early late} {
         set side [set $name]
         if {[dict get $side error] ne ""} {
             lappend errors "$name side: [dict get $side error]"
+            if {[dict get $side hard]} {
+                set hard 1
+            }
         }
     }
     if {[llength $errors]} {
-        return [dict create pass 0 error [join $errors "; "]]
+        return [dict create pass 0 hard $hard error [join $errors "; "]]
     }
     set efold [expr {max([dict get $early tau_efold], [dict get $late tau_efold])}]
     set fitted [expr {max([dict get $early fit tau], [dict get $late fit tau])}]
@@ -415,13 +425,13 @@ proc whetau::tau::summary {command conditions rows} {
     return "[join $lines \n]\n"
 }
 
-# the rows that miss, as "CELL LOOP EDGE: reason"
-proc whetau::tau::misses {rows} {
+# the rows that miss, as "CELL LOOP EDGE: reason", all of them or only the hard ones
+proc whetau::tau::misses {rows {which all}} {
     set out {}
     foreach item $rows {
         lassign $item cell loop edge early late
         set row [whetau::tau::row $early $late]
-        if {![dict get $row pass]} {
+        if {![dict get $row pass] && ($which eq "all" || [dict get $row hard])} {
             lappend out "$cell $loop $edge: [dict get $row error]"
         }
     }
@@ -584,7 +594,7 @@ proc whetau::tau::failure {id result} {
 }
 
 # WRITING
-# Both files are written before a miss fails the command, so the rows that passed and the
+# Both files are written before a hard miss fails the command, so the rows that passed and the
 # figures of those that missed can be read.
 proc whetau::tau::write {run} {
     set options [dict get $run options]
@@ -594,11 +604,16 @@ proc whetau::tau::write {run} {
     whetau::write_atomic $summary [whetau::tau::summary $command [dict get $run conditions] $rows]
     whetau::write_atomic $report [whetau::tau::report $run $command]
     set misses [whetau::tau::misses $rows]
+    set hard [whetau::tau::misses $rows hard]
     set written [expr {[llength $rows] - [llength $misses]}]
-    if {[llength $misses]} {
+    if {[llength $hard]} {
         whetau::fail "tau [dict get $options -corner]: [llength $misses] of [llength $rows] rows miss a gate and are left out of $summary (report $report)\n[join $misses \n]"
     }
-    return "wrote $summary ($written rows) and $report ([dict get $run jobs] jobs, [dict get $run cached] cached, [format %.1f [dict get $run seconds]] s)"
+    set text "wrote $summary ($written rows) and $report ([dict get $run jobs] jobs, [dict get $run cached] cached, [format %.1f [dict get $run seconds]] s)"
+    foreach miss $misses {
+        append text "\nleft out, tau_fit against tau_efold (signoff/pending): $miss"
+    }
+    return $text
 }
 
 proc whetau::tau::command {arguments} {
