@@ -45,7 +45,10 @@ First review
        output on the late side.
      - high
      - A balance per stimulus; single-loop cells timed on their loop nets.
-     - Not built yet. Pending row ``release:tau:balance-efold``.
+     - The four balance jobs of each loop (tests/tau.test ``tau-jobs-graph``), each offsets run
+       judged on its own side's value (``tau-times``, ``tau-times-wrong-side``) in the dfxtp_2
+       run of ``make tau`` in CI, where the four balances at tt lie between -34.5 and -98.0 ps
+       (doc/results.md). The single-loop cells are not built yet (``release:tau:balance-efold``).
    * - 4
      - ``$&`` passes six significant digits, so offsets below about 1e-14 s are lost.
      - high
@@ -81,7 +84,10 @@ First review
      - A one-tau fit with t_n fixed misses the knee by 11.2 ps against an 11.0 ps bound.
      - medium
      - t_n, tau and T0 fitted together, claimed range stated, playback at the knee.
-     - Not built yet. Pending row ``release:tau:fit-playback``.
+     - tests/resolution.test ``fit-recovers-*``, ``heldout-knee``, ``playback-five-percent`` and
+       ``playback-two-ps``; tests/tau.test ``tau-side-playback-miss`` and ``tau-write-miss``; the
+       playback gate of ``make tau`` on dfxtp_2 master in CI (worst 1.17% at tt). Other loops
+       are pending (``release:tau:fit-playback``).
    * - 9
      - A hash memo keyed by path alone hides a model file changed under the same path.
      - medium
@@ -129,8 +135,9 @@ pending row of its part until that part is built.
    * - 2
      - T_W adds the T0 of two fits whose t_n differ, while S is counted from one t_n, so the
        MTBF can be several times too long.
-     - Not built yet. S is counted from the later t_n after the clock edge, and that time is
-       printed with every MTBF. Pending row ``release:mtbf:command``.
+     - S is counted from the later t_n after the clock edge, and that time is printed with every
+       MTBF and needed S (tests/mtbf.test ``later-t_n-both-orders``, ``settle-from-later-t_n``
+       and ``command-table``).
    * - 3
      - A drift study writes the product Liberty path, and two studies at one corner read each
        other's Liberty.
@@ -336,7 +343,9 @@ named in its last column, which covers it when that part is built.
        from balance. Clock-to-Q there came out 500.8 to 545.5 ps against 517.3 ps.
      - high
      - Times that leave a deck (balance, bracket ends) are printed at 17 digits.
-     - Tau (``release:tau:balance-efold``): a test that a balance read back resolves 1e-17 s.
+     - tests/balance.test ``balance-readback`` (a balance printed by one job and placed by the
+       next resolves 1e-17 s) and ``balance-deck-literals``; tests/tau.test ``tau-deck-sides``
+       (offsets decks carry the balance at 17 digits).
    * - 30
      - One tt baseline serves the three-cell CI sample and the six-cell release, so a baseline
        renewed in CI drops 24 tables and 8 loops, and one renewed by a release cannot be renewed

@@ -61,7 +61,7 @@ sample's off-grid points (default both diagonals).
 
 | run | cells | written to | checks | when |
 |---|---|---|---|---|
-| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80 | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the test suite, the sample design mapped and timed with its SDF read back, its timed paths against SPICE, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
+| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80, and the master loop of dfxtp_2 (`make tau`) | build/sample/tt_025C_1v80/, build/tau/tt_025C_1v80/ | the off-grid check of the 12 tables, the tau playback gate, the test suite, the sample design mapped and timed with its SDF read back, its timed paths against SPICE, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
 | `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
 | `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed with its SDF read back, its timed paths against SPICE, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
@@ -258,6 +258,41 @@ axes), and tests/offgrid_run.test fails CI on any miss in the sample's 12 tables
 checks both diagonals of every table of the six cells and writes the figures into its record.
 Its flop design is timed with the left-out tables named, so OpenSTA must find those checks
 without a constraint, and its summary says which checks they are.
+
+## Regeneration time constant and MTBF
+
+`bin/whetau tau` measures a storage loop of the cell table after Comparator Metastability
+Analysis, section 1, on the master loop of a flop (the slave loop and the single loops of
+dlxtp_1 and dlclkp_2 stand in signoff/pending). Each data edge (D rising, D falling) has two
+sides: on the early side the data edge comes before balance and the new value is captured, on
+the late side it comes after and the old value is kept. The stored Q is chosen so that Q moves
+on both, so each of the four stimuli has its own balance.
+
+| job | what the deck does | figures |
+|---|---|---|
+| balance | bisects the data edge against the capture edge until the bracket is below 1e-16 s, then runs a pair 1 fs either side of the balance | balance and bracket ends at 17 digits, tau_efold (half the difference of the pair's loop differentials, 10 mV to 27.18 mV) |
+| offsets | clock-to-Q at nine offsets from 1e-15 to 1e-11 s on its side | t(d), CLK 50% to Q 50% |
+| playback | clock-to-Q at four held-out offsets: the knee and midpoints between fit points | t(d) |
+
+Each side is fitted with t(d) = t_n + tau ln(1 + T0/d), all three free, and the fit is claimed
+for the offsets it was made on. Playback must lie within 5% or 2 ps of the fit, whichever is
+larger, at every held-out offset. This is an accuracy gate, and a miss fails the run. tau_fit must
+lie within 10% of tau_efold. A side that misses this leaves its data edge out of the summary
+and is named in the report, and its row stands in signoff/pending. The template's 2 ps step
+holds tau_efold within 1% of a run at 0.5 ps (doc/convergence.md).
+
+    bin/whetau tau -corner tt_025C_1v80 -cells {dfxtp_2} -loops {master} -jobs 2 -cache DIR -out DIR
+    bin/whetau mtbf -summary FILE -settle S -fclk HZ -fdata HZ ?-cells {LIST}? ?-years Y?
+
+`whetau tau` writes OUT/whetau_CORNER.summary, one row per cell, loop and data edge (tau_efold,
+tau_fit, t_n, T0 and each side's figures), and OUT/whetau_CORNER.tau.report with each side's fit,
+gates, transients and ngspice seconds. `whetau mtbf` reads the summary. The window is
+T_W = T0(early) + T0(late), tau the larger fitted value, and
+MTBF = exp(S / tau) / (T_W f_clk f_data) after the metastability lecture (slide "Failure of
+synchronization"). S is counted from the later side's t_n, and the time from the clock edge at
+which it ends is printed with every MTBF and needed S. Until the slave loop is measured, a
+settle that ends after CLK falls is refused. `make bench-tau` runs the dfxtp_2 master loop on an
+empty cache and prints its transients and core-seconds.
 
 ## Layout
 
