@@ -884,3 +884,62 @@ misses as before (paths-sync-half-duty, timeline-settled-dfxtp_2-hold-fall-1.5),
 (whetau, 7 passed). `make sample` took 2414 s for the same 822 points and 9,056 transients, 4.91
 core-seconds a point, so the run stays over the 45 minutes as pending row release:cost:ci-budget
 says.
+
+## Regeneration time constant of dfxtp_2
+
+`make bench-tau JOBS=2` at 7590519 (cores 2 and 3, empty cache) measured the master loop of
+dfxtp_2 at tt_025C_1v80: 12 jobs, 156 transients, 57.6 core-seconds and 30.2 s on 2 workers.
+Each stimulus took 39 transients (26 in its balance job: both window ends, 22 bisection steps and
+the e-fold pair, then 9 offsets and 4 playback offsets). Every fit is claimed for offsets from
+1e-15 to 1e-11 s. The times are from the capture edge of CLK at 50%.
+
+| data edge | side | balance (ps) | tau_efold (ps) | tau_fit (ps) | t_n (ps) | T0 (ps) | tau_fit / tau_efold | playback worst |
+|---|---|---|---|---|---|---|---|---|
+| rise | early | -41.085100 | 72.06 | 70.44 | 323.90 | 2.738 | 0.978 | +4.17 ps (1.17%) at 5.62e-12 s |
+| rise | late | -34.459162 | 65.67 | 61.19 | 287.07 | 3.007 | 0.932 | -3.25 ps (1.05%) at 5.62e-12 s |
+| fall | early | -98.029184 | 69.50 | 62.30 | 307.06 | 9.862 | 0.896, miss | +4.72 ps (1.10%) at 1.78e-12 s |
+| fall | late | -75.157499 | 71.89 | 70.23 | 324.65 | 9.473 | 0.977 | -2.91 ps (0.65%) at 1.78e-12 s |
+
+The rise row is written: tau_efold 72.06 ps, tau_fit 70.44 ps, t_n 323.90 ps (the early side's)
+and T_W 5.75 ps. Every side holds the playback gate with room, at 1.17% or less. The fall row is
+left out, because its early side's tau_fit is 0.896 times its tau_efold, past the 10% agreement.
+It stands in signoff/pending (release:tau:efold-vs-fit), and tests/tau.test lists its three
+real-run cases as misses.
+
+The miss comes from where each figure looks at the loop. We ran the balance job of each
+stimulus again with the e-fold pair at other spreads (a probe script at 7590519, 2 ps step). The
+10 mV to 27.18 mV window then falls at other times after the capture edge.
+
+| pair either side of balance | t1 after the capture edge (ps) | tau_efold, four stimuli (ps) |
+|---|---|---|
+| 5e-17 s (the final bracket) | 615 to 777 | 70.77 to 72.35 |
+| 1e-16 s | 566 to 727 | 70.56 to 71.94 |
+| 1e-15 s (the template) | 410 to 562 | 65.67 to 72.06 |
+| 1e-14 s | 254 to 395 | 64.41 to 75.42 |
+| 1e-13 s | 121 to 206 | 44.22 to 91.69 |
+
+Late after the edge the loop regenerates at about 71 to 72 ps on all four stimuli. Closer to
+the edge the figure spreads, since the clocked input is still turning off. The offsets from
+1e-15 s resolve in that earlier span, so their log slope is lower on two sides (61 to 62 ps).
+The issue asked for the pair to be the final bracket runs, 1e-16 s apart. On that pair
+tau_efold scattered by up to 2.7% between steps of 1 ps and 0.25 ps (rise late: 72.14 against
+70.25 ps) and by 1.5% between 2 ps and 0.5 ps, with no trend, so it fails the 1% convergence
+rule at every step tried. The two runs then differ by less than the simulator's own error. The
+template therefore takes the pair 1 fs either side of balance, which holds 1% at 2 ps
+(doc/convergence.md). On the final bracket pair, the rise late and fall early sides would miss
+the 10% agreement instead of fall early alone.
+
+The review probe of finding 8 fitted tau 40.7 ps with t_n fixed at 166 ps. Our t_n is 287 to
+325 ps with a 20 ps data and clock ramp and the constraint template's load, so that probe's
+stimulus was not the one measured here, and its figures are not compared.
+
+MTBF from the summary of that run (`whetau mtbf`, f_data 100 MHz):
+
+| f_clk | S | S ends after CLK | MTBF | result |
+|---|---|---|---|---|
+| 1 GHz | 0.5 ns | 823.9 ps | none | refused: past the clock-high phase (500 ps), and the slave loop is not measured |
+| 1 GHz | 0.15 ns | 473.9 ps | 1.46e-5 s | ten years not reachable before CLK falls |
+| 500 MHz | 0.5 ns | 823.9 ps | 4.21e-3 s | ten years not reachable before CLK falls |
+
+At 500 MHz this is exp(500 / 70.44) / (5.746e-12 x 5e8 x 1e8) = 1210.5 / 287,300 = 4.21e-3 s
+by hand, as printed.
