@@ -907,8 +907,9 @@ It stands in signoff/pending (release:tau:efold-vs-fit), and tests/tau.test list
 real-run cases as misses.
 
 The miss comes from where each figure looks at the loop. We ran the balance job of each
-stimulus again with the e-fold pair at other spreads (a probe script at 7590519, 2 ps step). The
-10 mV to 27.18 mV window then falls at other times after the capture edge.
+stimulus again with whetau::balance::spread set to other values (probe runs at 7590519, 2 ps
+step, not committed). The 10 mV to 27.18 mV window then falls at other times after the capture
+edge.
 
 | pair either side of balance | t1 after the capture edge (ps) | tau_efold, four stimuli (ps) |
 |---|---|---|
@@ -919,12 +920,12 @@ stimulus again with the e-fold pair at other spreads (a probe script at 7590519,
 | 1e-13 s | 121 to 206 | 44.22 to 91.69 |
 
 Late after the edge the loop regenerates at about 71 to 72 ps on all four stimuli. Closer to
-the edge the figure spreads, since the clocked input is still turning off. The offsets from
-1e-15 s resolve in that earlier span, so their log slope is lower on two sides (61 to 62 ps).
+the edge the figure spreads from one stimulus to another. The offsets from 1e-15 s resolve in
+that earlier span, and their fitted tau is lower on two sides (61 to 62 ps).
 The issue asked for the pair to be the final bracket runs, 1e-16 s apart. On that pair
 tau_efold scattered by up to 2.7% between steps of 1 ps and 0.25 ps (rise late: 72.14 against
 70.25 ps) and by 1.5% between 2 ps and 0.5 ps, with no trend, so it fails the 1% convergence
-rule at every step tried. The two runs then differ by less than the simulator's own error. The
+rule at every step tried. The
 template therefore takes the pair 1 fs either side of balance, which holds 1% at 2 ps
 (doc/convergence.md). On the final bracket pair, the rise late and fall early sides would miss
 the 10% agreement instead of fall early alone.
