@@ -924,7 +924,7 @@ the edge the figure spreads from one stimulus to another. The offsets from 1e-15
 that earlier span, and their fitted tau is lower on two sides (61 to 62 ps).
 The issue asked for the pair to be the final bracket runs, 1e-16 s apart. On that pair
 tau_efold scattered by up to 2.7% between steps of 1 ps and 0.25 ps (rise late: 72.14 against
-70.25 ps) and by 1.5% between 2 ps and 0.5 ps, with no trend, so it fails the 1% convergence
+70.25 ps) and by up to 1.9% between 2 ps and 0.5 ps (fall early), with no trend, so it fails the 1% convergence
 rule at every step tried. The
 template therefore takes the pair 1 fs either side of balance, which holds 1% at 2 ps
 (doc/convergence.md). On the final bracket pair, the rise late and fall early sides would miss
