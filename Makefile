@@ -23,9 +23,10 @@ characterise:
 sample:
 	tclsh bin/whetau characterise -corner tt_025C_1v80 -cells "$(SAMPLE)" -jobs $(JOBS) $(CACHE_OPTION) -out build/sample/tt_025C_1v80 -offgrid main
 
-# The regeneration time constant of dfxtp_2's master loop, which CI measures after the sample.
+# The regeneration time constant of dfxtp_2's master loop, which CI measures after the sample and
+# writes beside the sample's Liberty.
 tau:
-	tclsh bin/whetau tau -corner tt_025C_1v80 -cells dfxtp_2 -jobs $(JOBS) $(CACHE_OPTION) -out build/tau/tt_025C_1v80
+	tclsh bin/whetau tau -corner tt_025C_1v80 -cells dfxtp_2 -jobs $(JOBS) $(CACHE_OPTION) -out build/sample/tt_025C_1v80
 
 test: sample tau
 	tclsh tests/all.tcl

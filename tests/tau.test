@@ -310,10 +310,10 @@ test tau-write-agreement-just-inside {a side 9.9% below its tau_efold keeps its 
 } -result {{} 1}
 
 # REAL RUNS
-# dfxtp_2 master at tt, from the summary that make tau writes, or from a run of our own into a
+# dfxtp_2 master at tt, from the summary that make tau writes beside the sample's Liberty, or from a run of our own into a
 # scratch folder with the project cache where make tau has not run. A run that fails leaves no
 # rows, so every test below fails with it.
-set made [whetau::builddir tau $corner whetau_$corner.summary]
+set made [whetau::builddir sample $corner whetau_$corner.summary]
 set run_error ""
 if {![file exists $made]} {
     set out [makeDirectory tau-run]

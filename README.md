@@ -27,7 +27,7 @@ OpenSTA (`sta`) and the `signoff` command. `.ci/run` installs the Debian package
 where they are missing.
 
     make characterise    # the six cells at tt_025C_1v80, written to build/lib/tt_025C_1v80/
-    make test            # the CI sample, then the test suite; its last line is "N passed, N failed"
+    make test            # the CI sample and its tau, then the test suite; its last line is "N passed, N failed"
 
 `make test` first makes the CI sample (`make sample`): dfxtp_2, dlxtp_1 and dlclkp_2 at
 tt_025C_1v80, one cell of each Liberty group, written to build/sample/tt_025C_1v80/. The mapping
@@ -41,6 +41,8 @@ paths and timeline) run side by side, as many as there are cores, and the others
     make synth           # maps synth/flops.sv onto the Liberty in build/lib with Yosys
     make sta             # setup and hold of the mapped flop design in OpenSTA
     make bench           # the sample's constraint step on an empty cache, with its run figures
+    make tau             # tau of dfxtp_2's master loop, written beside the sample's Liberty
+    make bench-tau       # the same on an empty cache, with transients and core-seconds per loop
     make convergence     # doc/convergence.md, the template's time step against a quarter of it
     make timeline        # doc/timeline.md, the tail and the start of the arc against longer ones
     make grids           # cells/sky130_fd_sc_hd.grids, from a run on the whole candidate grid
@@ -61,7 +63,7 @@ sample's off-grid points (default both diagonals).
 
 | run | cells | written to | checks | when |
 |---|---|---|---|---|
-| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80, and the master loop of dfxtp_2 (`make tau`) | build/sample/tt_025C_1v80/, build/tau/tt_025C_1v80/ | the off-grid check of the 12 tables, the tau playback gate, the test suite, the sample design mapped and timed with its SDF read back, its timed paths against SPICE, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
+| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80, and the master loop of dfxtp_2 (`make tau`) | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the tau playback gate, the test suite, the sample design mapped and timed with its SDF read back, its timed paths against SPICE, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
 | `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
 | `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed with its SDF read back, its timed paths against SPICE, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
