@@ -9,8 +9,9 @@ OFFGRID ?= both
 # refused here by name. The quotes keep a folder name with a space in one word.
 CACHE_OPTION = -cache "$(if $(strip $(CACHE)),$(CACHE),$(error CACHE is empty, so -cache would have no folder (leave CACHE out for build/cache)))"
 
-# One cell of each Liberty group (ff, latch, clock gate), characterised on every landing.
-SAMPLE = dfxtp_2 dlxtp_1 dlclkp_2
+# A flop and the clock gate, characterised on every landing. The latch (dlxtp_1) is judged in the
+# release only, since the three cells took 49 minutes of CI on 2 cores against 45.
+SAMPLE = dfxtp_2 dlclkp_2
 
 .PHONY: characterise sample test release liberty signoff histograms plots convergence timeline bench tau bench-tau synth sta tables grids grids-check
 
@@ -66,7 +67,7 @@ timeline:
 # GRID_REPORTS, such as a release whose tables were on the candidate grid. Tables in none of them
 # keep the whole candidate grid. make grids-check then runs the off-grid check of GRID_CELLS on
 # the committed grids, both diagonals, into build/grids-check.
-GRID_CELLS ?= $(SAMPLE)
+GRID_CELLS ?= dfxtp_2 dlxtp_1 dlclkp_2
 GRID_REPORTS ?=
 GRID_LIMIT ?= 2.0
 grids:
