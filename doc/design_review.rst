@@ -202,10 +202,11 @@ with the cost figures measured at 9dfd285. The first rested on a misreading and 
      - Three cells on refined grids with off-grid searches, delays and a drift fault do not fit
        45 minutes on 2 cores at 13.6 core-seconds a point.
      - high
-     - The sample is dfxtp_2, dlxtp_1 and dlclkp_2 on the kit's grids, sized from the last
-       ``make bench``. Refined grids join it only after the cost per point has fallen.
+     - The sample is dfxtp_2 and dlclkp_2 on the committed grids. With dlxtp_1 as well, CI
+       took 2960 s on 2 cores at 526257c, so the latch is judged by ``make release`` only, and
+       CI searches its first grid point in decks of its own.
      - The CI time on 2 and 8 cores and the sample's ``make bench`` figures in
-       doc/results.md, each with its run.
+       doc/results.md, each with its run; tests/release_command.test ``cells-sample``.
    * - 21
      - Six cells on refined grids at three corners take 3.1 hours on 8 cores and 10.2 hours on
        2, and the cache is lost with the work tree.

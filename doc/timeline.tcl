@@ -9,8 +9,8 @@ set corner tt_025C_1v80
 set tolerance 0.05e-12
 
 # TAIL
-# Each constraint arc of the sample at CLK slew 0.01 ns and D (or GATE) slews 0.01 and 1.5 ns,
-# searched with the run ending that long after the related pin's ramp
+# Each constraint arc of dfxtp_2, dlxtp_1 and dlclkp_2 at CLK slew 0.01 ns and D (or GATE) slews
+# 0.01 and 1.5 ns, searched with the run ending that long after the related pin's ramp
 set settles {3e-10 4e-10 6e-10 1.2e-9}
 set arcs {
     {dfxtp_2 D CLK setup_rising rise_constraint}

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 # The off-grid gate on the sample's report, and one of its direct searches against probe runs.
 set corner tt_025C_1v80
 set report [file join $::whetau_root build sample $corner whetau_$corner.report]
-set sample {sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_2}
+set sample {sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dlclkp_2}
 
 test offgrid-run-report {the report the off-grid figures are read from exists, so make sample ran} -body {
     file exists $report
@@ -32,12 +32,12 @@ proc offgrid_points {text cell key edge} {
 # along the main diagonal of the table and the two corners of the cross diagonal (make sample
 # runs -offgrid main), which put a point inside every interval of both axes. A miss fails here,
 # and the Liberty leaves the table out.
-test offgrid-run-totals {the report checks the sample's 12 tables and lists no miss} -body {
+test offgrid-run-totals {the report checks the sample's 8 tables and lists no miss} -body {
     if {![regexp -line {^off-grid check: (\d+) tables, (\d+) points, bound ([0-9.]+) ps, (\d+) tables miss$} $text -> tables points bound misses]} {
         error "the report has no off-grid check line"
     }
     list $tables $bound $misses [regexp -line {^off-grid misses: none$} $text]
-} -result {12 3.00 0 1}
+} -result {8 3.00 0 1}
 
 test offgrid-run-points {the report says the sample's points lie along the main diagonal} -body {
     regexp -line -inline {^off-grid points: .*$} $text

@@ -27,7 +27,7 @@ proc written {name text} {
 test cells-sample {the CI configuration lists exactly the cells of the sample Liberty} -body {
     whetau::release::compare_cells whetau.toml [whetau::release::configured_cells $sample_configuration] \
         sample [whetau::release::liberty_cells $sample_liberty]
-} -result 3
+} -result 2
 
 test cells-release {the release configuration lists exactly the cells of the cell table} -body {
     whetau::release::compare_cells whetau-release.toml [whetau::release::configured_cells $release_configuration] \
@@ -41,12 +41,12 @@ test cells-configuration-extra {a cell added to the configuration only fails} -b
 
 test cells-liberty-extra {a cell added to the Liberty only fails} -body {
     set text [whetau::read_file $sample_liberty]
-    set first [string first {cell ("sky130_fd_sc_hd__dlxtp_1")} $text]
+    set first [string first {cell ("sky130_fd_sc_hd__dfxtp_2")} $text]
     set group [string range $text $first [expr {[string first {cell ("sky130_fd_sc_hd__dlclkp_2")} $text] - 1}]]
-    set copy [string map {sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtp_2} $group]
+    set copy [string map {sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfxtp_4} $group]
     set path [written extra.lib [string range $text 0 $first-1]$copy[string range $text $first end]]
     whetau::release::compare_cells whetau.toml [whetau::release::configured_cells $sample_configuration] extra.lib [whetau::release::liberty_cells $path]
-} -returnCodes error -result {extra.lib holds sky130_fd_sc_hd__dlxtp_2, which whetau.toml does not list}
+} -returnCodes error -result {extra.lib holds sky130_fd_sc_hd__dfxtp_4, which whetau.toml does not list}
 
 test cells-release-table-extra {a cell added to the cell table only fails} -body {
     whetau::release::compare_cells whetau-release.toml [whetau::release::configured_cells $release_configuration] \

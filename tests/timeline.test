@@ -9,11 +9,17 @@ set corner tt_025C_1v80
 set report [file join $::whetau_root build sample $corner whetau_$corner.report]
 set arcs {
     change {dfxtp_2 D CLK setup_rising rise_constraint}
-    still {dlxtp_1 D GATE hold_falling rise_constraint}
-    latch {dlxtp_1 D GATE setup_falling rise_constraint}
+    still {dlclkp_2 GATE CLK setup_rising fall_constraint}
     gate {dlclkp_2 GATE CLK setup_rising rise_constraint}
     pulse {dlclkp_2 GATE CLK hold_rising fall_constraint}
+    latch {dlxtp_1 D GATE setup_falling rise_constraint}
+    latch-still {dlxtp_1 D GATE hold_falling rise_constraint}
 }
+
+# The sample has no latch, so the latch arcs are searched here at the same point, from the
+# window, and their probes bracket the searched value instead.
+set searched {latch latch-still}
+
 set variants [dict create search {} later [list lead $whetau::constraint::window] \
     longer [list settle [expr {2 * $whetau::constraint::settle}]]]
 
@@ -32,6 +38,29 @@ proc written {text name} {
     error "report has no written table of $prefix"
 }
 
+# first-point value of each arc searched alone, in seconds, or why there is none
+proc first_point {names} {
+    set jobs {}
+    foreach name $names {
+        lassign $name cell pin related type edge
+        set context [whetau::characterise::default_context $cell $::corner]
+        set arc [whetau::constraint::arc $cell $pin $related $type $edge]
+        lappend jobs [dict create id $name deck [whetau::constraint::deck $cell $::corner $context $arc 0.01 {0.01}] \
+            figures [whetau::constraint::figures 1] may_fail $whetau::constraint::may_fail]
+    }
+    set out {}
+    dict for {name result} [whetau::pool::run $jobs -jobs 2 -cache 1 -label timeline-search] {
+        if {[dict get $result status] ne "ok"} {
+            dict set out $name "search failed: [dict get $result message]"
+        } elseif {[catch {lindex [whetau::constraint::point $name [dict get $result figures] 0] 0} value]} {
+            dict set out $name "search failed: $value"
+        } else {
+            dict set out $name $value
+        }
+    }
+    return $out
+}
+
 proc probe {name changes offsets} {
     lassign $name cell pin related type edge
     set context [dict merge [whetau::characterise::default_context $cell $::corner] $changes]
@@ -46,10 +75,17 @@ test timeline-report-missing {the report the values are read from exists, so mak
 } -result 1
 
 set text [expr {[file exists $report] ? [whetau::read_file $report] : ""}]
+set found [first_point [lmap kind $searched {dict get $arcs $kind}]]
 set jobs {}
 set values {}
 dict for {kind name} $arcs {
-    if {[catch {written $text $name} value]} {
+    if {$kind in $searched} {
+        set value [dict get $found $name]
+        if {![whetau::is_number $value]} {
+            dict set values $kind $value
+            continue
+        }
+    } elseif {[catch {written $text $name} value]} {
         dict set values $kind $value
         continue
     }
@@ -62,7 +98,8 @@ set results [whetau::pool::run $jobs -jobs 4 -cache 1 -label timeline]
 
 dict for {kind name} $arcs {
     dict for {variant changes} $variants {
-        test timeline-$kind-$variant "[join $name { }]: the criterion passes 1 ps looser than the written value and fails 1 ps tighter, $variant" -body {
+        set source [expr {$kind in $searched ? "searched" : "written"}]
+        test timeline-$kind-$variant "[join $name { }]: the criterion passes 1 ps looser than the $source value and fails 1 ps tighter, $variant" -body {
             set value [dict get $values $kind]
             if {![whetau::is_number $value]} {
                 error $value

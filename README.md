@@ -29,12 +29,14 @@ where they are missing.
     make characterise    # the six cells at tt_025C_1v80, written to build/lib/tt_025C_1v80/
     make test            # the CI sample and its tau, then the test suite; its last line is "N passed, N failed"
 
-`make test` first makes the CI sample (`make sample`): dfxtp_2, dlxtp_1 and dlclkp_2 at
-tt_025C_1v80, one cell of each Liberty group, written to build/sample/tt_025C_1v80/. The mapping
-and timing tests read that Liberty, so `make test` works alone on a fresh machine. The sample,
-the main job and the release write different folders, so none replaces another. The five test
-files that spend most of their time in ngspice (constraint_kinds, constraint_runs, convergence,
-paths and timeline) run side by side, as many as there are cores, and the others one at a time.
+`make test` first makes the CI sample (`make sample`): the flop dfxtp_2 and the clock gate
+dlclkp_2 at tt_025C_1v80, written to build/sample/tt_025C_1v80/. The latch dlxtp_1 was dropped
+from the sample because CI with all three cells took 49 minutes on 2 cores against the budget of
+45 (doc/results.md). The mapping and timing tests read the sample's Liberty, so `make test` works
+alone on a fresh machine. The sample, the main job and the release write different folders, so
+none replaces another. The five test files that spend most of their time in ngspice
+(constraint_kinds, constraint_runs, convergence, paths and timeline) run side by side, as many as
+there are cores, and the others one at a time.
 
     make release CORNERS=tt_025C_1v80    # the six cells, own checks and sign-off, into build/release/
     make liberty CORNERS=tt_025C_1v80    # copies a release Liberty into liberty/ and its record into doc/release/
@@ -63,14 +65,17 @@ sample's off-grid points (default both diagonals).
 
 | run | cells | written to | checks | when |
 |---|---|---|---|---|
-| `make test` | dfxtp_2, dlxtp_1, dlclkp_2 at tt_025C_1v80, and the master loop of dfxtp_2 (`make tau`) | build/sample/tt_025C_1v80/ | the off-grid check of the 12 tables, the tau playback gate, the test suite, the sample design mapped and timed with its SDF read back, its timed paths against SPICE, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
+| `make test` | dfxtp_2, dlclkp_2 at tt_025C_1v80, and the master loop of dfxtp_2 (`make tau`) | build/sample/tt_025C_1v80/ | the off-grid check of the 8 tables, the tau playback gate, the test suite, the sample design mapped and timed with its SDF read back, its timed paths against SPICE, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
 | `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
 | `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed with its SDF read back, its timed paths against SPICE, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
-Only the release judges the clear arc of dfrtp_4, the side states of sdfxtp_1 and edfxtp_1, and
-the scan chain, enable and reset registers of the full flop design. In CI, the merge of side
-states has unit tests (tests/constraint.test, tests/delay.test), and tests/constraint_kinds.test
-searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the first grid point.
+Only the release judges the written tables of dlxtp_1, the clear arc of dfrtp_4, the side states
+of sdfxtp_1 and edfxtp_1, and the latch, scan chain, enable and reset registers of the full flop
+design. In CI, the merge of side states has unit tests (tests/constraint.test, tests/delay.test),
+and tests/constraint_kinds.test searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the
+first grid point. The latch is still simulated in CI by tests that build their own decks:
+tests/constraint_kinds.test and tests/timeline.test search its setup and hold at the first grid
+point, and tests/capacitance.test measures its inputs.
 
 `make release` writes a record of each corner to build/release/CORNER/release.md once the run has
 decided. It gives the run's outcome and the sign-off's verdict line, any items the sign-off left
@@ -104,7 +109,6 @@ release.
 | design | path | cells | checks |
 |---|---|---|---|
 | sample, flops | sync (meta to synced) | dfxtp_2 to dfxtp_2 | setup, hold |
-| sample | latch (registered[0] to latched[0]) | dfxtp_2 into the dlxtp_1 latch | setup |
 | sample, flops | gated (count[3] to count_top) | dfxtp_2 behind the dlclkp_2 gate to dfxtp_2 | setup |
 | flops | latch (enabled[0] to latched[0]) | edfxtp_1 into the dlxtp_1 latch | setup |
 | flops | scan (scan_q[0] to SCD of scan_q[1]) | sdfxtp_1 to sdfxtp_1 | setup, hold |
@@ -256,7 +260,7 @@ own. The bound is 3 ps between bilinear lookup of the written table and the dire
 report gives the worst point of every table and of every arc class. A table that misses is left
 out of the written Liberty and listed in the report with its error. The CI sample checks the main
 diagonal and the two corners of the cross diagonal (`-offgrid main`, still every interval of both
-axes), and tests/offgrid_run.test fails CI on any miss in the sample's 12 tables. `make release`
+axes), and tests/offgrid_run.test fails CI on any miss in the sample's 8 tables. `make release`
 checks both diagonals of every table of the six cells and writes the figures into its record.
 Its flop design is timed with the left-out tables named, so OpenSTA must find those checks
 without a constraint, and its summary says which checks they are.
