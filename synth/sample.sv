@@ -7,8 +7,7 @@ module whetau_sample (
     output logic       synced,
     output logic [3:0] registered,
     output logic [3:0] count,
-    output logic       count_top,
-    output logic [3:0] latched
+    output logic       count_top
 );
 
     // SYNCHRONISER
@@ -38,11 +37,5 @@ module whetau_sample (
     // Launched behind the clock gate and captured on clk, so a timed path crosses the gate.
     always_ff @(posedge clk)
         count_top <= count[3];
-
-    // LATCH STAGE
-    // Open while clk is high, so the register's value passes in the same cycle.
-    always_latch
-        if (clk)
-            latched = registered;
 
 endmodule

@@ -29,7 +29,6 @@ namespace eval whetau::synth {
             make sample
             expected {
                 sky130_fd_sc_hd__dfxtp_2  11
-                sky130_fd_sc_hd__dlxtp_1  4
                 sky130_fd_sc_hd__dlclkp_2 1
             }
         }

@@ -198,11 +198,19 @@ proc log_with {name edits} {
     return $path
 }
 
+# The case log comes from the former three-cell sample, whose design had a latch stage. It is
+# read with that design's path list.
+set case_paths {
+    sync  {launch meta capture synced checks {setup hold}}
+    latch {launch registered[0] capture latched[0] checks setup}
+    gated {launch count[3] capture count_top checks setup}
+}
+
 # the log read as a run reads it
 proc resolved {path} {
     set parsed [whetau::paths::parse_log $path]
     whetau::paths::check_units [dict get $parsed units] "OpenSTA log $path"
-    whetau::paths::resolve $parsed [whetau::paths::of sample]
+    whetau::paths::resolve $parsed $::case_paths
 }
 
 proc case_entry {name check edge} {
@@ -230,6 +238,14 @@ proc compared {args} {
 }
 
 # DECKS
+# The latch path of the case log needs the netlist of dlxtp_1, which make sample does not extract.
+proc latch_netlist {} {
+    if {![info exists ::latch_netlist]} {
+        set ::latch_netlist [whetau::netlist::build sky130_fd_sc_hd__dlxtp_1]
+    }
+    return $::latch_netlist
+}
+
 proc deck_context {} {
     dict create models [whetau::deck::models $::corner] header [whetau::header::load [whetau::corner::kit_liberty $::corner]] \
         options [whetau::deck::merge_options {}]
@@ -253,8 +269,7 @@ test paths-sample {every path and edge of the sample lies within the bound of Op
     puts [dict get $run text]
     list [lmap row [dict get $run comparison rows] {lrange $row 0 2}] [dict get $run comparison misses] \
         [string equal [whetau::read_file [file join $outdir run paths.txt]] "[dict get $run text]\n"]
-} -result [list [list {sync setup rise} {sync setup fall} {sync hold rise} {sync hold fall} {latch setup rise} {latch setup fall} \
-    {gated setup rise} {gated setup fall}] {} 1]
+} -result [list [list {sync setup rise} {sync setup fall} {sync hold rise} {sync hold fall} {gated setup rise} {gated setup fall}] {} 1]
 
 # The searches of this run are the gate's, so the pool takes them from the cache.
 test paths-run-miss {a run with a bound below its worst error returns the miss and writes it in its table} -setup {
@@ -501,7 +516,9 @@ test paths-deck-flop {a flop's setup deck has no capture edge at the launch edge
     capture_corners [whetau::paths::deck [case_entry sync setup rise] $corner [deck_context]]
 } -result {{t1 + x - rclk / 2} {t1 + x + rclk / 2}}
 
-test paths-deck-latch {a latch's setup deck opens the capture at the launch edge and closes it half a period later} -body {
+test paths-deck-latch {a latch's setup deck opens the capture at the launch edge and closes it half a period later} -setup {
+    latch_netlist
+} -body {
     capture_corners [whetau::paths::deck [case_entry latch setup rise] $corner [deck_context]]
 } -result {{t1 - rclk / 2} {t1 + rclk / 2} {t1 + x / 2 - rclk / 2} {t1 + x / 2 + rclk / 2}}
 
@@ -513,7 +530,9 @@ test paths-deck-duty {a duty other than short or half fails} -body {
     whetau::paths::deck [case_entry sync setup rise] $corner [deck_context] full
 } -returnCodes error -result {timed path sync: duty 'full' is neither short nor half}
 
-test paths-deck-filled {every placeholder of every deck is filled but the pool's nonce} -body {
+test paths-deck-filled {every placeholder of every deck is filled but the pool's nonce} -setup {
+    latch_netlist
+} -body {
     set context [deck_context]
     set left {}
     foreach entry [resolved [file join $cases sample_report.txt]] {

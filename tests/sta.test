@@ -103,11 +103,11 @@ proc renamed_flop {name} {
     return [string replace $text $first [expr {$first + [string length "(INSTANCE $instance)"] - 1}] "(INSTANCE $name)"]
 }
 
-proc annotation_check {path {arcs {setup 16 hold 16}}} {
+proc annotation_check {path {arcs {setup 12 hold 12}}} {
     whetau::sta::check_annotation [whetau::sta::parse_annotation $path] sample.sdf $arcs
 }
 
-set sample_annotation {{cell arcs} 38 {internal net arcs} 26 {net arcs from primary inputs} 18 {net arcs to primary outputs} 14 {cell setup arcs} 16 {cell hold arcs} 16}
+set sample_annotation {{cell arcs} 30 {internal net arcs} 22 {net arcs from primary inputs} 14 {net arcs to primary outputs} 10 {cell setup arcs} 12 {cell hold arcs} 12}
 
 # CHECKS OF EACH DESIGN
 
@@ -120,8 +120,7 @@ test sta-checks {setup and hold on every constrained pin of the cell table} -bod
 
 test sta-checks-sample {the sample design is checked on the pins of its own cells only} -body {
     whetau::sta::checks sample
-} -result [dict create sky130_fd_sc_hd__dfxtp_2 {D {setup hold}} sky130_fd_sc_hd__dlxtp_1 {D {setup hold}} \
-    sky130_fd_sc_hd__dlclkp_2 {GATE {setup hold}}]
+} -result [dict create sky130_fd_sc_hd__dfxtp_2 {D {setup hold}} sky130_fd_sc_hd__dlclkp_2 {GATE {setup hold}}]
 
 # THE SAMPLE ON ITS LIBERTY
 
@@ -134,8 +133,6 @@ test sta-sample-design {every cell kind of the sample is timed, with the check O
 } -result [join [lsort {
     {sky130_fd_sc_hd__dfxtp_2 D setup {library setup time} edge-triggered}
     {sky130_fd_sc_hd__dfxtp_2 D hold {library hold time} edge-triggered}
-    {sky130_fd_sc_hd__dlxtp_1 D setup {library setup time (time borrowing)} level-sensitive}
-    {sky130_fd_sc_hd__dlxtp_1 D hold {library hold time} level-sensitive}
     {sky130_fd_sc_hd__dlclkp_2 GATE setup {library setup time} clock}
     {sky130_fd_sc_hd__dlclkp_2 GATE hold {library hold time} clock}
 }] \n]
@@ -143,15 +140,15 @@ test sta-sample-design {every cell kind of the sample is timed, with the check O
 test sta-sample-log-clean {the log of the sample has no warning and a report for each check and edge} -body {
     set text [whetau::read_file [dict get [timed clean [whetau::synth::liberty sample]] log]]
     list [regexp -all -nocase {warning} $text] [regexp -all -line {^@@ check \S+ (setup|hold) (rise|fall)$} $text]
-} -result {0 64}
+} -result {0 48}
 
 test sta-command-sample {the command line times the sample design on its default Liberty} -body {
     set output [exec [info nameofexecutable] [file join $::whetau_root sta sta.tcl] -design sample \
         -out [file join $outdir command_sample] 2>@1]
     lsort [lmap line [lsearch -all -inline -regexp [split $output \n] {^sky130_fd_sc_hd__}] {lrange $line 0 2}]
 } -result [lsort {
-    {sky130_fd_sc_hd__dfxtp_2 D setup} {sky130_fd_sc_hd__dfxtp_2 D hold} {sky130_fd_sc_hd__dlxtp_1 D setup}
-    {sky130_fd_sc_hd__dlxtp_1 D hold} {sky130_fd_sc_hd__dlclkp_2 GATE setup} {sky130_fd_sc_hd__dlclkp_2 GATE hold}
+    {sky130_fd_sc_hd__dfxtp_2 D setup} {sky130_fd_sc_hd__dfxtp_2 D hold}
+    {sky130_fd_sc_hd__dlclkp_2 GATE setup} {sky130_fd_sc_hd__dlclkp_2 GATE hold}
 }]
 
 # PLANTED LIBERTY FAULTS
@@ -165,10 +162,6 @@ test sta-no-gate-rise-table {a clock gate setup without its rise table fails on 
     list $code [string match {OpenSTA: clock_gate/GATE setup rise has no constraint*} $message] \
         [string match {*GATE setup fall*} $message] [string match {*/D *} $message]
 } -result {1 1 0 0}
-
-test sta-no-latch-setup {the latch without its setup_falling group fails} -body {
-    timed no_latch_setup [copy_of no_latch_setup {without_timing sky130_fd_sc_hd__dlxtp_1 D setup_falling {}}]
-} -returnCodes error -match glob -result {OpenSTA: */D setup rise has no constraint (No paths found)*}
 
 test sta-no-gate-hold {the clock gate without its GATE hold fails} -body {
     timed no_gate_hold [copy_of no_gate_hold {without_timing sky130_fd_sc_hd__dlclkp_2 GATE hold_rising {}}]
@@ -441,30 +434,30 @@ test sdf-log-clean {the sample's read-back case passes with the annotated count 
 
 test sdf-log-one-unannotated {one unannotated cell arc fails and is named} -body {
     annotation_check [log_with one_unannotated sdf_report.txt {{@@ delay} {
-        {cell arcs                            38          38           0} {cell arcs                            38          37           1}
-        {                                     96          96           0} {                                     96          95           1}
+        {cell arcs                            30          30           0} {cell arcs                            30          29           1}
+        {                                     76          76           0} {                                     76          75           1}
         "Unannotated Arcs\n" "Unannotated Arcs\n delay              _10_/CLK -> _10_/Q \n"}}]
 } -returnCodes error -result {SDF sample.sdf: not annotated: delay _10_/CLK -> _10_/Q}
 
 test sdf-log-one-check-unannotated {one unannotated hold check fails and is named} -body {
     annotation_check [log_with one_check sdf_report.txt {{@@ check} {
-        {cell hold arcs                       16          16           0} {cell hold arcs                       16          15           1}
-        {                                     32          32           0} {                                     32          31           1}
+        {cell hold arcs                       12          12           0} {cell hold arcs                       12          11           1}
+        {                                     24          24           0} {                                     24          23           1}
         "Unannotated Arcs\n" "Unannotated Arcs\n hold               _10_/CLK -> _10_/D \n"}}]
 } -returnCodes error -result {SDF sample.sdf: not annotated: hold _10_/CLK -> _10_/D}
 
 test sdf-log-setup-more {a design with one setup arc more than OpenSTA counts fails} -body {
-    annotation_check [file join $cases sdf_report.txt] {setup 17 hold 16}
-} -returnCodes error -result {SDF sample.sdf: OpenSTA counts 16 setup arcs, the design's cells have 17}
+    annotation_check [file join $cases sdf_report.txt] {setup 13 hold 12}
+} -returnCodes error -result {SDF sample.sdf: OpenSTA counts 12 setup arcs, the design's cells have 13}
 
 test sdf-log-hold-fewer {a design with one hold arc fewer than OpenSTA counts fails} -body {
-    annotation_check [file join $cases sdf_report.txt] {setup 16 hold 15}
-} -returnCodes error -result {SDF sample.sdf: OpenSTA counts 16 hold arcs, the design's cells have 15}
+    annotation_check [file join $cases sdf_report.txt] {setup 12 hold 11}
+} -returnCodes error -result {SDF sample.sdf: OpenSTA counts 12 hold arcs, the design's cells have 11}
 
 test sdf-log-no-cell-arcs {a delay report without cell arcs fails} -body {
     annotation_check [log_with no_cell_arcs sdf_report.txt {{@@ delay} {
-        "cell arcs                            38          38           0\n" {}
-        {                                     96          96           0} {                                     58          58           0}}}]
+        "cell arcs                            30          30           0\n" {}
+        {                                     76          76           0} {                                     46          46           0}}}]
 } -returnCodes error -result {SDF sample.sdf: OpenSTA counts no cell arcs}
 
 test sdf-log-warning {a warning line in the read-back log fails} -body {
@@ -473,24 +466,24 @@ test sdf-log-warning {a warning line in the read-back log fails} -body {
 
 test sdf-log-row-sum {a row whose counts do not add up fails} -body {
     whetau::sta::parse_annotation [log_with row_sum sdf_report.txt {{@@ delay} {
-        {internal net arcs                    26          26           0} {internal net arcs                    26          25           0}}}]
-} -returnCodes error -match glob -result {OpenSTA log *row_sum.log: the delay row 'internal net arcs' does not add up: 26, 25 annotated, 0 not}
+        {internal net arcs                    22          22           0} {internal net arcs                    22          21           0}}}]
+} -returnCodes error -match glob -result {OpenSTA log *row_sum.log: the delay row 'internal net arcs' does not add up: 22, 21 annotated, 0 not}
 
 test sdf-log-total {rows that do not add up to the total row fail} -body {
     whetau::sta::parse_annotation [log_with total sdf_report.txt {{@@ check} {
-        {                                     32          32           0} {                                     33          33           0}}}]
-} -returnCodes error -match glob -result {OpenSTA log *total.log: the check rows add up to 32/32/0, the total row is 33/33/0}
+        {                                     24          24           0} {                                     25          25           0}}}]
+} -returnCodes error -match glob -result {OpenSTA log *total.log: the check rows add up to 24/24/0, the total row is 25/25/0}
 
 test sdf-log-list-short {an unannotated count without its listed arc fails} -body {
     whetau::sta::parse_annotation [log_with list_short sdf_report.txt {{@@ delay} {
-        {cell arcs                            38          38           0} {cell arcs                            38          37           1}
-        {                                     96          96           0} {                                     96          95           1}}}]
+        {cell arcs                            30          30           0} {cell arcs                            30          29           1}
+        {                                     76          76           0} {                                     76          75           1}}}]
 } -returnCodes error -match glob -result {OpenSTA log *list_short.log: the delay report counts 1 unannotated arcs and lists 0}
 
 test sdf-log-unparsed {a row with a garbled count fails} -body {
     whetau::sta::parse_annotation [log_with unparsed sdf_report.txt {{@@ check} {
-        {cell setup arcs                      16} {cell setup arcs                      1x}}}]
-} -returnCodes error -match glob -result {OpenSTA log *unparsed.log line * does not parse: cell setup arcs                      1x          16           0}
+        {cell setup arcs                      12} {cell setup arcs                      1x}}}]
+} -returnCodes error -match glob -result {OpenSTA log *unparsed.log line * does not parse: cell setup arcs                      1x          12           0}
 
 test sdf-log-no-heading {a report without its table heading fails} -body {
     whetau::sta::parse_annotation [log_with no_heading sdf_report.txt {{@@ check} {

@@ -49,7 +49,7 @@ test synth-every-cell {the flop design holds every cell of the cell table} -body
 
 test synth-sample-cells {the sample design holds only the cells of the CI sample} -body {
     lsort [dict keys [whetau::synth::expected sample]]
-} -result {sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dlxtp_1}
+} -result {sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dlclkp_2}
 
 test synth-default-liberty {each design reads the Liberty its make target writes} -body {
     lmap design {flops sample} {
@@ -68,9 +68,9 @@ test synth-mapped {every flop and latch maps to our cells in the expected number
     dict get [mapped ours [whetau::synth::liberty sample]] counts
 } -result [dict create {*}[whetau::synth::expected sample]]
 
-test synth-sample-dfflibmap {dfflibmap maps the plain flops and the latch} -body {
+test synth-sample-dfflibmap {dfflibmap maps the plain flops} -body {
     dict get [mapped dfflibmap [whetau::synth::liberty sample]] mapped
-} -result [dict create \$_DFF_P_ {sky130_fd_sc_hd__dfxtp_2 11} \$_DLATCH_P_ {sky130_fd_sc_hd__dlxtp_1 4}]
+} -result [dict create \$_DFF_P_ {sky130_fd_sc_hd__dfxtp_2 11}]
 
 test synth-netlist-cells {the written netlist holds no internal cell, only our cells and kit logic} -body {
     set netlist [dict get [mapped netlist [whetau::synth::liberty sample]] netlist]
@@ -88,27 +88,19 @@ test synth-netlist-cells {the written netlist holds no internal cell, only our c
         }
     }
     list [dict exists $kinds internal] [dict exists $kinds kit_flop] [dict get $kinds ours] [dict exists $kinds kit_logic]
-} -result {0 0 16 1}
+} -result {0 0 12 1}
 
 test synth-command-sample {the command line maps the sample design on its default Liberty} -body {
     set output [exec [info nameofexecutable] [file join $::whetau_root synth synth.tcl] -design sample \
         -out [file join $outdir command_sample] 2>@1]
     lsearch -all -inline [split $output \n] {mapped: *}
-} -result {{mapped: 11 sky130_fd_sc_hd__dfxtp_2} {mapped: 4 sky130_fd_sc_hd__dlxtp_1} {mapped: 1 sky130_fd_sc_hd__dlclkp_2}}
+} -result {{mapped: 11 sky130_fd_sc_hd__dfxtp_2} {mapped: 1 sky130_fd_sc_hd__dlclkp_2}}
 
 # PLANTED LIBERTY FAULTS
 
-test synth-without-dfxtp {a copy without dfxtp_2 leaves the plain flops unmapped} -body {
+test synth-without-dfxtp {a copy without dfxtp_2 holds no cell that dfflibmap can map to} -body {
     mapped without_dfxtp [copy_of without_dfxtp {without_cell sky130_fd_sc_hd__dfxtp_2}]
-} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_P_ (*0 instances of sky130_fd_sc_hd__dfxtp_2, expected 11}
-
-test synth-without-dlxtp {a copy without dlxtp_1 leaves the latch stage unmapped} -body {
-    mapped without_dlxtp [copy_of without_dlxtp {without_cell sky130_fd_sc_hd__dlxtp_1}]
-} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DLATCH_P_ (*0 instances of sky130_fd_sc_hd__dlxtp_1, expected 4}
-
-test synth-enable-polarity {a latch enable of the wrong polarity is not mended with an inverter} -body {
-    mapped enable_polarity [copy_of enable_polarity {string map {{enable : "GATE";} {enable : "!GATE";}}}]
-} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DLATCH_P_ *}
+} -returnCodes error -match glob -result {yosys log */without_dfxtp/yosys.log: dfflibmap mapped no cell}
 
 test synth-without-dlclkp {a copy without the clock gate fails in Yosys and names the cell} -body {
     mapped without_dlclkp [copy_of without_dlclkp {without_cell sky130_fd_sc_hd__dlclkp_2}]

@@ -14,7 +14,6 @@ namespace eval whetau::paths {
     variable designs {
         sample {
             sync  {launch meta capture synced checks {setup hold}}
-            latch {launch registered[0] capture latched[0] checks setup}
             gated {launch count[3] capture count_top checks setup}
         }
         flops {

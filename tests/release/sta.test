@@ -62,4 +62,8 @@ test sta-no-rise-table {a setup group without its rise table fails on the rising
         [string match {*/D setup*} $message]
 } -result {1 1 0 0}
 
+test sta-no-latch-setup {the latch without its setup_falling group fails} -body {
+    timed no_latch_setup [copy_of no_latch_setup {without_timing sky130_fd_sc_hd__dlxtp_1 D setup_falling {}}]
+} -returnCodes error -match glob -result {OpenSTA: */D setup rise has no constraint (No paths found)*}
+
 cleanupTests

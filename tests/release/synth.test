@@ -16,6 +16,10 @@ test synth-dfflibmap {dfflibmap maps the plain, reset and enable flops and the l
 
 # PLANTED LIBERTY FAULTS
 
+test synth-without-dfxtp {a copy without dfxtp_2 leaves the plain flops unmapped} -body {
+    mapped without_dfxtp [copy_of without_dfxtp {without_cell sky130_fd_sc_hd__dfxtp_2}]
+} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_P_ (*0 instances of sky130_fd_sc_hd__dfxtp_2, expected 7}
+
 test synth-without-dfrtp {a copy without dfrtp_4 leaves the reset register unmapped} -body {
     mapped without_dfrtp [copy_of without_dfrtp {without_cell sky130_fd_sc_hd__dfrtp_4}]
 } -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_PN0_ (cleared_reg*0 instances of sky130_fd_sc_hd__dfrtp_4, expected 4}
@@ -27,6 +31,14 @@ test synth-without-edfxtp {a copy without edfxtp_1 leaves the enable register un
 test synth-clear-polarity {a clear of the wrong polarity is not mended with an inverter} -body {
     mapped clear_polarity [copy_of clear_polarity {string map {{clear : "!RESET_B";} {clear : "RESET_B";}}}]
 } -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DFF_PN0_ *}
+
+test synth-without-dlxtp {a copy without dlxtp_1 leaves the latch stage unmapped} -body {
+    mapped without_dlxtp [copy_of without_dlxtp {without_cell sky130_fd_sc_hd__dlxtp_1}]
+} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DLATCH_P_ (*0 instances of sky130_fd_sc_hd__dlxtp_1, expected 4}
+
+test synth-enable-polarity {a latch enable of the wrong polarity is not mended with an inverter} -body {
+    mapped enable_polarity [copy_of enable_polarity {string map {{enable : "GATE";} {enable : "!GATE";}}}]
+} -returnCodes error -match glob -result {mapped netlist: unmapped flop $_DLATCH_P_ *}
 
 test synth-without-sdfxtp {a copy without the scan flop fails in Yosys and names the cell} -body {
     mapped without_sdfxtp [copy_of without_sdfxtp {without_cell sky130_fd_sc_hd__sdfxtp_1}]
