@@ -72,7 +72,7 @@ First review
    * - 7
      - The constraint budget was four times too low for three corners in CI.
      - high
-     - A CI sample of three cells at tt, and every cell and corner by ``make release``
+     - A CI sample of cells at tt, and every cell and corner by ``make release``
        (findings 20 and 21). Secant search on a transformed clock-to-Q, warm brackets from the
        row and column neighbours, and rows that wait for the row before.
      - CI time, transients per point and the pool's busy share in doc/results.md, from
