@@ -2,8 +2,8 @@
 
 This record is written by `make release` (lib/whetau/release.tcl) to build/release/tt_025C_1v80/release.md
 once the run has decided, and `make liberty` copies it to doc/release/tt_025C_1v80.md with the Liberty it
-documents. The run was `make release CORNERS="tt_025C_1v80"` at commit 526257c20da6, on 6 cores with 6 workers,
-89 s from start to end.
+documents. The run was `make release CORNERS="tt_025C_1v80"` at commit 8b596678665b, on 4 cores with 4 workers,
+86 s from start to end.
 
 The run passed its own checks, and its sign-off ended PASS.
 
@@ -13,9 +13,9 @@ The run passed its own checks, and its sign-off ended PASS.
 
 | step | seconds |
 |---|---|
-| characterise, 988 jobs of which 988 cached | 44 |
-| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (8 passed, 0 failed) | 8 |
-| sign-off | 36 |
+| characterise, 988 jobs of which 988 cached | 39 |
+| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (12 passed, 0 failed) | 10 |
+| sign-off | 37 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
 reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in parentheses.
