@@ -944,3 +944,9 @@ MTBF from the summary of that run (`whetau mtbf`, f_data 100 MHz):
 
 At 500 MHz this is exp(500 / 70.44) / (5.746e-12 x 5e8 x 1e8) = 1210.5 / 287,300 = 4.21e-3 s
 by hand, as printed.
+
+`.ci/run` on a clean clone at 54b63f2 (the three-cell sample with `make tau`), on 2 cores
+(`taskset -c 0,1`) with an empty HOME, beside a second CI run and a cached release on other
+cores: exit 0 in 2997 s, 1163 passed, 0 failed, five listed misses (the two before and the three
+tau cases of the fall row), SIGNOFF PASS (whetau, 7 passed). `make tau` took 49.5 s there (156
+transients, 93.5 core-seconds), within its 4 minutes.
