@@ -950,3 +950,36 @@ by hand, as printed.
 cores: exit 0 in 2997 s, 1163 passed, 0 failed, five listed misses (the two before and the three
 tau cases of the fall row), SIGNOFF PASS (whetau, 7 passed). `make tau` took 49.5 s there (156
 transients, 93.5 core-seconds), within its 4 minutes.
+
+## CI sample without the latch
+
+The three-cell sample took 2958 s (0915a07, alone) and 2960 s (526257c) of CI on 2 cores, against
+45 minutes, with `make sample` alone at 2294 and 2414 s. As the plan's section CI and budget
+prescribes, the sample lost a cell before any check was cut: since 5c66719 it is dfxtp_2 and
+dlclkp_2. dlxtp_1 was chosen because it saves the most time (273 of the 822 points) and because
+taking it out raises the CI sample's constraint kit median rather than lowering it (from 14.17%
+to 15.61%, recomputed from the reference CSV of the CI run at 0915a07), whereas taking out
+dlclkp_2, the cell furthest from the kit, would have lowered it to 12.27%.
+
+The latch's checks moved as follows. Its tables, off-grid check and timed latch path are judged
+by `make release`, whose off-grid check leaves a missing table out and names it, as for the
+other release cells. Its mapping and timing faults moved to tests/release/ (synth-without-dlxtp,
+synth-enable-polarity, sta-no-latch-setup), and the release at 8b59667 ran them (12 passed,
+SIGNOFF PASS, doc/release/tt_025C_1v80.md). tests/timeline.test searches the first point of its
+two latch arcs itself, and tests/paths.test extracts dlxtp_1 for its latch decks.
+tests/constraint_kinds.test, convergence.test, delay.test, capacitance.test and liberty.test
+build their own dlxtp_1 decks as before.
+
+`.ci/run` on a clean clone at 8b59667, on 2 cores (`taskset -c 2,3`) with an empty HOME, for its
+first 29 minutes beside another CI run on cores 0 and 1: exit 0 in 2296 s (38.3 minutes), 1155
+passed, 0 failed, five listed misses, SIGNOFF PASS (whetau, 7 passed).
+
+| step | figure |
+|---|---|
+| `make sample`, 144 jobs, none cached | 1731 s, 549 constraint points, 6,179 transients (11.3 a point), 5.30 core-seconds a point |
+| off-grid check | 8 tables, 78 points, 3.67 core-seconds a point, no table past 3 ps |
+| `make tau` | 42.8 s, 156 transients, 80.7 core-seconds |
+| test suite, sign-off and histograms | about 520 s |
+
+The core-seconds a point are higher than alone (4.59 at 0915a07), because the other CI run
+shared the machine for most of the sample, so the 2296 s is an upper figure for this commit.
