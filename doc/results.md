@@ -958,7 +958,8 @@ The three-cell sample took 2958 s (0915a07, alone) and 2960 s (526257c) of CI on
 prescribes, the sample lost a cell before any check was cut: since 5c66719 it is dfxtp_2 and
 dlclkp_2. dlxtp_1 was chosen because it saves the most time (273 of the 822 points) and because
 taking it out raises the CI sample's constraint kit median rather than lowering it (from 14.17%
-to 15.61%, recomputed from the reference CSV of the CI run at 0915a07), whereas taking out
+to 15.61%, recomputed from the reference CSV of the CI run at 0915a07; the sign-off of the CI
+run at 8b59667 gave 15.61%), whereas taking out
 dlclkp_2, the cell furthest from the kit, would have lowered it to 12.27%.
 
 The latch's checks moved as follows. Its tables, off-grid check and timed latch path are judged
