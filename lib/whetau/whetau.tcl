@@ -6,7 +6,7 @@ namespace eval whetau {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {util corner cells grids header netlist deck cache pool constraint delay capacitance offgrid histogram liberty characterise release paths resolution mtbf balance tau} {
+foreach part {util corner cells grids header netlist deck cache pool constraint delay capacitance offgrid histogram liberty characterise release paths resolution mtbf balance slave tau} {
     set path [file join $whetau::libdir $part.tcl]
     if {[file exists $path]} {
         source $path
