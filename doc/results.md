@@ -943,7 +943,7 @@ MTBF from the summary of that run (`whetau mtbf`, f_data 100 MHz):
 | 500 MHz | 0.5 ns | 823.9 ps | 4.21e-3 s | ten years not reachable before CLK falls |
 
 At 500 MHz this is exp(500 / 70.44) / (5.746e-12 x 5e8 x 1e8) = 1210.5 / 287,300 = 4.21e-3 s
-by hand, as printed.
+from the formula, as printed.
 
 `.ci/run` on a clean clone at 54b63f2 (the three-cell sample with `make tau`), on 2 cores
 (`taskset -c 0,1`) with an empty HOME, beside a second CI run and a cached release on other
