@@ -27,6 +27,53 @@ test balance-side-levels {the other inputs of a flop hold the side levels of its
     whetau::balance::sources sky130_fd_sc_hd__sdfxtp_1 $stimulus 1.8
 } -result "vclk clk 0 pwl(0 0 1n 0)\nvdata d 0 pwl(0 0 1n 0)\nvscd scd 0 0.0\nvsce sce 0 0.0"
 
+# Each flop's master deck holds its other inputs at the levels of its D arc's side state, and the
+# dfxtp_2 deck has no source beyond CLK and D.
+test balance-side-decks {the master decks hold RESET_B high, SCE and SCD low and DE high} -body {
+    set out {}
+    foreach flop {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1} {
+        set full [whetau::cells::full $flop]
+        set deck [whetau::balance::deck $full $corner [whetau::characterise::default_context $full $corner] master fall late]
+        lappend out $flop [regexp -all -inline -line {^v(?!pwr|gnd|clk |data )\S+ \S+ 0 \S+$} $deck]
+    }
+    set out
+} -result {dfxtp_2 {} dfrtp_4 {{vreset_b reset_b 0 1.8}} sdfxtp_1 {{vscd scd 0 0.0} {vsce sce 0 0.0}} edfxtp_1 {{vde de 0 1.8}}}
+
+# a copy of the flop's table entry whose D arc has the given side states
+proc with_sides {flop sides} {
+    set full [whetau::cells::full $flop]
+    set entry [whetau::cells::get $full]
+    set constraints [dict get $entry constraints]
+    lset constraints 0 [dict replace [lindex $constraints 0] sides $sides]
+    whetau::cells::define $full [dict replace $entry constraints $constraints]
+}
+
+foreach {name flop sides message} {
+    clear dfrtp_4 {{RESET_B 0}}
+        {tau balance: the side state of sky130_fd_sc_hd__dfrtp_4 holds it in clear or preset}
+    enable-low edfxtp_1 {{DE 0}}
+        {tau balance: sky130_fd_sc_hd__edfxtp_1 does not store D=0 whatever its state}
+    scan-enabled sdfxtp_1 {{SCE 1 SCD 0}}
+        {tau balance: Q of sky130_fd_sc_hd__sdfxtp_1 is the same whichever value D gives}
+    level-missing sdfxtp_1 {{SCE 0}}
+        {cell table: the D side state of sky130_fd_sc_hd__sdfxtp_1 gives no level for SCD}
+    no-side-state dfrtp_4 {}
+        {cell table: the D side state of sky130_fd_sc_hd__dfrtp_4 gives no level for RESET_B}
+    level-garbled dfrtp_4 {{RESET_B high}}
+        {cell table: the D side state of sky130_fd_sc_hd__dfrtp_4: RESET_B has level 'high', not 0 or 1}
+    clock-level edfxtp_1 {{DE 1 CLK 0}}
+        {cell table: the D side state of sky130_fd_sc_hd__edfxtp_1: CLK is not another input of the cell}
+} {
+    test balance-side-refused-$name "a flop whose side state is $sides has no master stimulus and fails" -setup {
+        set saved $whetau::cells::table
+        with_sides $flop $sides
+    } -body {
+        whetau::balance::stimulus $flop rise early
+    } -cleanup {
+        set whetau::cells::table $saved
+    } -returnCodes error -result $message
+}
+
 test balance-bad-edge {a data edge other than rise or fall fails} -body {
     whetau::balance::stimulus dfxtp_2 up early
 } -returnCodes error -result {tau balance: data edge 'up' is not rise or fall}

@@ -85,6 +85,11 @@ test tau-defaults {left out, -cells is every flop with a master loop, and -out i
         [string equal [dict get $options -out] [whetau::builddir tau tt_025C_1v80]]
 } -result {{sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1} master 1}
 
+test tau-side-input-cells {the flops with side inputs pass parse with their master loops} -body {
+    set options [whetau::tau::parse {-cells {dfrtp_4 sdfxtp_1 edfxtp_1}}]
+    list [dict get $options -cells] [dict get $options -loops]
+} -result {{sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1} master}
+
 # PLACEMENT
 # Next to an edge at 1 s a double steps by 2^-52 s. An offset of n + 0.5 steps is rounded by half
 # a step, a relative error of 1e-6 at n = 499999.5: just inside at 500000.5 steps, just past at

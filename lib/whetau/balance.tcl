@@ -64,7 +64,9 @@ proc whetau::balance::subckt_nets {cell netlist} {
 # STIMULUS
 # The capture arc is the cell's setup arc against the clock. For a data edge the early side
 # captures the new value and the late side keeps the old, so the early side stores the old value
-# and the late side the new, and Q moves on both. Every other input holds its side level.
+# and the late side the new, and Q moves on both. Every other input holds its level in the arc's
+# first side state. A state that holds the flop in clear, or under which it does not store the
+# data pin, is refused, since the data edge would then not decide what the master stores.
 proc whetau::balance::stimulus {cell edge side} {
     set cell [whetau::cells::full $cell]
     if {[whetau::cells::kind $cell] ne "ff"} {
@@ -93,6 +95,7 @@ proc whetau::balance::stimulus {cell edge side} {
     }
     set pin [dict get $entry pin]
     set levels [lindex [dict get $entry sides] 0]
+    whetau::cells::check_levels $cell $levels [list $pin $clock] "cell table: the $pin side state of $cell"
     foreach input [whetau::cells::inputs $cell] {
         if {$input ne $pin && $input ne $clock && ![dict exists $levels $input]} {
             whetau::fail "cell table: the $pin side state of $cell gives no level for $input"
