@@ -3,7 +3,11 @@ namespace eval whetau::mtbf {
     variable row_keys {tau_efold tau_fit t_n T0 early late}
     variable side_keys {balance tau_efold tau t_n T0 range playback}
     variable edges {rise fall}
+    variable capturing master       ;# the loop that resolves while CLK is high
     variable following slave        ;# the loop that resolves once CLK falls
+    variable duty 0.5               ;# CLK high share of the period
+    variable margin 1e-18           ;# s
+    variable largest 700.0          ;# exp() of more overflows a double
     variable rounding 1e-5          ;# summary figures are written with 7 digits
 }
 
@@ -69,62 +73,110 @@ proc whetau::mtbf::figures {early late} {
         T0 [expr {[dict get $early T0] + [dict get $late T0]}]]
 }
 
-# The MTBF of a capturing loop at settling time S after its t_n. The master resolves while CLK is
-# high. A settle past CLK falling needs the slave row of the same data edge, whose tau then takes
-# the rest up to the next CLK edge. Returns {mtbf ends} or fails with the reason.
-proc whetau::mtbf::at {row settle fclk fdata {slave {}}} {
+# CLOCK PHASES
+# The time after the capturing CLK edge at which CLK falls, for a duty cycle D (the share of the
+# period for which CLK is high).
+proc whetau::mtbf::falls {fclk duty} {
     whetau::mtbf::positive mtbf f_clk $fclk
-    set half [expr {0.5 / $fclk}]
+    if {![whetau::is_number $duty] || $duty <= 0 || $duty >= 1} {
+        whetau::fail "mtbf: the duty cycle must be a number above 0 and below 1, got '$duty'"
+    }
+    return [expr {double($duty) / $fclk}]
+}
+
+# The master's figures were taken with CLK high well past t_n, so they do not hold once CLK has
+# fallen first.
+proc whetau::mtbf::before_fall {row falls duty} {
+    set t_n [dict get $row t_n]
+    if {$t_n >= $falls} {
+        whetau::fail [format "mtbf: %s: t_n %.2f ps is not before CLK falls (%.2f ps at duty %g), and the master row holds only while CLK is high" \
+            [whetau::mtbf::name $row] [expr {$t_n * 1e12}] [expr {$falls * 1e12}] $duty]
+    }
+}
+
+proc whetau::mtbf::name {row} {
+    return "[dict get $row cell] [dict get $row loop] [dict get $row edge]"
+}
+
+# The MTBF of a flop at settling time S after its master row's t_n, as {mtbf ends falls high low}.
+# The master resolves from t_n until CLK falls and the slave row of the same data edge from then
+# on, up to the next CLK edge, so the exponent is the time in each phase over the tau_fit of the
+# loop resolving in it (high and low). Without a slave row a settle past CLK falling fails with
+# the reason.
+proc whetau::mtbf::at {row settle fclk fdata duty {slave {}}} {
+    variable margin
+    variable largest
+    if {![whetau::is_number $settle] || $settle < 0} {
+        whetau::fail "mtbf: the settling time must be a number of at least 0, got '$settle'"
+    }
+    set falls [whetau::mtbf::falls $fclk $duty]
+    whetau::mtbf::before_fall $row $falls $duty
     set period [expr {1.0 / $fclk}]
     set t_n [dict get $row t_n]
     set ends [expr {$t_n + $settle}]
-    set where "[dict get $row cell] [dict get $row loop] [dict get $row edge]"
-    if {$ends > $half && ![llength $slave]} {
-        whetau::fail [format "mtbf: %s: S %.2f ps from t_n %.2f ps ends at %.2f ps, past the clock-high phase (%.2f ps), and %s" \
-            $where [expr {$settle * 1e12}] [expr {$t_n * 1e12}] [expr {$ends * 1e12}] [expr {$half * 1e12}] \
-            [whetau::mtbf::unmeasured [dict get $row cell]]]
+    set high_time [expr {min($settle, $falls - $t_n)}]
+    set low_time [expr {$settle - $high_time}]
+    # t_n + S that lands on CLK falling can round a few ulps past it, so an end within the margin
+    # is taken to be at the fall.
+    if {$low_time <= $margin} {
+        set high_time $settle
+        set low_time 0.0
     }
-    if {$ends > $period} {
+    if {$low_time > 0 && ![llength $slave]} {
+        whetau::fail [format "mtbf: %s: S %.2f ps from t_n %.2f ps ends at %.2f ps, past CLK falling (%.2f ps at duty %g), and %s" \
+            [whetau::mtbf::name $row] [expr {$settle * 1e12}] [expr {$t_n * 1e12}] [expr {$ends * 1e12}] \
+            [expr {$falls * 1e12}] $duty [whetau::mtbf::unmeasured $row]]
+    }
+    if {$ends > $period + $margin} {
         whetau::fail [format "mtbf: %s: S %.2f ps from t_n %.2f ps ends at %.2f ps, past the next clock edge (%.2f ps)" \
-            $where [expr {$settle * 1e12}] [expr {$t_n * 1e12}] [expr {$ends * 1e12}] [expr {$period * 1e12}]]
+            [whetau::mtbf::name $row] [expr {$settle * 1e12}] [expr {$t_n * 1e12}] [expr {$ends * 1e12}] [expr {$period * 1e12}]]
     }
-    set high [expr {min($settle, max(0.0, $half - $t_n))}]
-    set mtbf [whetau::mtbf::mtbf [dict get $row tau_fit] $high [dict get $row T0] $fclk $fdata]
-    if {$settle > $high} {
-        set mtbf [expr {$mtbf * exp(($settle - $high) / [dict get $slave tau_fit])}]
+    whetau::mtbf::positive mtbf tau [dict get $row tau_fit]
+    set high [expr {$high_time / [dict get $row tau_fit]}]
+    set low 0.0
+    if {$low_time > 0} {
+        whetau::mtbf::positive mtbf "slave tau" [dict get $slave tau_fit]
+        set low [expr {$low_time / [dict get $slave tau_fit]}]
     }
-    return [dict create mtbf $mtbf ends $ends]
+    if {$high + $low > $largest} {
+        whetau::fail [format "mtbf: %s: the exponent %.4g is past %g, where the MTBF no longer fits a double" \
+            [whetau::mtbf::name $row] [expr {$high + $low}] $largest]
+    }
+    set rate [whetau::mtbf::entering_rate $fdata [dict get $row T0] $fclk]
+    return [dict create mtbf [expr {exp($high + $low) / $rate}] ends $ends falls $falls high $high low $low]
 }
 
-# The settling time after t_n that gives the target MTBF, as {settle S reached 1}, or, where the
-# time up to CLK falling (or the next edge, with a slave row) is not enough, {settle LIMIT
-# reached 0} with the time that was available.
-proc whetau::mtbf::required {row target fclk fdata {slave {}}} {
-    whetau::mtbf::positive mtbf f_clk $fclk
-    set half [expr {0.5 / $fclk}]
+# The settling time after t_n that gives the target MTBF, as {settle S reached 1 phase high|low},
+# or, where the time up to CLK falling (or the next edge, with a slave row) is not enough,
+# {settle LIMIT reached 0 phase ...} with the time that was available.
+proc whetau::mtbf::required {row target fclk fdata duty {slave {}}} {
+    set falls [whetau::mtbf::falls $fclk $duty]
+    whetau::mtbf::before_fall $row $falls $duty
     set period [expr {1.0 / $fclk}]
     set t_n [dict get $row t_n]
     set tau [dict get $row tau_fit]
     set settle [whetau::mtbf::needed $tau $target [dict get $row T0] $fclk $fdata]
-    set high [expr {max(0.0, $half - $t_n)}]
-    if {$settle <= $high} {
-        return [dict create settle $settle reached 1]
+    set high_time [expr {$falls - $t_n}]
+    if {$settle <= $high_time} {
+        return [dict create settle $settle reached 1 phase high]
     }
     if {![llength $slave]} {
-        return [dict create settle $high reached 0]
+        return [dict create settle $high_time reached 0 phase high]
     }
-    set settle [expr {$high + ($settle - $high) / $tau * [dict get $slave tau_fit]}]
-    set limit [expr {max(0.0, $period - $t_n)}]
+    whetau::mtbf::positive mtbf "slave tau" [dict get $slave tau_fit]
+    set settle [expr {$high_time + ($settle - $high_time) / $tau * [dict get $slave tau_fit]}]
+    set limit [expr {$period - $t_n}]
     if {$settle > $limit} {
-        return [dict create settle $limit reached 0]
+        return [dict create settle $limit reached 0 phase low]
     }
-    return [dict create settle $settle reached 1]
+    return [dict create settle $settle reached 1 phase low]
 }
 
-proc whetau::mtbf::unmeasured {cell} {
+proc whetau::mtbf::unmeasured {row} {
     variable following
+    set cell [dict get $row cell]
     if {[dict exists [whetau::cells::get $cell] loops $following]} {
-        return "the $following loop of $cell, which resolves after it, is not measured"
+        return "there is no $following row of $cell [dict get $row edge], the loop that resolves after it"
     }
     return "$cell has no loop that resolves after it"
 }
@@ -264,7 +316,9 @@ proc whetau::mtbf::keyed {values keys what} {
 
 # COMMAND
 proc whetau::mtbf::parse {arguments} {
-    set options [whetau::parse_options mtbf {-summary "" -cells "" -settle "" -fclk "" -fdata "" -years 10} $arguments]
+    variable duty
+    set options [whetau::parse_options mtbf [dict create -summary "" -cells "" -settle "" -fclk "" -fdata "" \
+        -duty $duty -years 10] $arguments]
     foreach name {-summary -settle -fclk -fdata} {
         if {![dict exists $arguments $name]} {
             whetau::fail "mtbf: $name is required"
@@ -280,6 +334,10 @@ proc whetau::mtbf::parse {arguments} {
             whetau::fail "mtbf: $name must be a positive number ($unit), got '$value'"
         }
     }
+    set value [dict get $options -duty]
+    if {![whetau::is_number $value] || $value <= 0 || $value >= 1} {
+        whetau::fail "mtbf: -duty must be a number above 0 and below 1 (the share of the period CLK is high), got '$value'"
+    }
     if {[catch {llength [dict get $options -cells]} count]} {
         whetau::fail "mtbf: -cells is not a Tcl list: [dict get $options -cells]"
     }
@@ -290,43 +348,77 @@ proc whetau::mtbf::parse {arguments} {
     return $options
 }
 
-# One result a capturing row of the cells asked for: the row with mtbf, ends, settle_needed,
-# reached and the slave row used, if any.
+# One result per master row of the cells asked for (by default, every flop with a master row): the
+# row with mtbf, ends, falls, high, low, settle_needed, reached, phase and the slave row used, if
+# any. Rows that give no MTBF are listed under left_out with the reason.
 proc whetau::mtbf::evaluate {options} {
+    variable capturing
     variable following
     variable year
-    set summary [whetau::mtbf::read [dict get $options -summary]]
+    set path [dict get $options -summary]
+    set summary [whetau::mtbf::read $path]
     set rows [dict get $summary rows]
     set cells [dict get $options -cells]
+    set left_out {}
     if {![llength $cells]} {
-        set cells [lsort -unique [lmap row $rows {dict get $row cell}]]
+        set cells [lsort -unique [lmap row $rows {
+            expr {[dict get $row loop] eq $capturing ? [dict get $row cell] : [continue]}
+        }]]
+        if {![llength $cells]} {
+            whetau::fail "mtbf: $path has no $capturing row"
+        }
     }
+    foreach cell $cells {
+        if {![dict exists [whetau::cells::get $cell] loops $capturing]} {
+            whetau::fail "mtbf: $cell has no $capturing loop in the cell table, and the MTBF is figured for flops only"
+        }
+    }
+
+    # rows the figures pass over
+    foreach row $rows {
+        set name [whetau::mtbf::name $row]
+        if {[dict get $row loop] ni [list $capturing $following]} {
+            if {[dict get $row cell] in $cells || ![llength [dict get $options -cells]]} {
+                lappend left_out [list $name "not a loop of a flop"]
+            }
+        } elseif {[dict get $row cell] in $cells && [dict get $row loop] eq $following
+            && ![llength [whetau::mtbf::partner $rows $row $capturing]]} {
+            lappend left_out [list $name "no $capturing row of that data edge"]
+        }
+    }
+
     set fclk [dict get $options -fclk]
     set fdata [dict get $options -fdata]
+    set duty [dict get $options -duty]
     set target [expr {[dict get $options -years] * $year}]
     set results {}
     foreach cell $cells {
-        set capturing [lmap row $rows {
-            expr {[dict get $row cell] eq $cell && [dict get $row loop] ne $following ? $row : [continue]}
+        set masters [lmap row $rows {
+            expr {[dict get $row cell] eq $cell && [dict get $row loop] eq $capturing ? $row : [continue]}
         }]
-        if {![llength $capturing]} {
-            whetau::fail "mtbf: [dict get $options -summary] has no tau row of $cell"
+        if {![llength $masters]} {
+            whetau::fail "mtbf: $path has no $capturing row of $cell"
         }
-        foreach row $capturing {
-            set slave {}
-            foreach other $rows {
-                if {[dict get $other cell] eq $cell && [dict get $other loop] eq $following
-                    && [dict get $other edge] eq [dict get $row edge]} {
-                    set slave $other
-                }
-            }
-            set result [whetau::mtbf::at $row [dict get $options -settle] $fclk $fdata $slave]
-            set required [whetau::mtbf::required $row $target $fclk $fdata $slave]
+        foreach row $masters {
+            set slave [whetau::mtbf::partner $rows $row $following]
+            set result [whetau::mtbf::at $row [dict get $options -settle] $fclk $fdata $duty $slave]
+            set required [whetau::mtbf::required $row $target $fclk $fdata $duty $slave]
             lappend results [dict merge $row $result [dict create settle_needed [dict get $required settle] \
-                reached [dict get $required reached] slave $slave]]
+                reached [dict get $required reached] phase [dict get $required phase] slave $slave]]
         }
     }
-    return [dict create corner [dict get $summary corner] results $results]
+    return [dict create corner [dict get $summary corner] results $results left_out $left_out]
+}
+
+# the row of LOOP of the same cell and data edge, or nothing
+proc whetau::mtbf::partner {rows row loop} {
+    foreach other $rows {
+        if {[dict get $other cell] eq [dict get $row cell] && [dict get $other loop] eq $loop
+            && [dict get $other edge] eq [dict get $row edge]} {
+            return $other
+        }
+    }
+    return {}
 }
 
 proc whetau::mtbf::command {arguments} {
@@ -334,43 +426,46 @@ proc whetau::mtbf::command {arguments} {
     set options [whetau::mtbf::parse $arguments]
     set evaluation [whetau::mtbf::evaluate $options]
     set years [dict get $options -years]
+    set falls [whetau::mtbf::falls [dict get $options -fclk] [dict get $options -duty]]
     set lines {}
-    lappend lines [format "%s from %s: S %.2f ps after t_n, f_clk %.4g Hz, f_data %.4g Hz, target %g years" \
+    lappend lines [format "%s from %s: S %.2f ps after t_n, f_clk %.4g Hz, duty %g (CLK falls %.2f ps after the edge), f_data %.4g Hz, target %g years" \
         [dict get $evaluation corner] [dict get $options -summary] [expr {[dict get $options -settle] * 1e12}] \
-        [dict get $options -fclk] [dict get $options -fdata] $years]
+        [dict get $options -fclk] [dict get $options -duty] [expr {$falls * 1e12}] [dict get $options -fdata] $years]
     lappend lines ""
-    set form "%-26s %-7s %-5s %10s %10s %10s %9s %11s %11s %10s %12s %10s"
-    lappend lines [format $form cell loop edge tau_efold tau_fit t_n T_W MTBF MTBF "S ends" "S needed" "ends"]
-    lappend lines [format $form "" "" "" ps ps ps ps s years ps ps ps]
+    set form "%-26s %-5s %10s %10s %10s %9s %8s %8s %11s %11s %10s %12s %10s"
+    lappend lines [format $form cell edge tau_master tau_slave "S from" T_W "S/tau hi" "S/tau lo" MTBF MTBF "S ends" "S needed" "ends"]
+    lappend lines [format $form "" "" ps ps ps ps "" "" s years ps ps ps]
     set notes {}
     foreach result [dict get $evaluation results] {
         set needed [dict get $result settle_needed]
         set t_n [dict get $result t_n]
-        if {[dict get $result reached]} {
-            set needed_text [format %.2f [expr {$needed * 1e12}]]
-            set needed_ends [format %.2f [expr {($t_n + $needed) * 1e12}]]
-        } else {
-            set needed_text [format ">%.2f" [expr {$needed * 1e12}]]
-            set needed_ends [format ">%.2f" [expr {($t_n + $needed) * 1e12}]]
-            set limit [expr {[llength [dict get $result slave]] ? "the next clock edge" : "CLK falls"}]
-            lappend notes [format "%s %s %s: %g years need more settling than the %.2f ps before %s" \
-                [dict get $result cell] [dict get $result loop] [dict get $result edge] $years [expr {$needed * 1e12}] $limit]
+        set slave [dict get $result slave]
+        set mark [expr {[dict get $result reached] ? "" : ">"}]
+        set slave_tau -
+        if {[llength $slave]} {
+            set slave_tau [format %.2f [expr {[dict get $slave tau_fit] * 1e12}]]
         }
-        lappend lines [format $form [dict get $result cell] [dict get $result loop] [dict get $result edge] \
-            [format %.2f [expr {[dict get $result tau_efold] * 1e12}]] [format %.2f [expr {[dict get $result tau_fit] * 1e12}]] \
+        if {![dict get $result reached]} {
+            set limit [expr {[llength $slave] ? "the next clock edge" : "CLK falls"}]
+            lappend notes [format "%s %s: %g years need more settling than the %.2f ps before %s" \
+                [dict get $result cell] [dict get $result edge] $years [expr {$needed * 1e12}] $limit]
+        }
+        lappend lines [format $form [dict get $result cell] [dict get $result edge] \
+            [format %.2f [expr {[dict get $result tau_fit] * 1e12}]] $slave_tau \
             [format %.2f [expr {$t_n * 1e12}]] [format %.3f [expr {[dict get $result T0] * 1e12}]] \
+            [format %.3f [dict get $result high]] [format %.3f [dict get $result low]] \
             [format %.3e [dict get $result mtbf]] [format %.3e [expr {[dict get $result mtbf] / $year}]] \
-            [format %.2f [expr {[dict get $result ends] * 1e12}]] $needed_text $needed_ends]
-        if {[llength [dict get $result slave]]} {
-            lappend notes [format "%s %s %s: past CLK falling the %s loop settles with tau_fit %.2f ps" \
-                [dict get $result cell] [dict get $result loop] [dict get $result edge] \
-                [dict get $result slave loop] [expr {[dict get $result slave tau_fit] * 1e12}]]
-        }
+            [format %.2f [expr {[dict get $result ends] * 1e12}]] \
+            [format %s%.2f $mark [expr {$needed * 1e12}]] [format %s%.2f $mark [expr {($t_n + $needed) * 1e12}]]]
+    }
+    foreach entry [dict get $evaluation left_out] {
+        lassign $entry name reason
+        lappend notes "$name is left out: $reason"
     }
     lappend lines ""
-    lappend lines "t_n is the later side's, from the CLK edge at 50% to Q at 50%, and S is counted from it."
-    lappend lines "Both \"ends\" columns are t_n + S from the same CLK edge. T_W = T0(early) + T0(late), and"
-    lappend lines "MTBF = exp(S / tau_fit) / (T_W f_clk f_data). CLK is taken to be high for half the period."
+    lappend lines "S is counted from t_n of the master row's later side (CLK 50% to Q 50%). Both \"ends\" columns are"
+    lappend lines "t_n + S from the same CLK edge. The master resolves until CLK falls and the slave after it, so"
+    lappend lines "MTBF = exp(S_high / tau_master + S_low / tau_slave) / (T_W f_clk f_data), T_W = T0(early) + T0(late)."
     lappend lines {*}$notes
     return [join $lines \n]
 }
