@@ -288,7 +288,7 @@ and is named in the report, and its row stands in signoff/pending. The template'
 holds tau_efold within 1% of a run at 0.5 ps (doc/convergence.md).
 
     bin/whetau tau -corner tt_025C_1v80 -cells {dfxtp_2} -loops {master} -jobs 2 -cache DIR -out DIR
-    bin/whetau mtbf -summary FILE -settle S -fclk HZ -fdata HZ ?-cells {LIST}? ?-years Y?
+    bin/whetau mtbf -summary FILE -settle S -fclk HZ -fdata HZ ?-duty D? ?-cells {LIST}? ?-years Y?
 
 `whetau tau` writes OUT/whetau_CORNER.summary, one row per cell, loop and data edge (tau_efold,
 tau_fit, t_n, T0 and each side's figures), and OUT/whetau_CORNER.tau.report with each side's fit,
@@ -296,9 +296,12 @@ gates, transients and ngspice seconds. `whetau mtbf` reads the summary. The wind
 T_W = T0(early) + T0(late), tau the larger fitted value, and
 MTBF = exp(S / tau) / (T_W f_clk f_data) after the metastability lecture (slide "Failure of
 synchronization"). S is counted from the later side's t_n, and the time from the clock edge at
-which it ends is printed with every MTBF and needed S. Until the slave loop is measured, a
-settle that ends after CLK falls is refused. `make bench-tau` runs the dfxtp_2 master loop on an
-empty cache and prints its transients and core-seconds.
+which it ends is printed with every MTBF and needed S. CLK falls at D / f_clk (`-duty D`, default
+0.5). Settling up to that time counts over the master's tau_fit, and settling after it over the
+tau_fit of the slave row of the same cell and data edge, so the exponent is the sum of the two
+phases' parts. A settle past CLK falling is refused for a flop whose slave row is not in the
+summary. `make bench-tau` runs the dfxtp_2 master loop on an empty cache and prints its
+transients and core-seconds.
 
 ## Layout
 
