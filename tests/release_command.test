@@ -537,8 +537,51 @@ proc corner_data {verdict open} {
     dict create configuration signoff/whetau-release.toml verdict $verdict open $open jobs 988 cached 554 \
         characterise 3995.2 tests {8 passed, 0 failed} checks 67.4 signoff 36.0 \
         reference [file join $::scratch no-reference.csv] report [file join $::scratch no-report.json] \
-        run [offgrid_run 1e-12] paths {rows {} misses {}} annotation {}
+        run [offgrid_run 1e-12] paths {rows {} misses {}} annotation {} \
+        tau [dict create rows [tau_rows 1.0] jobs 12 cached 0] tau_seconds 42.8 tau_summary [file join $::whetau_root tests cases tau-phases.summary]
 }
+
+# TAU
+# Sides on the resolution model t_n + tau ln(1 + T0/d), judged as the tau run judges them; a
+# playback scale of 1.0 puts the held-out points on the curve.
+proc tau_side {tau_efold t_n tau T0 {scale 1.0}} {
+    set offsets [whetau::resolution::offsets 1e-15 1e-11 9]
+    set model {{t_n tau T0 offsets scale} {lmap d $offsets {expr {$scale * ($t_n + $tau * log(1.0 + $T0 / $d))}}}}
+    set side [whetau::tau::fitted [dict create balance -4.1e-11 tau_efold $tau_efold] $offsets [apply $model $t_n $tau $T0 $offsets 1.0]]
+    set side [whetau::tau::judge $side [apply $model $t_n $tau $T0 [dict get $side heldout] $scale]]
+    dict set side effort {transients 39 seconds 14.0 cached 0}
+    return $side
+}
+
+proc tau_rows {scale} {
+    list [list sky130_fd_sc_hd__dfxtp_2 master rise [tau_side 72e-12 324e-12 70.4e-12 2.7e-12] [tau_side 66e-12 287e-12 61.2e-12 3.0e-12]] \
+        [list sky130_fd_sc_hd__dfxtp_2 master fall [tau_side 69.5e-12 307e-12 62.3e-12 9.9e-12 $scale] [tau_side 72e-12 325e-12 70.2e-12 9.5e-12]]
+}
+
+test tau-section {the record gives every side of each loop, names a row left out, and gives or refuses each flop's MTBF with its reason} -body {
+    set lines [whetau::release::tau_section [dict create rows [tau_rows 1.0] jobs 12 cached 0] [file join $::whetau_root tests cases tau-phases.summary]]
+    list [llength [lsearch -all -glob $lines "| dfxtp_2 | master | *"]] \
+        [lsearch -inline -glob $lines "| dfxtp_2 | master | rise | early | *"] \
+        [lsearch -inline -glob $lines "- dfxtp_2 master fall: early side: tau_fit 62.30 ps is 0.896 times*"] \
+        [lsearch -all -inline -glob $lines "| dfxtp_2 | rise | *"]
+} -match glob -result {4 {| dfxtp_2 | master | rise | early | 72.00 | 70.40 | 0.978 | 324.00 | 2.70 | 1e-15 to 1e-11 | ?0.00 ps (0.00%) | 39 | written |} {- dfxtp_2 master fall: early side: tau_fit 62.30 ps is 0.896 times tau_efold 69.50 ps, outside 10%} {{| dfxtp_2 | rise | 172.00 | 672.00 | 8.121e-01 | given |}}}
+
+# By the formula: exp((500 - 172) / 41.3 + (672 - 500) / 30.1) / (10.5e-12 x 1e9 x 1e8) = 0.812 s,
+# the master's tau_fit before CLK falls at 500 ps and the slave's after it.
+test tau-section-no-slave {without a slave row, the MTBF past CLK falling is refused with the reason} -body {
+    set lines [whetau::release::tau_section [dict create rows [tau_rows 1.0] jobs 12 cached 0] \
+        [file join $::whetau_root tests cases tau-dfxtp_2.summary]]
+    list [lsearch -all -inline -glob $lines "| dfxtp_2 | rise | *"] [lsearch -all -inline -glob $lines "| dfxtp_2 | fall | *"]
+} -match glob -result {{{| dfxtp_2 | rise | 172.00 | 672.00 | none | *past CLK falling*no slave row*}} {{| dfxtp_2 | fall | 181.00 | 681.00 | none | *past CLK falling*no slave row*}}}
+
+test tau-section-playback-miss {a side that misses playback is left out with its error} -body {
+    set lines [whetau::release::tau_section [dict create rows [tau_rows 1.07] jobs 12 cached 0] [file join $::whetau_root tests cases tau-phases.summary]]
+    lsearch -inline -glob $lines "- dfxtp_2 master fall: early side:*"
+} -match glob -result {- dfxtp_2 master fall: early side: tau_fit 62.30 ps is 0.896 times tau_efold 69.50 ps, outside 10%; playback error +* ps (6.54%) at offset *, past 5% or 2 ps}
+
+test tau-section-no-summary {a summary that is not there fails the record} -body {
+    whetau::release::tau_section [dict create rows [tau_rows 1.0] jobs 12 cached 0] [file join $scratch no.summary]
+} -returnCodes error -match glob -result {*no.summary*}
 
 test document-failed {a record of a failed run says so, with the sign-off's line, and still gives the off-grid check} -body {
     set text [whetau::release::document {make release CORNERS="tt_025C_1v80"} 0123456789ab 8 8 4098.4 tt_025C_1v80 \

@@ -6,6 +6,7 @@ namespace eval whetau::release {
         ff_n40C_1v95 signoff/whetau-corners.toml
     }
     variable verdicts {PASS OPEN PARTIAL FAIL ERROR}
+    variable operating {settle 0.5e-9 fclk 1e9 fdata 1e8 duty 0.5}   ;# MTBF of the release record
 }
 
 proc whetau::release::folder {corner} {
@@ -411,6 +412,24 @@ proc whetau::release::run {arguments} {
         dict set corners $corner cached [dict get $run cached]
         dict set corners $corner run $run
 
+        # Every loop with a stimulus. A playback miss or a failed fit fails the release after the
+        # sign-off, like a timed path off SPICE; a side that misses the agreement of tau_fit with
+        # tau_efold is left out and named in the record.
+        set step [clock milliseconds]
+        puts "release $corner: tau of every loop with a stimulus"
+        set tau_arguments [list -corner $corner -jobs [dict get $options -jobs] -out $folder]
+        if {[dict get $options -cache] ne ""} {
+            lappend tau_arguments -cache [dict get $options -cache]
+        }
+        set tau [whetau::tau::run $tau_arguments]
+        dict set corners $corner tau $tau
+        dict set corners $corner tau_summary [file join $folder whetau_$corner.summary]
+        dict set corners $corner tau_failed ""
+        if {[catch {whetau::tau::write $tau} message]} {
+            dict set corners $corner tau_failed [lindex [split $message \n] 0]
+        }
+        dict set corners $corner tau_seconds [whetau::release::elapsed $step]
+
         set configuration [whetau::release::configuration $corner]
         whetau::release::compare_cells $configuration [whetau::release::configured_cells [file join [whetau::root] $configuration]] \
             $liberty [whetau::release::liberty_cells $liberty]
@@ -463,6 +482,9 @@ proc whetau::release::run {arguments} {
     }
 
     dict for {corner data} $corners {
+        if {[dict get $data tau_failed] ne ""} {
+            lappend failed "tau at $corner: [whetau::printable [dict get $data tau_failed] 200]"
+        }
         foreach row [dict get $data paths misses] {
             lappend failed "timed path [join [lrange $row 0 2]] at $corner is [format %+.2f [lindex $row end]]% off SPICE"
         }
@@ -583,6 +605,7 @@ proc whetau::release::document {command commit cores jobs seconds corner data fa
     lappend lines "| step | seconds |" "|---|---|"
     lappend lines "| characterise, [dict get $data jobs] jobs of which [dict get $data cached] cached | [format %.0f [dict get $data characterise]] |"
     lappend lines "| full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ ([dict get $data tests]) | [format %.0f [dict get $data checks]] |"
+    lappend lines "| tau of every loop with a stimulus, [dict get $data tau jobs] jobs of which [dict get $data tau cached] cached | [format %.0f [dict get $data tau_seconds]] |"
     lappend lines "| sign-off | [format %.0f [dict get $data signoff]] |" ""
 
     # KIT MEDIANS
@@ -597,9 +620,81 @@ proc whetau::release::document {command commit cores jobs seconds corner data fa
 
     lappend lines {*}[whetau::release::offgrid_section [dict get $data run]]
     lappend lines {*}[whetau::release::paths_section [dict get $data paths] [dict get $data annotation]]
-    lappend lines "The tau figures are not in this record yet, because their checks are not built (signoff/pending,"
-    lappend lines "release:tau)."
+    lappend lines {*}[whetau::release::tau_section [dict get $data tau] [dict get $data tau_summary]]
     return "[join $lines \n]\n"
+}
+
+# TAU
+# Per loop, data edge and side the figures of the run, and per flop and data edge the MTBF at
+# the plan's operating point, from the summary the run wrote. A figure the MTBF cannot be given
+# for is named with the reason.
+proc whetau::release::tau_section {tau summary} {
+    variable operating
+    set lines [list "Regeneration time constant of every loop with a stimulus (`whetau tau`), each side fitted with"]
+    lappend lines "t(d) = t_n + tau ln(1 + T0/d) over the offsets it claims. Times in ps, t_n from the capture edge of"
+    lappend lines "CLK at 50% to Q at 50%." ""
+    lappend lines "| cell | loop | edge | side | tau_efold | tau_fit | fit / e-fold | t_n | T0 | claimed offsets (s) | playback worst | transients | row |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set misses {}
+    foreach item [dict get $tau rows] {
+        lassign $item cell loop edge early late
+        set row [whetau::tau::row $early $late]
+        set status [expr {[dict get $row pass] ? "written" : "left out"}]
+        if {![dict get $row pass]} {
+            lappend misses "[string map {sky130_fd_sc_hd__ ""} $cell] $loop $edge: [dict get $row error]"
+        }
+        foreach name {early late} {
+            set side [set $name]
+            set figures [list [string map {sky130_fd_sc_hd__ ""} $cell] $loop $edge $name [whetau::tau::ps [dict get $side tau_efold]]]
+            if {[dict exists $side fit]} {
+                set fit [dict get $side fit]
+                lassign [dict get $fit range] low high
+                lappend figures [whetau::tau::ps [dict get $fit tau]]
+                lappend figures [expr {[dict exists $side agree] ? [format %.3f [dict get $side agree ratio]] : "none"}]
+                lappend figures [whetau::tau::ps [dict get $fit t_n]] [whetau::tau::ps [dict get $fit T0]] \
+                    [format "%.0e to %.0e" $low $high]
+            } else {
+                lappend figures none none none none none
+            }
+            if {[dict exists $side playback]} {
+                set playback [dict get $side playback]
+                lappend figures [format "%+.2f ps (%.2f%%)" [expr {[dict get $playback worst] * 1e12}] [expr {[dict get $playback fraction] * 100}]]
+            } else {
+                lappend figures none
+            }
+            lappend figures [dict get $side effort transients] $status
+            lappend lines "| [join $figures { | }] |"
+        }
+    }
+    lappend lines ""
+    if {[llength $misses]} {
+        lappend lines "Left out of the summary, with the reason (signoff/pending, release:tau):" ""
+        foreach miss $misses {
+            lappend lines "- $miss"
+        }
+        lappend lines ""
+    }
+
+    foreach name {settle fclk fdata duty} {
+        set $name [dict get $operating $name]
+    }
+    lappend lines "MTBF per flop and data edge at S = [format %.1f [expr {$settle * 1e9}]] ns, f_clk [format %.0f [expr {$fclk / 1e9}]] GHz,"
+    lappend lines "f_data [format %.0f [expr {$fdata / 1e6}]] MHz and duty $duty, with S counted from the row's t_n (`whetau mtbf`)." ""
+    lappend lines "| cell | edge | t_n (ps) | S ends (ps) | MTBF (s) | result |" "|---|---|---|---|---|---|"
+    set rows [dict get [whetau::mtbf::read $summary] rows]
+    foreach row $rows {
+        if {[dict get $row loop] ne "master"} continue
+        set slave [whetau::mtbf::partner $rows $row slave]
+        set label [list [string map {sky130_fd_sc_hd__ ""} [dict get $row cell]] [dict get $row edge] \
+            [whetau::tau::ps [dict get $row t_n]] [whetau::tau::ps [expr {[dict get $row t_n] + $settle}]]]
+        if {[catch {whetau::mtbf::at $row $settle $fclk $fdata $duty $slave} result]} {
+            lappend lines "| [join $label { | }] | none | [whetau::printable [regsub {^mtbf: } $result {}] 240] |"
+        } else {
+            lappend lines "| [join $label { | }] | [format %.3e [dict get $result mtbf]] | given |"
+        }
+    }
+    lappend lines ""
+    return $lines
 }
 
 # Kit medians per cell and class over the reference CSV, the error per arc class, and the
