@@ -945,6 +945,67 @@ MTBF from the summary of that run (`whetau mtbf`, f_data 100 MHz):
 At 500 MHz this is exp(500 / 70.44) / (5.746e-12 x 5e8 x 1e8) = 1210.5 / 287,300 = 4.21e-3 s
 from the formula, as printed.
 
+### Slave loop of dfxtp_2
+
+The slave loop of dfxtp_2 was measured at tt_025C_1v80 (whetau::slave::job, runs at 7940054
+that are not in doc/convergence.tcl) with the default options and a capture pulse of 250 ps (CLK 50% to 50%), whose choice is given below. The bisection moves the data edge
+until the slave ends undecided, and tau_efold is taken on a pair of runs 1 fs either side of that
+balance, on the slave loop nets. t1, the 10 mV point of the half difference, is counted from the
+CLK fall. The template's step is accepted when tau_efold lies within 1% of the run at 0.5 ps.
+
+| data edge | side | tmax (ps) | balance (ps) | tau_efold (ps) | t1 (ps) | transients |
+|---|---|---|---|---|---|---|
+| rise | early | 2.00 | -43.3945 | 86.936 | 433.5 | 26 |
+| rise | early | 0.50 | -43.3692 | 87.000 | 433.4 | 26 |
+| rise | late | 2.00 | -34.2879 | 90.599 | 296.6 | 26 |
+| rise | late | 0.50 | -34.2854 | 90.621 | 296.3 | 26 |
+| fall | early | 2.00 | -98.6386 | 89.370 | 405.0 | 26 |
+| fall | early | 0.50 | -98.6230 | 89.375 | 405.0 | 26 |
+| fall | late | 2.00 | -66.0841 | 87.326 | 543.4 | 26 |
+| fall | late | 0.50 | -66.0985 | 87.341 | 543.5 | 26 |
+
+| data edge | side | shift at 2.00 ps against 0.50 ps | accepted |
+|---|---|---|---|
+| rise | early | 0.07% | yes |
+| rise | late | 0.02% | yes |
+| fall | early | 0.01% | yes |
+| fall | late | 0.02% | yes |
+
+#### Capture pulse
+
+The pulse was chosen from the sweep below, run on data rising, early side, at the 2 ps step. The
+master differential is that of the late run of the pair at the CLK fall, and the slave figure is
+the half difference of the pair at that instant.
+
+| pulse (ps) | balance (ps) | master differential (V) | slave half difference (mV) | tau_efold (ps) | t1 (ps) |
+|---|---|---|---|---|---|
+| 150 | no bracket | | | | |
+| 175 | -87.3781 | 1.550 | 0.005 | 87.258 | 684.4 |
+| 200 | -60.1419 | 1.533 | 0.014 | 87.218 | 600.1 |
+| 250 | -43.3945 | 1.415 | 0.083 | 86.936 | 433.5 |
+| 300 | -41.8222 | 1.217 | 0.383 | 86.342 | 283.7 |
+| 350 | -41.4299 | 1.061 | 0.845 | 88.231 | 215.9 |
+
+At 150 ps the slave is not written even when the master has long held the new value, so the
+early end of the bracket keeps the old value. On data rising, late side, the same sweep gave a
+slave half difference of 1.0 mV at 300 ps and 5.1 mV at 400 ps, and tau_efold moved to 100.9 ps
+and 59.6 ps, because the slave follows the regenerating master while CLK is high. We use 250 ps,
+which writes the slave with at least 75 ps to spare and leaves every stimulus's slave half
+difference at the CLK fall below 0.35 mV.
+
+The master is not undecided at the CLK fall for any pulse. Its differential there was 1.41 V and
+0.21 V on data rising (early and late side), 0.18 V and 1.41 V on data falling, and 0.13 V to
+0.28 V on data rising, late side, for pulses from 200 ps to 500 ps. With the master balanced the
+slave is pulled only part of the way towards the middle and returns to the old value, so the
+slave balances where the master has already leant well towards the new value. The slave still
+resolves later than the master would have. Counted from the capture edge, its 10 mV point lies
+at 683 ps, 547 ps, 655 ps and 793 ps, against the master's 473 ps, 411 ps, 516 ps and 562 ps.
+
+The slave job is not yet part of `whetau tau`: its offsets need the slave loop differential at
+half the swing rather than Q at 50%, because Q moved only 5.7 ps (data rising, early side) and
+1.6 ps (data falling, late side) between offsets of 1 fs and 10 fs, against about 200 ps for the
+slave differential (signoff/pending, release:tau:slave-loops).
+
 `.ci/run` on a clean clone at 54b63f2 (the three-cell sample with `make tau`), on 2 cores
 (`taskset -c 0,1`) with an empty HOME, beside a second CI run and a cached release on other
 cores: exit 0 in 2997 s, 1163 passed, 0 failed, five listed misses (the two before and the three
