@@ -2,8 +2,8 @@
 
 This record is written by `make release` (lib/whetau/release.tcl) to build/release/tt_025C_1v80/release.md
 once the run has decided, and `make liberty` copies it to doc/release/tt_025C_1v80.md with the Liberty it
-documents. The run was `make release CORNERS="tt_025C_1v80"` at commit 8b596678665b, on 4 cores with 4 workers,
-86 s from start to end.
+documents. The run was `make release CORNERS="tt_025C_1v80"` at commit a67a99aa6eee, on 6 cores with 6 workers,
+217 s from start to end.
 
 The run passed its own checks, and its sign-off ended PASS.
 
@@ -13,9 +13,10 @@ The run passed its own checks, and its sign-off ended PASS.
 
 | step | seconds |
 |---|---|
-| characterise, 988 jobs of which 988 cached | 39 |
+| characterise, 988 jobs of which 988 cached | 46 |
 | full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (12 passed, 0 failed) | 10 |
-| sign-off | 37 |
+| tau of every loop with a stimulus, 48 jobs of which 0 cached | 120 |
+| sign-off | 41 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
 reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in parentheses.
@@ -162,5 +163,43 @@ Paths past the bound: none.
 
 The design's SDF was written and read back with no warning, annotated: 50 cell arcs, 33 internal net arcs, 43 net arcs from primary inputs, 22 net arcs to primary outputs, 36 cell setup arcs, 36 cell hold arcs.
 
-The tau figures are not in this record yet, because their checks are not built (signoff/pending,
-release:tau).
+Regeneration time constant of every loop with a stimulus (`whetau tau`), each side fitted with
+t(d) = t_n + tau ln(1 + T0/d) over the offsets it claims. Times in ps, t_n from the capture edge of
+CLK at 50% to Q at 50%.
+
+| cell | loop | edge | side | tau_efold | tau_fit | fit / e-fold | t_n | T0 | claimed offsets (s) | playback worst | transients | row |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dfxtp_2 | master | rise | early | 72.06 | 70.44 | 0.978 | 323.90 | 2.74 | 1e-15 to 1e-11 | +4.17 ps (1.17%) | 39 | written |
+| dfxtp_2 | master | rise | late | 65.67 | 61.19 | 0.932 | 287.07 | 3.01 | 1e-15 to 1e-11 | -3.25 ps (1.05%) | 39 | written |
+| dfxtp_2 | master | fall | early | 69.50 | 62.30 | 0.896 | 307.06 | 9.86 | 1e-15 to 1e-11 | +4.72 ps (1.10%) | 39 | left out |
+| dfxtp_2 | master | fall | late | 71.89 | 70.23 | 0.977 | 324.65 | 9.47 | 1e-15 to 1e-11 | -2.91 ps (0.65%) | 39 | left out |
+| dfrtp_4 | master | rise | early | 78.75 | 75.14 | 0.954 | 428.09 | 3.21 | 1e-15 to 1e-11 | +2.52 ps (0.52%) | 39 | written |
+| dfrtp_4 | master | rise | late | 76.92 | 71.30 | 0.927 | 447.41 | 3.72 | 1e-15 to 1e-11 | +3.10 ps (0.58%) | 39 | written |
+| dfrtp_4 | master | fall | early | 78.26 | 72.32 | 0.924 | 466.10 | 13.20 | 1e-15 to 1e-11 | +2.40 ps (0.43%) | 39 | written |
+| dfrtp_4 | master | fall | late | 78.69 | 75.84 | 0.964 | 421.18 | 11.60 | 1e-15 to 1e-11 | +1.49 ps (0.29%) | 39 | written |
+| sdfxtp_1 | master | rise | early | 72.32 | 70.62 | 0.976 | 326.26 | 3.40 | 1e-15 to 1e-11 | -4.16 ps (1.05%) | 39 | written |
+| sdfxtp_1 | master | rise | late | 66.86 | 60.77 | 0.909 | 272.15 | 3.95 | 1e-15 to 1e-11 | +3.74 ps (1.08%) | 39 | written |
+| sdfxtp_1 | master | fall | early | 70.22 | 62.22 | 0.886 | 294.61 | 12.12 | 1e-15 to 1e-11 | +2.76 ps (0.75%) | 39 | left out |
+| sdfxtp_1 | master | fall | late | 72.23 | 70.50 | 0.976 | 315.22 | 13.16 | 1e-15 to 1e-11 | -2.30 ps (0.58%) | 39 | left out |
+| edfxtp_1 | master | rise | early | 63.29 | 62.27 | 0.984 | 282.98 | 5.04 | 1e-15 to 1e-11 | -3.72 ps (1.15%) | 39 | written |
+| edfxtp_1 | master | rise | late | 62.44 | 61.70 | 0.988 | 238.33 | 40.98 | 1e-15 to 1e-11 | -4.01 ps (1.10%) | 39 | written |
+| edfxtp_1 | master | fall | early | 62.65 | 58.37 | 0.932 | 352.87 | 78.07 | 1e-15 to 1e-11 | +0.42 ps (0.08%) | 39 | written |
+| edfxtp_1 | master | fall | late | 63.00 | 61.89 | 0.982 | 235.25 | 44.92 | 1e-15 to 1e-11 | -1.11 ps (0.30%) | 39 | written |
+
+Left out of the summary, with the reason (signoff/pending, release:tau):
+
+- dfxtp_2 master fall: early side: tau_fit 62.30 ps is 0.896 times tau_efold 69.50 ps, outside 10%
+- sdfxtp_1 master fall: early side: tau_fit 62.22 ps is 0.886 times tau_efold 70.22 ps, outside 10%
+
+MTBF per flop and data edge at S = 0.5 ns, f_clk 1 GHz,
+f_data 100 MHz and duty 0.5, with S counted from the row's t_n (`whetau mtbf`).
+
+| cell | edge | t_n (ps) | S ends (ps) | MTBF (s) | result |
+|---|---|---|---|---|---|
+| dfxtp_2 | rise | 323.90 | 823.90 | none | sky130_fd_sc_hd__dfxtp_2 master rise: S 500.00 ps from t_n 323.90 ps ends at 823.90 ps, past CLK falling (500.00 ps at duty 0.5), and there is no slave row of sky130_fd_sc_hd__dfxtp_2 rise, the loop that resolves after it |
+| dfrtp_4 | rise | 447.41 | 947.41 | none | sky130_fd_sc_hd__dfrtp_4 master rise: S 500.00 ps from t_n 447.41 ps ends at 947.41 ps, past CLK falling (500.00 ps at duty 0.5), and there is no slave row of sky130_fd_sc_hd__dfrtp_4 rise, the loop that resolves after it |
+| dfrtp_4 | fall | 466.10 | 966.10 | none | sky130_fd_sc_hd__dfrtp_4 master fall: S 500.00 ps from t_n 466.10 ps ends at 966.10 ps, past CLK falling (500.00 ps at duty 0.5), and there is no slave row of sky130_fd_sc_hd__dfrtp_4 fall, the loop that resolves after it |
+| sdfxtp_1 | rise | 326.26 | 826.26 | none | sky130_fd_sc_hd__sdfxtp_1 master rise: S 500.00 ps from t_n 326.26 ps ends at 826.26 ps, past CLK falling (500.00 ps at duty 0.5), and there is no slave row of sky130_fd_sc_hd__sdfxtp_1 rise, the loop that resolves after it |
+| edfxtp_1 | rise | 282.98 | 782.98 | none | sky130_fd_sc_hd__edfxtp_1 master rise: S 500.00 ps from t_n 282.98 ps ends at 782.98 ps, past CLK falling (500.00 ps at duty 0.5), and there is no slave row of sky130_fd_sc_hd__edfxtp_1 rise, the loop that resolves after it |
+| edfxtp_1 | fall | 352.87 | 852.87 | none | sky130_fd_sc_hd__edfxtp_1 master fall: S 500.00 ps from t_n 352.87 ps ends at 852.87 ps, past CLK falling (500.00 ps at duty 0.5), and there is no slave row of sky130_fd_sc_hd__edfxtp_1 fall, the loop that resolves after it |
+
