@@ -1045,3 +1045,17 @@ passed, 0 failed, five listed misses, SIGNOFF PASS (whetau, 7 passed).
 
 The core-seconds a point are higher than alone (4.59 at 0915a07), because the other CI run
 shared the machine for most of the sample, so the 2296 s is an upper figure for this commit.
+
+## Tau in the release
+
+Since a67a99a `make release` runs `whetau tau` on every loop with a stimulus, the master loops of
+dfxtp_2, dfrtp_4, sdfxtp_1 and edfxtp_1, and writes their figures and the MTBF into the record.
+The release at a67a99a (clone at /work/rel2, 6 workers, characterisation cached) ran the 48 tau
+jobs in 120 s and ended SIGNOFF PASS. Every side held playback within 1.17% (edfxtp_1 rise
+early, -3.72 ps). Two fall rows missed the 10% agreement on their early side and are left out:
+dfxtp_2 (0.896) and sdfxtp_1 (0.886). tau_fit of the written rows lies between 61.9 ps
+(edfxtp_1) and 75.8 ps (dfrtp_4). The record, doc/release/tt_025C_1v80.md, gives every side.
+No MTBF is given at S = 0.5 ns and 1 GHz: every t_n + S ends past CLK falling at 500 ps, and no
+slave row is measured yet, so each flop is named with that reason. Each loop took 156
+transients; the core-seconds were 101.7 (dfrtp_4), 143.0 (sdfxtp_1) and 149.7 (edfxtp_1) in a
+`whetau tau` run of those three at f8f1d51 on 6 workers.
