@@ -133,8 +133,9 @@ pending row of its part until that part is built.
      - Each slave loop gets its own e-fold time with CLK low, its summary rows and its own phase
        in the MTBF. Built so far: the balance and e-fold job of the dfxtp_2 slave on a 250 ps
        capture pulse (tests/slave.test, with the log slope of the slave's resolution against
-       tau_efold) and the MTBF by phase (tests/mtbf.test ``phases-issue-case``, ``phases-unequal``, ``slave-phase``). Its offsets, fit and
-       summary rows are pending (``release:tau:slave-loops``).
+       tau_efold) and the MTBF by phase (tests/mtbf.test ``phases-issue-case``,
+       ``phases-unequal``, ``slave-phase``). Its offsets, fit and summary rows are pending
+       (``release:tau:slave-loops``).
    * - 2
      - T_W adds the T0 of two fits whose t_n differ, while S is counted from one t_n, so the
        MTBF can be several times too long.

@@ -67,7 +67,7 @@ sample's off-grid points (default both diagonals).
 |---|---|---|---|---|
 | `make test` | dfxtp_2, dlclkp_2 at tt_025C_1v80, and the master loop of dfxtp_2 (`make tau`) | build/sample/tt_025C_1v80/ | the off-grid check of the 8 tables, the tau playback gate, the test suite, the sample design mapped and timed with its SDF read back, its timed paths against SPICE, `signoff run signoff/whetau.toml` and `make histograms` in `.ci/run` | every landing |
 | `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
-| `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, the full flop design mapped and timed with its SDF read back, its timed paths against SPICE, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
+| `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, tau of every loop with a stimulus, the full flop design mapped and timed with its SDF read back, its timed paths against SPICE, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
 Only the release judges the written tables of dlxtp_1, the clear arc of dfrtp_4, the side states
 of sdfxtp_1 and edfxtp_1, and the latch, scan chain, enable and reset registers of the full flop
@@ -268,8 +268,11 @@ without a constraint, and its summary says which checks they are.
 ## Regeneration time constant and MTBF
 
 `bin/whetau tau` measures a storage loop of the cell table after Comparator Metastability
-Analysis, section 1, on the master loop of a flop (the slave loop and the single loops of
-dlxtp_1 and dlclkp_2 stand in signoff/pending). Each data edge (D rising, D falling) has two
+Analysis, section 1, on the master loop of a flop, with the flop's other inputs at the side
+levels of its D arc (RESET_B high, SCE and SCD low, DE high). CI measures dfxtp_2 and the release
+the four flops. The slave loop has a balance and e-fold job of its own (lib/whetau/slave.tcl, a
+250 ps capture pulse) but no offsets yet, and the single loops of dlxtp_1 and dlclkp_2 stand in
+signoff/pending. Each data edge (D rising, D falling) has two
 sides: on the early side the data edge comes before balance and the new value is captured, on
 the late side it comes after and the old value is kept. The stored Q is chosen so that Q moves
 on both, so each of the four stimuli has its own balance.
