@@ -37,15 +37,17 @@ signoff:
 
 # Kit histograms of the sample's constraints per arc class, read from the reference CSV that the
 # CI sample's sign-off writes and added to the sample's report. make plots also draws them in
-# build/plots.
+# build/plots, with the resolution time against offset of each loop and data edge that make tau
+# measured.
 REFERENCE = build/signoff/whetau/models/reference.tt_025C_1v80.csv
 SAMPLE_REPORT = build/sample/tt_025C_1v80/whetau_tt_025C_1v80.report
+TAU_POINTS = build/sample/tt_025C_1v80/whetau_tt_025C_1v80.tau.points
 
 histograms:
 	tclsh bin/whetau histograms -reference $(REFERENCE) -report $(SAMPLE_REPORT)
 
 plots:
-	tclsh bin/whetau histograms -reference $(REFERENCE) -report $(SAMPLE_REPORT) -plots build/plots
+	tclsh bin/whetau histograms -reference $(REFERENCE) -report $(SAMPLE_REPORT) -plots build/plots -points $(TAU_POINTS)
 
 release:
 	tclsh bin/whetau release -corners "$(CORNERS)" -jobs $(JOBS) $(CACHE_OPTION)

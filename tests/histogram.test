@@ -263,7 +263,7 @@ test command-no-constraints {a CSV without constraint rows fails} -body {
 
 test command-options {-reference and -report are required} -body {
     list [histograms [list -report [report sample.report]]] [histograms [list -reference [case worst.csv] -out x]]
-} -result {{1 {whetau: histograms: -reference is required}} {1 {whetau: histograms: unknown option -out (known: -reference, -report, -plots)}}}
+} -result {{1 {whetau: histograms: -reference is required}} {1 {whetau: histograms: unknown option -out (known: -reference, -report, -plots, -points)}}}
 
 # PLOTS
 test plots-written {-plots writes a gnuplot script and a PNG per class} -body {
@@ -280,6 +280,109 @@ test plots-written {-plots writes a gnuplot script and a PNG per class} -body {
 test plots-no-gnuplot {without gnuplot on PATH the plots fail} -body {
     histograms [list -reference [case worst.csv] -report [report sample.report] -plots [file join $scratch noplots]] {PATH /nonexistent}
 } -result {1 {whetau: histograms: gnuplot is not on PATH, so the plots cannot be made}}
+
+# TAU PLOTS
+test tau-points-read {the points file gives each side's fit and playback points per cell, loop and edge} -body {
+    set points [whetau::histogram::read_points [case tau.points]]
+    set out {}
+    dict for {key sides} $points {
+        dict for {side kinds} $sides {
+            lappend out [list {*}[lrange $key 1 2] $side [lmap kind [dict keys $kinds] {list $kind [llength [dict get $kinds $kind]]}]]
+        }
+    }
+    list [dict keys $points] $out
+} -result {{{sky130_fd_sc_hd__dfxtp_2 master rise} {sky130_fd_sc_hd__dfxtp_2 master fall}} {{master rise early {{fit 9} {playback 4}}} {master rise late {{fit 9} {playback 4}}} {master fall early {{fit 9} {playback 4}}} {master fall late {{fit 9}}}}}
+
+test tau-side-fit {the curve is fitted again from a side's points} -body {
+    set kinds [dict get [whetau::histogram::read_points [case tau.points]] {sky130_fd_sc_hd__dfxtp_2 master rise} early]
+    set fit [whetau::histogram::side_fit $kinds]
+    lmap key {t_n tau T0} {format %.4e [dict get $fit $key]}
+} -result {1.6600e-10 4.0700e-11 5.6000e-12}
+
+test tau-script-text {the script draws both sides' fit points, curves and playback against log10 of the offset} -body {
+    set sides [dict get [whetau::histogram::read_points [case tau.points]] {sky130_fd_sc_hd__dfxtp_2 master rise}]
+    set lines [split [whetau::histogram::tau_script {sky130_fd_sc_hd__dfxtp_2 master rise} $sides /plots/rise.png] \n]
+    set early [lsearch -exact $lines {$early_fit << EOD}]
+    set curve [lsearch -exact $lines {$early_curve << EOD}]
+    list [lrange $lines 0 1] [lrange $lines $early+1 $early+2] [lindex $lines $curve+1] [lindex $lines $curve+61] [lindex $lines $curve+62] \
+        [lsearch -all -inline -glob $lines {set *label*}] [lindex $lines end-1]
+} -result {{{set terminal png size 900,600 noenhanced} {set output '/plots/rise.png'}} {{-15.000000 517.269508} {-14.500000 470.427610}} {-15.000000 517.269508} {-11.000000 184.098713} EOD {{set xlabel 'log10 offset from balance (s)'} {set ylabel 'resolution time (ps)'}} {plot $early_fit with points pt 7 lc rgb '#1f5fbf' title 'early fit points', $early_curve with lines lw 2 lc rgb '#1f5fbf' title 'early fit: t_n 166.00 ps, tau 40.70 ps, T0 5.6e-12 s', $early_playback with points pt 6 ps 2 lc rgb '#1f5fbf' title 'early playback', $late_fit with points pt 7 lc rgb '#c0392b' title 'late fit points', $late_curve with lines lw 2 lc rgb '#c0392b' title 'late fit: t_n 172.00 ps, tau 40.20 ps, T0 4.9e-12 s', $late_playback with points pt 6 ps 2 lc rgb '#c0392b' title 'late playback'}}
+
+test tau-script-no-fit {a side whose points do not fit is drawn without a curve and names the reason} -body {
+    set sides [dict get [whetau::histogram::read_points [case tau.points]] {sky130_fd_sc_hd__dfxtp_2 master fall}]
+    set text [whetau::histogram::tau_script {sky130_fd_sc_hd__dfxtp_2 master fall} $sides /plots/fall.png]
+    list [string match {*$late_curve*} $text] [string match {*$early_curve << EOD*} $text] \
+        [string match {*title 'late fit points, no fit: times must fall as the offset grows, got *'} [string trimright $text \n]]
+} -result {0 1 1}
+
+test tau-plots-written {-points draws one PNG per cell, loop and edge beside the histograms} -body {
+    set folder [file join $scratch tauplots]
+    file delete -force $folder
+    lassign [histograms [list -reference [case worst.csv] -report [report sample.report] -plots $folder -points [case tau.points]]] code output
+    set magic {}
+    foreach name {tau_dfxtp_2_master_rise tau_dfxtp_2_master_fall} {
+        set f [open [file join $folder $name.png] rb]
+        lappend magic [string equal [read $f 4] "\x89PNG"]
+        close $f
+    }
+    list $code [lsort [glob -directory $folder -tails tau_*]] $magic [lrange [split $output \n] end-1 end]
+} -match glob -result {0 {tau_dfxtp_2_master_fall.gp tau_dfxtp_2_master_fall.png tau_dfxtp_2_master_rise.gp tau_dfxtp_2_master_rise.png} {1 1} {{wrote */tau_dfxtp_2_master_rise.png} {wrote */tau_dfxtp_2_master_fall.png}}}
+
+test tau-points-missing {a missing points file fails before the report is rewritten} -body {
+    set path [report sample.report]
+    list [histograms [list -reference [case worst.csv] -report $path -plots [file join $scratch tauplots] -points [file join $scratch no_such.tau.points]]] \
+        [string equal [whetau::read_file $path] [whetau::read_file [case sample.report]]]
+} -match glob -result {{1 {whetau: histograms: no tau points file *no_such.tau.points (whetau tau writes it beside its summary, make tau for the sample)}} 1}
+
+test tau-points-garbled {a time that is not a number fails with its line} -body {
+    histograms [list -reference [case worst.csv] -report [report sample.report] -plots [file join $scratch tauplots] -points [case tau-garbled.points]]
+} -match glob -result {1 {whetau: *tau-garbled.points line 3: offset '1e-14' and time '4.2361964O85477373e-10' must be positive numbers}}
+
+test tau-points-short {a line with a missing field fails with its line} -body {
+    whetau::histogram::read_points [case tau-short.points]
+} -returnCodes error -match glob -result {*tau-short.points line 3 has 6 fields, not the 7 of CELL LOOP EDGE SIDE KIND OFFSET_S TIME_S: sky130_fd_sc_hd__dfxtp_2 master rise early fit 4.2361964085477373e-10}
+
+test tau-points-twice {an offset given twice for one side and kind fails} -body {
+    whetau::histogram::read_points [case tau-twice.points]
+} -returnCodes error -match glob -result {*tau-twice.points line 3: sky130_fd_sc_hd__dfxtp_2 master rise early fit has offset 1e-15 twice}
+
+test tau-points-words {an unknown loop, side or kind fails with its line} -setup {
+    set path [file join $scratch words.tau.points]
+} -body {
+    set out {}
+    foreach line {
+        {sky130_fd_sc_hd__dfxtp_2 latch rise early fit 1e-15 5e-10}
+        {sky130_fd_sc_hd__dfxtp_2 master rise middle fit 1e-15 5e-10}
+        {sky130_fd_sc_hd__dfxtp_2 master rise early direct 1e-15 5e-10}
+        {sky130_fd_sc_hd__dfxtp_2 master rise early fit -1e-15 5e-10}
+    } {
+        whetau::write_atomic $path "$line\n"
+        catch {whetau::histogram::read_points $path} message
+        lappend out [lindex [split $message :] end]
+    }
+    join $out \n
+} -result { sky130_fd_sc_hd__dfxtp_2 has no loop 'latch'
+ side 'middle' is not early or late
+ kind 'direct' is not fit or playback
+ offset '-1e-15' and time '5e-10' must be positive numbers}
+
+test tau-points-playback-only {a side with playback points and no fit points fails} -setup {
+    set path [file join $scratch playback.tau.points]
+    whetau::write_atomic $path "sky130_fd_sc_hd__dfxtp_2 master rise early playback 1e-15 5e-10\n"
+} -body {
+    whetau::histogram::read_points $path
+} -returnCodes error -match glob -result {histograms: *playback.tau.points has playback points of sky130_fd_sc_hd__dfxtp_2 master rise early but no fit points}
+
+test tau-points-empty {a points file with no point fails} -setup {
+    set path [file join $scratch empty.tau.points]
+    whetau::write_atomic $path "# cell loop edge side kind offset_s time_s\n"
+} -body {
+    whetau::histogram::read_points $path
+} -returnCodes error -match glob -result {histograms: *empty.tau.points holds no tau point}
+
+test tau-points-needs-plots {-points without -plots fails} -body {
+    histograms [list -reference [case worst.csv] -report [report sample.report] -points [case tau.points]]
+} -result {1 {whetau: histograms: -points needs -plots, the folder its plots go into}}
 
 removeDirectory histogram
 cleanupTests

@@ -297,6 +297,19 @@ proc whetau::histogram::script {class summary image} {
 }
 
 proc whetau::histogram::plots {folder classes} {
+    set folder [whetau::histogram::folder $folder]
+    set images {}
+    dict for {class summary} $classes {
+        set name [string map {" " _} $class]
+        set script [file join $folder $name.gp]
+        set image [file join $folder $name.png]
+        whetau::histogram::draw $script $image [whetau::histogram::script $class $summary $image]
+        lappend images $image
+    }
+    return $images
+}
+
+proc whetau::histogram::folder {folder} {
     if {[auto_execok gnuplot] eq ""} {
         whetau::fail "histograms: gnuplot is not on PATH, so the plots cannot be made"
     }
@@ -305,27 +318,149 @@ proc whetau::histogram::plots {folder classes} {
         whetau::fail "histograms: the plot folder $folder holds a quote, which the gnuplot script cannot name"
     }
     file mkdir $folder
+    return $folder
+}
+
+proc whetau::histogram::draw {script image text} {
+    file delete -- $image
+    whetau::write_atomic $script $text
+
+    # exec fails on any line gnuplot writes to stderr, so a warning fails the plot too
+    if {[catch {exec gnuplot $script} message]} {
+        whetau::fail "histograms: gnuplot $script failed: $message"
+    }
+    if {![file exists $image] || [file size $image] == 0} {
+        whetau::fail "histograms: gnuplot $script wrote no $image"
+    }
+    set f [open $image rb]
+    set magic [read $f 8]
+    close $f
+    if {$magic ne "\x89PNG\r\n\x1a\n"} {
+        whetau::fail "histograms: $image is not a PNG"
+    }
+}
+
+# TAU PLOTS
+# The points file that whetau tau writes beside its summary holds CELL LOOP EDGE SIDE KIND
+# OFFSET_S TIME_S a line, KIND fit or playback. Returns {CELL LOOP EDGE} -> side -> kind ->
+# {{offset time} ...}, points in file order.
+proc whetau::histogram::read_points {path} {
+    if {![file exists $path]} {
+        whetau::fail "histograms: no tau points file $path (whetau tau writes it beside its summary, make tau for the sample)"
+    }
+    set cells [whetau::cells::names]
+    set out {}
+    set number 0
+    foreach line [split [whetau::read_file $path] \n] {
+        incr number
+        set where "$path line $number"
+        if {[string trim $line] eq "" || [string match "#*" $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 7} {
+            whetau::fail "$where has [llength $fields] fields, not the 7 of CELL LOOP EDGE SIDE KIND OFFSET_S TIME_S: [whetau::printable $line]"
+        }
+        lassign $fields cell loop edge side kind offset time
+        if {$cell ni $cells} {
+            whetau::fail "$where: cell '[whetau::printable $cell]' is not in the cell table"
+        }
+        if {![dict exists [whetau::cells::get $cell] loops $loop]} {
+            whetau::fail "$where: $cell has no loop '[whetau::printable $loop]'"
+        }
+        foreach {name value known} [list edge $edge {rise fall} side $side {early late} kind $kind {fit playback}] {
+            if {$value ni $known} {
+                whetau::fail "$where: $name '[whetau::printable $value]' is not [join $known { or }]"
+            }
+        }
+        if {![whetau::is_number $offset] || $offset <= 0 || ![whetau::is_number $time] || $time <= 0} {
+            whetau::fail "$where: offset '[whetau::printable $offset]' and time '[whetau::printable $time]' must be positive numbers"
+        }
+        set keys [list [list $cell $loop $edge] $side $kind]
+        set have [expr {[dict exists $out {*}$keys] ? [dict get $out {*}$keys] : {}}]
+        foreach point $have {
+            if {[lindex $point 0] == $offset} {
+                whetau::fail "$where: $cell $loop $edge $side $kind has offset $offset twice"
+            }
+        }
+        dict set out {*}$keys [linsert $have end [list $offset $time]]
+    }
+    if {![dict size $out]} {
+        whetau::fail "histograms: $path holds no tau point"
+    }
+    dict for {key sides} $out {
+        dict for {side kinds} $sides {
+            if {![dict exists $kinds fit]} {
+                whetau::fail "histograms: $path has playback points of [join $key { }] $side but no fit points"
+            }
+        }
+    }
+    return $out
+}
+
+# The fit of a side's points, redone with whetau::resolution::fit, or {error REASON} where the
+# points do not fit, as for a side that whetau tau left out with a failed fit.
+proc whetau::histogram::side_fit {kinds} {
+    set points [lsort -real -index 0 [dict get $kinds fit]]
+    set offsets [lmap point $points {lindex $point 0}]
+    set times [lmap point $points {lindex $point 1}]
+    if {[catch {whetau::resolution::fit $offsets $times} fit]} {
+        return [dict create error [regsub {^resolution: } $fit {}]]
+    }
+    return $fit
+}
+
+# One PNG per cell, loop and data edge, both sides against log10 of the offset from balance.
+# The curve is sampled at 61 offsets over the fit's own range.
+proc whetau::histogram::tau_script {key sides image} {
+    lassign $key cell loop edge
+    set colours {early #1f5fbf late #c0392b}
+    set lines [list "set terminal png size 900,600 noenhanced" "set output '$image'"]
+    set plots {}
+    dict for {side kinds} $sides {
+        set colour [dict get $colours $side]
+        set fit [whetau::histogram::side_fit $kinds]
+        foreach kind {fit playback} {
+            if {![dict exists $kinds $kind]} continue
+            lappend lines "\$${side}_$kind << EOD"
+            foreach point [lsort -real -index 0 [dict get $kinds $kind]] {
+                lassign $point d t
+                lappend lines [format "%.6f %.6f" [expr {log10($d)}] [expr {$t * 1e12}]]
+            }
+            lappend lines EOD
+        }
+        if {[dict exists $fit error]} {
+            set reason [string map {' ''} [whetau::printable [dict get $fit error] 60]]
+            lappend plots "\$${side}_fit with points pt 7 lc rgb '$colour' title '$side fit points, no fit: $reason'"
+        } else {
+            lassign [dict get $fit range] low high
+            lappend lines "\$${side}_curve << EOD"
+            for {set i 0} {$i <= 60} {incr i} {
+                set x [expr {log10($low) + $i * (log10($high) - log10($low)) / 60.0}]
+                lappend lines [format "%.6f %.6f" $x [expr {[whetau::resolution::predict $fit [expr {10.0 ** $x}]] * 1e12}]]
+            }
+            lappend lines EOD
+            lappend plots "\$${side}_fit with points pt 7 lc rgb '$colour' title '$side fit points'"
+            lappend plots [format "\$%s_curve with lines lw 2 lc rgb '%s' title '%s fit: t_n %.2f ps, tau %.2f ps, T0 %.3g s'" \
+                $side $colour $side [expr {[dict get $fit t_n] * 1e12}] [expr {[dict get $fit tau] * 1e12}] [dict get $fit T0]]
+        }
+        if {[dict exists $kinds playback]} {
+            lappend plots "\$${side}_playback with points pt 6 ps 2 lc rgb '$colour' title '$side playback'"
+        }
+    }
+    lappend lines "set title '[string map {sky130_fd_sc_hd__ ""} $cell] $loop loop, data $edge: resolution time against offset from balance'" \
+        "set xlabel 'log10 offset from balance (s)'" "set ylabel 'resolution time (ps)'" "set grid" "set key bottom left"
+    lappend lines "plot [join $plots {, }]"
+    return "[join $lines \n]\n"
+}
+
+proc whetau::histogram::tau_plots {folder points} {
+    set folder [whetau::histogram::folder $folder]
     set images {}
-    dict for {class summary} $classes {
-        set name [string map {" " _} $class]
+    dict for {key sides} $points {
+        lassign $key cell loop edge
+        set name "tau_[string map {sky130_fd_sc_hd__ ""} $cell]_${loop}_$edge"
         set script [file join $folder $name.gp]
         set image [file join $folder $name.png]
-        file delete -- $image
-        whetau::write_atomic $script [whetau::histogram::script $class $summary $image]
-
-        # exec fails on any line gnuplot writes to stderr, so a warning fails the plot too
-        if {[catch {exec gnuplot $script} message]} {
-            whetau::fail "histograms: gnuplot $script failed: $message"
-        }
-        if {![file exists $image] || [file size $image] == 0} {
-            whetau::fail "histograms: gnuplot $script wrote no $image"
-        }
-        set f [open $image rb]
-        set magic [read $f 8]
-        close $f
-        if {$magic ne "\x89PNG\r\n\x1a\n"} {
-            whetau::fail "histograms: $image is not a PNG"
-        }
+        whetau::histogram::draw $script $image [whetau::histogram::tau_script $key $sides $image]
         lappend images $image
     }
     return $images
@@ -335,11 +470,21 @@ proc whetau::histogram::plots {folder classes} {
 # The section goes into the report and the plots are made before the verdict, so a miss can be
 # read in both.
 proc whetau::histogram::command {arguments} {
-    set options [whetau::parse_options histograms {-reference "" -report "" -plots ""} $arguments]
+    set options [whetau::parse_options histograms {-reference "" -report "" -plots "" -points ""} $arguments]
     foreach name {-reference -report} {
         if {[dict get $options $name] eq ""} {
             whetau::fail "histograms: $name is required"
         }
+    }
+
+    # The tau points are read first, so that a missing or garbled file fails before the report
+    # is rewritten.
+    set points {}
+    if {[dict get $options -points] ne ""} {
+        if {[dict get $options -plots] eq ""} {
+            whetau::fail "histograms: -points needs -plots, the folder its plots go into"
+        }
+        set points [whetau::histogram::read_points [dict get $options -points]]
     }
     set report [dict get $options -report]
     if {![file exists $report]} {
@@ -360,6 +505,9 @@ proc whetau::histogram::command {arguments} {
     set images {}
     if {[dict get $options -plots] ne ""} {
         set images [whetau::histogram::plots [dict get $options -plots] $classes]
+    }
+    if {[dict size $points]} {
+        lappend images {*}[whetau::histogram::tau_plots [dict get $options -plots] $points]
     }
     return [dict create text [join $lines \n] classes $classes above [whetau::histogram::above $classes] images $images]
 }
