@@ -92,7 +92,9 @@ histograms` section of the sample's report. The locked goal bounds the median re
 all points at 25%, and the sign-off judges it. A class whose own median lies above 25% is named
 in the section, and the command fails only on a CSV or report it cannot read. `.ci/run` runs it
 after the sign-off, and then `make plots`, which also draws a PNG per class with gnuplot into
-build/plots/ (not committed).
+build/plots/ (not committed), and one per cell, loop and data edge of the sample's tau run: the
+resolution time against log offset from balance, with the fit points, the fitted curve and the
+playback points of both sides, from whetau_CORNER.tau.points beside the tau summary.
 
 tests/paths.test judges whole paths of the sample design, and `make release` those of the full
 flop design. OpenSTA times each path on our Liberty with the clock propagated (through the clock
