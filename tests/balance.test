@@ -100,6 +100,15 @@ test balance-net-missing {a loop net that is not in the netlist fails by name} -
     set whetau::cells::table $saved
 } -returnCodes error -match glob -result {loop master of sky130_fd_sc_hd__dfxtp_2: net a_999_999# is not in the subcircuit of */sky130_fd_sc_hd__dfxtp_2.spice}
 
+test balance-nets-swapped {a loop whose nets are given in the wrong order fails before any run} -setup {
+    set saved $whetau::cells::table
+    whetau::cells::define $cell [dict replace [whetau::cells::get $cell] loops {master {a_634_159# a_466_413#} slave {a_891_413# a_1059_315#}}]
+} -body {
+    whetau::balance::job $cell $corner $context master rise early
+} -cleanup {
+    set whetau::cells::table $saved
+} -returnCodes error -match glob -result {loop master of sky130_fd_sc_hd__dfxtp_2: the second net a_466_413# is not driven by * so it is not the forward inverter*s output, and the two nets may be swapped}
+
 test balance-netlist-truncated {a netlist whose subcircuit has no .ends fails} -body {
     whetau::balance::loop_nets dfxtp_2 master [file join $cases balance-truncated.spice]
 } -returnCodes error -match glob -result {netlist */balance-truncated.spice has no complete subcircuit sky130_fd_sc_hd__dfxtp_2}

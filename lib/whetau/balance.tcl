@@ -33,6 +33,9 @@ proc whetau::balance::loop_nets {cell loop netlist} {
             whetau::fail "loop $loop of $cell: net $net is not in the subcircuit of $netlist"
         }
     }
+
+    # nets in the order of the cell table (clocked node first), read from the devices
+    whetau::cells::check_loop_nets $cell $netlist
     return $nets
 }
 
