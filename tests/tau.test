@@ -350,6 +350,10 @@ test tau-write-points {a run with a hard miss still writes the points of every s
     removeDirectory tau-write-points
 } -result {1 {{sky130_fd_sc_hd__dfxtp_2 master rise} {sky130_fd_sc_hd__dfxtp_2 master fall}} {4 4}}
 
+test tau-cached-failed-build {a job whose build failed, without a cached flag, is counted as not cached} -body {
+    whetau::tau::cached {a {status ok cached 1} b {status ok cached 0} c {status failed message {fit failed}} d {status ok cached 1}}
+} -result 2
+
 # REAL RUNS
 # dfxtp_2 master at tt, from the summary that make tau writes beside the sample's Liberty, or from a run of our own into a
 # scratch folder with the project cache where make tau has not run. A run that fails leaves no

@@ -528,13 +528,22 @@ proc whetau::tau::run {arguments} {
             }
         }
     }
-    set cached 0
-    dict for {id result} $results {
-        incr cached [dict get $result cached]
-    }
+    set cached [whetau::tau::cached $results]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return [dict create options $options rows $rows conditions [whetau::tau::conditions $corner $context] \
         jobs [llength $all] cached $cached seconds $seconds pool [whetau::pool::stats]]
+}
+
+# jobs read from the cache; a playback job whose build failed on its fit never reached the cache
+# and carries no cached flag
+proc whetau::tau::cached {results} {
+    set count 0
+    dict for {id result} $results {
+        if {[dict exists $result cached]} {
+            incr count [dict get $result cached]
+        }
+    }
+    return $count
 }
 
 # One stimulus's side, judged, with its effort, or {failed {LINE ...}} for jobs that failed for
