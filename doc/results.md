@@ -1001,10 +1001,18 @@ slave balances where the master has already leant well towards the new value. Th
 resolves later than the master would have. Counted from the capture edge, its 10 mV point lies
 at 683 ps, 547 ps, 655 ps and 793 ps, against the master's 473 ps, 411 ps, 516 ps and 562 ps.
 
-The slave job is not yet part of `whetau tau`: its offsets need the slave loop differential at
-half the swing rather than Q at 50%, because Q moved only 5.7 ps (data rising, early side) and
-1.6 ps (data falling, late side) between offsets of 1 fs and 10 fs, against about 200 ps for the
-slave differential (signoff/pending, release:tau:slave-loops).
+The slave job is not yet part of `whetau tau`. Q at 50% does not follow the slave's resolution:
+it moved only 5.7 ps (data rising, early side) and 1.6 ps (data falling, late side) between
+offsets of 1 fs and 10 fs, against about 200 ps for the slave differential. A trial at 1062ced's
+parent, not committed, timed the slave runs from the CLK fall to the slave differential at vdd/2
+over the master's offsets, 1e-15 to 1e-11 s (6 workers, 41.4 s for master and slave, 95.9
+core-seconds for the slave). Every run ended on its side's value, but up to an offset of 3e-13 s
+(rising, late side) or 3e-12 to 1e-11 s (the other sides) the time fell by about 100 ps a half
+decade, as tau_efold gives, and beyond it faster still, since the master writes the slave before
+CLK falls. t_n + tau ln(1 + T0/d) levels off instead, so three sides missed playback (6.2%, 7.3%
+and 13.1%) and the falling late fit found no knee. With the top offset at 2.5e-12 s every gate
+passed, but at 1.5e-12, 2e-12 and 3.16e-12 s the rising late side missed, so no range was chosen
+from these runs (signoff/pending, release:tau:slave-loops).
 
 `.ci/run` on a clean clone at 54b63f2 (the three-cell sample with `make tau`), on 2 cores
 (`taskset -c 0,1`) with an empty HOME, beside a second CI run and a cached release on other
