@@ -1003,8 +1003,8 @@ at 683 ps, 547 ps, 655 ps and 793 ps, against the master's 473 ps, 411 ps, 516 p
 
 The slave job is not yet part of `whetau tau`. Q at 50% does not follow the slave's resolution:
 it moved only 5.7 ps (data rising, early side) and 1.6 ps (data falling, late side) between
-offsets of 1 fs and 10 fs, against about 200 ps for the slave differential. A trial at 1062ced's
-parent, not committed, timed the slave runs from the CLK fall to the slave differential at vdd/2
+offsets of 1 fs and 10 fs, against about 200 ps for the slave differential. A trial on adf9142,
+not committed, timed the slave runs from the CLK fall to the slave differential at vdd/2
 over the master's offsets, 1e-15 to 1e-11 s (6 workers, 41.4 s for master and slave, 95.9
 core-seconds for the slave). Every run ended on its side's value, but up to an offset of 3e-13 s
 (rising, late side) or 3e-12 to 1e-11 s (the other sides) the time fell by about 100 ps a half
