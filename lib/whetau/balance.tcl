@@ -177,28 +177,33 @@ proc whetau::balance::map {cell corner context loop edge side} {
 
 # -bracket {EARLY LATE} replaces the stimulus window as the starting bracket, for tests.
 proc whetau::balance::deck {cell corner context loop edge side args} {
+    set options [whetau::parse_options "tau balance" {-bracket {}} $args]
+    set map [whetau::balance::map $cell $corner $context $loop $edge $side]
+    set map [whetau::balance::search_map $map [dict get $options -bracket] "tau balance"]
+    return [whetau::deck::fill [whetau::deck::template tau_balance] $map]
+}
+
+# the search's own values, shared by the master and slave decks
+proc whetau::balance::search_map {map bracket who} {
     variable resolution
     variable spread
     variable low
     variable high
-    set options [whetau::parse_options "tau balance" {-bracket {}} $args]
-    set map [whetau::balance::map $cell $corner $context $loop $edge $side]
     dict set map RESOLUTION [whetau::literal $resolution]
     dict set map SPREAD [whetau::literal $spread]
     dict set map LOW $low
     dict set map HIGH $high
     dict set map EARLY xearly
     dict set map LATE xlate
-    set bracket [dict get $options -bracket]
     if {[llength $bracket]} {
         if {[llength $bracket] != 2 || ![whetau::is_number [lindex $bracket 0]] || ![whetau::is_number [lindex $bracket 1]]
                 || [lindex $bracket 0] >= [lindex $bracket 1]} {
-            whetau::fail "tau balance: -bracket must be two numbers, early before late, got '$bracket'"
+            whetau::fail "$who: -bracket must be two numbers, early before late, got '$bracket'"
         }
         dict set map EARLY [whetau::literal [lindex $bracket 0]]
         dict set map LATE [whetau::literal [lindex $bracket 1]]
     }
-    return [whetau::deck::fill [whetau::deck::template tau_balance] $map]
+    return $map
 }
 
 # JOB AND RESULT

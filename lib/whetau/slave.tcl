@@ -51,21 +51,7 @@ proc whetau::slave::map {cell corner context loop edge side} {
 proc whetau::slave::deck {cell corner context loop edge side args} {
     set options [whetau::parse_options "tau slave" {-bracket {}} $args]
     set map [whetau::slave::map $cell $corner $context $loop $edge $side]
-    dict set map RESOLUTION [whetau::literal $whetau::balance::resolution]
-    dict set map SPREAD [whetau::literal $whetau::balance::spread]
-    dict set map LOW $whetau::balance::low
-    dict set map HIGH $whetau::balance::high
-    dict set map EARLY xearly
-    dict set map LATE xlate
-    set bracket [dict get $options -bracket]
-    if {[llength $bracket]} {
-        if {[llength $bracket] != 2 || ![whetau::is_number [lindex $bracket 0]] || ![whetau::is_number [lindex $bracket 1]]
-                || [lindex $bracket 0] >= [lindex $bracket 1]} {
-            whetau::fail "tau slave: -bracket must be two numbers, early before late, got '$bracket'"
-        }
-        dict set map EARLY [whetau::literal [lindex $bracket 0]]
-        dict set map LATE [whetau::literal [lindex $bracket 1]]
-    }
+    set map [whetau::balance::search_map $map [dict get $options -bracket] "tau slave"]
     return [whetau::deck::fill [whetau::deck::template tau_slave] $map]
 }
 
