@@ -1067,3 +1067,10 @@ No MTBF is given at S = 0.5 ns and 1 GHz: every t_n + S ends past CLK falling at
 slave row is measured yet, so each flop is named with that reason. Each loop took 156
 transients; the core-seconds were 101.7 (dfrtp_4), 143.0 (sdfxtp_1) and 149.7 (edfxtp_1) in a
 `whetau tau` run of those three at f8f1d51 on 6 workers.
+
+## CI with tau, plots and the loop checks
+
+`.ci/run` on a clean clone at 6dc54a5, on 2 cores (`taskset -c 2,3`) with an empty HOME, beside a
+second CI run on cores 0 and 1 (for its first 21 minutes with two stray characterise runs
+there as well): exit 0 in 2456 s (40.9 minutes), 1247 passed, 0 failed, five listed misses (the
+two before and the three tau cases of the dfxtp_2 fall row), SIGNOFF PASS (whetau, 7 passed).
