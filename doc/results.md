@@ -1074,3 +1074,8 @@ transients; the core-seconds were 101.7 (dfrtp_4), 143.0 (sdfxtp_1) and 149.7 (e
 second CI run on cores 0 and 1 (for its first 21 minutes with two stray characterise runs
 there as well): exit 0 in 2456 s (40.9 minutes), 1247 passed, 0 failed, five listed misses (the
 two before and the three tau cases of the dfxtp_2 fall row), SIGNOFF PASS (whetau, 7 passed).
+
+The same at e91a936 on cores 0 and 1, beside the run above: exit 0 in 3303 s, 1247 passed, 0
+failed, the same five listed misses, SIGNOFF PASS. For its first 21 minutes two stray
+characterise runs of stopped CI runs shared its two cores, which is why it took longer; its time
+is not a budget figure.
