@@ -89,7 +89,7 @@ whetau::cells::define sky130_fd_sc_hd__sdfxtp_1 {
             kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{SCE 0 SCD 0}}
             sibling {cell dfxtp_2}}
         {pin SCD related CLK types {setup_rising hold_rising}
-            kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{SCE 1 D 0}}}
+            kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}} sides {{SCE 1 D 0} {SCE 1 D 1}}}
         {pin SCE related CLK types {setup_rising hold_rising}
             kinds {setup_rising {rise change fall change} hold_rising {rise change fall change}}
             sides {{D 0 SCD 1} {D 1 SCD 0}}}

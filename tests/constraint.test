@@ -441,6 +441,12 @@ test stimulus-scan-enable {SCE rising before the clock selects SCD, under each o
         [stimulus sdfxtp_1 SCE CLK setup_rising rise_constraint {D 1 SCD 0}]
 } -result {{-1 0 1 1 0 {D 0 SCD 1 SCE 0}} {-1 1 0 1 0 {D 1 SCD 0 SCE 0}}}
 
+test stimulus-scan-in {SCD with SCE high is searched with D low and with D high, and Q moves under both} -body {
+    list [stimulus sdfxtp_1 SCD CLK hold_rising rise_constraint {SCE 1 D 0}] \
+        [stimulus sdfxtp_1 SCD CLK hold_rising rise_constraint {SCE 1 D 1}] \
+        [stimulus sdfxtp_1 SCD CLK setup_rising fall_constraint {SCE 1 D 1}]
+} -result {{1 1 0 1 1 {SCE 1 D 0 SCD 1}} {1 1 0 1 0 {SCE 0 D 1 SCD 0}} {-1 1 0 1 1 {SCE 1 D 1 SCD 1}}}
+
 test stimulus-enable-still {DE falling before the clock must leave Q at the stored level, which differs from D} -body {
     list [stimulus edfxtp_1 DE CLK setup_rising fall_constraint {D 0}] [stimulus edfxtp_1 DE CLK hold_rising rise_constraint {D 1}]
 } -result {{-1 1 1 0 1 {D 1 DE 1}} {1 0 0 0 1 {D 0 DE 1}}}

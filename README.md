@@ -12,7 +12,7 @@ This release covers six cells at tt_025C_1v80:
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_2 | ff | D against CLK rising |
 | sky130_fd_sc_hd__dfrtp_4 | ff with clear | D against CLK rising (RESET_B high) |
-| sky130_fd_sc_hd__sdfxtp_1 | ff with test_cell | D, SCD and SCE against CLK rising, SCE under two side states |
+| sky130_fd_sc_hd__sdfxtp_1 | ff with test_cell | D, SCD and SCE against CLK rising, SCD and SCE each under two side states |
 | sky130_fd_sc_hd__edfxtp_1 | ff | D and DE against CLK rising, DE under two side states |
 | sky130_fd_sc_hd__dlxtp_1 | latch | D against GATE falling |
 | sky130_fd_sc_hd__dlclkp_2 | clock_gating_integrated_cell latch_posedge with a statetable | GATE against CLK rising |
@@ -34,9 +34,9 @@ dlclkp_2 at tt_025C_1v80, written to build/sample/tt_025C_1v80/. The latch dlxtp
 from the sample because CI with all three cells took 49 minutes on 2 cores against the budget of
 45 (doc/results.md). The mapping and timing tests read the sample's Liberty, so `make test` works
 alone on a fresh machine. The sample, the main job and the release write different folders, so
-none replaces another. The five test files that spend most of their time in ngspice
-(constraint_kinds, constraint_runs, convergence, paths and timeline) run side by side, as many as
-there are cores, and the others one at a time.
+none replaces another. The test files that spend most of their time in ngspice (balance,
+constraint_kinds, constraint_runs, convergence, paths, scan_data_level, slave, tau and timeline) run
+side by side, as many as there are cores, and the others one at a time.
 
     make release CORNERS=tt_025C_1v80    # the six cells, own checks and sign-off, into build/release/
     make liberty CORNERS=tt_025C_1v80    # copies a release Liberty into liberty/ and its record into doc/release/
@@ -73,7 +73,9 @@ Only the release judges the written tables of dlxtp_1, the clear arc of dfrtp_4,
 of sdfxtp_1 and edfxtp_1, and the latch, scan chain, enable and reset registers of the full flop
 design. In CI, the merge of side states has unit tests (tests/constraint.test, tests/delay.test),
 and tests/constraint_kinds.test searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the
-first grid point. The latch is still simulated in CI by tests that build their own decks:
+first grid point. tests/scan_data_level.test searches sdfxtp_1 SCD hold rise and setup fall with
+SCE=1 and D=1 at seven off-grid points and checks the committed release Liberty
+(liberty/tt_025C_1v80/) within 3 ps at each. The latch is still simulated in CI by tests that build their own decks:
 tests/constraint_kinds.test and tests/timeline.test search its setup and hold at the first grid
 point, and tests/capacitance.test measures its inputs.
 
