@@ -19,7 +19,7 @@ template's tail is 0.6 ns.
 | dfxtp_2 D CLK setup_rising fall_constraint | 1.5 | bracket does not hold | 666.18 / 653.26 | 666.18 / 648.22 | 666.18 / 648.05 |
 | dfxtp_2 D CLK hold_rising rise_constraint | 0.01 | bracket does not hold | -31.34 / -33.51 | -31.33 / -34.16 | -31.35 / -34.16 |
 | dfxtp_2 D CLK hold_rising rise_constraint | 1.5 | bracket does not hold | -164.99 / -172.23 | -164.99 / -174.34 | -164.99 / -174.39 |
-| dfxtp_2 D CLK hold_rising fall_constraint | 0.01 | -9.05 / -11.11 | -33.85 / -69.20 | -33.86 / -74.93 | -33.83 / -75.17 |
+| dfxtp_2 D CLK hold_rising fall_constraint | 0.01 | -9.05 / -11.07 | -33.85 / -69.20 | -33.86 / -74.93 | -33.83 / -75.17 |
 | dfxtp_2 D CLK hold_rising fall_constraint | 1.5 | -376.86 / -387.85 | -497.46 / -592.92 | -497.46 / -604.26 | -497.46 / -604.76 |
 | dlxtp_1 D GATE setup_falling rise_constraint | 0.01 | 203.25 / 198.18 | 203.25 / 197.64 | 203.25 / 197.54 | 203.25 / 197.54 |
 | dlxtp_1 D GATE setup_falling rise_constraint | 1.5 | 292.04 / 288.61 | 292.04 / 288.06 | 292.02 / 287.97 | 292.02 / 287.97 |
@@ -59,11 +59,15 @@ after the last storing edge, and again 3.0 ns later. The shift is that of the pu
 | sdfxtp_1 | D CLK hold_rising rise_constraint | SCE=0 SCD=0 | 2.18 | -77.32 / -81.16 | -77.32 / -81.17 | 0.00 |
 | sdfxtp_1 | D CLK hold_rising fall_constraint | SCE=0 SCD=0 | 2.18 | -91.65 / -157.19 | -91.73 / -157.22 | 0.08 |
 | sdfxtp_1 | SCD CLK setup_rising rise_constraint | SCE=1 D=0 | 2.18 | 163.57 / 117.97 | 163.57 / 117.98 | 0.00 |
+| sdfxtp_1 | SCD CLK setup_rising rise_constraint | SCE=1 D=1 | 2.18 | 161.74 / 114.43 | 161.75 / 114.45 | 0.01 |
 | sdfxtp_1 | SCD CLK setup_rising fall_constraint | SCE=1 D=0 | 2.18 | 270.70 / 250.27 | 270.70 / 250.27 | 0.00 |
+| sdfxtp_1 | SCD CLK setup_rising fall_constraint | SCE=1 D=1 | 2.18 | 274.18 / 255.35 | 274.18 / 255.35 | 0.00 |
 | sdfxtp_1 | SCD CLK hold_rising rise_constraint | SCE=1 D=0 | 2.18 | -104.03 / -107.91 | -104.13 / -108.01 | 0.10 |
+| sdfxtp_1 | SCD CLK hold_rising rise_constraint | SCE=1 D=1 | 2.18 | -99.04 / -103.03 | -99.28 / -103.28 | 0.24 |
 | sdfxtp_1 | SCD CLK hold_rising fall_constraint | SCE=1 D=0 | 2.18 | -126.93 / -206.07 | -127.46 / -206.84 | 0.53 |
+| sdfxtp_1 | SCD CLK hold_rising fall_constraint | SCE=1 D=1 | 2.18 | -143.98 / -220.45 | -144.45 / -220.86 | 0.47 |
 | sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=0 SCD=1 | 2.18 | 147.87 / 102.47 | 147.87 / 102.47 | 0.00 |
-| sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=1 SCD=0 | 2.18 | 275.51 / 256.70 | 275.50 / 256.67 | 0.01 |
+| sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=1 SCD=0 | 2.18 | 275.51 / 256.66 | 275.50 / 256.67 | 0.01 |
 | sdfxtp_1 | SCE CLK setup_rising fall_constraint | D=0 SCD=1 | 2.18 | 218.37 / 199.91 | 218.37 / 199.91 | 0.00 |
 | sdfxtp_1 | SCE CLK setup_rising fall_constraint | D=1 SCD=0 | 2.18 | 212.87 / 167.82 | 212.87 / 167.84 | 0.00 |
 | sdfxtp_1 | SCE CLK hold_rising rise_constraint | D=0 SCD=1 | 2.18 | -89.23 / -93.11 | -89.23 / -93.11 | 0.00 |
