@@ -3,8 +3,8 @@ Design review findings
 
 The design was reviewed before it was built, and a second review added four cases. A reading of
 the split into a CI sample and a release run added five, the work on the cost of a constraint
-point three and the refined grids two more. The third review of the plan added seven, and its
-probe of the off-grid check one. Each finding below names the test or run that covers it in this
+point three and the refined grids two more. The third review of the plan added seven, its
+probe of the off-grid check one, and a search of the scan input with D high one. Each finding below names the test or run that covers it in this
 repository. A finding whose part is not built yet says so, and its pending row in signoff/pending
 keeps it open.
 
@@ -437,3 +437,22 @@ liberty/tt_025C_1v80 at off-grid slews inside the inner intervals of both axes.
        ``grids-judge-worst-*`` and ``grids-crease-chosen``; tests/offgrid_run.test
        ``offgrid-run-intervals-*`` on the CI sample; tests/sta.test ``sta-left-out-*``; the
        runs in doc/results.md, section "Constraint grids inside every interval".
+
+Scan input with D high
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - sdfxtp_1 SCD tables were searched with D low only, and with D high were up to 18.8 ps
+       optimistic.
+     - high
+     - SCD is searched under SCE=1 with D low and high, and the larger is written.
+     - tests/scan_data_level.test, the release at tt_025C_1v80.
