@@ -2,8 +2,8 @@
 
 This record is written by `make release` (lib/whetau/release.tcl) to build/release/tt_025C_1v80/release.md
 once the run has decided, and `make liberty` copies it to doc/release/tt_025C_1v80.md with the Liberty it
-documents. The run was `make release CORNERS="tt_025C_1v80"` at commit a67a99aa6eee, on 6 cores with 6 workers,
-217 s from start to end.
+documents. The run was `make release CORNERS="tt_025C_1v80"` at commit 60a8f25535f6, on 8 cores with 8 workers,
+87 s from start to end.
 
 The run passed its own checks, and its sign-off ended PASS.
 
@@ -13,10 +13,10 @@ The run passed its own checks, and its sign-off ended PASS.
 
 | step | seconds |
 |---|---|
-| characterise, 988 jobs of which 988 cached | 46 |
+| characterise, 1052 jobs of which 1052 cached | 39 |
 | full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (12 passed, 0 failed) | 10 |
-| tau of every loop with a stimulus, 48 jobs of which 0 cached | 120 |
-| sign-off | 41 |
+| tau of every loop with a stimulus, 48 jobs of which 48 cached | 6 |
+| sign-off | 33 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
 reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in parentheses.
@@ -25,11 +25,11 @@ reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in p
 |---|---|---|---|---|
 | dfxtp_2 | 11.40% (171) | 11.90% (160) | 2.38% (98) | 4.54% (98) |
 | dfrtp_4 | 11.75% (171) | 9.79% (154) | 1.66% (147) | 4.48% (147) |
-| sdfxtp_1 | 8.70% (786) | 13.00% (459) | 2.98% (98) | 5.58% (98) |
+| sdfxtp_1 | 8.78% (786) | 12.91% (459) | 2.98% (98) | 5.58% (98) |
 | edfxtp_1 | 13.98% (531) | 10.43% (690) | 4.69% (98) | 8.06% (98) |
 | dlxtp_1 | 11.77% (153) | 14.91% (120) | 5.51% (196) | 8.10% (196) |
 | dlclkp_2 | 20.64% (106) | 18.12% (112) | 0.81% (98) | 2.98% (98) |
-| all cells | 11.32% (1918) | 11.87% (1695) | 3.21% (735) | 4.81% (735) |
+| all cells | 11.39% (1918) | 11.86% (1695) | 3.21% (735) | 4.81% (735) |
 
 Constraint error per arc class over the same points, |ours - kit| in ps and relative to |kit|,
 as `bin/whetau histograms` gives it. The locked goal bounds the median over all points at
@@ -46,8 +46,8 @@ as `bin/whetau histograms` gives it. The locked goal bounds the median over all 
 | reset flop data hold rise | 64 | 13.43 | 22.96% |
 | reset flop data hold fall | 90 | 8.86 | 7.50% |
 | scan setup rise | 318 | 24.09 | 10.82% |
-| scan setup fall | 315 | 18.23 | 4.53% |
-| scan hold rise | 218 | 14.22 | 10.24% |
+| scan setup fall | 315 | 18.35 | 5.32% |
+| scan hold rise | 218 | 14.12 | 9.48% |
 | scan hold fall | 113 | 35.35 | 14.79% |
 | enable setup rise | 156 | 66.57 | 27.68% |
 | enable setup fall | 221 | 9.99 | 2.59% |
@@ -81,7 +81,7 @@ the interval midpoints along both diagonals of each table, 644 points in 36 tabl
 | reset flop data hold rise | -1.45 ps | 0.3775, 0.43875 | dfrtp_4 D CLK hold_rising rise_constraint |
 | reset flop data hold fall | -1.53 ps | 0.0903906, 0.0367969 | dfrtp_4 D CLK hold_rising fall_constraint |
 | scan setup rise | -1.46 ps | 0.0214843, 1.2925 | sdfxtp_1 SCD CLK setup_rising rise_constraint |
-| scan setup fall | +1.82 ps | 0.0789063, 0.0138281 | sdfxtp_1 SCD CLK setup_rising fall_constraint |
+| scan setup fall | +1.67 ps | 0.0789063, 0.0138281 | sdfxtp_1 SCD CLK setup_rising fall_constraint |
 | scan hold rise | +1.92 ps | 0.0214843, 1.2075 | sdfxtp_1 SCE CLK hold_rising rise_constraint |
 | scan hold fall | -1.80 ps | 1.2075, 0.0253125 | sdfxtp_1 SCD CLK hold_rising fall_constraint |
 | enable setup rise | +2.17 ps | 1.16875, 1.29375 | edfxtp_1 DE CLK setup_rising rise_constraint |
@@ -112,8 +112,8 @@ the interval midpoints along both diagonals of each table, 644 points in 36 tabl
 | sdfxtp_1 D CLK hold_rising rise_constraint | 8x7 | +1.54 ps | 0.0138281, 1.2925 | -275.43 ps | -273.88 ps |
 | sdfxtp_1 D CLK hold_rising fall_constraint | 8x9 | -1.53 ps | 0.91625, 0.124844 | -17.81 ps | -19.34 ps |
 | sdfxtp_1 SCD CLK setup_rising rise_constraint | 9x7 | -1.46 ps | 0.0214843, 1.2925 | 392.82 ps | 391.36 ps |
-| sdfxtp_1 SCD CLK setup_rising fall_constraint | 10x6 | +1.82 ps | 0.0789063, 0.0138281 | 245.67 ps | 247.49 ps |
-| sdfxtp_1 SCD CLK hold_rising rise_constraint | 8x8 | +1.70 ps | 0.54125, 0.74875 | -208.60 ps | -206.90 ps |
+| sdfxtp_1 SCD CLK setup_rising fall_constraint | 10x6 | +1.67 ps | 0.0789063, 0.0138281 | 249.97 ps | 251.64 ps |
+| sdfxtp_1 SCD CLK hold_rising rise_constraint | 8x8 | +1.67 ps | 0.54125, 0.74875 | -201.41 ps | -199.74 ps |
 | sdfxtp_1 SCD CLK hold_rising fall_constraint | 7x7 | -1.80 ps | 1.2075, 0.0253125 | -24.50 ps | -26.30 ps |
 | sdfxtp_1 SCE CLK setup_rising rise_constraint | 17x15 | +1.40 ps | 0.163125, 1.1275 | 331.84 ps | 333.24 ps |
 | sdfxtp_1 SCE CLK setup_rising fall_constraint | 17x15 | -1.61 ps | 0.8725, 0.186094 | 201.41 ps | 199.80 ps |
@@ -151,8 +151,8 @@ Liberty against a SPICE search of the same two cells at the loads OpenSTA report
 | gated | setup | rise | 0.5749 | 0.5834 | -1.46% |
 | gated | setup | fall | 0.6143 | 0.6224 | -1.31% |
 | scan | setup | rise | 0.5043 | 0.5055 | -0.23% |
-| scan | setup | fall | 0.5989 | 0.5999 | -0.16% |
-| scan | hold | rise | 0.4570 | 0.4638 | -1.46% |
+| scan | setup | fall | 0.6033 | 0.5995 | +0.63% |
+| scan | hold | rise | 0.4523 | 0.4636 | -2.44% |
 | scan | hold | fall | 0.4653 | 0.4747 | -1.99% |
 | reset | setup | rise | 0.4849 | 0.4895 | -0.93% |
 | reset | setup | fall | 0.5613 | 0.5644 | -0.54% |
