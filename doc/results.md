@@ -62,6 +62,8 @@ table.
 | CI sample on 2 cores, last | c14e386 | `taskset -c 0,1`, `nproc` 2 | the same, with the predicted path bracket and the test files side by side |
 | release at tt, timed paths | 7a26bba | `taskset -c 2-7`, `nproc` 6 | `make release CORNERS=tt_025C_1v80 JOBS=6` on a clone whose cache (outside the clone) held 315 of the 554 jobs from two runs stopped part way at 2ad498e and 5403cf9, whose decks are the same |
 | release at tt, record | c14e386 | 8 cores, `nproc` 8 | the same with every characterisation job cached, then `make liberty`; doc/release.md at f741525 is its record |
+| release at tt, SCD under both D levels | 7282254 with the cell table of 243048c | `taskset -c 2-7` with 6 workers, then 8 cores with 8 | `make release CORNERS=tt_025C_1v80` on a clone with an empty cache outside it, stopped after 289 jobs and started again from that cache |
+| release at tt, SCD record | 60a8f25 | 8 cores, 8 workers | the same clone and cache, every job cached, then `make liberty` |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
 -cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
@@ -1080,3 +1082,50 @@ The same at e91a936 on cores 0 and 1, beside the run above: exit 0 in 3303 s, 12
 failed, the same five listed misses, SIGNOFF PASS. For its first 21 minutes two stray
 characterise runs of stopped CI runs shared its two cores, which is why it took longer; its time
 is not a budget figure.
+
+## SCD of sdfxtp_1 with D high
+
+Since 243048c SCD of sdfxtp_1 is searched under SCE=1 with D=0 and with D=1, and the larger value
+is written at each point. tests/scan_data_level.test searches SCD hold rise and setup fall with
+SCE=1 and D=1 at seven off-grid points, with the table's own deck and pushout criterion, to 0.5
+ps from a bracket 10 ps either side of lookup, and compares bilinear lookup of the release Liberty.
+Written less direct, in ps, so that a negative figure is optimistic:
+
+| table | related, constrained slew (ns) | Liberty of a67a99a (D=0 only) | Liberty of 60a8f25 |
+|---|---|---|---|
+| hold_rising rise_constraint | 0.0636, 1.4175 | -18.80 | -1.38 |
+| hold_rising rise_constraint | 0.3775, 0.7488 | -7.32 | +0.63 |
+| hold_rising rise_constraint | 0.0177, 0.1325 | -4.06 | +1.65 |
+| hold_rising rise_constraint | 1.25, 0.3163 | -3.40 | -0.24 |
+| setup_rising fall_constraint | 0.0789, 1.2925 | -10.27 | -0.11 |
+| setup_rising fall_constraint | 0.4081, 0.9575 | -4.71 | +0.01 |
+| setup_rising fall_constraint | 0.0177, 0.0138 | -3.30 | +0.22 |
+
+The first column is the test at 2b82cec and the second the test on the tree of 27b3847, both on 2 cores. The
+direct values of the two runs differ by up to 0.38 ps, because each search starts from lookup of
+its own Liberty and closes to 0.5 ps.
+
+The release with both D levels ran on an empty cache (run "release at tt, SCD under both D
+levels" above) in 6293 s, 6142 s of it characterising 1052 jobs (988 before, the rest being the
+D=1 rows and their off-grid searches), 58,344 transients for 3,613 points (16.1 a point, side
+states counted together). It ended SIGNOFF PASS (whetau-release, 7 passed). Its side-state
+tables give D=1 against D=0:
+
+| SCD table | D=1 less D=0 (ps) | points written from D=1 |
+|---|---|---|
+| setup_rising rise_constraint | -8.79 to -0.88 | 0 of 63 |
+| setup_rising fall_constraint | -1.34 to +12.35 | 51 of 60 |
+| hold_rising rise_constraint | +1.43 to +18.79 | 64 of 64 |
+| hold_rising fall_constraint | -32.22 to -5.27 | 0 of 49 |
+
+So only setup fall and hold rise changed in the Liberty. The off-grid check searched both D
+levels at both diagonals of each SCD table, and no table missed 3 ps. The SCD tables' worst
+errors are -1.46, +1.67, +1.67 and -1.80 ps, against -1.46, +1.82, +1.70 and -1.80 ps before.
+`make release` at 60a8f25 from the same cache ("release at tt, SCD record", every job cached, 87
+s) wrote the same Liberty below its first line, ended SIGNOFF PASS, and `make liberty` copied it
+with its record, doc/release/tt_025C_1v80.md. The sdfxtp_1 kit medians moved from 8.70% to 8.78%
+for setup and from 13.00% to 12.91% for hold. The timed scan path of the flop design is now +0.63%
+from SPICE on setup fall (-0.16% before) and -2.44% on hold rise (-1.46% before). `make timeline`
+at 243048c (2 workers) gives the D=1 arcs a shift of at most 0.47 ps when started 3 ns later
+(doc/timeline.md).
+
