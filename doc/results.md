@@ -1101,9 +1101,9 @@ Written less direct, in ps, so that a negative figure is optimistic:
 | setup_rising fall_constraint | 0.4081, 0.9575 | -4.71 | +0.01 |
 | setup_rising fall_constraint | 0.0177, 0.0138 | -3.30 | +0.22 |
 
-The first column is the test at 2b82cec and the second the test on the tree of 27b3847, both on 2 cores. The
-direct values of the two runs differ by up to 0.38 ps, because each search starts from lookup of
-its own Liberty and closes to 0.5 ps.
+The first column is the test at 2b82cec and the second the test on the tree of 27b3847, both on 2
+cores. The direct values of the two runs differ by up to 0.38 ps, because each search starts from
+lookup of its own Liberty and closes to 0.5 ps.
 
 The release with both D levels ran on an empty cache (run "release at tt, SCD under both D
 levels" above) in 6293 s, 6142 s of it characterising 1052 jobs (988 before, the rest being the
