@@ -1,12 +1,12 @@
 Design review findings
 ======================
 
-The design was reviewed before it was built, and a second review added four cases. A reading of
-the split into a CI sample and a release run added five, the work on the cost of a constraint
-point three and the refined grids two more. The third review of the plan added seven, its
-probe of the off-grid check one, and a search of the scan input with D high one. Each finding below names the test or run that covers it in this
-repository. A finding whose part is not built yet says so, and its pending row in signoff/pending
-keeps it open.
+The design was reviewed before it was built, and a second review added four cases. A reading of the
+split into a CI sample and a release run added five, the work on the cost of a constraint point
+three and the refined grids two more. The third review of the plan added seven, its probe of the
+off-grid check one, and a search of the scan input with D high one. Each finding below names the
+test or run that covers it in this repository. A finding whose part is not built yet says so, and
+its pending row in signoff/pending keeps it open.
 
 First review
 ------------

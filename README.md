@@ -69,15 +69,15 @@ sample's off-grid points (default both diagonals).
 | `make characterise` | the six cells at tt_025C_1v80 | build/lib/tt_025C_1v80/ | none | the main job, for studies |
 | `make release` | the six cells at each corner named | build/release/CORNER/ | the off-grid check of every table, tau of every loop with a stimulus, the full flop design mapped and timed with its SDF read back, its timed paths against SPICE, tests/release/, `signoff run signoff/whetau-release.toml` | when an issue asks, and before a release is cut |
 
-Only the release judges the written tables of dlxtp_1, the clear arc of dfrtp_4, the side states
-of sdfxtp_1 and edfxtp_1, and the latch, scan chain, enable and reset registers of the full flop
+Only the release judges the written tables of dlxtp_1, the clear arc of dfrtp_4, the side states of
+sdfxtp_1 and edfxtp_1, and the latch, scan chain, enable and reset registers of the full flop
 design. In CI, the merge of side states has unit tests (tests/constraint.test, tests/delay.test),
 and tests/constraint_kinds.test searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the
 first grid point. tests/scan_data_level.test searches sdfxtp_1 SCD hold rise and setup fall with
 SCE=1 and D=1 at seven off-grid points and checks the committed release Liberty
-(liberty/tt_025C_1v80/) within 3 ps at each. The latch is still simulated in CI by tests that build their own decks:
-tests/constraint_kinds.test and tests/timeline.test search its setup and hold at the first grid
-point, and tests/capacitance.test measures its inputs.
+(liberty/tt_025C_1v80/) within 3 ps at each. The latch is still simulated in CI by tests that build
+their own decks: tests/constraint_kinds.test and tests/timeline.test search its setup and hold at
+the first grid point, and tests/capacitance.test measures its inputs.
 
 `make release` writes a record of each corner to build/release/CORNER/release.md once the run has
 decided. It gives the run's outcome and the sign-off's verdict line, any items the sign-off left
