@@ -1129,3 +1129,8 @@ from SPICE on setup fall (-0.16% before) and -2.44% on hold rise (-1.46% before)
 at 243048c (2 workers) gives the D=1 arcs a shift of at most 0.47 ps when started 3 ns later
 (doc/timeline.md).
 
+
+`.ci/run` on a clean clone at ff45235, on 2 cores (`taskset -c 2,3`) with an empty HOME, beside a
+second CI run at 27b3847 on cores 0 and 1: exit 0 in 2063 s, 1262 passed, 0 failed, the five
+listed misses as before, SIGNOFF PASS (whetau, 7 passed). The run at 27b3847 ended the same in
+2085 s. tests/scan_data_level.test ran its seven searches on the empty cache in both.
