@@ -40,7 +40,7 @@ proc quoted_numbers {text where} {
     foreach item [regexp -all -inline {"[^"]*"} $text] {
         foreach value [split [string trim $item \"] ,] {
             set value [string trim $value]
-            if {![string is double -strict $value]} {
+            if {![whetau::is_number $value]} {
                 error "$where: '$value' is not a number"
             }
             lappend out $value
@@ -145,6 +145,11 @@ test scan-level-reader-missing {a missing table fails with its name} -body {
 test scan-level-reader-garbled {a value that is not a number fails} -body {
     liberty_table [whetau::read_file [file join $cases scan_garbled.lib]] scan_cell SCD CLK hold_rising rise_constraint
 } -returnCodes error -result {scan_cell SCD hold_rising rise_constraint values: '-0.1O' is not a number}
+
+test scan-level-reader-nan {a value that Tcl reads as a double but is not a number fails} -body {
+    set text [string map {{"-0.1, -0.2"} {"NaN, -0.2"}} [whetau::read_file [file join $cases scan.lib]]]
+    liberty_table $text scan_cell SCD CLK hold_rising rise_constraint
+} -returnCodes error -result {scan_cell SCD hold_rising rise_constraint values: 'NaN' is not a number}
 
 test scan-level-reader-short-row {a row with a value too few fails} -body {
     liberty_table [whetau::read_file [file join $cases scan_short.lib]] scan_cell SCD CLK hold_rising rise_constraint
