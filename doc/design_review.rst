@@ -455,4 +455,4 @@ Scan input with D high
        optimistic.
      - high
      - SCD is searched under SCE=1 with D low and high, and the larger is written.
-     - tests/scan_data_level.test, the release at tt_025C_1v80.
+     - tests/scan_data_level.test, the release at 60a8f25.
