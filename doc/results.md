@@ -1134,3 +1134,8 @@ at 243048c (2 workers) gives the D=1 arcs a shift of at most 0.47 ps when starte
 second CI run at 27b3847 on cores 0 and 1: exit 0 in 2063 s, 1262 passed, 0 failed, the five
 listed misses as before, SIGNOFF PASS (whetau, 7 passed). The run at 27b3847 ended the same in
 2085 s. tests/scan_data_level.test ran its seven searches on the empty cache in both.
+
+After the table reader of that test took its numbers by whetau::is_number (a60ca68), `.ci/run`
+on a clean clone at a60ca68, on 2 cores (`taskset -c 0,1`) alone on the machine with an empty
+HOME: exit 0 in 2207 s, 1263 passed, 0 failed, the same five listed misses, SIGNOFF PASS
+(whetau, 7 passed).
