@@ -18,7 +18,7 @@ if {[file exists $missfile]} {
 # These files spend most of their time in ngspice and write only to the cache and to folders of
 # their own, so they run side by side, as many at once as there are cores, before the rest run
 # one at a time. Their output is printed in file order with the others.
-set alongside {balance.test constraint_kinds.test constraint_runs.test convergence.test paths.test scan_data_level.test slave.test tau.test timeline.test}
+set alongside {balance.test constraint_kinds.test constraint_runs.test convergence.test paths.test scan_data_level.test scan_mode_store.test slave.test tau.test timeline.test}
 set files [lsort [glob -directory $here $pattern]]
 set slots 1
 if {![catch {exec nproc} cores] && [string is integer -strict $cores] && $cores > 1} {

@@ -447,6 +447,58 @@ test stimulus-scan-in {SCD with SCE high is searched with D low and with D high,
         [stimulus sdfxtp_1 SCD CLK setup_rising fall_constraint {SCE 1 D 1}]
 } -result {{1 1 0 1 1 {SCE 1 D 0 SCD 1}} {1 1 0 1 0 {SCE 0 D 1 SCD 0}} {-1 1 0 1 1 {SCE 1 D 1 SCD 1}}}
 
+test stimulus-vectors-fewest {each level of the pin keeps its storing vector of fewest moves, whether that comes early or late in code order} -body {
+    lmap side {{D 0 SCD 1} {D 1 SCD 0}} {
+        dict get [whetau::constraint::stimulus sdfxtp_1 [whetau::constraint::arc sdfxtp_1 SCE CLK setup_rising rise_constraint $side]] VECTORS
+    }
+} -result {{{D 0 SCD 1 SCE 0} {D 0 SCD 0 SCE 1}} {{D 1 SCD 0 SCE 0} {D 1 SCD 1 SCE 1}}}
+
+test stimulus-vectors-order {the vector of fewer moves comes first, and of equal moves the first in code order} -body {
+    lmap {pin side} {SCD {SCE 1 D 0} SCE {D 0 SCD 1}} {
+        dict get [whetau::constraint::stimulus sdfxtp_1 [whetau::constraint::arc sdfxtp_1 $pin CLK hold_rising rise_constraint $side]] VECTORS
+    }
+} -result {{{SCE 1 D 0 SCD 1} {SCE 0 D 1 SCD 0}} {{D 1 SCD 1 SCE 0} {D 0 SCD 1 SCE 1}}}
+
+test stimulus-vectors-one {where the pin's other level cannot store the state there is one vector} -body {
+    list [dict get [whetau::constraint::stimulus dfxtp_2 [whetau::constraint::arc dfxtp_2 D CLK hold_rising rise_constraint]] VECTORS] \
+        [dict get [whetau::constraint::stimulus dfrtp_4 [whetau::constraint::arc dfrtp_4 D CLK setup_rising fall_constraint]] VECTORS] \
+        [dict get [whetau::constraint::stimulus edfxtp_1 [whetau::constraint::arc edfxtp_1 DE CLK setup_rising rise_constraint {D 0}]] VECTORS]
+} -result {{{D 1}} {{RESET_B 1 D 1}} {{D 1 DE 1}}}
+
+# stimulus of SCE hold rise (D=0 SCD=1) stored through the given levels
+proc stored {store {cell sdfxtp_1}} {
+    set arc [whetau::constraint::arc $cell SCE CLK hold_rising rise_constraint {D 0 SCD 1}]
+    dict set arc store $store
+    set s [whetau::constraint::stimulus $cell $arc]
+    list [dict get $s LEVELS] [dict get $s DSTORE] [dict get $s PRIOR]
+}
+
+test stimulus-store-given {a storing vector given with the arc is taken, in the order of the arc's levels} -body {
+    list [stored {SCE 1 D 0 SCD 1}] [stored {D 1 SCD 0 SCE 0}]
+} -result {{{D 0 SCD 1 SCE 1} 1 0} {{D 1 SCD 0 SCE 0} 0 0}}
+
+test stimulus-store-wrong-state {a storing vector that stores the other state fails} -body {
+    stored {D 0 SCD 0 SCE 1}
+} -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE hold_rising rise_constraint (D=0 SCD=1): D=0 SCD=0 SCE=1 does not store 1}
+
+test stimulus-store-missing {a storing vector without a level for every input fails} -body {
+    stored {D 0 SCE 1}
+} -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE hold_rising rise_constraint (D=0 SCD=1): the storing levels 'D 0 SCE 1' must give each of D, SCD, SCE once}
+
+test stimulus-store-twice {a storing vector that gives an input twice fails} -body {
+    stored {D 0 SCD 1 SCE 1 D 1}
+} -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE hold_rising rise_constraint (D=0 SCD=1): the storing levels 'D 0 SCD 1 SCE 1 D 1' must give each of D, SCD, SCE once}
+
+test stimulus-store-garbled {a storing level that is not 0 or 1 fails} -body {
+    stored {D 0 SCD high SCE 1}
+} -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE hold_rising rise_constraint (D=0 SCD=1): the storing levels give 'high' for SCD, not 0 or 1}
+
+test stimulus-store-latch {a latch given storing levels other than the arc's own fails} -body {
+    set arc [whetau::constraint::arc dlxtp_1 D GATE setup_falling rise_constraint]
+    dict set arc store {D 1}
+    whetau::constraint::stimulus dlxtp_1 $arc
+} -returnCodes error -result {sky130_fd_sc_hd__dlxtp_1 D setup_falling rise_constraint (no side state): a latch or clock gate stores the arc's own levels, not D=1}
+
 test stimulus-enable-still {DE falling before the clock must leave Q at the stored level, which differs from D} -body {
     list [stimulus edfxtp_1 DE CLK setup_rising fall_constraint {D 0}] [stimulus edfxtp_1 DE CLK hold_rising rise_constraint {D 1}]
 } -result {{-1 1 1 0 1 {D 1 DE 1}} {1 0 0 0 1 {D 0 DE 1}}}

@@ -172,13 +172,17 @@ proc whetau::constraint::stimulus {cell arc} {
     }
     lassign [lindex $found 0] state before after
 
-    # storing vector
-    # A flop stores through its own next_state with the fewest inputs moved from the arc's levels
-    # and no dependence on the unknown state at power-up. Latch and clock gate show their data
-    # while open, so they store the arc's own levels.
-    set storing $prior
+    # storing vectors
+    # A flop stores through its own next_state, with no dependence on the unknown state at
+    # power-up. For each level of the constrained pin that allows it, the levels with the fewest
+    # inputs moved from the arc's are taken, ties going to the first in code order, and the
+    # vector with the fewest moves comes first. The other level of a mode pin (SCE) selects the
+    # other mode, and a mux node that floats in one mode keeps the charge of the last write, so
+    # both are searched. Latch and clock gate show their data while open, so they store the
+    # arc's own levels.
+    set vectors [list $prior]
     if {$group eq "ff"} {
-        set best ""
+        set best {}
         set count [llength [dict keys $prior]]
         for {set code 0} {$code < (1 << $count)} {incr code} {
             set levels {}
@@ -190,20 +194,52 @@ proc whetau::constraint::stimulus {cell arc} {
                 incr moved [expr {$value != [dict get $prior $name]}]
                 incr i
             }
-            if {[whetau::cells::forced $cell $levels]} continue
-            if {[whetau::cells::after $cell $levels 0] != $state || [whetau::cells::after $cell $levels 1] != $state} continue
-            if {$best eq "" || $moved < [lindex $best 0]} {
-                set best [list $moved $levels]
+            if {![whetau::constraint::stores $cell $levels $state]} continue
+            set key [dict get $levels $pin]
+            if {![dict exists $best $key] || $moved < [lindex [dict get $best $key] 0]} {
+                dict set best $key [list $moved $code $levels]
             }
         }
-        if {$best eq ""} {
+        if {![dict size $best]} {
             whetau::fail "$what: no input levels store $state"
         }
-        set storing [lindex $best 1]
+        set vectors [lmap item [lsort -integer -index 0 [lsort -integer -index 1 [dict values $best]]] {lindex $item 2}]
+    }
+    set storing [lindex $vectors 0]
+    if {[dict exists $arc store] && [dict get $arc store] ne ""} {
+        set storing [dict get $arc store]
+        set text [whetau::constraint::side_text $storing]
+        if {[catch {dict keys $storing} names] || [llength $storing] != 2 * [llength $names] || [lsort $names] ne [lsort [dict keys $prior]]} {
+            whetau::fail "$what: the storing levels '$storing' must give each of [join [dict keys $prior] {, }] once"
+        }
+        dict for {name value} $storing {
+            if {$value ni {0 1}} {
+                whetau::fail "$what: the storing levels give '$value' for $name, not 0 or 1"
+            }
+        }
+        set ordered {}
+        foreach name [dict keys $prior] {
+            dict set ordered $name [dict get $storing $name]
+        }
+        set storing $ordered
+        if {$group ne "ff" && $storing ne $prior} {
+            whetau::fail "$what: a latch or clock gate stores the arc's own levels, not $text"
+        }
+        if {$group eq "ff" && ![whetau::constraint::stores $cell $storing $state]} {
+            whetau::fail "$what: $text does not store $state"
+        }
     }
     return [dict create DIRECTION $direction RISING $rising FROM $from TO $to STORE $before EXPECT $after \
         STATE $state KIND [expr {$kind eq "change"}] DSTORE [dict get $storing $pin] PRIOR $from \
-        LEVELS $storing SIDE $side]
+        LEVELS $storing SIDE $side VECTORS $vectors]
+}
+
+# levels that store the state whatever was stored before, outside clear and preset
+proc whetau::constraint::stores {cell levels state} {
+    if {[whetau::cells::forced $cell $levels]} {
+        return 0
+    }
+    return [expr {[whetau::cells::after $cell $levels 0] == $state && [whetau::cells::after $cell $levels 1] == $state}]
 }
 
 # Time from the last storing edge to the arc's first edge: the cell table's, or the default.
