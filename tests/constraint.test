@@ -375,17 +375,17 @@ test jobs-sibling-absent {without dfxtp_2 in the run, dfrtp_4 falls back to its 
     lindex [links dfrtp_4 {dfrtp_4}] 1
 } -result {{sky130_fd_sc_hd__dfrtp_4 setup_rising 0}}
 
-test jobs-sibling-steps-only {a sibling given for its steps only serves the setup rows of sdfxtp_1 D, and its hold rows follow its own setup rows} -body {
+test jobs-sibling-steps-only {a sibling given for its steps only serves the setup rows of sdfxtp_1 D under both storing vectors, and its hold rows follow its own setup rows of the same vector} -body {
     set context [whetau::characterise::default_context sdfxtp_1]
     set out {}
     foreach job [whetau::constraint::jobs [whetau::cells::full sdfxtp_1] tt_025C_1v80 $context {dfxtp_2 sdfxtp_1}] {
         set id [dict get $job id]
         if {[lindex $id 2] ne "D" || [lindex $id 5] ne "rise_constraint" || [lindex $id end] != 0} continue
         set links [lindex [dict get $job build] end]
-        lappend out [lindex $id 4] [lindex [dict get $links partner] 1] [lindex [dict get $links partner] 4] [dict get $links sign]
+        lappend out [list [lindex $id 4] [lindex $id 6] {*}[lrange [dict get $links partner] 1 6] [dict get $links sign]]
     }
     set out
-} -result {setup_rising sky130_fd_sc_hd__dfxtp_2 setup_rising 1 hold_rising sky130_fd_sc_hd__sdfxtp_1 setup_rising -1}
+} -result {{setup_rising side0 sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint side0 1} {setup_rising side0-store1 sky130_fd_sc_hd__dfxtp_2 D CLK setup_rising rise_constraint side0 1} {hold_rising side0 sky130_fd_sc_hd__sdfxtp_1 D CLK setup_rising rise_constraint side0 -1} {hold_rising side0-store1 sky130_fd_sc_hd__sdfxtp_1 D CLK setup_rising rise_constraint side0-store1 -1}}
 
 test order-sibling-first {a cell named as a sibling is put ahead, in either order given} -body {
     list [whetau::constraint::order {dfrtp_4 dlxtp_1 dfxtp_2}] [whetau::constraint::order {dfxtp_2 dfrtp_4}]

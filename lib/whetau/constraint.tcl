@@ -548,13 +548,14 @@ proc whetau::constraint::order {cells} {
     return [concat $first $rest]
 }
 
-# One job a row: one arc, edge and side state, one related-pin slew, every constrained-pin slew.
-# A row after the first waits for the row before, whose values start its searches. A row also
-# waits for its partner row and the row before that: the same row of a sibling cell's table
-# where the cell table names a sibling that is in the run (cells), and otherwise, for a hold
-# table, the same row of the setup table of the same edge and side state. The partner row is the
-# one at the same related-pin slew, and none where the partner's grid lacks that slew. Where the
-# partner's constrained-pin slews differ, its values are interpolated onto the row's own.
+# One job a row: one arc, edge, side state and storing vector, one related-pin slew, every
+# constrained-pin slew. A row after the first waits for the row before, whose values start its
+# searches. A row also waits for its partner row and the row before that: the same row of a
+# sibling cell's table (first side state and vector) where the cell table names a sibling that is
+# in the run (cells), and otherwise, for a hold table, the same row of the setup table of the same
+# edge, side state and storing vector, or its first vector where it has fewer. The partner row is
+# the one at the same related-pin slew, and none where the partner's grid lacks that slew. Where
+# the partner's constrained-pin slews differ, its values are interpolated onto the row's own.
 # grids_of gives the grids of the other cells of the run.
 proc whetau::constraint::jobs {cell corner context {cells {}} {grids_of {}}} {
     variable may_fail
@@ -591,58 +592,82 @@ proc whetau::constraint::jobs {cell corner context {cells {}} {grids_of {}}} {
         set index 0
         foreach side [dict get $entry sides] {
             set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
-            whetau::constraint::stimulus $cell $arc
-            set row 0
-            set before {}
-            foreach slew $related {
-                set id [list constraint $cell {*}$key side$index $row]
-                set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
-                    may_fail $may_fail arc $arc side $index row $row index_1 $related index_2 $constrained]
-                set links {}
-                if {$row > 0} {
-                    dict set links before $before
-                }
-                if {[llength $partner]} {
-                    lassign $partner other other_key sign offset margin same_side other_grid
-                    set other_side [expr {$same_side ? $index : 0}]
-                    set other_related [dict get $other_grid index_1]
-                    set at [whetau::constraint::slot $other_related $slew]
-                    if {$at >= 0} {
-                        dict set links partner [list constraint $other {*}$other_key side$other_side $at]
-                        set up_at [expr {$row > 0 ? [whetau::constraint::slot $other_related [lindex $related [expr {$row - 1}]]] : -1}]
-                        if {$up_at >= 0} {
-                            dict set links partner_up [list constraint $other {*}$other_key side$other_side $up_at]
+            set vectors [dict get [whetau::constraint::stimulus $cell $arc] VECTORS]
+            set partner_stores 1
+            if {[llength $partner] && [lindex $partner 5]} {
+                set partner_arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] \
+                    [lindex $partner 1 2] $edge $side]
+                set partner_stores [llength [dict get [whetau::constraint::stimulus $cell $partner_arc] VECTORS]]
+            }
+            set store 0
+            foreach vector $vectors {
+                dict set arc store $vector
+                set name [whetau::constraint::variant $index $store]
+                set row 0
+                set before {}
+                foreach slew $related {
+                    set id [list constraint $cell {*}$key $name $row]
+                    set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
+                        may_fail $may_fail arc $arc side $index store $store row $row index_1 $related index_2 $constrained]
+                    set links {}
+                    if {$row > 0} {
+                        dict set links before $before
+                    }
+                    if {[llength $partner]} {
+                        lassign $partner other other_key sign offset margin same_side other_grid
+                        set other_name [whetau::constraint::variant 0 0]
+                        if {$same_side} {
+                            set other_name [whetau::constraint::variant $index [expr {$store < $partner_stores ? $store : 0}]]
                         }
-                        dict set links sign $sign
-                        dict set links offset $offset
-                        dict set links margin $margin
-                        if {[dict get $other_grid index_2] ne $constrained} {
-                            dict set links partner_slews [dict get $other_grid index_2]
+                        set other_related [dict get $other_grid index_1]
+                        set at [whetau::constraint::slot $other_related $slew]
+                        if {$at >= 0} {
+                            dict set links partner [list constraint $other {*}$other_key $other_name $at]
+                            set up_at [expr {$row > 0 ? [whetau::constraint::slot $other_related [lindex $related [expr {$row - 1}]]] : -1}]
+                            if {$up_at >= 0} {
+                                dict set links partner_up [list constraint $other {*}$other_key $other_name $up_at]
+                            }
+                            dict set links sign $sign
+                            dict set links offset $offset
+                            dict set links margin $margin
+                            if {[dict get $other_grid index_2] ne $constrained} {
+                                dict set links partner_slews [dict get $other_grid index_2]
+                            }
                         }
                     }
-                }
-                set after {}
-                foreach name {before partner partner_up} {
-                    if {[dict exists $links $name]} {
-                        lappend after [dict get $links $name]
+                    set after {}
+                    foreach link {before partner partner_up} {
+                        if {[dict exists $links $link]} {
+                            lappend after [dict get $links $link]
+                        }
                     }
+                    if {![llength $after]} {
+                        dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
+                    } else {
+                        set up_slew [expr {$row > 0 ? [lindex $related [expr {$row - 1}]] : 0}]
+                        dict set job after $after
+                        dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
+                            $constrained $up_slew $links]
+                    }
+                    lappend jobs $job
+                    set before $id
+                    incr row
                 }
-                if {![llength $after]} {
-                    dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
-                } else {
-                    set up_slew [expr {$row > 0 ? [lindex $related [expr {$row - 1}]] : 0}]
-                    dict set job after $after
-                    dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
-                        $constrained $up_slew $links]
-                }
-                lappend jobs $job
-                set before $id
-                incr row
+                incr store
             }
             incr index
         }
     }
     return $jobs
+}
+
+# the name of a side state and storing vector in job ids: side0 for the first vector, side0-store1
+# for the second
+proc whetau::constraint::variant {side store} {
+    if {$store == 0} {
+        return side$side
+    }
+    return side$side-store$store
 }
 
 # the place of a slew in an index, -1 where it is not there
@@ -744,20 +769,24 @@ proc whetau::constraint::point {id figures i} {
 
 # Tables of a cell: the pushout (or disturbance) values under the edge's own name, and the
 # pass-fail values, transients and fallbacks of each point under the edge name with a suffix.
-# Where a pin is searched under several side states, each point takes the larger value, which is
-# the tighter constraint for setup and hold alike, and _side names the side state written. The
-# transients and fallbacks are those of all side states together.
+# Where a pin is searched through several storing vectors, or under several side states, each
+# point takes the larger value, which is the tighter constraint for setup and hold alike. The
+# table of each side state is the larger over its vectors (side_tables, with _store naming the
+# vector written), and that of each vector is kept (store_tables). _side names the side state
+# written. The transients and fallbacks are those of all searches together.
 proc whetau::constraint::collect {cell jobs results} {
     set suffixes {"" _passfail _steps _fallbacks}
     set out {}
     set grid {}
     set sides {}
+    set stores {}
     foreach job $jobs {
         set id [dict get $job id]
         set figures [whetau::pool::figures_of $results $job "$cell constraint"]
         set arc [dict get $job arc]
         set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
         set side [dict get $job side]
+        set store [expr {[dict exists $job store] ? [dict get $job store] : 0}]
         set columns [lrepeat [llength $suffixes] {}]
         for {set i 0} {$i < [llength [dict get $job index_2]]} {incr i} {
             set point [lrange [whetau::constraint::point $id $figures $i] 0 end-1]
@@ -768,10 +797,11 @@ proc whetau::constraint::collect {cell jobs results} {
             }
         }
         foreach suffix $suffixes values $columns {
-            dict set grid $key [dict get $arc edge]$suffix@$side [dict get $job row] $values
+            dict set grid $key [dict get $arc edge]$suffix@$side@$store [dict get $job row] $values
         }
         dict set sides $key $side [dict get $arc side]
-        dict set out $key arc [dict remove $arc edge side]
+        dict set stores $key $side $store [expr {[dict exists $arc store] ? [dict get $arc store] : {}}]
+        dict set out $key arc [dict remove $arc edge side store]
         dict set out $key kinds [dict get $arc edge] [dict get $arc kind]
         dict set out $key index_1 [dict get $job index_1]
         dict set out $key index_2 [dict get $job index_2]
@@ -780,21 +810,42 @@ proc whetau::constraint::collect {cell jobs results} {
     }
     dict for {key filled} [whetau::tables $grid] {
         set count [dict size [dict get $sides $key]]
-        dict set out $key sides [dict values [dict get $sides $key]]
+        dict set out $key sides [lmap side [lsort -integer [dict keys [dict get $sides $key]]] {dict get $sides $key $side}]
         foreach edge {rise_constraint fall_constraint} {
-            if {![dict exists $filled $edge@0]} continue
+            if {![dict exists $filled $edge@0@0]} continue
             set per {}
-            foreach suffix $suffixes {
-                for {set side 0} {$side < $count} {incr side} {
-                    if {![dict exists $filled $edge$suffix@$side]} {
-                        whetau::fail "$cell [join $key { }] $edge: side state $side has no $edge$suffix table"
-                    }
-                    dict set per $suffix $side [dict get $filled $edge$suffix@$side]
-                    dict set out $key side_tables $side $edge$suffix [dict get $filled $edge$suffix@$side]
+            for {set side 0} {$side < $count} {incr side} {
+                if {![dict exists $stores $key $side]} {
+                    whetau::fail "$cell [join $key { }] $edge: side state $side has no table"
                 }
+                set vectors [dict get $stores $key $side]
+                set by_store {}
+                for {set store 0} {$store < [dict size $vectors]} {incr store} {
+                    foreach suffix $suffixes {
+                        if {![dict exists $filled $edge$suffix@$side@$store]} {
+                            whetau::fail "$cell [join $key { }] $edge: side state $side storing vector $store has no $edge$suffix table"
+                        }
+                        dict set by_store $suffix $store [dict get $filled $edge$suffix@$side@$store]
+                        dict set out $key store_tables $side $store $edge$suffix [dict get $filled $edge$suffix@$side@$store]
+                    }
+                    dict set out $key store_tables $side $store levels [dict get $vectors $store]
+                }
+                lassign [whetau::constraint::worst [dict values [dict get $by_store ""]]] values chosen
+                foreach suffix $suffixes {
+                    set tables [dict values [dict get $by_store $suffix]]
+                    if {$suffix in {_steps _fallbacks}} {
+                        set table [whetau::constraint::sum $tables]
+                    } else {
+                        set table [whetau::constraint::pick $tables $chosen]
+                    }
+                    dict set per $suffix $side $table
+                    dict set out $key side_tables $side $edge$suffix $table
+                }
+                dict set per _store $side $chosen
+                dict set out $key side_tables $side ${edge}_store $chosen
             }
             lassign [whetau::constraint::worst [dict values [dict get $per ""]]] values chosen
-            foreach suffix $suffixes {
+            foreach suffix [list {*}$suffixes _store] {
                 set tables [dict values [dict get $per $suffix]]
                 if {$suffix in {_steps _fallbacks}} {
                     dict set out $key $edge$suffix [whetau::constraint::sum $tables]

@@ -3,10 +3,10 @@
 # midpoints of intervals of both axes, paired along the table's two diagonals, so that every
 # interval of index_1 and every interval of index_2 holds a point (whetau::offgrid::points). A
 # direct search is the table's own search (the same deck, the same 0.5 ps resolution), run at
-# those slews under every side state, and the larger value over the side states is taken, as for
-# the table. Its pushout (or disturbance) value is compared with bilinear lookup of the written
-# table. The bound is the first use case's 3 ps; a table that misses is left out of the written
-# Liberty and listed by name with its error.
+# those slews under every side state and storing vector, and the larger value over them is taken,
+# as for the table. Its pushout (or disturbance) value is compared with bilinear lookup of the
+# written table. The bound is the first use case's 3 ps; a table that misses is left out of the
+# written Liberty and listed by name with its error.
 namespace eval whetau::offgrid {
     variable bound 3e-12
     variable diagonals {both main}
@@ -90,15 +90,15 @@ proc whetau::offgrid::rows {points} {
     return $out
 }
 
-# One job a table, side state and index_1 value of its points, searching that row's index_2
-# values with the constraint jobs' deck. A job waits for the two rows of the same side state's
-# table around its index_1 value and starts each search from a bracket about bilinear lookup of
-# that side state's table: the first point 10 ps either side of it (margin), the later points by
-# the deck's warm-bracket rule with lookup's steps as the partner row's. Both ends of a bracket
-# are run, and one that does not hold falls back to the whole window, so the value found is the
-# search's own, to its 0.5 ps resolution, and the fallbacks are counted. Only the pushout (or
-# disturbance) value is compared, so a direct search ends when that boundary closes, without the
-# pass-fail search that follows it in a table's search and never moves it.
+# One job a table, side state, storing vector and index_1 value of its points, searching that
+# row's index_2 values with the constraint jobs' deck. A job waits for the two rows of the same
+# side state's and vector's table around its index_1 value and starts each search from a bracket
+# about bilinear lookup of that table: the first point 10 ps either side of it (margin), the later
+# points by the deck's warm-bracket rule with lookup's steps as the partner row's. Both ends of a
+# bracket are run, and one that does not hold falls back to the whole window, so the value found
+# is the search's own, to its 0.5 ps resolution, and the fallbacks are counted. Only the pushout
+# (or disturbance) value is compared, so a direct search ends when that boundary closes, without
+# the pass-fail search that follows it in a table's search and never moves it.
 proc whetau::offgrid::jobs {cell corner context {diagonals both}} {
     set jobs {}
     set grids [dict get $context grids]
@@ -111,18 +111,24 @@ proc whetau::offgrid::jobs {cell corner context {diagonals both}} {
         set index 0
         foreach side [dict get $entry sides] {
             set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
-            set row 0
-            dict for {slew constrained} $rows {
-                set i [lindex [whetau::offgrid::interval $index_1 $slew] 0]
-                set after [list [list constraint $cell {*}$key side$index $i] \
-                    [list constraint $cell {*}$key side$index [expr {$i + 1}]]]
-                lappend jobs [dict create id [list offgrid $cell {*}$key side$index $row] \
-                    figures [whetau::constraint::figures [llength $constrained]] \
-                    may_fail $whetau::constraint::may_fail arc $arc side $index row $row \
-                    index_1 [list $slew] index_2 $constrained after $after \
-                    build [list whetau::offgrid::next_deck $cell $corner $context $arc $slew $constrained \
-                        [lrange $index_1 $i [expr {$i + 1}]] $index_2 $after]]
-                incr row
+            set store 0
+            foreach vector [dict get [whetau::constraint::stimulus $cell $arc] VECTORS] {
+                dict set arc store $vector
+                set name [whetau::constraint::variant $index $store]
+                set row 0
+                dict for {slew constrained} $rows {
+                    set i [lindex [whetau::offgrid::interval $index_1 $slew] 0]
+                    set after [list [list constraint $cell {*}$key $name $i] \
+                        [list constraint $cell {*}$key $name [expr {$i + 1}]]]
+                    lappend jobs [dict create id [list offgrid $cell {*}$key $name $row] \
+                        figures [whetau::constraint::figures [llength $constrained]] \
+                        may_fail $whetau::constraint::may_fail arc $arc side $index store $store row $row \
+                        index_1 [list $slew] index_2 $constrained after $after \
+                        build [list whetau::offgrid::next_deck $cell $corner $context $arc $slew $constrained \
+                            [lrange $index_1 $i [expr {$i + 1}]] $index_2 $after]]
+                    incr row
+                }
+                incr store
             }
             incr index
         }
@@ -141,8 +147,8 @@ proc whetau::offgrid::interval {index value} {
     return [list $i [expr {double($value - $low) / ([lindex $index [expr {$i + 1}]] - $low)}]]
 }
 
-# The deck of a direct search from the finished rows of the side state's table that lie either
-# side of its index_1 value (pair: the two index_1 values, ids: the two rows).
+# The deck of a direct search from the finished rows of the side state's and vector's table that
+# lie either side of its index_1 value (pair: the two index_1 values, ids: the two rows).
 proc whetau::offgrid::next_deck {cell corner context arc slew slews pair index_2 ids done} {
     variable margin
     set rows [lmap id $ids {lindex [whetau::constraint::row_values $id $done [llength $index_2]] 0}]
@@ -152,7 +158,8 @@ proc whetau::offgrid::next_deck {cell corner context arc slew slews pair index_2
 }
 
 # The direct searches of a cell: {PIN RELATED TYPE} -> edge -> {{x y value} ...}, each value the
-# larger over the side states, in the order of the jobs. A point that lacks a side state fails.
+# larger over the side states and storing vectors, in the order of the jobs. A point that lacks
+# one fails.
 proc whetau::offgrid::collect {cell jobs results} {
     set values {}
     set sides {}
@@ -163,7 +170,7 @@ proc whetau::offgrid::collect {cell jobs results} {
         set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
         set edge [dict get $arc edge]
         set x [lindex [dict get $job index_1] 0]
-        dict set sides $key $edge [dict get $job side] 1
+        dict set sides $key $edge [list [dict get $job side] [expr {[dict exists $job store] ? [dict get $job store] : 0}]] 1
         set i 0
         foreach y [dict get $job index_2] {
             set value [lindex [whetau::constraint::point $id $figures $i] 0]
@@ -185,7 +192,7 @@ proc whetau::offgrid::collect {cell jobs results} {
             dict for {at found} $points {
                 lassign $found value seen
                 if {$seen != $count} {
-                    whetau::fail "off-grid: $cell [join $key { }] $edge at ([join $at {, }]) ns has $seen of $count side states"
+                    whetau::fail "off-grid: $cell [join $key { }] $edge at ([join $at {, }]) ns has $seen of $count side states and storing vectors"
                 }
                 lappend list [list {*}$at $value]
             }
