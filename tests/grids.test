@@ -409,6 +409,18 @@ test grids-report-sides {each side state's table is read, in the order of its nu
     dict get $found tables {sky130_fd_sc_hd__sdfxtp_1 {SCE CLK setup_rising rise_constraint}} sides
 } -result {{{21.00 22.00} {23.00 24.00}} {{31.00 32.00} {33.00 34.00}}}
 
+test grids-report-stores {the lines of each storing vector are skipped, and the side states' own are read} -body {
+    set found [whetau::grids::report_tables [report stores.txt [list \
+        "$scan index ns: 0.01 1.5 | 0.01 1.5" \
+        "$scan pushout: 31.00 32.00 | 33.00 34.00" \
+        "$scan side 0 (D=0 SCD=1) store 0 (D=0 SCD=1 SCE=0) pushout: 11.00 12.00 | 13.00 14.00" \
+        "$scan side 0 (D=0 SCD=1) store 1 (D=0 SCD=0 SCE=1) pushout: 21.00 22.00 | 23.00 24.00" \
+        "$scan store written: 1 1 | 1 1" \
+        "$scan side 0 (D=0 SCD=1) pushout: 21.00 22.00 | 23.00 24.00" \
+        "$scan side 1 (D=1 SCD=0) pushout: 31.00 32.00 | 33.00 34.00"]]]
+    dict get $found tables {sky130_fd_sc_hd__sdfxtp_1 {SCE CLK setup_rising rise_constraint}} sides
+} -result {{{21.00 22.00} {23.00 24.00}} {{31.00 32.00} {33.00 34.00}}}
+
 test grids-report-side-twice {a side state given twice fails with its line} -body {
     whetau::grids::report_tables [report side_twice.txt [list \
         "$scan index ns: 0.01 1.5 | 0.01 1.5" \

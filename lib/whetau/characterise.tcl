@@ -462,6 +462,27 @@ proc whetau::characterise::report {run command} {
                 lappend lines "$name steps: [whetau::characterise::rows_text [dict get $table ${edge}_steps] 1 %.0f]"
                 lappend lines "$name fallbacks: [whetau::characterise::rows_text [dict get $table ${edge}_fallbacks] 1 %.0f]"
                 set sides [dict get $table sides]
+                set several 0
+                if {[dict exists $table store_tables]} {
+                    dict for {index stores} [dict get $table store_tables] {
+                        if {[dict size $stores] > 1} {
+                            set several 1
+                        }
+                    }
+                }
+                if {$several} {
+                    set index 0
+                    foreach side $sides {
+                        set text [whetau::constraint::side_text $side]
+                        dict for {store tables} [dict get $table store_tables $index] {
+                            set stored [whetau::constraint::side_text [dict get $tables levels]]
+                            lappend lines "$name side $index ($text) store $store ($stored) $criterion: [whetau::characterise::rows_text [dict get $tables $edge] 1e12 %.2f]"
+                            lappend lines "$name side $index ($text) store $store ($stored) passfail: [whetau::characterise::rows_text [dict get $tables ${edge}_passfail] 1e12 %.2f]"
+                        }
+                        incr index
+                    }
+                    lappend lines "$name store written: [whetau::characterise::rows_text [dict get $table ${edge}_store] 1 %.0f]"
+                }
                 if {[llength $sides] < 2} continue
                 set index 0
                 foreach side $sides {
