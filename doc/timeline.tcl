@@ -29,8 +29,8 @@ set arcs {
 set slews {0.01 1.5}
 
 # START OF THE ARC
-# Every constraint arc of the six cells at the first grid point, with the arc at the cell's own
-# time after the storing phase and 3 ns later
+# Every constraint arc of the six cells, under each side state and storing vector, at the first
+# grid point, with the arc at the cell's own time after the storing phase and 3 ns later
 set later 3e-9
 set cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2}
 set starts {}
@@ -39,7 +39,10 @@ foreach cell $cells {
         foreach type [dict get $entry types] {
             foreach edge {rise_constraint fall_constraint} {
                 foreach side [dict get $entry sides] {
-                    lappend starts [list $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
+                    set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
+                    foreach vector [dict get [whetau::constraint::stimulus $cell $arc] VECTORS] {
+                        lappend starts [list $cell [dict get $entry pin] [dict get $entry related] $type $edge $side $vector]
+                    }
                 }
             }
         }
@@ -59,8 +62,9 @@ foreach name $arcs {
     }
 }
 foreach name $starts {
-    lassign $name cell pin related type edge side
+    lassign $name cell pin related type edge side vector
     set arc [whetau::constraint::arc $cell $pin $related $type $edge $side]
+    dict set arc store $vector
     foreach lead [list 0 $later] {
         set context [whetau::characterise::default_context $cell $corner]
         dict set context lead $lead
@@ -123,20 +127,21 @@ puts ""
 puts "Each arc at CLK (or GATE) and constrained slews of 0.01 ns starts at the cell's own time"
 puts "after the last storing edge, and again [expr {$later * 1e9}] ns later. The shift is that of the pushout"
 puts "(or disturbance) value. A cell's time is [expr {$whetau::constraint::ready * 1e9}] ns unless the cell table gives one."
+puts "The column stored through gives the input levels at the storing edge."
 puts ""
-puts "| cell | arc | side state | time after storing (ns) | at that time | [expr {$later * 1e9}] ns later | shift (ps) |"
-puts "|---|---|---|---|---|---|---|"
+puts "| cell | arc | side state | stored through | time after storing (ns) | at that time | [expr {$later * 1e9}] ns later | shift (ps) |"
+puts "|---|---|---|---|---|---|---|---|"
 set worst {}
 foreach name $starts {
-    lassign $name cell pin related type edge side
+    lassign $name cell pin related type edge side vector
     set own [values [list start $name 0] 0]
     set late [values [list start $name $later] 0]
     set shift [expr {abs([lindex $own 0] - [lindex $late 0])}]
     if {![dict exists $worst $cell] || $shift > [dict get $worst $cell]} {
         dict set worst $cell $shift
     }
-    puts [format "| %s | %s %s %s %s | %s | %.2f | %s | %s | %.2f |" $cell $pin $related $type $edge \
-        [whetau::constraint::side_text $side] [expr {[whetau::constraint::ready $cell] * 1e9}] $own $late $shift]
+    puts [format "| %s | %s %s %s %s | %s | %s | %.2f | %s | %s | %.2f |" $cell $pin $related $type $edge \
+        [whetau::constraint::side_text $side] [whetau::constraint::side_text $vector] [expr {[whetau::constraint::ready $cell] * 1e9}] $own $late $shift]
 }
 puts ""
 puts "Largest shift per cell (ps):"

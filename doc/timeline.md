@@ -43,57 +43,78 @@ template's tail is 0.6 ns.
 Each arc at CLK (or GATE) and constrained slews of 0.01 ns starts at the cell's own time
 after the last storing edge, and again 3.0 ns later. The shift is that of the pushout
 (or disturbance) value. A cell's time is 0.68 ns unless the cell table gives one.
+The column stored through gives the input levels at the storing edge.
 
-| cell | arc | side state | time after storing (ns) | at that time | 3.0 ns later | shift (ps) |
-|---|---|---|---|---|---|---|
-| dfxtp_2 | D CLK setup_rising rise_constraint | no side state | 0.68 | 72.46 / 41.15 | 72.56 / 41.19 | 0.10 |
-| dfxtp_2 | D CLK setup_rising fall_constraint | no side state | 0.68 | 113.09 / 98.24 | 113.12 / 98.23 | 0.03 |
-| dfxtp_2 | D CLK hold_rising rise_constraint | no side state | 0.68 | -31.33 / -34.16 | -31.61 / -34.44 | 0.28 |
-| dfxtp_2 | D CLK hold_rising fall_constraint | no side state | 0.68 | -33.86 / -74.93 | -34.02 / -75.04 | 0.16 |
-| dfrtp_4 | D CLK setup_rising rise_constraint | RESET_B=1 | 0.68 | 72.00 / 46.81 | 72.14 / 46.85 | 0.14 |
-| dfrtp_4 | D CLK setup_rising fall_constraint | RESET_B=1 | 0.68 | 108.58 / 99.81 | 108.58 / 99.81 | 0.00 |
-| dfrtp_4 | D CLK hold_rising rise_constraint | RESET_B=1 | 0.68 | -37.71 / -39.49 | -38.13 / -39.85 | 0.42 |
-| dfrtp_4 | D CLK hold_rising fall_constraint | RESET_B=1 | 0.68 | -29.57 / -59.10 | -29.76 / -59.19 | 0.19 |
-| sdfxtp_1 | D CLK setup_rising rise_constraint | SCE=0 SCD=0 | 2.18 | 135.31 / 90.38 | 135.31 / 90.39 | 0.00 |
-| sdfxtp_1 | D CLK setup_rising fall_constraint | SCE=0 SCD=0 | 2.18 | 207.23 / 188.83 | 207.24 / 188.84 | 0.01 |
-| sdfxtp_1 | D CLK hold_rising rise_constraint | SCE=0 SCD=0 | 2.18 | -77.32 / -81.16 | -77.32 / -81.17 | 0.00 |
-| sdfxtp_1 | D CLK hold_rising fall_constraint | SCE=0 SCD=0 | 2.18 | -91.65 / -157.19 | -91.73 / -157.22 | 0.08 |
-| sdfxtp_1 | SCD CLK setup_rising rise_constraint | SCE=1 D=0 | 2.18 | 163.57 / 117.97 | 163.57 / 117.98 | 0.00 |
-| sdfxtp_1 | SCD CLK setup_rising rise_constraint | SCE=1 D=1 | 2.18 | 161.74 / 114.43 | 161.75 / 114.45 | 0.01 |
-| sdfxtp_1 | SCD CLK setup_rising fall_constraint | SCE=1 D=0 | 2.18 | 270.70 / 250.27 | 270.70 / 250.27 | 0.00 |
-| sdfxtp_1 | SCD CLK setup_rising fall_constraint | SCE=1 D=1 | 2.18 | 274.18 / 255.35 | 274.18 / 255.35 | 0.00 |
-| sdfxtp_1 | SCD CLK hold_rising rise_constraint | SCE=1 D=0 | 2.18 | -104.03 / -107.91 | -104.13 / -108.01 | 0.10 |
-| sdfxtp_1 | SCD CLK hold_rising rise_constraint | SCE=1 D=1 | 2.18 | -99.04 / -103.03 | -99.28 / -103.28 | 0.24 |
-| sdfxtp_1 | SCD CLK hold_rising fall_constraint | SCE=1 D=0 | 2.18 | -126.93 / -206.07 | -127.46 / -206.84 | 0.53 |
-| sdfxtp_1 | SCD CLK hold_rising fall_constraint | SCE=1 D=1 | 2.18 | -143.98 / -220.45 | -144.45 / -220.86 | 0.47 |
-| sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=0 SCD=1 | 2.18 | 147.87 / 102.47 | 147.87 / 102.47 | 0.00 |
-| sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=1 SCD=0 | 2.18 | 275.51 / 256.66 | 275.50 / 256.67 | 0.01 |
-| sdfxtp_1 | SCE CLK setup_rising fall_constraint | D=0 SCD=1 | 2.18 | 218.37 / 199.91 | 218.37 / 199.91 | 0.00 |
-| sdfxtp_1 | SCE CLK setup_rising fall_constraint | D=1 SCD=0 | 2.18 | 212.87 / 167.82 | 212.87 / 167.84 | 0.00 |
-| sdfxtp_1 | SCE CLK hold_rising rise_constraint | D=0 SCD=1 | 2.18 | -89.23 / -93.11 | -89.23 / -93.11 | 0.00 |
-| sdfxtp_1 | SCE CLK hold_rising rise_constraint | D=1 SCD=0 | 2.18 | -147.06 / -223.62 | -147.16 / -223.64 | 0.10 |
-| sdfxtp_1 | SCE CLK hold_rising fall_constraint | D=0 SCD=1 | 2.18 | -100.24 / -166.16 | -100.76 / -166.65 | 0.52 |
-| sdfxtp_1 | SCE CLK hold_rising fall_constraint | D=1 SCD=0 | 2.18 | -153.80 / -157.64 | -153.94 / -157.80 | 0.14 |
-| edfxtp_1 | D CLK setup_rising rise_constraint | DE=1 | 2.18 | 119.43 / 116.12 | 119.44 / 116.12 | 0.01 |
-| edfxtp_1 | D CLK setup_rising fall_constraint | DE=1 | 2.18 | 312.64 / 241.98 | 312.64 / 241.98 | 0.00 |
-| edfxtp_1 | D CLK hold_rising rise_constraint | DE=1 | 2.18 | -102.65 / -108.80 | -102.83 / -108.98 | 0.18 |
-| edfxtp_1 | D CLK hold_rising fall_constraint | DE=1 | 2.18 | -201.01 / -212.46 | -201.48 / -213.03 | 0.47 |
-| edfxtp_1 | DE CLK setup_rising rise_constraint | D=0 | 2.18 | 347.44 / 276.90 | 347.80 / 277.24 | 0.36 |
-| edfxtp_1 | DE CLK setup_rising rise_constraint | D=1 | 2.18 | 119.27 / 115.96 | 119.36 / 116.06 | 0.09 |
-| edfxtp_1 | DE CLK setup_rising fall_constraint | D=0 | 2.18 | 181.99 / 181.99 | 182.18 / 182.18 | 0.19 |
-| edfxtp_1 | DE CLK setup_rising fall_constraint | D=1 | 2.18 | 228.56 / 228.56 | 229.01 / 229.01 | 0.45 |
-| edfxtp_1 | DE CLK hold_rising rise_constraint | D=0 | 2.18 | -275.52 / -275.52 | -275.88 / -275.88 | 0.36 |
-| edfxtp_1 | DE CLK hold_rising rise_constraint | D=1 | 2.18 | -115.90 / -115.90 | -116.01 / -116.01 | 0.11 |
-| edfxtp_1 | DE CLK hold_rising fall_constraint | D=0 | 2.18 | -175.83 / -181.82 | -176.01 / -182.00 | 0.18 |
-| edfxtp_1 | DE CLK hold_rising fall_constraint | D=1 | 2.18 | -218.66 / -228.45 | -219.10 / -228.92 | 0.44 |
-| dlxtp_1 | D GATE setup_falling rise_constraint | no side state | 0.68 | 203.25 / 197.54 | 203.25 / 197.54 | 0.00 |
-| dlxtp_1 | D GATE setup_falling fall_constraint | no side state | 0.68 | 36.27 / 27.49 | 36.27 / 27.49 | 0.00 |
-| dlxtp_1 | D GATE hold_falling rise_constraint | no side state | 0.68 | -194.56 / -197.49 | -194.56 / -197.49 | 0.00 |
-| dlxtp_1 | D GATE hold_falling fall_constraint | no side state | 0.68 | -27.41 / -27.41 | -27.41 / -27.41 | 0.00 |
-| dlclkp_2 | GATE CLK setup_rising rise_constraint | no side state | 0.68 | 142.61 / 57.30 | 142.69 / 57.31 | 0.08 |
-| dlclkp_2 | GATE CLK setup_rising fall_constraint | no side state | 0.68 | 155.00 / 144.15 | 154.76 / 144.11 | 0.24 |
-| dlclkp_2 | GATE CLK hold_rising rise_constraint | no side state | 0.68 | -57.25 / -57.25 | -57.25 / -57.25 | 0.00 |
-| dlclkp_2 | GATE CLK hold_rising fall_constraint | no side state | 0.68 | -135.01 / -144.07 | -134.78 / -144.05 | 0.23 |
+| cell | arc | side state | stored through | time after storing (ns) | at that time | 3.0 ns later | shift (ps) |
+|---|---|---|---|---|---|---|---|
+| dfxtp_2 | D CLK setup_rising rise_constraint | no side state | D=0 | 0.68 | 72.46 / 41.15 | 72.56 / 41.19 | 0.10 |
+| dfxtp_2 | D CLK setup_rising fall_constraint | no side state | D=1 | 0.68 | 113.09 / 98.24 | 113.12 / 98.23 | 0.03 |
+| dfxtp_2 | D CLK hold_rising rise_constraint | no side state | D=1 | 0.68 | -31.33 / -34.16 | -31.61 / -34.44 | 0.28 |
+| dfxtp_2 | D CLK hold_rising fall_constraint | no side state | D=0 | 0.68 | -33.86 / -74.93 | -34.02 / -75.04 | 0.16 |
+| dfrtp_4 | D CLK setup_rising rise_constraint | RESET_B=1 | RESET_B=1 D=0 | 0.68 | 72.00 / 46.81 | 72.14 / 46.85 | 0.14 |
+| dfrtp_4 | D CLK setup_rising fall_constraint | RESET_B=1 | RESET_B=1 D=1 | 0.68 | 108.58 / 99.81 | 108.58 / 99.81 | 0.00 |
+| dfrtp_4 | D CLK hold_rising rise_constraint | RESET_B=1 | RESET_B=1 D=1 | 0.68 | -37.71 / -39.49 | -38.13 / -39.85 | 0.42 |
+| dfrtp_4 | D CLK hold_rising fall_constraint | RESET_B=1 | RESET_B=1 D=0 | 0.68 | -29.57 / -59.10 | -29.76 / -59.19 | 0.19 |
+| sdfxtp_1 | D CLK setup_rising rise_constraint | SCE=0 SCD=0 | SCE=0 SCD=0 D=0 | 2.18 | 135.31 / 90.38 | 135.31 / 90.39 | 0.00 |
+| sdfxtp_1 | D CLK setup_rising rise_constraint | SCE=0 SCD=0 | SCE=1 SCD=0 D=1 | 2.18 | 135.31 / 90.38 | 135.31 / 90.39 | 0.00 |
+| sdfxtp_1 | D CLK setup_rising fall_constraint | SCE=0 SCD=0 | SCE=0 SCD=0 D=1 | 2.18 | 207.23 / 188.83 | 207.24 / 188.84 | 0.01 |
+| sdfxtp_1 | D CLK setup_rising fall_constraint | SCE=0 SCD=0 | SCE=1 SCD=1 D=0 | 2.18 | 207.39 / 188.95 | 207.35 / 188.92 | 0.04 |
+| sdfxtp_1 | D CLK hold_rising rise_constraint | SCE=0 SCD=0 | SCE=0 SCD=0 D=1 | 2.18 | -77.32 / -81.16 | -77.32 / -81.17 | 0.00 |
+| sdfxtp_1 | D CLK hold_rising rise_constraint | SCE=0 SCD=0 | SCE=1 SCD=1 D=0 | 2.18 | -77.32 / -81.17 | -77.33 / -81.17 | 0.01 |
+| sdfxtp_1 | D CLK hold_rising fall_constraint | SCE=0 SCD=0 | SCE=0 SCD=0 D=0 | 2.18 | -91.65 / -157.19 | -91.73 / -157.22 | 0.08 |
+| sdfxtp_1 | D CLK hold_rising fall_constraint | SCE=0 SCD=0 | SCE=1 SCD=0 D=1 | 2.18 | -91.76 / -157.32 | -91.84 / -157.35 | 0.08 |
+| sdfxtp_1 | SCD CLK setup_rising rise_constraint | SCE=1 D=0 | SCE=1 D=0 SCD=0 | 2.18 | 163.57 / 117.97 | 163.57 / 117.98 | 0.00 |
+| sdfxtp_1 | SCD CLK setup_rising rise_constraint | SCE=1 D=0 | SCE=0 D=0 SCD=1 | 2.18 | 162.96 / 117.42 | 163.05 / 117.50 | 0.09 |
+| sdfxtp_1 | SCD CLK setup_rising rise_constraint | SCE=1 D=1 | SCE=1 D=1 SCD=0 | 2.18 | 161.74 / 114.43 | 161.75 / 114.45 | 0.01 |
+| sdfxtp_1 | SCD CLK setup_rising rise_constraint | SCE=1 D=1 | SCE=0 D=0 SCD=1 | 2.18 | 160.19 / 112.94 | 160.38 / 113.15 | 0.19 |
+| sdfxtp_1 | SCD CLK setup_rising fall_constraint | SCE=1 D=0 | SCE=1 D=0 SCD=1 | 2.18 | 270.70 / 250.27 | 270.70 / 250.27 | 0.00 |
+| sdfxtp_1 | SCD CLK setup_rising fall_constraint | SCE=1 D=0 | SCE=0 D=1 SCD=0 | 2.18 | 265.15 / 244.94 | 266.21 / 245.97 | 1.06 |
+| sdfxtp_1 | SCD CLK setup_rising fall_constraint | SCE=1 D=1 | SCE=1 D=1 SCD=1 | 2.18 | 274.18 / 255.35 | 274.18 / 255.35 | 0.00 |
+| sdfxtp_1 | SCD CLK setup_rising fall_constraint | SCE=1 D=1 | SCE=0 D=1 SCD=0 | 2.18 | 272.23 / 253.41 | 272.65 / 253.83 | 0.42 |
+| sdfxtp_1 | SCD CLK hold_rising rise_constraint | SCE=1 D=0 | SCE=1 D=0 SCD=1 | 2.18 | -104.03 / -107.91 | -104.13 / -108.01 | 0.10 |
+| sdfxtp_1 | SCD CLK hold_rising rise_constraint | SCE=1 D=0 | SCE=0 D=1 SCD=0 | 2.18 | -104.01 / -107.90 | -104.11 / -108.00 | 0.10 |
+| sdfxtp_1 | SCD CLK hold_rising rise_constraint | SCE=1 D=1 | SCE=0 D=1 SCD=0 | 2.18 | -99.04 / -103.03 | -99.28 / -103.28 | 0.24 |
+| sdfxtp_1 | SCD CLK hold_rising rise_constraint | SCE=1 D=1 | SCE=1 D=1 SCD=1 | 2.18 | -99.04 / -103.02 | -99.28 / -103.27 | 0.24 |
+| sdfxtp_1 | SCD CLK hold_rising fall_constraint | SCE=1 D=0 | SCE=1 D=0 SCD=0 | 2.18 | -126.93 / -206.07 | -127.46 / -206.84 | 0.53 |
+| sdfxtp_1 | SCD CLK hold_rising fall_constraint | SCE=1 D=0 | SCE=0 D=0 SCD=1 | 2.18 | -127.06 / -206.03 | -127.54 / -206.81 | 0.48 |
+| sdfxtp_1 | SCD CLK hold_rising fall_constraint | SCE=1 D=1 | SCE=1 D=1 SCD=0 | 2.18 | -143.98 / -220.45 | -144.45 / -220.86 | 0.47 |
+| sdfxtp_1 | SCD CLK hold_rising fall_constraint | SCE=1 D=1 | SCE=0 D=0 SCD=1 | 2.18 | -143.99 / -220.29 | -144.45 / -220.77 | 0.46 |
+| sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=0 SCD=1 | D=0 SCD=1 SCE=0 | 2.18 | 147.87 / 102.47 | 147.87 / 102.47 | 0.00 |
+| sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=0 SCD=1 | D=0 SCD=0 SCE=1 | 2.18 | 150.65 / 105.17 | 150.56 / 105.09 | 0.09 |
+| sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=1 SCD=0 | D=1 SCD=0 SCE=0 | 2.18 | 275.51 / 256.66 | 275.50 / 256.67 | 0.01 |
+| sdfxtp_1 | SCE CLK setup_rising rise_constraint | D=1 SCD=0 | D=1 SCD=1 SCE=1 | 2.18 | 279.04 / 260.20 | 278.78 / 259.93 | 0.26 |
+| sdfxtp_1 | SCE CLK setup_rising fall_constraint | D=0 SCD=1 | D=0 SCD=1 SCE=1 | 2.18 | 218.37 / 199.91 | 218.37 / 199.91 | 0.00 |
+| sdfxtp_1 | SCE CLK setup_rising fall_constraint | D=0 SCD=1 | D=1 SCD=1 SCE=0 | 2.18 | 216.15 / 197.71 | 216.65 / 198.22 | 0.50 |
+| sdfxtp_1 | SCE CLK setup_rising fall_constraint | D=1 SCD=0 | D=1 SCD=0 SCE=1 | 2.18 | 212.87 / 167.82 | 212.87 / 167.84 | 0.00 |
+| sdfxtp_1 | SCE CLK setup_rising fall_constraint | D=1 SCD=0 | D=0 SCD=0 SCE=0 | 2.18 | 212.00 / 166.94 | 212.12 / 167.07 | 0.12 |
+| sdfxtp_1 | SCE CLK hold_rising rise_constraint | D=0 SCD=1 | D=1 SCD=1 SCE=0 | 2.18 | -89.23 / -93.11 | -89.23 / -93.11 | 0.00 |
+| sdfxtp_1 | SCE CLK hold_rising rise_constraint | D=0 SCD=1 | D=0 SCD=1 SCE=1 | 2.18 | -86.72 / -90.56 | -86.73 / -90.56 | 0.01 |
+| sdfxtp_1 | SCE CLK hold_rising rise_constraint | D=1 SCD=0 | D=0 SCD=0 SCE=0 | 2.18 | -147.06 / -223.62 | -147.16 / -223.64 | 0.10 |
+| sdfxtp_1 | SCE CLK hold_rising rise_constraint | D=1 SCD=0 | D=1 SCD=0 SCE=1 | 2.18 | -140.14 / -216.60 | -140.23 / -216.64 | 0.09 |
+| sdfxtp_1 | SCE CLK hold_rising fall_constraint | D=0 SCD=1 | D=0 SCD=1 SCE=0 | 2.18 | -100.24 / -166.16 | -100.76 / -166.65 | 0.52 |
+| sdfxtp_1 | SCE CLK hold_rising fall_constraint | D=0 SCD=1 | D=0 SCD=0 SCE=1 | 2.18 | -100.05 / -166.09 | -100.62 / -166.61 | 0.57 |
+| sdfxtp_1 | SCE CLK hold_rising fall_constraint | D=1 SCD=0 | D=1 SCD=0 SCE=0 | 2.18 | -153.80 / -157.64 | -153.94 / -157.80 | 0.14 |
+| sdfxtp_1 | SCE CLK hold_rising fall_constraint | D=1 SCD=0 | D=1 SCD=1 SCE=1 | 2.18 | -153.71 / -157.56 | -153.89 / -157.72 | 0.18 |
+| edfxtp_1 | D CLK setup_rising rise_constraint | DE=1 | DE=1 D=0 | 2.18 | 119.43 / 116.12 | 119.44 / 116.12 | 0.01 |
+| edfxtp_1 | D CLK setup_rising fall_constraint | DE=1 | DE=1 D=1 | 2.18 | 312.64 / 241.98 | 312.64 / 241.98 | 0.00 |
+| edfxtp_1 | D CLK hold_rising rise_constraint | DE=1 | DE=1 D=1 | 2.18 | -102.65 / -108.80 | -102.83 / -108.98 | 0.18 |
+| edfxtp_1 | D CLK hold_rising fall_constraint | DE=1 | DE=1 D=0 | 2.18 | -201.01 / -212.46 | -201.48 / -213.03 | 0.47 |
+| edfxtp_1 | DE CLK setup_rising rise_constraint | D=0 | D=1 DE=1 | 2.18 | 347.44 / 276.90 | 347.80 / 277.24 | 0.36 |
+| edfxtp_1 | DE CLK setup_rising rise_constraint | D=1 | D=0 DE=1 | 2.18 | 119.27 / 115.96 | 119.36 / 116.06 | 0.09 |
+| edfxtp_1 | DE CLK setup_rising fall_constraint | D=0 | D=1 DE=1 | 2.18 | 181.99 / 181.99 | 182.18 / 182.18 | 0.19 |
+| edfxtp_1 | DE CLK setup_rising fall_constraint | D=1 | D=0 DE=1 | 2.18 | 228.56 / 228.56 | 229.01 / 229.01 | 0.45 |
+| edfxtp_1 | DE CLK hold_rising rise_constraint | D=0 | D=1 DE=1 | 2.18 | -275.52 / -275.52 | -275.88 / -275.88 | 0.36 |
+| edfxtp_1 | DE CLK hold_rising rise_constraint | D=1 | D=0 DE=1 | 2.18 | -115.90 / -115.90 | -116.01 / -116.01 | 0.11 |
+| edfxtp_1 | DE CLK hold_rising fall_constraint | D=0 | D=1 DE=1 | 2.18 | -175.83 / -181.82 | -176.01 / -182.00 | 0.18 |
+| edfxtp_1 | DE CLK hold_rising fall_constraint | D=1 | D=0 DE=1 | 2.18 | -218.66 / -228.45 | -219.10 / -228.92 | 0.44 |
+| dlxtp_1 | D GATE setup_falling rise_constraint | no side state | D=0 | 0.68 | 203.25 / 197.54 | 203.25 / 197.54 | 0.00 |
+| dlxtp_1 | D GATE setup_falling fall_constraint | no side state | D=1 | 0.68 | 36.27 / 27.49 | 36.27 / 27.49 | 0.00 |
+| dlxtp_1 | D GATE hold_falling rise_constraint | no side state | D=0 | 0.68 | -194.56 / -197.49 | -194.56 / -197.49 | 0.00 |
+| dlxtp_1 | D GATE hold_falling fall_constraint | no side state | D=1 | 0.68 | -27.41 / -27.41 | -27.41 / -27.41 | 0.00 |
+| dlclkp_2 | GATE CLK setup_rising rise_constraint | no side state | GATE=0 | 0.68 | 142.61 / 57.30 | 142.69 / 57.31 | 0.08 |
+| dlclkp_2 | GATE CLK setup_rising fall_constraint | no side state | GATE=1 | 0.68 | 155.00 / 144.15 | 154.76 / 144.11 | 0.24 |
+| dlclkp_2 | GATE CLK hold_rising rise_constraint | no side state | GATE=0 | 0.68 | -57.25 / -57.25 | -57.25 / -57.25 | 0.00 |
+| dlclkp_2 | GATE CLK hold_rising fall_constraint | no side state | GATE=1 | 0.68 | -135.01 / -144.07 | -134.78 / -144.05 | 0.23 |
 
 Largest shift per cell (ps):
 
@@ -101,7 +122,7 @@ Largest shift per cell (ps):
 |---|---|---|
 | dfxtp_2 | 0.68 | 0.28 |
 | dfrtp_4 | 0.68 | 0.42 |
-| sdfxtp_1 | 2.18 | 0.53 |
+| sdfxtp_1 | 2.18 | 1.06 |
 | edfxtp_1 | 2.18 | 0.47 |
 | dlxtp_1 | 0.68 | 0.00 |
 | dlclkp_2 | 0.68 | 0.24 |
