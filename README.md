@@ -29,14 +29,14 @@ where they are missing.
     make characterise    # the six cells at tt_025C_1v80, written to build/lib/tt_025C_1v80/
     make test            # the CI sample and its tau, then the test suite; its last line is "N passed, N failed"
 
-`make test` first makes the CI sample (`make sample`): the flop dfxtp_2 and the clock gate
-dlclkp_2 at tt_025C_1v80, written to build/sample/tt_025C_1v80/. The latch dlxtp_1 was dropped
-from the sample because CI with all three cells took 49 minutes on 2 cores against the budget of
-45 (doc/results.md). The mapping and timing tests read the sample's Liberty, so `make test` works
-alone on a fresh machine. The sample, the main job and the release write different folders, so
-none replaces another. The test files that spend most of their time in ngspice (balance,
-constraint_kinds, constraint_runs, convergence, paths, scan_data_level, slave, tau and timeline) run
-side by side, as many as there are cores, and the others one at a time.
+`make test` first makes the CI sample (`make sample`): the flop dfxtp_2 and the clock gate dlclkp_2
+at tt_025C_1v80, written to build/sample/tt_025C_1v80/. The latch dlxtp_1 was dropped from the
+sample because CI with all three cells took 49 minutes on 2 cores against the budget of 45
+(doc/results.md). The mapping and timing tests read the sample's Liberty, so `make test` works
+alone on a fresh machine. The sample, the main job and the release write different folders, so none
+replaces another. The test files that spend most of their time in ngspice (balance,
+constraint_kinds, constraint_runs, convergence, paths, scan_data_level, scan_mode_store, slave, tau
+and timeline) run side by side, as many as there are cores, and the others one at a time.
 
     make release CORNERS=tt_025C_1v80    # the six cells, own checks and sign-off, into build/release/
     make liberty CORNERS=tt_025C_1v80    # copies a release Liberty into liberty/ and its record into doc/release/
@@ -75,9 +75,11 @@ design. In CI, the merge of side states has unit tests (tests/constraint.test, t
 and tests/constraint_kinds.test searches each side state of sdfxtp_1 SCE and edfxtp_1 DE at the
 first grid point. tests/scan_data_level.test searches sdfxtp_1 SCD hold rise and setup fall with
 SCE=1 and D=1 at seven off-grid points and checks the committed release Liberty
-(liberty/tt_025C_1v80/) within 3 ps at each. The latch is still simulated in CI by tests that build
-their own decks: tests/constraint_kinds.test and tests/timeline.test search its setup and hold at
-the first grid point, and tests/capacitance.test measures its inputs.
+(liberty/tt_025C_1v80/) within 3 ps at each. tests/scan_mode_store.test does the same for SCE hold
+rise (D=0 SCD=1) with Q stored in scan mode, at four grid points and one off-grid point. The latch
+is still simulated in CI by tests that build their own decks: tests/constraint_kinds.test and
+tests/timeline.test search its setup and hold at the first grid point, and tests/capacitance.test
+measures its inputs.
 
 `make release` writes a record of each corner to build/release/CORNER/release.md once the run has
 decided. It gives the run's outcome and the sign-off's verdict line, any items the sign-off left
@@ -205,25 +207,27 @@ without a word. A job whose log reports an option that ngspice did not take fail
 An empty -cells or -steps list fails. A run with only some of the steps must name its own -out,
 so that a partial Liberty never replaces the full one in build/lib.
 
-Every arc is a change arc, on which the output must move (Q captures, GCLK pulses), or a still
-arc, on which it must stay where it is (edfxtp_1 DE falling before the clock and rising after it,
+Every arc is a change arc, on which the output must move (Q captures, GCLK pulses), or a still arc,
+on which it must stay where it is (edfxtp_1 DE falling before the clock and rising after it,
 dlclkp_2 GATE falling before CLK and rising after it, and the latch hold). The cell table marks
-each, and the stimulus is derived from the cell's Liberty function, which must agree. A change
-arc's value is its pushout boundary: clock-to-Q (latch D to Q, CLK to GCLK) at most 1.1 times its
-value at the window's loose end, with the output never leaving 10% of the rail once inside it. A
-still arc's value is its disturbance boundary, where the output moves by at most 10% of the
-swing. Where a pin is searched under several side states, the larger value is written at each
-point.
+each, and the stimulus is derived from the cell's Liberty function, which must agree. A change arc's
+value is its pushout boundary: clock-to-Q (latch D to Q, CLK to GCLK) at most 1.1 times its value at
+the window's loose end, with the output never leaving 10% of the rail once inside it. A still arc's
+value is its disturbance boundary, where the output moves by at most 10% of the swing. Where a pin
+is searched under several side states or storing vectors, the larger value is written at each point.
 
-Setup and hold are searched inside the deck, one job a table row, so the models load once for
-every point of the row. Each transient stores the state first and starts the arc's first edge,
-of whichever pin moves first, a fixed time after the last storing edge (0.68 ns, and 2.18 ns for
+Setup and hold are searched inside the deck, one job a table row, so the models load once for every
+point of the row. Each transient stores the state first and starts the arc's first edge, of
+whichever pin moves first, a fixed time after the last storing edge (0.68 ns, and 2.18 ns for
 sdfxtp_1 and edfxtp_1, whose hold boundaries settle more slowly), and it ends 0.6 ns after the
-related pin's ramp (doc/timeline.md). Each point is bracketed between the window's loose end,
-which must pass, and a tight end, which must fail. The pushout boundary is found by a secant
-search on a transformed clock-to-Q, and the pass-fail boundary by extending that clock-to-Q to the
-point where it grows without bound. A still arc follows the logarithm of its disturbance where it
-grows smoothly and is bisected where it does not.
+related pin's ramp (doc/timeline.md). A flop stores through its next_state, with the fewest inputs
+moved from the arc's levels, once for each level of the constrained pin that allows it. Every arc of
+sdfxtp_1 is so stored once in each mode, because a node of the scan mux floats in functional mode
+and keeps the charge of the last scan write, which moves the SCE hold boundary. Each point is
+bracketed between the window's loose end, which must pass, and a tight end, which must fail. The
+pushout boundary is found by a secant search on a transformed clock-to-Q, and the pass-fail boundary
+by extending that clock-to-Q to the point where it grows without bound. A still arc follows the
+logarithm of its disturbance where it grows smoothly and is bisected where it does not.
 
 A row after the first waits for the row before it, and each point starts from a narrow bracket
 predicted from its neighbours in the row and in the column. A row with one neighbour takes the

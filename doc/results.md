@@ -18,8 +18,10 @@ table.
   10% of the rail 0.6 ns after the measured edge. Searches close to 0.5 ps. The Liberty holds
   the pushout and disturbance values, and the report holds the pass-fail values too.
 - SCE of sdfxtp_1 is searched under D=0 SCD=1 and D=1 SCD=0, SCD under SCE=1 with D=0 and with
-  D=1, and DE of edfxtp_1 under D=0 and D=1 with Q stored opposite to D. The larger value is
-  written at each point.
+  D=1, and DE of edfxtp_1 under D=0 and D=1 with Q stored opposite to D. Every arc of sdfxtp_1 is
+  searched with Q stored in functional mode and in scan mode, through the storing vector of
+  fewest moves with the constrained pin at either level. The larger value is written at each
+  point.
 - Delays and slews are measured one row of the 7x7 table a job, on the kit's slews and loads of
   each arc, between the kit header's thresholds. Where an arc has two side states (sdfxtp_1 CLK
   to Q through D and through SCD, dfrtp_4 clear with CLK low and high), the slower is written at
