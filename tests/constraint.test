@@ -199,6 +199,48 @@ test collect-sides-first {the first side state's larger pushout is written with 
     side_jobs {2.7e-10 2.5e-10} {1.5e-10 1.0e-10}
 } -result {2.7e-10 2.5e-10 0 21}
 
+# Two side states of one SCE table, each searched through two storing vectors, at one point:
+# each side state's table is the larger over its vectors, and the larger of those is written.
+# values holds {pushout passfail} of side 0 vectors 0 and 1, then side 1 vectors 0 and 1.
+proc store_jobs {values {skip {}}} {
+    set jobs {}
+    set results {}
+    set steps 10
+    foreach {side index} {{D 0 SCD 1} 0 {D 1 SCD 0} 1} {
+        set arc [whetau::constraint::arc sdfxtp_1 SCE CLK setup_rising rise_constraint $side]
+        set store 0
+        foreach vector [dict get [whetau::constraint::stimulus sdfxtp_1 $arc] VECTORS] {
+            lassign [lindex $values [expr {2 * $index + $store}]] po pf
+            set id [list constraint sdfxtp_1 SCE CLK setup_rising rise_constraint [whetau::constraint::variant $index $store] 0]
+            if {$id ni $skip} {
+                lappend jobs [dict create id $id arc [dict replace $arc store $vector] side $index store $store row 0 index_1 {0.01} index_2 {0.01}]
+                dict set results $id [dict create status ok figures [dict replace $::good pushout_pass_0 $po passfail_pass_0 $pf steps_0 $steps]]
+            }
+            incr steps
+            incr store
+        }
+    }
+    set table [dict get [whetau::constraint::collect sky130_fd_sc_hd__sdfxtp_1 $jobs $results] {SCE CLK setup_rising}]
+    list [dict get $table rise_constraint] [dict get $table rise_constraint_passfail] [dict get $table rise_constraint_side] \
+        [dict get $table rise_constraint_store] [dict get $table rise_constraint_steps] \
+        [dict get $table side_tables 0 rise_constraint] [dict get $table side_tables 0 rise_constraint_store] \
+        [dict get $table side_tables 1 rise_constraint] [dict get $table side_tables 1 rise_constraint_store] \
+        [dict get $table store_tables 1 1 levels]
+}
+
+test collect-stores-first-side {the second vector is larger under the first side state and the first under the second, and the first side state is written} -body {
+    store_jobs {{1.5e-10 1.0e-10} {2.0e-10 1.9e-10} {1.8e-10 1.7e-10} {1.0e-10 0.9e-10}}
+} -result {2.0e-10 1.9e-10 0 1 46 2.0e-10 1 1.8e-10 0 {D 1 SCD 1 SCE 1}}
+
+test collect-stores-second-side {the first vector is larger under the first side state and the second under the second, and the second side state is written} -body {
+    store_jobs {{2.0e-10 1.9e-10} {1.5e-10 1.0e-10} {1.0e-10 0.9e-10} {2.2e-10 2.1e-10}}
+} -result {2.2e-10 2.1e-10 1 1 46 2.0e-10 0 2.2e-10 1 {D 1 SCD 1 SCE 1}}
+
+test collect-store-missing {a side state that lacks its first vector's table fails} -body {
+    store_jobs {{2.0e-10 1.9e-10} {1.5e-10 1.0e-10} {1.0e-10 0.9e-10} {2.2e-10 2.1e-10}} \
+        {{constraint sdfxtp_1 SCE CLK setup_rising rise_constraint side0 0}}
+} -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint: side state 0 storing vector 0 has no rise_constraint table}
+
 test collect-side-failed {a failed side-state job fails the cell} -body {
     set arc [whetau::constraint::arc sdfxtp_1 SCE CLK setup_rising rise_constraint {D 0 SCD 1}]
     set id {constraint sdfxtp_1 SCE CLK setup_rising rise_constraint side0 0}

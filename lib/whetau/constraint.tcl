@@ -812,7 +812,7 @@ proc whetau::constraint::collect {cell jobs results} {
         set count [dict size [dict get $sides $key]]
         dict set out $key sides [lmap side [lsort -integer [dict keys [dict get $sides $key]]] {dict get $sides $key $side}]
         foreach edge {rise_constraint fall_constraint} {
-            if {![dict exists $filled $edge@0@0]} continue
+            if {![llength [dict keys $filled $edge@*]]} continue
             set per {}
             for {set side 0} {$side < $count} {incr side} {
                 if {![dict exists $stores $key $side]} {
