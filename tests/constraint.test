@@ -225,7 +225,7 @@ proc store_jobs {values {skip {}}} {
         [dict get $table rise_constraint_store] [dict get $table rise_constraint_steps] \
         [dict get $table side_tables 0 rise_constraint] [dict get $table side_tables 0 rise_constraint_store] \
         [dict get $table side_tables 1 rise_constraint] [dict get $table side_tables 1 rise_constraint_store] \
-        [dict get $table store_tables 1 1 levels]
+        [dict get $table store_tables 1 1 rise_constraint_levels]
 }
 
 test collect-stores-first-side {the second vector is larger under the first side state and the first under the second, and the first side state is written} -body {
@@ -240,6 +240,28 @@ test collect-store-missing {a side state that lacks its first vector's table fai
     store_jobs {{2.0e-10 1.9e-10} {1.5e-10 1.0e-10} {1.0e-10 0.9e-10} {2.2e-10 2.1e-10}} \
         {{constraint sdfxtp_1 SCE CLK setup_rising rise_constraint side0 0}}
 } -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint: side state 0 storing vector 0 has no rise_constraint table}
+
+test collect-store-report {the report names each edge's own storing levels, which differ between rise and fall} -body {
+    set jobs {}
+    set results {}
+    foreach edge {rise_constraint fall_constraint} {
+        set arc [whetau::constraint::arc sdfxtp_1 SCE CLK setup_rising $edge {D 0 SCD 1}]
+        set store 0
+        foreach vector [dict get [whetau::constraint::stimulus sdfxtp_1 $arc] VECTORS] {
+            set id [list constraint sdfxtp_1 SCE CLK setup_rising $edge [whetau::constraint::variant 0 $store] 0]
+            lappend jobs [dict create id $id arc [dict replace $arc store $vector] side 0 store $store row 0 index_1 {0.01} index_2 {0.01}]
+            dict set results $id [dict create status ok figures [dict replace $::good pushout_pass_0 [expr {(1 + $store) * 1e-10}]]]
+            incr store
+        }
+    }
+    set cells [dict create sky130_fd_sc_hd__sdfxtp_1 [dict create delays {} capacitance {} \
+        constraints [whetau::constraint::collect sky130_fd_sc_hd__sdfxtp_1 $jobs $results]]]
+    set run [dict create jobs 4 cached 0 seconds 1.0 busy {} pool {workers 1 wall 1.0 share 0.5} \
+        counts {constraint,cached 0} options {-steps constraint} cells $cells]
+    lmap line [split [whetau::characterise::report $run command] \n] {
+        expr {[regexp { store [0-9]+ \(.*pushout|store written} $line] ? [string map {sky130_fd_sc_hd__sdfxtp_1 sdfxtp_1} $line] : [continue]}
+    }
+} -result {{sdfxtp_1 SCE CLK setup_rising rise_constraint side 0 (D=0 SCD=1) store 0 (D=0 SCD=1 SCE=0) pushout: 100.00} {sdfxtp_1 SCE CLK setup_rising rise_constraint side 0 (D=0 SCD=1) store 1 (D=0 SCD=0 SCE=1) pushout: 200.00} {sdfxtp_1 SCE CLK setup_rising rise_constraint store written: 1} {sdfxtp_1 SCE CLK setup_rising fall_constraint side 0 (D=0 SCD=1) store 0 (D=0 SCD=1 SCE=1) pushout: 100.00} {sdfxtp_1 SCE CLK setup_rising fall_constraint side 0 (D=0 SCD=1) store 1 (D=1 SCD=1 SCE=0) pushout: 200.00} {sdfxtp_1 SCE CLK setup_rising fall_constraint store written: 1}}
 
 test collect-side-failed {a failed side-state job fails the cell} -body {
     set arc [whetau::constraint::arc sdfxtp_1 SCE CLK setup_rising rise_constraint {D 0 SCD 1}]

@@ -465,7 +465,7 @@ proc whetau::characterise::report {run command} {
                 set several 0
                 if {[dict exists $table store_tables]} {
                     dict for {index stores} [dict get $table store_tables] {
-                        if {[dict size $stores] > 1} {
+                        if {[llength [dict filter $stores script {store tables} {dict exists $tables $edge}]] > 2} {
                             set several 1
                         }
                     }
@@ -475,7 +475,8 @@ proc whetau::characterise::report {run command} {
                     foreach side $sides {
                         set text [whetau::constraint::side_text $side]
                         dict for {store tables} [dict get $table store_tables $index] {
-                            set stored [whetau::constraint::side_text [dict get $tables levels]]
+                            if {![dict exists $tables $edge]} continue
+                            set stored [whetau::constraint::side_text [dict get $tables ${edge}_levels]]
                             lappend lines "$name side $index ($text) store $store ($stored) $criterion: [whetau::characterise::rows_text [dict get $tables $edge] 1e12 %.2f]"
                             lappend lines "$name side $index ($text) store $store ($stored) passfail: [whetau::characterise::rows_text [dict get $tables ${edge}_passfail] 1e12 %.2f]"
                         }

@@ -772,8 +772,8 @@ proc whetau::constraint::point {id figures i} {
 # Where a pin is searched through several storing vectors, or under several side states, each
 # point takes the larger value, which is the tighter constraint for setup and hold alike. The
 # table of each side state is the larger over its vectors (side_tables, with _store naming the
-# vector written), and that of each vector is kept (store_tables). _side names the side state
-# written. The transients and fallbacks are those of all searches together.
+# vector written), and that of each vector is kept with its levels (store_tables). _side names
+# the side state written. The transients and fallbacks are those of all searches together.
 proc whetau::constraint::collect {cell jobs results} {
     set suffixes {"" _passfail _steps _fallbacks}
     set out {}
@@ -800,7 +800,7 @@ proc whetau::constraint::collect {cell jobs results} {
             dict set grid $key [dict get $arc edge]$suffix@$side@$store [dict get $job row] $values
         }
         dict set sides $key $side [dict get $arc side]
-        dict set stores $key $side $store [expr {[dict exists $arc store] ? [dict get $arc store] : {}}]
+        dict set stores $key [dict get $arc edge] $side $store [expr {[dict exists $arc store] ? [dict get $arc store] : {}}]
         dict set out $key arc [dict remove $arc edge side store]
         dict set out $key kinds [dict get $arc edge] [dict get $arc kind]
         dict set out $key index_1 [dict get $job index_1]
@@ -815,10 +815,10 @@ proc whetau::constraint::collect {cell jobs results} {
             if {![llength [dict keys $filled $edge@*]]} continue
             set per {}
             for {set side 0} {$side < $count} {incr side} {
-                if {![dict exists $stores $key $side]} {
+                if {![dict exists $stores $key $edge $side]} {
                     whetau::fail "$cell [join $key { }] $edge: side state $side has no table"
                 }
-                set vectors [dict get $stores $key $side]
+                set vectors [dict get $stores $key $edge $side]
                 set by_store {}
                 for {set store 0} {$store < [dict size $vectors]} {incr store} {
                     foreach suffix $suffixes {
@@ -828,7 +828,7 @@ proc whetau::constraint::collect {cell jobs results} {
                         dict set by_store $suffix $store [dict get $filled $edge$suffix@$side@$store]
                         dict set out $key store_tables $side $store $edge$suffix [dict get $filled $edge$suffix@$side@$store]
                     }
-                    dict set out $key store_tables $side $store levels [dict get $vectors $store]
+                    dict set out $key store_tables $side $store ${edge}_levels [dict get $vectors $store]
                 }
                 lassign [whetau::constraint::worst [dict values [dict get $by_store ""]]] values chosen
                 foreach suffix $suffixes {
