@@ -2,8 +2,8 @@
 
 This record is written by `make release` (lib/whetau/release.tcl) to build/release/tt_025C_1v80/release.md
 once the run has decided, and `make liberty` copies it to doc/release/tt_025C_1v80.md with the Liberty it
-documents. The run was `make release CORNERS="tt_025C_1v80"` at commit 60a8f25535f6, on 8 cores with 8 workers,
-87 s from start to end.
+documents. The run was `make release CORNERS="tt_025C_1v80"` at commit 1a47b06d2c81, on 8 cores with 6 workers,
+93 s from start to end.
 
 The run passed its own checks, and its sign-off ended PASS.
 
@@ -13,10 +13,10 @@ The run passed its own checks, and its sign-off ended PASS.
 
 | step | seconds |
 |---|---|
-| characterise, 1052 jobs of which 1052 cached | 39 |
+| characterise, 1446 jobs of which 1446 cached | 51 |
 | full flop design mapped and timed with its SDF read back, its timed paths searched in SPICE, tests/release/ (12 passed, 0 failed) | 10 |
 | tau of every loop with a stimulus, 48 jobs of which 48 cached | 6 |
-| sign-off | 33 |
+| sign-off | 26 |
 
 Kit medians of |ours - kit| / |kit| per cell and arc class, over the points of the sign-off's
 reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in parentheses.
@@ -25,11 +25,11 @@ reference CSV (models/reference.tt_025C_1v80.csv), with the count of points in p
 |---|---|---|---|---|
 | dfxtp_2 | 11.40% (171) | 11.90% (160) | 2.38% (98) | 4.54% (98) |
 | dfrtp_4 | 11.75% (171) | 9.79% (154) | 1.66% (147) | 4.48% (147) |
-| sdfxtp_1 | 8.78% (786) | 12.91% (459) | 2.98% (98) | 5.58% (98) |
+| sdfxtp_1 | 8.96% (786) | 12.06% (459) | 2.98% (98) | 5.58% (98) |
 | edfxtp_1 | 13.98% (531) | 10.43% (690) | 4.69% (98) | 8.06% (98) |
 | dlxtp_1 | 11.77% (153) | 14.91% (120) | 5.51% (196) | 8.10% (196) |
 | dlclkp_2 | 20.64% (106) | 18.12% (112) | 0.81% (98) | 2.98% (98) |
-| all cells | 11.39% (1918) | 11.86% (1695) | 3.21% (735) | 4.81% (735) |
+| all cells | 11.42% (1918) | 11.65% (1695) | 3.21% (735) | 4.81% (735) |
 
 Constraint error per arc class over the same points, |ours - kit| in ps and relative to |kit|,
 as `bin/whetau histograms` gives it. The locked goal bounds the median over all points at
@@ -38,17 +38,17 @@ as `bin/whetau histograms` gives it. The locked goal bounds the median over all 
 | arc class | points | median ps | median % |
 |---|---|---|---|
 | flop data setup rise | 217 | 17.96 | 14.04% |
-| flop data setup fall | 261 | 33.44 | 15.99% |
-| flop data hold rise | 192 | 15.36 | 12.87% |
+| flop data setup fall | 261 | 33.49 | 15.99% |
+| flop data hold rise | 192 | 15.35 | 12.86% |
 | flop data hold fall | 242 | 30.77 | 15.74% |
 | reset flop data setup rise | 81 | 14.16 | 17.56% |
 | reset flop data setup fall | 90 | 19.09 | 10.39% |
 | reset flop data hold rise | 64 | 13.43 | 22.96% |
 | reset flop data hold fall | 90 | 8.86 | 7.50% |
-| scan setup rise | 318 | 24.09 | 10.82% |
+| scan setup rise | 318 | 25.93 | 11.38% |
 | scan setup fall | 315 | 18.35 | 5.32% |
-| scan hold rise | 218 | 14.12 | 9.48% |
-| scan hold fall | 113 | 35.35 | 14.79% |
+| scan hold rise | 218 | 12.06 | 8.17% |
+| scan hold fall | 113 | 35.57 | 14.88% |
 | enable setup rise | 156 | 66.57 | 27.68% |
 | enable setup fall | 221 | 9.99 | 2.59% |
 | enable hold rise | 272 | 16.12 | 7.30% |
@@ -64,7 +64,7 @@ as `bin/whetau histograms` gives it. The locked goal bounds the median over all 
 
 Arc classes above 25%: enable setup rise (27.68%), clock gate setup fall (30.48%), clock gate hold fall (25.64%).
 
-Over all cells: constraints 11.62% here and 11.62% in the sign-off's kit_median_error_tt_025C_1v80_constraints_pct, and delays and slews 4.31% here and 4.31% in the sign-off's kit_median_error_tt_025C_1v80_extracted_pct.
+Over all cells: constraints 11.60% here and 11.60% in the sign-off's kit_median_error_tt_025C_1v80_constraints_pct, and delays and slews 4.31% here and 4.31% in the sign-off's kit_median_error_tt_025C_1v80_extracted_pct.
 
 Off-grid check: bilinear lookup of each written constraint table against direct searches at
 the interval midpoints along both diagonals of each table, 644 points in 36 tables, bound 3.00 ps.
@@ -82,7 +82,7 @@ the interval midpoints along both diagonals of each table, 644 points in 36 tabl
 | reset flop data hold fall | -1.53 ps | 0.0903906, 0.0367969 | dfrtp_4 D CLK hold_rising fall_constraint |
 | scan setup rise | -1.46 ps | 0.0214843, 1.2925 | sdfxtp_1 SCD CLK setup_rising rise_constraint |
 | scan setup fall | +1.67 ps | 0.0789063, 0.0138281 | sdfxtp_1 SCD CLK setup_rising fall_constraint |
-| scan hold rise | +1.92 ps | 0.0214843, 1.2075 | sdfxtp_1 SCE CLK hold_rising rise_constraint |
+| scan hold rise | +1.98 ps | 0.0214843, 1.2075 | sdfxtp_1 SCE CLK hold_rising rise_constraint |
 | scan hold fall | -1.80 ps | 1.2075, 0.0253125 | sdfxtp_1 SCD CLK hold_rising fall_constraint |
 | enable setup rise | +2.17 ps | 1.16875, 1.29375 | edfxtp_1 DE CLK setup_rising rise_constraint |
 | enable setup fall | +1.34 ps | 0.78875, 0.70625 | edfxtp_1 DE CLK setup_rising fall_constraint |
@@ -108,17 +108,17 @@ the interval midpoints along both diagonals of each table, 644 points in 36 tabl
 | dfrtp_4 D CLK hold_rising rise_constraint | 8x8 | -1.45 ps | 0.3775, 0.43875 | -75.13 ps | -76.58 ps |
 | dfrtp_4 D CLK hold_rising fall_constraint | 10x9 | -1.53 ps | 0.0903906, 0.0367969 | -15.18 ps | -16.71 ps |
 | sdfxtp_1 D CLK setup_rising rise_constraint | 8x9 | +1.36 ps | 0.147813, 0.270312 | 170.77 ps | 172.12 ps |
-| sdfxtp_1 D CLK setup_rising fall_constraint | 9x9 | +2.33 ps | 0.285625, 0.1325 | 176.81 ps | 179.14 ps |
-| sdfxtp_1 D CLK hold_rising rise_constraint | 8x7 | +1.54 ps | 0.0138281, 1.2925 | -275.43 ps | -273.88 ps |
+| sdfxtp_1 D CLK setup_rising fall_constraint | 9x9 | +2.33 ps | 0.285625, 0.1325 | 177.00 ps | 179.33 ps |
+| sdfxtp_1 D CLK hold_rising rise_constraint | 8x7 | +1.54 ps | 0.0138281, 1.2925 | -275.36 ps | -273.81 ps |
 | sdfxtp_1 D CLK hold_rising fall_constraint | 8x9 | -1.53 ps | 0.91625, 0.124844 | -17.81 ps | -19.34 ps |
 | sdfxtp_1 SCD CLK setup_rising rise_constraint | 9x7 | -1.46 ps | 0.0214843, 1.2925 | 392.82 ps | 391.36 ps |
 | sdfxtp_1 SCD CLK setup_rising fall_constraint | 10x6 | +1.67 ps | 0.0789063, 0.0138281 | 249.97 ps | 251.64 ps |
-| sdfxtp_1 SCD CLK hold_rising rise_constraint | 8x8 | +1.67 ps | 0.54125, 0.74875 | -201.41 ps | -199.74 ps |
+| sdfxtp_1 SCD CLK hold_rising rise_constraint | 8x8 | +1.67 ps | 0.54125, 0.74875 | -201.37 ps | -199.71 ps |
 | sdfxtp_1 SCD CLK hold_rising fall_constraint | 7x7 | -1.80 ps | 1.2075, 0.0253125 | -24.50 ps | -26.30 ps |
-| sdfxtp_1 SCE CLK setup_rising rise_constraint | 17x15 | +1.40 ps | 0.163125, 1.1275 | 331.84 ps | 333.24 ps |
+| sdfxtp_1 SCE CLK setup_rising rise_constraint | 17x15 | +1.14 ps | 0.0559375, 0.0482812 | 273.84 ps | 274.98 ps |
 | sdfxtp_1 SCE CLK setup_rising fall_constraint | 17x15 | -1.61 ps | 0.8725, 0.186094 | 201.41 ps | 199.80 ps |
-| sdfxtp_1 SCE CLK hold_rising rise_constraint | 11x14 | +1.92 ps | 0.0214843, 1.2075 | -255.45 ps | -253.53 ps |
-| sdfxtp_1 SCE CLK hold_rising fall_constraint | 8x8 | +1.62 ps | 0.109531, 1.20875 | -415.91 ps | -414.28 ps |
+| sdfxtp_1 SCE CLK hold_rising rise_constraint | 11x14 | +1.98 ps | 0.0214843, 1.2075 | -255.15 ps | -253.17 ps |
+| sdfxtp_1 SCE CLK hold_rising fall_constraint | 8x8 | +1.63 ps | 0.109531, 1.20875 | -415.55 ps | -413.92 ps |
 | edfxtp_1 D CLK setup_rising rise_constraint | 8x8 | +1.15 ps | 0.0482812, 0.1325 | 149.14 ps | 150.29 ps |
 | edfxtp_1 D CLK setup_rising fall_constraint | 10x9 | -1.68 ps | 0.5825, 0.665 | 453.44 ps | 451.76 ps |
 | edfxtp_1 D CLK hold_rising rise_constraint | 8x7 | +1.05 ps | 0.0253125, 1.2925 | -328.59 ps | -327.54 ps |
