@@ -456,3 +456,22 @@ Scan input with D high
      - high
      - SCD is searched under SCE=1 with D low and high, and the larger is written.
      - tests/scan_data_level.test, the release at 60a8f25.
+
+Scan-mode storing
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - sdfxtp_1 SCE hold rise was 4.3 ps optimistic after a scan-mode write, which was never
+       simulated.
+     - high
+     - Each arc is also stored through its pin's other level, and the larger is written.
+     - tests/scan_mode_store.test, the release at 1a47b06.

@@ -66,6 +66,8 @@ table.
 | release at tt, record | c14e386 | 8 cores, `nproc` 8 | the same with every characterisation job cached, then `make liberty`; doc/release.md at f741525 is its record |
 | release at tt, SCD under both D levels | 7282254 with the cell table of 243048c | `taskset -c 2-7` with 6 workers, then 8 cores with 8 | `make release CORNERS=tt_025C_1v80` on a clone with an empty cache outside it, stopped after 289 jobs and started again from that cache |
 | release at tt, SCD record | 60a8f25 | 8 cores, 8 workers | the same clone and cache, every job cached, then `make liberty` |
+| release at tt, both storing modes | 7f42dc1 | 8 cores, 7 workers | `make release CORNERS=tt_025C_1v80` on the same clone and cache, which held the 1052 jobs of the first storing vectors, beside `make timeline` (1 worker) for its first 15 minutes and CI at 7555240 on cores 6 and 7 from its 30th |
+| release at tt, storing record | 1a47b06 | 8 cores, 6 workers | the same clone and cache, every job cached, then `make liberty` |
 
 Up to 9dfd285 CI characterised all six cells with `bin/whetau characterise -corner tt_025C_1v80
 -cells {dfxtp_2 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2} -netlist extracted`, and its report
@@ -1141,3 +1143,64 @@ After the table reader of that test took its numbers by whetau::is_number (a60ca
 on a clean clone at a60ca68, on 2 cores (`taskset -c 0,1`) alone on the machine with an empty
 HOME: exit 0 in 2207 s, 1263 passed, 0 failed, the same five listed misses, SIGNOFF PASS
 (whetau, 7 passed).
+
+## Storing in both modes on sdfxtp_1
+
+Since 7f42dc1 every arc is searched through the storing vector of fewest moves at each level of
+the constrained pin that can store the state, and the larger value is written at each point. For
+sdfxtp_1 that is one vector in functional mode and one in scan mode, and for the other five cells
+a single vector, as before. tests/scan_mode_store.test searches SCE hold rise under D=0 SCD=1
+with Q=1 stored by SCE=1 SCD=1, with the table's own deck and pushout criterion, to 0.5 ps from a
+bracket 10 ps either side of lookup, and compares bilinear lookup of the release Liberty. Written
+less direct, in ps:
+
+| related, constrained slew (ns) | Liberty of 27b3847 (one vector) | Liberty of 1a47b06 |
+|---|---|---|
+| 0.0329687, 0.3775 (grid point) | -4.30 | -0.13 |
+| 0.01, 0.3775 (grid point) | -4.24 | 0.00 |
+| 0.0329687, 0.31625 (grid point) | -4.02 | 0.00 |
+| 0.01, 0.31625 (grid point) | -3.71 | 0.00 |
+| 0.0215, 0.3469 | -4.08 | -0.14 |
+
+The first column is the test at 04ea786, alone on the machine, and the second the test on the
+tree of f238776 after the release, both with 2 workers.
+
+The release "release at tt, both storing modes" took 4531 s, 4470 s of it characterising 1446
+jobs, of which 1052 came from the cache and 394 (the second vectors' rows and their off-grid
+searches) ran. It spent 82,362 transients on 3,613 points (22.8 a point, side states and vectors
+counted together), against 58,344 before, and ended SIGNOFF PASS (whetau-release, 7 passed). Its
+report gives the second vector against the first, per side state:
+
+| sdfxtp_1 table | second vector less first (ps) | points written from the second |
+|---|---|---|
+| SCE setup rise | +0.01 to +7.43 (scan mode larger) | 255 of 255 |
+| SCE setup fall | -3.21 to -0.53 | 0 of 255 |
+| SCE hold rise | -0.01 to +10.60 (scan mode larger) | 153 of 154 |
+| SCE hold fall | -0.08 to +0.54 | 64 of 64 |
+| SCD setup rise | -3.12 to -0.38 | 0 of 63 |
+| SCD setup fall | -7.24 to -1.73 | 0 of 60 |
+| SCD hold rise | -0.25 to +0.13 | 58 of 64 |
+| SCD hold fall | -0.55 to +0.10 | 0 of 49 |
+| D setup rise | -0.01 to 0.00 | 0 of 72 |
+| D setup fall | -0.23 to +0.70 | 80 of 81 |
+| D hold rise | -0.11 to +0.08 | 20 of 56 |
+| D hold fall | -0.37 to -0.11 | 0 of 72 |
+
+Against the 27b3847 Liberty six tables moved, each upward: SCE setup rise by +0.06 to +7.44 ps, SCE
+hold rise by up to +7.12 ps, SCE hold fall by +0.16 to +0.54 ps, D setup fall by up to +0.70 ps,
+and D hold rise and SCD hold rise by up to +0.08 ps. The off-grid check searched both vectors at
+both diagonals of every table, and no table missed 3 ps. The worst errors of the four SCE tables
+are +1.14, -1.61, +1.98 and +1.63 ps, against +1.40, -1.61, +1.92 and +1.62 ps before. The sdfxtp_1
+kit medians moved from 8.78% to 8.96% for setup and from 12.91% to 12.06% for hold, and the timed
+paths of the flop design did not change. `make timeline` on the tree of f0cdfdc (1 worker) started
+each second vector 3 ns later as well. All but one shift by at most 0.57 ps. SCD setup fall under
+SCE=1 D=0, stored in functional mode, shifts by 1.06 ps. At that point its scan-mode vector gives
+270.70 ps, 5.55 ps above, so the functional-mode value is not written there.
+
+Only two vectors an arc are searched. At the grid point (0.0329687, 0.3775) ns a probe run on the
+tree of 7f42dc1, from a script not kept in the tree, searched SCE hold rise (D=0 SCD=1) through all
+four vectors that store Q=1: -187.12 and -187.10 ps in scan mode (D low and high), -191.56 and
+-195.70 ps in functional mode (SCD high and low). The two searched vectors give -187.12 and -191.56
+ps, so the larger of the two lies 0.02 ps below the largest of the four. D hold rise at the same
+slews lay within 0.32 ps across its four vectors.
+
