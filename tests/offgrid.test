@@ -447,4 +447,60 @@ test offgrid-point-text-positive {a positive error is written with a plus sign} 
     whetau::offgrid::point_text {0.01 1.17 1e-10 1.025e-10 2.5e-12}
 } -result {+2.50 ps at (0.01, 1.17) ns, direct 100.00 ps, lookup 102.50 ps}
 
+# DIRECT SEARCHES UNDER SEVERAL VECTORS
+# SCE setup rise of sdfxtp_1 at one off-grid point, under its first side state's two storing
+# vectors (and the second side state's first where given)
+proc vector_jobs {first second {third {}}} {
+    set good {}
+    foreach name [whetau::constraint::figures 1] {
+        dict set good $name 1
+    }
+    set jobs {}
+    set results {}
+    foreach {side store value} [list 0 0 $first 0 1 $second 1 0 $third] {
+        if {$value eq ""} continue
+        set id [list offgrid sdfxtp_1 SCE CLK setup_rising rise_constraint [whetau::constraint::variant $side $store] 0]
+        lappend jobs [dict create id $id arc {pin SCE related CLK type setup_rising edge rise_constraint} \
+            side $side store $store row 0 index_1 {0.2} index_2 {0.3}]
+        dict set results $id [dict create status ok figures [dict replace $good pushout_pass_0 $value passfail_pass_0 $value]]
+    }
+    whetau::offgrid::collect sky130_fd_sc_hd__sdfxtp_1 $jobs $results
+}
+
+test offgrid-collect-vector-second {the second vector's larger value is taken} -body {
+    vector_jobs 1.5e-10 2.5e-10
+} -result {{SCE CLK setup_rising} {rise_constraint {{0.2 0.3 2.5e-10}}}}
+
+test offgrid-collect-vector-first {the first vector's larger value is taken} -body {
+    vector_jobs 2.5e-10 1.5e-10
+} -result {{SCE CLK setup_rising} {rise_constraint {{0.2 0.3 2.5e-10}}}}
+
+test offgrid-collect-vector-missing {a point that one side state's vector lacks fails} -body {
+    set good {}
+    foreach name [whetau::constraint::figures 1] {
+        dict set good $name 1
+    }
+    set jobs {}
+    set results {}
+    foreach {side store y} {0 0 0.3 0 1 0.3 0 0 0.4} {
+        set id [list offgrid sdfxtp_1 SCE CLK setup_rising rise_constraint [whetau::constraint::variant $side $store] $y]
+        lappend jobs [dict create id $id arc {pin SCE related CLK type setup_rising edge rise_constraint} \
+            side $side store $store row 0 index_1 {0.2} index_2 [list $y]]
+        dict set results $id [dict create status ok figures [dict replace $good pushout_pass_0 1e-10]]
+    }
+    whetau::offgrid::collect sky130_fd_sc_hd__sdfxtp_1 $jobs $results
+} -returnCodes error -result {off-grid: sky130_fd_sc_hd__sdfxtp_1 SCE CLK setup_rising rise_constraint at (0.2, 0.4) ns has 1 of 2 side states and storing vectors}
+
+test offgrid-jobs-vectors {each side state and storing vector of a table has its own searches, which wait for that vector's rows} -body {
+    set context [whetau::characterise::default_context sdfxtp_1]
+    set out {}
+    foreach job [whetau::offgrid::jobs [whetau::cells::full sdfxtp_1] tt_025C_1v80 $context] {
+        set id [dict get $job id]
+        if {[lrange $id 2 5] ne {SCE CLK hold_rising rise_constraint} || [lindex $id end] != 0} continue
+        lappend out [list [lindex $id 6] [dict get $job side] [dict get $job store] [dict get $job arc store] \
+            [lsort -unique [lmap after [dict get $job after] {lindex $after 6}]]]
+    }
+    set out
+} -result {{side0 0 0 {D 1 SCD 1 SCE 0} side0} {side0-store1 0 1 {D 0 SCD 1 SCE 1} side0-store1} {side1 1 0 {D 0 SCD 0 SCE 0} side1} {side1-store1 1 1 {D 1 SCD 0 SCE 1} side1-store1}}
+
 cleanupTests
