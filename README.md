@@ -246,18 +246,18 @@ fails the check is removed, reported and simulated again.
 
 ## Constraint grids and the off-grid check
 
-Every constraint table keeps the kit's index values (0.01, 0.5 and 1.5 ns on both axes) and
-gains values where lookup between the kit's values would be too far off. A run on the candidate
-grid (0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17 and 1.5 ns) gives each table's
-values, per side state where a pin is searched under several. `bin/whetau grids` models each
-table from it: shape-preserving cubics through each side state's values, first along index_2 and
-then along index_1, and the larger over the side states, as the table is written. It then picks,
-per table, the fewest of the run's values whose bilinear lookup lies within 2 ps of the model at
-every point of a lattice a quarter of the run's intervals apart and at the middle of every cell of
-the grid. Where none does, it adds values from that lattice one at a time, and then drops each
-that is not needed. The grids are committed in cells/sky130_fd_sc_hd.grids, whose header names
-the runs they were chosen from and gives each table's largest model error. The Liberty writes
-each table with its own index values.
+Every constraint table keeps the kit's index values (0.01, 0.5 and 1.5 ns on both axes) and gains
+values where lookup between the kit's values would be too far off. A run on the candidate grid
+(0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.83, 1.17 and 1.5 ns) gives each table's values, per
+side state where a pin is searched under several, each the larger over its storing vectors.
+`bin/whetau grids` models each table from it: shape-preserving cubics through each side state's
+values, first along index_2 and then along index_1, and the larger over the side states, as the
+table is written. It then picks, per table, the fewest of the run's values whose bilinear lookup
+lies within 2 ps of the model at every point of a lattice a quarter of the run's intervals apart
+and at the middle of every cell of the grid. Where none does, it adds values from that lattice one
+at a time, and then drops each that is not needed. The grids are committed in
+cells/sky130_fd_sc_hd.grids, whose header names the runs they were chosen from and gives each
+table's largest model error. The Liberty writes each table with its own index values.
 
 The off-grid step checks every written constraint table against direct searches, with the same
 deck and 0.5 ps resolution, at the midpoints of the intervals of both axes paired along the two
