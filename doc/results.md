@@ -1204,3 +1204,9 @@ four vectors that store Q=1: -187.12 and -187.10 ps in scan mode (D low and high
 ps, so the larger of the two lies 0.02 ps below the largest of the four. D hold rise at the same
 slews lay within 0.32 ps across its four vectors.
 
+
+`.ci/run` on a clean clone at 3c7598b, on 2 cores (`taskset -c 0,1`) alone on the machine with an
+empty HOME: exit 0 in 2123 s, 1288 passed, 0 failed, the five listed misses as before, SIGNOFF
+PASS (whetau, 7 passed). An earlier run at 7555240 on cores 6 and 7, beside the release on 7
+workers, ended exit 0 in 2635 s with 1278 passed, 0 failed and the five scan-store rows still
+listed as misses beside the five.
