@@ -38,11 +38,9 @@ foreach cell $cells {
     foreach entry [whetau::cells::get $cell constraints] {
         foreach type [dict get $entry types] {
             foreach edge {rise_constraint fall_constraint} {
-                foreach side [dict get $entry sides] {
-                    set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
-                    foreach vector [dict get [whetau::constraint::stimulus $cell $arc] VECTORS] {
-                        lappend starts [list $cell [dict get $entry pin] [dict get $entry related] $type $edge $side $vector]
-                    }
+                foreach variant [whetau::constraint::variants $cell $entry $type $edge] {
+                    lappend starts [list $cell [dict get $entry pin] [dict get $entry related] $type $edge \
+                        [dict get $variant arc side] [dict get $variant arc store]]
                 }
             }
         }

@@ -553,6 +553,10 @@ test stimulus-store-twice {a storing vector that gives an input twice fails} -bo
     stored {D 0 SCD 1 SCE 1 D 1}
 } -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE hold_rising rise_constraint (D=0 SCD=1): the storing levels 'D 0 SCD 1 SCE 1 D 1' must give each of D, SCD, SCE once}
 
+test stimulus-store-odd {a storing vector that is not a list of pairs fails with the arc's message} -body {
+    stored {D 0 SCD 1 SCE}
+} -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE hold_rising rise_constraint (D=0 SCD=1): the storing levels 'D 0 SCD 1 SCE' must give each of D, SCD, SCE once}
+
 test stimulus-store-garbled {a storing level that is not 0 or 1 fails} -body {
     stored {D 0 SCD high SCE 1}
 } -returnCodes error -result {sky130_fd_sc_hd__sdfxtp_1 SCE hold_rising rise_constraint (D=0 SCD=1): the storing levels give 'high' for SCD, not 0 or 1}

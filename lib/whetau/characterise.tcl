@@ -465,7 +465,11 @@ proc whetau::characterise::report {run command} {
                 set several 0
                 if {[dict exists $table store_tables]} {
                     dict for {index stores} [dict get $table store_tables] {
-                        if {[llength [dict filter $stores script {store tables} {dict exists $tables $edge}]] > 2} {
+                        set count 0
+                        dict for {store tables} $stores {
+                            incr count [dict exists $tables $edge]
+                        }
+                        if {$count > 1} {
                             set several 1
                         }
                     }

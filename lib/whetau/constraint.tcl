@@ -208,10 +208,10 @@ proc whetau::constraint::stimulus {cell arc} {
     set storing [lindex $vectors 0]
     if {[dict exists $arc store] && [dict get $arc store] ne ""} {
         set storing [dict get $arc store]
-        set text [whetau::constraint::side_text $storing]
         if {[catch {dict keys $storing} names] || [llength $storing] != 2 * [llength $names] || [lsort $names] ne [lsort [dict keys $prior]]} {
             whetau::fail "$what: the storing levels '$storing' must give each of [join [dict keys $prior] {, }] once"
         }
+        set text [whetau::constraint::side_text $storing]
         dict for {name value} $storing {
             if {$value ni {0 1}} {
                 whetau::fail "$what: the storing levels give '$value' for $name, not 0 or 1"
@@ -589,76 +589,86 @@ proc whetau::constraint::jobs {cell corner context {cells {}} {grids_of {}}} {
             set partner [list $cell $setup_key -1 $mirror_offset $mirror_offset 1 [whetau::header::table $grids $cell $setup_key]]
         }
 
-        set index 0
-        foreach side [dict get $entry sides] {
-            set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
-            set vectors [dict get [whetau::constraint::stimulus $cell $arc] VECTORS]
-            set partner_stores 1
-            if {[llength $partner] && [lindex $partner 5]} {
-                set partner_arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] \
-                    [lindex $partner 1 2] $edge $side]
-                set partner_stores [llength [dict get [whetau::constraint::stimulus $cell $partner_arc] VECTORS]]
+        set setup_stores {}
+        if {$mirror} {
+            foreach variant [whetau::constraint::variants $cell $entry $setup $edge] {
+                dict incr setup_stores [dict get $variant side]
             }
-            set store 0
-            foreach vector $vectors {
-                dict set arc store $vector
-                set name [whetau::constraint::variant $index $store]
-                set row 0
-                set before {}
-                foreach slew $related {
-                    set id [list constraint $cell {*}$key $name $row]
-                    set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
-                        may_fail $may_fail arc $arc side $index store $store row $row index_1 $related index_2 $constrained]
-                    set links {}
-                    if {$row > 0} {
-                        dict set links before $before
-                    }
-                    if {[llength $partner]} {
-                        lassign $partner other other_key sign offset margin same_side other_grid
-                        set other_name [whetau::constraint::variant 0 0]
-                        if {$same_side} {
-                            set other_name [whetau::constraint::variant $index [expr {$store < $partner_stores ? $store : 0}]]
-                        }
-                        set other_related [dict get $other_grid index_1]
-                        set at [whetau::constraint::slot $other_related $slew]
-                        if {$at >= 0} {
-                            dict set links partner [list constraint $other {*}$other_key $other_name $at]
-                            set up_at [expr {$row > 0 ? [whetau::constraint::slot $other_related [lindex $related [expr {$row - 1}]]] : -1}]
-                            if {$up_at >= 0} {
-                                dict set links partner_up [list constraint $other {*}$other_key $other_name $up_at]
-                            }
-                            dict set links sign $sign
-                            dict set links offset $offset
-                            dict set links margin $margin
-                            if {[dict get $other_grid index_2] ne $constrained} {
-                                dict set links partner_slews [dict get $other_grid index_2]
-                            }
-                        }
-                    }
-                    set after {}
-                    foreach link {before partner partner_up} {
-                        if {[dict exists $links $link]} {
-                            lappend after [dict get $links $link]
-                        }
-                    }
-                    if {![llength $after]} {
-                        dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
-                    } else {
-                        set up_slew [expr {$row > 0 ? [lindex $related [expr {$row - 1}]] : 0}]
-                        dict set job after $after
-                        dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
-                            $constrained $up_slew $links]
-                    }
-                    lappend jobs $job
-                    set before $id
-                    incr row
+        }
+
+        foreach variant [whetau::constraint::variants $cell $entry $type $edge] {
+            dict with variant {}
+            set row 0
+            set before {}
+            foreach slew $related {
+                set id [list constraint $cell {*}$key $name $row]
+                set job [dict create id $id figures [whetau::constraint::figures [llength $constrained]] \
+                    may_fail $may_fail arc $arc side $side store $store row $row index_1 $related index_2 $constrained]
+                set links {}
+                if {$row > 0} {
+                    dict set links before $before
                 }
-                incr store
+                if {[llength $partner]} {
+                    lassign $partner other other_key sign offset margin same_side other_grid
+                    set other_name [whetau::constraint::variant 0 0]
+                    if {$same_side} {
+                        set other_name [whetau::constraint::variant $side [expr {$store < [dict get $setup_stores $side] ? $store : 0}]]
+                    }
+                    set other_related [dict get $other_grid index_1]
+                    set at [whetau::constraint::slot $other_related $slew]
+                    if {$at >= 0} {
+                        dict set links partner [list constraint $other {*}$other_key $other_name $at]
+                        set up_at [expr {$row > 0 ? [whetau::constraint::slot $other_related [lindex $related [expr {$row - 1}]]] : -1}]
+                        if {$up_at >= 0} {
+                            dict set links partner_up [list constraint $other {*}$other_key $other_name $up_at]
+                        }
+                        dict set links sign $sign
+                        dict set links offset $offset
+                        dict set links margin $margin
+                        if {[dict get $other_grid index_2] ne $constrained} {
+                            dict set links partner_slews [dict get $other_grid index_2]
+                        }
+                    }
+                }
+                set after {}
+                foreach link {before partner partner_up} {
+                    if {[dict exists $links $link]} {
+                        lappend after [dict get $links $link]
+                    }
+                }
+                if {![llength $after]} {
+                    dict set job deck [whetau::constraint::deck $cell $corner $context $arc $slew $constrained]
+                } else {
+                    set up_slew [expr {$row > 0 ? [lindex $related [expr {$row - 1}]] : 0}]
+                    dict set job after $after
+                    dict set job build [list whetau::constraint::next_row $cell $corner $context $arc $slew \
+                        $constrained $up_slew $links]
+                }
+                lappend jobs $job
+                set before $id
+                incr row
             }
-            incr index
         }
     }
     return $jobs
+}
+
+# The searches of a table: one a side state and storing vector, side states first, each as
+# {side INDEX store INDEX name NAME arc ARC} with the storing levels in the arc.
+proc whetau::constraint::variants {cell entry type edge} {
+    set out {}
+    set side 0
+    foreach levels [dict get $entry sides] {
+        set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $levels]
+        set store 0
+        foreach vector [dict get [whetau::constraint::stimulus $cell $arc] VECTORS] {
+            lappend out [dict create side $side store $store name [whetau::constraint::variant $side $store] \
+                arc [dict replace $arc store $vector]]
+            incr store
+        }
+        incr side
+    }
+    return $out
 }
 
 # the name of a side state and storing vector in job ids: side0 for the first vector, side0-store1

@@ -108,29 +108,21 @@ proc whetau::offgrid::jobs {cell corner context {diagonals both}} {
         set index_1 [dict get $grid index_1]
         set index_2 [dict get $grid index_2]
         set rows [whetau::offgrid::rows [whetau::offgrid::points $index_1 $index_2 $diagonals]]
-        set index 0
-        foreach side [dict get $entry sides] {
-            set arc [whetau::constraint::arc $cell [dict get $entry pin] [dict get $entry related] $type $edge $side]
-            set store 0
-            foreach vector [dict get [whetau::constraint::stimulus $cell $arc] VECTORS] {
-                dict set arc store $vector
-                set name [whetau::constraint::variant $index $store]
-                set row 0
-                dict for {slew constrained} $rows {
-                    set i [lindex [whetau::offgrid::interval $index_1 $slew] 0]
-                    set after [list [list constraint $cell {*}$key $name $i] \
-                        [list constraint $cell {*}$key $name [expr {$i + 1}]]]
-                    lappend jobs [dict create id [list offgrid $cell {*}$key $name $row] \
-                        figures [whetau::constraint::figures [llength $constrained]] \
-                        may_fail $whetau::constraint::may_fail arc $arc side $index store $store row $row \
-                        index_1 [list $slew] index_2 $constrained after $after \
-                        build [list whetau::offgrid::next_deck $cell $corner $context $arc $slew $constrained \
-                            [lrange $index_1 $i [expr {$i + 1}]] $index_2 $after]]
-                    incr row
-                }
-                incr store
+        foreach variant [whetau::constraint::variants $cell $entry $type $edge] {
+            dict with variant {}
+            set row 0
+            dict for {slew constrained} $rows {
+                set i [lindex [whetau::offgrid::interval $index_1 $slew] 0]
+                set after [list [list constraint $cell {*}$key $name $i] \
+                    [list constraint $cell {*}$key $name [expr {$i + 1}]]]
+                lappend jobs [dict create id [list offgrid $cell {*}$key $name $row] \
+                    figures [whetau::constraint::figures [llength $constrained]] \
+                    may_fail $whetau::constraint::may_fail arc $arc side $side store $store row $row \
+                    index_1 [list $slew] index_2 $constrained after $after \
+                    build [list whetau::offgrid::next_deck $cell $corner $context $arc $slew $constrained \
+                        [lrange $index_1 $i [expr {$i + 1}]] $index_2 $after]]
+                incr row
             }
-            incr index
         }
     }
     return $jobs
