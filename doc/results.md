@@ -1210,3 +1210,10 @@ empty HOME: exit 0 in 2123 s, 1288 passed, 0 failed, the five listed misses as b
 PASS (whetau, 7 passed). An earlier run at 7555240 on cores 6 and 7, beside the release on 7
 workers, ended exit 0 in 2635 s with 1278 passed, 0 failed and the five scan-store rows still
 listed as misses beside the five.
+
+After the storing-vector walk was gathered into whetau::constraint::variants (858cb7f, the same
+job lists and decks as before), `make release` at 858cb7f on the same clone and cache took every
+job from the cache (122 s, `taskset -c 2-7`, 6 workers), ended SIGNOFF PASS and wrote the same
+Liberty as the committed one below its first line. `.ci/run` on a clean clone at 858cb7f, on 2
+cores (`taskset -c 0,1`) with an empty HOME: exit 0 in 2285 s, 1289 passed, 0 failed, the five
+listed misses as before, SIGNOFF PASS (whetau, 7 passed).
