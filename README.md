@@ -212,9 +212,11 @@ on which it must stay where it is (edfxtp_1 DE falling before the clock and risi
 dlclkp_2 GATE falling before CLK and rising after it, and the latch hold). The cell table marks
 each, and the stimulus is derived from the cell's Liberty function, which must agree. A change arc's
 value is its pushout boundary: clock-to-Q (latch D to Q, CLK to GCLK) at most 1.1 times its value at
-the window's loose end, with the output never leaving 10% of the rail once inside it. A still arc's
-value is its disturbance boundary, where the output moves by at most 10% of the swing. Where a pin
-is searched under several side states or storing vectors, the larger value is written at each point.
+the window's loose end, with the output never leaving 10% of the rail once inside it. Setup and hold
+are searched with the output loaded by the first load index of the delay tables (0.5 fF), and the
+written constraint tables hold for that load. A still arc's value is its disturbance boundary, where
+the output moves by at most 10% of the swing. Where a pin is searched under several side states or
+storing vectors, the larger value is written at each point.
 
 Setup and hold are searched inside the deck, one job a table row, so the models load once for every
 point of the row. Each transient stores the state first and starts the arc's first edge, of

@@ -9,14 +9,16 @@ table.
 
 - Setup and hold are searched in the deck, one job a table row and side state, on the kit's 3x3
   grid up to 330af40 and on the committed grids of cells/sky130_fd_sc_hd.grids since c1400af
-  (section Constraint grids and the off-grid check). Each arc is a change arc (the output must move) or a still arc (it must stay), as the
-  cell table marks it and the cell's function confirms. The written value of a change arc is its
-  pushout boundary: clock-to-Q (latch D to Q, CLK to GCLK) at most 1.1 times its value at the
-  loose end of the window, with the output never leaving 10% of the rail once inside it. The
-  written value of a still arc is its disturbance boundary, where the output moves by at most
-  10% of the swing. The pass-fail value is the offset at which the output no longer ends within
-  10% of the rail 0.6 ns after the measured edge. Searches close to 0.5 ps. The Liberty holds
-  the pushout and disturbance values, and the report holds the pass-fail values too.
+  (section Constraint grids and the off-grid check). Each arc is a change arc (the output must move)
+  or a still arc (it must stay), as the cell table marks it and the cell's function confirms. The
+  written value of a change arc is its pushout boundary: clock-to-Q (latch D to Q, CLK to GCLK) at
+  most 1.1 times its value at the loose end of the window, with the output never leaving 10% of the
+  rail once inside it. Setup and hold are searched with the output loaded by the first load index of
+  the delay tables (0.5 fF), and the written constraint tables hold for that load. The written value
+  of a still arc is its disturbance boundary, where the output moves by at most 10% of the swing.
+  The pass-fail value is the offset at which the output no longer ends within 10% of the rail 0.6 ns
+  after the measured edge. Searches close to 0.5 ps. The Liberty holds the pushout and disturbance
+  values, and the report holds the pass-fail values too.
 - SCE of sdfxtp_1 is searched under D=0 SCD=1 and D=1 SCD=0, SCD under SCE=1 with D=0 and with
   D=1, and DE of edfxtp_1 under D=0 and D=1 with Q stored opposite to D. Every arc of sdfxtp_1 is
   searched with Q stored in functional mode and in scan mode, through the storing vector of
